@@ -1,0 +1,243 @@
+# compare.tcl - the project's own checks on what it writes:
+#  - liberty_direct: a written Liberty, read back from the file, against
+#    direct ngspice runs of each of its states through a separate deck
+#    (decks/direct.sp) that includes the kit netlist as shipped; the
+#    expected value is simulated, never taken from the file;
+#  - a5: per-state error against the kit's shipped `when` groups, median
+#    per cell and overall, with an error histogram (SVG) per cell.
+
+namespace eval compare {}
+
+# --- A5 ----------------------------------------------------------------------
+
+# Per-state error of our figures against the kit's `when` groups of a cell.
+# ours: list of {when p_w}; kit: list of {when value related line} in the
+# kit header's unit kit_unit. Returns a list of dicts when ours_w kit_w
+# err_pct, in the kit's order; every kit state must have our figure.
+proc compare::a5_errors {cell ours kit kit_unit} {
+    set mine [dict create]
+    foreach o $ours {
+        lassign $o when p_w
+        dict set mine [states::key [states::parse_when $when]] $p_w
+    }
+    set out {}
+    foreach k $kit {
+        lassign $k when value
+        if {$when eq ""} continue
+        set key [states::key [states::parse_when $when]]
+        if {![dict exists $mine $key]} {
+            util::fail "A5: $cell has no figure for the kit's state $when"
+        }
+        set kit_w [liberty::from_unit [util::real $value "A5: $cell kit value of $when"] $kit_unit]
+        if {!($kit_w > 0)} {
+            util::fail "A5: $cell kit value of $when is $value, not above zero"
+        }
+        set ours_w [dict get $mine $key]
+        lappend out [dict create when $when ours_w $ours_w kit_w $kit_w \
+                         err_pct [expr {100.0 * ($ours_w - $kit_w) / $kit_w}]]
+    }
+    if {![llength $out]} {
+        util::fail "A5: the kit has no when groups for $cell"
+    }
+    if {[llength $out] != [dict size $mine]} {
+        util::fail "A5: $cell has [dict size $mine] states, the kit [llength $out]"
+    }
+    return $out
+}
+
+proc compare::median_abs_err {rows} {
+    return [util::median [lmap r $rows {expr {abs([dict get $r err_pct])}}]]
+}
+
+# Which cells pass: cell -> rows; returns dict with per_cell (cell ->
+# median), pass (list), miss (list) and overall (median over the states of
+# the passing cells, or "" when none passes).
+proc compare::a5_judge {bycell limit_pct} {
+    set per [dict create]
+    set pass {}
+    set miss {}
+    set all {}
+    dict for {cell rows} $bycell {
+        set m [compare::median_abs_err $rows]
+        dict set per $cell $m
+        if {$m <= $limit_pct} {
+            lappend pass $cell
+            lappend all {*}$rows
+        } else {
+            lappend miss $cell
+        }
+    }
+    set overall [expr {[llength $all] ? [compare::median_abs_err $all] : ""}]
+    set everything {}
+    dict for {cell rows} $bycell { lappend everything {*}$rows }
+    set overall_all [expr {[llength $everything] ? [compare::median_abs_err $everything] : ""}]
+    return [dict create per_cell $per pass $pass miss $miss overall $overall \
+                overall_all $overall_all]
+}
+
+# An SVG histogram of a cell's per-state errors, bins of 10 points, with the
+# limit marked on both sides.
+proc compare::a5_svg {cell rows limit_pct run_id} {
+    set errs [lmap r $rows {dict get $r err_pct}]
+    set lo [expr {min(-$limit_pct, floor([tcl::mathfunc::min {*}$errs] / 10.0) * 10)}]
+    set hi [expr {max($limit_pct, ceil([tcl::mathfunc::max {*}$errs] / 10.0) * 10)}]
+    if {$hi == $lo} { set hi [expr {$lo + 10}] }
+    set nb [expr {int(round(($hi - $lo) / 10.0))}]
+    for {set i 0} {$i < $nb} {incr i} { set count($i) 0 }
+    foreach e $errs {
+        set b [expr {min($nb - 1, int(floor(($e - $lo) / 10.0)))}]
+        incr count($b)
+    }
+    set maxc 1
+    for {set i 0} {$i < $nb} {incr i} { set maxc [expr {max($maxc, $count($i))}] }
+    set W 560; set H 260; set x0 50; set y0 210; set pw 490; set ph 170
+    set sx [expr {double($pw) / ($hi - $lo)}]
+    set out {}
+    lappend out "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$W\" height=\"$H\" font-family=\"sans-serif\" font-size=\"11\">"
+    lappend out "<title>A5 per-state leakage error of $cell against the kit's when groups ($run_id)</title>"
+    lappend out "<rect width=\"$W\" height=\"$H\" fill=\"white\"/>"
+    lappend out "<text x=\"$x0\" y=\"18\" font-size=\"13\">$cell: error of each state against the kit (%), [llength $errs] states</text>"
+    for {set i 0} {$i < $nb} {incr i} {
+        set bx [expr {$x0 + $i * 10 * $sx}]
+        set bh [expr {double($ph) * $count($i) / $maxc}]
+        if {$count($i)} {
+            lappend out [format {<rect x="%.1f" y="%.1f" width="%.1f" height="%.1f" fill="#4a7ab5" stroke="#223"/>} $bx [expr {$y0 - $bh}] [expr {10 * $sx}] $bh]
+            lappend out [format {<text x="%.1f" y="%.1f" text-anchor="middle">%d</text>} [expr {$bx + 5 * $sx}] [expr {$y0 - $bh - 3}] $count($i)]
+        }
+    }
+    lappend out "<line x1=\"$x0\" y1=\"$y0\" x2=\"[expr {$x0 + $pw}]\" y2=\"$y0\" stroke=\"black\"/>"
+    set step [expr {($hi - $lo) > 200 ? 50 : (($hi - $lo) > 80 ? 20 : 10)}]
+    for {set v [expr {int(ceil($lo / $step) * $step)}]} {$v <= $hi} {incr v $step} {
+        set x [expr {$x0 + ($v - $lo) * $sx}]
+        lappend out [format {<line x1="%.1f" y1="%d" x2="%.1f" y2="%d" stroke="black"/>} $x $y0 $x [expr {$y0 + 4}]]
+        lappend out [format {<text x="%.1f" y="%d" text-anchor="middle">%d</text>} $x [expr {$y0 + 16}] $v]
+    }
+    foreach v [list -$limit_pct $limit_pct] {
+        set x [expr {$x0 + ($v - $lo) * $sx}]
+        lappend out [format {<line x1="%.1f" y1="%d" x2="%.1f" y2="%d" stroke="#c33" stroke-dasharray="4 3"/>} $x [expr {$y0 - $ph - 5}] $x $y0]
+    }
+    set m [compare::median_abs_err $rows]
+    lappend out [format {<text x="%d" y="%d">median |error| %.1f%% (limit %s%%, dashed)</text>} $x0 [expr {$y0 + 34}] $m $limit_pct]
+    lappend out "</svg>"
+    return "[join $out \n]\n"
+}
+
+# --- the Liberty against direct runs -----------------------------------------
+
+# Read a written Liberty back and simulate each of its states afresh.
+# Settings that are not figures come from the caller: kit, model section
+# (from the file's operating_conditions name), gmin, run folder.
+# Returns a dict: rows (cell when lib_w direct_w diff_pct ok), fails (list of
+# messages), corner.
+proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
+    set lib [liberty::load $libpath]
+    set h [liberty::header_info $lib]
+    set unit [dict get $h units leakage_power_unit]
+    set corner [kit::corner [dict get $h operating_conditions name]]
+    set vdd [dict get $h nom nom_voltage]
+    set temp [dict get $h nom nom_temperature]
+    set views [kit::cell_views $kit $libname [dict get $corner name]]
+    set nl [netlist::load [dict get $views spice]]
+    set spinit [ngspice::spiceinit [kit::spinit_lines $kit]]
+    set template [deck::template direct.sp]
+    set jobs {}
+    set plan [dict create]
+    set fails {}
+    set cells [liberty::groups $lib cell]
+    if {![llength $cells]} {
+        return [dict create rows {} fails {} corner $corner cells 0]
+    }
+    foreach cg $cells {
+        set ci [liberty::cell_info $cg]
+        set cell [dict get $ci name]
+        set ports [dict get [netlist::subckt $nl $cell] ports]
+        set sources {}
+        set power_terms {}
+        dict for {pg attrs} [dict get $ci pg_pins] {
+            set v [dict get $h voltage_map [dict get $attrs voltage_name]]
+            set src "v_[deck::id $pg]"
+            lappend sources "$src $pg 0 dc [format %.6g $v]"
+            lappend power_terms "[format %.6g $v]*(-i($src))"
+        }
+        set inputs {}
+        dict for {pin attrs} [dict get $ci pins] {
+            if {[dict get $attrs direction] eq "input"} {
+                lappend inputs $pin
+                lappend sources "v_[deck::id $pin] $pin 0 dc 0"
+            }
+        }
+        set body {}
+        set names {}
+        set k 0
+        set states {}
+        foreach g [dict get $ci leakage] {
+            lassign $g when value related line
+            if {$when eq ""} {
+                lappend fails "$cell: a leakage_power group at line $line has no when"
+                continue
+            }
+            set vec [states::parse_when $when]
+            foreach pin $inputs {
+                if {![dict exists $vec $pin]} {
+                    util::fail "$libpath:$line: $cell when '$when' sets no level for input $pin"
+                }
+                lappend body "alter v_[deck::id $pin] dc=[expr {[dict get $vec $pin] ? [format %.6g $vdd] : 0}]"
+            }
+            lappend body "op"
+            lappend body "let st${k}_p_w = [join $power_terms { + }]"
+            lappend body "print st${k}_p_w"
+            lappend names st${k}_p_w
+            lappend states [list $when [liberty::from_unit [util::real $value "$libpath:$line: value"] $unit] st${k}_p_w]
+            incr k
+        }
+        if {![llength $states]} {
+            lappend fails "$cell: no leakage_power group with a when"
+            continue
+        }
+        set deck [deck::fill $template [list \
+            @TITLE@ "$cell: the states of [file tail $libpath]" \
+            @RUN@ $run_id \
+            @MODEL_LIB@ [dict get $kit model_lib] \
+            @SECTION@ [dict get $corner process] \
+            @NETLIST@ [dict get $views spice] \
+            @GMIN@ [format %.6g $gmin] \
+            @TEMP_C@ [format %.6g $temp] \
+            @SOURCES@ [join $sources \n] \
+            @DUT@ "xcell [join $ports { }] $cell" \
+            @STATES@ [join $body \n]]]
+        lappend jobs [dict create id $cell argv [ngspice::argv $cell.sp] \
+                          files [dict create .spiceinit $spinit $cell.sp $deck]]
+        dict set plan $cell [dict create states $states names $names \
+                                 cell_leakage [liberty::attr $cg cell_leakage_power ""]]
+    }
+    set results [pool::run $jobs [pool::workers] $rundir "direct decks"]
+    set rows {}
+    dict for {cell p} $plan {
+        set r [dict get $results $cell]
+        set vals [ngspice::parse [dict get $r output] [dict get $r exit] [dict get $p names] "[dict get $r dir]/$cell.sp"]
+        set lib_values {}
+        foreach s [dict get $p states] {
+            lassign $s when lib_w name
+            set direct_w [dict get $vals $name]
+            set diff [expr {100.0 * ($lib_w - $direct_w) / abs($direct_w)}]
+            set ok [expr {abs($diff) <= $tol_pct}]
+            lappend rows [dict create cell $cell when $when lib_w $lib_w direct_w $direct_w diff_pct $diff ok $ok]
+            if {!$ok} {
+                lappend fails [format "%s %s: Liberty %.5g W, direct run %.5g W (%+.3f%%, limit %s%%)" $cell $when $lib_w $direct_w $diff $tol_pct]
+            }
+            lappend lib_values $lib_w
+        }
+        # cell_leakage_power is written as the mean of the states.
+        set cl [dict get $p cell_leakage]
+        if {$cl eq ""} {
+            lappend fails "$cell: no cell_leakage_power"
+        } else {
+            set cl_w [liberty::from_unit $cl $unit]
+            set mean [util::mean $lib_values]
+            if {abs($cl_w - $mean) > 1e-6 * abs($mean) + 1e-24} {
+                lappend fails [format "%s: cell_leakage_power %.6g W is not the mean of its states, %.6g W" $cell $cl_w $mean]
+            }
+        }
+    }
+    return [dict create rows $rows fails $fails corner $corner cells [llength $cells] unit $unit]
+}

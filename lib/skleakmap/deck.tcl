@@ -1,0 +1,98 @@
+# deck.tcl - fills the SPICE deck templates of decks/ for ngspice.
+#
+# A leakage deck holds one cell and a list of operating points; each point
+# sets the inputs (alter), the temperature and gmin (option), runs op and
+# prints, as "name = value", the current out of every source (A) and the
+# voltage of every output (V). Names are lower case, as ngspice prints them.
+
+namespace eval deck {
+    variable dir [file normalize [file join [file dirname [info script]] .. .. decks]]
+}
+
+proc deck::template {name} {
+    variable dir
+    return [util::read_file [file join $dir $name]]
+}
+
+proc deck::fill {template map} {
+    set text [string map $map $template]
+    if {[regexp {@[A-Z_]+@} $text left]} {
+        util::fail "deck template: $left was not filled"
+    }
+    return $text
+}
+
+# SPICE-safe lower-case name of a pin for source and vector names.
+proc deck::id {pin} {
+    set s [string tolower [regsub -all {[^A-Za-z0-9_]} $pin _]]
+    return $s
+}
+
+# cell: dict with name, ports (subckt order), supplies (pin -> volts),
+#   inputs (pin list), outputs (pin list), netlist (path)
+# points: list of dicts with id, vec (pin -> 0|1), temp_c, gmin
+# setup: dict with model_lib section vdd_v run title
+# Returns {deck_text expected_names}.
+proc deck::leakage {cell points setup} {
+    set vdd [dict get $setup vdd_v]
+    set sup {}
+    dict for {pin v} [dict get $cell supplies] {
+        lappend sup "vsup_[deck::id $pin] $pin 0 dc [format %.6g $v]"
+    }
+    set ins {}
+    foreach pin [dict get $cell inputs] {
+        lappend ins "vin_[deck::id $pin] $pin 0 dc 0"
+    }
+    set dut "xdut [join [dict get $cell ports] { }] [dict get $cell name]"
+    set body {}
+    set names {}
+    set first [lindex $points 0]
+    foreach p $points {
+        set k [dict get $p id]
+        if {![regexp {^[a-z][a-z0-9_]*$} $k]} {
+            util::fail "deck point id '$k' is not a lower-case name"
+        }
+        lappend body "* point $k"
+        lappend body "option temp=[format %.6g [dict get $p temp_c]]"
+        lappend body "option gmin=[format %.6g [dict get $p gmin]]"
+        foreach pin [dict get $cell inputs] {
+            if {![dict exists $p vec $pin]} {
+                util::fail "deck point $k gives no level for input $pin"
+            }
+            set v [expr {[dict get $p vec $pin] ? $vdd : 0.0}]
+            lappend body "alter vin_[deck::id $pin] dc=[format %.6g $v]"
+        }
+        lappend body "op"
+        set vecs {}
+        foreach pin [dict keys [dict get $cell supplies]] {
+            set n "${k}_isup_[deck::id $pin]_a"
+            lappend body "let $n = -i(vsup_[deck::id $pin])"
+            lappend vecs $n
+        }
+        foreach pin [dict get $cell inputs] {
+            set n "${k}_iin_[deck::id $pin]_a"
+            lappend body "let $n = -i(vin_[deck::id $pin])"
+            lappend vecs $n
+        }
+        foreach pin [dict get $cell outputs] {
+            set n "${k}_vout_[deck::id $pin]_v"
+            lappend body "let $n = v($pin)"
+            lappend vecs $n
+        }
+        lappend body "print [join $vecs { }]"
+        lappend names {*}$vecs
+    }
+    set text [deck::fill [deck::template leakage.sp] [list \
+        @TITLE@ [dict get $setup title] \
+        @RUN@ [dict get $setup run] \
+        @MODEL_LIB@ [dict get $setup model_lib] \
+        @SECTION@ [dict get $setup section] \
+        @NETLIST@ [dict get $cell netlist] \
+        @GMIN@ [format %.6g [dict get $first gmin]] \
+        @TEMP_C@ [format %.6g [dict get $first temp_c]] \
+        @SUPPLIES@ [join $sup \n] \
+        @INPUTS@ [join $ins \n] \
+        @DUT@ $dut \
+        @POINTS@ [join $body \n]]]
+    return [list $text $names]
+}

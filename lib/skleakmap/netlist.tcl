@@ -1,0 +1,216 @@
+# netlist.tcl - reads SPICE netlists (the kit's cell and macro netlists) into
+# subckts and instances, and walks a hierarchy into a census of leaf kinds.
+# What it cannot parse it refuses, naming the file and line.
+
+namespace eval netlist {
+    # Dot-commands that a netlist may hold; anything else is refused.
+    variable known_dots {.subckt .ends .include .inc .lib .endl .param .option
+        .options .global .model .end .temp .title}
+    # First letters of the elements ngspice knows that a cell netlist uses.
+    variable known_elements {x m r c l v i d q j k e f g h b}
+}
+
+# Logical lines of a SPICE text: comments dropped, '+' continuations joined.
+# Each item is {line_number text}; the number is that of the first line.
+proc netlist::logical_lines {text where} {
+    set out {}
+    set n 0
+    foreach raw [split $text \n] {
+        incr n
+        set line [string trimright $raw "\r \t"]
+        # An inline comment starts at ' $ ' or ' ; ' (ngspice's forms).
+        regsub {\s[$;]\s.*$} $line {} line
+        set trimmed [string trimleft $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} continue
+        if {[string index $trimmed 0] eq "+"} {
+            if {![llength $out]} {
+                util::fail "$where:$n: a continuation line '+' with no line before it"
+            }
+            set last [lindex $out end]
+            lset out end [list [lindex $last 0] "[lindex $last 1] [string range $trimmed 1 end]"]
+            continue
+        }
+        lappend out [list $n $trimmed]
+    }
+    return $out
+}
+
+# Split a logical line into words, with 'a = b' joined to 'a=b'.
+proc netlist::words {text} {
+    regsub -all {\s*=\s*} $text {=} text
+    return [regexp -all -inline {\S+} $text]
+}
+
+proc netlist::load {path} {
+    return [netlist::parse [util::read_file $path] $path]
+}
+
+# Parse SPICE text. Returns a dict: subckts (lower-case name -> subckt dict),
+# top (instances outside any subckt), includes (paths as written).
+# A subckt dict: name ports params instances line; an instance dict: name
+# kind (first letter, lower case) nodes model params line.
+proc netlist::parse {text where} {
+    variable known_dots
+    variable known_elements
+    set subckts [dict create]
+    set top {}
+    set includes {}
+    set cur ""
+    foreach item [netlist::logical_lines $text $where] {
+        lassign $item n line
+        set w [netlist::words $line]
+        set head [string tolower [lindex $w 0]]
+        if {[string index $head 0] eq "."} {
+            if {$head ni $known_dots} {
+                util::fail "$where:$n: unknown command '[lindex $w 0]'"
+            }
+            switch -- $head {
+                .subckt {
+                    if {$cur ne ""} {
+                        util::fail "$where:$n: .subckt inside .subckt [dict get $cur name]"
+                    }
+                    if {[llength $w] < 2} {
+                        util::fail "$where:$n: .subckt with no name"
+                    }
+                    set ports {}
+                    set params [dict create]
+                    foreach t [lrange $w 2 end] {
+                        if {[string match *=* $t]} {
+                            lassign [split $t =] k v
+                            if {$k eq "" || $v eq ""} {
+                                util::fail "$where:$n: garbled parameter '$t'"
+                            }
+                            dict set params [string tolower $k] $v
+                        } elseif {[string tolower $t] eq "params:"} {
+                            continue
+                        } else {
+                            if {[dict size $params]} {
+                                util::fail "$where:$n: port '$t' after a parameter"
+                            }
+                            lappend ports $t
+                        }
+                    }
+                    set cur [dict create name [lindex $w 1] ports $ports params $params \
+                                 instances {} line $n]
+                }
+                .ends {
+                    if {$cur eq ""} {
+                        util::fail "$where:$n: .ends with no open .subckt"
+                    }
+                    set key [string tolower [dict get $cur name]]
+                    if {[dict exists $subckts $key]} {
+                        util::fail "$where:$n: subckt [dict get $cur name] defined twice"
+                    }
+                    dict set subckts $key $cur
+                    set cur ""
+                }
+                .include - .inc - .lib {
+                    lappend includes [string trim [lindex $w 1] {"'}]
+                }
+                default {}
+            }
+            continue
+        }
+        set kind [string tolower [string index $head 0]]
+        if {$kind ni $known_elements} {
+            util::fail "$where:$n: cannot parse '$line'"
+        }
+        set inst [netlist::element $kind $w $where $n]
+        if {$cur eq ""} {
+            lappend top $inst
+        } else {
+            dict lappend cur instances $inst
+        }
+    }
+    if {$cur ne ""} {
+        util::fail "$where: subckt [dict get $cur name] (line [dict get $cur line]) has no .ends"
+    }
+    return [dict create subckts $subckts top $top includes $includes file $where]
+}
+
+proc netlist::element {kind w where n} {
+    set name [lindex $w 0]
+    set nodes {}
+    set params [dict create]
+    set rest {}
+    foreach t [lrange $w 1 end] {
+        if {[string match *=* $t]} {
+            lassign [split $t =] k v
+            if {$k eq "" || $v eq ""} {
+                util::fail "$where:$n: garbled parameter '$t'"
+            }
+            dict set params [string tolower $k] $v
+        } else {
+            if {[dict size $params]} {
+                util::fail "$where:$n: '$t' after a parameter"
+            }
+            lappend rest $t
+        }
+    }
+    switch -- $kind {
+        x {
+            if {[llength $rest] < 2} {
+                util::fail "$where:$n: subckt call $name needs nodes and a subckt name"
+            }
+            set nodes [lrange $rest 0 end-1]
+            set model [lindex $rest end]
+        }
+        m {
+            if {[llength $rest] != 5} {
+                util::fail "$where:$n: MOSFET $name needs four nodes and a model"
+            }
+            set nodes [lrange $rest 0 3]
+            set model [lindex $rest 4]
+        }
+        default {
+            # Two-terminal and controlled elements: nodes then value or model.
+            if {[llength $rest] < 3} {
+                util::fail "$where:$n: element $name needs two nodes and a value"
+            }
+            set nodes [lrange $rest 0 1]
+            set model [lrange $rest 2 end]
+        }
+    }
+    return [dict create name $name kind $kind nodes $nodes model $model \
+                params $params line $n]
+}
+
+proc netlist::subckt {nl name} {
+    set key [string tolower $name]
+    if {![dict exists $nl subckts $key]} {
+        util::fail "[dict get $nl file]: no subckt $name"
+    }
+    return [dict get $nl subckts $key]
+}
+
+# Census of leaf kinds under a subckt: leaf kind -> count. A leaf is a
+# MOSFET (by model) or a call of a subckt this netlist does not define (a
+# kit device). Multipliers m= and mult= count.
+proc netlist::census {nl name} {
+    set out [dict create]
+    netlist::census_walk $nl $name 1 out 0
+    return $out
+}
+
+proc netlist::census_walk {nl name mult outVar depth} {
+    upvar 1 $outVar out
+    if {$depth > 64} {
+        util::fail "[dict get $nl file]: hierarchy under $name is deeper than 64 (a loop?)"
+    }
+    foreach inst [dict get [netlist::subckt $nl $name] instances] {
+        set m 1
+        foreach k {m mult} {
+            if {[dict exists $inst params $k]} {
+                set m [expr {$m * [util::real [dict get $inst params $k] "[dict get $nl file]:[dict get $inst line]: $k"]}]
+            }
+        }
+        set kind [dict get $inst kind]
+        set model [dict get $inst model]
+        if {$kind eq "x" && [dict exists $nl subckts [string tolower $model]]} {
+            netlist::census_walk $nl $model [expr {$mult * $m}] out [expr {$depth + 1}]
+        } elseif {$kind in {x m}} {
+            dict incr out $model 0
+            dict set out $model [expr {[dict get $out $model] + $mult * $m}]
+        }
+    }
+}

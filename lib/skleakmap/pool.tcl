@@ -1,0 +1,126 @@
+# pool.tcl - thin job control: N workers, each with its own run folder, a
+# job list, results by job id. Limits are counts (workers, retries = 0);
+# nothing is timed out. The job list can also be written one command a line
+# for GNU parallel.
+
+namespace eval pool {
+    variable state
+}
+
+# Workers: the core count, bounded by free memory over the job's estimate.
+proc pool::workers {{mb_per_job 400}} {
+    set cores [util::cores]
+    set bymem [expr {max(1, [util::mem_available_mb] / $mb_per_job)}]
+    return [expr {min($cores, $bymem)}]
+}
+
+# jobs: list of dicts with id, files (name -> text, written into the
+# worker's folder before the start) and argv (the command; each word @DIR@
+# becomes the worker's folder).
+# Returns a dict id -> {exit code output text dir folder}.
+proc pool::run {jobs workers rundir {label jobs}} {
+    variable state
+    if {$workers < 1} {
+        util::fail "pool: $workers workers"
+    }
+    set ids {}
+    foreach j $jobs {
+        set id [dict get $j id]
+        if {$id in $ids} {
+            util::fail "pool: job id $id given twice"
+        }
+        lappend ids $id
+    }
+    array unset state
+    set state(queue) $jobs
+    set state(results) [dict create]
+    set state(running) 0
+    set state(done) 0
+    set state(total) [llength $jobs]
+    set state(label) $label
+    set state(free) {}
+    for {set w 0} {$w < min($workers, max(1, [llength $jobs]))} {incr w} {
+        set dir [file join $rundir w$w]
+        file mkdir $dir
+        lappend state(free) $dir
+    }
+    pool::fill
+    while {$state(running) > 0} {
+        vwait pool::state(running)
+    }
+    return $state(results)
+}
+
+proc pool::fill {} {
+    variable state
+    while {[llength $state(queue)] && [llength $state(free)]} {
+        set job [lindex $state(queue) 0]
+        set state(queue) [lrange $state(queue) 1 end]
+        set dir [lindex $state(free) 0]
+        set state(free) [lrange $state(free) 1 end]
+        pool::start $job $dir
+    }
+}
+
+proc pool::start {job dir} {
+    variable state
+    set id [dict get $job id]
+    if {[dict exists $job files]} {
+        dict for {name text} [dict get $job files] {
+            util::write_file [file join $dir $name] $text
+        }
+    }
+    set argv [lmap w [dict get $job argv] {string map [list @DIR@ $dir] $w}]
+    if {[catch {open "|[list {*}$argv] 2>@1" r} ch]} {
+        dict set state(results) $id [dict create exit -1 output "cannot start: $ch" dir $dir]
+        incr state(done)
+        lappend state(free) $dir
+        pool::fill
+        return
+    }
+    fconfigure $ch -blocking 0 -translation auto
+    set state(out,$id) ""
+    incr state(running)
+    fileevent $ch readable [list pool::readable $ch $id $dir]
+}
+
+proc pool::readable {ch id dir} {
+    variable state
+    append state(out,$id) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set code 0
+    if {[catch {close $ch} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} {
+            set code [lindex $ec 2]
+        } elseif {[lindex $ec 0] eq "CHILDKILLED"} {
+            set code -1
+            append state(out,$id) "\nkilled by [lindex $ec 2]"
+        } else {
+            set code -1
+            append state(out,$id) "\n$msg"
+        }
+    }
+    util::write_file [file join $dir $id.log] $state(out,$id)
+    dict set state(results) $id [dict create exit $code output $state(out,$id) dir $dir]
+    unset state(out,$id)
+    incr state(done)
+    puts stderr "skleakmap: $state(label): $state(done) of $state(total) done"
+    lappend state(free) $dir
+    pool::fill
+    incr state(running) -1
+}
+
+# The job list as GNU parallel input: one shell command a line.
+proc pool::parallel_lines {jobs rundir} {
+    set out {}
+    foreach j $jobs {
+        set dir [file join $rundir [dict get $j id]]
+        set argv [lmap w [dict get $j argv] {string map [list @DIR@ $dir] $w}]
+        lappend out [join [lmap w $argv {
+            if {[regexp {^[A-Za-z0-9_./=+:-]+$} $w]} { set w } else { format '%s' [string map {' '\\''} $w] }
+        }] " "]
+    }
+    return [join $out \n]
+}
