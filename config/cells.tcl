@@ -5,7 +5,7 @@
 # back against direct runs through the same simulator, netlist and gmin:
 # what may differ is the 7-digit rounding of the file (5e-5%) and the op
 # solution of another deck (seen: under 5e-5% in run
-# compare-liberty-20261222T1802Z); a factor of 2 or 1000, or two swapped
+# compare-liberty-20261222T184912Z-vm); a factor of 2 or 1000, or two swapped
 # states that differ by more than 0.1%, fail it.
 dict create \
     kit sky130A \

@@ -76,6 +76,15 @@ proc characterise::cell_view {views cell} {
             }
         }
     }
+    # A function over anything but the input pins (a flop's IQ) belongs to a
+    # cell with stored state, which needs one deck per stored state.
+    dict for {pin f} $functions {
+        foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_\[\]]*} $f] {
+            if {$name ni $inputs} {
+                util::fail "$cell: output $pin function '$f' names $name, which is no input pin; cells with stored state are not built yet"
+            }
+        }
+    }
     # The views must agree on the pins: SPICE ports against Liberty pins.
     set lib_pins [lsort [concat [dict keys [dict get $info pg_pins]] [dict keys [dict get $info pins]]]]
     if {[lsort $ports] ne $lib_pins} {

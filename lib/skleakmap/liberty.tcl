@@ -18,9 +18,11 @@ namespace eval liberty {
 
 # Tokens of a Liberty text with their offsets: {token offset} pairs.
 # Comments are dropped, a backslash-newline is white space; any character
-# that fits no token is refused, naming the line.
-proc liberty::tokens {text where} {
-    set clean [regsub -all {\\\r?\n} $text "  "]
+# that fits no token is refused, naming the line (base_line: the lines of
+# the file before the text, for a cell read alone).
+proc liberty::tokens {text where {base_line 0}} {
+    # the newline stays, so that later lines keep their numbers
+    set clean [regsub -all {\\(\r?\n)} $text { \1}]
     # Blank out comments, keeping offsets (so line numbers stay right).
     set offs [regexp -all -inline -indices {/\*.*?\*/} $clean]
     foreach pair [lreverse $offs] {
@@ -30,7 +32,7 @@ proc liberty::tokens {text where} {
     }
     if {[string first "/*" $clean] >= 0} {
         set at [string first "/*" $clean]
-        util::fail "$where:[liberty::line_of $clean $at]: comment with no end"
+        util::fail "$where:[expr {[liberty::line_of $clean $at] + $base_line}]: comment with no end"
     }
     set re {"(?:[^"\\]|\\.)*"|[A-Za-z0-9_.+\-!&|^*'\[\]<>$/%~=]+|[{}():;,]}
     set out {}
@@ -41,7 +43,7 @@ proc liberty::tokens {text where} {
         set gap [string range $clean $last [expr {$a - 1}]]
         if {[string trim $gap] ne ""} {
             incr line [regexp -all {\n} [string range $gap 0 [string first [string index [string trim $gap] 0] $gap]]]
-            util::fail "$where:$line: garbled text '[string range [string trim $gap] 0 20]'"
+            util::fail "$where:[expr {$line + $base_line}]: garbled text '[string range [string trim $gap] 0 20]'"
         }
         incr line [regexp -all {\n} $gap]
         set tok [string range $clean $a $b]
@@ -51,7 +53,7 @@ proc liberty::tokens {text where} {
     }
     set gap [string range $clean $last end]
     if {[string trim $gap] ne ""} {
-        util::fail "$where:$line: garbled text at the end '[string range [string trim $gap] 0 20]'"
+        util::fail "$where:[expr {$line + $base_line}]: garbled text at the end '[string range [string trim $gap] 0 20]'"
     }
     return [list $out $clean]
 }
@@ -194,7 +196,7 @@ proc liberty::read_cell {path cell} {
     }
     set chunk [string range $text $start $end]
     set base [expr {[liberty::line_of $text $start] - 1}]
-    lassign [liberty::tokens $chunk $path] toks clean
+    lassign [liberty::tokens $chunk $path $base] toks clean
     lassign [liberty::parse_items $toks 0 $clean $path $base] items pos
     set groups [liberty::items $items group]
     if {![llength $groups] || [lindex $groups 0 1] ne "cell"} {

@@ -72,24 +72,11 @@ proc netlist::parse {text where} {
                     if {[llength $w] < 2} {
                         util::fail "$where:$n: .subckt with no name"
                     }
-                    set ports {}
-                    set params [dict create]
-                    foreach t [lrange $w 2 end] {
-                        if {[string match *=* $t]} {
-                            lassign [split $t =] k v
-                            if {$k eq "" || $v eq ""} {
-                                util::fail "$where:$n: garbled parameter '$t'"
-                            }
-                            dict set params [string tolower $k] $v
-                        } elseif {[string tolower $t] eq "params:"} {
-                            continue
-                        } else {
-                            if {[dict size $params]} {
-                                util::fail "$where:$n: port '$t' after a parameter"
-                            }
-                            lappend ports $t
-                        }
-                    }
+                    set rest [lmap t [lrange $w 2 end] {
+                        if {[string tolower $t] eq "params:"} continue
+                        set t
+                    }]
+                    lassign [netlist::split_params $rest $where $n] ports params
                     set cur [dict create name [lindex $w 1] ports $ports params $params \
                                  instances {} line $n]
                 }
@@ -128,12 +115,12 @@ proc netlist::parse {text where} {
     return [dict create subckts $subckts top $top includes $includes file $where]
 }
 
-proc netlist::element {kind w where n} {
-    set name [lindex $w 0]
-    set nodes {}
+# Words of a line as {positional params}: name=value words give the params
+# (names in lower case); a positional word after a parameter is refused.
+proc netlist::split_params {words where n} {
+    set pos {}
     set params [dict create]
-    set rest {}
-    foreach t [lrange $w 1 end] {
+    foreach t $words {
         if {[string match *=* $t]} {
             lassign [split $t =] k v
             if {$k eq "" || $v eq ""} {
@@ -144,9 +131,16 @@ proc netlist::element {kind w where n} {
             if {[dict size $params]} {
                 util::fail "$where:$n: '$t' after a parameter"
             }
-            lappend rest $t
+            lappend pos $t
         }
     }
+    return [list $pos $params]
+}
+
+proc netlist::element {kind w where n} {
+    set name [lindex $w 0]
+    set nodes {}
+    lassign [netlist::split_params [lrange $w 1 end] $where $n] rest params
     switch -- $kind {
         x {
             if {[llength $rest] < 2} {
@@ -209,8 +203,9 @@ proc netlist::census_walk {nl name mult outVar depth} {
         if {$kind eq "x" && [dict exists $nl subckts [string tolower $model]]} {
             netlist::census_walk $nl $model [expr {$mult * $m}] out [expr {$depth + 1}]
         } elseif {$kind in {x m}} {
-            dict incr out $model 0
-            dict set out $model [expr {[dict get $out $model] + $mult * $m}]
+            # counts stay numbers (m= may be written 2 or 2.0), never dict incr
+            set have [expr {[dict exists $out $model] ? [dict get $out $model] : 0}]
+            dict set out $model [expr {$have + $mult * $m}]
         }
     }
 }

@@ -170,8 +170,9 @@ proc run::compare_liberty {cfg opts} {
         return 1
     }
     if {![llength [dict get $r rows]]} {
-        puts "LIBERTY-DIRECT NOTHING TO JUDGE $lib: [dict get $r cells] cells"
-        return 0
+        # nothing read back is nothing checked: never a pass
+        puts "LIBERTY-DIRECT FAIL $lib: no leakage state to judge ([dict get $r cells] cells)"
+        return 1
     }
     puts "LIBERTY-DIRECT PASS $lib: [llength [dict get $r rows]] states"
     return 0
@@ -254,6 +255,13 @@ proc run::compare_a5 {cfg opts} {
             continue
         }
         puts [format "pass %-28s A5 median %.1f%%: left out and listed in %s" $c $m $pending_path]
+    }
+    # A gate that judges no written cell has decided nothing, and an
+    # undecided gate is never a pass: with every cell left out, A5 fails
+    # until a written cell meets it (issue 7, case 5, on A4; the same holds
+    # for A5).
+    if {![dict size $written]} {
+        lappend fails "A5 judged no written cell: [run::written_path $cfg] holds none, so the gate is undecided"
     }
     foreach f $fails { puts "FAIL $f" }
     if {[llength $fails]} {

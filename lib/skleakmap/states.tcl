@@ -47,7 +47,7 @@ proc states::parse_when {text} {
         util::fail "empty when string"
     }
     set out [dict create]
-    foreach lit [split [regsub -all {\s*[&*]\s*} $t &] &] {
+    foreach lit [split [regsub -all {\s*[&*]\s*} $t {\&}] &] {
         set lit [string trim $lit]
         if {[regexp {^!\s*([A-Za-z_][A-Za-z0-9_\[\]]*)$} $lit -> pin]} {
             set val 0

@@ -33,9 +33,20 @@ proc util::write_file {path text} {
     return $path
 }
 
+# Every member a finite number, or the tool's refusal naming the first that
+# is not (a statistic over inf or nan is no figure).
+proc util::finite_list {values what} {
+    foreach v $values {
+        if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+            util::fail "$what of a list holding '$v', which is not a finite number"
+        }
+    }
+}
+
 # Median of a non-empty list of numbers; the mean of the two middle values
 # for an even count.
 proc util::median {values} {
+    util::finite_list $values median
     set n [llength $values]
     if {$n == 0} {
         util::fail "median of an empty list"
@@ -48,6 +59,7 @@ proc util::median {values} {
 }
 
 proc util::mean {values} {
+    util::finite_list $values mean
     set n [llength $values]
     if {$n == 0} {
         util::fail "mean of an empty list"

@@ -1,0 +1,60 @@
+Design review: cases of the second reading
+==========================================
+
+The second review of the plan (issue 7) read the plan and the
+specification; it ran nothing. Each case that holds for the plan is
+entered here briefly, with what the project does about it. The first
+review's findings and their answers are in docs/review.md.
+
+1. Die-wide threshold shifts are missing
+   The plan splits only the length variation into a die-wide (D2D) and a
+   within-die (WID) part; every threshold shift is drawn per device. A
+   shift common to a whole die, such as the kit's process statistics give
+   per device family, then has no place, and since the estimator and its
+   Monte Carlo reference share the omission, A2 and A7 cannot see it. A
+   common 10 mV shift against n kT/q of about 36 mV moves subthreshold
+   leakage by roughly 28%, where independent shifts average out.
+   Holds for the plan. Not built yet: the variation part (issue 3) is to
+   carry a common threshold shift per family in the D2D draw and in the
+   conditional means, and one tile's total sigma is to be set beside the
+   kit's own mc sampling. Pending row brief:d2d-vt.
+
+2. A disabled three-state output's pull-down leakage goes uncounted
+   With ebufn_4 disabled and Z held at VDD, the off pull-down leaks from
+   the source that holds Z, not from a supply pin; counting supply pins
+   only drops it from the mean. A short run (enable off, A low, tt, 25 C,
+   gmin 1e-17) showed the Z source delivering 0.46 pA at Z = VDD and
+   sinking 6.05 pA at Z = 0, so the current is there to count.
+   Holds for the plan. Not built yet: ebufn_4 is refused by the
+   characteriser for now; its rule (the Z source's delivered current
+   added at Z = VDD, in the direct runs too) is in pending row
+   brief:ebufn_4.
+
+3. Macro sigma spreads the periphery over the array
+   One rectangle with one random gate per site puts the periphery's
+   leakage, nearly all of the standby figure, evenly over the outline; for
+   a short correlation range the WID variance then comes out too small by
+   about the ratio of the outline to the leaking area. No acceptance item
+   looks at this.
+   Holds for the plan. Not built yet (needs the estimator and the macro);
+   pending row brief:macro-regions.
+
+4. Known differences between cells counted as variation
+   The paper's diagonal term uses the spread of mean leakage across kinds
+   and states, which is not random once the netlist and its states are
+   known; on a mixed block the estimate of sigma comes out high (the case
+   gives 64 pA against 50 pA).
+   Holds for the plan. Not built yet (UC2 block); pending row
+   brief:block-diagonal.
+
+5. A kit-median gate passes on an empty set
+   Leaving out every cell or macro that misses a kit-median gate and then
+   computing the gate on what is written lets the gate compare nothing and
+   pass. A gate that compared nothing has decided nothing, and an undecided
+   check is never a pass.
+   Holds, and it held for A5 already: all four cells of the first issue
+   miss A5 (run cells-20261222T184821Z-vm) and were left out.
+   `bin/skleakmap compare a5` now fails when the written library holds no
+   cell, and `bin/skleakmap compare liberty` fails on a library with no
+   leakage state, so CI is red until a written cell meets A5. The rule for
+   A4 is in pending row brief:a4.

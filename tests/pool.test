@@ -1,0 +1,36 @@
+# pool.test - lib/skleakmap/pool.tcl: jobs in worker folders, results by
+# job id with exit code and output, and the GNU parallel job list.
+
+source [file join [file dirname [info script]] common.tcl]
+
+test pool-1.1 {run: exit codes and output by job id, files written into the worker folder} -setup {
+    set d [makeDirectory pool_run]
+} -body {
+    set jobs [list \
+        [dict create id ok files {in.txt hello} argv {sh -c "cat @DIR@/in.txt"}] \
+        [dict create id bad argv {sh -c "echo out; exit 3"}]]
+    set r [pool::run $jobs 2 $d pool.test]
+    list [dict get $r ok exit] [string trim [dict get $r ok output]] \
+         [dict get $r bad exit] [string trim [dict get $r bad output]]
+} -cleanup {
+    removeDirectory pool_run
+} -result {0 hello 3 out}
+
+test pool-1.2 {run: a job id given twice is refused} -setup {
+    set d [makeDirectory pool_twice]
+} -body {
+    pool::run [list [dict create id a argv true] [dict create id a argv true]] 1 $d pool.test
+} -cleanup {
+    removeDirectory pool_twice
+} -returnCodes error -errorCode SKLEAKMAP -result {pool: job id a given twice}
+
+test pool-1.3 {run: no workers is refused} -body {
+    pool::run [list [dict create id a argv true]] 0 /nonexistent pool.test
+} -returnCodes error -errorCode SKLEAKMAP -result {pool: 0 workers}
+
+test pool-2.1 {parallel_lines: one command a line, words quoted where the shell needs it} -body {
+    pool::parallel_lines [list [dict create id c1 argv [ngspice::argv c1.sp]] \
+        [dict create id c2 argv {echo "a b" it's}]] /run
+} -result "env -C /run/c1 OMP_NUM_THREADS=1 ngspice -b c1.sp\necho 'a b' 'it'\\''s'"
+
+cleanupTests

@@ -1,0 +1,81 @@
+# util.test - lib/skleakmap/util.tcl: median, mean, the reading of a number
+# as ngspice or a file prints it, and file reading.
+
+source [file join [file dirname [info script]] common.tcl]
+
+test util-1.1 {median: odd count, given unsorted in both orders} -body {
+    list [util::median {3.0 1.0 2.0}] [util::median {2.0 1.0 3.0}]
+} -result {2.0 2.0}
+
+test util-1.2 {median: even count is the mean of the two middle values, both orders} -body {
+    list [util::median {4.0 1.0 3.0 2.0}] [util::median {2.0 3.0 1.0 4.0}]
+} -result {2.5 2.5}
+
+test util-1.3 {median: one value} -body {
+    util::median {7.5}
+} -result 7.5
+
+test util-1.4 {median: an empty list is refused} -body {
+    util::median {}
+} -returnCodes error -errorCode SKLEAKMAP -result {median of an empty list}
+
+test util-1.5 {median: nan fails} -body {
+    util::median {1.0 nan 3.0}
+} -returnCodes error -match glob -result *
+
+test util-1.6 {median: inf fails} -body {
+    util::median {1.0 inf 3.0}
+} -returnCodes error -match glob -result *
+
+test util-1.7 {median: a word fails} -body {
+    util::median {1.0 abc 3.0}
+} -returnCodes error -match glob -result *
+
+test util-2.1 {mean: odd and even counts} -body {
+    list [util::mean {1.0 2.0 6.0}] [util::mean {1.0 2.0}]
+} -result {3.0 1.5}
+
+test util-2.2 {mean: an empty list is refused} -body {
+    util::mean {}
+} -returnCodes error -errorCode SKLEAKMAP -result {mean of an empty list}
+
+test util-2.3 {mean: nan fails} -body {
+    util::mean {1.0 nan}
+} -returnCodes error -match glob -result *
+
+test util-2.4 {mean: inf fails} -body {
+    util::mean {1.0 inf}
+} -returnCodes error -match glob -result *
+
+test util-2.5 {mean: a word fails} -body {
+    util::mean {1.0 abc}
+} -returnCodes error -match glob -result *
+
+test util-3.1 {real: numbers as ngspice prints them} -body {
+    list [util::real 9.0000000000e-10 x] [util::real -0.0000000000e+00 x] [util::real 25 x]
+} -result {9e-10 -0.0 25.0}
+
+test util-3.2 {real: nan, -nan, inf, -inf, an empty string and a word are refused} -body {
+    lmap t {nan -nan NaN inf -inf Inf "" 1.8V abc} {
+        list [catch {util::real $t where} m] [lindex $::errorCode 0]
+    }
+} -result [lrepeat 9 {1 SKLEAKMAP}]
+
+test util-3.3 {real: the message names where the number came from} -body {
+    util::real nan "run.sp: p0_isup_vpwr_a"
+} -returnCodes error -errorCode SKLEAKMAP -result {run.sp: p0_isup_vpwr_a: 'nan' is not a finite number}
+
+test util-4.1 {read_file: a missing file fails naming it} -body {
+    util::read_file /nonexistent/skleakmap/file.txt
+} -returnCodes error -errorCode SKLEAKMAP -result {file not found: /nonexistent/skleakmap/file.txt}
+
+test util-4.2 {write_file and read_file: a round trip in the temp folder} -setup {
+    set d [makeDirectory util_rw]
+} -body {
+    util::write_file [file join $d sub f.txt] "a\nb\n"
+    util::read_file [file join $d sub f.txt]
+} -cleanup {
+    removeDirectory util_rw
+} -result "a\nb\n"
+
+cleanupTests

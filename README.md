@@ -1,0 +1,100 @@
+# skleakmap
+
+skleakmap characterises leakage for the sky130 process kit from its own
+ngspice runs. It drives ngspice 45 in batch with decks filled from the
+templates in decks/, measures the power out of every supply source of a
+cell in each input state, and writes a Liberty file whose `leakage_power`
+groups (one per state, with `when`, `value` and `related_pg_pin`) OpenSTA
+and Yosys read. Its header (units, `operating_conditions`, `nom_*`,
+`voltage_map`, pg_pin names) is read from the kit's own Liberty of the
+corner. The plan goes on to an SRAM macro Liberty with a mean and a sigma
+of leakage under process variation (the random-gate estimator with
+within-die correlation) and early leakage estimates for logic blocks; what
+is not built yet is listed, row by row, in signoff/pending.
+
+## Two commands
+
+On a fresh Debian machine with the sky130A kit under `$PDK_ROOT` (default
+/opt/pdk), ngspice 45 and `signoff` on the PATH:
+
+    bin/setup && bin/skleakmap cells        # the main job: default cells, tt_025C_1v80
+    bin/setup && tclsh tests/all.tcl        # the tests
+
+`bin/setup` installs the Debian packages it needs (tcl, tcllib) with
+apt-get and checks tclsh 8.6, ngspice 45, the kit and `signoff`; it stops
+with a message naming what is missing.
+
+CI is `.ci/run`: set-up, the tests, the main job, the project's own checks,
+`signoff run` on each signoff/*.toml, then it prints signoff/pending.
+
+## Tools the project needs
+
+- tclsh 8.6 with tcltest and tcllib (Debian packages `tcl`, `tcllib`).
+- ngspice 45 (the batch simulator of every figure).
+- the sky130A process kit (`$PDK_ROOT/sky130A`).
+- `signoff`, the project's sign-off command (`signoff help`). Its last
+  line is the verdict: only a last line of **SIGNOFF PASS** is signed off.
+  SIGNOFF OPEN means that everything that failed stands in signoff/pending;
+  it is not a sign-off.
+
+## The main job: `bin/skleakmap cells`
+
+    bin/skleakmap cells [CELL ...] [--corner tt_025C_1v80] [--publish]
+
+For each cell of config/cells.tcl (sky130_fd_sc_hd__clkinv_8, a2bb2o_1,
+mux2i_2, fa_1) at corner tt_025C_1v80 (model section tt of
+libs.tech/combined, 1.80 V, 25 C), from the kit's own SPICE netlist:
+
+1. gmin study: every input state at gmin 1e-12 ... 1e-18 and at -40, 25
+   and 125 C; the chosen gmin is the largest where a tenfold decrease moves
+   every state of every cell by under 0.5%.
+2. characterisation at the chosen gmin: one deck per cell with every input
+   state (inputs changed by `alter`), one ngspice process with one thread
+   per deck, one run folder per worker, a pool sized to the cores. Each
+   output is checked against the rail its Liberty function gives.
+3. A5: per-state error against the kit's shipped `when` groups; a cell
+   whose median error misses 25% is left out of the written library and
+   stands in signoff/pending with its figure.
+
+Outputs go to build/cells/tt_025C_1v80/: the written Liberty (cells that
+meet A5), the candidate Liberty (every cell, not released), the gmin study
+and A5 reports, and one error histogram (SVG) per cell. `--publish`
+copies the written Liberty to liberty/ and the reports to reports/.
+
+The project's own checks:
+
+    bin/skleakmap compare liberty [--lib FILE]   # the file read back against direct ngspice runs
+    bin/skleakmap compare a5                     # A5 on what is written; left-out cells listed in pending
+    bin/skleakmap compare gmin                   # the study's gmin is signoff's [spice] option
+
+## Results so far (run cells-20261222T184821Z-vm)
+
+- gmin: 1e-17 (reports/gmin_study_tt_025C_1v80.md).
+- A5 median |error| against the kit's `when` groups: clkinv_8 166.2%,
+  a2bb2o_1 58.1%, mux2i_2 37.9%, fa_1 28.6% (reports/a5_tt_025C_1v80.md).
+  All four miss 25%, so the written library
+  (liberty/skleakmap_sky130_fd_sc_hd__tt_025C_1v80.lib) holds no cell yet;
+  each cell stands in signoff/pending with its figure. The kit's numbers are
+  not SPICE figures of these netlists by this simulator, and nothing is
+  tuned toward them. A gate that judges no written cell is undecided, which
+  is never a pass: `bin/skleakmap compare a5` fails, and so does CI, until
+  a written cell meets A5 (doc/design_review.rst, case 5).
+- The candidate library (all four cells, 34 states) read back against
+  direct runs: every state within 0.1%
+  (reports/liberty_skleakmap_sky130_fd_sc_hd__tt_025C_1v80.candidate.md,
+  run compare-liberty-20261222T184912Z-vm); signoff/hd_cells_candidate.toml
+  signs it off with fault F5 planted.
+
+## Layout
+
+    bin/skleakmap       command line, one verb per job
+    bin/setup           installs and checks what the project needs
+    lib/skleakmap/      the Tcl package, one file per part
+    decks/              SPICE deck templates, filled by deck.tcl and compare.tcl
+    config/             settings as Tcl dicts
+    liberty/ reports/   committed samples and short reports, each naming its run
+    signoff/            signoff configurations and signoff/pending
+    tests/              tcltest files, fixtures, faults/*.patch, misses.txt
+    docs/review.md      the design-review findings and what answers each
+    doc/design_review.rst  the cases of the second review that hold for the plan
+    build/              not committed: run folders, decks, logs
