@@ -1,0 +1,22 @@
+# Settings of the variation and estimator parts (issue "The random-gate
+# estimator and the kit's variation statistics"), as a Tcl dict.
+#
+# Assumptions, each the project's own (the kit gives no split and no
+# correlation length; see the sensitivity table in reports/estimator.md):
+#   d2d_share  the die-to-die share of the variance of L (default 0.5);
+#   dmax_um    the range of the spherical within-die correlation of L.
+dict create \
+    kit sky130A \
+    corner tt_025C_1v80 \
+    bitcell [dict create \
+        library sky130_sram_macros \
+        netlist sky130_sram_1kbyte_1rw1r_8x1024_8.spice \
+        subckt sky130_fd_bd_sram__openram_dp_cell \
+        supply VDD ground GND \
+        bitlines {BL0 BR0 BL1 BR1} wordlines {WL0 WL1} \
+        stored {Q Q_bar}] \
+    d2d_share 0.5 \
+    dmax_um 100.0 \
+    mc_samples 200 \
+    mc_copies_per_deck 50 \
+    mc_seed 20261222

@@ -1,0 +1,171 @@
+# bitcell.tcl - the SRAM bitcell's leakage per stored state from the kit's
+# own netlist: one deck per stored state (design-review finding 1), K copies
+# of the cell per deck, each with its own sources (finding 10), the stored
+# nodes set by nodesets and checked against their intended rails after the
+# op.
+#
+# Bias of the cell figure: wordlines at 0 V, bitlines held at VDD (the
+# precharged state); the power of a copy is the sum of V x I over its VDD
+# and bitline sources, so the access devices' leakage is counted. The
+# macro's in-situ figures with floating bitlines (finding 3) are the macro
+# issue's.
+
+namespace eval bitcell {}
+
+# The bitcell as the decks need it: cfg holds library (the kit's folder
+# under libs.ref), netlist (file under its spice/), subckt, supply, ground,
+# bitlines, wordlines, stored nodes {Q Q_bar}.
+proc bitcell::view {kit cfg} {
+    set path [file join [dict get $kit path] libs.ref [dict get $cfg library] spice [dict get $cfg netlist]]
+    if {![file exists $path]} {
+        util::fail "bitcell netlist not found: $path"
+    }
+    set nl [characterise::netlist_of $path]
+    set sub [netlist::subckt $nl [dict get $cfg subckt]]
+    set ports [dict get $sub ports]
+    foreach p [concat [list [dict get $cfg supply] [dict get $cfg ground]] [dict get $cfg bitlines] [dict get $cfg wordlines]] {
+        if {$p ni $ports} {
+            util::fail "$path: [dict get $cfg subckt] has no port $p (ports: $ports)"
+        }
+    }
+    set nodes {}
+    foreach inst [dict get $sub instances] {
+        lappend nodes {*}[dict get $inst nodes]
+    }
+    foreach n [dict get $cfg stored] {
+        if {$n ni $nodes} {
+            util::fail "$path: [dict get $cfg subckt] has no node $n"
+        }
+    }
+    return [dict merge $cfg [dict create path $path ports $ports instances [dict get $sub instances]]]
+}
+
+# The stored states: q0 (Q low) and q1 (Q high); dict node -> 0|1.
+proc bitcell::states {view} {
+    lassign [dict get $view stored] q qb
+    return [dict create q0 [dict create $q 0 $qb 1] q1 [dict create $q 1 $qb 0]]
+}
+
+# Port levels of a copy: supply and bitlines at VDD, wordlines and ground 0.
+proc bitcell::port_level {view port vdd} {
+    if {$port eq [dict get $view supply] || $port in [dict get $view bitlines]} {
+        return $vdd
+    }
+    return 0.0
+}
+
+# The deck of one stored state over copies. copies: list of dicts with id
+# (lower-case name) and subckt (the kit's cell, or a shifted copy whose
+# definition is in defs and keeps the stored node names). Returns
+# {text expected_names}.
+proc bitcell::deck {view copies state setup defs} {
+    set vdd [dict get $setup vdd_v]
+    set levels [dict get [bitcell::states $view] $state]
+    set lines {}
+    set prints {}
+    set names {}
+    foreach c $copies {
+        set k [dict get $c id]
+        if {![regexp {^[a-z][a-z0-9_]*$} $k]} {
+            util::fail "bitcell copy id '$k' is not a lower-case name"
+        }
+        set conn {}
+        foreach p [dict get $view ports] {
+            if {$p eq [dict get $view ground]} {
+                lappend conn 0
+                continue
+            }
+            set node "[deck::id $p]_$k"
+            lappend conn $node
+            lappend lines "v[deck::id $p]_$k $node 0 dc [format %.6g [bitcell::port_level $view $p $vdd]]"
+            set n "${k}_isup_[deck::id $p]_a"
+            lappend prints "let $n = -i(v[deck::id $p]_$k)"
+            lappend names $n
+        }
+        lappend lines "x$k [join $conn { }] [dict get $c subckt]"
+        set ns {}
+        dict for {node bit} $levels {
+            lappend ns "v(x$k.[string tolower $node])=[format %.6g [expr {$bit ? $vdd : 0.0}]]"
+            set n "${k}_v_[deck::id $node]_v"
+            lappend prints "let $n = v(x$k.[string tolower $node])"
+            lappend names $n
+        }
+        lappend lines ".nodeset [join $ns { }]"
+    }
+    # print in groups, so that no line grows past ngspice's line buffer
+    set out {}
+    for {set i 0} {$i < [llength $prints]} {incr i 20} {
+        set chunk [lrange $prints $i [expr {$i + 19}]]
+        lappend out {*}$chunk
+        lappend out "print [join [lmap l $chunk {lindex $l 1}] { }]"
+    }
+    set text [deck::fill [deck::template bitcell.sp] [list \
+        @TITLE@ [dict get $setup title] \
+        @RUN@ [dict get $setup run] \
+        @STATE@ $state \
+        @MODEL_LIB@ [dict get $setup model_lib] \
+        @SECTION@ [dict get $setup section] \
+        @NETLIST@ [dict get $view path] \
+        @GMIN@ [format %.6g [dict get $setup gmin]] \
+        @TEMP_C@ [format %.6g [dict get $setup temp_c]] \
+        @DEFS@ $defs \
+        @COPIES@ [join $lines \n] \
+        @PRINTS@ [join $out \n]]]
+    return [list $text $names]
+}
+
+# Figures of each copy from a deck's printed values: p_w and the stored
+# nodes, each node checked against its intended rail (within 10% of VDD);
+# a copy on the wrong rail fails the deck, naming it.
+proc bitcell::results {view copies state vals vdd where} {
+    set levels [dict get [bitcell::states $view] $state]
+    set out [dict create]
+    foreach c $copies {
+        set k [dict get $c id]
+        set p_w 0.0
+        foreach p [dict get $view ports] {
+            if {$p eq [dict get $view ground]} continue
+            set v [bitcell::port_level $view $p $vdd]
+            set p_w [expr {$p_w + $v * [dict get $vals "${k}_isup_[deck::id $p]_a"]}]
+        }
+        dict for {node bit} $levels {
+            set v [dict get $vals "${k}_v_[deck::id $node]_v"]
+            if {abs($v - $bit * $vdd) > 0.1 * $vdd} {
+                util::fail "$where: copy $k state $state: stored node $node is at [format %.4g $v] V, not at its rail ([expr {$bit ? $vdd : 0}] V)"
+            }
+        }
+        if {!($p_w > 0.0)} {
+            util::fail "$where: copy $k state $state: power [format %.4g $p_w] W is not above zero"
+        }
+        dict set out $k $p_w
+    }
+    return $out
+}
+
+# Run a list of decks, each {id state copies defs}; returns
+# id -> copy -> p_w.
+proc bitcell::run {kit view corner gmin decks rundir run_id label} {
+    set setup [dict create model_lib [dict get $kit model_lib] section [dict get $corner process] \
+                   vdd_v [dict get $corner vdd_v] temp_c [dict get $corner temp_c] gmin $gmin run $run_id]
+    set spinit [ngspice::spiceinit [kit::spinit_lines $kit]]
+    set jobs {}
+    set expect [dict create]
+    foreach d $decks {
+        lassign $d id state copies defs
+        dict set setup title "[dict get $view subckt] $state, [llength $copies] copies"
+        lassign [bitcell::deck $view $copies $state $setup $defs] text names
+        dict set expect $id $names
+        lappend jobs [dict create id $id argv [ngspice::argv $id.sp] \
+                          files [dict create .spiceinit $spinit $id.sp $text]]
+    }
+    set res [pool::run $jobs [pool::workers] $rundir $label]
+    set out [dict create]
+    foreach d $decks {
+        lassign $d id state copies defs
+        set r [dict get $res $id]
+        set where "[dict get $r dir]/$id.sp"
+        set vals [ngspice::parse [dict get $r output] [dict get $r exit] [dict get $expect $id] $where]
+        dict set out $id [bitcell::results $view $copies $state $vals [dict get $corner vdd_v] $where]
+    }
+    return $out
+}

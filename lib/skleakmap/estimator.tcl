@@ -1,0 +1,1018 @@
+# estimator.tcl - the random-gate (RG) estimator of full-chip leakage of
+# "Modeling and Estimation of Full-Chip Leakage Current Considering
+# Within-Die Correlation" (DAC 2007; "the paper" below), sections 2.1 to 3.2,
+# as architecture.md section 4 ("estimator", "leakage model", "variation")
+# and design-review finding 12 describe it. Pure Tcl, no ngspice.
+#
+# Parts of this file:
+#   quadrature rules    Gauss-Hermite and Gauss-Legendre by Newton's method
+#   fitted form         moments of X = a exp(b dL + c dL^2) (paper sec. 2.1.2)
+#   random gate         mu_XI, E[X_I^2], sigma_XI^2 (eq. 7, 8)
+#   C(rho)              covariance of the mixed conditional mean (eq. 9-11),
+#                       tabulated on a rho grid and interpolated
+#   correlation         rho_wd (spherical) and rho_L (D2D + WID)
+#   three forms         O(n) sum (eq. 17), double integral (eq. 19-20),
+#                       polar single integral (eq. 21-26)
+#   estimate            config dict -> mean and sigma by each form
+#   checks              A3, the hand-worked cases, timing
+#
+# Lengths are in um (site pitch, W, H, Dmax); dL is in whatever unit the
+# fitted (a b c) or the conditional-mean commands use, with sigma_L in the
+# same unit; leakage X in whatever unit mu and sigma use (A or W).
+
+namespace eval estimator {
+    # Gauss-Hermite order of the C(rho) table: exact for polynomials of
+    # degree 79 in each normal variable.
+    variable gh_order 40
+    # The C(rho) table: this many equal intervals from s_dd^2/s_L^2 to 1.
+    variable table_intervals 32
+    # Composite Gauss-Legendre: panels and nodes a panel of the integral forms.
+    variable polar_panels 64
+    variable double_panels 12
+    variable gl_nodes 8
+    # A3's limit, the specification's: polar within 0.1% of the double integral.
+    variable a3_limit 0.001
+    # Rules by kind and order, built once; C(rho) tables by their inputs.
+    variable rules [dict create]
+    variable tables [dict create]
+}
+
+# --- quadrature rules -------------------------------------------------------
+
+# Gauss-Hermite nodes and weights for the weight exp(-t^2) on the real line:
+# {nodes weights}. Newton's method on the orthonormal Hermite recurrence
+# with the starting guesses of Numerical Recipes' gauher; each root is
+# polished until its step is below 1e-14 relative.
+proc estimator::gauss_hermite {n} {
+    variable rules
+    if {![string is integer -strict $n] || $n < 2 || $n > 200} {
+        util::fail "Gauss-Hermite order '$n': a whole number from 2 to 200 is needed"
+    }
+    if {[dict exists $rules gh$n]} {
+        return [dict get $rules gh$n]
+    }
+    set pim4 [expr {pow(acos(-1.0), -0.25)}]
+    set x [lrepeat $n 0.0]
+    set w [lrepeat $n 0.0]
+    set m [expr {($n + 1) / 2}]
+    set z 0.0
+    for {set i 0} {$i < $m} {incr i} {
+        switch -- $i {
+            0 { set z [expr {sqrt(2.0 * $n + 1) - 1.85575 * pow(2.0 * $n + 1, -1.0 / 6.0)}] }
+            1 { set z [expr {$z - 1.14 * pow($n, 0.426) / $z}] }
+            2 { set z [expr {1.86 * $z - 0.86 * [lindex $x 0]}] }
+            3 { set z [expr {1.91 * $z - 0.91 * [lindex $x 1]}] }
+            default { set z [expr {2.0 * $z - [lindex $x [expr {$i - 2}]]}] }
+        }
+        set done 0
+        for {set it 0} {$it < 100} {incr it} {
+            set p1 $pim4
+            set p2 0.0
+            for {set j 1} {$j <= $n} {incr j} {
+                set p3 $p2
+                set p2 $p1
+                set p1 [expr {$z * sqrt(2.0 / $j) * $p2 - sqrt(($j - 1.0) / $j) * $p3}]
+            }
+            set pp [expr {sqrt(2.0 * $n) * $p2}]
+            set z1 $z
+            set z [expr {$z1 - $p1 / $pp}]
+            if {abs($z - $z1) <= 1e-14 * max(1.0, abs($z))} {
+                set done 1
+                break
+            }
+        }
+        if {!$done} {
+            util::fail "Gauss-Hermite order $n: Newton's method did not settle root [expr {$i + 1}]"
+        }
+        lset x $i $z
+        lset x [expr {$n - 1 - $i}] [expr {-$z}]
+        set wi [expr {2.0 / ($pp * $pp)}]
+        lset w $i $wi
+        lset w [expr {$n - 1 - $i}] $wi
+    }
+    dict set rules gh$n [list $x $w]
+    return [list $x $w]
+}
+
+# Standard-normal form of the rule: E[f(Z)], Z ~ N(0,1), is sum w f(z)
+# with z = sqrt(2) t and w = weight / sqrt(pi).
+proc estimator::normal_rule {n} {
+    lassign [estimator::gauss_hermite $n] t wt
+    set rt2 [expr {sqrt(2.0)}]
+    set rpi [expr {sqrt(acos(-1.0))}]
+    return [list [lmap v $t {expr {$rt2 * $v}}] [lmap v $wt {expr {$v / $rpi}}]]
+}
+
+# Gauss-Legendre nodes and weights on [-1, 1]: {nodes weights}; Newton on
+# the Legendre recurrence from the guess cos(pi (i + 3/4) / (n + 1/2)).
+proc estimator::gauss_legendre {n} {
+    variable rules
+    if {![string is integer -strict $n] || $n < 1 || $n > 200} {
+        util::fail "Gauss-Legendre order '$n': a whole number from 1 to 200 is needed"
+    }
+    if {[dict exists $rules gl$n]} {
+        return [dict get $rules gl$n]
+    }
+    set x [lrepeat $n 0.0]
+    set w [lrepeat $n 0.0]
+    set m [expr {($n + 1) / 2}]
+    set pi [expr {acos(-1.0)}]
+    for {set i 0} {$i < $m} {incr i} {
+        set z [expr {cos($pi * ($i + 0.75) / ($n + 0.5))}]
+        set done 0
+        for {set it 0} {$it < 100} {incr it} {
+            set p1 1.0
+            set p2 0.0
+            for {set j 1} {$j <= $n} {incr j} {
+                set p3 $p2
+                set p2 $p1
+                set p1 [expr {((2.0 * $j - 1.0) * $z * $p2 - ($j - 1.0) * $p3) / $j}]
+            }
+            set pp [expr {$n * ($z * $p1 - $p2) / ($z * $z - 1.0)}]
+            set z1 $z
+            set z [expr {$z1 - $p1 / $pp}]
+            if {abs($z - $z1) <= 1e-15} {
+                set done 1
+                break
+            }
+        }
+        if {!$done} {
+            util::fail "Gauss-Legendre order $n: Newton's method did not settle root [expr {$i + 1}]"
+        }
+        lset x $i [expr {-$z}]
+        lset x [expr {$n - 1 - $i}] $z
+        set wi [expr {2.0 / ((1.0 - $z * $z) * $pp * $pp)}]
+        lset w $i $wi
+        lset w [expr {$n - 1 - $i}] $wi
+    }
+    dict set rules gl$n [list $x $w]
+    return [list $x $w]
+}
+
+# Composite Gauss-Legendre over the intervals between successive breaks
+# (ascending), each cut into `panels` equal panels of q nodes: a flat list
+# {x w x w ...}.
+proc estimator::composite_nodes {breaks panels q} {
+    lassign [estimator::gauss_legendre $q] gx gw
+    set out {}
+    foreach lo [lrange $breaks 0 end-1] hi [lrange $breaks 1 end] {
+        if {$hi <= $lo} continue
+        set h [expr {($hi - $lo) / double($panels)}]
+        for {set p 0} {$p < $panels} {incr p} {
+            set mid [expr {$lo + ($p + 0.5) * $h}]
+            foreach t $gx wt $gw {
+                lappend out [expr {$mid + 0.5 * $h * $t}] [expr {0.5 * $h * $wt}]
+            }
+        }
+    }
+    return $out
+}
+
+# --- fitted form (paper sec. 2.1.2, eq. 1-4) ----------------------------------
+
+# E[X^t] = E[exp(t Y)] for X = a exp(b dL + c dL^2), dL ~ N(mu, sigma_L^2),
+# in the stable form of architecture section 4 ("leakage model"):
+#   Y = alpha + beta z + gamma z^2, z ~ N(0,1), with
+#   alpha = ln a + b mu + c mu^2, beta = sigma_L (b + 2 c mu), gamma = c sigma_L^2,
+#   E[exp(tY)] = (1 - 2 gamma t)^-1/2 exp(alpha t + beta^2 t^2 / (2 (1 - 2 gamma t))).
+# It is the paper's eq. 3 with K1 = gamma, written without dividing by c
+# (eq. 4's K2 and K3 carry 1/c and lose all digits as c goes to 0).
+proc estimator::fitted_mgf {a b c mu sigma_L t} {
+    foreach {name v} [list a $a b $b c $c mu $mu sigma_L $sigma_L t $t] {
+        util::real $v "fitted form: $name"
+    }
+    if {$a <= 0} {
+        util::fail "fitted form: a = $a; a leakage a exp(...) needs a > 0"
+    }
+    if {$sigma_L < 0} {
+        util::fail "fitted form: sigma_L = $sigma_L is negative"
+    }
+    set alpha [expr {log($a) + $b * $mu + $c * $mu * $mu}]
+    set beta [expr {$sigma_L * ($b + 2.0 * $c * $mu)}]
+    set gamma [expr {$c * $sigma_L * $sigma_L}]
+    set q [expr {1.0 - 2.0 * $gamma * $t}]
+    if {$q <= 0} {
+        util::fail "fitted form: 1 - 2 gamma t = $q is not positive (gamma = c sigma_L^2 = $c x $sigma_L^2 = $gamma, t = $t): E\[X^$t\] is infinite"
+    }
+    return [expr {exp($alpha * $t + $beta * $beta * $t * $t / (2.0 * $q)) / sqrt($q)}]
+}
+
+# Mean (t = 1), second moment (t = 2) and sigma of the fitted form (eq. 1-2).
+proc estimator::fitted_moments {a b c mu sigma_L} {
+    set m1 [estimator::fitted_mgf $a $b $c $mu $sigma_L 1]
+    set m2 [estimator::fitted_mgf $a $b $c $mu $sigma_L 2]
+    set var [expr {$m2 - $m1 * $m1}]
+    # Rounding may leave a tiny negative variance when sigma_L is 0.
+    if {$var < 0} { set var 0.0 }
+    return [dict create mean $m1 m2 $m2 sigma [expr {sqrt($var)}]]
+}
+
+# E[X_m(Z1) X_n(Z2)] of two fitted forms at two points whose dL are normal
+# (mean mu, sd sigma_L) with correlation rho, in closed form: the paper's
+# analytic mapping f_mn of sec. 2.1.3 before normalisation. With
+# Z = mu + sigma_L x, x ~ N(0, R), R = [[1 rho] [rho 1]], the exponent is
+# k + beta.x + x'G x with G = diag(gamma_m, gamma_n), and
+#   E[exp(beta.x + x'G x)] = det(I - 2 R G)^-1/2 exp(beta' (I - 2 R G)^-1 R beta / 2).
+proc estimator::fitted_cross_moment {fm fn mu sigma_L rho} {
+    lassign $fm a1 b1 c1
+    lassign $fn a2 b2 c2
+    set k [expr {log($a1) + $b1 * $mu + $c1 * $mu * $mu + log($a2) + $b2 * $mu + $c2 * $mu * $mu}]
+    set p1 [expr {$sigma_L * ($b1 + 2.0 * $c1 * $mu)}]
+    set p2 [expr {$sigma_L * ($b2 + 2.0 * $c2 * $mu)}]
+    set g1 [expr {$c1 * $sigma_L * $sigma_L}]
+    set g2 [expr {$c2 * $sigma_L * $sigma_L}]
+    # M = I - 2 R G
+    set m11 [expr {1.0 - 2.0 * $g1}]
+    set m12 [expr {-2.0 * $rho * $g2}]
+    set m21 [expr {-2.0 * $rho * $g1}]
+    set m22 [expr {1.0 - 2.0 * $g2}]
+    set det [expr {$m11 * $m22 - $m12 * $m21}]
+    if {$det <= 0 || $m11 <= 0 || $m22 <= 0} {
+        util::fail "fitted cross moment: det(I - 2 R G) = $det is not positive (gamma $g1, $g2; rho $rho): the moment is infinite"
+    }
+    # S = M^-1 R
+    set i11 [expr {$m22 / $det}]
+    set i12 [expr {-$m12 / $det}]
+    set i21 [expr {-$m21 / $det}]
+    set i22 [expr {$m11 / $det}]
+    set s11 [expr {$i11 + $i12 * $rho}]
+    set s12 [expr {$i11 * $rho + $i12}]
+    set s21 [expr {$i21 + $i22 * $rho}]
+    set s22 [expr {$i21 * $rho + $i22}]
+    set quad [expr {$p1 * ($s11 * $p1 + $s12 * $p2) + $p2 * ($s21 * $p1 + $s22 * $p2)}]
+    return [expr {exp($k + 0.5 * $quad) / sqrt($det)}]
+}
+
+# --- random gate (paper sec. 2.2.2, eq. 6-8) -------------------------------------
+
+# kinds: a list of {alpha mu sigma}. Returns {mu sigma2 m2}:
+# mu_XI = sum alpha_i mu_i (eq. 7), E[X_I^2] = sum alpha_i (sigma_i^2 + mu_i^2)
+# (eq. 8), sigma_XI^2 = E[X_I^2] - mu_XI^2.
+proc estimator::rg_moments {kinds} {
+    set mu 0.0
+    set m2 0.0
+    foreach k $kinds {
+        lassign $k alpha m s
+        set mu [expr {$mu + $alpha * $m}]
+        set m2 [expr {$m2 + $alpha * ($s * $s + $m * $m)}]
+    }
+    set var [expr {$m2 - $mu * $mu}]
+    if {$var < 0} { set var 0.0 }
+    return [dict create mu $mu sigma2 $var m2 $m2]
+}
+
+# --- C(rho): covariance of the mixed conditional mean (eq. 9-11) -------------------
+#
+# For sites li != lj the paper's eq. 9 gives C_XI = sum_m sum_n alpha_m
+# alpha_n C_mn(li, lj). Given dL at both sites, the two cells' leakages are
+# independent (their Vt draws are), so C_mn = Cov(E[X_m | dL_i], E[X_n | dL_j]),
+# and the double sum, being bilinear, is the covariance of one function,
+#   Xbar(dL) = sum_m alpha_m E[X_m | dL],
+# at two points whose dL correlate by rho_L (design-review finding 12).
+#
+# terms: a list of {alpha form data}; form "fitted" with data {a b c}
+# (E[X | dL] = a exp(b dL + c dL^2)), or form "cmean" with data a Tcl
+# command prefix called with one more word, dL, returning E[X | dL].
+
+proc estimator::xbar {terms dl} {
+    set s 0.0
+    foreach t $terms {
+        lassign $t alpha form data
+        if {$form eq "fitted"} {
+            lassign $data a b c
+            set s [expr {$s + $alpha * $a * exp($b * $dl + $c * $dl * $dl)}]
+        } else {
+            set v [uplevel #0 [linsert $data end $dl]]
+            if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+                util::fail "conditional mean '$data' at dL = $dl gave '$v', which is not a finite number"
+            }
+            set s [expr {$s + $alpha * $v}]
+        }
+    }
+    return $s
+}
+
+# C(rho) by 2-D Gauss-Hermite of the given order: with x1, x2 iid N(0,1),
+# Z1 = mu + sigma_L x1 and Z2 = mu + sigma_L (rho x1 + sqrt(1 - rho^2) x2)
+# correlate by rho; C = E[(Xbar(Z1) - m)(Xbar(Z2) - m)], m = E[Xbar] by the
+# same 1-D rule (centring first keeps C(0) at zero to rounding).
+proc estimator::c_direct {terms mu sigma_L rho {order ""}} {
+    variable gh_order
+    if {$order eq ""} { set order $gh_order }
+    util::real $rho "C(rho): rho"
+    if {$rho < -1.0 || $rho > 1.0} {
+        util::fail "C(rho): rho = $rho lies outside \[-1, 1\]"
+    }
+    lassign [estimator::normal_rule $order] z w
+    set f1 [lmap x $z {estimator::xbar $terms [expr {$mu + $sigma_L * $x}]}]
+    set m 0.0
+    foreach f $f1 wt $w { set m [expr {$m + $wt * $f}] }
+    set sq [expr {sqrt(max(0.0, 1.0 - $rho * $rho))}]
+    set c 0.0
+    foreach x1 $z wt1 $w f $f1 {
+        set inner 0.0
+        foreach x2 $z wt2 $w {
+            set d [expr {$mu + $sigma_L * ($rho * $x1 + $sq * $x2)}]
+            set inner [expr {$inner + $wt2 * ([estimator::xbar $terms $d] - $m)}]
+        }
+        set c [expr {$c + $wt1 * ($f - $m) * $inner}]
+    }
+    return $c
+}
+
+# The same C(rho) by composite Simpson in both variables over [-L, L] with
+# `intervals` (even) steps a side: the independent quadrature the table is
+# checked against (a different rule, not a different order of the same one).
+proc estimator::c_simpson {terms mu sigma_L rho {half_width 10.0} {intervals 200}} {
+    if {$rho < -1.0 || $rho > 1.0} {
+        util::fail "C(rho): rho = $rho lies outside \[-1, 1\]"
+    }
+    set h [expr {2.0 * $half_width / $intervals}]
+    set x {}
+    set w {}
+    set norm [expr {1.0 / sqrt(2.0 * acos(-1.0))}]
+    for {set i 0} {$i <= $intervals} {incr i} {
+        set xi [expr {-$half_width + $i * $h}]
+        set s [expr {($i == 0 || $i == $intervals) ? 1.0 : (($i % 2) ? 4.0 : 2.0)}]
+        lappend x $xi
+        lappend w [expr {$s * $h / 3.0 * $norm * exp(-0.5 * $xi * $xi)}]
+    }
+    set f1 [lmap xi $x {estimator::xbar $terms [expr {$mu + $sigma_L * $xi}]}]
+    set m 0.0
+    foreach f $f1 wt $w { set m [expr {$m + $wt * $f}] }
+    set sq [expr {sqrt(max(0.0, 1.0 - $rho * $rho))}]
+    set c 0.0
+    foreach x1 $x wt1 $w f $f1 {
+        set inner 0.0
+        foreach x2 $x wt2 $w {
+            set inner [expr {$inner + $wt2 * ([estimator::xbar $terms [expr {$mu + $sigma_L * ($rho * $x1 + $sq * $x2)}]] - $m)}]
+        }
+        set c [expr {$c + $wt1 * ($f - $m) * $inner}]
+    }
+    return $c
+}
+
+# --- tables and their interpolation -------------------------------------------------
+#
+# A table is the dict {x0 h values cubics} of values at x0, x0 + h, ...,
+# x0 + K h. Interpolation: piecewise cubic Lagrange through four grid
+# points around x: in interval i (from node i to i+1) the nodes i-1 to i+2,
+# and in the first and last intervals the first or last four nodes. It
+# reproduces a cubic exactly; its error is O(h^4). Each interval's cubic
+# is kept as coefficients in f = (x - x_i) / h, f in [0, 1], so that a
+# value costs one Horner step. With K = 0 the table is one value (rho's
+# whole range is one point: D2D share 1).
+
+proc estimator::table_make {x0 h values} {
+    set k [expr {[llength $values] - 1}]
+    if {$k != 0 && $k < 3} {
+        util::fail "table: [llength $values] values; cubic interpolation needs one or at least four"
+    }
+    set cubics {}
+    for {set i 0} {$i < $k} {incr i} {
+        set j [expr {min(max($i - 1, 0), $k - 3)}]
+        lassign [lrange $values $j [expr {$j + 3}]] v0 v1 v2 v3
+        # Newton form through s = 0..3, then its monomial coefficients in s.
+        set d1 [expr {$v1 - $v0}]
+        set d2 [expr {($v2 - 2.0 * $v1 + $v0) / 2.0}]
+        set d3 [expr {($v3 - 3.0 * $v2 + 3.0 * $v1 - $v0) / 6.0}]
+        set b1 [expr {$d1 - $d2 + 2.0 * $d3}]
+        set b2 [expr {$d2 - 3.0 * $d3}]
+        set b3 $d3
+        # Taylor coefficients at s = o, the interval's start (f = s - o).
+        set o [expr {double($i - $j)}]
+        lappend cubics [list [expr {$v0 + $o * ($b1 + $o * ($b2 + $o * $b3))}] \
+            [expr {$b1 + $o * (2.0 * $b2 + 3.0 * $b3 * $o)}] \
+            [expr {$b2 + 3.0 * $b3 * $o}] $b3]
+    }
+    return [dict create x0 $x0 h $h values $values cubics $cubics]
+}
+
+proc estimator::table_value {table x} {
+    set x0 [dict get $table x0]
+    set h [dict get $table h]
+    set v [dict get $table values]
+    set k [expr {[llength $v] - 1}]
+    set x1 [expr {$x0 + $k * $h}]
+    # Round-off of a grid end computed elsewhere is allowed for, no more.
+    set eps [expr {1e-12 * max(1.0, abs($x0), abs($x1))}]
+    if {![string is double -strict $x] || $x < $x0 - $eps || $x > $x1 + $eps} {
+        util::fail "table: x = $x lies outside the table's range \[$x0, $x1\]"
+    }
+    if {$k == 0} {
+        return [lindex $v 0]
+    }
+    set t [expr {max(0.0, ($x - $x0) / $h)}]
+    set i [expr {min(int($t), $k - 1)}]
+    set f [expr {$t - $i}]
+    lassign [lindex [dict get $table cubics] $i] c0 c1 c2 c3
+    return [expr {$c0 + $f * ($c1 + $f * ($c2 + $f * $c3))}]
+}
+
+# The C(rho) table of one run: C on `intervals` + 1 equal steps of rho from
+# rho_min (= s_dd^2 / s_L^2, the least rho_L any two sites reach) to 1.
+proc estimator::c_table {terms mu sigma_L rho_min {intervals ""}} {
+    variable table_intervals
+    variable tables
+    if {$intervals eq ""} { set intervals $table_intervals }
+    # Once per run: a table asked for again with the same inputs is reused
+    # (the A3 cases share four).
+    set key [list $terms $mu $sigma_L $rho_min $intervals]
+    if {[dict exists $tables $key]} {
+        return [dict get $tables $key]
+    }
+    if {[dict size $tables] >= 16} {
+        set tables [dict create]
+    }
+    set table [estimator::c_table_build $terms $mu $sigma_L $rho_min $intervals]
+    dict set tables $key $table
+    return $table
+}
+
+proc estimator::c_table_build {terms mu sigma_L rho_min intervals} {
+    if {$rho_min < -1.0 || $rho_min > 1.0} {
+        util::fail "C(rho) table: rho_min = $rho_min lies outside \[-1, 1\]"
+    }
+    if {1.0 - $rho_min < 1e-12} {
+        return [estimator::table_make 1.0 0.0 [list [estimator::c_direct $terms $mu $sigma_L 1.0]]]
+    }
+    set h [expr {(1.0 - $rho_min) / $intervals}]
+    set values {}
+    for {set i 0} {$i <= $intervals} {incr i} {
+        set rho [expr {$i == $intervals ? 1.0 : $rho_min + $i * $h}]
+        lappend values [estimator::c_direct $terms $mu $sigma_L $rho]
+    }
+    return [estimator::table_make $rho_min $h $values]
+}
+
+# --- correlation (architecture sec. 4, "variation" and "estimator") ------------------
+
+# WID correlation: the spherical model of range Dmax, zero at and beyond it.
+proc estimator::rho_wd {r_um dmax_um} {
+    if {$r_um >= $dmax_um} {
+        return 0.0
+    }
+    set u [expr {$r_um / $dmax_um}]
+    return [expr {1.0 - 1.5 * $u + 0.5 * $u * $u * $u}]
+}
+
+# Channel-length correlation of two sites r apart, D2D and WID together:
+# rho_L = (s_dd^2 + s_wd^2 rho_wd(r)) / s_L^2, with s_dd^2 / s_L^2 the D2D share.
+proc estimator::rho_l {r_um dmax_um d2d_share} {
+    return [expr {$d2d_share + (1.0 - $d2d_share) * [estimator::rho_wd $r_um $dmax_um]}]
+}
+
+# --- the model of one run ------------------------------------------------------------
+#
+# config (a dict; the `bin/skleakmap estimate CONFIG` file holds one):
+#   sites      {rows R cols C pitch_um {w h}}   R x C sites, pitch w (along a
+#                                               row, x) by h (y) in um
+#   kinds      {NAME {alpha A mu M sigma S fitted {a b c}} NAME {alpha A mu M sigma S cmean CMD} ...}
+#              alpha: frequency of use (they sum to 1, eq. 6); mu, sigma: the
+#              kind's leakage mean and sd (from its Monte Carlo, Vt included);
+#              fitted: E[X | dL] = a exp(b dL + c dL^2); cmean: a command prefix
+#              giving E[X | dL]. A fitted kind may omit mu and sigma: they
+#              are then the fitted form's moments (t = 1, 2).
+#   sigma_L    sd of dL (the unit of the fitted form's dL)
+#   d2d_share  s_dd^2 / s_L^2, from 0 to 1
+#   Dmax_um    range of the spherical WID correlation, > 0
+#   mu_L       (optional, default 0) mean of dL in the fitted form's unit
+
+proc estimator::need {dict key what} {
+    if {![dict exists $dict $key]} {
+        util::fail "$what: key '$key' is missing"
+    }
+    return [dict get $dict $key]
+}
+
+proc estimator::model {config} {
+    if {[catch {dict size $config}]} {
+        util::fail "estimator config: not a dict"
+    }
+    set sites [estimator::need $config sites "estimator config"]
+    if {[catch {dict size $sites}]} {
+        util::fail "estimator config: sites '$sites' is not a dict"
+    }
+    set rows [estimator::need $sites rows "estimator config sites"]
+    set cols [estimator::need $sites cols "estimator config sites"]
+    foreach {name v} [list rows $rows cols $cols] {
+        if {![string is wideinteger -strict $v] || $v < 1} {
+            util::fail "estimator config: sites $name '$v' is not a whole number of at least 1"
+        }
+    }
+    set pitch [estimator::need $sites pitch_um "estimator config sites"]
+    if {[llength $pitch] != 2} {
+        util::fail "estimator config: sites pitch_um '$pitch' needs two numbers, w and h"
+    }
+    lassign $pitch w h
+    util::real $w "estimator config: pitch w (um)"
+    util::real $h "estimator config: pitch h (um)"
+    if {$w <= 0 || $h <= 0} {
+        util::fail "estimator config: pitch_um {$w $h} must be positive"
+    }
+    set sigma_L [util::real [estimator::need $config sigma_L "estimator config"] "estimator config: sigma_L"]
+    if {$sigma_L <= 0} {
+        util::fail "estimator config: sigma_L = $sigma_L must be positive"
+    }
+    set share [util::real [estimator::need $config d2d_share "estimator config"] "estimator config: d2d_share"]
+    if {$share < 0 || $share > 1} {
+        util::fail "estimator config: d2d_share = $share lies outside \[0, 1\]"
+    }
+    set dmax [util::real [estimator::need $config Dmax_um "estimator config"] "estimator config: Dmax_um"]
+    if {$dmax <= 0} {
+        util::fail "estimator config: Dmax_um = $dmax must be positive"
+    }
+    set mu_L 0.0
+    if {[dict exists $config mu_L]} {
+        set mu_L [util::real [dict get $config mu_L] "estimator config: mu_L"]
+    }
+    foreach key [dict keys $config] {
+        if {$key ni {sites kinds sigma_L d2d_share Dmax_um mu_L}} {
+            util::fail "estimator config: unknown key '$key'"
+        }
+    }
+
+    set kinds [estimator::need $config kinds "estimator config"]
+    if {[catch {dict size $kinds}] || [dict size $kinds] == 0} {
+        util::fail "estimator config: kinds '$kinds' is not a non-empty dict"
+    }
+    set terms {}
+    set rg {}
+    set sum_alpha 0.0
+    set sum_as 0.0
+    dict for {name k} $kinds {
+        set what "estimator config: kind $name"
+        if {[catch {dict size $k}]} {
+            util::fail "$what: '$k' is not a dict"
+        }
+        set alpha [util::real [estimator::need $k alpha $what] "$what: alpha"]
+        if {$alpha < 0 || $alpha > 1} {
+            util::fail "$what: alpha = $alpha lies outside \[0, 1\]"
+        }
+        if {[dict exists $k fitted] == [dict exists $k cmean]} {
+            util::fail "$what: give one of 'fitted {a b c}' and 'cmean COMMAND'"
+        }
+        if {[dict exists $k fitted]} {
+            set f [dict get $k fitted]
+            if {[llength $f] != 3} {
+                util::fail "$what: fitted '$f' needs three numbers a b c"
+            }
+            lassign $f a b c
+            foreach n {a b c} { util::real [set $n] "$what: fitted $n" }
+            # Also refuses a form whose second moment is infinite.
+            set fm [estimator::fitted_moments $a $b $c $mu_L $sigma_L]
+            lappend terms [list $alpha fitted [list $a $b $c]]
+            set mu [expr {[dict exists $k mu] ? [dict get $k mu] : [dict get $fm mean]}]
+            set sigma [expr {[dict exists $k sigma] ? [dict get $k sigma] : [dict get $fm sigma]}]
+        } else {
+            set cmd [dict get $k cmean]
+            if {![llength $cmd] || [namespace eval :: [list info commands [lindex $cmd 0]]] eq ""} {
+                util::fail "$what: cmean '$cmd' names no command"
+            }
+            lappend terms [list $alpha cmean $cmd]
+            set mu [estimator::need $k mu $what]
+            set sigma [estimator::need $k sigma $what]
+        }
+        util::real $mu "$what: mu"
+        util::real $sigma "$what: sigma"
+        if {$sigma < 0} {
+            util::fail "$what: sigma = $sigma is negative"
+        }
+        foreach key [dict keys $k] {
+            if {$key ni {alpha mu sigma fitted cmean}} {
+                util::fail "$what: unknown key '$key'"
+            }
+        }
+        lappend rg [list $alpha $mu $sigma]
+        set sum_alpha [expr {$sum_alpha + $alpha}]
+        set sum_as [expr {$sum_as + $alpha * $sigma}]
+    }
+    if {abs($sum_alpha - 1.0) > 1e-9} {
+        util::fail "estimator config: the alphas sum to $sum_alpha, not 1 (paper eq. 6)"
+    }
+    set m [estimator::rg_moments $rg]
+    set n [expr {$rows * $cols}]
+    set table [estimator::c_table $terms $mu_L $sigma_L $share]
+    set W [expr {$cols * $w}]
+    set H [expr {$rows * $h}]
+    return [dict create rows $rows cols $cols n $n w_um $w h_um $h W_um $W H_um $H \
+        a_site_um2 [expr {$w * $h}] dmax_um $dmax d2d_share $share \
+        mu_L $mu_L sigma_L $sigma_L terms $terms \
+        mu_xi [dict get $m mu] sigma2_xi [dict get $m sigma2] \
+        c_table $table c0 [estimator::table_value $table $share] \
+        sum_alpha_sigma $sum_as]
+}
+
+# The model with the paper's rho_mn = rho_L shortcut (sec. 3.1.2) in
+# place of the exact C: C(rho) = rho (sum alpha_m sigma_m)^2 (eq. 10 with
+# f_mn the identity), tabulated on the same grid.
+proc estimator::shortcut_model {model} {
+    set t [dict get $model c_table]
+    set s2 [expr {[dict get $model sum_alpha_sigma] ** 2}]
+    set x0 [dict get $t x0]
+    set h [dict get $t h]
+    set values {}
+    for {set i 0} {$i < [llength [dict get $t values]]} {incr i} {
+        lappend values [expr {($x0 + $i * $h) * $s2}]
+    }
+    set table [estimator::table_make $x0 $h $values]
+    dict set model c_table $table
+    dict set model c0 [estimator::table_value $table [dict get $model d2d_share]]
+    return $model
+}
+
+# --- the three forms of Var(total) -----------------------------------------------------
+#
+# Every form splits C(r) = C0 + (C(r) - C0), C0 = C(s_dd^2 / s_L^2), the
+# covariance of two sites beyond Dmax; in the paper's terms rho_C = C0 /
+# sigma_XI^2 and rho' = (C(r) - C0) / sigma_XI^2 (eq. 26). The constant part
+# summed over all n^2 ordered pairs is n^2 C0, the D2D term below; the rest
+# vanishes at and beyond Dmax.
+
+# The constant (D2D) part of Var(total): n^2 sigma_XI^2 rho_C = n^2 C0.
+proc estimator::d2d_part {n c0} {
+    return [expr {double($n) * double($n) * $c0}]
+}
+
+# (a) The O(n) sum (paper eq. 17), exact on the grid, diagonal included:
+#   Var = sum_{dx,dy} (cols - |dx|)(rows - |dy|) C(dx, dy), C(0,0) = sigma_XI^2,
+# written as n (sigma_XI^2 - C0) + sum_{(dx,dy) != 0, r < Dmax} count (C(r) - C0)
+# + n^2 C0, since the counts over all offsets add to n^2. Offsets with
+# dx, dy >= 0 stand for their mirror images (factor 2 for each non-zero one).
+proc estimator::on_variance {model} {
+    dict with model {}
+    set x0 [dict get $c_table x0]
+    set th [dict get $c_table h]
+    set cubics [dict get $c_table cubics]
+    set k [llength $cubics]
+    set sum 0.0
+    if {$k > 0} {
+        set kl [expr {$k - 1}]
+        for {set dy 0} {$dy < $rows} {incr dy} {
+            set y [expr {$dy * $h_um}]
+            if {$y >= $dmax_um} break
+            set y2 [expr {$y * $y}]
+            set part 0.0
+            for {set dx 0} {$dx < $cols} {incr dx} {
+                set x [expr {$dx * $w_um}]
+                set r [expr {sqrt($x * $x + $y2)}]
+                if {$r >= $dmax_um} break
+                if {$dx == 0 && $dy == 0} continue
+                # rho_L(r) and the table's cubic, written out: this loop is
+                # the 10^5-site budget.
+                set u [expr {$r / $dmax_um}]
+                set t [expr {($d2d_share + (1.0 - $d2d_share) * (1.0 - 1.5 * $u + 0.5 * $u * $u * $u) - $x0) / $th}]
+                set i [expr {int($t)}]
+                if {$i > $kl} { set i $kl } elseif {$i < 0} { set i 0 }
+                set f [expr {$t - $i}]
+                lassign [lindex $cubics $i] c0_ c1_ c2_ c3_
+                set part [expr {$part + ($dx ? 2.0 : 1.0) * ($cols - $dx) * ($c0_ + $f * ($c1_ + $f * ($c2_ + $f * $c3_)) - $c0)}]
+            }
+            set sum [expr {$sum + ($dy ? 2.0 : 1.0) * ($rows - $dy) * $part}]
+        }
+    }
+    set diag [expr {$n * ($sigma2_xi - $c0)}]
+    set d2d [estimator::d2d_part $n $c0]
+    return [dict create var [expr {$diag + $sum + $d2d}] diagonal $diag wid $sum d2d $d2d]
+}
+
+# C(r) - C0 at distance r: the integrand's correlation part.
+proc estimator::c_excess {model r_um} {
+    set rho [estimator::rho_l $r_um [dict get $model dmax_um] [dict get $model d2d_share]]
+    return [expr {[estimator::table_value [dict get $model c_table] $rho] - [dict get $model c0]}]
+}
+
+# (b) The rectangular double integral (paper eq. 19-20). With x = i w,
+# y = j h the counts of eq. 17 are (W - |x|)(H - |y|) / A_site and the sum
+# over the lattice is 1/A_site times the integral over the plane, so
+#   Var ~ (1/A_site^2) int_-W^W int_-H^H (W-|x|)(H-|y|) C(r) dy dx
+#       = (4/A_site^2) int_0^W int_0^H (W-x)(H-y) C(r) dy dx       (eq. 20)
+# The constant C0 integrates to (4/A_site^2) C0 W^2 H^2 / 4 = n^2 C0; the
+# excess C(r) - C0 is zero outside the quarter disc r < Dmax, so the inner
+# integral runs to min(H, sqrt(Dmax^2 - x^2)) and the outer to min(W, Dmax),
+# each by composite Gauss-Legendre; the diagonal is dropped (large-n form).
+proc estimator::double_variance {model} {
+    variable double_panels
+    variable gl_nodes
+    dict with model {}
+    set xmax [expr {min($W_um, $dmax_um)}]
+    set breaks [list 0.0]
+    # Where the inner limit turns from H to the circle: a kink of the
+    # outer integrand, kept on a panel edge.
+    if {$dmax_um > $H_um} {
+        set xk [expr {sqrt($dmax_um * $dmax_um - $H_um * $H_um)}]
+        if {$xk < $xmax} { lappend breaks $xk }
+    }
+    lappend breaks $xmax
+    set outer [estimator::composite_nodes $breaks $double_panels $gl_nodes]
+    set unit [estimator::composite_nodes {0.0 1.0} $double_panels $gl_nodes]
+    set x0 [dict get $c_table x0]
+    set th [dict get $c_table h]
+    set cubics [dict get $c_table cubics]
+    set kl [expr {[llength $cubics] - 1}]
+    set sum 0.0
+    if {$kl >= 0} {
+        foreach {x wx} $outer {
+            set ymax [expr {min($H_um, sqrt(max(0.0, $dmax_um * $dmax_um - $x * $x)))}]
+            set inner 0.0
+            foreach {v wv} $unit {
+                set y [expr {$ymax * $v}]
+                # C(r) - C0 as in c_excess, written out (this loop is most of A3's time).
+                set u [expr {min(1.0, sqrt($x * $x + $y * $y) / $dmax_um)}]
+                set t [expr {($d2d_share + (1.0 - $d2d_share) * (1.0 - 1.5 * $u + 0.5 * $u * $u * $u) - $x0) / $th}]
+                set i [expr {int($t)}]
+                if {$i > $kl} { set i $kl } elseif {$i < 0} { set i 0 }
+                set f [expr {$t - $i}]
+                lassign [lindex $cubics $i] c0_ c1_ c2_ c3_
+                set inner [expr {$inner + $wv * ($H_um - $y) * ($c0_ + $f * ($c1_ + $f * ($c2_ + $f * $c3_)) - $c0)}]
+            }
+            set sum [expr {$sum + $wx * ($W_um - $x) * $ymax * $inner}]
+        }
+    }
+    set wid [expr {4.0 * $sum / ($a_site_um2 * $a_site_um2)}]
+    set d2d [estimator::d2d_part $n $c0]
+    return [dict create var [expr {$wid + $d2d}] wid $wid d2d $d2d]
+}
+
+# g(r) of the paper's eq. 24: int_0^pi/2 (W - r cos t)(H - r sin t) dt
+# = (pi/2) W H - (W + H) r + r^2 / 2 (the cross term integrates to r^2/2).
+proc estimator::g_polar {r W H} {
+    return [expr {0.5 * $r * $r - ($W + $H) * $r + acos(-1.0) / 2.0 * $W * $H}]
+}
+
+# (c) The polar single integral (paper eq. 21-26). In polar coordinates
+# eq. 20's excess part is (4/A_site^2) int_0^pi/2 int_0^D(t) (W - r cos t)
+# (H - r sin t) (C(r) - C0) r dr dt; when the excess is zero from Dmax on
+# and Dmax <= min(W, H), the quarter disc r < Dmax lies inside the
+# rectangle, the order of integration swaps and the t-integral is g(r):
+#   Var = (4/A_site^2) int_0^Dmax (C(r) - C0) r g(r) dr + n^2 C0
+#       = (4 sigma_XI^2/A_site^2) int_0^Dmax rho'(r) r g(r) dr + n^2 sigma_XI^2 rho_C.
+# The paper's eq. 25-26 as printed show neither the 1/A_site^2 of eq. 19 nor
+# the n^2 = (W H / A_site)^2 that the constant part gathers over the
+# rectangle (architecture sec. 4). Refused when Dmax > min(W, H), where the
+# quarter disc leaves the rectangle and g(r) no longer holds.
+proc estimator::polar_variance {model} {
+    variable polar_panels
+    variable gl_nodes
+    dict with model {}
+    if {$dmax_um > min($W_um, $H_um)} {
+        util::fail "polar form: Dmax = $dmax_um um exceeds min(W, H) = min($W_um, $H_um) = [expr {min($W_um, $H_um)}] um"
+    }
+    set sum 0.0
+    foreach {r wr} [estimator::composite_nodes [list 0.0 $dmax_um] $polar_panels $gl_nodes] {
+        set sum [expr {$sum + $wr * [estimator::c_excess $model $r] * $r * [estimator::g_polar $r $W_um $H_um]}]
+    }
+    set wid [expr {4.0 * $sum / ($a_site_um2 * $a_site_um2)}]
+    set d2d [estimator::d2d_part $n $c0]
+    return [dict create var [expr {$wid + $d2d}] wid $wid d2d $d2d]
+}
+
+# --- estimate: config -> mean and sigma by each form -------------------------------------
+#
+# Returns a dict:
+#   n W_um H_um mu_xi sigma_xi c0 rho_c mean
+#   table_us forms
+# forms: {on {mean var sigma wid d2d diagonal us} double {mean var sigma wid
+# d2d us} polar {...} shortcut {...}}: var = wid (+ diagonal) + d2d, where
+# d2d = n^2 C0 is the constant D2D part, wid the part that falls to zero at
+# Dmax and diagonal the O(n) sum's n (sigma_XI^2 - C0). polar is {refused
+# MESSAGE} when Dmax > min(W, H). shortcut is the O(n) sum with the paper's
+# rho_mn = rho_L shortcut. us is each form's time in microseconds,
+# table_us the model's (mostly the C(rho) table).
+proc estimator::estimate {config} {
+    set t0 [clock microseconds]
+    set model [estimator::model $config]
+    set table_us [expr {[clock microseconds] - $t0}]
+    set n [dict get $model n]
+    set mean [expr {$n * [dict get $model mu_xi]}]
+    set forms [dict create]
+    foreach {form cmd} {on on_variance double double_variance polar polar_variance} {
+        set t0 [clock microseconds]
+        if {[catch {estimator::$cmd $model} v opts]} {
+            if {$form eq "polar" && [dict get $opts -errorcode] eq "SKLEAKMAP"} {
+                dict set forms polar [dict create refused $v]
+                continue
+            }
+            return -options $opts $v
+        }
+        set us [expr {[clock microseconds] - $t0}]
+        set var [dict get $v var]
+        dict set forms $form [dict create mean $mean var $var sigma [expr {sqrt(max(0.0, $var))}] \
+            wid [dict get $v wid] d2d [dict get $v d2d] us $us]
+        if {[dict exists $v diagonal]} {
+            dict set forms $form diagonal [dict get $v diagonal]
+        }
+    }
+    set t0 [clock microseconds]
+    set v [estimator::on_variance [estimator::shortcut_model $model]]
+    set var [dict get $v var]
+    dict set forms shortcut [dict create mean $mean var $var sigma [expr {sqrt(max(0.0, $var))}] \
+        wid [dict get $v wid] d2d [dict get $v d2d] us [expr {[clock microseconds] - $t0}]]
+    set s2 [dict get $model sigma2_xi]
+    return [dict create n $n W_um [dict get $model W_um] H_um [dict get $model H_um] \
+        mu_xi [dict get $model mu_xi] sigma_xi [expr {sqrt($s2)}] c0 [dict get $model c0] \
+        rho_c [expr {$s2 > 0 ? [dict get $model c0] / $s2 : 0.0}] mean $mean \
+        table_us $table_us forms $forms]
+}
+
+# --- checks ----------------------------------------------------------------------------
+
+# The kinds of the checks: three fitted forms of the shape sky130 cells
+# show (leakage falling with L), dL in nm with sigma_L 1.5 nm.
+proc estimator::check_kinds {} {
+    return {
+        inv  {alpha 0.5 fitted {2.0e-11 -0.25 0.010}}
+        nand {alpha 0.3 fitted {8.0e-12 -0.35 0.015}}
+        dff  {alpha 0.2 fitted {5.0e-11 -0.18 0.006}}
+    }
+}
+
+# A model for one A3 case: W x H um of sites of 1 x 1 um.
+proc estimator::a3_model {W H dmax share} {
+    set rows [expr {max(1, int(round($H)))}]
+    set cols [expr {max(1, int(round($W)))}]
+    set cfg [dict create sites [dict create rows $rows cols $cols pitch_um [list [expr {$W / $cols}] [expr {$H / $rows}]]] \
+        kinds [estimator::check_kinds] sigma_L 1.5 d2d_share $share Dmax_um $dmax]
+    return [estimator::model $cfg]
+}
+
+# A3's fixed cases {W_um H_um Dmax_um d2d_share}: Dmax from 0.1 to 0.99 of
+# min(W, H), W = H and both orders of unequal W and H, D2D shares 0 to 0.9;
+# the tile (49.9 x 31.6 um) and macro (455.30 x 446.46 um) outlines; the
+# last four at 1.5 and 3 times min(W, H), which the polar form must refuse.
+proc estimator::a3_cases {} {
+    return {
+        {100 100 10 0}
+        {100 100 50 0.5}
+        {100 100 99 0}
+        {200 50 5 0}
+        {200 50 25 0.3}
+        {200 50 49.5 0.5}
+        {50 200 5 0.3}
+        {50 200 25 0}
+        {50 200 49.5 0.9}
+        {49.9 31.6 3.16 0.5}
+        {49.9 31.6 31.284 0}
+        {31.6 49.9 31.284 0.5}
+        {455.30 446.46 44.646 0.5}
+        {455.30 446.46 441.9954 0}
+        {100 100 150 0.5}
+        {200 50 75 0}
+        {50 200 150 0.3}
+        {49.9 31.6 94.8 0.5}
+    }
+}
+
+# A3's judgement of one case: |polar - double| <= 0.1% of |double|.
+proc estimator::a3_within {double polar} {
+    variable a3_limit
+    return [expr {abs($polar - $double) <= $a3_limit * abs($double)}]
+}
+
+# A3 on a list of cases: {rows ROWS refused REFUSED pass 0|1}. Each row is
+# {W H Dmax d2d_share double polar diff_pct ok} (variances; diff_pct =
+# 100 (polar - double) / double); each refused case is {W H Dmax d2d_share
+# double message ok}. A case with Dmax > min(W, H) is expected refused:
+# refused it is ok, accepted it fails; an in-range case refused fails.
+proc estimator::a3 {cases} {
+    set rows {}
+    set refused {}
+    set pass 1
+    foreach c $cases {
+        lassign $c W H dmax share
+        set model [estimator::a3_model $W $H $dmax $share]
+        set expect_refusal [expr {$dmax > min($W, $H)}]
+        set double [dict get [estimator::double_variance $model] var]
+        if {[catch {estimator::polar_variance $model} p opts]} {
+            if {[dict get $opts -errorcode] ne "SKLEAKMAP"} {
+                return -options $opts $p
+            }
+            set ok $expect_refusal
+            lappend refused [dict create W $W H $H Dmax $dmax d2d_share $share double $double message $p ok $ok]
+        } else {
+            set polar [dict get $p var]
+            set diff [expr {100.0 * ($polar - $double) / $double}]
+            set ok [expr {!$expect_refusal && [estimator::a3_within $double $polar]}]
+            lappend rows [dict create W $W H $H Dmax $dmax d2d_share $share double $double polar $polar diff_pct $diff ok $ok]
+        }
+        if {!$ok} { set pass 0 }
+    }
+    return [dict create rows $rows refused $refused pass $pass]
+}
+
+# The 2x2 hand-worked grid. Two kinds, alpha 0.5 each:
+#   A: mu 10, sigma 3, E[X | dL] = 10 + 2 dL;  B: mu 20, sigma 4, E[X | dL] = 20 + 4 dL
+#   mu_XI = 0.5 x 10 + 0.5 x 20 = 15
+#   E[X_I^2] = 0.5 (9 + 100) + 0.5 (16 + 400) = 262.5, sigma_XI^2 = 262.5 - 225 = 37.5
+#   Xbar(dL) = 15 + 3 dL, sigma_L 1: C(rho) = 9 rho
+# Sites 2 x 2, pitch w = 1 um, h = 2 um, Dmax = 2 um:
+#   dx = 1: r = 1, u = 1/2, rho_wd = 1 - 0.75 + 0.0625 = 5/16
+#   dy = 1: r = 2 = Dmax, rho_wd = 0; diagonal r = sqrt(5) > Dmax, rho_wd = 0
+# Ordered pairs: 4 on the diagonal, 4 at dx = +-1 (2 rows x 1 each way),
+# 4 at dy = +-1, 4 at (+-1, +-1).
+#   without D2D: C(r=1) = 9 x 5/16 = 2.8125, others 0:
+#     Var = 4 x 37.5 + 4 x 2.8125 = 150 + 11.25 = 161.25
+#   D2D share 0.5: rho_L(1) = 0.5 + 0.5 x 5/16 = 21/32, C = 9 x 21/32 = 5.90625;
+#     rho_L = 0.5 elsewhere, C = 4.5:
+#     Var = 150 + 4 x 5.90625 + 4 x 4.5 + 4 x 4.5 = 150 + 23.625 + 18 + 18 = 209.625
+#   The D2D term n^2 C0 = 16 x 4.5 = 72 of it; one-sided offsets (a lost
+#   factor 2) would give 150 + 11.8125 + 9 + 9 = 179.8125 (with D2D).
+#   Mean = 4 x 15 = 60.
+proc estimator::handworked_config {share} {
+    return [dict create \
+        sites {rows 2 cols 2 pitch_um {1.0 2.0}} \
+        kinds {
+            A {alpha 0.5 mu 10.0 sigma 3.0 cmean {apply {{d} {expr {10.0 + 2.0 * $d}}}}}
+            B {alpha 0.5 mu 20.0 sigma 4.0 cmean {apply {{d} {expr {20.0 + 4.0 * $d}}}}}
+        } \
+        sigma_L 1.0 d2d_share $share Dmax_um 2.0]
+}
+
+# Named rows {name expected got ok}. The 2x2 grid is exact arithmetic
+# (relative 1e-12); the C(rho) table against composite Simpson (h = 0.1 on
+# [-10, 10] in both variables) at three rho off the grid, one in the first
+# and one in the last interval, within 1e-7 relative; the fitted form's
+# stable moments against composite Simpson over z within 1e-9 relative.
+proc estimator::handworked {} {
+    set out {}
+    foreach {share var} {0.0 161.25 0.5 209.625} {
+        set m [estimator::model [estimator::handworked_config $share]]
+        set got [dict get [estimator::on_variance $m] var]
+        lappend out [estimator::hw_row "2x2 Var(total), D2D share $share" $var $got 1e-12]
+        if {$share == 0.0} {
+            lappend out [estimator::hw_row "2x2 mean" 60.0 [expr {[dict get $m n] * [dict get $m mu_xi]}] 1e-12]
+        }
+    }
+    # C(rho): table from share 0.5 against Simpson.
+    set cfg [dict create sites {rows 2 cols 2 pitch_um {1 1}} kinds [estimator::check_kinds] \
+        sigma_L 1.5 d2d_share 0.5 Dmax_um 1.0]
+    set m [estimator::model $cfg]
+    foreach rho {0.5071 0.7333 0.9987} {
+        set direct [estimator::c_simpson [dict get $m terms] 0.0 1.5 $rho]
+        set got [estimator::table_value [dict get $m c_table] $rho]
+        lappend out [estimator::hw_row "C($rho) table against Simpson" $direct $got 1e-7]
+    }
+    # Stable moments at a point where c > 0 and mu != 0 make every term count.
+    lassign {3.0e-11 -0.3 0.02 0.4 1.5} a b c mu sl
+    set fm [estimator::fitted_moments $a $b $c $mu $sl]
+    lassign [estimator::fitted_simpson $a $b $c $mu $sl] q1 q2
+    lappend out [estimator::hw_row "fitted mean against Simpson" $q1 [dict get $fm mean] 1e-9]
+    lappend out [estimator::hw_row "fitted second moment against Simpson" $q2 [dict get $fm m2] 1e-9]
+    return $out
+}
+
+proc estimator::hw_row {name expected got rel} {
+    set ok [expr {abs($got - $expected) <= $rel * abs($expected)}]
+    return [dict create name $name expected $expected got $got ok $ok]
+}
+
+# E[X] and E[X^2] of the fitted form by composite Simpson over z in
+# [-12, 12] (2400 steps), the check of the stable moments.
+proc estimator::fitted_simpson {a b c mu sigma_L} {
+    set n 2400
+    set h [expr {24.0 / $n}]
+    set norm [expr {1.0 / sqrt(2.0 * acos(-1.0))}]
+    set s1 0.0
+    set s2 0.0
+    for {set i 0} {$i <= $n} {incr i} {
+        set z [expr {-12.0 + $i * $h}]
+        set wt [expr {($i == 0 || $i == $n) ? 1.0 : (($i % 2) ? 4.0 : 2.0)}]
+        set d [expr {$mu + $sigma_L * $z}]
+        set x [expr {$a * exp($b * $d + $c * $d * $d)}]
+        set p [expr {$wt * $h / 3.0 * $norm * exp(-0.5 * $z * $z)}]
+        set s1 [expr {$s1 + $p * $x}]
+        set s2 [expr {$s2 + $p * $x * $x}]
+    }
+    return [list $s1 $s2]
+}
+
+# --- timing ----------------------------------------------------------------------------
+
+# The O(n) sum at n = 10^5 sites (250 x 400, pitch 1 um) with Dmax half of
+# min(W, H) and with Dmax beyond the diagonal (every offset interpolated,
+# the worst case), and the polar form at n = 10^9 sites (25000 x 40000);
+# times in microseconds by `clock microseconds`, the C(rho) table apart.
+# Returns {on_n N on_us T on_worst_us T on_budget_us 1000000 on_within 0|1
+#          polar_n N polar_us T table_us T}.
+proc estimator::timing {} {
+    set base [dict create kinds [estimator::check_kinds] sigma_L 1.5 d2d_share 0.5]
+    set m [estimator::model [dict merge $base {sites {rows 250 cols 400 pitch_um {1 1}} Dmax_um 125}]]
+    # The table is built again outside the cache to time it.
+    set t0 [clock microseconds]
+    estimator::c_table_build [dict get $m terms] 0.0 1.5 0.5 $estimator::table_intervals
+    set table_us [expr {[clock microseconds] - $t0}]
+    set t0 [clock microseconds]
+    estimator::on_variance $m
+    set on_us [expr {[clock microseconds] - $t0}]
+    dict set m dmax_um 500.0
+    set t0 [clock microseconds]
+    estimator::on_variance $m
+    set worst_us [expr {[clock microseconds] - $t0}]
+    set mp [estimator::model [dict merge $base {sites {rows 25000 cols 40000 pitch_um {1 1}} Dmax_um 12500}]]
+    set t0 [clock microseconds]
+    estimator::polar_variance $mp
+    set polar_us [expr {[clock microseconds] - $t0}]
+    return [dict create on_n [dict get $m n] on_us $on_us on_worst_us $worst_us \
+        on_budget_us 1000000 on_within [expr {max($on_us, $worst_us) < 1000000}] \
+        polar_n [dict get $mp n] polar_us $polar_us table_us $table_us]
+}

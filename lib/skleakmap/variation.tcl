@@ -1,0 +1,2 @@
+# variation.tcl - (being written)
+namespace eval variation {}
