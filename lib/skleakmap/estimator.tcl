@@ -192,7 +192,7 @@ proc estimator::fitted_mgf {a b c mu sigma_L t} {
     set gamma [expr {$c * $sigma_L * $sigma_L}]
     set q [expr {1.0 - 2.0 * $gamma * $t}]
     if {$q <= 0} {
-        util::fail "fitted form: 1 - 2 gamma t = $q is not positive (gamma = c sigma_L^2 = $c x $sigma_L^2 = $gamma, t = $t): E\[X^$t\] is infinite"
+        util::fail [format "fitted form: 1 - 2 gamma t = %.6g is not positive (gamma = c sigma_L^2 = %s x %s^2 = %.6g, t = %s): E\[X^%s\] is infinite" $q $c $sigma_L $gamma $t $t]
     }
     return [expr {exp($alpha * $t + $beta * $beta * $t * $t / (2.0 * $q)) / sqrt($q)}]
 }
@@ -505,8 +505,8 @@ proc estimator::model {config} {
         util::fail "estimator config: sites pitch_um '$pitch' needs two numbers, w and h"
     }
     lassign $pitch w h
-    util::real $w "estimator config: pitch w (um)"
-    util::real $h "estimator config: pitch h (um)"
+    set w [util::real $w "estimator config: pitch w (um)"]
+    set h [util::real $h "estimator config: pitch h (um)"]
     if {$w <= 0 || $h <= 0} {
         util::fail "estimator config: pitch_um {$w $h} must be positive"
     }
@@ -931,7 +931,7 @@ proc estimator::handworked_config {share} {
 # Named rows {name expected got ok}. The 2x2 grid is exact arithmetic
 # (relative 1e-12); the C(rho) table against composite Simpson (h = 0.1 on
 # [-10, 10] in both variables) at three rho off the grid, one in the first
-# and one in the last interval, within 1e-7 relative; the fitted form's
+# and one in the last interval, within 1e-8 relative; the fitted form's
 # stable moments against composite Simpson over z within 1e-9 relative.
 proc estimator::handworked {} {
     set out {}
@@ -950,7 +950,7 @@ proc estimator::handworked {} {
     foreach rho {0.5071 0.7333 0.9987} {
         set direct [estimator::c_simpson [dict get $m terms] 0.0 1.5 $rho]
         set got [estimator::table_value [dict get $m c_table] $rho]
-        lappend out [estimator::hw_row "C($rho) table against Simpson" $direct $got 1e-7]
+        lappend out [estimator::hw_row "C($rho) table against Simpson" $direct $got 1e-8]
     }
     # Stable moments at a point where c > 0 and mu != 0 make every term count.
     lassign {3.0e-11 -0.3 0.02 0.4 1.5} a b c mu sl
