@@ -169,3 +169,61 @@ proc bitcell::run {kit view corner gmin decks rundir run_id label} {
     }
     return $out
 }
+
+# --- the bitcell under variation --------------------------------------------
+
+# Draws of the per-cell Monte Carlo (paper, section 2.1.1: L shared by the
+# cell's devices, Vt independent per device): n samples from one seeded
+# generator, each {dl_um {instance dvth0_v ...}}. sigmas: list of dicts from
+# variation::device_sigmas; sigma_l_um: the sd of the cell's L shift.
+# with_vt 0 gives L-only samples (every dVt zero) from the same L draws.
+proc bitcell::draws {sigmas sigma_l_um n seed with_vt} {
+    set gen [rng::make $seed]
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set dl [expr {$sigma_l_um * [rng::normal gen]}]
+        set dv [dict create]
+        foreach s $sigmas {
+            set x [expr {[dict get $s dvt_mm_sigma_v] * [rng::normal gen]}]
+            dict set dv [dict get $s instance] [expr {$with_vt ? $x : 0.0}]
+        }
+        lappend out [list $dl $dv]
+    }
+    return $out
+}
+
+# Decks of a list of samples for one stored state, K copies a deck, each
+# copy a shifted subckt of its own. prefix names the decks. Returns a list
+# of {id state copies defs} for bitcell::run and the copy -> sample map.
+proc bitcell::sample_decks {view sub families wrappers samples k state prefix} {
+    set decks {}
+    set i 0
+    set d 0
+    while {$i < [llength $samples]} {
+        set copies {}
+        set defs [list $wrappers]
+        foreach s [lrange $samples $i [expr {$i + $k - 1}]] {
+            lassign $s dl dv
+            set id "s$i"
+            set name "skl_cell_${prefix}_$i"
+            lappend defs [variation::shift_subckt $sub $name $dv $dl $families]
+            lappend copies [dict create id $id subckt $name sample $i]
+            incr i
+        }
+        lappend decks [list "${prefix}_${state}_d$d" $state $copies [join $defs \n]]
+        incr d
+    }
+    return $decks
+}
+
+# Mean, sigma and the conditional mean E[X | dL] of one stored state from
+# paired lists of dL and power. E[ln X | dL] is a least-squares quadratic
+# in dL; the residual (the devices' Vt draws, independent of dL) is taken
+# as normal of variance s2, so E[X | dL] = exp(c0 + s2/2) exp(c1 dL + c2 dL^2)
+# (the lognormal mean; the paper's section 2.1 "multiplicative term" of Vt).
+proc bitcell::mc_stats {dls pws} {
+    lassign [fit::mean_sd $pws] mu sigma
+    lassign [fit::quadratic $dls [lmap p $pws {expr {log($p)}}]] c0 c1 c2 s2
+    return [dict create mu $mu sigma $sigma n [llength $pws] \
+                cmean [list [expr {exp($c0 + $s2 / 2.0)}] $c1 $c2] ln_resid_var $s2]
+}

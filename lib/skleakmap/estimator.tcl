@@ -202,7 +202,11 @@ proc estimator::fitted_moments {a b c mu sigma_L} {
     set m1 [estimator::fitted_mgf $a $b $c $mu $sigma_L 1]
     set m2 [estimator::fitted_mgf $a $b $c $mu $sigma_L 2]
     set var [expr {$m2 - $m1 * $m1}]
-    # Rounding may leave a tiny negative variance when sigma_L is 0.
+    # Rounding may leave a tiny negative variance when sigma_L is 0; a
+    # negative one past round-off is a fault, never a zero.
+    if {$var < -1e-12 * $m2} {
+        util::fail "fitted form: negative variance $var (second moment $m2, mean $m1)"
+    }
     if {$var < 0} { set var 0.0 }
     return [dict create mean $m1 m2 $m2 sigma [expr {sqrt($var)}]]
 }
@@ -779,6 +783,15 @@ proc estimator::polar_variance {model} {
 # MESSAGE} when Dmax > min(W, H). shortcut is the O(n) sum with the paper's
 # rho_mn = rho_L shortcut. us is each form's time in microseconds,
 # table_us the model's (mostly the C(rho) table).
+# A form's variance, refused when it is negative (no sigma is made up for it).
+proc estimator::checked_var {v form} {
+    set var [dict get $v var]
+    if {$var < 0.0} {
+        util::fail "estimate: the $form form gives a negative variance ($var)"
+    }
+    return $var
+}
+
 proc estimator::estimate {config} {
     set t0 [clock microseconds]
     set model [estimator::model $config]
@@ -796,8 +809,8 @@ proc estimator::estimate {config} {
             return -options $opts $v
         }
         set us [expr {[clock microseconds] - $t0}]
-        set var [dict get $v var]
-        dict set forms $form [dict create mean $mean var $var sigma [expr {sqrt(max(0.0, $var))}] \
+        set var [estimator::checked_var $v $form]
+        dict set forms $form [dict create mean $mean var $var sigma [expr {sqrt($var)}] \
             wid [dict get $v wid] d2d [dict get $v d2d] us $us]
         if {[dict exists $v diagonal]} {
             dict set forms $form diagonal [dict get $v diagonal]
@@ -805,8 +818,8 @@ proc estimator::estimate {config} {
     }
     set t0 [clock microseconds]
     set v [estimator::on_variance [estimator::shortcut_model $model]]
-    set var [dict get $v var]
-    dict set forms shortcut [dict create mean $mean var $var sigma [expr {sqrt(max(0.0, $var))}] \
+    set var [estimator::checked_var $v shortcut]
+    dict set forms shortcut [dict create mean $mean var $var sigma [expr {sqrt($var)}] \
         wid [dict get $v wid] d2d [dict get $v d2d] us [expr {[clock microseconds] - $t0}]]
     set s2 [dict get $model sigma2_xi]
     return [dict create n $n W_um [dict get $model W_um] H_um [dict get $model H_um] \

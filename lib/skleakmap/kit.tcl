@@ -108,6 +108,33 @@ proc kit::lef_size {lef cell} {
     return [dict create width_um $w height_um $h area_um2 [expr {$w * $h}]]
 }
 
+# Width, height and area of a cell from its magic layout's FIXED_BBOX (the
+# abutment box). Magic's sky130A unit is 0.01 um at magscale 1 1; a
+# "magscale N D" line scales it by N/D.
+proc kit::mag_size {mag} {
+    set text [util::read_file $mag]
+    if {![regexp -line {^tech\s+sky130} $text]} {
+        util::fail "$mag: no 'tech sky130...' line; the unit of this layout is not known"
+    }
+    set num 1
+    set den 1
+    if {[regexp -line {^magscale\s+(\d+)\s+(\d+)\s*$} $text -> num den]} {
+        if {$den == 0} {
+            util::fail "$mag: magscale $num $den"
+        }
+    }
+    if {![regexp -line {^string\s+FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s*$} $text -> x0 y0 x1 y1]} {
+        util::fail "$mag: no FIXED_BBOX property"
+    }
+    set unit [expr {0.01 * $num / double($den)}]
+    set w [expr {($x1 - $x0) * $unit}]
+    set h [expr {($y1 - $y0) * $unit}]
+    if {!($w > 0 && $h > 0)} {
+        util::fail "$mag: FIXED_BBOX $x0 $y0 $x1 $y1 has no area"
+    }
+    return [dict create width_um $w height_um $h area_um2 [expr {$w * $h}]]
+}
+
 proc kit::re_quote {s} {
     return [regsub -all {[][\\.*+?(){}|^$]} $s {\\&}]
 }

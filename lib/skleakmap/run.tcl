@@ -318,3 +318,63 @@ proc run::compare_gmin {cfg opts} {
     }
     return [expr {$fails > 0}]
 }
+
+# --- the estimator's checks and the estimate verb ---------------------------
+
+# A3: the polar single integral against the rectangular double integral on
+# the fixed case list (limit 0.1%, the specification's); cases with Dmax
+# over min(W,H) must be refused.
+proc run::compare_a3 {opts} {
+    set r [estimator::a3 [estimator::a3_cases]]
+    foreach row [dict get $r rows] {
+        puts [format "%s W %-7s H %-7s Dmax %-9s D2D %-4s double %.9e polar %.9e %+.2e%%" \
+                  [expr {[dict get $row ok] ? "pass" : "FAIL"}] [dict get $row W] [dict get $row H] \
+                  [dict get $row Dmax] [dict get $row d2d_share] [dict get $row double] \
+                  [dict get $row polar] [dict get $row diff_pct]]
+    }
+    foreach row [dict get $r refused] {
+        puts [format "%s refused: %s" [expr {[dict get $row ok] ? "pass" : "FAIL"}] [dict get $row message]]
+    }
+    if {![dict get $r pass]} {
+        puts "A3 FAIL"
+        return 1
+    }
+    puts "A3 PASS: [llength [dict get $r rows]] cases within 0.1%, [llength [dict get $r refused]] refused"
+    return 0
+}
+
+# The hand-worked cases of the estimator.
+proc run::compare_handworked {opts} {
+    set fails 0
+    foreach row [estimator::handworked] {
+        puts [format "%s %-40s expected %.10g got %.10g" [expr {[dict get $row ok] ? "pass" : "FAIL"}] \
+                  [dict get $row name] [dict get $row expected] [dict get $row got]]
+        if {![dict get $row ok]} { incr fails }
+    }
+    if {$fails} {
+        puts "HANDWORKED FAIL: $fails cases"
+        return 1
+    }
+    puts "HANDWORKED PASS"
+    return 0
+}
+
+# bin/skleakmap estimate CONFIG: CONFIG is a Tcl script whose result is the
+# estimator's config dict (lib/skleakmap/estimator.tcl, estimator::estimate).
+proc run::estimate {path} {
+    set config [uplevel #0 [list source $path]]
+    set r [estimator::estimate $config]
+    puts [format "n %d sites, W %.4g um, H %.4g um; random gate mu %.6g, sigma %.6g" \
+              [dict get $r n] [dict get $r W_um] [dict get $r H_um] [dict get $r mu_xi] [dict get $r sigma_xi]]
+    dict for {form f} [dict get $r forms] {
+        if {[dict exists $f refused]} {
+            puts [format "%-9s refused: %s" $form [dict get $f refused]]
+            continue
+        }
+        puts [format "%-9s mean %.6g  sigma %.6g  (WID %.4g, D2D %.4g%s)  %d us" $form \
+                  [dict get $f mean] [dict get $f sigma] [dict get $f wid] [dict get $f d2d] \
+                  [expr {[dict exists $f diagonal] ? [format ", diagonal %.4g" [dict get $f diagonal]] : ""}] \
+                  [dict get $f us]]
+    }
+    return $r
+}
