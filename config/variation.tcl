@@ -17,6 +17,9 @@ dict create \
         stored {Q Q_bar}] \
     d2d_share 0.5 \
     dmax_um 100.0 \
+    gmin 1e-17 \
+    gmin_temps_c {-40 25 125} \
+    gmin_settle_pct 0.5 \
     mc_samples 200 \
     mc_copies_per_deck 50 \
     mc_seed 20261222

@@ -142,7 +142,7 @@ proc bitcell::results {view copies state vals vdd where} {
     return $out
 }
 
-# Run a list of decks, each {id state copies defs}; returns
+# Run a list of decks, each {id state copies defs ?over?}; returns
 # id -> copy -> p_w.
 proc bitcell::run {kit view corner gmin decks rundir run_id label} {
     set setup [dict create model_lib [dict get $kit model_lib] section [dict get $corner process] \
@@ -151,9 +151,11 @@ proc bitcell::run {kit view corner gmin decks rundir run_id label} {
     set jobs {}
     set expect [dict create]
     foreach d $decks {
-        lassign $d id state copies defs
-        dict set setup title "[dict get $view subckt] $state, [llength $copies] copies"
-        lassign [bitcell::deck $view $copies $state $setup $defs] text names
+        lassign $d id state copies defs over
+        # over: optional setup of this deck alone (temp_c, gmin)
+        set s [dict merge $setup $over]
+        dict set s title "[dict get $view subckt] $state, [llength $copies] copies"
+        lassign [bitcell::deck $view $copies $state $s $defs] text names
         dict set expect $id $names
         lappend jobs [dict create id $id argv [ngspice::argv $id.sp] \
                           files [dict create .spiceinit $spinit $id.sp $text]]
@@ -174,20 +176,26 @@ proc bitcell::run {kit view corner gmin decks rundir run_id label} {
 
 # Draws of the per-cell Monte Carlo (paper, section 2.1.1: L shared by the
 # cell's devices, Vt independent per device): n samples from one seeded
-# generator, each {dl_um {instance dvth0_v ...}}. sigmas: list of dicts from
-# variation::device_sigmas; sigma_l_um: the sd of the cell's L shift.
-# with_vt 0 gives L-only samples (every dVt zero) from the same L draws.
-proc bitcell::draws {sigmas sigma_l_um n seed with_vt} {
+# generator, each {dl_um dl_by_family dvth0_by_instance}. sigmas: list of
+# dicts from variation::device_sigmas; sigma_l: family -> sd of its Leff
+# shift (um); ref: the family whose shift is the sample's dL (the others
+# move with it, fully correlated, each by its own sd). with_vt 0 gives
+# L-only samples (every dVt zero) with the same L draws.
+proc bitcell::draws {sigmas sigma_l ref n seed with_vt} {
+    if {![dict exists $sigma_l $ref]} {
+        util::fail "bitcell draws: no L sigma for the reference family $ref"
+    }
     set gen [rng::make $seed]
     set out {}
     for {set i 0} {$i < $n} {incr i} {
-        set dl [expr {$sigma_l_um * [rng::normal gen]}]
+        set z [rng::normal gen]
+        set dl [dict map {f sd} $sigma_l {expr {$z * $sd}}]
         set dv [dict create]
         foreach s $sigmas {
             set x [expr {[dict get $s dvt_mm_sigma_v] * [rng::normal gen]}]
             dict set dv [dict get $s instance] [expr {$with_vt ? $x : 0.0}]
         }
-        lappend out [list $dl $dv]
+        lappend out [list [dict get $dl $ref] $dl $dv]
     }
     return $out
 }
@@ -203,7 +211,7 @@ proc bitcell::sample_decks {view sub families wrappers samples k state prefix} {
         set copies {}
         set defs [list $wrappers]
         foreach s [lrange $samples $i [expr {$i + $k - 1}]] {
-            lassign $s dl dv
+            lassign $s dl_ref dl dv
             set id "s$i"
             set name "skl_cell_${prefix}_$i"
             lappend defs [variation::shift_subckt $sub $name $dv $dl $families]

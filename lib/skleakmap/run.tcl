@@ -378,3 +378,161 @@ proc run::estimate {path} {
     }
     return $r
 }
+
+# --- the bitcell per stored state, nominal and under variation ----------------
+
+# The verb `bitcell`: the gmin check of the bitcell, its per-state leakage
+# nominal and under variation (per-cell Monte Carlo, K samples a deck), the
+# L sweep and its fitted form, the statistics for the estimator, and the
+# report. vcfg: config/variation.tcl.
+proc run::bitcell {vcfg publish} {
+    set run_id [util::run_id bitcell]
+    set kit [kit::load [dict get $vcfg kit]]
+    set corner [kit::corner [dict get $vcfg corner]]
+    set view [bitcell::view $kit [dict get $vcfg bitcell]]
+    set out [run::outdir bitcell [dict get $corner name]]
+    file delete -force $out
+    file mkdir $out
+    puts stderr "skleakmap: run $run_id, output in $out"
+    set lib [dict get $kit model_lib]
+    set sub [netlist::subckt [characterise::netlist_of [dict get $view path]] [dict get $view subckt]]
+    set families [variation::cell_families $sub]
+    set wrappers [variation::wrapper_library $lib [dict get $corner process] $families]
+    set sigmas [variation::device_sigmas $lib $sub $families]
+    # L sigma per family from its first device (the cell's drawn L)
+    set sigma_l [dict create]
+    set fstats [dict create]
+    foreach f $families {
+        foreach inst [dict get $sub instances] {
+            if {[dict get $inst model] ne $f} continue
+            lassign [variation::instance_wl $inst] w l
+            set st [variation::family_stats $lib $f $w $l]
+            dict set fstats $f $st
+            dict set sigma_l $f [dict get $st dl_process_sigma_um]
+            break
+        }
+    }
+    set ref [lindex $families 0]
+    set states [dict keys [bitcell::states $view]]
+    set gmin [util::real [dict get $vcfg gmin] gmin]
+    set n [dict get $vcfg mc_samples]
+    set k [dict get $vcfg mc_copies_per_deck]
+    set seed [dict get $vcfg mc_seed]
+
+    # 1. gmin check: each state at gmin and gmin/10 at each temperature.
+    set gm {}
+    set decks {}
+    set gmins [list $gmin [expr {$gmin / 10.0}]]
+    foreach t [dict get $vcfg gmin_temps_c] {
+        foreach g $gmins gi {0 1} {
+            foreach st $states {
+                lappend decks [list "g_${st}_t[regsub -- - $t m]_$gi" $st \
+                    [list [dict create id k0 subckt [dict get $view subckt]]] "" [dict create temp_c $t gmin $g]]
+            }
+        }
+    }
+    set r [bitcell::run $kit $view $corner $gmin $decks [file join $out run gmin] $run_id "bitcell gmin decks"]
+    foreach t [dict get $vcfg gmin_temps_c] {
+        foreach g $gmins gi {0 1} {
+            foreach st $states {
+                dict set gm $t $g $st [dict get $r "g_${st}_t[regsub -- - $t m]_$gi" k0]
+            }
+        }
+    }
+    set gmin_rows {}
+    foreach t [dict get $vcfg gmin_temps_c] {
+        foreach st $states {
+            set a [dict get $gm $t $gmin $st]
+            set b [dict get $gm $t [expr {$gmin / 10.0}] $st]
+            set shift [expr {100.0 * abs($a - $b) / $b}]
+            lappend gmin_rows [list $t $st $a $b $shift]
+            if {$shift >= [dict get $vcfg gmin_settle_pct]} {
+                util::fail "bitcell gmin check: state $st at $t C moves [format %.3f $shift]% from gmin $gmin to [expr {$gmin / 10.0}], not under [dict get $vcfg gmin_settle_pct]%"
+            }
+        }
+    }
+
+    # 2. nominal, the L sweep, the L-only and the full Monte Carlo.
+    set zs {-3 -2.25 -1.5 -0.75 0 0.75 1.5 2.25 3}
+    set sweep [lmap z $zs {
+        list [expr {$z * [dict get $sigma_l $ref]}] [dict map {f sd} $sigma_l {expr {$z * $sd}}] \
+            [dict create {*}[concat {*}[lmap s $sigmas {list [dict get $s instance] 0.0}]]]
+    }]
+    set full [bitcell::draws $sigmas $sigma_l $ref $n $seed 1]
+    set lonly [bitcell::draws $sigmas $sigma_l $ref $n $seed 0]
+    set decks {}
+    set map [dict create]
+    foreach st $states {
+        set nom [list "nom_$st" $st [list [dict create id k0 subckt [dict get $view subckt]]] ""]
+        lappend decks $nom
+        foreach {prefix samples kk} [list sweep $sweep [llength $zs] full $full $k lonly $lonly $k] {
+            foreach d [bitcell::sample_decks $view $sub $families $wrappers $samples $kk $st $prefix] {
+                lappend decks $d
+                dict set map [lindex $d 0] $prefix
+            }
+        }
+    }
+    set t0 [clock milliseconds]
+    set res [bitcell::run $kit $view $corner $gmin $decks [file join $out run mc] $run_id "bitcell decks"]
+    set wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
+
+    # 3. statistics per state
+    set stats [dict create]
+    foreach st $states {
+        set nom [dict get $res nom_$st k0]
+        set byp [dict create sweep {} full {} lonly {}]
+        foreach d $decks {
+            lassign $d id dst copies
+            if {$dst ne $st || ![dict exists $map $id]} continue
+            set prefix [dict get $map $id]
+            foreach c $copies {
+                dict lappend byp $prefix [list [dict get $c sample] [dict get $res $id [dict get $c id]]]
+            }
+        }
+        set pw [dict create]
+        dict for {prefix pairs} $byp {
+            set samples [dict get [dict create sweep $sweep full $full lonly $lonly] $prefix]
+            set dls {}
+            set ps {}
+            foreach pr [lsort -integer -index 0 $pairs] {
+                lassign $pr i p
+                lappend dls [lindex $samples $i 0]
+                lappend ps $p
+            }
+            dict set pw $prefix [list $dls $ps]
+        }
+        lassign [dict get $pw sweep] sdl sps
+        lassign [fit::quadratic $sdl [lmap p $sps {expr {log($p)}}]] c0 c1 c2 rv
+        set fitted [list [expr {exp($c0)}] $c1 $c2]
+        set sl [dict get $sigma_l $ref]
+        set fm [estimator::fitted_moments {*}$fitted 0.0 $sl]
+        lassign [dict get $pw full] fdl fps
+        lassign [dict get $pw lonly] ldl lps
+        set full_st [bitcell::mc_stats $fdl $fps]
+        lassign [fit::mean_sd $lps] lmu lsig
+        dict set stats $st [dict create nominal_w $nom fitted $fitted fitted_mean_w [dict get $fm mean] \
+            fitted_sigma_w [dict get $fm sigma] lonly_mu_w $lmu lonly_sigma_w $lsig \
+            mu_w [dict get $full_st mu] sigma_w [dict get $full_st sigma] cmean [dict get $full_st cmean] \
+            ln_resid_var [dict get $full_st ln_resid_var] n [dict get $full_st n]]
+    }
+    set mag [file join [dict get $kit path] libs.ref [dict get $vcfg bitcell library] mag [dict get $vcfg bitcell subckt].mag]
+    set size [kit::mag_size $mag]
+    set result [dict create run $run_id corner [dict get $corner name] gmin $gmin sigma_l_um $sigma_l \
+        ref_family $ref states $stats size $size mag $mag n $n k $k seed $seed wall_s $wall_s \
+        decks [llength $decks] gmin_rows $gmin_rows fstats $fstats sigmas $sigmas]
+    util::write_file [file join $out stats.tcl] \
+        "# Generated by bin/skleakmap bitcell (lib/skleakmap/run.tcl), run $run_id; do not edit.\n[list dict create {*}$result]\n"
+    util::write_file [file join $out bitcell.md] [report::bitcell_md $result $vcfg]
+    foreach st $states {
+        set s [dict get $stats $st]
+        puts [format "%s nominal %.5g W; MC mu %.5g sigma %.5g W (n %d); L-only MC mu %.5g sigma %.5g; fitted form mu %.5g sigma %.5g" \
+                  $st [dict get $s nominal_w] [dict get $s mu_w] [dict get $s sigma_w] [dict get $s n] \
+                  [dict get $s lonly_mu_w] [dict get $s lonly_sigma_w] [dict get $s fitted_mean_w] [dict get $s fitted_sigma_w]]
+    }
+    puts "run $run_id: [llength $decks] decks in $wall_s s"
+    if {$publish} {
+        file mkdir reports
+        file copy -force [file join $out bitcell.md] reports/bitcell_[dict get $corner name].md
+        puts "published reports/bitcell_[dict get $corner name].md"
+    }
+}
