@@ -20,6 +20,8 @@ dict create \
     gmin 1e-17 \
     gmin_temps_c {-40 25 125} \
     gmin_settle_pct 0.5 \
+    check_samples 400 \
+    check_seed 1 \
     mc_samples 200 \
     mc_copies_per_deck 50 \
     mc_seed 20261222

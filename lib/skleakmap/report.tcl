@@ -149,7 +149,7 @@ proc report::bitcell_md {r vcfg} {
     lappend o "Bias of the cell figure: wordlines at 0 V, bitlines held at VDD; the power of a copy is the sum of V x I over its VDD and bitline sources. Each stored state is its own deck; each copy's stored nodes are set by nodesets and checked against their rails after the op (a copy off its rail fails the run)."
     lappend o ""
     lappend o "## The kit's statistics used" ""
-    lappend o "Read by command from the model library (lib/skleakmap/variation.tcl): mismatch from section tt_mm, process from section mc. L is shared by the cell's devices (one draw a sample, each family by its own sigma, fully correlated); Vt is drawn per device (paper, section 2.1.1). The L mismatch and the die-wide Vt part are not applied (see signoff/pending brief:d2d-vt)."
+    lappend o "Read by command from the model library (lib/skleakmap/variation.tcl): mismatch from section tt_mm, process from section mc. L is shared by the cell's devices (one draw a sample, each family by its own sigma, fully correlated); Vt is drawn per device (paper, section 2.1.1). Not applied: the kit's tox mismatch (drawn per device by the kit; reports/variation_tt_025C_1v80.md shows it in the kit's own spread) and a die-wide Vt part (signoff/pending brief:variation, brief:d2d-vt); the kit gives no L mismatch, no process L or Vt for the pfet latch, and no mismatch for the pfet latch at L = 0.08."
     lappend o ""
     lappend o "| family | W x L (um) | Vt mismatch sigma (mV) | Leff process sigma (nm) | Vt process sigma (mV) |"
     lappend o "|---|---|---:|---:|---:|"

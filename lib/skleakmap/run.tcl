@@ -536,3 +536,43 @@ proc run::bitcell {vcfg publish} {
         puts "published reports/bitcell_[dict get $corner name].md"
     }
 }
+
+# The kit's statistics and the shift mechanism: read, proven against second
+# simulations and against the kit's own tt_mm and mc sampling; the bitcell
+# with zero shifts against the cell as shipped.
+proc run::compare_variation {vcfg opts} {
+    set kit [kit::load [dict get $vcfg kit]]
+    set corner [kit::corner [dict get $vcfg corner]]
+    set view [bitcell::view $kit [dict get $vcfg bitcell]]
+    set sub [netlist::subckt [characterise::netlist_of [dict get $view path]] [dict get $view subckt]]
+    set out [run::outdir compare [dict get $corner name]]
+    file delete -force [file join $out run_variation]
+    set r [variation::check $kit $corner $sub [file join $out run_variation] \
+               [dict create samples [dict get $vcfg check_samples] seed [dict get $vcfg check_seed]]]
+    set md [variation::format_check $r]
+    set z [variation::cell_zero_check $kit $corner $view $sub [file join $out run_variation_cell]]
+    set fails 0
+    append md "\n## The bitcell with zero shifts\n\nEach stored state: the shipped cell, the shifted copy with every shift zero and with dVt scaled by 1 (one draw) in one deck (gmin 1e-15); the zero copy must give the shipped cell's power (relative difference at most [set variation::zero_rel_max]).\n\n| state | shipped (pW) | zero shift (pW) | relative difference | one draw (pW) |\n|---|---:|---:|---:|---:|\n"
+    dict for {st v} $z {
+        append md [format "| %s | %.6g | %.6g | %.2e | %.6g |\n" $st [expr {1e12 * [dict get $v kit_w]}] \
+                       [expr {1e12 * [dict get $v zero_w]}] [dict get $v rel] [expr {1e12 * [dict get $v shifted_w]}]]
+        if {[dict get $v rel] > $variation::zero_rel_max} {
+            puts "FAIL bitcell $st: zero shift differs from the shipped cell by [dict get $v rel]"
+            incr fails
+        }
+    }
+    util::write_file [file join $out variation.md] $md
+    if {[dict exists $opts publish]} {
+        file copy -force [file join $out variation.md] reports/variation_[dict get $corner name].md
+    }
+    if {![variation::check_pass $r]} {
+        puts "FAIL: a proof or a sampling check of the variation part (see [file join $out variation.md])"
+        incr fails
+    }
+    if {$fails} {
+        puts "VARIATION FAIL"
+        return 1
+    }
+    puts "VARIATION PASS ([file join $out variation.md])"
+    return 0
+}

@@ -7,7 +7,7 @@ yet.
 
 | # | finding | answered by | state |
 |---:|---|---|---|
-| 1 | One deck cannot hold two stored states | issue 3 (bitcell per stored state, each its own deck, stored nodes checked against their rail); sdfxtp_1 later (signoff/pending brief:sdfxtp_1) | open |
+| 1 | One deck cannot hold two stored states | in part: the bitcell runs one deck per stored state (Q = 0, Q = 1) and checks each copy's stored nodes against their rails after the op (lib/skleakmap/bitcell.tcl; tests/bitcell.test 2.2 to 2.4 for the rail check; run bitcell-20261222T202907Z-vm, reports/bitcell_tt_025C_1v80.md). The two states of this symmetric cell give equal totals, so the "two states, different leakage" latch fixture is still to come with sdfxtp_1 (brief:sdfxtp_1) | in part |
 | 2 | Macro modes never reach the macro | issue 5 (macro decks: modes with flop nodesets, internal cs/we read back) | open |
 | 3 | Bitcell figures taken with bitlines held at VDD | issue 4/5 (in-situ column slice per mode) | open |
 | 4 | F1 cannot fail A1 as first planned | later (F1 on the array A1 item); signoff/pending brief:F1 | open |
@@ -16,9 +16,9 @@ yet.
 | 7 | ebufn_4 with enable off depends on how Z is biased | later (brief:ebufn_4); for now the characteriser refuses three-state outputs | open |
 | 8 | Macro direct run cannot fit CI as shipped | issue 5 (fast exact netlist, equality test, timed run) | open |
 | 9 | Block Monte Carlo and periphery priced as the latch tile | issue 4 and later (decks under 1,000 binned devices; workers bounded by free memory: pool::workers) | open |
-| 10 | Per-cell Monte Carlo at one model load a sample | issue 3 (K samples per deck as K copies) | open |
+| 10 | Per-cell Monte Carlo at one model load a sample | the bitcell Monte Carlo packs 50 samples a deck as 50 copies with their own sources: 20 decks (gmin check, nominal, L sweep, 2 x 200 samples a state) in 32 s of pool time (run bitcell-20261222T202907Z-vm, reports/bitcell_tt_025C_1v80.md) | answered |
 | 11 | signoff arcs on the macro times out | in part: F5 is planted on the cell library and caught by signoff arcs and by `bin/skleakmap compare liberty` (signoff/hd_cells_candidate.toml, tests/faults/F5_leakage_unit_x1000.patch). The macro: issue 5 and later | in part |
-| 12 | O(n) estimator with per-pair quadrature takes hours | issue 3 (C(rho) tabulated once; tested against direct quadrature at three rho values) | open |
+| 12 | O(n) estimator with per-pair quadrature takes hours | C(rho) is tabulated once a run and interpolated; the table against 2-D Simpson at rho 0.5071, 0.7333, 0.9987 (`bin/skleakmap compare handworked`; tests/estimator.test); the O(n) sum at n = 10^5 in 0.04 s (worst case 0.32 s) by estimator::timing | answered |
 
 Lesser findings:
 
@@ -26,6 +26,6 @@ Lesser findings:
 |---|---|---|
 | OpenSTA keeps the last of two groups with one `when` | the writer refuses duplicates (liberty::format_cell; tests/liberty.test) | answered |
 | ngspice's transient-op fallback `Note:` | the runner fails the run on it (ngspice::fatal_line; tests/ngspice.test) | answered |
-| the polar form refuses Dmax above min(W,H) | issue 3 (A3 lists the refusals) | open |
+| the polar form refuses Dmax above min(W,H) | A3 (`bin/skleakmap compare a3`) lists four refused cases at 1.5x and 3x min(W,H); tests/estimator.test checks Dmax = min(W,H) accepted and just above refused | answered |
 | OpenSTA mixes unmatched cases | later (the OpenSTA case check sets every mode pin; brief:opensta-check) | open |
 | the Liberty holds only corner values, so F4 and F5 are checked against direct runs | F5: `bin/skleakmap compare liberty` runs each state afresh (decks/direct.sp); F4 later | in part |
