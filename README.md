@@ -85,6 +85,32 @@ The project's own checks:
   run compare-liberty-20261222T184912Z-vm); signoff/hd_cells_candidate.toml
   signs it off with fault F5 planted.
 
+## The estimator and the bitcell under variation
+
+    bin/skleakmap bitcell [--publish]             # the SRAM bitcell per stored state, nominal and under variation
+    bin/skleakmap estimate config/estimate_tile.tcl   # mean and sigma of a 16 x 16 bitcell tile by each form
+    bin/skleakmap compare a3                      # polar against double integral, within 0.1%
+    bin/skleakmap compare handworked              # the estimator's hand-worked cases
+    bin/skleakmap compare variation [--publish]   # the kit's statistics and the shift mechanism, proven
+
+The estimator (lib/skleakmap/estimator.tcl) is the random-gate estimator of
+"Modeling and Estimation of Full-Chip Leakage Current Considering Within-Die
+Correlation" (sections 2.1 to 3.2): the O(n) sum over index differences,
+the rectangular double integral and the polar single integral, with the
+die-to-die part as a constant, on C(rho), the covariance of the random
+gate's mixed conditional mean, tabulated once a run. Its config is a Tcl
+script whose result is a dict (see config/estimate_tile.tcl). The variation
+part (lib/skleakmap/variation.tcl) reads the kit's mismatch and process
+statistics from the model files and applies them as per-instance Vt and L
+shifts through wrapper subckts; config/variation.tcl holds the D2D share
+of the L variance and the correlation range Dmax, both assumptions.
+
+Figures (run bitcell-20261222T*, reports/bitcell_tt_025C_1v80.md): the
+bitcell draws 1.19 pW in each stored state (bitlines held at VDD); under
+the kit's Vt mismatch and process L its Monte Carlo mean is about 1.8 pW
+and its sigma about 0.87 pW; the fitted form of the paper's section 2.1
+matches the L-only Monte Carlo within 1% in mean and sigma.
+
 ## Layout
 
     bin/skleakmap       command line, one verb per job
