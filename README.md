@@ -105,11 +105,13 @@ statistics from the model files and applies them as per-instance Vt and L
 shifts through wrapper subckts; config/variation.tcl holds the D2D share
 of the L variance and the correlation range Dmax, both assumptions.
 
-Figures (run bitcell-20261222T*, reports/bitcell_tt_025C_1v80.md): the
+Figures (run bitcell-20261222T204902Z-vm, reports/bitcell_tt_025C_1v80.md): the
 bitcell draws 1.19 pW in each stored state (bitlines held at VDD); under
-the kit's Vt mismatch and process L its Monte Carlo mean is about 1.8 pW
-and its sigma about 0.87 pW; the fitted form of the paper's section 2.1
-matches the L-only Monte Carlo within 1% in mean and sigma.
+the kit's Vt mismatch and process L its Monte Carlo mean (200 samples) is
+1.84 pW and its sigma 0.87 pW; the fitted form of the paper's section 2.1
+is within 0.1% of the L-only Monte Carlo in mean and 0.9% in sigma. A
+16 x 16 tile: mean 470.9 pW, sigma 58.6 pW by the O(n) form (D2D share 0.5,
+Dmax 100 um).
 
 ## Layout
 
