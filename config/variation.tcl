@@ -5,6 +5,8 @@
 # correlation length; see the sensitivity table in reports/estimator.md):
 #   d2d_share  the die-to-die share of the variance of L (default 0.5);
 #   dmax_um    the range of the spherical within-die correlation of L.
+# tile_dmax_um: the Dmax values of the tile Monte Carlo (A2), one under
+# min(W, H) of the 16 x 16 tile (31.6 um) and one many times larger.
 dict create \
     kit sky130A \
     corner tt_025C_1v80 \
@@ -24,4 +26,9 @@ dict create \
     check_seed 1 \
     mc_samples 200 \
     mc_copies_per_deck 50 \
-    mc_seed 20261222
+    mc_seed 20261222 \
+    tile_rows 16 \
+    tile_cols 16 \
+    tile_samples 200 \
+    tile_seed 4 \
+    tile_dmax_um {20.0 500.0}

@@ -618,3 +618,138 @@ proc run::estimator_report {opts} {
     puts [expr {$ok ? "ESTIMATOR PASS" : "ESTIMATOR FAIL"}]
     return [expr {!$ok}]
 }
+
+# --- the tile Monte Carlo against the estimator (A2) and A1 on the tile -------
+
+# The verb `tile`: the bitcell tile with the stored pattern, nominal (A1
+# against the bitcell's per-state figures) and under variation for each
+# Dmax of the config (A2 against the estimator). Needs the statistics of a
+# `bin/skleakmap bitcell` run.
+proc run::tile {vcfg opts} {
+    set run_id [util::run_id tile]
+    set kit [kit::load [dict get $vcfg kit]]
+    set corner [kit::corner [dict get $vcfg corner]]
+    set view [bitcell::view $kit [dict get $vcfg bitcell]]
+    foreach k {rows cols samples seed} {
+        set $k [expr {[dict exists $opts $k] ? [dict get $opts $k] : [dict get $vcfg tile_$k]}]
+        if {![string is integer -strict [set $k]] || [set $k] <= 0} {
+            util::fail "tile: --$k [set $k] is not a count above zero"
+        }
+    }
+    set n [expr {$rows * $cols}]
+    set sfile [file join [run::outdir bitcell [dict get $corner name]] stats.tcl]
+    if {![file exists $sfile]} {
+        util::fail "$sfile not found: run bin/skleakmap bitcell first"
+    }
+    set stats [source $sfile]
+    set out [run::outdir tile [dict get $corner name]]
+    file delete -force $out
+    file mkdir $out
+    puts stderr "skleakmap: run $run_id, output in $out"
+    set gmin [dict get $stats gmin]
+    set size [dict get $stats size]
+    set w [dict get $size width_um]
+    set h [dict get $size height_um]
+    set sites [field::sites $rows $cols $w $h]
+    set pattern [montecarlo::pattern $n $seed]
+    set lib [dict get $kit model_lib]
+    set sub [netlist::subckt [characterise::netlist_of [dict get $view path]] [dict get $view subckt]]
+    set families [variation::cell_families $sub]
+    set wrappers [variation::wrapper_library $lib [dict get $corner process] $families]
+    set sigmas [dict get $stats sigmas]
+    set sigma_l [dict get $stats sigma_l_um]
+    set ref [dict get $stats ref_family]
+    set sref [dict get $sigma_l $ref]
+
+    # decks: the nominal tile, then each Dmax's samples
+    set decks [list [list nominal [lrepeat $n [dict get $view subckt]] ""]]
+    set dmaxes [dict get $vcfg tile_dmax_um]
+    set share [dict get $vcfg d2d_share]
+    lassign [field::split $sref $share] s_dd s_wd
+    set vgen [rng::make [expr {$seed + 1}]]
+    # Vt draws: one set a sample, shared by every Dmax (paired samples)
+    set dvts {}
+    for {set s 0} {$s < $samples} {incr s} {
+        set cells {}
+        for {set i 0} {$i < $n} {incr i} {
+            set dv [dict create]
+            foreach sg $sigmas {
+                dict set dv [dict get $sg instance] [expr {[dict get $sg dvt_mm_sigma_v] * [rng::normal vgen]}]
+            }
+            lappend cells $dv
+        }
+        lappend dvts $cells
+    }
+    set t_factor 0
+    foreach dmax $dmaxes di [lsearch -all $dmaxes *] {
+        set t0 [clock milliseconds]
+        set factor [field::factor $sites $dmax]
+        incr t_factor [expr {[clock milliseconds] - $t0}]
+        set fs [field::samples [expr {$seed + 2}] $samples $factor $s_dd $s_wd]
+        for {set s 0} {$s < $samples} {incr s} {
+            set dls [lindex $fs $s 2]
+            set defs [list $wrappers]
+            set cells {}
+            for {set i 0} {$i < $n} {incr i} {
+                set z [expr {[lindex $dls $i] / $sref}]
+                set dl [dict map {f sd} $sigma_l {expr {$z * $sd}}]
+                set name "skl_t${di}s${s}c$i"
+                lappend defs [variation::shift_subckt $sub $name [lindex $dvts $s $i] $dl $families]
+                lappend cells $name
+            }
+            lappend decks [list "d${di}_s$s" $cells [join $defs \n]]
+        }
+    }
+    set t0 [clock milliseconds]
+    set res [montecarlo::run $kit $view $corner $gmin $rows $cols $pattern $decks [file join $out run] $run_id "tile decks"]
+    set wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
+
+    # A1 on the tile: the nominal tile against the bitcell's per-state sum
+    set ones [tcl::mathop::+ {*}$pattern]
+    set built [expr {$ones * [dict get $stats states q1 nominal_w] + ($n - $ones) * [dict get $stats states q0 nominal_w]}]
+    set direct [dict get $res nominal]
+    set a1_diff [expr {abs($built - $direct)}]
+    set a1_ok [expr {$a1_diff <= max(0.05 * $direct, 10e-12)}]
+
+    # A2 for each Dmax
+    set a2 {}
+    foreach dmax $dmaxes di [lsearch -all $dmaxes *] {
+        set totals [lmap s [lsearch -all [lrepeat $samples x] x] {dict get $res "d${di}_s$s"}]
+        lassign [fit::mean_sd $totals] mm ms
+        set cfg [report::tile_config $stats $rows $cols $share $dmax]
+        dict set cfg kinds q0 alpha [expr {double($n - $ones) / $n}]
+        dict set cfg kinds q1 alpha [expr {double($ones) / $n}]
+        set e [estimator::estimate $cfg]
+        set on [dict get $e forms on]
+        set j [montecarlo::a2_judge $mm $ms [dict get $on mean] [dict get $on sigma]]
+        lappend a2 [dict create dmax_um $dmax mc_mean_w $mm mc_sigma_w $ms totals_w $totals estimate $e judge $j]
+    }
+    set result [dict create run $run_id corner [dict get $corner name] rows $rows cols $cols samples $samples \
+        seed $seed ones $ones d2d_share $share sigma_l_um $sref w_um $w h_um $h gmin $gmin \
+        a1 [dict create built_w $built direct_w $direct ok $a1_ok] a2 $a2 wall_s $wall_s \
+        decks [llength $decks] factor_ms $t_factor bitcell_run [dict get $stats run]]
+    util::write_file [file join $out mc.tcl] \
+        "# Generated by bin/skleakmap tile (lib/skleakmap/run.tcl), run $run_id; do not edit.\n[list dict create {*}$result]\n"
+    set md [report::tile_md $result]
+    util::write_file [file join $out tile.md] $md
+    if {[dict exists $opts publish]} {
+        file copy -force [file join $out tile.md] reports/tile_[dict get $corner name].md
+    }
+    puts [format "A1 tile: built from the bitcell %.6g W, direct %.6g W: %s" $built $direct [expr {$a1_ok ? "pass" : "FAIL"}]]
+    set fails [expr {!$a1_ok}]
+    foreach r $a2 {
+        set j [dict get $r judge]
+        puts [format "A2 Dmax %s um: MC mean %.5g W sigma %.5g W; estimate mean %.5g sigma %.5g; errors %+.2f%% %+.2f%%: %s" \
+                  [dict get $r dmax_um] [dict get $r mc_mean_w] [dict get $r mc_sigma_w] \
+                  [dict get $r estimate forms on mean] [dict get $r estimate forms on sigma] \
+                  [dict get $j mean_err_pct] [dict get $j sigma_err_pct] [expr {[dict get $j ok] ? "pass" : "FAIL"}]]
+        if {![dict get $j ok]} { incr fails }
+    }
+    puts "run $run_id: [llength $decks] decks in $wall_s s"
+    if {$fails} {
+        puts "TILE FAIL"
+        return 1
+    }
+    puts "TILE PASS"
+    return 0
+}

@@ -1,0 +1,173 @@
+# montecarlo.tcl - the bitcell tile as an array under variation: one deck a
+# sample, every source of the tile measured in that deck, each cell's
+# stored nodes read back against the data pattern.
+#
+# Array wiring: the cell's supply port to one VDD source, its bitline ports
+# to one source per column and port (held at VDD), its wordline ports to one
+# source per row and port (0 V), its ground port to node 0. Cells are
+# numbered row-major: site i is row i / cols, column i % cols.
+
+namespace eval montecarlo {}
+
+# A seeded data pattern of n bits with n/2 ones (n even): a Fisher-Yates
+# shuffle of n/2 ones and n/2 zeros by rng::uniform.
+proc montecarlo::pattern {n seed} {
+    if {$n <= 0 || $n % 2} {
+        util::fail "data pattern: $n bits; an even count above zero is needed for half ones"
+    }
+    set bits [concat [lrepeat [expr {$n / 2}] 1] [lrepeat [expr {$n / 2}] 0]]
+    set gen [rng::make $seed]
+    for {set i [expr {$n - 1}]} {$i > 0} {incr i -1} {
+        set j [expr {int([rng::uniform gen] * ($i + 1))}]
+        set t [lindex $bits $i]
+        lset bits $i [lindex $bits $j]
+        lset bits $j $t
+    }
+    return $bits
+}
+
+# The node of a port of the cell at row r, column c.
+proc montecarlo::port_node {view port r c} {
+    if {$port eq [dict get $view supply]} { return vdd }
+    if {$port eq [dict get $view ground]} { return 0 }
+    if {$port in [dict get $view bitlines]} { return "[deck::id $port]_c$c" }
+    if {$port in [dict get $view wordlines]} { return "[deck::id $port]_r$r" }
+    util::fail "tile: port $port of [dict get $view subckt] is neither supply, ground, bitline nor wordline"
+}
+
+# The sources of the tile: {name node volts}.
+proc montecarlo::sources {view rows cols vdd} {
+    set out [list [list vvdd vdd $vdd]]
+    for {set c 0} {$c < $cols} {incr c} {
+        foreach p [dict get $view bitlines] {
+            set n "[deck::id $p]_c$c"
+            lappend out [list v$n $n $vdd]
+        }
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        foreach p [dict get $view wordlines] {
+            set n "[deck::id $p]_r$r"
+            lappend out [list v$n $n 0.0]
+        }
+    }
+    return $out
+}
+
+# The deck of one tile. cells: one subckt name a site (row-major); pattern:
+# one bit a site (Q high for 1). Returns {text expected_names}.
+proc montecarlo::tile_deck {view rows cols cells pattern setup defs} {
+    set n [expr {$rows * $cols}]
+    if {[llength $cells] != $n || [llength $pattern] != $n} {
+        util::fail "tile deck: $rows x $cols sites, [llength $cells] cells and [llength $pattern] pattern bits"
+    }
+    set vdd [dict get $setup vdd_v]
+    lassign [dict get $view stored] q qb
+    set src {}
+    set prints {}
+    set names {}
+    foreach s [montecarlo::sources $view $rows $cols $vdd] {
+        lassign $s name node v
+        lappend src "$name $node 0 dc [format %.6g $v]"
+        lappend prints "let ${name}_a = -i($name)"
+        lappend names ${name}_a
+    }
+    set lines {}
+    set ns {}
+    for {set i 0} {$i < $n} {incr i} {
+        set r [expr {$i / $cols}]
+        set c [expr {$i % $cols}]
+        set conn [lmap p [dict get $view ports] {montecarlo::port_node $view $p $r $c}]
+        lappend lines "xc$i [join $conn { }] [lindex $cells $i]"
+        set bit [lindex $pattern $i]
+        lappend ns ".nodeset v(xc$i.[string tolower $q])=[format %.6g [expr {$bit ? $vdd : 0.0}]] v(xc$i.[string tolower $qb])=[format %.6g [expr {$bit ? 0.0 : $vdd}]]"
+        foreach node [list $q $qb] {
+            set nm "c${i}_v_[deck::id $node]_v"
+            lappend prints "let $nm = v(xc$i.[string tolower $node])"
+            lappend names $nm
+        }
+    }
+    set out {}
+    for {set i 0} {$i < [llength $prints]} {incr i 20} {
+        set chunk [lrange $prints $i [expr {$i + 19}]]
+        lappend out {*}$chunk
+        lappend out "print [join [lmap l $chunk {lindex $l 1}] { }]"
+    }
+    set text [deck::fill [deck::template tile.sp] [list \
+        @TITLE@ [dict get $setup title] @RUN@ [dict get $setup run] \
+        @MODEL_LIB@ [dict get $setup model_lib] @SECTION@ [dict get $setup section] \
+        @NETLIST@ [dict get $view path] @GMIN@ [format %.6g [dict get $setup gmin]] \
+        @TEMP_C@ [format %.6g [dict get $setup temp_c]] @DEFS@ $defs \
+        @SOURCES@ [join $src \n] @CELLS@ [join $lines \n] @NODESETS@ [join $ns \n] \
+        @PRINTS@ [join $out \n]]]
+    return [list $text $names]
+}
+
+# The tile's power from a deck's printed values, every cell's stored nodes
+# checked against the pattern (within 10% of VDD): a cell on the wrong rail
+# fails the sample and the run; no sample is dropped.
+proc montecarlo::tile_result {view rows cols pattern vals vdd where} {
+    set p_w 0.0
+    foreach s [montecarlo::sources $view $rows $cols $vdd] {
+        lassign $s name node v
+        set p_w [expr {$p_w + $v * [dict get $vals ${name}_a]}]
+    }
+    lassign [dict get $view stored] q qb
+    set n [expr {$rows * $cols}]
+    for {set i 0} {$i < $n} {incr i} {
+        set bit [lindex $pattern $i]
+        foreach node [list $q $qb] want [list $bit [expr {!$bit}]] {
+            set v [dict get $vals "c${i}_v_[deck::id $node]_v"]
+            if {abs($v - $want * $vdd) > 0.1 * $vdd} {
+                util::fail "$where: cell $i (row [expr {$i / $cols}], column [expr {$i % $cols}]): stored node $node is at [format %.4g $v] V, the pattern wants [expr {$want ? $vdd : 0}] V"
+            }
+        }
+    }
+    if {!($p_w > 0.0)} {
+        util::fail "$where: tile power [format %.4g $p_w] W is not above zero"
+    }
+    return $p_w
+}
+
+# Run tile decks: decks is a list of {id cells defs}; returns id -> p_w.
+proc montecarlo::run {kit view corner gmin rows cols pattern decks rundir run_id label} {
+    set setup [dict create model_lib [dict get $kit model_lib] section [dict get $corner process] \
+                   vdd_v [dict get $corner vdd_v] temp_c [dict get $corner temp_c] gmin $gmin run $run_id]
+    set spinit [ngspice::spiceinit [kit::spinit_lines $kit]]
+    set jobs {}
+    set expect [dict create]
+    foreach d $decks {
+        lassign $d id cells defs
+        dict set setup title "$rows x $cols tile of [dict get $view subckt], $id"
+        lassign [montecarlo::tile_deck $view $rows $cols $cells $pattern $setup $defs] text names
+        dict set expect $id $names
+        lappend jobs [dict create id $id argv [ngspice::argv $id.sp] \
+                          files [dict create .spiceinit $spinit $id.sp $text]]
+    }
+    set res [pool::run $jobs [pool::workers] $rundir $label]
+    set out [dict create]
+    foreach d $decks {
+        set id [lindex $d 0]
+        set r [dict get $res $id]
+        set where "[dict get $r dir]/$id.sp"
+        set vals [ngspice::parse [dict get $r output] [dict get $r exit] [dict get $expect $id] $where]
+        dict set out $id [montecarlo::tile_result $view $rows $cols $pattern $vals [dict get $corner vdd_v] $where]
+    }
+    return $out
+}
+
+# A2 (the specification's bounds): Monte Carlo mean within 5% and sigma
+# within 15% of the estimate. Returns a dict with both errors (percent,
+# Monte Carlo against the estimate) and ok.
+proc montecarlo::a2_judge {mc_mean mc_sigma est_mean est_sigma} {
+    foreach {n v} [list "Monte Carlo mean" $mc_mean "Monte Carlo sigma" $mc_sigma "estimated mean" $est_mean "estimated sigma" $est_sigma] {
+        util::real $v "A2: $n"
+    }
+    if {!($est_mean > 0) || !($est_sigma > 0)} {
+        util::fail "A2: the estimate (mean $est_mean, sigma $est_sigma) is not above zero"
+    }
+    set em [expr {100.0 * ($mc_mean / $est_mean - 1.0)}]
+    set es [expr {100.0 * ($mc_sigma / $est_sigma - 1.0)}]
+    return [dict create mean_err_pct $em sigma_err_pct $es \
+                mean_ok [expr {abs($em) <= 5.0}] sigma_ok [expr {abs($es) <= 15.0}] \
+                ok [expr {abs($em) <= 5.0 && abs($es) <= 15.0}]]
+}
