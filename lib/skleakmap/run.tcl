@@ -753,3 +753,45 @@ proc run::tile {vcfg opts} {
     puts "TILE PASS"
     return 0
 }
+
+# A2 recomputed from the Monte Carlo totals of the last `tile` run and the
+# bitcell statistics it used, with the estimator as it is now (so that a
+# fault in the estimator shows without a new Monte Carlo).
+proc run::compare_a2 {vcfg opts} {
+    set cn [dict get $vcfg corner]
+    set mfile [file join [run::outdir tile $cn] mc.tcl]
+    set sfile [file join [run::outdir bitcell $cn] stats.tcl]
+    foreach f [list $mfile $sfile] {
+        if {![file exists $f]} {
+            util::fail "$f not found: run bin/skleakmap bitcell and bin/skleakmap tile first"
+        }
+    }
+    set mc [source $mfile]
+    set stats [source $sfile]
+    if {[dict get $stats run] ne [dict get $mc bitcell_run]} {
+        util::fail "$mfile was made from bitcell run [dict get $mc bitcell_run], $sfile is run [dict get $stats run]"
+    }
+    set rows [dict get $mc rows]
+    set cols [dict get $mc cols]
+    set n [expr {$rows * $cols}]
+    set ones [dict get $mc ones]
+    set fails 0
+    foreach a [dict get $mc a2] {
+        lassign [fit::mean_sd [dict get $a totals_w]] mm ms
+        set cfg [report::tile_config $stats $rows $cols [dict get $mc d2d_share] [dict get $a dmax_um]]
+        dict set cfg kinds q0 alpha [expr {double($n - $ones) / $n}]
+        dict set cfg kinds q1 alpha [expr {double($ones) / $n}]
+        set e [estimator::estimate $cfg]
+        set j [montecarlo::a2_judge $mm $ms [dict get $e forms on mean] [dict get $e forms on sigma]]
+        puts [format "%s Dmax %s um: MC mean %.5g sigma %.5g; O(n) mean %.5g sigma %.5g; errors %+.2f%% %+.2f%%" \
+                  [expr {[dict get $j ok] ? "pass" : "FAIL"}] [dict get $a dmax_um] $mm $ms \
+                  [dict get $e forms on mean] [dict get $e forms on sigma] [dict get $j mean_err_pct] [dict get $j sigma_err_pct]]
+        if {![dict get $j ok]} { incr fails }
+    }
+    if {$fails} {
+        puts "A2 FAIL"
+        return 1
+    }
+    puts "A2 PASS (Monte Carlo of run [dict get $mc run])"
+    return 0
+}
