@@ -5,6 +5,9 @@
 # correlation length; see the sensitivity table in reports/estimator.md):
 #   d2d_share  the die-to-die share of the variance of L (default 0.5);
 #   dmax_um    the range of the spherical within-die correlation of L.
+# mc_samples: the bitcell's own Monte Carlo; 1000 samples put the standard
+# error of its mean (sigma/mean about 0.47) near 1.5%, under A2's 5% on the
+# tile mean that is estimated from it.
 # tile_dmax_um: the Dmax values of the tile Monte Carlo (A2), one under
 # min(W, H) of the 16 x 16 tile (31.6 um) and one many times larger.
 dict create \
@@ -24,8 +27,8 @@ dict create \
     gmin_settle_pct 0.5 \
     check_samples 400 \
     check_seed 1 \
-    mc_samples 200 \
-    mc_copies_per_deck 50 \
+    mc_samples 1000 \
+    mc_copies_per_deck 100 \
     mc_seed 20261222 \
     tile_rows 16 \
     tile_cols 16 \

@@ -232,6 +232,25 @@ proc bitcell::sample_decks {view sub families wrappers samples k state prefix} {
 proc bitcell::mc_stats {dls pws} {
     lassign [fit::mean_sd $pws] mu sigma
     lassign [fit::quadratic $dls [lmap p $pws {expr {log($p)}}]] c0 c1 c2 s2
+    # standard error of the slope, from its linear term alone (approximate):
+    # the Vt draws make the regression noisy, which is why the estimator
+    # takes the conditional mean from the L sweep (bitcell::cmean_from_sweep)
+    lassign [fit::mean_sd $dls] dm dsd
+    set b_se [expr {sqrt($s2 / (([llength $dls] - 1) * $dsd * $dsd))}]
     return [dict create mu $mu sigma $sigma n [llength $pws] \
-                cmean [list [expr {exp($c0 + $s2 / 2.0)}] $c1 $c2] ln_resid_var $s2]
+                cmean [list [expr {exp($c0 + $s2 / 2.0)}] $c1 $c2] ln_resid_var $s2 b_se $b_se]
+}
+
+# The conditional mean E[X | dL] from the L sweep (Vt nominal, exact in dL):
+# the devices' Vt draws are independent of dL and act on subthreshold
+# current as a factor (paper, section 2.1: the mean's "multiplicative term"
+# of Vt), so E[X | dL] = X_sweep(dL) x mu_mc / E[X_sweep]. fitted: {a b c}
+# of the sweep; fitted_mean_w: its mean over dL; mu_w: the full Monte
+# Carlo mean. Returns {a b c}.
+proc bitcell::cmean_from_sweep {fitted fitted_mean_w mu_w} {
+    lassign $fitted a b c
+    if {!($fitted_mean_w > 0) || !($mu_w > 0)} {
+        util::fail "conditional mean: means $fitted_mean_w and $mu_w must be above zero"
+    }
+    return [list [expr {$a * $mu_w / $fitted_mean_w}] $b $c]
 }

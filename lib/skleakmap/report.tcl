@@ -181,11 +181,13 @@ proc report::bitcell_md {r vcfg} {
             [expr {1e12 * [dict get $s lonly_mu_w]}] [expr {1e12 * [dict get $s lonly_sigma_w]}] \
             [expr {1e12 * [dict get $s fitted_mean_w]}] [expr {1e12 * [dict get $s fitted_sigma_w]}] $em $es]
     }
-    lappend o "" "Conditional mean E\[X | dL\] = a exp(b dL + c dL^2) (dL in um), from the full Monte Carlo: E\[ln X | dL\] by least squares, times exp(s^2/2) for the residual variance s^2 of ln X (the devices' Vt draws):" ""
-    lappend o "| state | a (pW) | b (1/um) | c (1/um^2) | s^2 |" "|---|---:|---:|---:|---:|"
+    lappend o "" "Conditional mean E\[X | dL\] = a exp(b dL + c dL^2) (dL in um), the estimator's input: the L sweep's fitted form scaled by the full Monte Carlo mean over the fitted form's mean (the Vt draws are independent of dL and act as a factor). Beside it, the regression on the full Monte Carlo (E\[ln X | dL\] by least squares times exp(s^2/2), s^2 the residual variance of ln X); its slope b carries the standard error shown (linear term alone), which is why the sweep is used:" ""
+    lappend o "| state | a (pW) | b (1/um) | c (1/um^2) | regression a (pW) | regression b (1/um) | its standard error | regression c | s^2 |" "|---|---:|---:|---:|---:|---:|---:|---:|---:|"
     dict for {st s} [dict get $r states] {
         lassign [dict get $s cmean] a b c
-        lappend o [format "| %s | %.5g | %.5g | %.5g | %.4g |" $st [expr {1e12 * $a}] $b $c [dict get $s ln_resid_var]]
+        lassign [dict get $s cmean_regression] ra rb rc
+        lappend o [format "| %s | %.5g | %.5g | %.5g | %.5g | %.5g | %.3g | %.5g | %.4g |" $st [expr {1e12 * $a}] $b $c \
+            [expr {1e12 * $ra}] $rb [dict get $s b_se_regression] $rc [dict get $s ln_resid_var]]
     }
     lappend o "" "Decks: [dict get $r decks], wall time [format %.1f [dict get $r wall_s]] s on this machine's pool."
     # the 16x16 tile by the estimator, and its sensitivity to the assumptions

@@ -512,7 +512,9 @@ proc run::bitcell {vcfg publish} {
         lassign [fit::mean_sd $lps] lmu lsig
         dict set stats $st [dict create nominal_w $nom fitted $fitted fitted_mean_w [dict get $fm mean] \
             fitted_sigma_w [dict get $fm sigma] lonly_mu_w $lmu lonly_sigma_w $lsig \
-            mu_w [dict get $full_st mu] sigma_w [dict get $full_st sigma] cmean [dict get $full_st cmean] \
+            mu_w [dict get $full_st mu] sigma_w [dict get $full_st sigma] \
+            cmean [bitcell::cmean_from_sweep $fitted [dict get $fm mean] [dict get $full_st mu]] \
+            cmean_regression [dict get $full_st cmean] b_se_regression [dict get $full_st b_se] \
             ln_resid_var [dict get $full_st ln_resid_var] n [dict get $full_st n]]
     }
     set mag [file join [dict get $kit path] libs.ref [dict get $vcfg bitcell library] mag [dict get $vcfg bitcell subckt].mag]
