@@ -65,4 +65,29 @@ test montecarlo-4.3 {A2 judge: a zero estimate or a garbled figure fails} -body 
     list [catch {montecarlo::a2_judge 1 1 0 1}] [catch {montecarlo::a2_judge nan 1 1 1}]
 } -result {1 1}
 
+# A real run (ngspice, the kit's bitcell): a 1 x 2 tile whose deck has the
+# nodeset of cell 0 turned to the other rail (the planted change is made to
+# the deck text here, never in the product), so the op lands cell 0 against
+# the pattern: the read-back fails the sample, and with it the run.
+namespace eval ::t_mc {
+    proc flip_cell0 {text} {
+        return [regsub -line {^\.nodeset v\(xc0\.q\)=(\S+) v\(xc0\.q_bar\)=(\S+)$} $text {.nodeset v(xc0.q)=\2 v(xc0.q_bar)=\1}]
+    }
+}
+test montecarlo-5.1 {a real tile deck whose op lands a cell on the wrong rail fails the run} -setup {
+    set vcfg [source [file join $::skl::tests .. config variation.tcl]]
+    set kit [kit::load [dict get $vcfg kit]]
+    set corner [kit::corner [dict get $vcfg corner]]
+    set view [bitcell::view $kit [dict get $vcfg bitcell]]
+    set dir [makeDirectory mc_rail]
+} -body {
+    set cell [dict get $view subckt]
+    set ok [montecarlo::run $kit $view $corner 1e-17 1 2 {1 0} [list [list good [list $cell $cell] ""]] [file join $dir a] t t]
+    set bad [catch {montecarlo::run $kit $view $corner 1e-17 1 2 {1 0} \
+        [list [list bad [list $cell $cell] "" ::t_mc::flip_cell0]] [file join $dir b] t t} m]
+    list [expr {[dict get $ok good] > 0}] $bad [string match {*cell 0 (row 0, column 0): stored node Q is at * V, the pattern wants 1.8 V} $m]
+} -cleanup {
+    removeDirectory mc_rail
+} -result {1 1 1}
+
 cleanupTests

@@ -128,7 +128,9 @@ proc montecarlo::tile_result {view rows cols pattern vals vdd where} {
     return $p_w
 }
 
-# Run tile decks: decks is a list of {id cells defs}; returns id -> p_w.
+# Run tile decks: decks is a list of {id cells defs ?transform?}, where
+# transform is a command prefix applied to the filled deck text (the fast
+# exact form's kit-free rewrite); returns id -> p_w.
 proc montecarlo::run {kit view corner gmin rows cols pattern decks rundir run_id label} {
     set setup [dict create model_lib [dict get $kit model_lib] section [dict get $corner process] \
                    vdd_v [dict get $corner vdd_v] temp_c [dict get $corner temp_c] gmin $gmin run $run_id]
@@ -136,9 +138,12 @@ proc montecarlo::run {kit view corner gmin rows cols pattern decks rundir run_id
     set jobs {}
     set expect [dict create]
     foreach d $decks {
-        lassign $d id cells defs
+        lassign $d id cells defs transform
         dict set setup title "$rows x $cols tile of [dict get $view subckt], $id"
         lassign [montecarlo::tile_deck $view $rows $cols $cells $pattern $setup $defs] text names
+        if {$transform ne ""} {
+            set text [{*}$transform $text]
+        }
         dict set expect $id $names
         lappend jobs [dict create id $id argv [ngspice::argv $id.sp] \
                           files [dict create .spiceinit $spinit $id.sp $text]]

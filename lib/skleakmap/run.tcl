@@ -657,7 +657,6 @@ proc run::tile {vcfg opts} {
     set lib [dict get $kit model_lib]
     set sub [netlist::subckt [characterise::netlist_of [dict get $view path]] [dict get $view subckt]]
     set families [variation::cell_families $sub]
-    set wrappers [variation::wrapper_library $lib [dict get $corner process] $families]
     set sigmas [dict get $stats sigmas]
     set sigma_l [dict get $stats sigma_l_um]
     set ref [dict get $stats ref_family]
@@ -682,6 +681,13 @@ proc run::tile {vcfg opts} {
         }
         lappend dvts $cells
     }
+    # The samples' decks in the fast exact form (lib/skleakmap/fastform.tcl:
+    # one cell subckt, a resolved card a device, shifts as instance
+    # parameters, the kit library replaced by the resolved cards; equal to
+    # the wrapper form within 1e-6, tests/fastform.test). The nominal tile
+    # above stays the kit's cell as shipped.
+    set form [fastform::form $lib [dict get $corner process] $sub]
+    set ffdefs [fastform::cell_def $form]
     set t_factor 0
     foreach dmax $dmaxes di [lsearch -all $dmaxes *] {
         set t0 [clock milliseconds]
@@ -690,16 +696,13 @@ proc run::tile {vcfg opts} {
         set fs [field::samples [expr {$seed + 2}] $samples $factor $s_dd $s_wd]
         for {set s 0} {$s < $samples} {incr s} {
             set dls [lindex $fs $s 2]
-            set defs [list $wrappers]
             set cells {}
             for {set i 0} {$i < $n} {incr i} {
                 set z [expr {[lindex $dls $i] / $sref}]
                 set dl [dict map {f sd} $sigma_l {expr {$z * $sd}}]
-                set name "skl_t${di}s${s}c$i"
-                lappend defs [variation::shift_subckt $sub $name [lindex $dvts $s $i] $dl $families]
-                lappend cells $name
+                lappend cells [fastform::call $form [lindex $dvts $s $i] $dl]
             }
-            lappend decks [list "d${di}_s$s" $cells [join $defs \n]]
+            lappend decks [list "d${di}_s$s" $cells $ffdefs [list fastform::kit_free $form]]
         }
     }
     set t0 [clock milliseconds]

@@ -105,13 +105,29 @@ statistics from the model files and applies them as per-instance Vt and L
 shifts through wrapper subckts; config/variation.tcl holds the D2D share
 of the L variance and the correlation range Dmax, both assumptions.
 
-Figures (run bitcell-20261222T204902Z-vm, reports/bitcell_tt_025C_1v80.md): the
+Figures (run bitcell-20261222T211036Z-vm, reports/bitcell_tt_025C_1v80.md): the
 bitcell draws 1.19 pW in each stored state (bitlines held at VDD); under
-the kit's Vt mismatch and process L its Monte Carlo mean (200 samples) is
-1.84 pW and its sigma 0.87 pW; the fitted form of the paper's section 2.1
-is within 0.1% of the L-only Monte Carlo in mean and 0.9% in sigma. A
-16 x 16 tile: mean 470.9 pW, sigma 58.6 pW by the O(n) form (D2D share 0.5,
+the kit's Vt mismatch and process L its Monte Carlo mean (1000 samples) is
+1.87 pW and its sigma 1.05 pW; the fitted form of the paper's section 2.1
+is within 0.2% of the L-only Monte Carlo in mean and 1.6% in sigma. A
+16 x 16 tile by the O(n) form: mean 478 pW, sigma 43.1 pW (D2D share 0.5,
 Dmax 100 um).
+
+## The tile Monte Carlo (A2)
+
+    bin/skleakmap tile [--rows 16 --cols 16 --samples 200 --seed 4] [--publish]
+    bin/skleakmap compare a2                      # A2 again from the last tile run, with the estimator as it is
+
+A 16 x 16 array of the bitcell (sites from its layout box) with a seeded
+half-ones pattern: the nominal tile against the bitcell's per-state sum
+(A1 on the tile), then for each Dmax of config/variation.tcl (20 and 500
+um) 200 samples, one deck each, with one L shift a cell from the project's
+field (lib/skleakmap/field.tcl) and one Vt shift a device from the kit's
+mismatch, in the fast exact device form (lib/skleakmap/fastform.tcl).
+A2: Monte Carlo mean within 5% and sigma within 15% of the O(n) estimate.
+Run tile-20261222T212920Z-vm (reports/tile_tt_025C_1v80.md): Dmax 20 um,
+mean -0.24%, sigma +10.5%; Dmax 500 um, mean -0.29%, sigma +5.2%; 401
+decks in 155 s wall.
 
 ## Layout
 

@@ -7,7 +7,7 @@ yet.
 
 | # | finding | answered by | state |
 |---:|---|---|---|
-| 1 | One deck cannot hold two stored states | in part: the bitcell runs one deck per stored state (Q = 0, Q = 1) and checks each copy's stored nodes against their rails after the op (lib/skleakmap/bitcell.tcl; tests/bitcell.test 2.2 to 2.4 for the rail check; run bitcell-20261222T202907Z-vm, reports/bitcell_tt_025C_1v80.md). The two states of this symmetric cell give equal totals, so the "two states, different leakage" latch fixture is still to come with sdfxtp_1 (brief:sdfxtp_1) | in part |
+| 1 | One deck cannot hold two stored states | in part: the bitcell runs one deck per stored state (Q = 0, Q = 1) and checks each copy's stored nodes against their rails after the op (lib/skleakmap/bitcell.tcl; tests/bitcell.test 2.2 to 2.4 for the rail check; run bitcell-20261222T211036Z-vm, reports/bitcell_tt_025C_1v80.md). The two states of this symmetric cell give equal totals, so the "two states, different leakage" latch fixture is still to come with sdfxtp_1 (brief:sdfxtp_1) | in part |
 | 2 | Macro modes never reach the macro | issue 5 (macro decks: modes with flop nodesets, internal cs/we read back) | open |
 | 3 | Bitcell figures taken with bitlines held at VDD | issue 4/5 (in-situ column slice per mode) | open |
 | 4 | F1 cannot fail A1 as first planned | later (F1 on the array A1 item); signoff/pending brief:F1 | open |
@@ -15,8 +15,8 @@ yet.
 | 6 | A1's floor above whole-cell leakage; cold range unchecked | in part: the gmin study runs at -40, 25 and 125 C (reports/gmin_study_tt_025C_1v80.md, run cells-20261222T184821Z-vm; `bin/skleakmap compare gmin`; tests/characterise.test for the choice rule). The A1 report columns and the (1.65 V, -20 C) held-out point: later (brief:a1) | in part |
 | 7 | ebufn_4 with enable off depends on how Z is biased | later (brief:ebufn_4); for now the characteriser refuses three-state outputs | open |
 | 8 | Macro direct run cannot fit CI as shipped | issue 5 (fast exact netlist, equality test, timed run) | open |
-| 9 | Block Monte Carlo and periphery priced as the latch tile | issue 4 and later (decks under 1,000 binned devices; workers bounded by free memory: pool::workers) | open |
-| 10 | Per-cell Monte Carlo at one model load a sample | the bitcell Monte Carlo packs 50 samples a deck as 50 copies with their own sources: 20 decks (gmin check, nominal, L sweep, 2 x 200 samples a state) in 32 s of pool time (run bitcell-20261222T202907Z-vm, reports/bitcell_tt_025C_1v80.md) | answered |
+| 9 | Block Monte Carlo and periphery priced as the latch tile | in part: the tile Monte Carlo runs in the fast exact form (lib/skleakmap/fastform.tcl: one resolved card a device, equal to the wrapper form within 1e-6 in tests/fastform.test); 401 tile decks of 4,096 devices in 155 s wall on 8 workers (run tile-20261222T212920Z-vm, reports/tile_tt_025C_1v80.md); workers bounded by free memory (pool::workers). The block and periphery: later | in part |
+| 10 | Per-cell Monte Carlo at one model load a sample | the bitcell Monte Carlo packs 100 samples a deck as 100 copies with their own sources: 44 decks (gmin check, nominal, L sweep, 2 x 1000 samples a state) in 77.5 s of pool time (run bitcell-20261222T211036Z-vm, reports/bitcell_tt_025C_1v80.md) | answered |
 | 11 | signoff arcs on the macro times out | in part: F5 is planted on the cell library and caught by signoff arcs and by `bin/skleakmap compare liberty` (signoff/hd_cells_candidate.toml, tests/faults/F5_leakage_unit_x1000.patch). The macro: issue 5 and later | in part |
 | 12 | O(n) estimator with per-pair quadrature takes hours | C(rho) is tabulated once a run and interpolated; the table against 2-D Simpson at rho 0.5071, 0.7333, 0.9987 (`bin/skleakmap compare handworked`; tests/estimator.test); the O(n) sum at n = 10^5 in 0.04 s (worst case 0.32 s) by estimator::timing | answered |
 
