@@ -92,13 +92,7 @@ proc bitcell::deck {view copies state setup defs} {
         }
         lappend lines ".nodeset [join $ns { }]"
     }
-    # print in groups, so that no line grows past ngspice's line buffer
-    set out {}
-    for {set i 0} {$i < [llength $prints]} {incr i 20} {
-        set chunk [lrange $prints $i [expr {$i + 19}]]
-        lappend out {*}$chunk
-        lappend out "print [join [lmap l $chunk {lindex $l 1}] { }]"
-    }
+    set out [deck::print_groups $prints]
     set text [deck::fill [deck::template bitcell.sp] [list \
         @TITLE@ [dict get $setup title] \
         @RUN@ [dict get $setup run] \
@@ -148,7 +142,7 @@ proc bitcell::run {kit view corner gmin decks rundir run_id label} {
     set setup [dict create model_lib [dict get $kit model_lib] section [dict get $corner process] \
                    vdd_v [dict get $corner vdd_v] temp_c [dict get $corner temp_c] gmin $gmin run $run_id]
     set spinit [ngspice::spiceinit [kit::spinit_lines $kit]]
-    set jobs {}
+    set texts [dict create]
     set expect [dict create]
     foreach d $decks {
         lassign $d id state copies defs over
@@ -156,18 +150,15 @@ proc bitcell::run {kit view corner gmin decks rundir run_id label} {
         set s [dict merge $setup $over]
         dict set s title "[dict get $view subckt] $state, [llength $copies] copies"
         lassign [bitcell::deck $view $copies $state $s $defs] text names
+        dict set texts $id $text
         dict set expect $id $names
-        lappend jobs [dict create id $id argv [ngspice::argv $id.sp] \
-                          files [dict create .spiceinit $spinit $id.sp $text]]
     }
-    set res [pool::run $jobs [pool::workers] $rundir $label]
+    set res [ngspice::run_decks $texts $expect $spinit $rundir $label]
     set out [dict create]
     foreach d $decks {
-        lassign $d id state copies defs
-        set r [dict get $res $id]
-        set where "[dict get $r dir]/$id.sp"
-        set vals [ngspice::parse [dict get $r output] [dict get $r exit] [dict get $expect $id] $where]
-        dict set out $id [bitcell::results $view $copies $state $vals [dict get $corner vdd_v] $where]
+        lassign $d id state copies
+        dict set out $id [bitcell::results $view $copies $state [dict get $res $id vals] \
+                              [dict get $corner vdd_v] [dict get $res $id where]]
     }
     return $out
 }

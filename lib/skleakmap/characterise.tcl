@@ -122,23 +122,21 @@ proc characterise::run {kit corner views pointsets rundir run_id label} {
                    section [dict get $corner process] vdd_v [dict get $corner vdd_v] \
                    run $run_id]
     set spinit [ngspice::spiceinit [kit::spinit_lines $kit]]
-    set jobs {}
+    set texts [dict create]
     set expect [dict create]
     foreach view $views {
         set cell [dict get $view name]
         dict set setup title "$cell, [llength [dict get $pointsets $cell]] points"
         lassign [deck::leakage $view [dict get $pointsets $cell] $setup] text names
+        dict set texts $cell $text
         dict set expect $cell $names
-        lappend jobs [dict create id $cell argv [ngspice::argv $cell.sp] \
-                          files [dict create .spiceinit $spinit $cell.sp $text]]
     }
-    set results [pool::run $jobs [pool::workers] $rundir $label]
+    set results [ngspice::run_decks $texts $expect $spinit $rundir $label]
     set out [dict create]
     foreach view $views {
         set cell [dict get $view name]
-        set r [dict get $results $cell]
-        set where "[dict get $r dir]/$cell.sp"
-        set vals [ngspice::parse [dict get $r output] [dict get $r exit] [dict get $expect $cell] $where]
+        set vals [dict get $results $cell vals]
+        set where [dict get $results $cell where]
         set list {}
         foreach p [dict get $pointsets $cell] {
             lappend list [characterise::point_result $view $p $vals $corner $where]

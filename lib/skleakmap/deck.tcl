@@ -22,6 +22,19 @@ proc deck::fill {template map} {
     return $text
 }
 
+# Control lines for a list of "let NAME = EXPR" lines: the lets, with a
+# print of their names after every 20, so that no line grows past
+# ngspice's line buffer.
+proc deck::print_groups {lets} {
+    set out {}
+    for {set i 0} {$i < [llength $lets]} {incr i 20} {
+        set chunk [lrange $lets $i [expr {$i + 19}]]
+        lappend out {*}$chunk
+        lappend out "print [join [lmap l $chunk {lindex $l 1}] { }]"
+    }
+    return $out
+}
+
 # SPICE-safe lower-case name of a pin for source and vector names.
 proc deck::id {pin} {
     set s [string tolower [regsub -all {[^A-Za-z0-9_]} $pin _]]

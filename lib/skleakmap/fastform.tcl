@@ -353,26 +353,9 @@ proc fastform::cell_def {form} {
 # same arguments as variation::shift_subckt.
 proc fastform::call {form dvth0_v dl_um} {
     set fams [dict get $form families]
-    if {[string is double -strict $dl_um]} {
-        set d [dict create]
-        foreach f $fams { dict set d $f $dl_um }
-        set dl_um $d
-    } else {
-        set d [dict create]
-        dict for {k v} $dl_um {
-            if {[string tolower $k] ni $fams} {
-                util::fail "dl_um names family '$k', which [dict get $form cell] does not call"
-            }
-            dict set d [string tolower $k] $v
-        }
-        set dl_um $d
-    }
-    set names [lmap i [dict get $form instances] {dict get $i name}]
-    dict for {k v} $dvth0_v {
-        if {$k ni $names} {
-            util::fail "dvth0_v names '$k', which is no instance of [dict get $form cell]"
-        }
-    }
+    set dl_um [variation::shift_args $fams $dl_um $dvth0_v \
+        [lmap i [dict get $form instances] {dict get $i name}] [dict get $form cell] \
+        "[dict get $form cell] does not call"]
     set ps {}
     foreach inst [dict get $form instances] {
         set name [dict get $inst name]

@@ -86,12 +86,7 @@ proc montecarlo::tile_deck {view rows cols cells pattern setup defs} {
             lappend names $nm
         }
     }
-    set out {}
-    for {set i 0} {$i < [llength $prints]} {incr i 20} {
-        set chunk [lrange $prints $i [expr {$i + 19}]]
-        lappend out {*}$chunk
-        lappend out "print [join [lmap l $chunk {lindex $l 1}] { }]"
-    }
+    set out [deck::print_groups $prints]
     set text [deck::fill [deck::template tile.sp] [list \
         @TITLE@ [dict get $setup title] @RUN@ [dict get $setup run] \
         @MODEL_LIB@ [dict get $setup model_lib] @SECTION@ [dict get $setup section] \
@@ -135,7 +130,7 @@ proc montecarlo::run {kit view corner gmin rows cols pattern decks rundir run_id
     set setup [dict create model_lib [dict get $kit model_lib] section [dict get $corner process] \
                    vdd_v [dict get $corner vdd_v] temp_c [dict get $corner temp_c] gmin $gmin run $run_id]
     set spinit [ngspice::spiceinit [kit::spinit_lines $kit]]
-    set jobs {}
+    set texts [dict create]
     set expect [dict create]
     foreach d $decks {
         lassign $d id cells defs transform
@@ -144,18 +139,15 @@ proc montecarlo::run {kit view corner gmin rows cols pattern decks rundir run_id
         if {$transform ne ""} {
             set text [{*}$transform $text]
         }
+        dict set texts $id $text
         dict set expect $id $names
-        lappend jobs [dict create id $id argv [ngspice::argv $id.sp] \
-                          files [dict create .spiceinit $spinit $id.sp $text]]
     }
-    set res [pool::run $jobs [pool::workers] $rundir $label]
+    set res [ngspice::run_decks $texts $expect $spinit $rundir $label]
     set out [dict create]
     foreach d $decks {
         set id [lindex $d 0]
-        set r [dict get $res $id]
-        set where "[dict get $r dir]/$id.sp"
-        set vals [ngspice::parse [dict get $r output] [dict get $r exit] [dict get $expect $id] $where]
-        dict set out $id [montecarlo::tile_result $view $rows $cols $pattern $vals [dict get $corner vdd_v] $where]
+        dict set out $id [montecarlo::tile_result $view $rows $cols $pattern [dict get $res $id vals] \
+                              [dict get $corner vdd_v] [dict get $res $id where]]
     }
     return $out
 }

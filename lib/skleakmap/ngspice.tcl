@@ -70,3 +70,23 @@ proc ngspice::parse {output exit expected where} {
     }
     return $values
 }
+
+# Run decks through the pool, one run folder a worker, and parse each.
+# texts: id -> deck text; expect: id -> expected names; spinit: the
+# .spiceinit text. Returns id -> {vals DICT where DECKPATH}.
+proc ngspice::run_decks {texts expect spinit rundir label} {
+    set jobs {}
+    dict for {id text} $texts {
+        lappend jobs [dict create id $id argv [ngspice::argv $id.sp] \
+                          files [dict create .spiceinit $spinit $id.sp $text]]
+    }
+    set res [pool::run $jobs [pool::workers] $rundir $label]
+    set out [dict create]
+    dict for {id text} $texts {
+        set r [dict get $res $id]
+        set where "[dict get $r dir]/$id.sp"
+        dict set out $id [dict create where $where \
+            vals [ngspice::parse [dict get $r output] [dict get $r exit] [dict get $expect $id] $where]]
+    }
+    return $out
+}

@@ -753,6 +753,30 @@ proc variation::family_ports {fam} {
     return $ports
 }
 
+# The shift arguments checked: dl_um (one number for every family, or a
+# dict family -> um naming only families of lfam, lower case) as a dict
+# over lower-case family names; every instance dvth0_v names must be one of
+# names. why: the words after "which" when a family is not allowed.
+proc variation::shift_args {lfam dl_um dvth0_v names cell why} {
+    set d [dict create]
+    if {[string is double -strict $dl_um]} {
+        foreach f $lfam { dict set d $f $dl_um }
+    } else {
+        dict for {k v} $dl_um {
+            if {[string tolower $k] ni $lfam} {
+                util::fail "dl_um names family '$k', which $why"
+            }
+            dict set d [string tolower $k] $v
+        }
+    }
+    dict for {k v} $dvth0_v {
+        if {$k ni $names} {
+            util::fail "dvth0_v names '$k', which is no instance of $cell"
+        }
+    }
+    return $d
+}
+
 # SPICE text of a shifted copy of a cell. subckt: a dict of
 # netlist::subckt; new_name: the copy's subckt name (unique per copy);
 # dvth0_v: dict instance name -> V for every device of a shifted family
@@ -765,27 +789,9 @@ proc variation::shift_subckt {subckt new_name dvth0_v dl_um families} {
         util::fail "shifted subckt name '$new_name' is not a SPICE name"
     }
     set lfam [string tolower $families]
-    if {[string is double -strict $dl_um]} {
-        set d [dict create]
-        foreach f $lfam { dict set d $f $dl_um }
-        set dl_um $d
-    } else {
-        set dl_um [dict map {k v} $dl_um {set v}]
-        set d [dict create]
-        dict for {k v} $dl_um {
-            if {[string tolower $k] ni $lfam} {
-                util::fail "dl_um names family '$k', which is not among the shifted families ([join $families {, }])"
-            }
-            dict set d [string tolower $k] $v
-        }
-        set dl_um $d
-    }
-    set names [lmap i [dict get $subckt instances] {dict get $i name}]
-    dict for {k v} $dvth0_v {
-        if {$k ni $names} {
-            util::fail "dvth0_v names '$k', which is no instance of [dict get $subckt name]"
-        }
-    }
+    set dl_um [variation::shift_args $lfam $dl_um $dvth0_v \
+        [lmap i [dict get $subckt instances] {dict get $i name}] [dict get $subckt name] \
+        "is not among the shifted families ([join $families {, }])"]
     set out [list "* [dict get $subckt name] shifted: dvth0_v per device (V), dl_um per family (um)"]
     set params {}
     dict for {k v} [dict get $subckt params] { lappend params "$k=$v" }
