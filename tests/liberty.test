@@ -164,4 +164,15 @@ test liberty-4.6 {write and read back: values in the header's unit, cell_leakage
     removeDirectory liberty_w46
 } -result {{time_unit 1ns voltage_unit 1V current_unit 1mA leakage_power_unit 1nW pulling_resistance_unit 1kohm} {{!A 3.24 VPWR} {A 6.48 VPWR}} 4.86 3.7536}
 
+test liberty-9.1 {a bus pin range such as din0[31:0] is one token (the kit's SRAM Liberty writes them)} -body {
+    set lib [liberty::parse "library (x) \{\n  cell (m) \{\n    bus (din0) \{\n      pin (din0\[31:0\]) \{\n        direction : input;\n      \}\n    \}\n  \}\n\}\n" here]
+    set cell [lindex [liberty::groups $lib cell] 0]
+    set bus [lindex [liberty::groups $cell bus] 0]
+    dict get [lindex [liberty::groups $bus pin] 0] args
+} -result {{din0[31:0]}}
+
+test liberty-9.2 {a colon elsewhere in a group's arguments is still refused, naming the line} -body {
+    liberty::parse "library (x) \{\n  cell (a:b) \{\n  \}\n\}\n" here
+} -returnCodes error -errorCode SKLEAKMAP -match glob -result {here:2:*}
+
 cleanupTests

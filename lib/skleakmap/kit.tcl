@@ -138,3 +138,329 @@ proc kit::mag_size {mag} {
 proc kit::re_quote {s} {
     return [regsub -all {[][\\.*+?(){}|^$]} $s {\\&}]
 }
+
+# --- SRAM macros ---------------------------------------------------------------
+
+namespace eval kit {
+    variable sram_rel libs.ref/sky130_sram_macros
+}
+
+# The file name part of a corner as the SRAM macros' Liberty files write it:
+# tt_025C_1v80 -> TT_1p8V_25C (process upper case, volts with 'p' for the
+# point and trailing zeros dropped, whole degrees C, a negative one as n40C).
+proc kit::sram_corner_tag {corner} {
+    set c [kit::corner $corner]
+    set v [string map {. p} [format %g [dict get $c vdd_v]]]
+    if {![string match *p* $v]} { append v p0 }
+    set t [dict get $c temp_c]
+    set t [expr {$t < 0 ? "n[expr {-$t}]" : $t}]
+    return "[string toupper [dict get $c process]]_${v}V_${t}C"
+}
+
+# The Liberty of one macro at a corner, by this rule: the file
+# lib/<macro>_<TAG>.lib where TAG is kit::sram_corner_tag of the corner
+# (sky130_sram_1kbyte_1rw1r_8x1024_8_TT_1p8V_25C.lib), matched without
+# regard to case. "" when the macro ships none at that corner.
+proc kit::sram_liberty {libdir macro corner} {
+    set want [string tolower "${macro}_[kit::sram_corner_tag $corner].lib"]
+    foreach f [lsort [glob -nocomplain -directory $libdir -type f *.lib]] {
+        if {[string tolower [file tail $f]] eq $want} {
+            return $f
+        }
+    }
+    return ""
+}
+
+# The SRAM macros installed in a kit: the names of every file under
+# spice/, lef/, gds/ and verilog/ (extension dropped) and of every
+# lib/<macro>_<corner tag>.lib, in name order. Each macro is a dict:
+#   name, spice, lef, liberty (paths, "" where the kit has none),
+#   libs (every Liberty of the macro), devices (the netlist census summed,
+#   m= included; "" with no SPICE), width_um height_um area_um2 (LEF SIZE;
+#   "" with no LEF), load_ms census_ms (the time to read and count).
+# The netlist's top subckt is the one named as the macro.
+proc kit::sram_macros {kit {corner tt_025C_1v80}} {
+    variable sram_rel
+    set base [file join [dict get $kit path] $sram_rel]
+    if {![file isdirectory $base]} {
+        util::fail "kit [dict get $kit name] has no SRAM macros: $base is no folder"
+    }
+    set names {}
+    foreach {view ext} {spice spice lef lef gds gds verilog v} {
+        foreach f [glob -nocomplain -directory [file join $base $view] -type f *.$ext] {
+            lappend names [file rootname [file tail $f]]
+        }
+    }
+    set tag_re {^(.+)_(?:tt|ss|ff|sf|fs)_\d+p\d+V_n?\d+C\.lib$}
+    foreach f [glob -nocomplain -directory [file join $base lib] -type f *.lib] {
+        if {[regexp -nocase $tag_re [file tail $f] -> n]} {
+            lappend names $n
+        }
+    }
+    set out {}
+    foreach name [lsort -unique $names] {
+        set m [dict create name $name spice "" lef "" liberty "" libs {} \
+                   devices "" width_um "" height_um "" area_um2 "" load_ms "" census_ms ""]
+        set sp [file join $base spice $name.spice]
+        set lef [file join $base lef $name.lef]
+        dict set m liberty [kit::sram_liberty [file join $base lib] $name $corner]
+        foreach f [lsort [glob -nocomplain -directory [file join $base lib] -type f *.lib]] {
+            if {[regexp -nocase $tag_re [file tail $f] -> n] && $n eq $name} {
+                dict lappend m libs $f
+            }
+        }
+        if {[file exists $lef]} {
+            dict set m lef $lef
+            dict for {k v} [kit::lef_size $lef $name] {
+                dict set m $k $v
+            }
+        }
+        if {[file exists $sp]} {
+            dict set m spice $sp
+            set t0 [clock microseconds]
+            set nl [netlist::load $sp]
+            set t1 [clock microseconds]
+            netlist::subckt $nl $name
+            dict set m devices [netlist::device_count $nl $name]
+            set t2 [clock microseconds]
+            dict set m load_ms [expr {($t1 - $t0) / 1000}]
+            dict set m census_ms [expr {($t2 - $t1) / 1000}]
+        }
+        lappend out $m
+    }
+    return $out
+}
+
+# The rule for "the smallest SRAM macro that ships a SPICE netlist": among
+# the macros with a SPICE netlist, the fewest devices, then the least area,
+# then the first name in code-point order (a full tie on devices and area).
+# A pure function of the list, so the order of the list never matters.
+# Returns the chosen macro's dict with decided_by: only (one candidate),
+# devices, area or name - the first key that told it from the runner-up.
+proc kit::smallest_macro {macros} {
+    set cands {}
+    foreach m $macros {
+        if {![dict exists $m name]} {
+            util::fail "smallest_macro: a macro with no name: $m"
+        }
+        if {![dict exists $m spice] || [dict get $m spice] eq ""} continue
+        foreach k {devices area_um2} {
+            if {![dict exists $m $k] || ![string is double -strict [dict get $m $k]]} {
+                util::fail "smallest_macro: macro [dict get $m name] has SPICE but no number for $k"
+            }
+        }
+        lappend cands $m
+    }
+    if {![llength $cands]} {
+        util::fail "smallest_macro: no macro with a SPICE netlist among [llength $macros] macros"
+    }
+    set sorted [lsort -command kit::macro_order $cands]
+    set best [lindex $sorted 0]
+    if {[llength $sorted] == 1} {
+        dict set best decided_by only
+        return $best
+    }
+    set next [lindex $sorted 1]
+    if {[dict get $best devices] != [dict get $next devices]} {
+        dict set best decided_by devices
+    } elseif {[dict get $best area_um2] != [dict get $next area_um2]} {
+        dict set best decided_by area
+    } else {
+        dict set best decided_by name
+    }
+    return $best
+}
+
+proc kit::macro_order {a b} {
+    foreach k {devices area_um2} {
+        set x [dict get $a $k]
+        set y [dict get $b $k]
+        if {$x < $y} { return -1 }
+        if {$x > $y} { return 1 }
+    }
+    return [string compare [dict get $a name] [dict get $b name]]
+}
+
+# The mode pins of a macro from the `when` strings of its shipped Liberty:
+# every group of the cell that carries a `when` (leakage_power at the cell,
+# internal_power under a pin), each parsed as one input vector. Returns:
+#   pins        the pins the when strings name, sorted
+#   when_groups list of dicts: group, pin ("" at cell level), when, vector
+#               (pin -> 0|1), values (attribute or table -> value as shipped),
+#               line
+#   leakage     the leakage_power groups: when ("" when none), value, line
+#   leakage_power_unit  from the library header
+# A when that is not a conjunction of pins fails naming the file and line.
+proc kit::macro_modes {liberty cell} {
+    set head [liberty::read_header $liberty]
+    set unit [liberty::attr $head leakage_power_unit ""]
+    set c [kit::read_macro_cell $liberty $cell]
+    set groups {}
+    kit::when_walk $c "" $liberty groups
+    set leakage {}
+    foreach g [liberty::groups $c leakage_power] {
+        lappend leakage [dict create when [liberty::attr $g when ""] \
+            value [liberty::attr $g value ""] line [dict get $g line]]
+    }
+    set pins {}
+    foreach g $groups {
+        lappend pins {*}[dict keys [dict get $g vector]]
+    }
+    return [dict create pins [lsort -unique $pins] when_groups $groups \
+                leakage $leakage leakage_power_unit $unit]
+}
+
+# One cell group of a macro Liberty. The macro files name bus members as
+# pin(din0[31:0]), whose ':' liberty::read_cell refuses; the range is
+# quoted here (on its own line, so line numbers stay) and the cell parsed
+# with liberty's own tokeniser and parser.
+proc kit::read_macro_cell {liberty cell} {
+    set text [liberty::text_of $liberty]
+    set q [kit::re_quote $cell]
+    if {![regexp -indices -line "^\\s*cell\\s*\\(\\s*\"?$q\"?\\s*\\)" $text m]} {
+        util::fail "$liberty: no cell $cell"
+    }
+    set start [lindex $m 0]
+    if {[regexp -indices -line -start [expr {[lindex $m 1] + 1}] {^\s*cell\s*\(} $text n]} {
+        set end [expr {[lindex $n 0] - 1}]
+    } else {
+        set end end
+    }
+    set chunk [string range $text $start $end]
+    regsub -all {\(\s*([A-Za-z_][A-Za-z0-9_]*\[\d+:\d+\])\s*\)} $chunk {("\1")} chunk
+    set base [expr {[liberty::line_of $text $start] - 1}]
+    lassign [liberty::tokens $chunk $liberty $base] toks clean
+    lassign [liberty::parse_items $toks 0 $clean $liberty $base] items pos
+    # the last cell's chunk ends with the library's own closing brace
+    if {$pos < [llength $toks] - 1 || ($pos == [llength $toks] - 1 && $end ne "end")} {
+        util::fail "$liberty:[expr {[lindex $toks $pos 1] + $base}]: '\}' with no open group in cell $cell"
+    }
+    set groups [liberty::items $items group]
+    if {![llength $groups] || [lindex $groups 0 1] ne "cell"} {
+        util::fail "$liberty: cell $cell did not parse as a group"
+    }
+    return [lindex $groups 0 2]
+}
+
+proc kit::when_walk {group pin liberty outVar} {
+    upvar 1 $outVar out
+    foreach it [dict get $group items] {
+        if {[lindex $it 0] ne "group"} continue
+        set g [lindex $it 2]
+        set type [dict get $g type]
+        set here $pin
+        if {$type in {pin bus bundle}} {
+            set here [lindex [dict get $g args] 0]
+        }
+        set found [liberty::items [dict get $g items] attr when]
+        if {[llength $found]} {
+            lassign [lindex $found end] - - when wline
+            if {[catch {states::parse_when $when} vec]} {
+                util::fail "$liberty:$wline: $type group's when \"$when\": $vec"
+            }
+            set values [dict create]
+            foreach sub [dict get $g items] {
+                lassign $sub kind name value
+                if {$kind eq "attr" && $name ne "when"} {
+                    dict set values $name $value
+                } elseif {$kind eq "group"} {
+                    foreach v [liberty::complex $value values] {
+                        dict set values $name [join $v ,]
+                    }
+                }
+            }
+            lappend out [dict create group $type pin $pin when $when vector $vec \
+                             values $values line [dict get $g line]]
+        }
+        kit::when_walk $g $here $liberty out
+    }
+}
+
+# Everything the macro report shows, as a dict: corner, macros (from
+# kit::sram_macros), chosen (kit::smallest_macro), census (the chosen
+# macro's netlist::leaf_census), modes (kit::macro_modes of its Liberty at
+# the corner; "" when it ships none there) and the time of each step in ms.
+proc kit::macro_survey {kit {corner tt_025C_1v80}} {
+    set t0 [clock microseconds]
+    set macros [kit::sram_macros $kit $corner]
+    set t1 [clock microseconds]
+    set chosen [kit::smallest_macro $macros]
+    set name [dict get $chosen name]
+    set nl [netlist::load [dict get $chosen spice]]
+    set t2 [clock microseconds]
+    set census [netlist::leaf_census $nl $name]
+    set t3 [clock microseconds]
+    set modes ""
+    if {[dict get $chosen liberty] ne ""} {
+        set modes [kit::macro_modes [dict get $chosen liberty] $name]
+    }
+    return [dict create kit [dict get $kit name] corner $corner macros $macros \
+        chosen $chosen census $census modes $modes \
+        macros_ms [expr {($t1 - $t0) / 1000}] load_ms [expr {($t2 - $t1) / 1000}] \
+        leaf_census_ms [expr {($t3 - $t2) / 1000}]]
+}
+
+# The macro report in markdown, from kit::macro_survey.
+proc kit::macro_report {survey} {
+    set out {}
+    set chosen [dict get $survey chosen]
+    lappend out "# SRAM macro: the smallest with a SPICE netlist" ""
+    lappend out "Kit [dict get $survey kit], corner [dict get $survey corner]." ""
+    lappend out "## Macros installed" ""
+    lappend out "| macro | SPICE | devices | LEF area (um2) | Liberty at the corner | read + count (ms) |"
+    lappend out "|---|---|---:|---:|---|---:|"
+    set none {}
+    foreach m [dict get $survey macros] {
+        set has [expr {[dict get $m spice] ne ""}]
+        if {!$has} { lappend none [dict get $m name] }
+        set area [expr {[dict get $m area_um2] eq "" ? "-" : [format %.1f [dict get $m area_um2]]}]
+        set lib [expr {[dict get $m liberty] eq "" ? "none" : [file tail [dict get $m liberty]]}]
+        set ms [expr {$has ? "[dict get $m load_ms] + [dict get $m census_ms]" : "-"}]
+        lappend out "| [dict get $m name] | [expr {$has ? "yes" : "no"}] | [expr {$has ? [dict get $m devices] : "-"}] | $area | $lib | $ms |"
+    }
+    lappend out ""
+    lappend out "Macros with no SPICE netlist: [expr {[llength $none] ? [join $none {, }] : "none"}]."
+    lappend out ""
+    lappend out "## Rule and choice" ""
+    lappend out "Among the macros with a SPICE netlist: fewest devices (the netlist census summed, m= included), then least LEF area, then the first name for a full tie."
+    lappend out ""
+    lappend out "Chosen: **[dict get $chosen name]**, [dict get $chosen devices] devices, [format %.1f [dict get $chosen area_um2]] um2 (decided by [dict get $chosen decided_by])."
+    lappend out ""
+    lappend out "## Census of [dict get $chosen name]" ""
+    lappend out "Leaf kinds: subckts that call devices only, and device models called outside them. Netlist read in [dict get $survey load_ms] ms, leaf census in [dict get $survey leaf_census_ms] ms."
+    lappend out ""
+    lappend out "| kind | type | count | devices each | example path |"
+    lappend out "|---|---|---:|---:|---|"
+    set census [dict get $survey census]
+    set rows {}
+    dict for {k v} $census {
+        lappend rows [list $k [dict get $v type] [dict get $v count] [dict get $v devices] [lindex [dict get $v paths] 0]]
+    }
+    set total 0
+    foreach r [lsort -index 2 -integer -decreasing [lsort -index 0 $rows]] {
+        lassign $r k type n d p
+        set total [expr {$total + $n * $d}]
+        lappend out "| $k | $type | $n | $d | $p |"
+    }
+    lappend out "" "Devices in all: $total."
+    lappend out "" "## Mode pins" ""
+    set modes [dict get $survey modes]
+    if {$modes eq ""} {
+        lappend out "No Liberty of [dict get $chosen name] at [dict get $survey corner]."
+    } else {
+        lappend out "From [file tail [dict get $chosen liberty]]: mode pins [join [dict get $modes pins] {, }]."
+        lappend out ""
+        foreach l [dict get $modes leakage] {
+            set w [expr {[dict get $l when] eq "" ? "no when" : "when \"[dict get $l when]\""}]
+            lappend out "- leakage_power (line [dict get $l line]): $w, value [dict get $l value] ([dict get $modes leakage_power_unit])"
+        }
+        lappend out ""
+        lappend out "| group | pin | when | values as shipped | line |"
+        lappend out "|---|---|---|---|---:|"
+        foreach g [dict get $modes when_groups] {
+            set vals [join [lmap {k v} [dict get $g values] {string cat "$k $v"}] "; "]
+            lappend out "| [dict get $g group] | [dict get $g pin] | [dict get $g when] | $vals | [dict get $g line] |"
+        }
+    }
+    return "[join $out \n]\n"
+}

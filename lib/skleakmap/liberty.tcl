@@ -34,7 +34,8 @@ proc liberty::tokens {text where {base_line 0}} {
         set at [string first "/*" $clean]
         util::fail "$where:[expr {[liberty::line_of $clean $at] + $base_line}]: comment with no end"
     }
-    set re {"(?:[^"\\]|\\.)*"|[A-Za-z0-9_.+\-!&|^*'\[\]<>$/%~=]+|[{}():;,]}
+    # a bus range such as din0[31:0] is one token, ':' and all
+    set re {"(?:[^"\\]|\\.)*"|[A-Za-z_][A-Za-z0-9_]*\[[0-9]+:[0-9]+\]|[A-Za-z0-9_.+\-!&|^*'\[\]<>$/%~=]+|[{}():;,]}
     set out {}
     set last 0
     set line 1

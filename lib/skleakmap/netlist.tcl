@@ -209,3 +209,210 @@ proc netlist::census_walk {nl name mult outVar depth} {
         }
     }
 }
+
+# --- leaf census with paths ---------------------------------------------------
+#
+# A leaf kind is one of two things:
+#   - a leaf subckt: a subckt of this netlist that calls no subckt of this
+#     netlist, only devices (the bitcell sky130_fd_bd_sram__openram_dp_cell,
+#     its replica and dummy cells, the periphery's gates, sense amps and
+#     flops);
+#   - a device model called outside a leaf subckt: an M element's model or
+#     the call of a subckt the netlist does not define (a kit device).
+# Devices are what netlist::census counts (M elements and calls of kit
+# subckts); R, C and sources are not devices and are no kind. Counts carry
+# m= and mult= through every level. An instance path is the instance names
+# from below the top subckt down to the leaf, joined by '.', as written.
+# The top subckt itself is never a kind.
+
+# The multiplier of an instance (m= times mult=), an integer when it is one.
+proc netlist::inst_mult {nl inst} {
+    set m 1
+    foreach k {m mult} {
+        if {[dict exists $inst params $k]} {
+            set m [expr {$m * [util::real [dict get $inst params $k] "[dict get $nl file]:[dict get $inst line]: $k"]}]
+        }
+    }
+    if {$m == floor($m) && abs($m) < 2**53} {
+        return [expr {wide($m)}]
+    }
+    return $m
+}
+
+# 1 when the subckt calls no subckt that this netlist defines.
+proc netlist::is_leaf {nl name} {
+    foreach inst [dict get [netlist::subckt $nl $name] instances] {
+        if {[dict get $inst kind] eq "x" && [dict exists $nl subckts [string tolower [dict get $inst model]]]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# What one instance is to the leaf census: {sub NAME} for a call of a
+# non-leaf subckt, {leaf NAME} for a leaf subckt, {device MODEL}, or {}
+# for an element that is no device.
+proc netlist::inst_role {nl inst memoVar} {
+    upvar 1 $memoVar memo
+    set kind [dict get $inst kind]
+    set model [dict get $inst model]
+    if {$kind eq "x"} {
+        set key [string tolower $model]
+        if {[dict exists $nl subckts $key]} {
+            if {![dict exists $memo leaf $key]} {
+                dict set memo leaf $key [netlist::is_leaf $nl $model]
+            }
+            set name [dict get $nl subckts $key name]
+            return [list [expr {[dict get $memo leaf $key] ? "leaf" : "sub"}] $name]
+        }
+        return [list device $model]
+    }
+    if {$kind eq "m"} {
+        return [list device $model]
+    }
+    return {}
+}
+
+# Leaf kinds under one instance of a subckt: kind -> count. Memoised per
+# subckt, so a macro's 8192 bitcells cost one multiplication, not a walk.
+proc netlist::kinds_under {nl name memoVar {depth 0}} {
+    upvar 1 $memoVar memo
+    set key [string tolower $name]
+    if {[dict exists $memo under $key]} {
+        return [dict get $memo under $key]
+    }
+    if {$depth > 64} {
+        util::fail "[dict get $nl file]: hierarchy under $name is deeper than 64 (a loop?)"
+    }
+    set out [dict create]
+    foreach inst [dict get [netlist::subckt $nl $name] instances] {
+        set role [netlist::inst_role $nl $inst memo]
+        if {![llength $role]} continue
+        lassign $role what target
+        set m [netlist::inst_mult $nl $inst]
+        if {$what eq "sub"} {
+            dict for {k n} [netlist::kinds_under $nl $target memo [expr {$depth + 1}]] {
+                set have [expr {[dict exists $out $k] ? [dict get $out $k] : 0}]
+                dict set out $k [expr {$have + $m * $n}]
+            }
+        } else {
+            set have [expr {[dict exists $out $target] ? [dict get $out $target] : 0}]
+            dict set out $target [expr {$have + $m}]
+        }
+    }
+    dict set memo under $key $out
+    return $out
+}
+
+# Devices in one instance of a kind: 1 for a device model, the census sum
+# of a leaf subckt (m= included).
+proc netlist::kind_devices {nl kind memoVar} {
+    upvar 1 $memoVar memo
+    set key [string tolower $kind]
+    if {[dict exists $memo leaf $key] && [dict get $memo leaf $key]} {
+        set sum 0
+        dict for {model n} [netlist::census $nl $kind] {
+            set sum [expr {$sum + $n}]
+        }
+        return [expr {$sum == floor($sum) ? wide($sum) : $sum}]
+    }
+    return 1
+}
+
+# Leaf census of a subckt: kind -> dict of
+#   type     subckt | device
+#   count    instances of the kind under the top (m= included)
+#   devices  devices in one instance (1 for a device)
+#   models   census of one instance: model -> count
+#   paths    up to `examples` instance paths, in netlist order
+# Every path of one kind: netlist::leaf_paths.
+proc netlist::leaf_census {nl name {examples 3}} {
+    set memo [dict create leaf {} under {}]
+    set counts [netlist::kinds_under $nl $name memo]
+    set need [dict create]
+    dict for {k n} $counts {
+        dict set need $k $examples
+    }
+    set found [dict create]
+    if {$examples > 0} {
+        netlist::paths_walk $nl $name "" need found memo 0 ""
+    }
+    set out [dict create]
+    dict for {k n} $counts {
+        set lk [string tolower $k]
+        set is_sub [expr {[dict exists $memo leaf $lk] && [dict get $memo leaf $lk]}]
+        if {$is_sub} {
+            set models [dict map {model c} [netlist::census $nl $k] {
+                expr {$c == floor($c) ? wide($c) : $c}
+            }]
+        } else {
+            set models [dict create $k 1]
+        }
+        dict set out $k [dict create type [expr {$is_sub ? "subckt" : "device"}] \
+            count $n devices [netlist::kind_devices $nl $k memo] models $models \
+            paths [expr {[dict exists $found $k] ? [dict get $found $k] : {}}]]
+    }
+    return $out
+}
+
+# Depth-first walk that records paths of the kinds still in need; a
+# subtree with no needed kind under it is not entered. With only set, the
+# walk is restricted to that kind and records all of its paths.
+proc netlist::paths_walk {nl name prefix needVar foundVar memoVar depth only} {
+    upvar 1 $needVar need $foundVar found $memoVar memo
+    if {$depth > 64} {
+        util::fail "[dict get $nl file]: hierarchy under $name is deeper than 64 (a loop?)"
+    }
+    foreach inst [dict get [netlist::subckt $nl $name] instances] {
+        set role [netlist::inst_role $nl $inst memo]
+        if {![llength $role]} continue
+        lassign $role what target
+        set path [expr {$prefix eq "" ? [dict get $inst name] : "$prefix.[dict get $inst name]"}]
+        if {$what eq "sub"} {
+            set under [netlist::kinds_under $nl $target memo]
+            set go 0
+            if {$only ne ""} {
+                set go [dict exists $under $only]
+            } else {
+                foreach k [dict keys $under] {
+                    if {[dict get $need $k] > 0} { set go 1; break }
+                }
+            }
+            if {$go} {
+                netlist::paths_walk $nl $target $path need found memo [expr {$depth + 1}] $only
+            }
+        } elseif {$only ne ""} {
+            if {$target eq $only} {
+                dict lappend found $target $path
+            }
+        } elseif {[dict get $need $target] > 0} {
+            dict lappend found $target $path
+            dict incr need $target -1
+        }
+    }
+}
+
+# Every instance path of one leaf kind under a subckt, in netlist order
+# (an instance with m=2 is one path). A kind not under the subckt fails.
+proc netlist::leaf_paths {nl name kind} {
+    set memo [dict create leaf {} under {}]
+    set counts [netlist::kinds_under $nl $name memo]
+    if {![dict exists $counts $kind]} {
+        util::fail "[dict get $nl file]: no leaf kind $kind under $name (kinds: [join [lsort [dict keys $counts]] {, }])"
+    }
+    set need [dict create]
+    set found [dict create]
+    netlist::paths_walk $nl $name "" need found memo 0 $kind
+    return [dict get $found $kind]
+}
+
+# Devices under a subckt: the sum of netlist::census, m= included, reached
+# through the memoised leaf kinds.
+proc netlist::device_count {nl name} {
+    set memo [dict create leaf {} under {}]
+    set sum 0
+    dict for {k n} [netlist::kinds_under $nl $name memo] {
+        set sum [expr {$sum + $n * [netlist::kind_devices $nl $k memo]}]
+    }
+    return $sum
+}
