@@ -129,6 +129,17 @@ Run tile-20261222T212920Z-vm (reports/tile_tt_025C_1v80.md): Dmax 20 um,
 mean -0.24%, sigma +10.5%; Dmax 500 um, mean -0.29%, sigma +5.2%; 401
 decks in 155 s wall.
 
+## The SRAM macro (in progress)
+
+    bin/skleakmap macro survey [--publish]       # the macros installed, the smallest-macro rule, census, mode pins
+
+The rule (fewest devices, then least LEF area) picks
+sram_1rw1r_32_256_8_sky130 (126,738 devices; reports/macro_survey.md); its
+mode pins, read from the `when` strings of its shipped Liberty, are csb0,
+web0 and csb1. Its bitcell calls sky130_fd_pr__special_pfet_pass, an alias
+that ngspice 45 refuses as the kit ships it (signoff/pending
+brief:uc1-bitcell); the macro decks, modes and direct runs are not built yet.
+
 ## Layout
 
     bin/skleakmap       command line, one verb per job
