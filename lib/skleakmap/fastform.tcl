@@ -447,3 +447,601 @@ proc fastform::max_rel_diff {a b} {
     }
     return [list $worst $at]
 }
+
+# --- the fast form of a netlist, per geometry (architecture section 4,
+# "deck" and "macro"; design-review finding 8) ---------------------------------------
+#
+# A macro's device calls, each a call of a kit family subckt (48 bins for
+# nfet_01v8 and pfet_01v8, copied by numparam into every instance), become
+# plain M elements on one resolved card per geometry and section: a
+# geometry is a family with the instance parameters the call writes (W, L,
+# ad, as, pd, ps, ...; m stays on the call as written, a multiplier of the
+# element as on the kit's call). The card is the kit card the geometry
+# selects (variation::card_for), its values as numparam leaves them for
+# that call (fastform::card_value); the M element carries the kit M
+# element's own instance parameters evaluated for the call (delvto
+# included). The cards are global .model lines: no device holds a card of
+# its own, so numparam copies none. The macro's subckts stay as written;
+# only the device lines change.
+
+namespace eval fastform {
+    # Geometry forms already built, by library, its modification time,
+    # section, geometry key and card.
+    variable geo_forms
+    array set geo_forms {}
+    # Families of the sections read for fixed cards, by library, section
+    # and family.
+    variable families
+    array set families {}
+    # Sections read for fixed cards, by library, modification time, section.
+    variable fixed_sections
+    array set fixed_sections {}
+    # Instance parameters a geometry may carry besides those the family
+    # subckt declares: m, the element multiplier.
+    variable call_multiplier m
+    # The geometry form against the kit's call: relative difference at
+    # most equal_rel_max (above), or an absolute difference within the
+    # solver's resolution of a current. Measured: a 7-finger nfet_01v8
+    # (W 1.68, L 0.15, m=7) off at 4.6 pA, its card and instance
+    # parameters identical to the kit's (showmod, show), differs by
+    # 5.6e-17 A (2^-54) on the drain in every deck tried, alone, swapped
+    # or doubled; m=3, 5 and 8 of the same geometry agree to the last
+    # digit. Four times that difference; a wrong bin moves the on current
+    # by orders of magnitude more.
+    # It is reported beside the verdict, never used for it: the verdict is
+    # the issue's bound, relative difference under 1e-6 on every current.
+    variable equal_abs_a 2.2e-16
+}
+
+# A number as the netlist writes it, for a geometry key: one text per value.
+proc fastform::key_number {text where} {
+    return [format %.12g [variation::number $text $where]]
+}
+
+# The geometry of a kit device call: {family params m}, family in lower
+# case, params the call's name=value pairs other than m (lower-case names,
+# values as written), m as written ("" when not given).
+proc fastform::call_geometry {inst where} {
+    variable call_multiplier
+    set params [dict create]
+    set m ""
+    dict for {k v} [dict get $inst params] {
+        if {$k eq $call_multiplier} {
+            set m $v
+            continue
+        }
+        dict set params $k $v
+    }
+    return [list [string tolower [dict get $inst model]] $params $m]
+}
+
+# The key of a geometry: the family and its parameters, sorted, each value
+# as a number (W=1 and w=1.0 are one geometry).
+proc fastform::geometry_key {family params where} {
+    set kv {}
+    foreach k [lsort [dict keys $params]] {
+        lappend kv "$k=[fastform::key_number [dict get $params $k] "$where: $k"]"
+    }
+    return "$family [join $kv { }]"
+}
+
+# Is an x instance a kit device call (a subckt the netlist does not define)?
+proc fastform::is_device_call {nl inst} {
+    return [expr {[dict get $inst kind] eq "x" && ![dict exists $nl subckts [string tolower [dict get $inst model]]]}]
+}
+
+# The subckt no other subckt of the netlist calls (the macro itself); of
+# several, the one the file is named for.
+proc fastform::netlist_top {nl} {
+    set called [dict create]
+    dict for {k s} [dict get $nl subckts] {
+        foreach inst [dict get $s instances] {
+            if {[dict get $inst kind] eq "x"} {
+                dict set called [string tolower [dict get $inst model]] 1
+            }
+        }
+    }
+    set tops [lmap k [dict keys [dict get $nl subckts]] {expr {[dict exists $called $k] ? [continue] : $k}}]
+    # a kit macro's file is named for the macro
+    set own [string tolower [file rootname [file tail [dict get $nl file]]]]
+    if {$own in $tops} {
+        return $own
+    }
+    if {[llength $tops] != 1} {
+        util::fail "[dict get $nl file]: [llength $tops] subckts are called by no other ([join [lrange $tops 0 5] {, }]); name the top"
+    }
+    return [lindex $tops 0]
+}
+
+# Every family x geometry the hierarchy under top uses (top "": the one
+# subckt no other calls), in order of first use. Each a dict: id (g1,
+# g2, ...), key, family, params (as first written), calls (placements of
+# the call in the flattened macro), devices (the same, times m), m (the m
+# values written). nl: a dict of netlist::parse.
+proc fastform::geometries {nl {top ""}} {
+    if {$top eq ""} {
+        set top [fastform::netlist_top $nl]
+    }
+    # per subckt: geometry key -> {calls devices}, subckts below counted once
+    set memo [dict create]
+    set order {}
+    set first [dict create]
+    set counts [fastform::geometry_counts $nl $top memo order first 0]
+    set out {}
+    set i 0
+    foreach key $order {
+        if {![dict exists $counts $key]} continue
+        lassign [dict get $counts $key] calls devices ms
+        lassign [dict get $first $key] family params
+        lappend out [dict create id g[incr i] key $key family $family params $params \
+            calls $calls devices $devices m [lsort -real -unique $ms]]
+    }
+    return $out
+}
+
+proc fastform::geometry_counts {nl name memoVar orderVar firstVar depth} {
+    upvar 1 $memoVar memo $orderVar order $firstVar first
+    set lname [string tolower $name]
+    if {[dict exists $memo $lname]} {
+        return [dict get $memo $lname]
+    }
+    if {$depth > 64} {
+        util::fail "[dict get $nl file]: hierarchy under $name is deeper than 64 (a loop?)"
+    }
+    set out [dict create]
+    foreach inst [dict get [netlist::subckt $nl $name] instances] {
+        set where "[dict get $nl file]:[dict get $inst line]"
+        if {[dict get $inst kind] ni {x m}} {
+            util::fail "$where: [dict get $inst name] is no subckt call or MOSFET; the fast form rewrites device calls only"
+        }
+        if {[dict get $inst kind] eq "m"} {
+            util::fail "$where: [dict get $inst name] is an M element; the fast form rewrites calls of the kit's device subckts"
+        }
+        if {[fastform::is_device_call $nl $inst]} {
+            lassign [fastform::call_geometry $inst $where] family params m
+            set key [fastform::geometry_key $family $params $where]
+            if {![dict exists $first $key]} {
+                dict set first $key [list $family $params]
+                lappend order $key
+            }
+            set mv [expr {$m eq "" ? 1.0 : [variation::number $m "$where: m"]}]
+            set add [list 1 $mv [list $mv]]
+        } else {
+            set sub [fastform::geometry_counts $nl [dict get $inst model] memo order first [expr {$depth + 1}]]
+            set mult 1.0
+            if {[dict exists $inst params m]} {
+                set mult [variation::number [dict get $inst params m] "$where: m"]
+            }
+            if {[dict size [dict remove [dict get $inst params] m]]} {
+                util::fail "$where: [dict get $inst name] passes parameters to [dict get $inst model]; the fast form keeps subckt calls as written and takes none"
+            }
+            dict for {key c} $sub {
+                lassign $c calls devices ms
+                fastform::geometry_add out $key [list $calls [expr {$devices * $mult}] $ms]
+            }
+            continue
+        }
+        fastform::geometry_add out $key $add
+    }
+    dict set memo $lname $out
+    return $out
+}
+
+proc fastform::geometry_add {outVar key add} {
+    upvar 1 $outVar out
+    lassign $add calls devices ms
+    if {[dict exists $out $key]} {
+        lassign [dict get $out $key] c0 d0 m0
+        dict set out $key [list [expr {$c0 + $calls}] [expr {$d0 + $devices}] [lsort -real -unique [concat $m0 $ms]]]
+    } else {
+        dict set out $key [list $calls $devices $ms]
+    }
+}
+
+# Locals of a geometry's expressions: the call's parameters (numbers), and
+# every parameter of the family subckt the call does not give, evaluated in
+# the subckt's order with those before it (nrd = 0.14/w takes the call's w).
+proc fastform::geometry_locals {sec f params where} {
+    set loc [dict create]
+    # the .subckt line's parameters (mult=1), then the subckt's .params
+    set defs [dict create]
+    foreach a [fastform::subckt_line_params $f] {
+        lassign $a k e
+        dict set defs $k [dict create expr $e file [dict get $f file] line [dict get $f line]]
+    }
+    set defs [dict merge $defs [dict get $f params]]
+    set known [dict keys $defs]
+    dict for {k v} $params {
+        if {$k ni $known} {
+            util::fail "$where: [dict get $f name] takes no parameter $k ([join $known {, }])"
+        }
+        dict set loc $k [variation::number $v "$where: $k"]
+    }
+    dict for {k d} $defs {
+        if {[dict exists $params $k]} continue
+        dict set loc $k [variation::value [dict get $sec params] [fastform::uncommented [dict get $d expr]] $loc {} \
+            "[dict get $d file]:[dict get $d line]: $k"]
+    }
+    return $loc
+}
+
+# The name=value pairs of a family's .subckt line, each {name expr}.
+proc fastform::subckt_line_params {f} {
+    set t [lindex [fastform::family_statements $f] 0 1]
+    set t [regsub -all {\s*=\s*} $t =]
+    set w [regexp -all -inline {\S+} $t]
+    set i [lsearch -glob $w *=*]
+    if {$i < 0} {
+        return {}
+    }
+    set rest [lmap x [lrange $w $i end] {expr {[string tolower $x] eq "params:" ? [continue] : $x}}]
+    return [variation::assignments [join $rest { }] "[dict get $f file]:[dict get $f line]"]
+}
+
+# The family of a section with what the geometry form needs (cached in the
+# section's family_def): device, ports, polarity.
+proc fastform::geometry_family {sec family} {
+    variable families
+    set key [list [dict get $sec lib] [dict get $sec section] [string tolower $family]]
+    if {[info exists families($key)]} {
+        return $families($key)
+    }
+    set f [variation::family_def $sec $family]
+    dict set f device [fastform::family_device $f]
+    dict set f ports [variation::family_ports $f]
+    set types [lsort -unique [lmap c [dict get $f cards] {dict get $c type}]]
+    switch -- $types {
+        nmos { dict set f polarity 1 }
+        pmos { dict set f polarity -1 }
+        default { util::fail "family $family: cards of type '[join $types {, }]', not all nmos or all pmos" }
+    }
+    set families($key) $f
+    return $f
+}
+
+# An expression without ngspice's inline comment (' ; ' to the end: the
+# kit writes "5.856e-03 ;  Pmos VT").
+proc fastform::uncommented {e} {
+    return [string trim [regsub {\s;.*$} $e {}]]
+}
+
+# A section read for fixed cards (cached): refused when its mismatch or
+# process switch is on (its cards then draw, which no fixed card
+# reproduces). With both off every GAUSS term of the continuous models'
+# parameters is multiplied by a zero switch; GAUSS is read as AGAUSS,
+# whose value without a draw is its mean, as variation::value evaluates it.
+proc fastform::fixed_section {lib section} {
+    variable fixed_sections
+    set key [list [file normalize $lib] [file mtime $lib] $section]
+    if {[info exists fixed_sections($key)]} {
+        return $fixed_sections($key)
+    }
+    set sec [variation::section_read $lib $section]
+    set table [dict get $sec params]
+    foreach sw {mc_mm_switch mc_pr_switch} {
+        if {![dict exists $table $sw]} {
+            util::fail "section $section of $lib defines no $sw; the fast form needs the mismatch and process switches off"
+        }
+        set v [variation::value $table [dict get $table $sw expr] {} {} "$section: $sw"]
+        if {$v != 0} {
+            util::fail "section $section of $lib sets $sw = $v: its cards draw, which no fixed card reproduces"
+        }
+    }
+    dict for {k d} $table {
+        set e [fastform::uncommented [dict get $d expr]]
+        dict set table $k expr $e
+        if {[regexp -nocase {(^|[^A-Za-z0-9_])gauss\s*\(} $e]} {
+            dict set table $k expr [regsub -all -nocase {(^|[^A-Za-z0-9_])gauss\s*\(} $e {\1agauss(}]
+        }
+    }
+    dict set sec params $table
+    set fixed_sections($key) $sec
+    return $sec
+}
+
+# The fast form of one geometry in a section: the card it selects (or the
+# card named 'card', for the test that a wrong bin fails), its values for
+# the call, and the M element's instance parameters. geo: a dict of
+# fastform::geometries.
+proc fastform::geometry_form {lib section geo {card ""}} {
+    variable geo_forms
+    set key [list [file normalize $lib] [file mtime $lib] $section [dict get $geo key] $card]
+    if {[info exists geo_forms($key)]} {
+        return $geo_forms($key)
+    }
+    set sec [fastform::fixed_section $lib $section]
+    set table [dict get $sec params]
+    set family [dict get $geo family]
+    set where "geometry [dict get $geo key]"
+    set f [fastform::geometry_family $sec $family]
+    set loc [fastform::geometry_locals $sec $f [dict get $geo params] $where]
+    if {$card eq ""} {
+        set c [variation::card_for $sec $f [dict get $loc w] [dict get $loc l]]
+        if {[dict exists $loc nf] && [dict get $loc nf] != 1} {
+            util::fail "$where: nf = [dict get $loc nf]; the card is chosen by W, L of one finger only"
+        }
+    } else {
+        set c [fastform::card_named $f $card]
+    }
+    set values {}
+    dict for {p d} [dict get $c params] {
+        dict set d expr [fastform::uncommented [dict get $d expr]]
+        lappend values $p [fastform::card_value $table $d $loc "[dict get $d file]:[dict get $d line]: $p"]
+    }
+    lassign [dict get $f device] dline dname dnodes dmodel dparams
+    set ip {}
+    foreach a $dparams {
+        lassign $a k e
+        lappend ip $k [fastform::np [variation::value $table [fastform::uncommented $e] $loc {} "[dict get $f file]:$dline: $k"]]
+    }
+    # the M element's nodes by the subckt's ports
+    set order {}
+    foreach p $dnodes {
+        set i [lsearch -exact [dict get $f ports] [string tolower $p]]
+        if {$i < 0} {
+            util::fail "[dict get $f file]:$dline: M element node $p is no port of [dict get $f name]"
+        }
+        lappend order $i
+    }
+    set form [dict create id [dict get $geo id] key [dict get $geo key] family $family section $section \
+        card [dict get $c name] card_source "[dict get $c file]:[dict get $c line]" \
+        type [dict get $c type] values $values iparams $ip node_order $order \
+        nports [llength [dict get $f ports]] scale [dict get $sec scale]]
+    set geo_forms($key) $form
+    return $form
+}
+
+# The model name of a geometry's card in a section.
+proc fastform::geometry_model {section geo} {
+    return "skl_fg_[string tolower [regsub -all {[^A-Za-z0-9_]} $section _]]_[dict get $geo id]"
+}
+
+# The cards of the geometries in a section: one global .model a geometry,
+# the kit card's values for that geometry. cards: geometry id -> card
+# name, in place of the card the geometry selects (a test's wrong bin).
+proc fastform::geometry_cards {lib section geometries {cards {}}} {
+    set out [list "* fast exact form per geometry (lib/skleakmap/fastform.tcl), section $section of $lib:" \
+                  "* one resolved card a geometry; the M elements carry the kit M element's instance parameters"]
+    foreach geo $geometries {
+        set card [expr {[dict exists $cards [dict get $geo id]] ? [dict get $cards [dict get $geo id]] : ""}]
+        set form [fastform::geometry_form $lib $section $geo $card]
+        lappend out "* [dict get $geo id]: [dict get $geo key]; card [dict get $form card] ([dict get $form card_source])"
+        lappend out ".model [fastform::geometry_model $section $geo] [dict get $form type]"
+        set ps {}
+        foreach {p v} [dict get $form values] { lappend ps "$p=$v" }
+        for {set i 0} {$i < [llength $ps]} {incr i 4} {
+            lappend out "+ [join [lrange $ps $i [expr {$i + 3}]] { }]"
+        }
+    }
+    return "[join $out \n]\n"
+}
+
+# The M element that stands for a kit device call: its name (the call's
+# with an m in front), the nodes of the kit M element, the geometry's card,
+# the instance parameters, and m as the call writes it.
+proc fastform::device_line {section geo form inst} {
+    set nodes [dict get $inst nodes]
+    if {[llength $nodes] != [dict get $form nports]} {
+        util::fail "call [dict get $inst name] has [llength $nodes] nodes, [dict get $geo family] [dict get $form nports] ports"
+    }
+    set mn [lmap i [dict get $form node_order] {lindex $nodes $i}]
+    set ip {}
+    foreach {k v} [dict get $form iparams] { lappend ip "$k=$v" }
+    set line "m[dict get $inst name] [join $mn { }] [fastform::geometry_model $section $geo] [join $ip { }]"
+    if {[dict exists $inst params m]} {
+        append line " m=[dict get $inst params m]"
+    }
+    return $line
+}
+
+# A netlist with every kit device call under its top replaced by its fast
+# form's M element, every subckt and every other line as written (comments
+# dropped, continuations joined). netlist: SPICE text or a path. Returns
+# {text geometries}: the netlist text and the geometries it calls; the
+# cards are fastform::geometry_cards of the same geometries.
+proc fastform::rewrite_netlist {lib section netlist {top ""}} {
+    if {[file exists $netlist]} {
+        set where [file normalize $netlist]
+        set text [util::read_file $netlist]
+    } else {
+        set where "netlist text"
+        set text $netlist
+    }
+    set nl [netlist::parse $text $where]
+    set geos [fastform::geometries $nl $top]
+    set byk [dict create]
+    foreach g $geos {
+        dict set byk [dict get $g key] [list $g [fastform::geometry_form $lib $section $g]]
+    }
+    set out [list "* $where: kit device calls in the fast exact form (lib/skleakmap/fastform.tcl)," \
+                  "* section $section; cards by fastform::geometry_cards"]
+    set names {}
+    set byline {}
+    set sub ""
+    foreach item [netlist::logical_lines $text $where] {
+        lassign $item n line
+        set w [netlist::words $line]
+        set head [string tolower [lindex $w 0]]
+        if {$head eq ".subckt"} {
+            set sub [netlist::subckt $nl [lindex $w 1]]
+            set names [dict create]
+            set byline [dict create]
+            foreach i [dict get $sub instances] {
+                dict set names [string tolower [dict get $i name]] 1
+                dict set byline [dict get $i line] $i
+            }
+        } elseif {$head eq ".ends"} {
+            set sub ""
+        } elseif {[string index $head 0] eq "x" && $sub ne ""} {
+            if {![dict exists $byline $n]} {
+                util::fail "$where:$n: no instance of [dict get $sub name] starts here"
+            }
+            set inst [dict get $byline $n]
+            if {[fastform::is_device_call $nl $inst]} {
+                lassign [fastform::call_geometry $inst "$where:$n"] family params m
+                set key [fastform::geometry_key $family $params "$where:$n"]
+                if {![dict exists $byk $key]} {
+                    # a subckt the top does not reach: left as written
+                    lappend out $line
+                    continue
+                }
+                if {[dict exists $names "m$head"]} {
+                    util::fail "$where:$n: [dict get $inst name] as an M element would be named m[dict get $inst name], which [dict get $sub name] already holds"
+                }
+                lassign [dict get $byk $key] g form
+                lappend out [fastform::device_line $section $g $form $inst]
+                continue
+            }
+        }
+        lappend out $line
+    }
+    return [list "[join $out \n]\n" $geos]
+}
+
+# --- the equality of the geometry form against the kit subckt --------------------
+
+# The devices of an equality deck: every geometry at every m it is written
+# with, at each bias point of variation::bias_points (subthreshold Vgs
+# sub_v). Each a dict: id geo m bias vgs_v vds_v pol.
+proc fastform::equality_devices {lib section geos vdd sub_v} {
+    set sec [fastform::fixed_section $lib $section]
+    set out {}
+    foreach g $geos {
+        set pol [dict get [fastform::geometry_family $sec [dict get $g family]] polarity]
+        foreach m [dict get $g m] {
+            foreach {bname bias} [variation::bias_points $pol $vdd $sub_v] {
+                lassign $bias vgs vds
+                set id "[dict get $g id]_m[format %g $m]_$bname"
+                lappend out [dict create id $id geo $g m $m bias $bname vgs_v $vgs vds_v $vds pol $pol]
+            }
+        }
+    }
+    return $out
+}
+
+# Lines of one device of an equality deck in one form (kit: the call as
+# the netlist writes it; fast: the geometry's M element), with its own
+# drain, gate, source and body sources (source and body at 0 V for an
+# nfet, at VDD for a pfet). Returns {lines names}: the drain and source
+# currents printed.
+proc fastform::equality_lines {section dev form vdd {gform {}}} {
+    set k "[dict get $dev id]_$form"
+    set g [dict get $dev geo]
+    set vs [expr {[dict get $dev pol] > 0 ? 0.0 : $vdd}]
+    set vg [expr {$vs + [dict get $dev vgs_v]}]
+    set vd [expr {$vs + [dict get $dev vds_v]}]
+    set lines [list "vd_$k d_$k 0 dc [format %.12g $vd]" "vg_$k g_$k 0 dc [format %.12g $vg]" \
+                   "vs_$k s_$k 0 dc [format %.12g $vs]" "vb_$k b_$k 0 dc [format %.12g $vs]"]
+    set nodes [list d_$k g_$k s_$k b_$k]
+    set m [format %g [dict get $dev m]]
+    if {$form eq "kit"} {
+        set ps {}
+        dict for {p v} [dict get $g params] { lappend ps "$p=$v" }
+        lappend lines "x$k [join $nodes { }] [dict get $g family] [join $ps { }] m=$m"
+    } else {
+        set inst [dict create name x$k nodes $nodes params [dict create m $m]]
+        lappend lines [fastform::device_line $section $g $gform $inst]
+    }
+    return [list $lines [list "${k}_id_a" "${k}_is_a"] [list "let ${k}_id_a = i(vd_$k)" "let ${k}_is_a = i(vs_$k)"]]
+}
+
+# An equality deck: every device of fastform::equality_devices as the kit's
+# call and in the fast form side by side, in one op. setup: vdd_v temp_c
+# gmin title run. cards: geometry id -> card name (a wrong bin). Returns
+# {text names}.
+proc fastform::equality_deck {lib section geos setup {cards {}}} {
+    set vdd [dict get $setup vdd_v]
+    set devs [fastform::equality_devices $lib $section $geos $vdd [dict get $setup sub_v]]
+    set lines {}
+    set lets {}
+    set names {}
+    foreach dev $devs {
+        set g [dict get $dev geo]
+        set card [expr {[dict exists $cards [dict get $g id]] ? [dict get $cards [dict get $g id]] : ""}]
+        set gform [fastform::geometry_form $lib $section $g $card]
+        foreach form {kit fast} {
+            lassign [fastform::equality_lines $section $dev $form $vdd $gform] l n t
+            lappend lines {*}$l
+            lappend names {*}$n
+            lappend lets {*}$t
+        }
+    }
+    set prints [deck::print_groups $lets]
+    set text [deck::fill [deck::template fastform_devices.sp] [list \
+        @TITLE@ [dict get $setup title] @RUN@ [dict get $setup run] \
+        @MODEL_LIB@ $lib @SECTION@ $section @CARDS@ [fastform::geometry_cards $lib $section $geos $cards] \
+        @GMIN@ [format %.6g [dict get $setup gmin]] @TEMP_C@ [format %.6g [dict get $setup temp_c]] \
+        @DEVICES@ [join $lines \n] @PRINTS@ [join $prints \n]]]
+    return [list $text $names]
+}
+
+# The equality figures of a run: per geometry the equality check of its
+# fast currents against the kit's (fastform::equality_check over its m
+# values, biases, drain and source). vals: name -> A. Returns a dict
+# geometry id -> {rel at raw_rel raw_at}.
+proc fastform::equality_figures {geos vals} {
+    set out [dict create]
+    foreach g $geos {
+        set kit [dict create]
+        set fast [dict create]
+        dict for {k v} $vals {
+            if {[regexp "^([dict get $g id]_m\\S+)_(kit|fast)_(id|is)_a\$" $k -> dev form t]} {
+                dict set $form "${dev}_$t" $v
+            }
+        }
+        if {![dict size $kit]} {
+            util::fail "equality: no currents of geometry [dict get $g id]"
+        }
+        dict set out [dict get $g id] [fastform::equality_check $kit $fast]
+    }
+    return $out
+}
+
+# --- the macro deck -------------------------------------------------------------
+
+# A deck of a whole netlist's top in the fast form, kit-free: the cards and
+# the rewritten netlist (a path, written by the caller into build/), every
+# port a source at the volts given in pins (port -> V, a port not named
+# left to the netlist), one op, the current out of every source printed.
+# setup: scale gmin temp_c title run options. Returns {text names}.
+proc fastform::macro_deck {cards_text netlist_path top ports pins setup} {
+    set src {}
+    set lets {}
+    set names {}
+    set nodes {}
+    foreach p $ports {
+        set n [string tolower $p]
+        lappend nodes $p
+        if {![dict exists $pins $n]} continue
+        set id [deck::id $p]
+        lappend src "v_$id $p 0 dc [format %.12g [dict get $pins $n]]"
+        lappend lets "let i_${id}_a = i(v_$id)"
+        lappend names "i_${id}_a"
+    }
+    set text [deck::fill [deck::template fastform_macro.sp] [list \
+        @TITLE@ [dict get $setup title] @RUN@ [dict get $setup run] \
+        @SCALE@ [format %.15g [dict get $setup scale]] @CARDS@ $cards_text @NETLIST@ $netlist_path \
+        @GMIN@ [format %.6g [dict get $setup gmin]] @OPTIONS@ [dict get $setup options] \
+        @TEMP_C@ [format %.6g [dict get $setup temp_c]] @SOURCES@ [join $src \n] \
+        @MACRO@ "xmacro [join $nodes { }] $top" @PRINTS@ [join [deck::print_groups $lets] \n]]]
+    return [list $text $names]
+}
+
+# The equality check of two sets of currents (dicts name -> A, the same
+# names): {worst_rel at raw_rel raw_at}, worst_rel the largest relative
+# difference over the pairs whose difference exceeds equal_abs_a, raw_rel
+# over every pair (fastform::max_rel_diff).
+proc fastform::equality_check {a b} {
+    variable equal_abs_a
+    lassign [fastform::max_rel_diff $a $b] raw raw_at
+    set above [dict create]
+    set other [dict create]
+    dict for {k x} $a {
+        if {abs($x - [dict get $b $k]) > $equal_abs_a} {
+            dict set above $k $x
+            dict set other $k [dict get $b $k]
+        }
+    }
+    lassign [fastform::max_rel_diff $above $other] rel at
+    return [list $rel $at $raw $raw_at]
+}

@@ -14,7 +14,7 @@ yet.
 | 5 | A4 gates writing against a placeholder | later (A4 report); signoff/pending brief:a4 | open |
 | 6 | A1's floor above whole-cell leakage; cold range unchecked | in part: the gmin study runs at -40, 25 and 125 C (reports/gmin_study_tt_025C_1v80.md, run cells-20261222T184821Z-vm; `bin/skleakmap compare gmin`; tests/characterise.test for the choice rule). The A1 report columns and the (1.65 V, -20 C) held-out point: later (brief:a1) | in part |
 | 7 | ebufn_4 with enable off depends on how Z is biased | later (brief:ebufn_4); for now the characteriser refuses three-state outputs | open |
-| 8 | Macro direct run cannot fit CI as shipped | issue 5 (fast exact netlist, equality test, timed run) | open |
+| 8 | Macro direct run cannot fit CI as shipped | in part: the fast exact form per geometry (lib/skleakmap/fastform.tcl, one resolved card a geometry, hierarchy kept): the whole 8x1024 macro loads and runs one op in 77 s on one core, 537 MB (a timing run, no modes or nodesets yet); equality against the kit's calls in tests/fastform_macro.test, a listed miss at tt and ff by one rounding step on a pA off current (tests/misses.txt). Modes, nodesets and the direct run per mode: issue 5 | in part |
 | 9 | Block Monte Carlo and periphery priced as the latch tile | in part: the tile Monte Carlo runs in the fast exact form (lib/skleakmap/fastform.tcl: one resolved card a device, equal to the wrapper form within 1e-6 in tests/fastform.test); 401 tile decks of 4,096 devices in 155 s wall on 8 workers (run tile-20261222T212920Z-vm, reports/tile_tt_025C_1v80.md); workers bounded by free memory (pool::workers). The block and periphery: later | in part |
 | 10 | Per-cell Monte Carlo at one model load a sample | the bitcell Monte Carlo packs 100 samples a deck as 100 copies with their own sources: 44 decks (gmin check, nominal, L sweep, 2 x 1000 samples a state) in 77.5 s of pool time (run bitcell-20261222T211036Z-vm, reports/bitcell_tt_025C_1v80.md) | answered |
 | 11 | signoff arcs on the macro times out | in part: F5 is planted on the cell library and caught by signoff arcs and by `bin/skleakmap compare liberty` (signoff/hd_cells_candidate.toml, tests/faults/F5_leakage_unit_x1000.patch). The macro: issue 5 and later | in part |
