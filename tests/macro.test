@@ -194,7 +194,7 @@ test macro-6.1 {real kit: the smallest macro, its device count from the census, 
     dict for {kind v} [dict get $s census] {
         set total [expr {$total + [dict get $v count] * [dict get $v devices]}]
     }
-    set cell [liberty::cell_info [kit::read_macro_cell [dict get $c liberty] $name]]
+    set cell [liberty::cell_info [liberty::read_cell [dict get $c liberty] $name]]
     set inputs [dict keys [dict filter [dict get $cell pins] script {p a} {
         expr {[dict get $a direction] eq "input"}
     }]]

@@ -294,7 +294,7 @@ proc kit::macro_order {a b} {
 proc kit::macro_modes {liberty cell} {
     set head [liberty::read_header $liberty]
     set unit [liberty::attr $head leakage_power_unit ""]
-    set c [kit::read_macro_cell $liberty $cell]
+    set c [liberty::read_cell $liberty $cell]
     set groups {}
     kit::when_walk $c "" $liberty groups
     set leakage {}
@@ -308,38 +308,6 @@ proc kit::macro_modes {liberty cell} {
     }
     return [dict create pins [lsort -unique $pins] when_groups $groups \
                 leakage $leakage leakage_power_unit $unit]
-}
-
-# One cell group of a macro Liberty. The macro files name bus members as
-# pin(din0[31:0]), whose ':' liberty::read_cell refuses; the range is
-# quoted here (on its own line, so line numbers stay) and the cell parsed
-# with liberty's own tokeniser and parser.
-proc kit::read_macro_cell {liberty cell} {
-    set text [liberty::text_of $liberty]
-    set q [kit::re_quote $cell]
-    if {![regexp -indices -line "^\\s*cell\\s*\\(\\s*\"?$q\"?\\s*\\)" $text m]} {
-        util::fail "$liberty: no cell $cell"
-    }
-    set start [lindex $m 0]
-    if {[regexp -indices -line -start [expr {[lindex $m 1] + 1}] {^\s*cell\s*\(} $text n]} {
-        set end [expr {[lindex $n 0] - 1}]
-    } else {
-        set end end
-    }
-    set chunk [string range $text $start $end]
-    regsub -all {\(\s*([A-Za-z_][A-Za-z0-9_]*\[\d+:\d+\])\s*\)} $chunk {("\1")} chunk
-    set base [expr {[liberty::line_of $text $start] - 1}]
-    lassign [liberty::tokens $chunk $liberty $base] toks clean
-    lassign [liberty::parse_items $toks 0 $clean $liberty $base] items pos
-    # the last cell's chunk ends with the library's own closing brace
-    if {$pos < [llength $toks] - 1 || ($pos == [llength $toks] - 1 && $end ne "end")} {
-        util::fail "$liberty:[expr {[lindex $toks $pos 1] + $base}]: '\}' with no open group in cell $cell"
-    }
-    set groups [liberty::items $items group]
-    if {![llength $groups] || [lindex $groups 0 1] ne "cell"} {
-        util::fail "$liberty: cell $cell did not parse as a group"
-    }
-    return [lindex $groups 0 2]
 }
 
 proc kit::when_walk {group pin liberty outVar} {

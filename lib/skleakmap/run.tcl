@@ -720,14 +720,7 @@ proc run::tile {vcfg opts} {
     set a2 {}
     foreach dmax $dmaxes di [lsearch -all $dmaxes *] {
         set totals [lmap s [lsearch -all [lrepeat $samples x] x] {dict get $res "d${di}_s$s"}]
-        lassign [fit::mean_sd $totals] mm ms
-        set cfg [report::tile_config $stats $rows $cols $share $dmax]
-        dict set cfg kinds q0 alpha [expr {double($n - $ones) / $n}]
-        dict set cfg kinds q1 alpha [expr {double($ones) / $n}]
-        set e [estimator::estimate $cfg]
-        set on [dict get $e forms on]
-        set j [montecarlo::a2_judge $mm $ms [dict get $on mean] [dict get $on sigma]]
-        lappend a2 [dict create dmax_um $dmax mc_mean_w $mm mc_sigma_w $ms totals_w $totals estimate $e judge $j]
+        lappend a2 [run::a2_of $stats $rows $cols $ones $share $dmax $totals]
     }
     set result [dict create run $run_id corner [dict get $corner name] rows $rows cols $cols samples $samples \
         seed $seed ones $ones d2d_share $share sigma_l_um $sref w_um $w h_um $h gmin $gmin \
@@ -759,6 +752,19 @@ proc run::tile {vcfg opts} {
     return 0
 }
 
+# A2 of one Dmax: the Monte Carlo totals against the O(n) estimate of the
+# tile with the pattern's state mix (ones: cells storing Q = 1).
+proc run::a2_of {stats rows cols ones share dmax totals} {
+    set n [expr {$rows * $cols}]
+    lassign [fit::mean_sd $totals] mm ms
+    set cfg [report::tile_config $stats $rows $cols $share $dmax]
+    dict set cfg kinds q0 alpha [expr {double($n - $ones) / $n}]
+    dict set cfg kinds q1 alpha [expr {double($ones) / $n}]
+    set e [estimator::estimate $cfg]
+    set j [montecarlo::a2_judge $mm $ms [dict get $e forms on mean] [dict get $e forms on sigma]]
+    return [dict create dmax_um $dmax mc_mean_w $mm mc_sigma_w $ms totals_w $totals estimate $e judge $j]
+}
+
 # A2 recomputed from the Monte Carlo totals of the last `tile` run and the
 # bitcell statistics it used, with the estimator as it is now (so that a
 # fault in the estimator shows without a new Monte Carlo).
@@ -782,15 +788,12 @@ proc run::compare_a2 {vcfg opts} {
     set ones [dict get $mc ones]
     set fails 0
     foreach a [dict get $mc a2] {
-        lassign [fit::mean_sd [dict get $a totals_w]] mm ms
-        set cfg [report::tile_config $stats $rows $cols [dict get $mc d2d_share] [dict get $a dmax_um]]
-        dict set cfg kinds q0 alpha [expr {double($n - $ones) / $n}]
-        dict set cfg kinds q1 alpha [expr {double($ones) / $n}]
-        set e [estimator::estimate $cfg]
-        set j [montecarlo::a2_judge $mm $ms [dict get $e forms on mean] [dict get $e forms on sigma]]
+        set r [run::a2_of $stats $rows $cols $ones [dict get $mc d2d_share] [dict get $a dmax_um] [dict get $a totals_w]]
+        set j [dict get $r judge]
         puts [format "%s Dmax %s um: MC mean %.5g sigma %.5g; O(n) mean %.5g sigma %.5g; errors %+.2f%% %+.2f%%" \
-                  [expr {[dict get $j ok] ? "pass" : "FAIL"}] [dict get $a dmax_um] $mm $ms \
-                  [dict get $e forms on mean] [dict get $e forms on sigma] [dict get $j mean_err_pct] [dict get $j sigma_err_pct]]
+                  [expr {[dict get $j ok] ? "pass" : "FAIL"}] [dict get $a dmax_um] [dict get $r mc_mean_w] \
+                  [dict get $r mc_sigma_w] [dict get $r estimate forms on mean] [dict get $r estimate forms on sigma] \
+                  [dict get $j mean_err_pct] [dict get $j sigma_err_pct]]
         if {![dict get $j ok]} { incr fails }
     }
     if {$fails} {
