@@ -1,4 +1,9 @@
 # Settings of `bin/skleakmap cells` and its checks, as a Tcl dict.
+# cells: the cells the brief names (R7);
+# uc2_design/uc2_top: the UC2 design whose Yosys histogram adds its
+# cell kinds to the list. gmin_steps runs to 1e-19 so that a gmin of 1e-18
+# can be judged too (reports/gmin_study_tt_025C_1v80.md gives each step's
+# shift per cell).
 # The limits are the specification's (issue "Per-state leakage of the first
 # cells"): gmin_settle_pct for the gmin study, a5_median_pct for A5.
 # direct_tol_pct is the project's own limit for reading a written Liberty
@@ -11,8 +16,10 @@ dict create \
     kit sky130A \
     library sky130_fd_sc_hd \
     corner tt_025C_1v80 \
-    cells {clkinv_8 a2bb2o_1 mux2i_2 fa_1} \
-    gmin_steps {1e-12 1e-13 1e-14 1e-15 1e-16 1e-17 1e-18} \
+    cells {clkinv_8 a2bb2o_1 mux2i_2 fa_1 sdfxtp_1 ebufn_4} \
+    uc2_design designs/acc8.v \
+    uc2_top acc8 \
+    gmin_steps {1e-12 1e-13 1e-14 1e-15 1e-16 1e-17 1e-18 1e-19} \
     gmin_temps_c {-40 25 125} \
     gmin_settle_pct 0.5 \
     a5_median_pct 25 \

@@ -9,6 +9,8 @@
 .temp @TEMP_C@
 @SOURCES@
 @DUT@
+* a flop's stored state: nodesets from its stored-state deck
+@NODESETS@
 .control
 set num_threads=1
 set numdgt=10

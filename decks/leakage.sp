@@ -8,10 +8,12 @@
 .temp @TEMP_C@
 * supply sources, one per pg_pin
 @SUPPLIES@
-* input sources, one per input pin
+* input sources, one per input pin (and a source per held output)
 @INPUTS@
 * the cell under test, ports in the order of its subckt
 @DUT@
+* a flop's stored state: nodesets from its stored-state deck
+@NODESETS@
 .control
 set num_threads=1
 set numdgt=10

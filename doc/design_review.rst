@@ -25,10 +25,12 @@ review's findings and their answers are in docs/review.md.
    only drops it from the mean. A short run (enable off, A low, tt, 25 C,
    gmin 1e-17) showed the Z source delivering 0.46 pA at Z = VDD and
    sinking 6.05 pA at Z = 0, so the current is there to count.
-   Holds for the plan. Not built yet: ebufn_4 is refused by the
-   characteriser for now; its rule (the Z source's delivered current
-   added at Z = VDD, in the direct runs too) is in pending row
-   brief:ebufn_4.
+   Holds for the plan. Fixed: in the states where a three-state output is
+   disabled it is held at 0 and at VDD in turn, the holding source's power
+   counted with the supplies', and the mean written; the direct runs use
+   the same rule (run cells-20261223T000802Z-vm: ebufn_4 !A&TE_B 8.81 pW,
+   the mean of the two holds). Tests:
+   tests/characterise.test 7.1 to 7.4.
 
 3. Macro sigma spreads the periphery over the array
    One rectangle with one random gate per site puts the periphery's
@@ -54,7 +56,11 @@ review's findings and their answers are in docs/review.md.
    check is never a pass.
    Holds, and it held for A5 already: all four cells of the first issue
    miss A5 (run cells-20261222T184821Z-vm) and were left out.
-   `bin/skleakmap compare a5` now fails when the written library holds no
+   `bin/skleakmap compare a5` fails when the written library holds no
    cell, and `bin/skleakmap compare liberty` fails on a library with no
-   leakage state, so CI is red until a written cell meets A5. The rule for
-   A4 is in pending row brief:a4.
+   leakage state. Since run cells-20261223T000802Z-vm the cells run also
+   takes up the kinds of the UC2 design's cell usage (its Yosys histogram)
+   and the brief's sdfxtp_1 and ebufn_4: three of the 34 cells meet A5 and
+   are written, so the gate judges 48 written states; the 31 that miss
+   stand in signoff/pending with their figures. The rule for A4 is in
+   pending row brief:a4.

@@ -135,18 +135,29 @@ test characterise-5.3 {gmin_choice: powers that fall as gmin grows count by the 
     dict get [characterise::gmin_choice [dict create c $c] $g {25} 0.5] gmin
 } -result 1e-13
 
-test characterise-5.4 {gmin_choice: a cell that never settles is refused} -body {
+test characterise-5.4 {gmin_choice: a cell that never settles is undecided and left out; alone, the study is refused} -body {
     set g $::t_char::gmins
-    set c [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {1.0 0.6}]] $g]
-    characterise::gmin_choice [dict create cell_x $c] $g {25} 0.5
-} -returnCodes error -errorCode SKLEAKMAP -match glob -result {gmin study: for cell_x no gmin of 1e-12, 1e-13, 1e-14 moves every state by under 0.5%*}
+    set x [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {1.0 0.6}]] $g]
+    set b [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {0.499 0.2}]] $g]
+    set r [characterise::gmin_choice [dict create cell_x $x cell_b $b] $g {25} 0.5]
+    set r2 [characterise::gmin_choice [dict create cell_b $b cell_x $x] $g {25} 0.5]
+    catch {characterise::gmin_choice [dict create cell_x $x] $g {25} 0.5} m
+    list [dict get $r gmin] [dict keys [dict get $r undecided]] [format %.3f [lindex [dict get $r undecided cell_x] 2]] \
+        [dict get $r2 gmin] [dict keys [dict get $r2 undecided]] $m
+} -result {1e-12 cell_x 1.000 1e-12 cell_x {gmin study: for no cell does a gmin of 1e-12, 1e-13, 1e-14 move every state by under 0.5% when made ten times smaller}}
 
-test characterise-5.5 {gmin_choice: a choice that one cell's shifts do not hold at is refused} -body {
+test characterise-5.5 {gmin_choice: a cell whose shift at the chosen gmin is not under the limit (0.8%, or 0.501% against 0.499%) is undecided; in both orders} -body {
     set g {1e-12 1e-13 1e-14 1e-15}
     set a [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {0.1 0.8 0.1}]] $g]
     set b [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {0.8 0.1 0.1}]] $g]
-    characterise::gmin_choice [dict create cell_a $a cell_b $b] $g {25} 0.5
-} -returnCodes error -errorCode SKLEAKMAP -match glob -result {gmin study: at gmin 1e-13, cell_a moves 0.800% at 25 C, not under 0.5%}
+    set c [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {0.1 0.501 0.1}]] $g]
+    set d [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {0.1 0.499 0.1}]] $g]
+    set r1 [characterise::gmin_choice [dict create cell_a $a cell_b $b cell_c $c cell_d $d] $g {25} 0.5]
+    set r2 [characterise::gmin_choice [dict create cell_d $d cell_c $c cell_b $b cell_a $a] $g {25} 0.5]
+    lassign [dict get $r1 undecided cell_a] ga ta sa
+    list [dict get $r1 gmin] [lsort [dict keys [dict get $r1 undecided]]] [lsort [dict keys [dict get $r2 undecided]]] \
+        $ga $ta [format %.3f $sa] [format %.3f [lindex [dict get $r1 undecided cell_c] 2]]
+} -result {1e-13 {cell_a cell_c} {cell_a cell_c} 1e-13 25 0.800 0.501}
 
 test characterise-5.6 {gmin_choice: an unsorted gmin list is refused} -body {
     characterise::gmin_choice {} {1e-13 1e-12 1e-14} {25} 0.5
@@ -167,5 +178,186 @@ test characterise-5.9 {gmin_choice: a temperature with no points is refused} -bo
     set c [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {0.1 0.1}]] $g]
     characterise::gmin_choice [dict create c $c] $g {25 125} 0.5
 } -returnCodes error -errorCode SKLEAKMAP -result {gmin study: c has no point at 125 C, gmin 1e-12}
+
+# --- flops: the stored state ---------------------------------------------------
+
+namespace eval ::t_char {
+    # sdfxtp_1's ff as the kit's Liberty gives it
+    variable sdff [dict create var IQ var_n IQ_N line 1 clocked_on CLK \
+        next_state "(D&!SCE) | (SCD&SCE)"]
+    variable sdff_in {CLK D SCD SCE}
+}
+
+test characterise-6.1 {ff_view: a rising clock pin, the state pin and its polarity} -body {
+    set s [characterise::ff_view c $::t_char::sdff $::t_char::sdff_in {Q} {Q IQ}]
+    list [dict get $s clock] [dict get $s clock_active] [dict get $s state_pin] [dict get $s polarity]
+} -result {CLK 1 Q 1}
+
+test characterise-6.2 {ff_view: a falling clock (!CLK_N and CLK_N') and a state pin that shows IQ_N} -body {
+    set a [characterise::ff_view c [dict replace $::t_char::sdff clocked_on "!CLK_N"] {CLK_N D} {Q_N} {Q_N (IQ_N)}]
+    set b [characterise::ff_view c [dict replace $::t_char::sdff clocked_on "CLK_N'"] {CLK_N D} {Q_N} {Q_N IQ_N}]
+    list [dict get $a clock] [dict get $a clock_active] [dict get $a polarity] [dict get $b clock_active]
+} -result {CLK_N 0 0 0}
+
+test characterise-6.3 {ff_view: a clocked_on of two pins, a clock that is no input, no state pin, no next_state: each refused} -body {
+    set out {}
+    foreach {f ins outs fns} [list \
+        [dict replace $::t_char::sdff clocked_on "CLK&EN"] $::t_char::sdff_in {Q} {Q IQ} \
+        $::t_char::sdff {D SCD SCE} {Q} {Q IQ} \
+        $::t_char::sdff $::t_char::sdff_in {Q} {Q D} \
+        [dict remove $::t_char::sdff next_state] $::t_char::sdff_in {Q} {Q IQ}] {
+        catch {characterise::ff_view c $f $ins $outs $fns} m
+        lappend out $m
+    }
+    join $out \n
+} -result {c: clocked_on 'CLK&EN' is not one pin or one negated pin
+c: clocked_on 'CLK' names CLK, which is no input pin
+c: no output's function is IQ or IQ_N, so no pin shows the stored state
+c: its ff group (line 1) has no next_state}
+
+test characterise-6.4 {stored_values: clear forces 0, preset 1, both by clear_preset_var1 in either order of the two} -body {
+    set s [dict create clear "!RESET_B" preset "!SET_B"]
+    list [characterise::stored_values $s {RESET_B 1 SET_B 1}] \
+        [characterise::stored_values $s {RESET_B 0 SET_B 1}] \
+        [characterise::stored_values $s {RESET_B 1 SET_B 0}] \
+        [characterise::stored_values [dict replace $s clear_preset_var1 L] {RESET_B 0 SET_B 0}] \
+        [characterise::stored_values [dict replace $s clear_preset_var1 H] {RESET_B 0 SET_B 0}] \
+        [characterise::stored_values [dict create preset "!SET_B" clear "!RESET_B" clear_preset_var1 H] {SET_B 0 RESET_B 0}]
+} -result {{0 1} 0 1 0 1 1}
+
+test characterise-6.5 {stored_values: clear and preset both active with no clear_preset_var1 is refused} -body {
+    characterise::stored_values [dict create clear "!R" preset "!S"] {R 0 S 0}
+} -returnCodes error -errorCode SKLEAKMAP -match glob -result {clear and preset both active*}
+
+test characterise-6.6 {states_of: a flop's states are each input vector with both stored values, its when naming the state pin last} -body {
+    set s [characterise::ff_view c $::t_char::sdff $::t_char::sdff_in {Q} {Q IQ}]
+    set st [characterise::states_of [dict create inputs $::t_char::sdff_in seq $s]]
+    list [llength $st] [dict get [lindex $st 0] when] [dict get [lindex $st 1] when] \
+        [dict get [lindex $st 1] iq] [dict get [lindex $st end] when]
+} -result {32 !CLK&!D&!SCD&!SCE&!Q !CLK&!D&!SCD&!SCE&Q 1 CLK&D&SCD&SCE&Q}
+
+test characterise-6.7 {states_of: a state pin that shows IQ_N is at the other level from iq} -body {
+    set s [characterise::ff_view c [dict replace $::t_char::sdff clocked_on CLK next_state D] {CLK D} {Q_N} {Q_N IQ_N}]
+    set st [characterise::states_of [dict create inputs {CLK D} seq $s]]
+    lmap x [lrange $st 0 1] {list [dict get $x iq] [dict get $x when]}
+} -result {{0 !CLK&!D&Q_N} {1 !CLK&!D&!Q_N}}
+
+test characterise-6.8 {setting_vector: the first vector of the other inputs whose next_state is the value, clear inactive} -body {
+    set s [characterise::ff_view c $::t_char::sdff $::t_char::sdff_in {Q} {Q IQ}]
+    set v [dict create name c inputs $::t_char::sdff_in seq $s]
+    set r [dict create clear "!RESET_B"]
+    set s2 [dict merge [characterise::ff_view c [dict create var IQ var_n IQ_N line 1 clocked_on CLK next_state D] {CLK D RESET_B} {Q} {Q IQ}] $r]
+    list [characterise::setting_vector $v 0] [characterise::setting_vector $v 1] \
+        [characterise::setting_vector [dict create name d inputs {CLK D RESET_B} seq $s2] 0]
+} -result {{D 0 SCD 0 SCE 0} {D 0 SCD 1 SCE 1} {D 0 RESET_B 1}}
+
+test characterise-6.9 {setting_vector: a value no input vector can store is refused} -body {
+    set s [characterise::ff_view c [dict create var IQ var_n IQ_N line 1 clocked_on CLK next_state "D&!D"] {CLK D} {Q} {Q IQ}]
+    characterise::setting_vector [dict create name c inputs {CLK D} seq $s] 1
+} -returnCodes error -errorCode SKLEAKMAP -match glob -result {c: no input vector makes next_state D&!D equal 1}
+
+test characterise-6.10 {point_result: an internal node away from the rail its stored-state deck left it at fails; one within 10% of VDD passes} -body {
+    set s [characterise::ff_view c [dict create var IQ var_n IQ_N line 1 clocked_on CLK next_state D] {CLK D} {Q} {Q IQ}]
+    set v [dict create name c supplies {VPWR 1.8} inputs {CLK D} outputs {Q} functions {Q IQ} seq $s]
+    set p [dict create id p0 vec {CLK 0 D 0 Q 1} iq 1 when !CLK&!D&Q temp_c 25 gmin 1e-17]
+    set vals {p0_isup_vpwr_a 1e-11 p0_iin_clk_a 0 p0_iin_d_a 0 p0_vout_q_v 1.8
+              p0_vnode_0_v 1.65 p0_vnode_1_v 0.17}
+    set corner [kit::corner tt_025C_1v80]
+    set ok [format %.3g [dict get [characterise::point_result $v $p $vals $corner run.sp {0 {a 1} 1 {b 0}}] p_w]]
+    catch {characterise::point_result $v $p [dict replace $vals p0_vnode_1_v 0.19] $corner run.sp {0 {a 1} 1 {b 0}}} m1
+    catch {characterise::point_result $v $p [dict replace $vals p0_vout_q_v 0.0] $corner run.sp {}} m2
+    list $ok $m1 $m2
+} -result {1.8e-11 {run.sp: c state !CLK&!D&Q at 25 C: internal node b is at 0.19 V after the op, its stored-state deck left it at the level of 0: the op landed in another state} {run.sp: c state !CLK&!D&Q at 25 C: output Q is at 0 V, its function gives 1}}
+
+test characterise-6.11 {dfxtp_1 in ngspice: both stored values read back and differ in leakage; nodesets of the other value fail the read-back} -setup {
+    set d [makeDirectory char_dff]
+} -body {
+    set kit [kit::load sky130A]
+    set corner [kit::corner tt_025C_1v80]
+    set views [kit::cell_views $kit sky130_fd_sc_hd tt_025C_1v80]
+    set v [characterise::cell_view $views sky130_fd_sc_hd__dfxtp_1]
+    set pts [lrange [characterise::points $v 25 1e-17] 0 1]
+    set r [dict get [characterise::run $kit $corner [list $v] [dict create [dict get $v name] $pts] $d run-test char.test] [dict get $v name]]
+    lassign [lmap x $r {dict get $x p_w}] p0 p1
+    # the deck of !CLK&!D&!Q with the nodesets of !CLK&!D&Q
+    set st [characterise::stored_nodesets $kit $corner [list $v] [file join $d again] run-test]
+    set k0 [states::key [dict get [lindex $pts 0] vec]]
+    set k1 [states::key [dict get [lindex $pts 1] vec]]
+    set ns1 [dict get $st [dict get $v name] $k1]
+    set setup [dict create model_lib [dict get $kit model_lib] section tt vdd_v 1.8 run run-test \
+        title wrong nodesets $ns1 readback [dict keys $ns1]]
+    lassign [deck::leakage $v [list [lindex $pts 0]] $setup] text names
+    set res [ngspice::run_decks [dict create wrong $text] [dict create wrong $names] \
+        [ngspice::spiceinit [kit::spinit_lines $kit]] [file join $d wrong] char.test]
+    set rails [dict create]
+    set j 0
+    dict for {n volts} [dict get $st [dict get $v name] $k0] {
+        if {$volts < 0.18} { dict set rails $j [list $n 0] } elseif {$volts > 1.62} { dict set rails $j [list $n 1] }
+        incr j
+    }
+    set bad [catch {characterise::point_result $v [lindex $pts 0] [dict get $res wrong vals] $corner wrong.sp $rails} m]
+    list [dict get [lindex $r 0] when] [dict get [lindex $r 1] when] \
+        [expr {abs($p0 - $p1) > 0.05 * $p1}] [expr {$p0 > 0 && $p1 > 0}] $bad \
+        [regexp {the op landed in another state|output Q is at} $m]
+} -cleanup {
+    removeDirectory char_dff
+} -result {!CLK&!D&!Q !CLK&!D&Q 1 1 1 1}
+
+# --- three-state outputs --------------------------------------------------------
+
+namespace eval ::t_char {
+    # ebufn-like view: Z = A, disabled when TE_B
+    variable tri [dict create name e supplies {VPWR 1.8 VGND 0.0} inputs {A TE_B} outputs {Z} \
+        functions {Z A} tristate {Z TE_B} seq ""]
+}
+
+test characterise-7.1 {points: a state that disables the output becomes two points, held at 0 and at VDD} -body {
+    set p [characterise::points $::t_char::tri 25 1e-17]
+    lmap x $p {list [dict get $x id] [dict get $x when] [expr {[dict exists $x holds] ? [dict get $x holds] : "-"}]}
+} -result {{p0 !A&!TE_B -} {p1h0 !A&TE_B {Z 0}} {p1h1 !A&TE_B {Z 1}} {p2 A&!TE_B -} {p3h0 A&TE_B {Z 0}} {p3h1 A&TE_B {Z 1}}}
+
+test characterise-7.2 {point_result: a held output's source power counts (VDD x its current), by hand} -body {
+    set p [dict create id p1h1 vec {A 0 TE_B 1} when !A&TE_B temp_c 25 gmin 1e-17 state_id p1 holds {Z 1}]
+    set vals {p1h1_isup_vpwr_a 2e-12 p1h1_isup_vgnd_a -3e-12 p1h1_iin_a_a 0 p1h1_iin_te_b_a 0
+              p1h1_ihold_z_a 5e-13 p1h1_vout_z_v 1.8}
+    set r [characterise::point_result $::t_char::tri $p $vals [kit::corner tt_025C_1v80] run.sp]
+    set p0 [dict replace $p id p1h0 holds {Z 0}]
+    set vals0 {p1h0_isup_vpwr_a 2e-12 p1h0_isup_vgnd_a -3e-12 p1h0_iin_a_a 0 p1h0_iin_te_b_a 0
+               p1h0_ihold_z_a -6e-12 p1h0_vout_z_v 0.0}
+    set r0 [characterise::point_result $::t_char::tri $p0 $vals0 [kit::corner tt_025C_1v80] run.sp]
+    set m [characterise::merge_holds [list $r0 $r]]
+    # 1.8 x (2e-12 + 5e-13) = 4.5e-12; held at 0: 1.8 x 2e-12 = 3.6e-12; mean 4.05e-12
+    list [format %.4g [dict get $r p_w]] [format %.4g [dict get $r0 p_w]] [llength $m] \
+        [dict get [lindex $m 0] id] [format %.4g [dict get [lindex $m 0] p_w]] [llength [dict get [lindex $m 0] hold_results]]
+} -result {4.5e-12 3.6e-12 1 p1 4.05e-12 2}
+
+test characterise-7.3 {point_result: a disabled output left floating is refused; a hold source carrying over 1 uA fails} -body {
+    set corner [kit::corner tt_025C_1v80]
+    set p [dict create id p1 vec {A 0 TE_B 1} when !A&TE_B temp_c 25 gmin 1e-17]
+    set vals {p1_isup_vpwr_a 2e-12 p1_isup_vgnd_a -3e-12 p1_iin_a_a 0 p1_iin_te_b_a 0 p1_vout_z_v 0.9}
+    catch {characterise::point_result $::t_char::tri $p $vals $corner run.sp} m1
+    set ph [dict create id p1h1 vec {A 0 TE_B 1} when !A&TE_B temp_c 25 gmin 1e-17 holds {Z 1}]
+    set valsh {p1h1_isup_vpwr_a 2e-12 p1h1_isup_vgnd_a -3e-12 p1h1_iin_a_a 0 p1h1_iin_te_b_a 0
+               p1h1_ihold_z_a -1.1e-6 p1h1_vout_z_v 1.8}
+    catch {characterise::point_result $::t_char::tri $ph $valsh $corner run.sp} m2
+    list $m1 $m2
+} -result {{run.sp: e state !A&TE_B: three-state output Z is disabled and not held at a rail; a floating output is not measured} {run.sp: e state !A&TE_B: the source holding Z at VDD carries -1.1e-06 A, more than 1 uA: the output is not off}}
+
+test characterise-7.4 {ebufn_4 in ngspice: a disabled state is the mean of Z held at 0 and at VDD, which differ; an enabled state is unloaded} -setup {
+    set d [makeDirectory char_ebufn]
+} -body {
+    set kit [kit::load sky130A]
+    set corner [kit::corner tt_025C_1v80]
+    set views [kit::cell_views $kit sky130_fd_sc_hd tt_025C_1v80]
+    set v [characterise::cell_view $views sky130_fd_sc_hd__ebufn_4]
+    set pts [characterise::points $v 25 1e-17]
+    set r [dict get [characterise::run $kit $corner [list $v] [dict create [dict get $v name] $pts] $d run-test char.test] [dict get $v name]]
+    set dis [lindex $r 1]
+    lassign [lmap h [dict get $dis hold_results] {dict get $h p_w}] h0 h1
+    list [lmap x $r {dict get $x when}] [expr {[dict exists [lindex $r 0] hold_results]}] \
+        [skl::near [dict get $dis p_w] [expr {($h0 + $h1) / 2.0}] 1e-12] [expr {abs($h0 - $h1) > 0.1 * $h1}]
+} -cleanup {
+    removeDirectory char_ebufn
+} -result {{!A&!TE_B !A&TE_B A&!TE_B A&TE_B} 0 1 1}
 
 cleanupTests

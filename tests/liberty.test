@@ -164,6 +164,32 @@ test liberty-4.6 {write and read back: values in the header's unit, cell_leakage
     removeDirectory liberty_w46
 } -result {{time_unit 1ns voltage_unit 1V current_unit 1mA leakage_power_unit 1nW pulling_resistance_unit 1kohm} {{!A 3.24 VPWR} {A 6.48 VPWR}} 4.86 3.7536}
 
+test liberty-4.7 {write and read back: a flop's ff group and its clock pin come back as written} -setup {
+    set d [makeDirectory liberty_w47]
+} -body {
+    set h [liberty::header_info [liberty::read_header [skl::fixture handres_1.lib]]]
+    set c [dict create name dff1 area 20.0 comment {} \
+        pg_pins {VPWR {pg_type primary_power voltage_name VPWR} VGND {pg_type primary_ground voltage_name VGND}} \
+        pins {CLK {direction input clock true} D {direction input} Q {direction output function IQ}} \
+        ff [list [dict create var IQ var_n IQ_N line 9 clocked_on CLK next_state D]] \
+        states [list [dict create when !CLK&!D&!Q p_w 1e-11 related_pg_pin VPWR] \
+                     [dict create when !CLK&!D&Q p_w 2e-11 related_pg_pin VPWR]]]
+    set path [liberty::write [file join $d liberty_w47.lib] [dict create name w47 header $h comment {} cells [list $c]]]
+    set ci [liberty::cell_info [lindex [liberty::groups [liberty::load $path] cell] 0]]
+    set f [lindex [dict get $ci ff] 0]
+    list [dict get $f var] [dict get $f var_n] [dict get $f clocked_on] [dict get $f next_state] \
+        [dict get $ci pins CLK clock] [dict get $ci other_state]
+} -cleanup {
+    removeDirectory liberty_w47
+} -result {IQ IQ_N CLK D true {}}
+
+test liberty-4.8 {cell_info: an ff group with one variable is refused naming its line; a latch group is reported} -body {
+    set lib [liberty::parse "library (x) \{\n  cell (c) \{\n    ff (IQ) \{\n      clocked_on : CLK;\n    \}\n  \}\n\}\n" here]
+    catch {liberty::cell_info [lindex [liberty::groups $lib cell] 0]} m
+    set lib2 [liberty::parse "library (x) \{\n  cell (c) \{\n    latch (IQ,IQN) \{\n      enable : G;\n    \}\n  \}\n\}\n" here]
+    list $m [dict get [liberty::cell_info [lindex [liberty::groups $lib2 cell] 0]] other_state]
+} -result {{Liberty cell c: ff group at line 3 names 1 variables, not two} latch}
+
 test liberty-9.1 {a bus pin range such as din0[31:0] is one token (the kit's SRAM Liberty writes them)} -body {
     set lib [liberty::parse "library (x) \{\n  cell (m) \{\n    bus (din0) \{\n      pin (din0\[31:0\]) \{\n        direction : input;\n      \}\n    \}\n  \}\n\}\n" here]
     set cell [lindex [liberty::groups $lib cell] 0]

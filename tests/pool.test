@@ -16,6 +16,18 @@ test pool-1.1 {run: exit codes and output by job id, files written into the work
     removeDirectory pool_run
 } -result {0 hello 3 out}
 
+test pool-1.4 {run: standard error written in the middle of an output line lands after the output, whole} -setup {
+    set d [makeDirectory pool_stderr]
+} -body {
+    set jobs [list [dict create id mix argv {sh -c "printf 'v = 1.5e'; echo 'Note: gmin stepping' >&2; printf '%s\\n' -12"}]]
+    set r [pool::run $jobs 1 $d pool.test]
+    set out [dict get $r mix output]
+    list [lindex [split $out \n] 0] [string match "*the standard error stream of the run follows\nNote: gmin stepping*" $out] \
+        [ngspice::parse $out 0 v pool.test]
+} -cleanup {
+    removeDirectory pool_stderr
+} -result {{v = 1.5e-12} 1 {v 1.5e-12}}
+
 test pool-1.2 {run: a job id given twice is refused} -setup {
     set d [makeDirectory pool_twice]
 } -body {

@@ -58,13 +58,14 @@ proc characterise::cell_view {views cell} {
     set inputs {}
     set outputs {}
     set functions [dict create]
+    set tristate [dict create]
     dict for {pin attrs} [dict get $info pins] {
         switch -- [dict get $attrs direction] {
             input { lappend inputs $pin }
             output {
                 lappend outputs $pin
                 if {[dict exists $attrs three_state]} {
-                    util::fail "$cell: output $pin is three-state; the hold-at-each-rail rule is not built yet"
+                    dict set tristate $pin [dict get $attrs three_state]
                 }
                 if {![dict exists $attrs function]} {
                     util::fail "$cell: output $pin has no function"
@@ -76,12 +77,31 @@ proc characterise::cell_view {views cell} {
             }
         }
     }
-    # A function over anything but the input pins (a flop's IQ) belongs to a
-    # cell with stored state, which needs one deck per stored state.
-    dict for {pin f} $functions {
+    # A flop: one ff group whose state variable an output's function names.
+    # Its stored value is part of each state; decks set it (stored_nodesets).
+    if {[llength [dict get $info other_state]]} {
+        util::fail "$cell has [join [dict get $info other_state] {, }] groups; only cells with one ff group are built"
+    }
+    set seq ""
+    set names $inputs
+    if {[llength [dict get $info ff]] > 1} {
+        util::fail "$cell has [llength [dict get $info ff]] ff groups; only one is built"
+    }
+    if {[llength [dict get $info ff]] == 1} {
+        set seq [characterise::ff_view $cell [lindex [dict get $info ff] 0] $inputs $outputs $functions]
+        lappend names [dict get $seq var] [dict get $seq var_n]
+    }
+    dict for {pin f} $tristate {
         foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_\[\]]*} $f] {
             if {$name ni $inputs} {
-                util::fail "$cell: output $pin function '$f' names $name, which is no input pin; cells with stored state are not built yet"
+                util::fail "$cell: output $pin three_state '$f' names $name, which is no input pin"
+            }
+        }
+    }
+    dict for {pin f} $functions {
+        foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_\[\]]*} $f] {
+            if {$name ni $names} {
+                util::fail "$cell: output $pin function '$f' names $name, which is no input pin or state variable"
             }
         }
     }
@@ -94,20 +114,137 @@ proc characterise::cell_view {views cell} {
     return [dict create name $cell ports $ports supplies $supplies primary $primary \
                 inputs $inputs outputs $outputs functions $functions \
                 pg_pins [dict get $info pg_pins] pins [dict get $info pins] \
+                seq $seq ff [dict get $info ff] tristate $tristate \
                 area [dict get $size area_um2] netlist [dict get $views spice] \
                 kit_leakage [dict get $info leakage] kit_area [dict get $info area]]
 }
 
-# Points of a deck: every input state at each temperature and gmin given.
-# Ids: p<n>. Each point keeps its state's when string and vector.
+# The stored state of a flop as the decks need it: the clock pin and the
+# level that makes clocked_on true (its active edge goes to that level), the
+# next_state, clear and preset functions, and the output pin that shows the
+# state (state_pin; polarity 1 when its function is the variable itself, 0
+# when it is the inverted one). The kit's when strings name that pin.
+proc characterise::ff_view {cell f inputs outputs functions} {
+    foreach k {clocked_on next_state} {
+        if {![dict exists $f $k]} {
+            util::fail "$cell: its ff group (line [dict get $f line]) has no $k"
+        }
+    }
+    set co [dict get $f clocked_on]
+    if {[regexp {^\s*!\s*\(?\s*([A-Za-z_][A-Za-z0-9_]*)\s*\)?\s*$} $co -> clk]} {
+        set active 0
+    } elseif {[regexp {^\s*\(?\s*([A-Za-z_][A-Za-z0-9_]*)\s*\)?\s*('?)\s*$} $co -> clk prime]} {
+        set active [expr {$prime eq "" ? 1 : 0}]
+    } else {
+        util::fail "$cell: clocked_on '$co' is not one pin or one negated pin"
+    }
+    if {$clk ni $inputs} {
+        util::fail "$cell: clocked_on '$co' names $clk, which is no input pin"
+    }
+    set var [dict get $f var]
+    set var_n [dict get $f var_n]
+    set state_pin ""
+    foreach pin $outputs {
+        set fn [string trim [string map {( "" ) ""} [dict get $functions $pin]]]
+        if {$fn eq $var} {
+            set state_pin $pin
+            set polarity 1
+            break
+        }
+        if {$fn eq $var_n} {
+            set state_pin $pin
+            set polarity 0
+            break
+        }
+    }
+    if {$state_pin eq ""} {
+        util::fail "$cell: no output's function is $var or $var_n, so no pin shows the stored state"
+    }
+    set out [dict create var $var var_n $var_n clock $clk clock_active $active \
+                 next_state [dict get $f next_state] state_pin $state_pin polarity $polarity]
+    foreach k {clear preset clear_preset_var1 clear_preset_var2} {
+        if {[dict exists $f $k]} { dict set out $k [dict get $f $k] }
+    }
+    return $out
+}
+
+# The stored values a flop can hold under an input vector: both, unless
+# clear or preset is active, which force it.
+proc characterise::stored_values {seq vec} {
+    set clr [expr {[dict exists $seq clear] ? [states::eval_function [dict get $seq clear] $vec] : 0}]
+    set pre [expr {[dict exists $seq preset] ? [states::eval_function [dict get $seq preset] $vec] : 0}]
+    if {$clr && $pre} {
+        if {![dict exists $seq clear_preset_var1]} {
+            util::fail "clear and preset both active under [states::key $vec] and no clear_preset_var1"
+        }
+        set v [dict get $seq clear_preset_var1]
+        switch -- $v {
+            L { return 0 }
+            H { return 1 }
+            default { util::fail "clear_preset_var1 '$v' is not L or H" }
+        }
+    }
+    if {$clr} { return 0 }
+    if {$pre} { return 1 }
+    return {0 1}
+}
+
+# The states of a cell: each input vector, and for a flop each stored value
+# it can hold. A state is a dict vec (the pins its when names, a flop's
+# state pin among them), when, and for a flop iq (the stored variable).
+proc characterise::states_of {view} {
+    set inputs [dict get $view inputs]
+    set seq [expr {[dict exists $view seq] ? [dict get $view seq] : ""}]
+    set out {}
+    foreach vec [states::vectors $inputs] {
+        if {$seq eq ""} {
+            lappend out [dict create vec $vec when [states::when $vec $inputs]]
+            continue
+        }
+        set sp [dict get $seq state_pin]
+        foreach iq [characterise::stored_values $seq $vec] {
+            set v $vec
+            dict set v $sp [expr {[dict get $seq polarity] ? $iq : !$iq}]
+            lappend out [dict create vec $v iq $iq when [states::when $v [concat $inputs [list $sp]]]]
+        }
+    }
+    return $out
+}
+
+# The three-state outputs a state disables (its three_state function true).
+proc characterise::disabled {view vec} {
+    set out {}
+    if {![dict exists $view tristate]} { return $out }
+    dict for {pin f} [dict get $view tristate] {
+        if {[states::eval_function $f $vec]} { lappend out $pin }
+    }
+    return $out
+}
+
+# Points of a deck: every state at each temperature and gmin given.
+# Ids: p<n>. Each point keeps its state's when string and vector. A state
+# that disables a three-state output is measured with the output held at
+# 0 and at VDD by a source (points p<n>h0, p<n>h1, ... with holds, pin ->
+# 0|1, and state_id p<n>); run gives the state the mean of its holds
+# (issue 7, case 2; design review finding 7). A floating output is never
+# measured.
 proc characterise::points {view temps gmins} {
     set out {}
     set n 0
     foreach t $temps {
         foreach g $gmins {
-            foreach vec [states::vectors [dict get $view inputs]] {
-                lappend out [dict create id p$n vec $vec temp_c $t gmin $g \
-                                 when [states::when $vec [dict get $view inputs]]]
+            foreach st [characterise::states_of $view] {
+                set base [dict merge $st [dict create id p$n temp_c $t gmin $g]]
+                set off [characterise::disabled $view [dict get $st vec]]
+                if {![llength $off]} {
+                    lappend out $base
+                } else {
+                    set h 0
+                    foreach lv [states::vectors $off] {
+                        lappend out [dict merge $base [dict create id p${n}h$h state_id p$n holds $lv]]
+                        incr h
+                    }
+                }
                 incr n
             }
         }
@@ -115,40 +252,287 @@ proc characterise::points {view temps gmins} {
     return $out
 }
 
-# Run one deck per cell over its points; returns cell -> list of point
-# results (the point dict plus p_w, isup, iin, vout).
-proc characterise::run {kit corner views pointsets rundir run_id label} {
+# The internal nodes of a cell's subckt (every node of its devices that is
+# no port), sorted.
+proc characterise::internal_nodes {view} {
+    set sub [netlist::subckt [characterise::netlist_of [dict get $view netlist]] [dict get $view name]]
+    set ports [lmap p [dict get $sub ports] {string tolower $p}]
+    set nodes [dict create]
+    foreach inst [dict get $sub instances] {
+        foreach n [dict get $inst nodes] {
+            if {[string tolower $n] ni $ports && [string tolower $n] ne "0"} {
+                dict set nodes $n 1
+            }
+        }
+    }
+    return [lsort [dict keys $nodes]]
+}
+
+# Input levels that store iq in a flop: the first vector (binary order)
+# over the inputs other than the clock whose next_state is iq with clear
+# and preset inactive.
+proc characterise::setting_vector {view iq} {
+    set seq [dict get $view seq]
+    set clk [dict get $seq clock]
+    set data [lmap p [dict get $view inputs] {expr {$p eq $clk ? [continue] : $p}}]
+    foreach vec [states::vectors $data] {
+        set full $vec
+        dict set full $clk [expr {![dict get $seq clock_active]}]
+        if {[characterise::stored_values $seq $full] ne {0 1}} continue
+        if {[states::eval_function [dict get $seq next_state] $full] == $iq} {
+            return $vec
+        }
+    }
+    util::fail "[dict get $view name]: no input vector makes next_state [dict get $seq next_state] equal $iq"
+}
+
+# Pass one for flops: one transient deck per cell (decks/state_set.sp) that,
+# for each state, clocks the stored value in (inputs at a setting vector,
+# the clock's active edge at 2 ns), moves the other inputs to the state's
+# levels at 4 ns and the clock to its level at 6 ns, and prints every
+# internal node at 10 ns. The state pin must then show the stored value.
+# Returns state key -> node -> volts, the nodesets of that state's op.
+proc characterise::stored_nodesets {kit corner views rundir run_id} {
+    set vdd [dict get $corner vdd_v]
+    set texts [dict create]
+    set expect [dict create]
+    set plan [dict create]
+    foreach view $views {
+        set cell [dict get $view name]
+        set seq [dict get $view seq]
+        set clk [dict get $seq clock]
+        set act [dict get $seq clock_active]
+        set nodes [characterise::internal_nodes $view]
+        set sup {}
+        dict for {pin v} [dict get $view supplies] {
+            lappend sup "vsup_[deck::id $pin] $pin 0 dc [format %.6g $v]"
+        }
+        set ins {}
+        foreach pin [dict get $view inputs] {
+            if {$pin eq $clk} {
+                lappend ins "vin_[deck::id $pin] $pin 0 pwl(0 0 2n 0 2.1n 0 6n 0 6.1n 0)"
+            } else {
+                lappend ins "vin_[deck::id $pin] $pin 0 pwl(0 0 4n 0 4.1n 0)"
+            }
+        }
+        set body {}
+        set names {}
+        set keys {}
+        set i 0
+        foreach st [characterise::states_of $view] {
+            set key [states::key [dict get $st vec]]
+            if {$key in $keys} continue
+            lappend keys $key
+            set setv [characterise::setting_vector $view [dict get $st iq]]
+            lappend body "* state s$i: [dict get $st when]"
+            foreach pin [dict get $view inputs] {
+                set to [expr {[dict get $st vec $pin] ? $vdd : 0.0}]
+                if {$pin eq $clk} {
+                    set idle [expr {$act ? 0.0 : $vdd}]
+                    set edge [expr {$act ? $vdd : 0.0}]
+                    lappend body [format "alter @vin_%s\[pwl\] = \[ 0 %g 2n %g 2.1n %g 6n %g 6.1n %g \]" \
+                                      [deck::id $pin] $idle $idle $edge $edge $to]
+                } else {
+                    set from [expr {[dict get $setv $pin] ? $vdd : 0.0}]
+                    lappend body [format "alter @vin_%s\[pwl\] = \[ 0 %g 4n %g 4.1n %g \]" \
+                                      [deck::id $pin] $from $from $to]
+                }
+            }
+            lappend body "tran 100p 10n"
+            set lets [list "let s${i}_end = length(time) - 1"]
+            set sp [dict get $seq state_pin]
+            lappend lets "let s${i}_q = v($sp)\[s${i}_end\]"
+            set j 0
+            foreach n $nodes {
+                lappend lets "let s${i}_n$j = v(xdut.$n)\[s${i}_end\]"
+                incr j
+            }
+            lappend body [lindex $lets 0] {*}[deck::print_groups [lrange $lets 1 end]]
+            lappend names s${i}_q
+            for {set j 0} {$j < [llength $nodes]} {incr j} {
+                lappend names s${i}_n$j
+            }
+            dict set plan $cell $key [dict create i $i st $st]
+            incr i
+        }
+        set text [deck::fill [deck::template state_set.sp] [list \
+            @TITLE@ "$cell: stored states set by its clock, [llength $keys] states" \
+            @RUN@ $run_id \
+            @MODEL_LIB@ [dict get $kit model_lib] \
+            @SECTION@ [dict get $corner process] \
+            @NETLIST@ [dict get $view netlist] \
+            @TEMP_C@ [format %.6g [dict get $corner temp_c]] \
+            @SUPPLIES@ [join $sup \n] \
+            @INPUTS@ [join $ins \n] \
+            @DUT@ "xdut [join [dict get $view ports] { }] $cell" \
+            @STATES@ [join $body \n]]]
+        dict set texts ${cell}__set $text
+        dict set expect ${cell}__set $names
+        dict set plan $cell nodes $nodes
+    }
+    set spinit [ngspice::spiceinit [kit::spinit_lines $kit]]
+    set results [ngspice::run_decks $texts $expect $spinit $rundir "stored-state decks"]
+    set out [dict create]
+    foreach view $views {
+        set cell [dict get $view name]
+        set r [dict get $results ${cell}__set]
+        set vals [dict get $r vals]
+        set nodes [dict get $plan $cell nodes]
+        set sp [dict get $view seq state_pin]
+        dict for {key p} [dict get $plan $cell] {
+            if {$key eq "nodes"} continue
+            set i [dict get $p i]
+            set st [dict get $p st]
+            set want [dict get $st vec $sp]
+            set q [dict get $vals s${i}_q]
+            if {abs($q - $want * $vdd) > 0.1 * $vdd} {
+                util::fail "[dict get $r where]: $cell state [dict get $st when]: after its clock the state pin $sp is at [format %.4g $q] V, not at the level of $want"
+            }
+            set ns [dict create]
+            set j 0
+            foreach n $nodes {
+                dict set ns $n [dict get $vals s${i}_n$j]
+                incr j
+            }
+            dict set out $cell $key $ns
+        }
+    }
+    return $out
+}
+
+# Run each cell's points in decks of at most per_deck points (so that a
+# cell with many states spreads over the workers); a flop's points go into
+# one deck per stored state, whose nodesets come from its stored-state deck
+# (stored_nodesets) and whose internal nodes are read back after each op.
+# Returns cell -> list of point results (the point dict plus p_w, isup,
+# iin, vout).
+proc characterise::run {kit corner views pointsets rundir run_id label {per_deck 96}} {
+    if {$per_deck < 1} {
+        util::fail "characterise: $per_deck points a deck"
+    }
     set setup [dict create model_lib [dict get $kit model_lib] \
                    section [dict get $corner process] vdd_v [dict get $corner vdd_v] \
                    run $run_id]
+    set seqviews [lmap v $views {expr {[dict get $v seq] eq "" ? [continue] : $v}}]
+    set stored [dict create]
+    if {[llength $seqviews]} {
+        set stored [characterise::stored_nodesets $kit $corner $seqviews [file join $rundir stored] $run_id]
+    }
     set spinit [ngspice::spiceinit [kit::spinit_lines $kit]]
     set texts [dict create]
     set expect [dict create]
+    set decks [dict create]
+    set expect_nodes [dict create]
     foreach view $views {
         set cell [dict get $view name]
-        dict set setup title "$cell, [llength [dict get $pointsets $cell]] points"
-        lassign [deck::leakage $view [dict get $pointsets $cell] $setup] text names
-        dict set texts $cell $text
-        dict set expect $cell $names
+        # groups of points that share a deck: all of them, or per stored state
+        set groups [dict create]
+        foreach p [dict get $pointsets $cell] {
+            set g [expr {[dict get $view seq] eq "" ? "all" : [states::key [dict get $p vec]]}]
+            set held [expr {[dict exists $p holds] ? [lsort [dict keys [dict get $p holds]]] : {}}]
+            dict lappend groups [list $g $held] $p
+        }
+        set gi 0
+        dict for {gk pts} $groups {
+            lassign $gk g held
+            set s $setup
+            dict set s held $held
+            if {$g ne "all"} {
+                set ns [dict get $stored $cell $g]
+                set nodes [dict keys $ns]
+                dict set s nodesets $ns
+                dict set s readback $nodes
+                # the rail each node sat at after the state was clocked in
+                set vdd [dict get $corner vdd_v]
+                set rails [dict create]
+                set j 0
+                foreach n $nodes {
+                    set v [dict get $ns $n]
+                    if {abs($v) <= 0.1 * $vdd} {
+                        dict set rails $j [list $n 0]
+                    } elseif {abs($v - $vdd) <= 0.1 * $vdd} {
+                        dict set rails $j [list $n 1]
+                    }
+                    incr j
+                }
+                foreach p $pts { dict set expect_nodes $cell [dict get $p id] $rails }
+            }
+            set n [llength $pts]
+            set parts [expr {max(1, ($n + $per_deck - 1) / $per_deck)}]
+            for {set k 0} {$k < $parts} {incr k} {
+                set chunk [lrange $pts [expr {$k * $per_deck}] [expr {($k + 1) * $per_deck - 1}]]
+                set id [expr {[dict size $groups] == 1 && $parts == 1 ? $cell : "${cell}__part$gi"}]
+                incr gi
+                dict set s title "$cell, [llength $chunk] of [llength [dict get $pointsets $cell]] points"
+                lassign [deck::leakage $view $chunk $s] text names
+                dict set texts $id $text
+                dict set expect $id $names
+                dict lappend decks $cell $id
+            }
+        }
     }
     set results [ngspice::run_decks $texts $expect $spinit $rundir $label]
     set out [dict create]
     foreach view $views {
         set cell [dict get $view name]
-        set vals [dict get $results $cell vals]
-        set where [dict get $results $cell where]
+        set vals [dict create]
+        set where [dict create]
+        foreach id [dict get $decks $cell] {
+            set r [dict get $results $id]
+            set vals [dict merge $vals [dict get $r vals]]
+            foreach name [dict keys [dict get $r vals]] {
+                dict set where [lindex [split $name _] 0] [dict get $r where]
+            }
+        }
         set list {}
         foreach p [dict get $pointsets $cell] {
-            lappend list [characterise::point_result $view $p $vals $corner $where]
+            set k [dict get $p id]
+            set rails [expr {[dict exists $expect_nodes $cell $k] ? [dict get $expect_nodes $cell $k] : {}}]
+            lappend list [characterise::point_result $view $p $vals $corner [dict get $where $k] $rails]
         }
-        dict set out $cell $list
+        dict set out $cell [characterise::merge_holds $list]
+    }
+    return $out
+}
+
+# A state measured with held outputs gets the mean of its holds' power;
+# the holds stay in the result (hold_results). Other points pass as they
+# are; the order of the states is kept.
+proc characterise::merge_holds {list} {
+    set out {}
+    set byid [dict create]
+    set order {}
+    foreach r $list {
+        if {![dict exists $r state_id]} {
+            lappend order [list one $r]
+            continue
+        }
+        set sid [dict get $r state_id]
+        if {![dict exists $byid $sid]} {
+            lappend order [list held $sid]
+        }
+        dict lappend byid $sid $r
+    }
+    foreach o $order {
+        lassign $o kind x
+        if {$kind eq "one"} {
+            lappend out $x
+            continue
+        }
+        set hs [dict get $byid $x]
+        set m [dict merge [lindex $hs 0] [dict create id $x p_w [util::mean [lmap h $hs {dict get $h p_w}]] \
+                   hold_results $hs]]
+        lappend out [dict remove $m state_id holds]
     }
     return $out
 }
 
 # The figures of one point from the printed values; each output is checked
-# against the rail its Liberty function gives (within 10% of VDD).
-proc characterise::point_result {view p vals corner where} {
+# against the rail its Liberty function gives (within 10% of VDD), with a
+# flop's stored value in its state variable; rails (index -> {node 0|1}):
+# a flop's internal nodes that must sit at the rail where its stored-state
+# deck left them, or the op landed in another state.
+proc characterise::point_result {view p vals corner where {rails {}}} {
     set k [dict get $p id]
     set vdd [dict get $corner vdd_v]
     set p_w 0.0
@@ -162,19 +546,54 @@ proc characterise::point_result {view p vals corner where} {
     foreach pin [dict get $view inputs] {
         dict set iin $pin [dict get $vals "${k}_iin_[deck::id $pin]_a"]
     }
+    set fvec [dict get $p vec]
+    set seq [dict get $view seq]
+    if {$seq ne ""} {
+        dict set fvec [dict get $seq var] [dict get $p iq]
+        dict set fvec [dict get $seq var_n] [expr {![dict get $p iq]}]
+    }
+    # A held output: its source's power counts with the supplies'; the
+    # output must be off (a driver fighting the hold draws far more than
+    # 1 uA; leakage is pA to nA).
+    set holds [expr {[dict exists $p holds] ? [dict get $p holds] : {}}]
+    set ihold [dict create]
+    foreach pin [characterise::disabled $view [dict get $p vec]] {
+        if {![dict exists $holds $pin]} {
+            util::fail "$where: [dict get $view name] state [dict get $p when]: three-state output $pin is disabled and not held at a rail; a floating output is not measured"
+        }
+    }
+    dict for {pin lv} $holds {
+        if {$pin ni [characterise::disabled $view [dict get $p vec]]} {
+            util::fail "$where: [dict get $view name] state [dict get $p when]: output $pin is held but not disabled"
+        }
+        set i [dict get $vals "${k}_ihold_[deck::id $pin]_a"]
+        if {abs($i) > 1e-6} {
+            util::fail "$where: [dict get $view name] state [dict get $p when]: the source holding $pin at [expr {$lv ? {VDD} : 0}] carries [format %.4g $i] A, more than 1 uA: the output is not off"
+        }
+        set p_w [expr {$p_w + $lv * $vdd * $i}]
+        dict set ihold $pin $i
+    }
     set vout [dict create]
     foreach pin [dict get $view outputs] {
         set v [dict get $vals "${k}_vout_[deck::id $pin]_v"]
         dict set vout $pin $v
-        set want [states::eval_function [dict get $view functions $pin] [dict get $p vec]]
+        if {[dict exists $holds $pin]} continue
+        set want [states::eval_function [dict get $view functions $pin] $fvec]
         if {abs($v - $want * $vdd) > 0.1 * $vdd} {
             util::fail "$where: [dict get $view name] state [dict get $p when] at [dict get $p temp_c] C: output $pin is at [format %.4g $v] V, its function gives $want"
+        }
+    }
+    dict for {j nr} $rails {
+        lassign $nr node want
+        set v [dict get $vals "${k}_vnode_${j}_v"]
+        if {abs($v - $want * $vdd) > 0.1 * $vdd} {
+            util::fail "$where: [dict get $view name] state [dict get $p when] at [dict get $p temp_c] C: internal node $node is at [format %.4g $v] V after the op, its stored-state deck left it at the level of $want: the op landed in another state"
         }
     }
     if {!($p_w > 0.0)} {
         util::fail "$where: [dict get $view name] state [dict get $p when]: supply power [format %.4g $p_w] W is not above zero"
     }
-    return [dict merge $p [dict create p_w $p_w isup $isup iin $iin vout $vout]]
+    return [dict merge $p [dict create p_w $p_w isup $isup iin $iin vout $vout ihold $ihold]]
 }
 
 # The gmin study. table: cell -> list of point results over temps x gmins x
@@ -231,21 +650,37 @@ proc characterise::gmin_choice {table gmins temps limit_pct} {
                 set cell_ok $g
             }
         }
-        if {$cell_ok eq ""} {
-            util::fail "gmin study: for $cell no gmin of [join $gmins {, }] moves every state by under $limit_pct% when made ten times smaller"
-        }
         dict set per_cell $cell $cell_ok
     }
-    # The largest gmin that every cell accepts is the smallest of the cells'.
-    set choice [lindex [lsort -real [dict values $per_cell]] 0]
-    # ... and it must itself hold for every cell (it does when each cell's
-    # shifts fall with gmin; checked, not assumed).
+    # The largest gmin that every settling cell accepts is the smallest of
+    # the cells' own. A cell that never settles, or whose shift at that gmin
+    # is not under the limit (shifts need not fall with gmin: at -40 C the
+    # smallest cells sit at ngspice's current noise, about 1e-16 A), is
+    # undecided: it cannot be characterised under the rule and is left out,
+    # with its figure (cell -> {gmin temp shift_pct}, its worst).
+    set settled [lmap g [dict values $per_cell] {expr {$g eq "" ? [continue] : $g}}]
+    if {![llength $settled]} {
+        util::fail "gmin study: for no cell does a gmin of [join $gmins {, }] move every state by under $limit_pct% when made ten times smaller"
+    }
+    set choice [lindex [lsort -real $settled] 0]
+    set undecided [dict create]
     dict for {cell byt} $shifts {
+        set worst ""
         dict for {t byg} $byt {
-            if {[dict get $byg $choice] >= $limit_pct} {
-                util::fail "gmin study: at gmin $choice, $cell moves [format %.3f [dict get $byg $choice]]% at $t C, not under $limit_pct%"
+            set sh [dict get $byg $choice]
+            if {$sh >= $limit_pct && ($worst eq "" || $sh > [lindex $worst 2])} {
+                set worst [list $choice $t $sh]
             }
         }
+        if {[dict get $per_cell $cell] eq "" && $worst eq ""} {
+            util::fail "gmin study: $cell settles at no gmin yet moves under $limit_pct% at $choice"
+        }
+        if {$worst ne ""} {
+            dict set undecided $cell $worst
+        }
     }
-    return [dict create gmin $choice per_cell $per_cell shifts $shifts]
+    if {[dict size $undecided] == [dict size $shifts]} {
+        util::fail "gmin study: at gmin $choice every cell moves by $limit_pct% or more"
+    }
+    return [dict create gmin $choice per_cell $per_cell shifts $shifts undecided $undecided]
 }

@@ -147,6 +147,19 @@ proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
     if {![llength $cells]} {
         return [dict create rows {} fails {} corner $corner cells 0]
     }
+    # A flop's stored value is set as the characteriser sets it (its
+    # stored-state deck gives the nodesets); the figures are simulated here.
+    set seqviews {}
+    foreach cg $cells {
+        set ci [liberty::cell_info $cg]
+        if {[llength [dict get $ci ff]]} {
+            lappend seqviews [characterise::cell_view $views [dict get $ci name]]
+        }
+    }
+    set stored [dict create]
+    if {[llength $seqviews]} {
+        set stored [characterise::stored_nodesets $kit $corner $seqviews [file join $rundir stored] $run_id]
+    }
     foreach cg $cells {
         set ci [liberty::cell_info $cg]
         set cell [dict get $ci name]
@@ -166,7 +179,15 @@ proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
                 lappend sources "v_[deck::id $pin] $pin 0 dc 0"
             }
         }
-        set body {}
+        set is_seq [llength [dict get $ci ff]]
+        set tristate [dict create]
+        dict for {pin attrs} [dict get $ci pins] {
+            if {[dict exists $attrs three_state]} {
+                dict set tristate $pin [dict get $attrs three_state]
+            }
+        }
+        set held_sources [lmap pin [dict keys $tristate] {format "v_hold_%s %s 0 dc 0" [deck::id $pin] $pin}]
+        set bodies [dict create]
         set names {}
         set k 0
         set states {}
@@ -177,48 +198,101 @@ proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
                 continue
             }
             set vec [states::parse_when $when]
+            set body {}
             foreach pin $inputs {
                 if {![dict exists $vec $pin]} {
                     util::fail "$libpath:$line: $cell when '$when' sets no level for input $pin"
                 }
                 lappend body "alter v_[deck::id $pin] dc=[expr {[dict get $vec $pin] ? [format %.6g $vdd] : 0}]"
             }
-            lappend body "op"
-            lappend body "let st${k}_p_w = [join $power_terms { + }]"
-            lappend body "print st${k}_p_w"
-            lappend names st${k}_p_w
-            lappend states [list $when [liberty::from_unit [util::real $value "$libpath:$line: value"] $unit] st${k}_p_w]
+            set deck_id $cell
+            # A disabled three-state output: the mean over the output held
+            # at 0 and at VDD, the holding source's power counted (the
+            # characteriser's rule, issue 7 case 2).
+            set off [lmap {pin f} $tristate {expr {[states::eval_function $f $vec] ? $pin : [continue]}}]
+            if {[llength $off]} {
+                set terms {}
+                set hi 0
+                foreach lv [states::vectors $off] {
+                    set extra {}
+                    dict for {pin l} $lv {
+                        lappend body "alter v_hold_[deck::id $pin] dc=[expr {$l ? [format %.6g $vdd] : 0}]"
+                        lappend extra "[expr {$l ? [format %.6g $vdd] : 0}]*(-i(v_hold_[deck::id $pin]))"
+                    }
+                    lappend body "op"
+                    lappend body "let st${k}_h$hi = [join [concat $power_terms $extra] { + }]"
+                    lappend body "print st${k}_h$hi"
+                    lappend terms st${k}_h$hi
+                    incr hi
+                }
+                set deck_id ${cell}__held
+            } else {
+                lappend body "op"
+                lappend body "let st${k}_p_w = [join $power_terms { + }]"
+                lappend body "print st${k}_p_w"
+                set terms [list st${k}_p_w]
+            }
+            set nodesets {}
+            if {$is_seq} {
+                set key [states::key $vec]
+                if {![dict exists $stored $cell $key]} {
+                    util::fail "$libpath:$line: $cell when '$when' is no state the cell can hold"
+                }
+                dict for {node v} [dict get $stored $cell $key] {
+                    lappend nodesets ".nodeset v(xcell.$node)=[format %.6g $v]"
+                }
+                set deck_id ${cell}__st$k
+            }
+            dict lappend bodies $deck_id [list $body $nodesets]
+            lappend names {*}$terms
+            # the state's direct figure is the mean of its terms (one, or
+            # one per hold of its disabled outputs)
+            lappend states [list $when [liberty::from_unit [util::real $value "$libpath:$line: value"] $unit] $terms $deck_id]
             incr k
         }
         if {![llength $states]} {
             lappend fails "$cell: no leakage_power group with a when"
             continue
         }
-        set deck [deck::fill $template [list \
-            @TITLE@ "$cell: the states of [file tail $libpath]" \
-            @RUN@ $run_id \
-            @MODEL_LIB@ [dict get $kit model_lib] \
-            @SECTION@ [dict get $corner process] \
-            @NETLIST@ [dict get $views spice] \
-            @GMIN@ [format %.6g $gmin] \
-            @TEMP_C@ [format %.6g $temp] \
-            @SOURCES@ [join $sources \n] \
-            @DUT@ "xcell [join $ports { }] $cell" \
-            @STATES@ [join $body \n]]]
-        lappend jobs [dict create id $cell argv [ngspice::argv $cell.sp] \
-                          files [dict create .spiceinit $spinit $cell.sp $deck]]
+        dict for {deck_id parts} $bodies {
+            set body {}
+            set nodesets {}
+            foreach part $parts {
+                lappend body {*}[lindex $part 0]
+                set nodesets [lindex $part 1]
+            }
+            set deck [deck::fill $template [list \
+                @TITLE@ "$cell: the states of [file tail $libpath]" \
+                @RUN@ $run_id \
+                @MODEL_LIB@ [dict get $kit model_lib] \
+                @SECTION@ [dict get $corner process] \
+                @NETLIST@ [dict get $views spice] \
+                @GMIN@ [format %.6g $gmin] \
+                @TEMP_C@ [format %.6g $temp] \
+                @SOURCES@ [join [concat $sources [expr {[string match *__held $deck_id] ? $held_sources : {}}]] \n] \
+                @DUT@ "xcell [join $ports { }] $cell" \
+                @NODESETS@ [expr {[llength $nodesets] ? [join $nodesets \n] : "* no stored state: no nodesets"}] \
+                @STATES@ [join $body \n]]]
+            lappend jobs [dict create id $deck_id argv [ngspice::argv $deck_id.sp] \
+                              files [dict create .spiceinit $spinit $deck_id.sp $deck]]
+        }
         dict set plan $cell [dict create states $states names $names \
                                  cell_leakage [liberty::attr $cg cell_leakage_power ""]]
     }
     set results [pool::run $jobs [pool::workers] $rundir "direct decks"]
     set rows {}
     dict for {cell p} $plan {
-        set r [dict get $results $cell]
-        set vals [ngspice::parse [dict get $r output] [dict get $r exit] [dict get $p names] "[dict get $r dir]/$cell.sp"]
+        set vals [dict create]
+        set ids [lsort -unique [lmap s [dict get $p states] {lindex $s 3}]]
+        foreach id $ids {
+            set r [dict get $results $id]
+            set want [concat {*}[lmap s [dict get $p states] {expr {[lindex $s 3] eq $id ? [lindex $s 2] : [continue]}}]]
+            set vals [dict merge $vals [ngspice::parse [dict get $r output] [dict get $r exit] $want "[dict get $r dir]/$id.sp"]]
+        }
         set lib_values {}
         foreach s [dict get $p states] {
-            lassign $s when lib_w name
-            set direct_w [dict get $vals $name]
+            lassign $s when lib_w terms
+            set direct_w [util::mean [lmap t $terms {dict get $vals $t}]]
             set diff [expr {100.0 * ($lib_w - $direct_w) / abs($direct_w)}]
             set ok [expr {abs($diff) <= $tol_pct}]
             lappend rows [dict create cell $cell when $when lib_w $lib_w direct_w $direct_w diff_pct $diff ok $ok]

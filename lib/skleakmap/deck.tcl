@@ -44,7 +44,10 @@ proc deck::id {pin} {
 # cell: dict with name, ports (subckt order), supplies (pin -> volts),
 #   inputs (pin list), outputs (pin list), netlist (path)
 # points: list of dicts with id, vec (pin -> 0|1), temp_c, gmin
-# setup: dict with model_lib section vdd_v run title
+# setup: dict with model_lib section vdd_v run title, and for a flop's
+#   state nodesets (internal node -> volts, a .nodeset card for every op of
+#   the deck) and readback (internal nodes printed after each op as
+#   <point>_vnode_<index>_v)
 # Returns {deck_text expected_names}.
 proc deck::leakage {cell points setup} {
     set vdd [dict get $setup vdd_v]
@@ -56,7 +59,20 @@ proc deck::leakage {cell points setup} {
     foreach pin [dict get $cell inputs] {
         lappend ins "vin_[deck::id $pin] $pin 0 dc 0"
     }
+    # disabled three-state outputs held at a rail, the level set per point
+    set held [expr {[dict exists $setup held] ? [dict get $setup held] : {}}]
+    foreach pin $held {
+        lappend ins "vhold_[deck::id $pin] $pin 0 dc 0"
+    }
     set dut "xdut [join [dict get $cell ports] { }] [dict get $cell name]"
+    set readback [expr {[dict exists $setup readback] ? [dict get $setup readback] : {}}]
+    set nodesets {}
+    if {[dict exists $setup nodesets]} {
+        dict for {node v} [dict get $setup nodesets] {
+            lappend nodesets "v(xdut.$node)=[format %.6g $v]"
+        }
+    }
+    set nodeset_lines [expr {[llength $nodesets] ? [lmap c $nodesets {string cat ".nodeset " $c}] : [list "* no stored state: no nodesets"]}]
     set body {}
     set names {}
     set first [lindex $points 0]
@@ -75,6 +91,16 @@ proc deck::leakage {cell points setup} {
             set v [expr {[dict get $p vec $pin] ? $vdd : 0.0}]
             lappend body "alter vin_[deck::id $pin] dc=[format %.6g $v]"
         }
+        foreach pin $held {
+            if {![dict exists $p holds $pin]} {
+                util::fail "deck point $k gives no level for the held output $pin"
+            }
+            set v [expr {[dict get $p holds $pin] ? $vdd : 0.0}]
+            lappend body "alter vhold_[deck::id $pin] dc=[format %.6g $v]"
+        }
+        if {[dict exists $p holds] && [lsort [dict keys [dict get $p holds]]] ne [lsort $held]} {
+            util::fail "deck point $k holds [dict keys [dict get $p holds]], the deck [join $held { }]"
+        }
         lappend body "op"
         set vecs {}
         foreach pin [dict keys [dict get $cell supplies]] {
@@ -87,12 +113,26 @@ proc deck::leakage {cell points setup} {
             lappend body "let $n = -i(vin_[deck::id $pin])"
             lappend vecs $n
         }
+        foreach pin $held {
+            set n "${k}_ihold_[deck::id $pin]_a"
+            lappend body "let $n = -i(vhold_[deck::id $pin])"
+            lappend vecs $n
+        }
         foreach pin [dict get $cell outputs] {
             set n "${k}_vout_[deck::id $pin]_v"
             lappend body "let $n = v($pin)"
             lappend vecs $n
         }
-        lappend body "print [join $vecs { }]"
+        set j 0
+        foreach node $readback {
+            set n "${k}_vnode_${j}_v"
+            lappend body "let $n = v(xdut.$node)"
+            lappend vecs $n
+            incr j
+        }
+        foreach chunk [deck::print_groups [lmap v $vecs {list let $v}]] {
+            if {[string match print* $chunk]} { lappend body $chunk }
+        }
         lappend names {*}$vecs
     }
     set text [deck::fill [deck::template leakage.sp] [list \
@@ -106,6 +146,7 @@ proc deck::leakage {cell points setup} {
         @SUPPLIES@ [join $sup \n] \
         @INPUTS@ [join $ins \n] \
         @DUT@ $dut \
+        @NODESETS@ [join $nodeset_lines \n] \
         @POINTS@ [join $body \n]]]
     return [list $text $names]
 }

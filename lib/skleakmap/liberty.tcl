@@ -284,11 +284,31 @@ proc liberty::header_info {lib} {
 }
 
 # A cell's views from a Liberty cell group: pg_pins (name -> attrs), pins
-# (name -> direction, function, related pins), area, and the leakage_power
-# groups as {when value related_pg_pin line}.
+# (name -> direction, function, clock, related pins), area, the leakage_power
+# groups as {when value related_pg_pin line}, the ff groups (each a dict of
+# var, var_n and its attributes) and the kinds of other state groups
+# (latch, statetable) the cell has.
 proc liberty::cell_info {cell} {
     set info [dict create name [lindex [dict get $cell args] 0] \
-                  area [liberty::attr $cell area ""] pg_pins {} pins {} leakage {}]
+                  area [liberty::attr $cell area ""] pg_pins {} pins {} leakage {} \
+                  ff {} other_state {}]
+    foreach g [liberty::groups $cell ff] {
+        set args [dict get $g args]
+        if {[llength $args] != 2} {
+            util::fail "Liberty cell [dict get $info name]: ff group at line [dict get $g line] names [llength $args] variables, not two"
+        }
+        set f [dict create var [lindex $args 0] var_n [lindex $args 1] line [dict get $g line]]
+        foreach k {clocked_on next_state clear preset clear_preset_var1 clear_preset_var2} {
+            set v [liberty::attr $g $k ""]
+            if {$v ne ""} { dict set f $k $v }
+        }
+        dict lappend info ff $f
+    }
+    foreach kind {latch ff_bank latch_bank statetable} {
+        if {[llength [liberty::groups $cell $kind]]} {
+            dict lappend info other_state $kind
+        }
+    }
     foreach g [liberty::groups $cell pg_pin] {
         set a [dict create]
         foreach it [liberty::items [dict get $g items] attr] {
@@ -298,7 +318,7 @@ proc liberty::cell_info {cell} {
     }
     foreach g [liberty::groups $cell pin] {
         set a [dict create]
-        foreach k {direction function three_state related_power_pin related_ground_pin} {
+        foreach k {direction function three_state clock related_power_pin related_ground_pin} {
             set v [liberty::attr $g $k ""]
             if {$v ne ""} { dict set a $k $v }
         }
@@ -437,6 +457,18 @@ proc liberty::format_cell {cell unit voltage_map} {
         lappend out "            related_pg_pin : [liberty::q [dict get $s related_pg_pin]];"
         lappend out "        \}"
     }
+    # The state variables that the pins' functions name (from the kit's view).
+    if {[dict exists $cell ff]} {
+        foreach f [dict get $cell ff] {
+            lappend out "        ff ([liberty::q [dict get $f var]],[liberty::q [dict get $f var_n]]) \{"
+            foreach k {clocked_on next_state clear preset clear_preset_var1 clear_preset_var2} {
+                if {[dict exists $f $k]} {
+                    lappend out "            $k : [liberty::q [dict get $f $k]];"
+                }
+            }
+            lappend out "        \}"
+        }
+    }
     dict for {pg attrs} [dict get $cell pg_pins] {
         if {![dict exists $attrs voltage_name] || ![dict exists $voltage_map [dict get $attrs voltage_name]]} {
             util::fail "cell $name: pg_pin $pg has a voltage_name the header's voltage_map lacks"
@@ -452,7 +484,7 @@ proc liberty::format_cell {cell unit voltage_map} {
     dict for {pin attrs} [dict get $cell pins] {
         lappend out "        pin ([liberty::q $pin]) \{"
         lappend out "            direction : [liberty::q [dict get $attrs direction]];"
-        foreach k {function three_state related_power_pin related_ground_pin} {
+        foreach k {function three_state clock related_power_pin related_ground_pin} {
             if {[dict exists $attrs $k]} {
                 lappend out "            $k : [liberty::q [dict get $attrs $k]];"
             }

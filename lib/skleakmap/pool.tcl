@@ -71,7 +71,12 @@ proc pool::start {job dir} {
         }
     }
     set argv [lmap w [dict get $job argv] {string map [list @DIR@ $dir] $w}]
-    if {[catch {open "|[list {*}$argv] 2>@1" r} ch]} {
+    # Standard error goes to a file of its own and is appended after the
+    # standard output when the job ends: a message written to it mid-line
+    # (ngspice's gmin-stepping notes) can then never split a printed value.
+    set errfile [file join $dir $id.stderr]
+    file delete -force $errfile
+    if {[catch {open "|[list {*}$argv 2> $errfile]" r} ch]} {
         dict set state(results) $id [dict create exit -1 output "cannot start: $ch" dir $dir]
         incr state(done)
         lappend state(free) $dir
@@ -101,6 +106,14 @@ proc pool::readable {ch id dir} {
             set code -1
             append state(out,$id) "\n$msg"
         }
+    }
+    set errfile [file join $dir $id.stderr]
+    if {[file exists $errfile]} {
+        set err [util::read_file $errfile]
+        if {$err ne ""} {
+            append state(out,$id) "\n* the standard error stream of the run follows\n$err"
+        }
+        file delete -force $errfile
     }
     util::write_file [file join $dir $id.log] $state(out,$id)
     dict set state(results) $id [dict create exit $code output $state(out,$id) dir $dir]

@@ -38,7 +38,7 @@ proc run::cells {cfg publish} {
     file mkdir $out
     puts stderr "skleakmap: run $run_id, output in $out"
 
-    set cells [lmap c [dict get $cfg cells] {characterise::full_name $libname $c}]
+    set cells [run::cell_list $cfg $views $out $run_id]
     set cv {}
     foreach c $cells { lappend cv [characterise::cell_view $views $c] }
 
@@ -54,13 +54,41 @@ proc run::cells {cfg publish} {
     set choice [characterise::gmin_choice $table $gmins $temps $limit]
     set gmin [dict get $choice gmin]
     util::write_file [file join $out gmin] "$gmin\n"
-
-    # characterisation at the corner and the chosen gmin
-    set ps [dict create]
-    foreach v $cv {
-        dict set ps [dict get $v name] [characterise::points $v [list [dict get $corner temp_c]] [list $gmin]]
+    # Cells the study leaves undecided are not characterised; their figures
+    # go to a file that compare a5 holds against signoff/pending.
+    set und [dict get $choice undecided]
+    set lines {}
+    dict for {c w} $und {
+        lassign $w g t sh
+        lappend lines [format "%s %s %s %.3f" $c $g $t $sh]
+        puts [format "gmin study undecided %-28s moves %.3f%% at %s C from gmin %s to a tenth of it: left out" $c $sh $t $g]
     }
-    set res [characterise::run $kit $corner $cv $ps [file join $out run cells] $run_id "cell decks"]
+    util::write_file [file join $out gmin_undecided] [expr {[llength $lines] ? "[join $lines \n]\n" : ""}]
+    set cv [lmap v $cv {expr {[dict exists $und [dict get $v name]] ? [continue] : $v}}]
+
+    # characterisation at the corner and the chosen gmin: the study's own
+    # ops at that temperature and gmin where the study ran it (each op of a
+    # deck starts afresh from the deck's nodesets, so a deck of its own
+    # would repeat them), else decks of their own
+    set tc [dict get $corner temp_c]
+    set res [dict create]
+    if {[lsearch -real $temps $tc] >= 0} {
+        foreach v $cv {
+            set c [dict get $v name]
+            dict set res $c [lmap p [dict get $table $c] {
+                expr {[dict get $p temp_c] == $tc && [dict get $p gmin] == $gmin ? $p : [continue]}
+            }]
+            if {[llength [dict get $res $c]] != [llength [characterise::states_of $v]]} {
+                util::fail "$c: the gmin study holds [llength [dict get $res $c]] states at $tc C and gmin $gmin, the cell [llength [characterise::states_of $v]]"
+            }
+        }
+    } else {
+        set ps [dict create]
+        foreach v $cv {
+            dict set ps [dict get $v name] [characterise::points $v [list $tc] [list $gmin]]
+        }
+        set res [characterise::run $kit $corner $cv $ps [file join $out run cells] $run_id "cell decks"]
+    }
 
     # A5 on every characterised cell decides what is written.
     set kit_unit [dict get $header units leakage_power_unit]
@@ -83,8 +111,8 @@ proc run::cells {cfg publish} {
             dict create when [dict get $p when] p_w [dict get $p p_w] related_pg_pin [dict get $v primary]
         }]
         lappend lib_cells [dict create name $c area [dict get $v area] \
-            pg_pins [dict get $v pg_pins] pins [dict get $v pins] states $states \
-            comment [list [format "A5 median |error| against the kit's when groups: %.1f%%" [dict get $judge per_cell $c]]]]
+            pg_pins [dict get $v pg_pins] pins [dict get $v pins] ff [dict get $v ff] states $states \
+            comment [run::cell_comments $v [dict get $judge per_cell $c]]]
     }
     set name [run::library_name $libname [dict get $corner name]]
     set common [list \
@@ -131,10 +159,43 @@ proc run::cells {cfg publish} {
         file copy -force [run::written_path $cfg] liberty/
         file copy -force [file join $out gmin_study.md] reports/gmin_study_$cn.md
         file copy -force [file join $out a5.md] reports/a5_$cn.md
+        if {[file exists [file join $out uc2_histogram.md]]} {
+            file copy -force [file join $out uc2_histogram.md] reports/uc2_histogram_[dict get $cfg uc2_top].md
+        }
         file delete -force reports/$svgrel
         file copy -force [file join $out $svgrel] reports/$svgrel
         puts "published liberty/[file tail [run::written_path $cfg]], reports/gmin_study_$cn.md, reports/a5_$cn.md, reports/$svgrel/"
     }
+}
+
+# The comment lines of a written cell: its A5 figure and the rules that
+# made its states (a flop's stored value, a three-state output's holds).
+proc run::cell_comments {view a5} {
+    set out [list [format "A5 median |error| against the kit's when groups: %.1f%%" $a5]]
+    if {[dict get $view seq] ne ""} {
+        lappend out "Stored state: each state's op starts from nodesets of every internal node, taken from a transient that clocks the stored value in (decks/state_set.sp); the state pin and every internal node left at a rail are read back after the op."
+    }
+    dict for {pin f} [dict get $view tristate] {
+        lappend out "Three-state output $pin: where $f disables it, the value is the mean over $pin held at 0 and at VDD by a source, that source's power counted with the supplies'."
+    }
+    return $out
+}
+
+# The cells a cells run characterises: the brief's list (cfg cells), then
+# every kind of the UC2 design's Yosys histogram that the list lacks.
+proc run::cell_list {cfg views out run_id} {
+    set libname [dict get $cfg library]
+    set cells [lmap c [dict get $cfg cells] {characterise::full_name $libname $c}]
+    if {[dict exists $cfg uc2_design]} {
+        set design [dict get $cfg uc2_design]
+        set top [dict get $cfg uc2_top]
+        set h [block::histogram $design $top [dict get $views liberty] [file join $out block]]
+        util::write_file [file join $out uc2_histogram.md] [block::histogram_md $h $design $top $run_id]
+        foreach c [dict keys [dict get $h cells]] {
+            if {$c ni $cells} { lappend cells $c }
+        }
+    }
+    return $cells
 }
 
 # Check (1): a written Liberty read back against direct runs.
@@ -209,9 +270,33 @@ proc run::compare_a5 {cfg opts} {
     }
     set written [dict get $figures written]
     set cand [dict get $figures candidate]
+    # cells the gmin study left undecided: each must stand in the pending
+    # list with its figure
+    set und [dict create]
+    set ufile [file join [run::outdir cells $corner] gmin_undecided]
+    foreach line [split [string trim [util::read_file $ufile]] \n] {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 4} {
+            lappend fails "$ufile: garbled line '$line'"
+            continue
+        }
+        lassign $line c g t sh
+        dict set und $c $sh
+        set key "[dict get $cfg signoff_name]:liberty:$c/$corner/present"
+        if {![dict exists $pending $key]} {
+            lappend fails [format "%s: the gmin study left it undecided (%.3f%% at %s C) but %s has no row %s" $c $sh $t $pending_path $key]
+        } elseif {![regexp {gmin study undecided: ([0-9.]+)%} [dict get $pending $key] -> listed] || abs($listed - $sh) > 0.05} {
+            lappend fails "$pending_path row $key does not give 'gmin study undecided: [format %.3f $sh]%'"
+        } else {
+            puts [format "pass %-28s gmin study undecided (%.3f%%): not characterised, listed in %s" $c $sh $pending_path]
+        }
+        if {[dict exists $cand $c]} {
+            lappend fails "$c is undecided in the gmin study but stands in the candidate library"
+        }
+    }
     foreach c [dict get $cfg cells] {
         set c [characterise::full_name $libname $c]
-        if {![dict exists $cand $c]} {
+        if {![dict exists $cand $c] && ![dict exists $und $c]} {
             lappend fails "$c was not characterised (not in the candidate library)"
         }
     }

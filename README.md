@@ -15,13 +15,13 @@ is not built yet is listed, row by row, in signoff/pending.
 ## Two commands
 
 On a fresh Debian machine with the sky130A kit under `$PDK_ROOT` (default
-/opt/pdk), ngspice 45 and `signoff` on the PATH:
+/opt/pdk), ngspice 45, Yosys and `signoff` on the PATH:
 
     bin/setup && bin/skleakmap cells        # the main job: default cells, tt_025C_1v80
     bin/setup && tclsh tests/all.tcl        # the tests
 
 `bin/setup` installs the Debian packages it needs (tcl, tcllib) with
-apt-get and checks tclsh 8.6, ngspice 45, the kit and `signoff`; it stops
+apt-get and checks tclsh 8.6, ngspice 45, Yosys, the kit and `signoff`; it stops
 with a message naming what is missing.
 
 CI is `.ci/run`: set-up, the tests, the main job, the project's own checks,
@@ -31,6 +31,7 @@ CI is `.ci/run`: set-up, the tests, the main job, the project's own checks,
 
 - tclsh 8.6 with tcltest and tcllib (Debian packages `tcl`, `tcllib`).
 - ngspice 45 (the batch simulator of every figure).
+- Yosys (maps the UC2 design to the kit's cells for its cell usage).
 - the sky130A process kit (`$PDK_ROOT/sky130A`).
 - `signoff`, the project's sign-off command (`signoff help`). Its last
   line is the verdict: only a last line of **SIGNOFF PASS** is signed off.
@@ -41,25 +42,47 @@ CI is `.ci/run`: set-up, the tests, the main job, the project's own checks,
 
     bin/skleakmap cells [CELL ...] [--corner tt_025C_1v80] [--publish]
 
-For each cell of config/cells.tcl (sky130_fd_sc_hd__clkinv_8, a2bb2o_1,
-mux2i_2, fa_1) at corner tt_025C_1v80 (model section tt of
-libs.tech/combined, 1.80 V, 25 C), from the kit's own SPICE netlist:
+The cells: those config/cells.tcl names from the brief (sky130_fd_sc_hd__
+clkinv_8, a2bb2o_1, mux2i_2, fa_1, sdfxtp_1, ebufn_4), then every kind of
+the UC2 design's cell usage: Yosys maps designs/acc8.v (an 8-bit
+accumulator with a small ALU) to the kit's hd cells with synth/stat.ys
+and `stat -json` counts them (reports/uc2_histogram_acc8.md). Cells named
+on the command line replace the whole list. Corner tt_025C_1v80 (model
+section tt of libs.tech/combined, 1.80 V, 25 C), the kit's own SPICE
+netlist of each cell:
 
-1. gmin study: every input state at gmin 1e-12 ... 1e-18 and at -40, 25
-   and 125 C; the chosen gmin is the largest where a tenfold decrease moves
-   every state of every cell by under 0.5%.
-2. characterisation at the chosen gmin: one deck per cell with every input
-   state (inputs changed by `alter`), one ngspice process with one thread
-   per deck, one run folder per worker, a pool sized to the cores. Each
-   output is checked against the rail its Liberty function gives.
+1. gmin study: every state at gmin 1e-12 ... 1e-19 and at -40, 25 and
+   125 C; the chosen gmin is the largest where a tenfold decrease moves
+   every state of every settling cell by under 0.5%. A cell that still
+   moves by 0.5% or more at that gmin is undecided: it is not
+   characterised and stands in signoff/pending with its figure.
+   The study's decks hold at most 96 points, inputs changed by `alter`,
+   one ngspice process with one thread a deck, one run folder per worker,
+   a pool sized to the cores. Each output is checked against the rail its
+   Liberty function gives.
+2. characterisation: the study's ops at the corner's temperature and the
+   chosen gmin are the figures (each op of a deck starts afresh from the
+   deck's nodesets; a corner whose temperature the study did not run gets
+   decks of its own).
+   - A flop (one `ff` group): each state includes the stored value. A
+     transient deck (decks/state_set.sp) clocks each state's value in and
+     takes the inputs and clock to the state's levels; every internal node
+     at its end becomes a `.nodeset` of that state's own op deck, and after
+     each op the state pin and every internal node that sat at a rail are
+     read back (a mismatch fails the run).
+   - A three-state output: in the states where it is disabled, the output
+     is held at 0 and at VDD by a source in turn, that source's power is
+     counted with the supplies', and the mean is written; a floating
+     output is refused. The direct runs use the same rule.
 3. A5: per-state error against the kit's shipped `when` groups; a cell
    whose median error misses 25% is left out of the written library and
    stands in signoff/pending with its figure.
 
 Outputs go to build/cells/tt_025C_1v80/: the written Liberty (cells that
-meet A5), the candidate Liberty (every cell, not released), the gmin study
-and A5 reports, and one error histogram (SVG) per cell. `--publish`
-copies the written Liberty to liberty/ and the reports to reports/.
+meet A5), the candidate Liberty (every characterised cell, not released),
+the gmin study, A5 and UC2 usage reports, and one error histogram (SVG)
+per cell. `--publish` copies the written Liberty to liberty/ and the
+reports to reports/.
 
 The project's own checks:
 
@@ -67,23 +90,26 @@ The project's own checks:
     bin/skleakmap compare a5                     # A5 on what is written; left-out cells listed in pending
     bin/skleakmap compare gmin                   # the study's gmin is signoff's [spice] option
 
-## Results so far (run cells-20261222T184821Z-vm)
+## Results so far (run cells-20261223T000802Z-vm)
 
-- gmin: 1e-17 (reports/gmin_study_tt_025C_1v80.md).
-- A5 median |error| against the kit's `when` groups: clkinv_8 166.2%,
-  a2bb2o_1 58.1%, mux2i_2 37.9%, fa_1 28.6% (reports/a5_tt_025C_1v80.md).
-  All four miss 25%, so the written library
-  (liberty/skleakmap_sky130_fd_sc_hd__tt_025C_1v80.lib) holds no cell yet;
-  each cell stands in signoff/pending with its figure. The kit's numbers are
-  not SPICE figures of these netlists by this simulator, and nothing is
-  tuned toward them. A gate that judges no written cell is undecided, which
-  is never a pass: `bin/skleakmap compare a5` fails, and so does CI, until
-  a written cell meets A5 (doc/design_review.rst, case 5).
-- The candidate library (all four cells, 34 states) read back against
-  direct runs: every state within 0.1%
-  (reports/liberty_skleakmap_sky130_fd_sc_hd__tt_025C_1v80.candidate.md,
-  run compare-liberty-20261222T184912Z-vm); signoff/hd_cells_candidate.toml
-  signs it off with fault F5 planted.
+- gmin: 1e-18 (reports/gmin_study_tt_025C_1v80.md). a31oi_1, o21ai_0 and
+  o31ai_1 are undecided there (0.66%, 1.14% and 2.11% at -40 C from 1e-18
+  to 1e-19) and are not characterised.
+- 34 cells characterised, 444 states. A5 median |error| against the kit's
+  `when` groups (reports/a5_tt_025C_1v80.md): three cells meet 25% and
+  are written (a21oi_1 20.5%, a221o_1 11.1%, o21a_1 23.5%; overall 19.0%
+  over their 48 states); 31 miss, from fa_1 28.6% to nor3b_1 261.2%
+  (clkinv_8 166.2%, sdfxtp_1 71.0%, ebufn_4 39.7%, dfxtp_1 86.2%), and
+  stand in signoff/pending. The kit's numbers are not SPICE figures of
+  these netlists by this simulator (PMOS-off states run far above them,
+  NMOS-off states below), and nothing is tuned toward them.
+- The written library (liberty/skleakmap_sky130_fd_sc_hd__tt_025C_1v80.lib,
+  3 cells) and the candidate library (34 cells) read back against direct
+  runs: every state within 0.1%
+  (reports/liberty_skleakmap_sky130_fd_sc_hd__tt_025C_1v80.md and
+  ...candidate.md). signoff/hd_cells.toml ends SIGNOFF OPEN (the cells left
+  out stand in signoff/pending); signoff/hd_cells_candidate.toml signs off
+  the candidate with fault F5 planted.
 
 ## The estimator and the bitcell under variation
 

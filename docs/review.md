@@ -7,13 +7,13 @@ yet.
 
 | # | finding | answered by | state |
 |---:|---|---|---|
-| 1 | One deck cannot hold two stored states | in part: the bitcell runs one deck per stored state (Q = 0, Q = 1) and checks each copy's stored nodes against their rails after the op (lib/skleakmap/bitcell.tcl; tests/bitcell.test 2.2 to 2.4 for the rail check; run bitcell-20261222T211036Z-vm, reports/bitcell_tt_025C_1v80.md). The two states of this symmetric cell give equal totals, so the "two states, different leakage" latch fixture is still to come with sdfxtp_1 (brief:sdfxtp_1) | in part |
+| 1 | One deck cannot hold two stored states | one deck per stored-state assignment, nodesets from a state-setting transient, stored nodes read back: the bitcell (Q = 0, Q = 1; lib/skleakmap/bitcell.tcl, tests/bitcell.test 2.2 to 2.4, run bitcell-20261222T211036Z-vm) and every flop of the cells run (characterise::stored_nodesets, decks/state_set.sp): sdfxtp_1's 32 states and dfxtp_1's 8, each state's op deck with nodesets on every internal node and the state pin and every railed node read back (run cells-20261223T000802Z-vm). tests/characterise.test 6.11: dfxtp_1's two stored values read back and differ in leakage; a deck given the other value's nodesets fails the read-back | answered |
 | 2 | Macro modes never reach the macro | issue 5 (macro decks: modes with flop nodesets, internal cs/we read back) | open |
 | 3 | Bitcell figures taken with bitlines held at VDD | issue 4/5 (in-situ column slice per mode) | open |
 | 4 | F1 cannot fail A1 as first planned | later (F1 on the array A1 item); signoff/pending brief:F1 | open |
 | 5 | A4 gates writing against a placeholder | later (A4 report); signoff/pending brief:a4 | open |
-| 6 | A1's floor above whole-cell leakage; cold range unchecked | in part: the gmin study runs at -40, 25 and 125 C (reports/gmin_study_tt_025C_1v80.md, run cells-20261222T184821Z-vm; `bin/skleakmap compare gmin`; tests/characterise.test for the choice rule). The A1 report columns and the (1.65 V, -20 C) held-out point: later (brief:a1) | in part |
-| 7 | ebufn_4 with enable off depends on how Z is biased | later (brief:ebufn_4); for now the characteriser refuses three-state outputs | open |
+| 6 | A1's floor above whole-cell leakage; cold range unchecked | in part: the gmin study runs at -40, 25 and 125 C from 1e-12 to 1e-19 (reports/gmin_study_tt_025C_1v80.md, run cells-20261223T000802Z-vm; `bin/skleakmap compare gmin`; tests/characterise.test 5.x for the choice rule); three cells whose -40 C figures still move by 0.5% or more at the chosen gmin are left undecided and listed. The A1 report columns and the (1.65 V, -20 C) held-out point: later (brief:a1) | in part |
+| 7 | ebufn_4 with enable off depends on how Z is biased | with enable off Z is held at 0 and at VDD in turn, the holding source's power counted with the supplies' (issue 7 case 2, which counts more than "only VPWR"), the mean written and the rule stated in the cell's comment; the direct runs use the same rule; a floating Z is refused (characterise::point_result; tests/characterise.test 7.1 to 7.4; run cells-20261223T000802Z-vm: !A&TE_B 8.81 pW, the mean of the two holds). The side file's statement waits for the side file (brief:sigma-side-file) | answered |
 | 8 | Macro direct run cannot fit CI as shipped | in part: the fast exact form per geometry (lib/skleakmap/fastform.tcl, one resolved card a geometry, hierarchy kept): the whole 8x1024 macro loads and runs one op in 77 s on one core, 537 MB (a timing run, no modes or nodesets yet); equality against the kit's calls in tests/fastform_macro.test, a listed miss at tt and ff by one rounding step on a pA off current (tests/misses.txt). Modes, nodesets and the direct run per mode: issue 5 | in part |
 | 9 | Block Monte Carlo and periphery priced as the latch tile | in part: the tile Monte Carlo runs in the fast exact form (lib/skleakmap/fastform.tcl: one resolved card a device, equal to the wrapper form within 1e-6 in tests/fastform.test); 401 tile decks of 4,096 devices in 155 s wall on 8 workers (run tile-20261222T212920Z-vm, reports/tile_tt_025C_1v80.md); workers bounded by free memory (pool::workers). The block and periphery: later | in part |
 | 10 | Per-cell Monte Carlo at one model load a sample | the bitcell Monte Carlo packs 100 samples a deck as 100 copies with their own sources: 44 decks (gmin check, nominal, L sweep, 2 x 1000 samples a state) in 77.5 s of pool time (run bitcell-20261222T211036Z-vm, reports/bitcell_tt_025C_1v80.md) | answered |
