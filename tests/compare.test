@@ -93,4 +93,52 @@ test compare-4.1 {a5_svg: a histogram with the cell's name and the median} -body
     list [string match "<svg *" $svg] [string match "*c_1: error of each state*" $svg] [string match "*median |error| 12.0%*" $svg]
 } -result {1 1 1}
 
+# --- OpenSTA case check ----------------------------------------------------------
+
+test compare-6.1 {opensta_parse: each case's instance row after its marker; cases out of order are fine} -body {
+    set out "skleakmap case 1\n       Internal\n 0.0 0.0 2.5e-12 2.5e-12 u0\nskleakmap case 0\n 0.0 0.0 1.0e-12 1.0e-12 u3\n"
+    compare::opensta_parse $out 2 sta.log
+} -result {1e-12 2.5e-12}
+
+test compare-6.2 {opensta_parse: a missing case, a case printed twice, a garbled number and an OpenSTA error line each fail} -body {
+    set out {}
+    foreach {text n} [list \
+        "skleakmap case 0\n 0 0 1e-12 1e-12 u0\n" 2 \
+        "skleakmap case 0\n 0 0 1e-12 1e-12 u0\nskleakmap case 0\n 0 0 1e-12 1e-12 u0\n" 1 \
+        "skleakmap case 0\n 0 0 1e-1x2 1e-12 u0\n" 1 \
+        "Error: cases.tcl line 3, pin u0/A not found.\nskleakmap case 0\n 0 0 1e-12 1e-12 u0\n" 1] {
+        catch {compare::opensta_parse $text $n sta.log} m
+        lappend out $m
+    }
+    join $out \n
+} -result {sta.log: OpenSTA printed no leakage for case 1
+sta.log:3: case 0 printed twice
+sta.log:2: leakage: '1e-1x2' is not a number
+sta.log:1: OpenSTA: Error: cases.tcl line 3, pin u0/A not found.}
+
+test compare-6.3 {opensta_leakage: OpenSTA reads a written file and gives each state's value in W, by hand 3.24 nW and 6.48 nW} -setup {
+    set d [makeDirectory compare_sta]
+} -body {
+    set h [liberty::header_info [liberty::read_header [skl::fixture handres_1.lib]]]
+    set c [dict create name handres_1 area 3.7536 comment {} \
+        pg_pins {VPWR {pg_type primary_power voltage_name VPWR} VGND {pg_type primary_ground voltage_name VGND}} \
+        pins {A {direction input} Y {direction output function A}} \
+        states [list [dict create when !A p_w 3.24e-9 related_pg_pin VPWR] [dict create when A p_w 6.48e-9 related_pg_pin VPWR]]]
+    set path [liberty::write [file join $d sta.lib] [dict create name sta_test header $h comment {} cells [list $c]]]
+    set r [compare::opensta_leakage $path {{handres_1 A} {handres_1 !A}} [file join $d run] compare.test]
+    lmap w $r {format %.4g $w}
+} -cleanup {
+    removeDirectory compare_sta
+} -result {6.48e-09 3.24e-09}
+
+test compare-6.4 {opensta_leakage: no sta on PATH fails, naming it} -body {
+    set keep $::env(PATH)
+    set ::env(PATH) /nonexistent
+    array unset ::auto_execs
+    set rc [catch {compare::opensta_leakage x.lib {} /tmp/none compare.test} m]
+    set ::env(PATH) $keep
+    array unset ::auto_execs
+    list $rc $m
+} -result {1 {opensta: sta (OpenSTA) is not on PATH}}
+
 cleanupTests

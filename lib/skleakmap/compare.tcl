@@ -1,4 +1,7 @@
 # compare.tcl - the project's own checks on what it writes:
+#  - opensta: OpenSTA, a reader that is not the project's, holds each
+#    state by set_case_analysis and its report_power leakage is compared
+#    with the direct runs of liberty_direct;
 #  - liberty_direct: a written Liberty, read back from the file, against
 #    direct ngspice runs of each of its states through a separate deck
 #    (decks/direct.sp) that includes the kit netlist as shipped; the
@@ -314,4 +317,121 @@ proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
         }
     }
     return [dict create rows $rows fails $fails corner $corner cells [llength $cells] unit $unit]
+}
+
+# --- OpenSTA case check ------------------------------------------------------
+
+# OpenSTA's leakage of every state of a Liberty file: one instance per
+# cell in a generated netlist, each state's pins held by set_case_analysis
+# (inputs at the module's ports; a flop's state pin at the instance's pin),
+# report_power -instances. states: list of {cell when}. Returns a list of
+# watts in the order of states. A missing sta, a case whose report OpenSTA
+# did not print, or a line it printed that does not parse, fails.
+proc compare::opensta_leakage {libpath states dir run_id} {
+    if {[auto_execok sta] eq ""} {
+        util::fail "opensta: sta (OpenSTA) is not on PATH"
+    }
+    file mkdir $dir
+    set lib [liberty::load $libpath]
+    set cells [dict create]
+    foreach cg [liberty::groups $lib cell] {
+        set ci [liberty::cell_info $cg]
+        dict set cells [dict get $ci name] $ci
+    }
+    # the netlist: ports u<k>_<pin> for every signal pin of instance u<k>
+    set ports {}
+    set decls {}
+    set insts {}
+    set inst_of [dict create]
+    set k 0
+    dict for {cell ci} $cells {
+        set conns {}
+        dict for {pin attrs} [dict get $ci pins] {
+            set port "u${k}_[deck::id $pin]"
+            lappend ports $port
+            lappend decls "  [expr {[dict get $attrs direction] eq "input" ? "input" : "output"}] $port;"
+            lappend conns [format ".%s(%s)" $pin $port]
+        }
+        lappend insts "  $cell u$k ([join $conns {, }]);"
+        dict set inst_of $cell u$k
+        incr k
+    }
+    set top skleakmap_cases
+    set v [list "// skleakmap OpenSTA case check netlist (lib/skleakmap/compare.tcl), run $run_id" \
+        "module $top ([join $ports {, }]);" {*}$decls {*}$insts "endmodule"]
+    set vpath [file join $dir cases.v]
+    util::write_file $vpath "[join $v \n]\n"
+    set body {}
+    set i 0
+    foreach st $states {
+        lassign $st cell when
+        if {![dict exists $inst_of $cell]} {
+            util::fail "opensta: $libpath has no cell $cell"
+        }
+        set u [dict get $inst_of $cell]
+        set ci [dict get $cells $cell]
+        set held {}
+        dict for {pin lv} [states::parse_when $when] {
+            if {![dict exists $ci pins $pin]} {
+                util::fail "opensta: $cell when '$when' names $pin, which is no pin of the cell"
+            }
+            if {[dict get $ci pins $pin direction] eq "input"} {
+                lappend held "get_ports ${u}_[deck::id $pin]"
+            } else {
+                lappend held "get_pins $u/$pin"
+            }
+            lappend body "set_case_analysis $lv \[[lindex $held end]\]"
+        }
+        lappend body "puts \"skleakmap case $i\""
+        lappend body "report_power -instances \[get_cells $u\] -digits 10"
+        # released before the next case
+        foreach h $held {
+            lappend body "unset_case_analysis \[$h\]"
+        }
+        incr i
+    }
+    set script [deck::fill [util::read_file [file join $::deck::dir .. sta leakage_cases.tcl]] [list \
+        @TITLE@ "[llength $states] states of [file tail $libpath]" @RUN@ $run_id \
+        @LIBERTY@ [file normalize $libpath] @VERILOG@ $vpath @TOP@ $top @CASES@ [join $body \n]]]
+    set spath [file join $dir cases.tcl]
+    util::write_file $spath $script
+    if {[catch {exec sta -no_init -no_splash -exit $spath 2>@1} out]} {
+        util::fail "opensta: sta failed on $spath: [string range $out 0 600]"
+    }
+    util::write_file [file join $dir sta.log] $out
+    return [compare::opensta_parse $out [llength $states] [file join $dir sta.log]]
+}
+
+# The leakage of each case from OpenSTA's output: after each line
+# "skleakmap case I" the instance row of report_power (four numbers and
+# the instance's name). Every case must appear once with a number.
+proc compare::opensta_parse {out n where} {
+    set vals [dict create]
+    set cur ""
+    set ln 0
+    foreach line [split $out \n] {
+        incr ln
+        if {[regexp {^skleakmap case (\d+)$} [string trim $line] -> c]} {
+            if {[dict exists $vals $c]} {
+                util::fail "$where:$ln: case $c printed twice"
+            }
+            set cur $c
+            continue
+        }
+        if {[regexp -nocase {^\s*(error|warning)} $line]} {
+            util::fail "$where:$ln: OpenSTA: [string trim $line]"
+        }
+        if {$cur ne "" && [regexp {^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(u\d+)\s*$} $line -> pi ps pl pt inst]} {
+            dict set vals $cur [util::real $pl "$where:$ln: leakage"]
+            set cur ""
+        }
+    }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        if {![dict exists $vals $i]} {
+            util::fail "$where: OpenSTA printed no leakage for case $i"
+        }
+        lappend out [dict get $vals $i]
+    }
+    return $out
 }

@@ -87,6 +87,7 @@ reports to reports/.
 The project's own checks:
 
     bin/skleakmap compare liberty [--lib FILE]   # the file read back against direct ngspice runs
+    bin/skleakmap compare opensta [--lib FILE]   # OpenSTA's report_power per state (set_case_analysis) against direct runs
     bin/skleakmap compare a5                     # A5 on what is written; left-out cells listed in pending
     bin/skleakmap compare gmin                   # the study's gmin is signoff's [spice] option
 
@@ -107,9 +108,13 @@ The project's own checks:
   3 cells) and the candidate library (34 cells) read back against direct
   runs: every state within 0.1%
   (reports/liberty_skleakmap_sky130_fd_sc_hd__tt_025C_1v80.md and
+  ...candidate.md); OpenSTA, holding each state by set_case_analysis,
+  reports every state of both files within 0.1% of the direct runs too
+  (reports/opensta_skleakmap_sky130_fd_sc_hd__tt_025C_1v80.md and
   ...candidate.md). signoff/hd_cells.toml ends SIGNOFF OPEN (the cells left
   out stand in signoff/pending); signoff/hd_cells_candidate.toml signs off
-  the candidate with fault F5 planted.
+  the candidate with fault F5 planted (caught by signoff's arcs, by the
+  read-back and by the OpenSTA case check).
 
 ## The estimator and the bitcell under variation
 

@@ -27,29 +27,30 @@ Lesser findings:
 | OpenSTA keeps the last of two groups with one `when` | the writer refuses duplicates (liberty::format_cell; tests/liberty.test) | answered |
 | ngspice's transient-op fallback `Note:` | the runner fails the run on it (ngspice::fatal_line; tests/ngspice.test) | answered |
 | the polar form refuses Dmax above min(W,H) | A3 (`bin/skleakmap compare a3`) lists four refused cases at 1.5x and 3x min(W,H); tests/estimator.test checks Dmax = min(W,H) accepted and just above refused | answered |
-| OpenSTA mixes unmatched cases | later (the OpenSTA case check sets every mode pin; brief:opensta-check) | open |
-| the Liberty holds only corner values, so F4 and F5 are checked against direct runs | F5: `bin/skleakmap compare liberty` runs each state afresh (decks/direct.sp); F4 later | in part |
+| OpenSTA mixes unmatched cases | in part: `bin/skleakmap compare opensta` holds every pin that a state's when names (set_case_analysis), and OpenSTA's report_power matches the direct run of each state of both cell libraries (tests/compare.test 6.x; CI on the written library). The macro's mode pins: later (brief:opensta-check) | in part |
+| the Liberty holds only corner values, so F4 and F5 are checked against direct runs | F5: `bin/skleakmap compare liberty` and `bin/skleakmap compare opensta` run each state afresh (decks/direct.sp) and F5 fails both (signoff/hd_cells_candidate.toml faults F5_read_back, F5_opensta); F4 later | in part |
 
-## What was run, and what was not (session of 2026-12-22)
+## What was run, and what was not (sessions of 2026-12-22)
 
 Run:
-- `tclsh tests/all.tcl`: 344 tests, one listed miss (fastform_macro-2.1,
+- `tclsh tests/all.tcl`: 367 tests, one listed miss (fastform_macro-2.1,
   tests/misses.txt: the macro's fast form against the kit's calls misses
   the 1e-6 bound at tt and ff by one rounding step on a pA off current).
-- `.ci/run` on clean clones with an empty HOME: every step passes except
-  `compare a5` and `compare liberty` on the empty written library (all four
-  cells miss A5; issue 2 is blocked on A5's reference).
-- `signoff run` on signoff/hd_cells.toml (SIGNOFF OPEN, every open item in
-  signoff/pending) and signoff/hd_cells_candidate.toml (SIGNOFF PASS, five
-  faults caught: F5 on arcs and on the read-back, F3 on A3, F2 on the
+- `bin/skleakmap cells --publish` (run cells-20261223T000802Z-vm): the
+  brief's six cells and the 31 kinds of the UC2 design's Yosys histogram;
+  34 characterised (three left undecided by the gmin study), three written.
+- `.ci/run` on a clean clone (mktemp -d) with an empty HOME, commit c9a55ad:
+  CI PASS in 920 s; signoff/hd_cells.toml SIGNOFF OPEN (every open item in
+  signoff/pending), signoff/hd_cells_candidate.toml SIGNOFF PASS with five
+  faults caught (F5 on arcs and on the read-back, F3 on A3, F2 on the
   hand-worked case and on A2).
-- The runs named in the rows above: cells-20261222T184821Z-vm,
-  compare-liberty-20261222T184912Z-vm, bitcell-20261222T211036Z-vm,
-  tile-20261222T212920Z-vm, the variation check and the estimator report
-  (reports/).
+- The runs named in the rows above: cells-20261223T000802Z-vm,
+  bitcell-20261222T211036Z-vm, tile-20261222T212920Z-vm, the variation
+  check and the estimator report (reports/).
 
 Not run:
 - `signoff run --release` (signoff/pending holds rows).
-- The whole-macro standby run to its end (stopped after 14.5 min in its
-  op); any macro mode, corner -40 or 125 C characterisation, CharLib,
-  OpenSTA report_power, the UC2 block. Each is a row of signoff/pending.
+- A whole-macro direct run to a figure (issue 5; brief:macro-direct gives
+  what was tried and how long it took); any macro mode, corner -40 or 125 C
+  characterisation, CharLib, OpenSTA report_power, the UC2 block's
+  placement and Monte Carlo. Each is a row of signoff/pending.
