@@ -39,11 +39,14 @@ Run:
 - `bin/skleakmap cells --publish` (run cells-20261223T000802Z-vm): the
   brief's six cells and the 31 kinds of the UC2 design's Yosys histogram;
   34 characterised (three left undecided by the gmin study), three written.
-- `.ci/run` on a clean clone (mktemp -d) with an empty HOME, commit c9a55ad:
-  CI PASS in 920 s; signoff/hd_cells.toml SIGNOFF OPEN (every open item in
-  signoff/pending), signoff/hd_cells_candidate.toml SIGNOFF PASS with five
-  faults caught (F5 on arcs and on the read-back, F3 on A3, F2 on the
-  hand-worked case and on A2).
+- `.ci/run` on clean clones (mktemp -d) with an empty HOME: commit c9a55ad
+  CI PASS in 920 s; commit 19a4357 CI PASS in 899 s, signoff/hd_cells.toml
+  SIGNOFF OPEN (every open item in signoff/pending),
+  signoff/hd_cells_candidate.toml SIGNOFF PASS with six faults caught (F5
+  on arcs, on the read-back and on the OpenSTA case check, F3 on A3, F2 on
+  the hand-worked case and on A2).
+- `bin/skleakmap compare opensta` on both cell libraries (48 and 444
+  states within 0.1% of direct runs; reports/opensta_*.md).
 - The runs named in the rows above: cells-20261223T000802Z-vm,
   bitcell-20261222T211036Z-vm, tile-20261222T212920Z-vm, the variation
   check and the estimator report (reports/).
