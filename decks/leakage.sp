@@ -8,7 +8,7 @@
 .temp @TEMP_C@
 * supply sources, one per pg_pin
 @SUPPLIES@
-* input sources, one per input pin (and a source per held output)
+* input sources, one per input pin (and one per disabled output, holding it at a rail)
 @INPUTS@
 * the cell under test, ports in the order of its subckt
 @DUT@

@@ -316,7 +316,7 @@ test characterise-7.1 {points: a state that disables the output becomes two poin
     lmap x $p {list [dict get $x id] [dict get $x when] [expr {[dict exists $x holds] ? [dict get $x holds] : "-"}]}
 } -result {{p0 !A&!TE_B -} {p1h0 !A&TE_B {Z 0}} {p1h1 !A&TE_B {Z 1}} {p2 A&!TE_B -} {p3h0 A&TE_B {Z 0}} {p3h1 A&TE_B {Z 1}}}
 
-test characterise-7.2 {point_result: a held output's source power counts (VDD x its current), by hand} -body {
+test characterise-7.2 {point_result: the power of the source that holds a disabled output counts (VDD x its current), by hand} -body {
     set p [dict create id p1h1 vec {A 0 TE_B 1} when !A&TE_B temp_c 25 gmin 1e-17 state_id p1 holds {Z 1}]
     set vals {p1h1_isup_vpwr_a 2e-12 p1h1_isup_vgnd_a -3e-12 p1h1_iin_a_a 0 p1h1_iin_te_b_a 0
               p1h1_ihold_z_a 5e-13 p1h1_vout_z_v 1.8}

@@ -495,9 +495,10 @@ proc characterise::run {kit corner views pointsets rundir run_id label {per_deck
     return $out
 }
 
-# A state measured with held outputs gets the mean of its holds' power;
-# the holds stay in the result (hold_results). Other points pass as they
-# are; the order of the states is kept.
+# A state measured with its disabled outputs at each rail in turn gets
+# the mean of those holds' power; the holds stay in the result
+# (hold_results). Other points pass as they are; the order of the states
+# is kept.
 proc characterise::merge_holds {list} {
     set out {}
     set byid [dict create]
@@ -552,9 +553,9 @@ proc characterise::point_result {view p vals corner where {rails {}}} {
         dict set fvec [dict get $seq var] [dict get $p iq]
         dict set fvec [dict get $seq var_n] [expr {![dict get $p iq]}]
     }
-    # A held output: its source's power counts with the supplies'; the
-    # output must be off (a driver fighting the hold draws far more than
-    # 1 uA; leakage is pA to nA).
+    # An output a source holds at a rail: that source's power counts with
+    # the supplies'; the output must be off (a driver fighting the hold
+    # draws far more than 1 uA; leakage is pA to nA).
     set holds [expr {[dict exists $p holds] ? [dict get $p holds] : {}}]
     set ihold [dict create]
     foreach pin [characterise::disabled $view [dict get $p vec]] {

@@ -93,7 +93,7 @@ proc deck::leakage {cell points setup} {
         }
         foreach pin $held {
             if {![dict exists $p holds $pin]} {
-                util::fail "deck point $k gives no level for the held output $pin"
+                util::fail "deck point $k gives no level for output $pin, which the deck holds at a rail"
             }
             set v [expr {[dict get $p holds $pin] ? $vdd : 0.0}]
             lappend body "alter vhold_[deck::id $pin] dc=[format %.6g $v]"
