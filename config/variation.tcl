@@ -11,10 +11,9 @@
 # bitcell: the dual-port cell as the 8x1024 macro's netlist defines it (16
 # devices, families special_nfet_latch and special_pfet_latch). The macro
 # that the smallest-macro rule picks (reports/macro_survey.md) defines a
-# cell of the same name with 14 devices and a third family,
-# special_pfet_pass, whose subckt holds no model card of its own in the
-# kit's pm3 file; the variation reader does not read it yet (signoff/pending
-# brief:uc1-bitcell).
+# cell of the same name with 14 devices, two of them calls of the kit's
+# alias special_pfet_pass; the fast form follows the alias, the variation
+# reader does not yet (signoff/pending brief:variation).
 # tile_dmax_um: the Dmax values of the tile Monte Carlo (A2), one under
 # min(W, H) of the 16 x 16 tile (31.6 um) and one many times larger.
 dict create \

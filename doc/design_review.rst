@@ -1,5 +1,54 @@
-Design review: cases of the second reading
-==========================================
+Design review
+=============
+
+Findings of the review of the changed plan
+------------------------------------------
+
+The review of the changed plan (../shared/design-review.md, findings 13
+to 20) read the macro's hold and release, its composition model, the
+gmin rule, the output folders and the A4 plan. The findings the macro's
+direct runs answer are entered here.
+
+13. Macro runs overrun CI (serious; answered in part)
+   64 runs a bias point, three held-out points and a gmin study per
+   corner would take 45 to 55 minutes on 8 cores.
+   Fix: CI runs a fixed sample by count, the macro's gmin study (6 runs
+   of standby) and 15 runs at the chosen gmin (the 8 combinations of the
+   mode pins with the clocks low and the alternating pattern, and standby
+   at the 7 other clock and pattern combinations); the whole set of 64
+   runs, the drift and the long-time level come from a named run
+   (``bin/skleakmap macro direct --full``). Runs are kept in a folder
+   named by the hash of the deck and of its netlist, so a deck run before
+   is read, not run again. Run: the CI sample in ``.ci/run``; the time of
+   every run is in reports/macro_direct_tt_025C_1v80.md. Open: the
+   macro Liberty's A1 runs and the other corners (later issues).
+
+17. Holding the replica bitline writes the array (minor)
+   With a port active and its clock low, w_en = we & rbl_bl & cs & !clk;
+   holding rbl_bl high would turn the self-timed write on.
+   Fix: a net is held only if no device drives it in the mode, found at
+   switch level from the netlist (lib/skleakmap/levels.tcl); din carries
+   the word's own data and every wmask bit is 1, so a write writes what
+   the word holds, and a write that fought a cell would be a conflict,
+   which fails the plan. Tests: tests/macro_run.test 2.2 (the replica
+   bitline of an active port with its clock low is not held, the idle
+   port's is), 2.3 (a write of the word it holds has no conflict),
+   tests/levels.test 2.1 to 2.5 and macro_run 2.4 (the rule on a case
+   written for it, tests/cases/floating_lines.spice).
+
+18. Power pins are vdd and gnd on the default macro (minor)
+   The present pin rule would drive vdd to 0 V as an input.
+   Fix: power and ground from the shipped Liberty's pg_pin groups
+   (primary_power, primary_ground); gnd is renamed to skl_gnd in every
+   subckt of the generated netlist and measured by a source of its own.
+   Tests: tests/macro_run.test 1.1 to 1.4 (names and the rename) and 4.1
+   (KCL on the control logic alone: a listed miss at 2.8e-6 of the
+   supply current against the 1e-6 bound, tests/misses.txt); every run's
+   supply, ground, pin and hold currents and their sum are in
+   reports/macro_direct_tt_025C_1v80.md.
+
+Cases of the second reading
+---------------------------
 
 The second review of the plan (issue 7) read the plan and the
 specification; it ran nothing. Each case that holds for the plan is

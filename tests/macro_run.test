@@ -1,117 +1,226 @@
-# macro_run.test - lib/skleakmap/macro.tcl, the direct run of a macro in
-# one mode (architecture section 4, "states" and "macro"; design-review
-# findings 2 and 3): the hierarchy walk that finds the flops, their
-# registered values from the mode pins and the control nets read back
-# (on a committed block, no ngspice); then the kit macro's control logic
-# alone in standby, in the fast exact form, two ngspice runs of about 2 s
-# one after the other: with its flops' nodesets as the mode gives them the
-# read-back passes; with the csb flop registered 0 against csb = 1 the
-# read-back of cs fails the run. The whole macro (about 80 s, 550 MB) is
-# no test: macro::standby_run, called from a verb.
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_mrun {
-    variable block [skl::fixture macro_run_block.spice]
-    variable nl [netlist::load $block]
-    variable vdd 1.8
-    variable pins [dict create a\[0\] 0.0 a\[1\] 1.8 csb 1.8 clk 0.0 vccd1 1.8 vssd1 0.0]
-
     variable cfg [source [file join $::skl::tests .. config variation.tcl]]
     variable kit [kit::load [dict get $cfg kit]]
-    variable spice [file join [dict get $kit path] libs.ref sky130_sram_macros spice sky130_sram_1kbyte_1rw1r_8x1024_8.spice]
+    variable name sram_1rw1r_32_256_8_sky130
+    variable base [file join [dict get $kit path] libs.ref sky130_sram_macros]
+    variable liberty [kit::sram_liberty [file join $base lib] $name tt_025C_1v80]
+    variable ctx [macro::context $kit tt_025C_1v80 $name [makeDirectory macro_ctx]]
 
-    # The kit macro's control_logic_rw in standby: csb = web = 1, clock 0,
-    # the replica bitline precharged (VDD), its gnd node 0 (ngspice's name
-    # for ground). regs: flop path -> registered value against the mode.
-    proc control_run {regs tag} {
-        variable kit
-        variable spice
-        set c [kit::corner tt_025C_1v80]
-        set v [dict get $c vdd_v]
-        set dir [file join [tcltest::temporaryDirectory] macro_run_$tag]
-        # the run folder goes with the test, whether the run passes or fails
-        try {
-            return [macro::direct_run [dict create lib [dict get $kit model_lib] section [dict get $c process] \
-                spice $spice top control_logic_rw pins [dict create csb $v web $v clk 0.0 rbl_bl $v vdd $v] \
-                supplies {vdd} vdd_v $v temp_c [dict get $c temp_c] gmin 1e-12 options {klu itl1=1000} \
-                data 0 sample 0 regs $regs dir $dir run macro-run-test label "control logic $tag"]]
-        } finally {
-            file delete -force $dir
-        }
+    # The kit macro's control logic alone, its ports named as pins: csb
+    # and web mode pins, clk the clock, rbl_bl (the replica bitline) an
+    # input held at its precharged level.
+    variable block_pins [dict create power vdd ground gnd \
+        inputs [dict create csb csb web web clk clk rbl_bl rbl_bl] \
+        outputs [dict create s_en s_en w_en w_en p_en_bar p_en_bar wl_en wl_en clk_buf clk_buf] \
+        bus_type {} clocks {clk} mode_pins {csb web} word_width 0]
+
+    proc mode {csb0 web0 csb1 clk0 clk1 {pattern zero}} {
+        return [dict create pins [dict create csb0 $csb0 csb1 $csb1 web0 $web0] \
+            clocks [dict create clk0 $clk0 clk1 $clk1] pattern $pattern]
+    }
+
+    proc run {label value} {
+        return [dict create label $label mode [dict create pins {csb0 1} clocks {clk0 0} pattern zero] \
+            leakage [dict create p_w $value]]
     }
 }
 
-# --- the hierarchy, on the committed block ---------------------------------------
+# NAMES FROM THE NETLIST AND THE LIBERTY
 
-test macro_run-1.1 {the flops are found through both levels, D and Q resolved to the deck's nets} -body {
-    lmap f [macro::instances_of $::t_mrun::nl blk sky130_fd_bd_sram__openram_dff] {
-        join [list [join [dict get $f path] .] [dict get $f nets d] [dict get $f nets q] [dict get $f nets vdd]] " "
+test macro_run-1.1 {rename_net: the ground net renamed in subckt ports and element nodes, nothing else} -body {
+    set t ".subckt inv a z vdd gnd\nxn z a GND gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends inv\nx1 a z vdd gnd inv\n"
+    macro::rename_net $t gnd skl_gnd case
+} -result {.subckt inv a z vdd skl_gnd
+xn z a skl_gnd skl_gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends inv
+x1 a z vdd skl_gnd inv
+}
+
+test macro_run-1.2 {rename_net refuses a new name the netlist already holds} -body {
+    macro::rename_net ".subckt inv a skl_gnd gnd\n.ends inv\n" gnd skl_gnd case
+} -returnCodes error -match glob -result {case:1: the netlist already names 'skl_gnd'*}
+
+test macro_run-1.3 {pins from the shipped Liberty: power and ground by pg_type, mode pins, clocks, buses and word width} -body {
+    set p [dict get $::t_mrun::ctx pins]
+    list [dict get $p power] [dict get $p ground] [dict get $p mode_pins] [dict get $p clocks] [dict get $p word_width] \
+        [dict get $p inputs din0\[3\]] [dict get $p bus_type din0] [dict get $p bus_type addr0] [dict get $p outputs dout1\[0\]]
+} -result {vdd gnd {csb0 csb1 web0} {clk0 clk1} 32 din0 data addr dout1}
+
+test macro_run-1.4 {pins: a netlist port that the Liberty does not name is refused} -body {
+    macro::pins $::t_mrun::liberty $::t_mrun::name {vdd gnd csb0 spare_in}
+} -returnCodes error -match glob -result {*has no pin or bus for the netlist's port spare_in}
+
+test macro_run-1.5 {kinds from the census: the bitcell, its replica and dummy, the flop with its clock and data ports} -body {
+    set k [dict get $::t_mrun::ctx kinds]
+    list [dict get $k bitcell] [dict get $k flop] [dict get $k variants] \
+        [dict get $k latched [dict get $k bitcell] latches] [dict get $k latched [dict get $k bitcell] data] \
+        [dict get $k latched dff latches] [dict get $k latched dff ports] [dict get $k latched dff supplies]
+} -result {sky130_fd_bd_sram__openram_dp_cell dff {sky130_fd_bd_sram__openram_dp_cell_dummy dummy sky130_fd_bd_sram__openram_dp_cell_replica replica} {{q q_bar}} q {{a_11_624# a_n8_115#} {on q}} {clock clk data d} {vdd 1 skl_gnd 0}}
+
+test macro_run-1.6 {the flop's storage levels follow the data clocked in, at either static clock level} -body {
+    lmap {d c} {0 0 1 0 0 1 1 1} {
+        set l [macro::flop_levels $::t_mrun::ctx dff $d $c]
+        list [dict get $l q] [dict get $l on] [dict get $l a_n8_115#] [dict get $l a_11_624#]
     }
-} -result {{xr.xdff_r0_c0 a[0] xmacro.q[0] vccd1} {xr.xdff_r1_c0 a[1] xmacro.q[1] vccd1} {xc.xd csb xmacro.xc.cs_bar vccd1}}
+} -result {{0 1 0 1} {1 0 1 0} {0 1 0 1} {1 0 1 0}}
 
-test macro_run-1.2 {a flop's registered value is its D pin's mode level, overridable} -body {
-    list [lmap f [macro::flops $::t_mrun::nl blk $::t_mrun::pins $::t_mrun::vdd] {dict get $f reg}] \
-        [lmap f [macro::flops $::t_mrun::nl blk $::t_mrun::pins $::t_mrun::vdd {xc.xd 0}] {dict get $f reg}]
-} -result {{0 1 1} {0 1 0}}
+test macro_run-1.7 {modes: every combination of the mode pins and clocks for each pattern, 64 in all} -body {
+    set m [macro::modes $::t_mrun::ctx]
+    list [llength $m] [macro::mode_text [lindex $m 0]] [macro::mode_text [lindex $m end]]
+} -result {64 {csb0=0 csb1=0 web0=0, clk0=0 clk1=0, zero} {csb0=1 csb1=1 web0=1, clk0=1 clk1=1, alternating}}
 
-test macro_run-1.3 {both latches of a registered 1: master D side and Q at VDD, their inverses at 0} -body {
-    set f [lindex [macro::flops $::t_mrun::nl blk $::t_mrun::pins $::t_mrun::vdd] 1]
-    join [macro::flop_nodes $f] " "
-} -result {xmacro.xr.xdff_r1_c0.a_n8_115# 1 xmacro.xr.xdff_r1_c0.a_11_624# 0 xmacro.q[1] 1 xmacro.xr.xdff_r1_c0.on 0}
+test macro_run-1.8 {pin levels: address at word 0, wmask at 1, din the pattern's word (data bit b at b mod 2)} -body {
+    set l [macro::pin_levels $::t_mrun::ctx [::t_mrun::mode 0 0 1 0 0 alternating]]
+    list [dict get $l addr0\[5\]] [dict get $l wmask0\[2\]] [dict get $l din0\[0\]] [dict get $l din0\[1\]] [dict get $l din0\[30\]] [dict get $l din0\[31\]] \
+        [dict get $l csb0] [dict get $l web0] [dict get $l csb1] [dict get $l vdd] [dict exists $l dout0\[0\]]
+} -result {0 1 0 1 0 1 0 0 1 1 0}
 
-test macro_run-1.4 {the control nets read back with the levels the mode gives them} -body {
-    lmap c [macro::control_nets $::t_mrun::nl blk $::t_mrun::pins $::t_mrun::vdd] {
-        list [dict get $c net] [dict get $c want]
+test macro_run-1.9 {a data pattern that is neither zero nor alternating is refused} -body {
+    macro::pattern_bit checker 3 2
+} -returnCodes error -result {data pattern 'checker' is neither zero nor alternating}
+
+# THE HELD SET
+
+test macro_run-2.1 {standby: bitlines, the replica bitlines, column-mux outputs and sense-amp nodes held; stack nodes left free; no conflict} -body {
+    set p [macro::plan $::t_mrun::ctx [macro::standby $::t_mrun::ctx]]
+    set f [dict get $p floating]
+    list [expr {"xmacro.rbl_bl0" in $f}] [expr {"xmacro.xbank0.bl0_0" in $f}] \
+        [expr {"xmacro.xbank0.xport_data0.xsense_amp_array0.xsa_d0.dint" in $f}] \
+        [expr {[dict get $p free] > 0}] [lsort -unique [lmap r [dict get $p held] {lindex $r 0}]]
+} -result {1 1 1 1 {floating storage}}
+
+test macro_run-2.2 {a net driven in the mode is not held: the replica bitline with port 0 active and its clock low} -body {
+    set p [macro::plan $::t_mrun::ctx [::t_mrun::mode 0 1 1 0 0]]
+    list [expr {"xmacro.rbl_bl0" in [dict get $p floating]}] [expr {"xmacro.rbl_bl1" in [dict get $p floating]}]
+} -result {0 1}
+
+test macro_run-2.3 {a write of the word it holds: the write driver and the cells agree, no conflict, bitlines of word 0 driven} -body {
+    set p [macro::plan $::t_mrun::ctx [::t_mrun::mode 0 0 1 0 0 alternating]]
+    list [expr {"xmacro.xbank0.bl0_0" in [dict get $p floating]}] [expr {[llength [dict get $p checks]] >= 256}]
+} -result {0 1}
+
+test macro_run-2.4 {the floating rule on the case: a line held; a stack node between off devices left free; driven lines not held} -body {
+    set nl [netlist::load [file join $::skl::tests cases floating_lines.spice]]
+    set flat [levels::flatten $nl lines [dict create sky130_fd_pr__nfet_01v8 n sky130_fd_pr__pfet_01v8 p] xmacro cell]
+    set idx [dict get $flat index]
+    set src [dict create [dict get $idx vdd] 1 [dict get $idx gnd] 0]
+    dict for {p v} {pre_a 1 pre_b 0 wl 0 din 0 en 1 a 0 b 0} { dict set src [dict get $idx $p] $v }
+    set lines [dict create]
+    foreach cell [dict get $flat leaves cell] {
+        dict set src [dict get [lindex $cell 1] q] 0
+        dict set src [dict get [lindex $cell 1] qb] 1
+        dict set lines [dict get [lindex $cell 1] bl] 1
     }
-} -result {{xmacro.xc.cs 0} {xmacro.xc.cs_bar 1}}
+    set held [macro::floating_held [levels::evaluate $flat $src] $lines]
+    lmap n {xmacro.bla xmacro.blb xmacro.blc xmacro.xg.mid} {dict exists $held [dict get $idx $n]}
+} -result {1 0 0 0}
 
-test macro_run-1.5 {a flop whose D is no mode pin fails: its registered value is unknown} -body {
-    macro::flops $::t_mrun::nl blk [dict remove $::t_mrun::pins csb] $::t_mrun::vdd
-} -returnCodes error -match glob -result {*flop xc.xd, D: net csb is no mode pin*}
+# CHECKS OF A RUN
 
-test macro_run-1.6 {an override naming no flop fails} -body {
-    macro::flops $::t_mrun::nl blk $::t_mrun::pins $::t_mrun::vdd {xc.xq 0}
-} -returnCodes error -match glob -result {*no flop xc.xq under blk*}
+test macro_run-3.1 {read-back: a node at the level the plan wants passes; one the hold left at the other rail fails} -body {
+    set checks {{rb1_v 1 {bitcell a node q, stored 1}} {rb2_v 0 {bitcell a node q_bar, stored 1}}}
+    list [macro::readback $checks {rb1_v 1.79 rb2_v 0.01} 1.8 deck] \
+        [catch {macro::readback $checks {rb1_v 0.02 rb2_v 1.78} 1.8 deck} m] $m
+} -result {2 1 {deck: read-back: bitcell a node q, stored 1 is at 0.02 V, the mode wants 1.8 V}}
 
-test macro_run-1.7 {a block with no control logic cannot be read back and fails} -body {
-    macro::control_nets $::t_mrun::nl regs [dict create din_0 0.0 din_1 0.0] $::t_mrun::vdd
-} -returnCodes error -match glob -result {*no control logic*the mode cannot be read back}
+test macro_run-3.2 {a wrong hold on a net the plan does not hold is refused} -body {
+    set p [dict create sources {} holds {} roles {} checks {}]
+    macro::deck $::t_mrun::ctx $p [dict create gmin 1e-14 stop_s 6e-8 times_s {4e-8 6e-8} float_level 1 label t wrong {xmacro.nowhere 1}]
+} -returnCodes error -result {a wrong hold on xmacro.nowhere, which the plan does not hold}
 
-test macro_run-1.8 {the block text holds the subckts reached from its top, no other} -body {
-    set t [macro::block_text [util::read_file $::t_mrun::block] $::t_mrun::block control_logic_r]
-    lsort [dict keys [dict get [netlist::parse $t block] subckts]]
-} -result {control_logic_r sky130_fd_bd_sram__openram_dff}
+test macro_run-3.3 {settle: just under 1e-3 passes, just past fails} -body {
+    list [format %.6f [macro::settled 1.000999e-6 1.0e-6 1e-3 t]] \
+        [catch {macro::settled 1.001001e-6 1.0e-6 1e-3 t} m] $m
+} -result {0.000999 1 {t: 1.001e-06 A and 1e-06 A differ by 0.001 of the later, over the limit 0.001}}
 
-test macro_run-1.9 {standby pins: chip selects and write enable at VDD, other inputs at 0, outputs free} -body {
-    join [macro::standby_pins {din0[0] addr0[0] csb0 csb1 web0 clk0 wmask0[0] dout0[0] vccd1 vssd1} 1.8 vccd1 vssd1] " "
-} -result {din0[0] 0.0 addr0[0] 0.0 csb0 1.8 csb1 1.8 web0 1.8 clk0 0.0 wmask0[0] 0.0 vccd1 1.8 vssd1 0.0}
+test macro_run-3.4 {settle: a later current of 0 A gives no ratio and fails} -body {
+    macro::settled 1e-9 0.0 1e-3 t
+} -returnCodes error -result {t: the current is 0 A at the later time; no settle ratio}
 
-test macro_run-1.10 {the bitcell sample: every step-th cell and the last} -body {
-    list [macro::sample_cells 8192 128] [llength [macro::sample_cells 8192 128]] [macro::sample_cells 0 128]
-} -match glob -result {{0 64 128 * 8128 8191} 129 {}}
+test macro_run-3.5 {least and greatest over unequal mode values, in both orders} -body {
+    set a [::t_mrun::run a 3e-7]
+    set b [::t_mrun::run b 5e-7]
+    dict set b mode clocks {clk0 1}
+    set c [::t_mrun::run c 4e-7]
+    dict set c mode pattern alternating
+    lmap order [list [list $a $b $c] [list $c $b $a]] {
+        set g [lindex [macro::by_mode_pins $order] 0]
+        list [dict get $g runs] [format %.3g [dict get $g mean]] [dict get $g least] [dict get $g greatest]
+    }
+} -result {{3 4e-07 {3e-7 {clk0 0} zero} {5e-7 {clk0 1} zero}} {3 4e-07 {3e-7 {clk0 0} zero} {5e-7 {clk0 1} zero}}}
 
-test macro_run-1.11 {a node off its rail by more than 10% of VDD fails the read-back} -body {
-    set checks {{a_v 1 {node a}} {b_v 0 {node b}}}
-    list [macro::readback $checks {a_v 1.63 b_v 0.17} 1.8 deck] \
-        [catch {macro::readback $checks {a_v 1.8 b_v 0.19} 1.8 deck} m] $m
-} -result {2 1 {deck: read-back: node b is at 0.19 V, the mode wants 0 V}}
+test macro_run-3.6 {gmin choice: the largest gmin whose tenfold decrease moves under 0.5%, in both orders; just past it moves on} -body {
+    set t [dict create 1e-12 4.79e-7 1e-13 3.70e-7 1e-14 3.634e-7 1e-15 3.6322e-7 1e-16 3.6320e-7]
+    set r [dict create]
+    foreach k [lreverse [dict keys $t]] { dict set r $k [dict get $t $k] }
+    set past [dict create 1e-13 1.00501 1e-14 1.0 1e-15 0.99999]
+    list [lindex [macro::gmin_choice $t 0.5] 0] [lindex [macro::gmin_choice $r 0.5] 0] [lindex [macro::gmin_choice $past 0.5] 0]
+} -result {1e-14 1e-14 1e-14}
 
-test macro_run-1.12 {ngspice's figures and its stepping notes are read from its output} -body {
-    set out "Note: Starting dynamic gmin stepping\nTotal analysis time (seconds) = 69.6855\nMaximum ngspice program size =  548.020 MB.\nTotal iterations = 195\n"
-    macro::usage $out
-} -result {analysis_s 69.6855 max_mb 548.020 iterations 195 stepping {{dynamic gmin stepping}}}
+test macro_run-3.7 {gmin choice: no step that settles fails, and steps that are not tenfold are refused} -body {
+    list [catch {macro::gmin_choice {1e-12 2.0 1e-13 1.0} 0.5} m1] $m1 [catch {macro::gmin_choice {1e-12 1.0 1e-14 1.0} 0.5} m2] $m2
+} -result {1 {gmin study: no tenfold step of 1e-12, 1e-13 moves the total by under 0.5%} 1 {gmin study: 1e-12 and 1e-14 are no tenfold step}}
 
-# --- the kit macro's control logic in ngspice -----------------------------------------
+test macro_run-3.8 {vector names of read times} -body {
+    lmap t {4e-08 6e-08 1e-4 5.0 1.5e-9} {macro::time_tag $t}
+} -result {t40n t60n t100u t5 t1500p}
 
-test macro_run-2.1 {control logic in standby, flops as the mode gives them: the read-back passes} -body {
-    set r [::t_mrun::control_run {} ok]
-    list [dict get $r checked] [dict get $r flops] [expr {[dict get $r leakage total_w] > 0}] \
-        [dict get $r leakage supplies vdd share]
-} -result {6 2 1 1.0}
+test macro_run-3.9 {leakage: power is VDD times the current out of the supply; ground and KCL signs (a hand calculation)} -body {
+    set ctx [dict create vdd_v 1.8]
+    set deck [dict create tags {t40n t60n} currents {v_vdd supply v_gnd ground v_csb0 pin v_hold_hi hold}]
+    set vals [dict create i_vdd_t40n_a -2.0001e-7 i_vdd_t60n_a -2.0e-7 i_gnd_t40n_a 2.0e-7 i_gnd_t60n_a 1.99999e-7 \
+        i_csb0_t40n_a 0.0 i_csb0_t60n_a -1e-12 i_hold_hi_t40n_a 0.0 i_hold_hi_t60n_a 0.0]
+    set l [macro::leakage $ctx $deck $vals]
+    list [format %.4g [dict get $l i_supply_a]] [format %.4g [dict get $l p_w]] [format %.6g [dict get $l i_ground_a]] \
+        [format %.3g [dict get $l i_pins_a]] [format %.3g [dict get $l kcl_a]] [format %.3g [dict get $l settle]]
+} -result {2e-07 3.6e-07 1.99999e-07 1e-12 2e-12 5e-05}
 
-test macro_run-2.2 {control logic with the csb flop registered 0 against csb = 1: the read-back of cs fails} -body {
-    ::t_mrun::control_run {xctrl_dffs.xdff_r0_c0.xdff_buf_dff 0} wrong
-} -returnCodes error -match regexp -result {read-back: control net cs \(control_logic_rw; csb=csb at 1\) is at 1\.[0-9]* V, the mode wants 0 V}
+test macro_run-3.10 {leakage: a supply that gives no current out is refused} -body {
+    set deck [dict create tags {t40n t60n} currents {v_vdd supply}]
+    macro::leakage [dict create vdd_v 1.8] $deck {i_vdd_t40n_a 1e-9 i_vdd_t60n_a 1e-9}
+} -returnCodes error -match glob -result {leakage: the supply gives -1e-09 A, not above zero}
+
+test macro_run-3.11 {kept runs: the same deck is read from its folder, a changed deck runs again} -body {
+    set dir [makeDirectory macro_keep]
+    file mkdir $dir
+    set net [file join $dir part.sp]
+    util::write_file $net "r1 a 0 1k\n"
+    set ctx [dict create netlist $net netlist_sha [macro::sha256_file $net]]
+    set text "* kept run [clock microseconds]\n.include \"part.sp\"\nv1 a 0 1\n.control\nop\nlet cur_a = i(v1)\nprint cur_a\n.endc\n.end\n"
+    set first [macro::run_decks $ctx [dict create a [dict create text $text]] keep]
+    set again [macro::run_decks $ctx [dict create a [dict create text $text]] keep]
+    set other [macro::run_decks $ctx [dict create a [dict create text "$text* changed\n"]] keep]
+    set i [ngspice::parse [dict get $again a output] [dict get $again a exit] {cur_a} kept]
+    list [dict get $first a cached] [dict get $again a cached] [dict get $other a cached] \
+        [expr {[dict get $first a dir] eq [dict get $again a dir]}] [format %.4g [dict get $i cur_a]]
+} -result {0 1 0 1 -0.001}
+
+# A BLOCK IN NGSPICE
+
+test macro_run-4.1 {the control logic alone by hold and release: KCL, the ground current equal to the supply's within 1e-6, read-back passes} -body {
+    set dir [makeDirectory macro_block]
+    set ctx [macro::context $::t_mrun::kit tt_025C_1v80 $::t_mrun::name $dir \
+        [dict create top control_logic_rw pins $::t_mrun::block_pins]]
+    set mode [dict create pins {csb 1 web 1} clocks {clk 0} levels {rbl_bl 1} pattern zero]
+    set r [lindex [macro::direct $ctx [list [macro::quasi_static block $mode 1e-14]] "control logic"] 0]
+    if {[dict exists $r error]} { error [dict get $r error] }
+    set l [dict get $r leakage]
+    puts "    macro_run block: supply [format %.6g [dict get $l i_supply_a]] A, ground [format %.6g [dict get $l i_ground_a]] A, KCL [format %.3g [dict get $l kcl_a]] A, [dict get $r checked] nodes read back, [dict get $r wall_s] s"
+    list [expr {[dict get $l ground_rel] <= 1e-6}] [expr {abs([dict get $l kcl_a]) <= 1e-6 * [dict get $l i_supply_a]}] \
+        [expr {[dict get $r checked] > 0}] [dict get $ctx kinds bitcell] [dict get $ctx kinds flop]
+} -result {1 1 1 {} dff}
+
+test macro_run-4.2 {the control logic alone: ground current equal to the supply's within 1e-4, power VDD times the supply current} -body {
+    set dir [makeDirectory macro_block]
+    set ctx [macro::context $::t_mrun::kit tt_025C_1v80 $::t_mrun::name $dir \
+        [dict create top control_logic_rw pins $::t_mrun::block_pins]]
+    set mode [dict create pins {csb 1 web 1} clocks {clk 0} levels {rbl_bl 1} pattern zero]
+    set r [lindex [macro::direct $ctx [list [macro::quasi_static block $mode 1e-14]] "control logic"] 0]
+    set l [dict get $r leakage]
+    list [expr {[dict get $l ground_rel] <= 1e-4}] [expr {abs([dict get $l p_w] - 1.8 * [dict get $l i_supply_a]) <= 1e-12 * [dict get $l p_w]}] \
+        [expr {[dict get $l i_supply_a] > 1e-9 && [dict get $l i_supply_a] < 1e-7}]
+} -result {1 1 1}
 
 cleanupTests

@@ -78,4 +78,9 @@ test util-4.2 {write_file and read_file: a round trip in the temp folder} -setup
     removeDirectory util_rw
 } -result "a\nb\n"
 
+test util-5.1 {a kit path is named from $PDK_ROOT; a path outside it is left as it is} -body {
+    set root [kit::root]
+    list [util::relative_to_pdk [file join $root sky130A libs.ref x.spice]] [util::relative_to_pdk /tmp/x.spice]
+} -result {{$PDK_ROOT/sky130A/libs.ref/x.spice} /tmp/x.spice}
+
 cleanupTests

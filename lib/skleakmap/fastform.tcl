@@ -641,28 +641,53 @@ proc fastform::geometry_add {outVar key add} {
 # Locals of a geometry's expressions: the call's parameters (numbers), and
 # every parameter of the family subckt the call does not give, evaluated in
 # the subckt's order with those before it (nrd = 0.14/w takes the call's w).
+# A family reached through an alias (fastform::geometry_family) takes the
+# call's parameters in the alias's scope first and gets those the alias
+# passes on.
 proc fastform::geometry_locals {sec f params where} {
+    set given [dict create]
+    dict for {k v} $params {
+        dict set given $k [variation::number $v "$where: $k"]
+    }
+    if {[dict exists $f alias]} {
+        set a [dict get $f alias]
+        set outer [fastform::scope_locals $sec [dict get $a name] [dict get $a defs] $given $where]
+        set given [dict create]
+        foreach k [dict get $a pass] {
+            dict set given $k [dict get $outer $k]
+        }
+    }
+    return [fastform::scope_locals $sec [dict get $f name] [fastform::subckt_defs $f [dict get $f params]] $given $where]
+}
+
+# Locals of one subckt scope: the values given (name -> number), then
+# every other parameter of defs evaluated in order.
+proc fastform::scope_locals {sec name defs given where} {
+    set known [dict keys $defs]
     set loc [dict create]
-    # the .subckt line's parameters (mult=1), then the subckt's .params
+    dict for {k v} $given {
+        if {$k ni $known} {
+            util::fail "$where: $name takes no parameter $k ([join $known {, }])"
+        }
+        dict set loc $k $v
+    }
+    dict for {k d} $defs {
+        if {[dict exists $given $k]} continue
+        dict set loc $k [variation::value [dict get $sec params] [fastform::uncommented [dict get $d expr]] $loc {} \
+            "[dict get $d file]:[dict get $d line]: $k"]
+    }
+    return $loc
+}
+
+# The parameters of a kit subckt as a call meets them: the .subckt line's
+# (mult=1), then the subckt's .params (params: name -> {expr file line}).
+proc fastform::subckt_defs {f params} {
     set defs [dict create]
     foreach a [fastform::subckt_line_params $f] {
         lassign $a k e
         dict set defs $k [dict create expr $e file [dict get $f file] line [dict get $f line]]
     }
-    set defs [dict merge $defs [dict get $f params]]
-    set known [dict keys $defs]
-    dict for {k v} $params {
-        if {$k ni $known} {
-            util::fail "$where: [dict get $f name] takes no parameter $k ([join $known {, }])"
-        }
-        dict set loc $k [variation::number $v "$where: $k"]
-    }
-    dict for {k d} $defs {
-        if {[dict exists $params $k]} continue
-        dict set loc $k [variation::value [dict get $sec params] [fastform::uncommented [dict get $d expr]] $loc {} \
-            "[dict get $d file]:[dict get $d line]: $k"]
-    }
-    return $loc
+    return [dict merge $defs $params]
 }
 
 # The name=value pairs of a family's .subckt line, each {name expr}.
@@ -679,12 +704,39 @@ proc fastform::subckt_line_params {f} {
 }
 
 # The family of a section with what the geometry form needs (cached in the
-# section's family_def): device, ports, polarity.
+# section's family_def): device, ports, polarity. A kit subckt that is an
+# alias of a family (fastform::alias_target) gives that family, its M
+# element's nodes named by the alias's ports, with alias_of (the alias in
+# lower case) and alias (fastform::alias_def).
 proc fastform::geometry_family {sec family} {
     variable families
     set key [list [dict get $sec lib] [dict get $sec section] [string tolower $family]]
     if {[info exists families($key)]} {
         return $families($key)
+    }
+    set a [fastform::alias_def $sec $family]
+    if {[dict size $a]} {
+        set f [fastform::geometry_family $sec [dict get $a target]]
+        lassign [dict get $f device] dline dname dnodes dmodel dparams
+        set through {}
+        foreach p $dnodes {
+            set i [lsearch -exact [dict get $f ports] [string tolower $p]]
+            if {$i < 0} {
+                util::fail "[dict get $f file]:$dline: M element node $p is no port of [dict get $f name]"
+            }
+            lappend through [string tolower [lindex [dict get $a nodes] $i]]
+        }
+        dict set f device [list $dline $dname $through $dmodel $dparams]
+        dict set f ports [dict get $a ports]
+        dict set f alias_of [string tolower $family]
+        dict set f alias $a
+        set families($key) $f
+        return $f
+    }
+    set lkey [string tolower $family]
+    if {[dict exists $sec subckts $lkey] && ![llength [dict get $sec subckts $lkey raw_cards]]} {
+        set raw [dict get $sec subckts $lkey]
+        util::fail "[dict get $raw file]:[dict get $raw line]: subckt [dict get $raw name] holds no model card and is no alias of a family (one X element calling a family subckt of section [dict get $sec section] with its own ports and parameters passed through by name)"
     }
     set f [variation::family_def $sec $family]
     dict set f device [fastform::family_device $f]
@@ -697,6 +749,190 @@ proc fastform::geometry_family {sec family} {
     }
     set families($key) $f
     return $f
+}
+
+# --- KIT ALIASES ------------------------------------------------------------------
+
+# Words of a joined element line, split at blanks outside braces, quotes
+# and parentheses, 'a = b' joined to 'a=b'.
+proc fastform::element_words {text} {
+    set text [regsub -all {\s*=\s*} $text =]
+    set out {}
+    set word ""
+    set depth 0
+    set quote ""
+    foreach c [split $text ""] {
+        if {$quote ne ""} {
+            if {$c eq $quote} { set quote "" }
+            append word $c
+            continue
+        }
+        switch -- $c {
+            ' - \" { set quote $c }
+            \{ - ( { incr depth }
+            \} - ) { incr depth -1 }
+        }
+        if {$depth == 0 && [string is space $c]} {
+            if {$word ne ""} {
+                lappend out $word
+                set word ""
+            }
+            continue
+        }
+        append word $c
+    }
+    if {$word ne ""} {
+        lappend out $word
+    }
+    return $out
+}
+
+# The parameters of a subckt of a section as read (variation::section_read),
+# its cards not parsed: fastform::subckt_defs of its .subckt line and
+# .params.
+proc fastform::raw_defs {raw} {
+    set params [dict create]
+    foreach r [dict get $raw raw_params] {
+        lassign $r path offset pieces
+        foreach a [variation::piece_assignments $pieces $path $offset {^\s*\.param}] {
+            lassign $a name value ln
+            dict set params $name [dict create expr $value file $path line $ln]
+        }
+    }
+    return [fastform::subckt_defs $raw $params]
+}
+
+# A kit subckt read as an alias of a family, or {} when it is none. An
+# alias holds no model card and one element, an X element that calls
+# another subckt of the section holding cards (the last word of the
+# joined line that is not name=value), with the alias's ports as its
+# nodes and only the alias's own parameters, each passed through by name
+# (l = {l}) to a parameter of that subckt. Returns name file line ports
+# defs (fastform::raw_defs), element (the X element's name), nodes (as
+# written, in the target's port order), target (lower case), target_name
+# (as written), pass (the names passed).
+proc fastform::alias_def {sec family} {
+    set key [string tolower $family]
+    if {![dict exists $sec subckts $key]} {
+        return {}
+    }
+    set raw [dict get $sec subckts $key]
+    if {[llength [dict get $raw raw_cards]]} {
+        return {}
+    }
+    set elements [lmap s [fastform::family_statements $raw] {
+        expr {[string index [lindex $s 1] 0] eq "." ? [continue] : $s}
+    }]
+    if {[llength $elements] != 1} {
+        return {}
+    }
+    set words [fastform::element_words [lindex $elements 0 1]]
+    if {[string tolower [string index [lindex $words 0] 0]] ne "x"} {
+        return {}
+    }
+
+    # nodes and target, then the parameters
+    set nodes {}
+    set assigned {}
+    foreach w [lrange $words 1 end] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_.]*)=(.*)$} $w -> k v]} {
+            lappend assigned [string tolower $k] $v
+        } else {
+            lappend nodes $w
+        }
+    }
+    if {[llength $nodes] < 2} {
+        return {}
+    }
+    set target_name [lindex $nodes end]
+    set target [string tolower $target_name]
+    set nodes [lrange $nodes 0 end-1]
+    if {$target eq $key || ![dict exists $sec subckts $target] ||
+        ![llength [dict get $sec subckts $target raw_cards]]} {
+        return {}
+    }
+    set traw [dict get $sec subckts $target]
+    set ports [variation::family_ports $raw]
+    set lnodes [lmap n $nodes {string tolower $n}]
+    if {[llength $nodes] != [llength [variation::family_ports $traw]] ||
+        [lsort $lnodes] ne [lsort $ports] || [llength [lsort -unique $lnodes]] != [llength $lnodes]} {
+        return {}
+    }
+    set defs [fastform::raw_defs $raw]
+    set tdefs [fastform::raw_defs $traw]
+    set pass {}
+    foreach {k v} $assigned {
+        if {![regexp {^(?:\{\s*([A-Za-z_][A-Za-z0-9_]*)\s*\}|'\s*([A-Za-z_][A-Za-z0-9_]*)\s*')$} $v -> braced quoted]} {
+            return {}
+        }
+        if {[string tolower "$braced$quoted"] ne $k || ![dict exists $defs $k] ||
+            ![dict exists $tdefs $k] || $k in $pass} {
+            return {}
+        }
+        lappend pass $k
+    }
+    return [dict create name [dict get $raw name] file [dict get $raw file] line [dict get $raw line] \
+        ports $ports defs $defs element [lindex $words 0] nodes $nodes \
+        target $target target_name $target_name pass $pass]
+}
+
+# The family a kit subckt aliases, in lower case; "" when it is no alias.
+proc fastform::alias_target {sec family} {
+    set a [fastform::alias_def $sec $family]
+    return [expr {[dict size $a] ? [dict get $a target] : ""}]
+}
+
+# The alias defined again as a call of its family, for a wrapper subckt:
+# .subckt line with the kit's ports and defaults, the one X element with
+# the family's name before every parameter passed through, .ends.
+# ngspice 45 takes a call's subckt name from before its parameters; the
+# kit's alias writes it after them, so the kit's own text fails even
+# inside a wrapper. At top level ngspice ignores the redefinition and
+# keeps the kit's.
+proc fastform::alias_redefinition {sec family} {
+    set a [fastform::alias_def $sec $family]
+    if {![dict size $a]} {
+        util::fail "subckt $family of section [dict get $sec section] is no alias of a family"
+    }
+    set defs {}
+    dict for {k d} [dict get $a defs] {
+        set e [fastform::uncommented [dict get $d expr]]
+        if {[llength [fastform::element_words $e]] != 1} {
+            set e "\{$e\}"
+        }
+        lappend defs "$k=$e"
+    }
+    set pass [lmap k [dict get $a pass] {string cat $k = \{ $k \}}]
+    return [join [list ".subckt [dict get $a name] [join [dict get $a ports] { }] [join $defs { }]" \
+                      "[dict get $a element] [join [dict get $a nodes] { }] [dict get $a target_name] [join $pass { }]" \
+                      ".ends [dict get $a name]"] \n]\n
+}
+
+# The subckt name of an alias geometry's wrapper.
+proc fastform::alias_wrapper_name {geo} {
+    return "skl_alias_[dict get $geo id]"
+}
+
+# The kit form of a geometry whose family is an alias: a wrapper subckt,
+# its ports the alias's, holding the alias defined again and one call of
+# it with the geometry's parameters.
+# Neither the wrapper's call nor the call inside it carries m, not even
+# m=1: ngspice 45 then passes m to the nested alias, which it gives no m
+# parameter, and the run fails on the count of parameters.
+proc fastform::alias_wrapper {sec geo} {
+    set a [fastform::alias_def $sec [dict get $geo family]]
+    if {![dict size $a]} {
+        util::fail "geometry [dict get $geo key]: [dict get $geo family] is no alias of a family"
+    }
+    set name [fastform::alias_wrapper_name $geo]
+    set ps {}
+    dict for {k v} [dict get $geo params] { lappend ps "$k=$v" }
+    set out [list "* [dict get $geo id]: [dict get $geo key], the kit's alias ([dict get $a file]:[dict get $a line]) defined again inside a wrapper" \
+                  ".subckt $name [join [dict get $a ports] { }]" \
+                  [string trimright [fastform::alias_redefinition $sec [dict get $geo family]] \n] \
+                  "x0 [join [dict get $a ports] { }] [dict get $a name] [join $ps { }]" \
+                  ".ends $name"]
+    return "[join $out \n]\n"
 }
 
 # An expression without ngspice's inline comment (' ; ' to the end: the
@@ -783,7 +1019,14 @@ proc fastform::geometry_form {lib section geo {card ""}} {
         }
         lappend order $i
     }
+    set alias_of ""
+    set alias_source ""
+    if {[dict exists $f alias_of]} {
+        set alias_of [dict get $f alias_of]
+        set alias_source "[dict get $f alias file]:[dict get $f alias line]"
+    }
     set form [dict create id [dict get $geo id] key [dict get $geo key] family $family section $section \
+        card_family [string tolower [dict get $f name]] alias_of $alias_of alias_source $alias_source \
         card [dict get $c name] card_source "[dict get $c file]:[dict get $c line]" \
         type [dict get $c type] values $values iparams $ip node_order $order \
         nports [llength [dict get $f ports]] scale [dict get $sec scale]]
@@ -805,7 +1048,11 @@ proc fastform::geometry_cards {lib section geometries {cards {}}} {
     foreach geo $geometries {
         set card [expr {[dict exists $cards [dict get $geo id]] ? [dict get $cards [dict get $geo id]] : ""}]
         set form [fastform::geometry_form $lib $section $geo $card]
-        lappend out "* [dict get $geo id]: [dict get $geo key]; card [dict get $form card] ([dict get $form card_source])"
+        set through ""
+        if {[dict get $form alias_of] ne ""} {
+            set through ", through the alias [dict get $form alias_of] ([dict get $form alias_source]) of [dict get $form card_family]"
+        }
+        lappend out "* [dict get $geo id]: [dict get $geo key]; card [dict get $form card] ([dict get $form card_source])$through"
         lappend out ".model [fastform::geometry_model $section $geo] [dict get $form type]"
         set ps {}
         foreach {p v} [dict get $form values] { lappend ps "$p=$v" }
@@ -898,6 +1145,93 @@ proc fastform::rewrite_netlist {lib section netlist {top ""}} {
     return [list "[join $out \n]\n" $geos]
 }
 
+# --- KIT FORM OF A NETLIST ----------------------------------------------------------
+
+# A netlist in the kit's own form, for decks that load the kit library:
+# every subckt that calls a kit alias (fastform::alias_target) holds the
+# alias defined again (fastform::alias_redefinition) ahead of its first
+# element line, so the call resolves inside that subckt. m=1 is dropped
+# from every alias call and any other m is refused, because ngspice 45
+# passes m to the nested alias as one parameter more than it declares and
+# fails the run. Every other line as written (comments dropped,
+# continuations joined). netlist: SPICE text or a path. Returns the text;
+# callers write it into build/.
+proc fastform::kit_form_netlist {lib section netlist} {
+    if {[file exists $netlist]} {
+        set where [file normalize $netlist]
+        set text [util::read_file $netlist]
+    } else {
+        set where "netlist text"
+        set text $netlist
+    }
+    set nl [netlist::parse $text $where]
+    set sec [variation::section_read $lib $section]
+
+    # alias calls by line, and the aliases of every subckt in order of use
+    set targets [dict create]
+    set calls [dict create]
+    set uses [dict create]
+    dict for {key sub} [dict get $nl subckts] {
+        foreach inst [dict get $sub instances] {
+            if {![fastform::is_device_call $nl $inst]} continue
+            set model [string tolower [dict get $inst model]]
+            if {![dict exists $targets $model]} {
+                dict set targets $model [fastform::alias_target $sec $model]
+            }
+            if {[dict get $targets $model] eq ""} continue
+            set n [dict get $inst line]
+            if {[dict exists $inst params m]} {
+                set m [dict get $inst params m]
+                if {[variation::number $m "$where:$n: m"] != 1.0} {
+                    util::fail "$where:$n: [dict get $inst name] calls the kit alias [dict get $inst model] with m=$m; ngspice takes no m on a call of an alias defined inside a subckt, and only m=1 is dropped"
+                }
+            }
+            dict set calls $n $inst
+            if {![dict exists $uses $key] || $model ni [dict get $uses $key]} {
+                dict lappend uses $key $model
+            }
+        }
+    }
+    foreach inst [dict get $nl top] {
+        if {[dict get $inst kind] ne "x" || [dict exists $nl subckts [string tolower [dict get $inst model]]]} continue
+        if {[fastform::alias_target $sec [dict get $inst model]] ne ""} {
+            util::fail "$where:[dict get $inst line]: [dict get $inst name] calls the kit alias [dict get $inst model] outside any subckt, where ngspice keeps the kit's definition, which it cannot expand"
+        }
+    }
+
+    # one definition an alias
+    set defs [dict create]
+    foreach model [lsort -unique [concat {*}[dict values $uses]]] {
+        set a [fastform::alias_def $sec $model]
+        dict set defs $model [concat \
+            [list "* [dict get $a name], the kit's alias ([util::relative_to_pdk [dict get $a file]]:[dict get $a line]), defined again for this subckt"] \
+            [split [string trimright [fastform::alias_redefinition $sec $model] \n] \n]]
+    }
+
+    set out [list "* $where: kit aliases defined again inside the subckts that call them (lib/skleakmap/fastform.tcl)," \
+                  "* section $section of the kit library the deck loads"]
+    set pending {}
+    foreach item [netlist::logical_lines $text $where] {
+        lassign $item n line
+        set w [netlist::words $line]
+        set head [string tolower [lindex $w 0]]
+        if {$head eq ".subckt"} {
+            set key [string tolower [lindex $w 1]]
+            set pending [expr {[dict exists $uses $key] ? [dict get $uses $key] : {}}]
+        } elseif {[string index $head 0] ne "." && [llength $pending]} {
+            foreach model $pending {
+                lappend out {*}[dict get $defs $model]
+            }
+            set pending {}
+        }
+        if {[dict exists $calls $n]} {
+            set line [join [lmap x $w {expr {[string match -nocase m=* $x] ? [continue] : $x}}] { }]
+        }
+        lappend out $line
+    }
+    return "[join $out \n]\n"
+}
+
 # --- the equality of the geometry form against the kit subckt --------------------
 
 # The devices of an equality deck: every geometry at every m it is written
@@ -920,7 +1254,8 @@ proc fastform::equality_devices {lib section geos vdd sub_v} {
 }
 
 # Lines of one device of an equality deck in one form (kit: the call as
-# the netlist writes it; fast: the geometry's M element), with its own
+# the netlist writes it, or the call of its wrapper for an alias geometry
+# (fastform::alias_wrapper); fast: the geometry's M element), with its own
 # drain, gate, source and body sources (source and body at 0 V for an
 # nfet, at VDD for a pfet). Returns {lines names}: the drain and source
 # currents printed.
@@ -934,7 +1269,12 @@ proc fastform::equality_lines {section dev form vdd {gform {}}} {
                    "vs_$k s_$k 0 dc [format %.12g $vs]" "vb_$k b_$k 0 dc [format %.12g $vs]"]
     set nodes [list d_$k g_$k s_$k b_$k]
     set m [format %g [dict get $dev m]]
-    if {$form eq "kit"} {
+    if {$form eq "kit" && [dict exists $gform alias_of] && [dict get $gform alias_of] ne ""} {
+        if {[dict get $dev m] != 1} {
+            util::fail "geometry [dict get $g key] at m=$m: the wrapper of an alias takes no multiplier (fastform::alias_wrapper)"
+        }
+        lappend lines "x$k [join $nodes { }] [fastform::alias_wrapper_name $g]"
+    } elseif {$form eq "kit"} {
         set ps {}
         dict for {p v} [dict get $g params] { lappend ps "$p=$v" }
         lappend lines "x$k [join $nodes { }] [dict get $g family] [join $ps { }] m=$m"
@@ -946,8 +1286,9 @@ proc fastform::equality_lines {section dev form vdd {gform {}}} {
 }
 
 # An equality deck: every device of fastform::equality_devices as the kit's
-# call and in the fast form side by side, in one op. setup: vdd_v temp_c
-# gmin title run. cards: geometry id -> card name (a wrong bin). Returns
+# call and in the fast form side by side, in one op; an alias geometry's
+# kit form calls its wrapper, one a geometry. setup: vdd_v temp_c gmin
+# title run. cards: geometry id -> card name (a wrong bin). Returns
 # {text names}.
 proc fastform::equality_deck {lib section geos setup {cards {}}} {
     set vdd [dict get $setup vdd_v]
@@ -955,6 +1296,15 @@ proc fastform::equality_deck {lib section geos setup {cards {}}} {
     set lines {}
     set lets {}
     set names {}
+
+    # wrappers of the alias geometries
+    set sec [fastform::fixed_section $lib $section]
+    foreach g $geos {
+        if {[dict exists [fastform::geometry_family $sec [dict get $g family]] alias_of]} {
+            lappend lines [string trimright [fastform::alias_wrapper $sec $g] \n]
+        }
+    }
+
     foreach dev $devs {
         set g [dict get $dev geo]
         set card [expr {[dict exists $cards [dict get $g id]] ? [dict get $cards [dict get $g id]] : ""}]

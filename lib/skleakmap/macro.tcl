@@ -1,53 +1,231 @@
-# macro.tcl - the direct run of an SRAM macro in one mode (architecture
-# section 4, "states" and "macro"; design-review findings 2 and 3): the
-# macro as the kit ships it, hierarchy unchanged, its device calls in the
-# fast exact form (fastform::rewrite_netlist), every supply and mode pin by
-# a source, every flop's registered value by nodesets on both its latches,
-# the stored data by bitcell nodesets, one op. After the op the control
-# logic's chip-select and write-enable nets, every flop's slave node and a
-# sample of stored nodes are read back against the mode and the data; a
-# node off its rail by more than rail_frac of VDD fails the run. Leakage is
-# the power out of every supply source (V x I), with each supply's share.
-#
-# The smallest-macro rule (kit::smallest_macro) picks
-# sram_1rw1r_32_256_8_sky130, whose bitcell calls
-# sky130_fd_pr__special_pfet_pass, which ngspice 45 refuses as the kit ships
-# it; the standby run takes sky130_sram_1kbyte_1rw1r_8x1024_8 instead.
+# Direct runs of a whole SRAM macro by hold and release. The macro is the
+# kit's netlist, hierarchy unchanged, its device calls in the fast exact
+# form, its ground net renamed so that a source can measure it. In one
+# transient deck per mode and data pattern every storage node (bitcells,
+# flop latches) is tied by a switch to a hold source at its intended level
+# and every net that no device drives in the mode is tied to its
+# precharged level; the switches open early and the supply currents are
+# read once the macro has settled on its own.
 
 namespace eval macro {
-    # A read-back node may sit at most this fraction of VDD off its rail.
-    variable rail_frac 0.1
-    # The macro's flop and its latch nodes (the kit's
-    # sky130_fd_bd_sram__openram_dff, read from its netlist): with CLK low
-    # the master (a_11_624# = !D, a_n8_115# = D) is transparent and the
-    # slave (ON = !Q, Q) holds the registered value. Each node with the
-    # level it takes for a registered 1 (1: VDD, 0: ground); Q is the
-    # flop's port, resolved to the net it drives.
-    variable flop_kind sky130_fd_bd_sram__openram_dff
-    variable flop_latches {master {a_n8_115# 1 a_11_624# 0} slave {q 1 on 0}}
-    # The node of the slave latch read back after the op (internal, so its
-    # hierarchical name holds no bus brackets, which ngspice vectors cannot
-    # name).
-    variable flop_readback on
-    # The bitcell and its stored nodes: Q at VDD for a stored 1.
-    variable bitcell_kind sky130_fd_bd_sram__openram_dp_cell
-    variable bitcell_nodes {q q_bar}
-    # Control-logic subckts and the nets read back in each: net -> {port
-    # invert}, the net's level being the port's mode level (inverted when
-    # invert is 1). control_logic_rw registers csb and web in dff_buf_array,
-    # whose outputs are cs_bar/cs and we_bar/we; control_logic_r registers
-    # csb only.
-    variable controls {
-        control_logic_rw {cs {csb 1} cs_bar {csb 0} we {web 1} we_bar {web 0}}
-        control_logic_r {cs {csb 1} cs_bar {csb 0}}
-    }
     # The name of the macro's instance in a deck.
     variable top_inst xmacro
-    # The checkout's build folder (generated netlists and runs).
+    # The ground net takes this name in the generated netlist: ngspice
+    # reads a net named gnd as node 0, so no source could measure it.
+    variable ground_net skl_gnd
+    # A read-back node may sit at most this fraction of VDD off its rail.
+    variable rail_frac 0.1
+    # Hold switches and their release.
+    variable switch_model {vt=0.9 vh=0 ron=10 roff=1e15}
+    variable release_s 1e-9
+    variable release_edge_s 1e-11
+    variable step_s 1e-10
+    variable stop_s 60e-9
+    # The supply currents at these times must agree within settle_rel.
+    variable settle_s {40e-9 60e-9}
+    variable settle_rel 1e-3
+    # Bitcells read back: every n/count-th and the last (two nodes each).
+    variable sample_cells 128
+    variable options {klu noinit noopiter}
+    # The macro's own gmin study: tenfold steps, the largest gmin whose
+    # tenfold decrease moves the standby total by under settle_pct.
+    variable gmin_steps {1e-12 1e-13 1e-14 1e-15 1e-16 1e-17}
+    variable gmin_settle_pct 0.5
+    # Drift of the quasi-static standby level, and the long-time level that
+    # floating nets reach by their own leakage.
+    variable drift_stop_s 100e-6
+    variable long_stop_s 10.0
+    variable long_times_s {5.0 10.0}
+    variable long_settle_rel 1e-3
+    variable long_unique_pct 0.5
+    # Nets of the control logic read back in every run, by local name.
+    variable control_nets {cs cs_bar we we_bar}
+    # One ngspice run of the whole macro, for the pool's worker count.
+    variable run_mb 800
     variable build [file normalize [file join [file dirname [info script]] .. .. build]]
 }
 
-# --- the hierarchy ----------------------------------------------------------------
+# THE MACRO AND ITS NAMES
+
+# The pins of a macro from its shipped Liberty cell: power and ground
+# (pg_pin by pg_type), inputs and outputs (pin and bus groups, each bus
+# with its bus_type), clocks (clock : true), the mode pins (the pins its
+# `when` strings name) and the word width. ports: the netlist's ports,
+# which the pins are matched against (a bus din0 holds din0[0] ...).
+# Returns a dict: power ground (lower-case pin names), inputs outputs
+# (port -> bus or pin name), bus_type (bus -> its type), clocks, mode_pins,
+# word_width, liberty.
+proc macro::pins {liberty cell ports} {
+    set c [liberty::read_cell $liberty $cell]
+    set power {}
+    set ground {}
+    foreach g [liberty::groups $c pg_pin] {
+        set name [string tolower [lindex [dict get $g args] 0]]
+        switch -- [liberty::attr $g pg_type ""] {
+            primary_power { lappend power $name }
+            primary_ground { lappend ground $name }
+        }
+    }
+    if {[llength $power] != 1 || [llength $ground] != 1} {
+        util::fail "$liberty: cell $cell has [llength $power] primary_power and [llength $ground] primary_ground pg_pins, not one each"
+    }
+    set dirs [dict create]
+    set types [dict create]
+    set clocks {}
+    foreach kind {pin bus} {
+        foreach g [liberty::groups $c $kind] {
+            set name [string tolower [lindex [dict get $g args] 0]]
+            dict set dirs $name [liberty::attr $g direction]
+            if {$kind eq "bus"} {
+                dict set types $name [string tolower [liberty::attr $g bus_type]]
+            }
+            if {[string tolower [liberty::attr $g clock false]] eq "true"} {
+                lappend clocks $name
+            }
+        }
+    }
+    set inputs [dict create]
+    set outputs [dict create]
+    foreach p $ports {
+        set port [string tolower $p]
+        if {$port in [concat $power $ground]} continue
+        set base [regsub {\[\d+\]$} $port {}]
+        if {![dict exists $dirs $base]} {
+            util::fail "$liberty: cell $cell has no pin or bus for the netlist's port $p"
+        }
+        switch -- [dict get $dirs $base] {
+            input { dict set inputs $port $base }
+            output { dict set outputs $port $base }
+            default { util::fail "$liberty: pin $base of $cell is [dict get $dirs $base]; a direct run drives inputs and leaves outputs" }
+        }
+    }
+    set mem [liberty::groups $c memory]
+    if {[llength $mem] != 1} {
+        util::fail "$liberty: cell $cell has [llength $mem] memory groups, not one"
+    }
+    set width [util::real [liberty::attr [lindex $mem 0] word_width] "$liberty: word_width"]
+    set modes [kit::macro_modes $liberty $cell]
+    return [dict create liberty $liberty power [lindex $power 0] ground [lindex $ground 0] \
+        inputs $inputs outputs $outputs bus_type $types clocks $clocks \
+        mode_pins [dict get $modes pins] word_width [expr {int($width)}]]
+}
+
+# SPICE text with one net renamed in every subckt and at top level. Net
+# names are the node words of elements and the ports of .subckt lines;
+# parameter words (name=value) and subckt or model names never match a
+# net's name here, because the new name is refused if any word has it.
+proc macro::rename_net {text from to where} {
+    set from [string tolower $from]
+    set to [string tolower $to]
+    set out {}
+    foreach item [netlist::logical_lines $text $where] {
+        set words [netlist::words [lindex $item 1]]
+        foreach w $words {
+            if {[string tolower $w] eq $to} {
+                util::fail "$where:[lindex $item 0]: the netlist already names '$w'; $from cannot be renamed to it"
+            }
+        }
+        lappend out [join [lmap w $words {expr {[string tolower $w] eq $from ? $to : $w}}] " "]
+    }
+    return "[join $out \n]\n"
+}
+
+# The polarity (n or p) of every device model the netlist calls, from the
+# type of the kit card each geometry selects.
+proc macro::polarity {lib section geometries} {
+    set sec [fastform::fixed_section $lib $section]
+    set out [dict create]
+    foreach g $geometries {
+        set f [fastform::geometry_family $sec [dict get $g family]]
+        dict set out [dict get $g family] [expr {[dict get $f polarity] > 0 ? "n" : "p"}]
+    }
+    return $out
+}
+
+# Everything a macro's runs share, built once: the kit's netlist with its
+# ground renamed, parsed and flattened to switch level, the pins from the
+# shipped Liberty, the leaf kinds and their storage nodes, and two
+# generated netlists written to dir: the fast form the runs include and the
+# kit form (the kit's device calls, its aliases defined again inside the
+# subckts that call them; fastform::kit_form_netlist). block: for a run of one block of the macro alone, a
+# dict of top (the block's subckt) and pins (as macro::pins gives them, the
+# block's ports named). Returns a dict (the macro's context).
+proc macro::context {kit corner name dir {block {}}} {
+    variable ground_net
+    variable top_inst
+    set c [kit::corner $corner]
+    set base [file join [dict get $kit path] libs.ref sky130_sram_macros]
+    set spice [file join $base spice $name.spice]
+    if {![file exists $spice]} {
+        util::fail "kit [dict get $kit name] has no SPICE netlist of $name ($spice)"
+    }
+    if {[dict size $block]} {
+        set liberty ""
+        set pins [dict get $block pins]
+        set top [string tolower [dict get $block top]]
+    } else {
+        set liberty [kit::sram_liberty [file join $base lib] $name $corner]
+        if {$liberty eq ""} {
+            util::fail "kit [dict get $kit name] ships no Liberty of $name at $corner"
+        }
+        set shipped [netlist::load $spice]
+        set ports [dict get [netlist::subckt $shipped $name] ports]
+        set pins [macro::pins $liberty $name $ports]
+        set top [string tolower $name]
+    }
+    set text [macro::rename_net [util::read_file $spice] [dict get $pins ground] $ground_net $spice]
+    if {[dict size $block]} {
+        set text [macro::block_text $text $spice $top]
+    }
+    set nl [netlist::parse $text $spice]
+    set lib [dict get $kit model_lib]
+    set section [dict get $c process]
+    lassign [fastform::rewrite_netlist $lib $section $text $top] fast geos
+    file mkdir $dir
+    set netlist [file join [file normalize $dir] [deck::id $top]_fast.sp]
+    util::write_file $netlist $fast
+    set cards [fastform::geometry_cards $lib $section $geos]
+    set kit_netlist [file join [file normalize $dir] [deck::id $top]_kit.sp]
+    util::write_file $kit_netlist [fastform::kit_form_netlist $lib $section $text]
+    set polarity [macro::polarity $lib $section $geos]
+    set census [netlist::leaf_census $nl $top 1]
+    set leafs [lmap k [dict keys $census] {expr {[dict get $census $k type] eq "subckt" ? [string tolower $k] : [continue]}}]
+    set flat [levels::flatten $nl $top $polarity $top_inst $leafs]
+    set ctx [dict create name $name top $top kit [dict get $kit name] corner $corner \
+        vdd_v [dict get $c vdd_v] temp_c [dict get $c temp_c] spice $spice liberty $liberty \
+        pins $pins ports [lmap p [dict get [netlist::subckt $nl $top] ports] {string tolower $p}] \
+        nl $nl netlist $netlist netlist_sha [macro::sha256_file $netlist] kit_netlist $kit_netlist cards $cards \
+        scale [dict get [fastform::fixed_section $lib $section] scale] \
+        polarity $polarity census $census flat $flat geometries [llength $geos]]
+    dict set ctx kinds [macro::kinds $ctx]
+    dict set ctx words_per_row [macro::words_per_row $ctx]
+    return $ctx
+}
+
+# The SPICE text of the subckts reached from top, each as written
+# (comments dropped, continuations joined): a block of a macro as a
+# netlist of its own.
+proc macro::block_text {text where top} {
+    set nl [netlist::parse $text $where]
+    set keep [macro::reached $nl $top]
+    set out [list "* $where: subckts reached from $top"]
+    set on 0
+    foreach item [netlist::logical_lines $text $where] {
+        set line [lindex $item 1]
+        set w [netlist::words $line]
+        set head [string tolower [lindex $w 0]]
+        if {$head eq ".subckt"} {
+            set on [expr {[string tolower [lindex $w 1]] in $keep}]
+        }
+        if {$on} {
+            lappend out $line
+        }
+        if {$head eq ".ends"} {
+            set on 0
+        }
+    }
+    return "[join $out \n]\n"
+}
 
 # Subckts reached from top (lower-case names, top included).
 proc macro::reached {nl top} {
@@ -68,207 +246,505 @@ proc macro::reached {nl top} {
     return [dict keys $seen]
 }
 
-# The SPICE text of the subckts reached from top, each as written
-# (comments dropped, continuations joined): a block of a macro as a
-# netlist of its own.
-proc macro::block_text {text where top} {
-    set nl [netlist::parse $text $where]
-    set keep [macro::reached $nl $top]
-    set out [list "* $where: subckts reached from $top (lib/skleakmap/macro.tcl)"]
-    set on 0
-    foreach item [netlist::logical_lines $text $where] {
-        set line [lindex $item 1]
-        set w [netlist::words $line]
-        set head [string tolower [lindex $w 0]]
-        if {$head eq ".subckt"} {
-            set on [expr {[string tolower [lindex $w 1]] in $keep}]
-        }
-        if {$on} {
-            lappend out $line
-        }
-        if {$head eq ".ends"} {
-            set on 0
-        }
-    }
-    return "[join $out \n]\n"
+proc macro::sha256_file {path} {
+    return [lindex [exec sha256sum $path] 0]
 }
 
-# Does a subckt hold (at any depth) an instance of one of the subckts in
-# kinds (lower case)? Memoised in memoVar.
-proc macro::holds {nl name kinds memoVar} {
-    upvar 1 $memoVar memo
-    set key [string tolower $name]
-    if {[dict exists $memo $key]} {
-        return [dict get $memo $key]
+# The net index of a pin or net name of the flat netlist.
+proc macro::net {ctx name} {
+    set name [string tolower $name]
+    if {![dict exists $ctx flat index $name]} {
+        util::fail "[dict get $ctx name]: no net $name"
     }
-    dict set memo $key 0
-    set r 0
-    foreach inst [dict get [netlist::subckt $nl $name] instances] {
-        set m [string tolower [dict get $inst model]]
-        if {[dict get $inst kind] ne "x" || ![dict exists $nl subckts $m]} continue
-        if {$m in $kinds || [macro::holds $nl $m $kinds memo]} {
-            set r 1
-            break
-        }
-    }
-    dict set memo $key $r
-    return $r
+    return [dict get $ctx flat index $name]
 }
 
-# Every instance of a subckt kind under top, in netlist order: dicts with
-# path (instance names, lower case, from below top), kind, and nets (port,
-# lower case -> the node's name in a deck whose top instance is top_inst
-# and whose nodes are top's ports). A top of one of the kinds is its own
-# one instance (path {}).
-proc macro::instances_of {nl top kinds} {
-    variable top_inst
-    set kinds [lmap k $kinds {string tolower $k}]
-    set ports [dict create]
-    foreach p [dict get [netlist::subckt $nl $top] ports] {
-        dict set ports [string tolower $p] [string tolower $p]
+# KINDS AND STORAGE NODES
+
+# The roles of the leaf kinds, from the census and the kinds' own latches:
+#   bitcell   the most numerous kind with one latch
+#   flop      kinds with two latches (master and slave)
+#   variants  kinds named as the bitcell with a suffix (_replica, _dummy):
+#             kind -> suffix
+# and per kind with a latch: its latches, supply ports and, for the
+# bitcell, the data node (the storage node that its first port reaches
+# through one device), for a flop its clock and data ports. A kind with one
+# latch that is not the bitcell has no intended level and fails. A block
+# run of the periphery alone has no bitcell (bitcell "").
+proc macro::kinds {ctx} {
+    set nl [dict get $ctx nl]
+    set census [dict get $ctx census]
+    set flat [dict get $ctx flat]
+    set rails [macro::rails $ctx]
+    set latched [dict create]
+    foreach kind [dict keys [dict get $flat leaves]] {
+        lassign [lindex [dict get $flat leaves $kind] 0] path nets
+        set supplies [dict create]
+        dict for {port id} $nets {
+            if {$port ni [lmap p [dict get [netlist::subckt $nl $kind] ports] {string tolower $p}]} continue
+            if {[dict exists $rails $id]} {
+                dict set supplies $port [dict get $rails $id]
+            }
+        }
+        set l [levels::latches $nl $kind [dict get $ctx polarity] $supplies]
+        if {[llength [dict get $l latches]]} {
+            dict set latched $kind [dict merge $l [dict create supplies $supplies \
+                count [dict get $census [dict get $nl subckts $kind name] count]]]
+        }
     }
-    # a block run of the kind itself: its top instance is the one instance
-    if {[string tolower $top] in $kinds} {
-        return [list [dict create path {} kind [string tolower $top] nets $ports]]
+    set ones {}
+    set flops {}
+    dict for {kind l} $latched {
+        switch -- [llength [dict get $l latches]] {
+            1 { lappend ones [list $kind [dict get $l count]] }
+            2 { lappend flops $kind }
+            default { util::fail "[dict get $ctx name]: kind $kind holds [llength [dict get $l latches]] latches; neither a bitcell nor a flop" }
+        }
     }
-    set memo [dict create]
-    set out {}
-    macro::instances_walk $nl $top {} $ports $kinds memo out 0
+    set ones [lsort -integer -decreasing -index 1 $ones]
+    if {[llength $ones] > 1} {
+        util::fail "[dict get $ctx name]: kinds [join [lmap o $ones {lindex $o 0}] {, }] each hold one latch; only the bitcell's stored level is known"
+    }
+    if {![llength $flops]} {
+        util::fail "[dict get $ctx name]: no leaf kind holds two latches; no flop found"
+    }
+    set bitcell [lindex $ones 0 0]
+    set variants [dict create]
+    foreach kind [dict keys [dict get $flat leaves]] {
+        if {$bitcell ne "" && [string match "${bitcell}_*" $kind]} {
+            dict set variants $kind [string range $kind [string length $bitcell]+1 end]
+        }
+    }
+    set out [dict create bitcell $bitcell flop $flops variants $variants latched $latched]
+    if {$bitcell ne ""} {
+        dict set out latched $bitcell data [macro::data_node $ctx $bitcell [lindex [dict get $latched $bitcell latches] 0]]
+    }
+    foreach kind $flops {
+        dict set out latched $kind ports [macro::flop_ports $ctx $kind [dict get $latched $kind]]
+    }
     return $out
 }
 
-proc macro::instances_walk {nl name path map kinds memoVar outVar depth} {
-    upvar 1 $memoVar memo $outVar out
-    variable top_inst
-    if {$depth > 64} {
-        util::fail "[dict get $nl file]: hierarchy under $name is deeper than 64 (a loop?)"
+# The rails of the flat netlist: net index -> level.
+proc macro::rails {ctx} {
+    variable ground_net
+    set pins [dict get $ctx pins]
+    return [dict create [macro::net $ctx [dict get $pins power]] 1 [macro::net $ctx $ground_net] 0 [macro::net $ctx 0] 0]
+}
+
+# The bitcell's data node: of its two storage nodes, the one that shares a
+# device channel with the cell's first port (bl0). Its level is the stored bit.
+proc macro::data_node {ctx kind nodes} {
+    set nl [dict get $ctx nl]
+    set first [string tolower [lindex [dict get [netlist::subckt $nl $kind] ports] 0]]
+    set found {}
+    foreach inst [dict get [netlist::subckt $nl $kind] instances] {
+        set n [lmap x [dict get $inst nodes] {string tolower $x}]
+        lassign $n d g s
+        foreach {x y} [list $d $s $s $d] {
+            if {$x eq $first && $y in $nodes} { lappend found $y }
+        }
     }
-    set prefix [join [concat $top_inst $path] .]
-    foreach inst [dict get [netlist::subckt $nl $name] instances] {
-        set m [string tolower [dict get $inst model]]
-        if {[dict get $inst kind] ne "x" || ![dict exists $nl subckts $m]} continue
-        set is [expr {$m in $kinds}]
-        if {!$is && ![macro::holds $nl $m $kinds memo]} continue
-        set sub [netlist::subckt $nl $m]
-        set nodes [dict get $inst nodes]
-        if {[llength $nodes] != [llength [dict get $sub ports]]} {
-            util::fail "[dict get $nl file]:[dict get $inst line]: [dict get $inst name] gives [llength $nodes] nodes to $m of [llength [dict get $sub ports]] ports"
+    set found [lsort -unique $found]
+    if {[llength $found] != 1} {
+        util::fail "[dict get $ctx name]: $kind: [llength $found] storage nodes share a device with its first port $first, not one"
+    }
+    return [lindex $found 0]
+}
+
+# A flop's clock and data ports: the clock gates devices of both latches,
+# the data port of one only and is no storage node.
+proc macro::flop_ports {ctx kind latched} {
+    set ports [lmap p [dict get [netlist::subckt [dict get $ctx nl] $kind] ports] {string tolower $p}]
+    set storage [concat {*}[dict get $latched latches]]
+    set clock {}
+    set data {}
+    foreach p $ports {
+        if {[dict exists $latched supplies $p] || $p in $storage || ![dict exists $latched gates $p]} continue
+        switch -- [llength [dict get $latched gates $p]] {
+            2 { lappend clock $p }
+            1 { lappend data $p }
         }
-        set nets [dict create]
-        foreach p [dict get $sub ports] n $nodes {
-            set n [string tolower $n]
-            if {[dict exists $map $n]} {
-                set deckn [dict get $map $n]
-            } elseif {$n eq "0"} {
-                set deckn 0
-            } else {
-                set deckn "$prefix.$n"
+    }
+    if {[llength $clock] != 1 || [llength $data] != 1} {
+        util::fail "[dict get $ctx name]: flop $kind: clock ports {$clock}, data ports {$data}; one of each is needed"
+    }
+    return [dict create clock [lindex $clock 0] data [lindex $data 0]]
+}
+
+# The levels of a flop's storage nodes once its data level has been clocked
+# in and the clock stands at its static level: the flop alone at switch
+# level, the clock taken through both edges (1-c, c, 1-c, c), each latch
+# holding its last level while it is opaque. Returns node -> level.
+proc macro::flop_levels {ctx kind data_level clock_level} {
+    set nl [dict get $ctx nl]
+    set l [dict get $ctx kinds latched $kind]
+    set flat [levels::flatten $nl $kind [dict get $ctx polarity] x]
+    set idx [dict get $flat index]
+    set base [dict create]
+    dict for {p v} [dict get $l supplies] {
+        dict set base [dict get $idx $p] $v
+    }
+    dict set base [dict get $idx [dict get $l ports data]] $data_level
+    set nodes [concat {*}[dict get $l latches]]
+    set held [dict create]
+    set c $clock_level
+    foreach phase [list [expr {!$c}] $c [expr {!$c}] $c] {
+        set src [dict merge $base [dict create [dict get $idx [dict get $l ports clock]] $phase]]
+        set r [levels::evaluate $flat $src]
+        set hold $src
+        foreach n $nodes {
+            set v [lindex [dict get $r values] [macro::leaf_net $idx $n]]
+            if {$v == 2 && [dict exists $held $n]} {
+                dict set hold [macro::leaf_net $idx $n] [dict get $held $n]
             }
-            dict set nets [string tolower $p] $deckn
         }
-        set ipath [concat $path [list [string tolower [dict get $inst name]]]]
-        if {$is} {
-            lappend out [dict create path $ipath kind $m nets $nets]
+        set r [levels::evaluate $flat $hold]
+        set next [dict create]
+        foreach n $nodes {
+            set v [lindex [dict get $r values] [macro::leaf_net $idx $n]]
+            if {$v != 2} { dict set next $n $v }
+        }
+        set held $next
+    }
+    foreach n $nodes {
+        if {![dict exists $held $n]} {
+            util::fail "[dict get $ctx name]: flop $kind with data $data_level and clock $clock_level leaves $n undecided"
+        }
+    }
+    return $held
+}
+
+# The net index of a storage node in a flop flattened alone: ports keep
+# their names, inner nets carry the prefix x.
+proc macro::leaf_net {index node} {
+    if {[dict exists $index $node]} {
+        return [dict get $index $node]
+    }
+    return [dict get $index x.$node]
+}
+
+# THE MODE
+
+# The modes of a full set: every combination of the mode pins, both clock
+# levels of every clock, and each data pattern. Each a dict: pins (mode
+# pin -> 0|1), clocks (clock pin -> 0|1), pattern.
+proc macro::modes {ctx {patterns {zero alternating}}} {
+    set pins [dict get $ctx pins]
+    set names [concat [dict get $pins mode_pins] [dict get $pins clocks]]
+    set out {}
+    set n [llength $names]
+    foreach pattern $patterns {
+        for {set clocks 0} {$clocks < (1 << [llength [dict get $pins clocks]])} {incr clocks} {
+            for {set m 0} {$m < (1 << [llength [dict get $pins mode_pins]])} {incr m} {
+                set mode [dict create pins [dict create] clocks [dict create] pattern $pattern]
+                set k [llength [dict get $pins mode_pins]]
+                foreach p [dict get $pins mode_pins] {
+                    dict set mode pins $p [expr {($m >> [incr k -1]) & 1}]
+                }
+                set k [llength [dict get $pins clocks]]
+                foreach p [dict get $pins clocks] {
+                    dict set mode clocks $p [expr {($clocks >> [incr k -1]) & 1}]
+                }
+                lappend out $mode
+            }
+        }
+    }
+    return $out
+}
+
+# A mode as a short text: "csb0=1 web0=1 csb1=1, clk0=0 clk1=0, zero".
+proc macro::mode_text {mode} {
+    set p [join [lmap {k v} [dict get $mode pins] {string cat $k = $v}] " "]
+    set c [join [lmap {k v} [dict get $mode clocks] {string cat $k = $v}] " "]
+    return "$p, $c, [dict get $mode pattern]"
+}
+
+# The row and column of a bitcell instance, from its name (Xbit_r<row>_c<col>).
+proc macro::cell_place {path} {
+    if {![regexp {_r(\d+)_c(\d+)$} [lindex $path end] -> r c]} {
+        util::fail "bitcell [join $path .]: its name gives no row and column"
+    }
+    return [list [scan $r %d] [scan $c %d]]
+}
+
+# A data pattern's bit at a column: zero, or alternating by data bit (the
+# columns of data bit b are b*words_per_row to b*words_per_row+words_per_row-1,
+# the column-mux order; a write in the planned mode would fight a cell if
+# they were not, which the plan refuses as a conflict).
+proc macro::pattern_bit {pattern column words_per_row} {
+    switch -- $pattern {
+        zero { return 0 }
+        alternating { return [expr {($column / $words_per_row) % 2}] }
+        default { util::fail "data pattern '$pattern' is neither zero nor alternating" }
+    }
+}
+
+# The level of every input pin in a mode: the power pin at 1, mode pins and
+# clocks as the mode gives them, every address bus at 0 (word 0), the data
+# bus at the pattern's bits of that word, every write mask at 1 (a write
+# covers the whole word and, with the word's own data, changes nothing).
+# A mode may name a port's level itself (levels: port -> 0|1).
+proc macro::pin_levels {ctx mode} {
+    set pins [dict get $ctx pins]
+    set out [dict create [dict get $pins power] 1]
+    dict for {port base} [dict get $pins inputs] {
+        if {[dict exists $mode levels $port]} {
+            dict set out $port [dict get $mode levels $port]
+        } elseif {[dict exists $mode pins $base]} {
+            dict set out $port [dict get $mode pins $base]
+        } elseif {[dict exists $mode clocks $base]} {
+            dict set out $port [dict get $mode clocks $base]
+        } elseif {[dict exists $pins bus_type $base]} {
+            switch -- [dict get $pins bus_type $base] {
+                addr { dict set out $port 0 }
+                wmask { dict set out $port 1 }
+                data {
+                    if {![regexp {\[(\d+)\]$} $port -> bit]} {
+                        util::fail "data bus port $port has no bit index"
+                    }
+                    set wpr [dict get $ctx words_per_row]
+                    dict set out $port [macro::pattern_bit [dict get $mode pattern] [expr {$bit * $wpr}] $wpr]
+                }
+                default { util::fail "[dict get $ctx name]: bus $base of type [dict get $pins bus_type $base] has no level in a mode" }
+            }
         } else {
-            macro::instances_walk $nl $m $ipath $nets $kinds memo out [expr {$depth + 1}]
-        }
-    }
-}
-
-# The name in a deck of an internal node of an instance.
-proc macro::node {path node} {
-    variable top_inst
-    return [string tolower [join [concat $top_inst $path [list $node]] .]]
-}
-
-# --- the mode -----------------------------------------------------------------------
-
-# The logic level (0 or 1) of a deck node in a mode: the node must be a
-# mode pin (pins: lower-case pin -> V) at ground or at VDD.
-proc macro::pin_level {pins node vdd what} {
-    if {![dict exists $pins $node]} {
-        util::fail "$what: net $node is no mode pin; its level in the mode is unknown"
-    }
-    set v [dict get $pins $node]
-    if {$v == 0.0} { return 0 }
-    if {$v == $vdd} { return 1 }
-    util::fail "$what: pin $node at $v V is neither ground nor VDD ($vdd V)"
-}
-
-# The flops under top with their registered values: each a dict path,
-# nets, reg (0|1). A flop's registered value is the mode level of the pin
-# its D reaches (with the clocks low the master follows D and the slave
-# holds what D last gave). regs: flop path (joined by '.') -> 0|1 in place
-# of that (a deck that disagrees with its mode, for the read-back test).
-proc macro::flops {nl top pins vdd {regs {}}} {
-    variable flop_kind
-    set out {}
-    foreach f [macro::instances_of $nl $top [list $flop_kind]] {
-        set key [join [dict get $f path] .]
-        set r [macro::pin_level $pins [dict get $f nets d] $vdd "flop $key, D"]
-        if {[dict exists $regs $key]} {
-            set r [dict get $regs $key]
-        }
-        dict set f reg $r
-        lappend out $f
-    }
-    if {![llength $out]} {
-        util::fail "[dict get $nl file]: no $flop_kind under $top; no registered value can be set"
-    }
-    foreach k [dict keys $regs] {
-        if {$k ni [lmap f $out {join [dict get $f path] .}]} {
-            util::fail "regs: no flop $k under $top"
+            util::fail "[dict get $ctx name]: input $port is no mode pin, clock or bus; its level in a mode is unknown"
         }
     }
     return $out
 }
 
-# The nodes of a flop's latches with their levels for its registered
-# value: {node level} pairs, master then slave.
-proc macro::flop_nodes {flop} {
-    variable flop_latches
-    set r [dict get $flop reg]
-    set out {}
-    dict for {latch nodes} $flop_latches {
-        foreach {n one} $nodes {
-            if {[dict exists [dict get $flop nets] $n]} {
-                set name [dict get $flop nets $n]
-            } else {
-                set name [macro::node [dict get $flop path] $n]
+# Columns of the array over the word width (0 for a block without
+# bitcells).
+proc macro::words_per_row {ctx} {
+    if {[dict get $ctx kinds bitcell] eq ""} {
+        return 0
+    }
+    set cols 0
+    foreach cell [dict get $ctx flat leaves [dict get $ctx kinds bitcell]] {
+        lassign [macro::cell_place [lindex $cell 0]] r c
+        set cols [expr {max($cols, $c + 1)}]
+    }
+    set w [dict get $ctx pins word_width]
+    if {$cols % $w} {
+        util::fail "[dict get $ctx name]: $cols columns are no multiple of the word width $w"
+    }
+    return [expr {$cols / $w}]
+}
+
+# The plan of one mode: what each net is held at and what is read back.
+#   1. rails and input pins are sources; every bitcell's storage nodes are
+#      held at the pattern's bit;
+#   2. each flop's data and clock levels from the netlist at switch level,
+#      its storage nodes at the levels those give (macro::flop_levels);
+#   3. with every storage node held, the levels of every net; a net in
+#      conflict or undecided fails the plan; a net that no device drives is
+#      floating and held at VDD (ground for a net only gates touch); a
+#      latch the mode closes (levels::group_eval) is held at what it sensed;
+#   4. read-back: every flop's storage nodes, the control nets and a
+#      sample of bitcells.
+# Returns a dict: sources (pin levels), holds (net -> level), roles
+# (net -> role, kind), checks ({name node want what}), held (summary
+# rows {role kind count}), floating (names).
+proc macro::plan {ctx mode} {
+    variable ground_net
+    variable control_nets
+    variable sample_cells
+    set flat [dict get $ctx flat]
+    set names [dict get $flat names]
+    set kinds [dict get $ctx kinds]
+    set pinlv [macro::pin_levels $ctx $mode]
+    set sources [macro::rails $ctx]
+    dict for {p v} $pinlv {
+        dict set sources [macro::net $ctx $p] $v
+    }
+    set holds [dict create]
+    set roles [dict create]
+    set checks {}
+
+    # bitcells at the pattern
+    set bitcell [dict get $kinds bitcell]
+    set cells {}
+    if {$bitcell ne ""} {
+        set data [dict get $kinds latched $bitcell data]
+        set nodes [lindex [dict get $kinds latched $bitcell latches] 0]
+        set wpr [dict get $ctx words_per_row]
+        set cells [dict get $flat leaves $bitcell]
+    }
+    set sample [macro::sample_cells [llength $cells] $sample_cells]
+    set i 0
+    foreach cell $cells {
+        lassign $cell path nets
+        lassign [macro::cell_place $path] row col
+        set bit [macro::pattern_bit [dict get $mode pattern] $col $wpr]
+        foreach n $nodes {
+            set id [dict get $nets $n]
+            set v [expr {$n eq $data ? $bit : !$bit}]
+            dict set sources $id $v
+            dict set holds $id $v
+            dict set roles $id [list storage $bitcell]
+        }
+        if {$i in $sample} {
+            foreach n $nodes {
+                set id [dict get $nets $n]
+                lappend checks [list [lindex $names $id] [dict get $holds $id] "bitcell [join $path .] node $n, stored $bit"]
             }
-            lappend out $name [expr {$r ? $one : !$one}]
         }
+        incr i
+    }
+
+    # flops from their data and clock levels
+    set first [levels::evaluate $flat $sources]
+    set cache [dict create]
+    foreach kind [dict get $kinds flop] {
+        set ports [dict get $kinds latched $kind ports]
+        foreach inst [dict get $flat leaves $kind] {
+            lassign $inst path nets
+            set lv {}
+            foreach p [list [dict get $ports data] [dict get $ports clock]] {
+                set v [lindex [dict get $first values] [dict get $nets $p]]
+                if {$v == 2} {
+                    util::fail "[dict get $ctx name] in mode [macro::mode_text $mode]: flop [join $path .] has its $p at no decided level ([lindex $names [dict get $nets $p]])"
+                }
+                lappend lv $v
+            }
+            if {![dict exists $cache $kind $lv]} {
+                dict set cache $kind $lv [macro::flop_levels $ctx $kind {*}$lv]
+            }
+            dict for {n v} [dict get $cache $kind $lv] {
+                set id [dict get $nets $n]
+                dict set sources $id $v
+                dict set holds $id $v
+                dict set roles $id [list storage $kind]
+                if {[macro::printable [lindex $names $id]]} {
+                    lappend checks [list [lindex $names $id] $v "flop [join $path .] node $n (data [lindex $lv 0], clock [lindex $lv 1])"]
+                }
+            }
+        }
+    }
+
+    # every net with the storage held
+    set r [levels::evaluate $flat $sources {hold 1 idle 0 assume 1}]
+    set bad [dict create]
+    foreach name $names s [dict get $r state] {
+        if {$s in {conflict unknown}} { dict lappend bad $s $name }
+    }
+    dict for {s list} $bad {
+        util::fail "[dict get $ctx name] in mode [macro::mode_text $mode]: [llength $list] nets $s, such as [join [lrange $list 0 4] {, }]"
+    }
+    set lines [dict create]
+    foreach kind [concat [expr {$bitcell eq "" ? {} : [list $bitcell]}] [dict keys [dict get $kinds variants]]] {
+        foreach inst [dict get $flat leaves $kind] {
+            foreach port [lmap p [dict get [netlist::subckt [dict get $ctx nl] $kind] ports] {string tolower $p}] {
+                dict set lines [dict get [lindex $inst 1] $port] 1
+            }
+        }
+    }
+    set keep [macro::floating_held $r $lines]
+
+    set floating {}
+    set free 0
+    set i 0
+    foreach name $names s [dict get $r state] v [dict get $r values] {
+        if {$s eq "bistable"} {
+            # a latch the mode closes (a sense amplifier enabled): held at
+            # the level it sensed, as a storage node
+            dict set holds $i $v
+            dict set roles $i [list storage [macro::owner $ctx $name]]
+            if {[macro::printable $name]} {
+                lappend checks [list $name $v "latched net $name"]
+            }
+        } elseif {$s eq "floating"} {
+            if {[dict exists $keep $i]} {
+                dict set holds $i $v
+                dict set roles $i [list floating [macro::owner $ctx $name]]
+                lappend floating $name
+            } else {
+                incr free
+            }
+        }
+        incr i
+    }
+
+    # the control nets, at the levels the netlist gives them
+    set found 0
+    foreach name $names v [dict get $r values] s [dict get $r state] {
+        set local [lindex [split $name .] end]
+        if {$local ni $control_nets || $s ne "driven"} continue
+        lappend checks [list $name $v "control net $name"]
+        incr found
+    }
+    if {!$found} {
+        util::fail "[dict get $ctx name]: no driven net named [join $control_nets {, }]; the mode cannot be read back"
+    }
+
+    set held [dict create]
+    dict for {id role} $roles {
+        dict incr held $role
+    }
+    return [dict create sources $pinlv holds $holds roles $roles checks $checks \
+        held [lmap {role n} $held {list {*}$role $n}] floating $floating free $free]
+}
+
+# The floating nets a run holds: each set of nets joined by conducting
+# devices that holds a net gating a device (its level decides that device)
+# or a net in lines (bitlines, whose precharged level defines the standby
+# figure). A set that does neither (the node between two off devices of a
+# stack) is left to the run's own operating point, where leakage alone
+# sets it. result: levels::evaluate's. Returns net index -> 1.
+proc macro::floating_held {result lines} {
+    set roots [dict get $result roots]
+    set fanout [dict get $result fanout]
+    set held_roots [dict create]
+    set i 0
+    foreach s [dict get $result state] {
+        if {$s eq "floating" && ([dict exists $fanout $i] || [dict exists $lines $i])} {
+            dict set held_roots [lindex $roots $i] 1
+        }
+        incr i
+    }
+    set out [dict create]
+    set i 0
+    foreach s [dict get $result state] root $roots {
+        if {$s eq "floating" && [dict exists $held_roots $root]} {
+            dict set out $i 1
+        }
+        incr i
     }
     return $out
 }
 
-# The read-back nets of the control logic under top: each a dict path,
-# net (deck node), want (0|1), what.
-proc macro::control_nets {nl top pins vdd} {
-    variable controls
-    set out {}
-    set insts [macro::instances_of $nl $top [dict keys $controls]]
-    foreach c $insts {
-        dict for {net spec} [dict get $controls [dict get $c kind]] {
-            lassign $spec port invert
-            set key [join [dict get $c path] .]
-            set lvl [macro::pin_level $pins [dict get $c nets $port] $vdd "$key ([dict get $c kind]), $port"]
-            lappend out [dict create path [dict get $c path] net [macro::node [dict get $c path] $net] \
-                want [expr {$invert ? !$lvl : $lvl}] what "[expr {$key eq "" ? "" : "$key."}]$net ([dict get $c kind]; $port=[dict get $c nets $port] at $lvl)"]
-        }
-    }
-    if {![llength $out]} {
-        util::fail "[dict get $nl file]: no control logic ([join [dict keys $controls] {, }]) under $top; the mode cannot be read back"
-    }
-    return $out
+# Can ngspice's control language name a node in v()? Bus brackets and '#'
+# cannot be written there.
+proc macro::printable {name} {
+    return [regexp {^[a-z0-9_.]+$} $name]
 }
 
-# Stored bit of cell i: data is 0, 1 (every cell) or a list of bits.
-proc macro::data_bit {data i} {
-    if {[llength $data] == 1} {
-        return [expr {$data ? 1 : 0}]
+# The subckt that owns a net of the flat netlist: the kind of the instance
+# whose local net it is (top for the macro's own nets).
+proc macro::owner {ctx name} {
+    variable top_inst
+    set parts [split $name .]
+    if {[llength $parts] == 1} {
+        return [dict get $ctx top]
     }
-    return [lindex $data $i]
+    set sub [dict get $ctx top]
+    set nl [dict get $ctx nl]
+    foreach inst [lrange $parts 1 end-1] {
+        set found ""
+        foreach i [dict get [netlist::subckt $nl $sub] instances] {
+            if {[string tolower [dict get $i name]] eq $inst} {
+                set found [string tolower [dict get $i model]]
+                break
+            }
+        }
+        if {$found eq ""} {
+            util::fail "[dict get $ctx name]: net $name: no instance $inst in $sub"
+        }
+        set sub $found
+    }
+    return $sub
 }
 
 # Indices of the read-back sample of n cells: every step-th and the last.
@@ -281,109 +757,136 @@ proc macro::sample_cells {n count} {
     return $out
 }
 
-# --- the deck -----------------------------------------------------------------------
+# THE DECK
 
-# The deck of one mode. spec: a dict
-#   netlist  path of the rewritten netlist (fast form), written by the caller
-#   cards    fastform::geometry_cards text
-#   nl       netlist::parse of the netlist as shipped (for the hierarchy)
-#   top ports pins (lower-case pin -> V, supplies included) supplies (pins)
-#   vdd_v temp_c gmin scale options title run
-#   regs     flop path -> 0|1 overriding the mode (a test's wrong flop)
-#   data     stored bits (0, 1 or a list, by bitcell in netlist order)
-#   sample   bitcells read back
-# Returns a dict: text names checks (each {name want what}) supplies.
-proc macro::deck {spec} {
-    variable bitcell_kind
-    variable bitcell_nodes
-    variable flop_readback
-    set nl [dict get $spec nl]
-    set top [dict get $spec top]
-    set pins [dict get $spec pins]
-    set vdd [dict get $spec vdd_v]
-    set regs [expr {[dict exists $spec regs] ? [dict get $spec regs] : {}}]
+# The deck of one mode. run: a dict of
+#   gmin         the run's gmin
+#   stop_s       the transient's end
+#   times_s      the times the supply currents are read
+#   float_level  the level floating nets are held at (1 for the
+#                precharged level; 0 for the other start of the long run)
+#   wrong        net name -> level: holds that disagree with the plan (a
+#                test of the read-back)
+# Returns a dict: text names checks sources (source name -> pin or role).
+proc macro::deck {ctx plan run} {
+    variable top_inst
+    variable ground_net
+    variable switch_model
+    variable release_s
+    variable release_edge_s
+    variable step_s
+    variable options
+    set vdd [dict get $ctx vdd_v]
+    set names [dict get $ctx flat names]
+    set level_v [list 0 [format %.12g $vdd]]
+    set wrong [expr {[dict exists $run wrong] ? [dict get $run wrong] : {}}]
+
+    # sources: pins, ground, the hold rails and their release
     set src {}
-    set lets {}
-    set names {}
-    set nodes {}
-    foreach p [dict get $spec ports] {
-        set n [string tolower $p]
-        lappend nodes $p
-        if {![dict exists $pins $n]} continue
-        set id [deck::id $p]
-        lappend src "v_$id $p 0 dc [format %.12g [dict get $pins $n]]"
-        lappend lets "let i_${id}_a = i(v_$id)"
-        lappend names "i_${id}_a"
+    set currents [dict create]
+    dict for {pin v} [dict get $plan sources] {
+        set id "v_[deck::id $pin]"
+        lappend src "$id $pin 0 dc [lindex $level_v $v]"
+        dict set currents $id [expr {$pin eq [dict get $ctx pins power] ? "supply" : "pin"}]
     }
-    foreach s [dict get $spec supplies] {
-        if {![dict exists $pins [string tolower $s]]} {
-            util::fail "supply $s has no level in the mode"
+    lappend src "v_[deck::id [dict get $ctx pins ground]] $ground_net 0 dc 0"
+    dict set currents "v_[deck::id [dict get $ctx pins ground]]" ground
+    lappend src "v_hold_hi skl_hold_hi 0 dc [lindex $level_v 1]" "v_hold_lo skl_hold_lo 0 dc 0"
+    dict set currents v_hold_hi hold
+    dict set currents v_hold_lo hold
+    lappend src [format "v_hold_ctl skl_hold_ctl 0 pwl(0 %s %.6g %s %.6g 0)" [lindex $level_v 1] \
+        $release_s [lindex $level_v 1] [expr {$release_s + $release_edge_s}]]
+
+    # hold switches
+    set sw [list ".model skl_hold sw $switch_model"]
+    set nswitch 0
+    set float [dict get $run float_level]
+    dict for {id v} [dict get $plan holds] {
+        set name [lindex $names $id]
+        if {[lindex [dict get $plan roles $id] 0] eq "floating" && $v == 1} {
+            set v $float
+        }
+        if {[dict exists $wrong $name]} {
+            set v [dict get $wrong $name]
+        }
+        lappend sw "s[incr nswitch] $name [expr {$v ? "skl_hold_hi" : "skl_hold_lo"}] skl_hold_ctl 0 skl_hold"
+    }
+    foreach name [dict keys $wrong] {
+        if {![dict exists [dict get $ctx flat index] $name] || ![dict exists [dict get $plan holds] [dict get $ctx flat index $name]]} {
+            util::fail "a wrong hold on $name, which the plan does not hold"
         }
     }
-    # the checks, in the order they are judged: control logic, flops, cells
+
+    # readings: every source current at each time, the read-back nodes at
+    # the end, from the run linearized on its own step (meas would print
+    # them to 7 digits only)
+    set step [expr {[dict exists $run step_s] ? [dict get $run step_s] : $step_s}]
+    set lets {}
+    set measured {}
+    set saves {}
+    set t_names {}
+    set index {}
+    foreach t [dict get $run times_s] {
+        lappend t_names [macro::time_tag $t]
+        set i [expr {round($t / $step)}]
+        if {abs($i * $step - $t) > 1e-9 * $t} {
+            util::fail "read time $t s is no multiple of the step $step s"
+        }
+        lappend index $i
+    }
+    dict for {id role} $currents {
+        lappend saves "$id#branch"
+        foreach tag $t_names i $index {
+            set nm "i_[string range $id 2 end]_${tag}_a"
+            lappend lets "let $nm = i($id)\[$i\]"
+            lappend measured $nm
+        }
+    }
     set checks {}
     set k 0
-    foreach c [macro::control_nets $nl $top $pins $vdd] {
-        set nm "ctl[incr k]_v"
-        lappend lets "let $nm = v([dict get $c net])"
-        lappend names $nm
-        lappend checks [list $nm [dict get $c want] "control net [dict get $c what]"]
-    }
-    set ns {}
-    set k 0
-    foreach f [macro::flops $nl $top $pins $vdd $regs] {
-        set vs {}
-        foreach {n lvl} [macro::flop_nodes $f] {
-            lappend vs "v($n)=[format %.6g [expr {$lvl * $vdd}]]"
+    set last [lindex $index end]
+    foreach c [dict get $plan checks] {
+        lassign $c node want what
+        if {![macro::printable $node]} {
+            util::fail "read-back node $node cannot be named in ngspice's v()"
         }
-        lappend ns ".nodeset [join $vs { }]"
-        set nm "flop[incr k]_v"
-        lappend lets "let $nm = v([macro::node [dict get $f path] $flop_readback])"
-        lappend names $nm
-        # the slave's internal node sits at the inverse of the registered
-        # value (flop_latches); judged against the mode's own value
-        set mode_reg [macro::pin_level $pins [dict get $f nets d] $vdd "flop [join [dict get $f path] .], D"]
-        lappend checks [list $nm [expr {!$mode_reg}] "flop [join [dict get $f path] .] slave node $flop_readback (registered [dict get $f reg], D=[dict get $f nets d])"]
+        set nm "rb[incr k]_v"
+        lappend saves "v($node)"
+        lappend lets "let $nm = v($node)\[$last\]"
+        lappend measured $nm
+        lappend checks [list $nm $want $what]
     }
-    set cells {}
-    if {[dict exists [netlist::leaf_census $nl $top 0] $bitcell_kind]} {
-        set cells [netlist::leaf_paths $nl $top $bitcell_kind]
-    }
-    set data [dict get $spec data]
-    if {[llength $data] != 1 && [llength $data] != [llength $cells]} {
-        util::fail "data: [llength $data] bits for [llength $cells] bitcells"
-    }
-    lassign $bitcell_nodes q qb
-    set i 0
-    foreach c $cells {
-        set path [split [string tolower $c] .]
-        set bit [macro::data_bit $data $i]
-        lappend ns ".nodeset v([macro::node $path $q])=[format %.6g [expr {$bit * $vdd}]] v([macro::node $path $qb])=[format %.6g [expr {!$bit * $vdd}]]"
-        incr i
-    }
-    foreach i [macro::sample_cells [llength $cells] [dict get $spec sample]] {
-        set path [split [string tolower [lindex $cells $i]] .]
-        set bit [macro::data_bit $data $i]
-        foreach node [list $q $qb] want [list $bit [expr {!$bit}]] {
-            set nm "cell${i}_[deck::id $node]_v"
-            lappend lets "let $nm = v([macro::node $path $node])"
-            lappend names $nm
-            lappend checks [list $nm $want "bitcell $i ([lindex $cells $i]) node $node, stored $bit"]
-        }
+    set ports [lmap p [dict get [netlist::subckt [dict get $ctx nl] [dict get $ctx top]] ports] {set p}]
+    set save_lines {}
+    for {set i 0} {$i < [llength $saves]} {incr i 20} {
+        lappend save_lines "save [join [lrange $saves $i [expr {$i + 19}]] { }]"
     }
     set text [deck::fill [deck::template macro.sp] [list \
-        @TITLE@ [dict get $spec title] @RUN@ [dict get $spec run] \
-        @SCALE@ [format %.15g [dict get $spec scale]] @CARDS@ [dict get $spec cards] \
-        @NETLIST@ [dict get $spec netlist] \
-        @GMIN@ [format %.6g [dict get $spec gmin]] @OPTIONS@ [dict get $spec options] \
-        @TEMP_C@ [format %.6g [dict get $spec temp_c]] @SOURCES@ [join $src \n] \
-        @MACRO@ "[set ::macro::top_inst] [join $nodes { }] $top" \
-        @NODESETS@ [join $ns \n] @PRINTS@ [join [deck::print_groups $lets] \n]]]
-    return [dict create text $text names $names checks $checks ncells [llength $cells] \
-                nflops $k supplies [dict get $spec supplies]]
+        @TITLE@ "[dict get $ctx name] [dict get $run label]" \
+        @SCALE@ [format %.15g [dict get $ctx scale]] @CARDS@ [dict get $ctx cards] \
+        @NETLIST@ [file tail [dict get $ctx netlist]] \
+        @GMIN@ [format %.6g [dict get $run gmin]] @OPTIONS@ $options \
+        @TEMP_C@ [format %.6g [dict get $ctx temp_c]] @SOURCES@ [join $src \n] \
+        @MACRO@ "$top_inst [join $ports { }] [dict get $ctx top]" \
+        @HOLDS@ [join $sw \n] @SAVES@ [join $save_lines \n] \
+        @TRAN@ "tran [format %.6g $step] [format %.6g [dict get $run stop_s]]" \
+        @READINGS@ [join [deck::print_groups $lets] \n]]]
+    return [dict create text $text names $measured checks $checks currents $currents tags $t_names \
+        switches $nswitch]
 }
 
-# --- the result ---------------------------------------------------------------------
+# A time as part of a vector name: 4e-08 -> t40n.
+proc macro::time_tag {t} {
+    foreach {unit scale} {{} 1.0 m 1e-3 u 1e-6 n 1e-9 p 1e-12} {
+        set x [expr {$t / $scale}]
+        if {$x >= 1.0 && abs($x - round($x)) < 1e-9} {
+            return "t[expr {round($x)}]$unit"
+        }
+    }
+    util::fail "time $t s has no whole number of s, ms, us, ns or ps"
+}
+
+# THE RESULT
 
 # The read-back of a run: every check {name want what} against its rail
 # (want 1: VDD, 0: ground) within rail_frac of VDD; the first miss fails
@@ -400,42 +903,59 @@ proc macro::readback {checks vals vdd where} {
     return [llength $checks]
 }
 
-# Leakage from a run's currents: per supply the power out of its source
-# (V x current out, W) and its share; the total; the current into every
-# other pin's source and the sum of all source currents (the KCL residual).
-proc macro::leakage {ports pins supplies vals} {
-    set per [dict create]
-    set total_w 0.0
-    set sum_a 0.0
-    set pins_w 0.0
-    foreach p $ports {
-        set n [string tolower $p]
-        if {![dict exists $pins $n]} continue
-        set i_a [dict get $vals "i_[deck::id $p]_a"]
-        set sum_a [expr {$sum_a + $i_a}]
-        set p_w [expr {-[dict get $pins $n] * $i_a}]
-        if {[lsearch -exact [lmap s $supplies {string tolower $s}] $n] >= 0} {
-            dict set per $n [dict create v [dict get $pins $n] i_out_a [expr {-$i_a}] p_w $p_w]
-            set total_w [expr {$total_w + $p_w}]
-        } else {
-            set pins_w [expr {$pins_w + $p_w}]
-        }
+# The settle check: a current read at two times must agree within rel of
+# the later one. Returns the ratio |late - early| / |late|.
+proc macro::settled {early late rel what} {
+    if {$late == 0.0} {
+        util::fail "$what: the current is 0 A at the later time; no settle ratio"
     }
-    if {!($total_w > 0.0)} {
-        util::fail "leakage: the supplies give [format %.4g $total_w] W, not above zero"
+    set ratio [expr {abs($late - $early) / abs($late)}]
+    if {$ratio > $rel} {
+        util::fail "$what: [format %.6g $early] A and [format %.6g $late] A differ by [format %.3g $ratio] of the later, over the limit [format %g $rel]"
     }
-    dict for {n d} $per {
-        dict set per $n share [expr {[dict get $d p_w] / $total_w}]
-    }
-    return [dict create total_w $total_w supplies $per pins_w $pins_w kcl_a $sum_a]
+    return $ratio
 }
 
-# ngspice's own figures from its output: the analysis time (s), the
-# largest program size (MB) after the op, the Newton iterations, and
-# stepping: the gmin or source stepping ngspice started when the first
-# Newton run failed (its steps start afresh and the nodesets no longer
-# hold the state: measured on the control logic, where a flop nodeset lost
-# under gmin stepping; the read-back is then the only judge of the state).
+# Leakage of a run from its currents at each time: per source role the
+# current out of it; the supply's power (V x current out); the KCL residual
+# (every source's current summed) and the ground current against the
+# supply's. The supply current must settle between the first and the last
+# time (settle_rel, or rel when given; rel none reports the change and
+# judges nothing, for a drift run).
+proc macro::leakage {ctx deck vals {rel ""}} {
+    variable settle_rel
+    if {$rel eq ""} { set rel $settle_rel }
+    set vdd [dict get $ctx vdd_v]
+    set out [dict create]
+    foreach tag [dict get $deck tags] {
+        set sum [dict create supply 0.0 ground 0.0 pin 0.0 hold 0.0]
+        dict for {id role} [dict get $deck currents] {
+            set i [dict get $vals "i_[string range $id 2 end]_${tag}_a"]
+            dict set sum $role [expr {[dict get $sum $role] - $i}]
+        }
+        dict set out $tag $sum
+    }
+    set first [lindex [dict get $deck tags] 0]
+    set last [lindex [dict get $deck tags] end]
+    set late [dict get $out $last]
+    if {$rel eq "none"} {
+        set early [dict get $out $first supply]
+        set ratio [expr {abs([dict get $late supply] - $early) / abs([dict get $late supply])}]
+    } else {
+        set ratio [macro::settled [dict get $out $first supply] [dict get $late supply] $rel "supply current at $first and $last"]
+    }
+    set residual [expr {[dict get $late supply] + [dict get $late ground] + [dict get $late pin] + [dict get $late hold]}]
+    set i_out [dict get $late supply]
+    if {!($i_out > 0.0)} {
+        util::fail "leakage: the supply gives [format %.4g $i_out] A, not above zero"
+    }
+    return [dict create at $out i_supply_a $i_out p_w [expr {$vdd * $i_out}] settle $ratio \
+        i_ground_a [expr {-[dict get $late ground]}] i_pins_a [dict get $late pin] i_holds_a [dict get $late hold] \
+        kcl_a $residual ground_rel [expr {abs(-[dict get $late ground] - $i_out) / $i_out}]]
+}
+
+# ngspice's own figures from its output: analysis time (s), the largest
+# program size (MB), iterations and timepoints.
 proc macro::usage {output} {
     set out [dict create analysis_s "" max_mb "" iterations "" stepping {}]
     foreach line [split $output \n] {
@@ -447,111 +967,371 @@ proc macro::usage {output} {
     return $out
 }
 
-# --- the run ------------------------------------------------------------------------
+# RUNS
 
-# One direct run of a netlist's top in one mode. cfg: a dict
-#   lib section     the model library and section of the fast form
-#   spice top       the netlist as shipped (path) and its top subckt
-#   pins            lower-case pin -> V (the mode, supplies included)
-#   supplies        the supply pins (their sources' power is the leakage)
-#   vdd_v temp_c gmin options
-#   data sample regs    as macro::deck
-#   dir             a folder under build/ for the rewritten netlist and run
-#   run label
-# Returns a dict: leakage (macro::leakage), checked (nodes read back),
-# wall_s, usage (macro::usage), deck (path), flops, cells.
-proc macro::direct_run {cfg} {
-    set t0 [clock milliseconds]
-    set dir [file normalize [dict get $cfg dir]]
-    file mkdir $dir
-    set spice [dict get $cfg spice]
-    set top [dict get $cfg top]
-    set text [macro::block_text [util::read_file $spice] $spice $top]
-    set nl [netlist::parse $text $spice]
-    lassign [fastform::rewrite_netlist [dict get $cfg lib] [dict get $cfg section] $text $top] fast geos
-    set fastpath [file join $dir [deck::id $top]_fast.sp]
-    util::write_file $fastpath $fast
-    set cards [fastform::geometry_cards [dict get $cfg lib] [dict get $cfg section] $geos]
-    set sec [fastform::fixed_section [dict get $cfg lib] [dict get $cfg section]]
-    set ports [dict get [netlist::subckt $nl $top] ports]
-    set spec [dict merge $cfg [dict create netlist $fastpath cards $cards nl $nl ports $ports \
-        scale [dict get $sec scale] title "$top, [dict get $cfg label]" run [dict get $cfg run]]]
-    set d [macro::deck $spec]
-    set t1 [clock milliseconds]
-    set id [deck::id $top]
-    set jobs [list [dict create id $id argv [ngspice::argv $id.sp] \
-        files [dict create .spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\n" $id.sp [dict get $d text]]]]
-    # one run, one process (one thread, ngspice::argv)
-    set res [dict get [pool::run $jobs 1 [file join $dir run] [dict get $cfg label]] $id]
-    set t2 [clock milliseconds]
-    set where "[dict get $res dir]/$id.sp"
-    set vals [ngspice::parse [dict get $res output] [dict get $res exit] [dict get $d names] $where]
-    set checked [macro::readback [dict get $d checks] $vals [dict get $cfg vdd_v] $where]
-    set leak [macro::leakage $ports [dict get $cfg pins] [dict get $cfg supplies] $vals]
-    return [dict create leakage $leak checked $checked deck $where \
-        build_s [expr {($t1 - $t0) / 1000.0}] ngspice_s [expr {($t2 - $t1) / 1000.0}] \
-        usage [macro::usage [dict get $res output]] flops [dict get $d nflops] cells [dict get $d ncells] \
-        geometries [llength $geos]]
-}
-
-# The standby mode of a macro's pins: csb* and web* at VDD, every other
-# input (clocks, address, data, wmask) at ground, the supply at VDD and the
-# ground pin at 0; outputs (dout*) left to the macro.
-proc macro::standby_pins {ports vdd supply ground} {
-    set pins [dict create]
-    foreach p $ports {
-        set n [string tolower $p]
-        if {[string match dout* $n]} continue
-        if {$n eq [string tolower $supply]} {
-            dict set pins $n $vdd
-        } elseif {$n eq [string tolower $ground]} {
-            dict set pins $n 0.0
-        } elseif {[regexp {^(csb|web)\d*$} $n]} {
-            dict set pins $n $vdd
-        } else {
-            dict set pins $n 0.0
+# Run decks through the pool, each in a folder named by the hash of its
+# text and of the netlist it includes, with its own copy of that netlist:
+# a deck run before (a mode repeated across studies, a fault build that
+# leaves the netlist and decks as they are) is read from its folder, not
+# run again. decks: id -> deck dict (macro::deck). Returns id -> dict of
+# output exit dir wall_s cached.
+proc macro::run_decks {ctx decks label} {
+    variable build
+    variable run_mb
+    set jobs {}
+    set out [dict create]
+    set root [file join $build macro runs]
+    dict for {id d} $decks {
+        set key [lindex [exec sha256sum << "[dict get $ctx netlist_sha]\n[dict get $d text]"] 0]
+        set dir [file join $root $key]
+        if {[file exists [file join $dir exit]] && [file exists [file join $dir output]]} {
+            dict set out $id [dict create output [util::read_file [file join $dir output]] \
+                exit [string trim [util::read_file [file join $dir exit]]] dir $dir \
+                wall_s [string trim [util::read_file [file join $dir wall_s]]] cached 1]
+            continue
+        }
+        file delete -force $dir
+        file mkdir $dir
+        util::write_file [file join $dir deck.sp] [dict get $d text]
+        file copy -force [dict get $ctx netlist] [file join $dir [file tail [dict get $ctx netlist]]]
+        util::write_file [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\n"
+        lappend jobs [dict create id $id argv [ngspice::argv deck.sp $dir]]
+        dict set out $id [dict create dir $dir cached 0]
+    }
+    if {[llength $jobs]} {
+        set workers [pool::workers $run_mb]
+        set res [pool::run $jobs $workers [file join $root pool] $label]
+        dict for {id r} $res {
+            set dir [dict get $out $id dir]
+            set wall [format %.1f [expr {[dict get $r wall_ms] / 1000.0}]]
+            util::write_file [file join $dir output] [dict get $r output]
+            util::write_file [file join $dir wall_s] "$wall\n"
+            util::write_file [file join $dir exit] "[dict get $r exit]\n"
+            dict set out $id output [dict get $r output]
+            dict set out $id exit [dict get $r exit]
+            dict set out $id wall_s $wall
         }
     }
-    return $pins
+    return $out
 }
 
-# The whole 8x1024 macro in standby (csb0 = csb1 = web0 = 1, clocks and
-# every other input at 0), all zeros stored, at a corner of the kit, in
-# the fast exact form. About 80 s and 550 MB of one ngspice process.
-# Returns macro::direct_run's dict with the macro and corner.
-proc macro::standby_run {{kitname sky130A} {corner tt_025C_1v80} {dir ""} {data 0} {sample 128}} {
-    set kit [kit::load $kitname]
-    set c [kit::corner $corner]
-    set name sky130_sram_1kbyte_1rw1r_8x1024_8
-    set spice [file join [dict get $kit path] libs.ref sky130_sram_macros spice $name.spice]
-    if {![file exists $spice]} {
-        util::fail "kit $kitname has no $spice"
+# The runs of a list of modes at one setting. runs: list of dicts with id,
+# mode and the deck's run settings (gmin stop_s times_s float_level label,
+# wrong). Each result: the run's dict with mode, plan summary, leakage,
+# checked, usage, wall_s, cached, deck (path) and, for a run that fails,
+# error instead of the figures.
+proc macro::direct {ctx runs label} {
+    set decks [dict create]
+    set plans [dict create]
+    set info [dict create]
+    foreach r $runs {
+        set key [list [dict get $r mode]]
+        if {![dict exists $plans $key]} {
+            dict set plans $key [macro::plan $ctx [dict get $r mode]]
+        }
+        set plan [dict get $plans $key]
+        set d [macro::deck $ctx $plan $r]
+        dict set decks [dict get $r id] $d
+        dict set info [dict get $r id] [dict create plan $plan deck $d]
     }
-    if {$dir eq ""} {
-        set dir [file join $::macro::build macro_run $corner]
+    set res [macro::run_decks $ctx [dict map {id d} $decks {set d}] $label]
+    set out {}
+    foreach r $runs {
+        set id [dict get $r id]
+        set d [dict get $info $id deck]
+        set plan [dict get $info $id plan]
+        set x [dict get $res $id]
+        set where "[dict get $x dir]/deck.sp"
+        set one [dict merge $r [dict create held [dict get $plan held] floating [llength [dict get $plan floating]] \
+            switches [dict get $d switches] deck $where wall_s [dict get $x wall_s] cached [dict get $x cached] \
+            usage [macro::usage [dict get $x output]]]]
+        if {[catch {
+            set vals [ngspice::parse [dict get $x output] [dict get $x exit] [dict get $d names] $where]
+            set rel [expr {[dict exists $r settle_rel] ? [dict get $r settle_rel] : ""}]
+            dict set one leakage [macro::leakage $ctx $d $vals $rel]
+            dict set one checked [macro::readback [dict get $d checks] $vals [dict get $ctx vdd_v] $where]
+        } msg opts]} {
+            if {[dict get $opts -errorcode] ne "SKLEAKMAP"} {
+                return -options $opts $msg
+            }
+            dict set one error $msg
+        }
+        lappend out $one
     }
-    set nl [netlist::load $spice]
-    set ports [dict get [netlist::subckt $nl $name] ports]
-    set vdd [dict get $c vdd_v]
-    set run [util::run_id macro-standby]
-    set r [macro::direct_run [dict create lib [dict get $kit model_lib] section [dict get $c process] \
-        spice $spice top $name pins [macro::standby_pins $ports $vdd vccd1 vssd1] supplies {vccd1 vssd1} \
-        vdd_v $vdd temp_c [dict get $c temp_c] gmin 1e-12 options {klu itl1=1000} data $data sample $sample regs {} \
-        dir $dir run $run label "standby $corner"]]
-    return [dict merge $r [dict create macro $name corner $corner mode standby run $run]]
+    return $out
 }
 
-# A short report of a run's dict (macro::standby_run).
-proc macro::report {r} {
-    set l [dict get $r leakage]
-    set out [list "[dict get $r macro] [dict get $r mode] at [dict get $r corner] (run [dict get $r run]):" \
-        "  leakage [format %.6g [dict get $l total_w]] W"]
-    dict for {s d} [dict get $l supplies] {
-        lappend out "  $s [format %.4g [dict get $d v]] V: current out [format %.6g [dict get $d i_out_a]] A, [format %.6g [dict get $d p_w]] W, share [format %.4g [expr {100.0 * [dict get $d share]}]] %"
+# The settings of a quasi-static run at a gmin.
+proc macro::quasi_static {id mode gmin} {
+    variable stop_s
+    variable settle_s
+    return [dict create id $id mode $mode gmin $gmin stop_s $stop_s times_s $settle_s float_level 1 \
+        label "[macro::mode_text $mode], gmin [format %g $gmin]"]
+}
+
+# STUDIES
+
+# The standby mode: every chip select and write enable inactive (1), the
+# clocks low, a pattern.
+proc macro::standby {ctx {pattern alternating} {clock 0}} {
+    set mode [dict create pins [dict create] clocks [dict create] pattern $pattern]
+    foreach p [dict get $ctx pins mode_pins] { dict set mode pins $p 1 }
+    foreach p [dict get $ctx pins clocks] { dict set mode clocks $p $clock }
+    return $mode
+}
+
+# The gmin choice: the largest gmin whose tenfold decrease moves the total
+# by under limit_pct. totals: gmin -> supply current, for tenfold steps.
+# Returns {gmin shift_pct} or fails when no step settles.
+proc macro::gmin_choice {totals limit_pct} {
+    set gmins [lsort -real -decreasing [dict keys $totals]]
+    for {set i 0} {$i < [llength $gmins] - 1} {incr i} {
+        set g [lindex $gmins $i]
+        set next [lindex $gmins $i+1]
+        if {abs($next * 10.0 - $g) > 1e-6 * $g} {
+            util::fail "gmin study: $g and $next are no tenfold step"
+        }
+        set a [dict get $totals $g]
+        set b [dict get $totals $next]
+        set shift [expr {100.0 * abs($a - $b) / abs($b)}]
+        if {$shift < $limit_pct} {
+            return [list $g $shift]
+        }
     }
-    lappend out "  mode pins' sources [format %.4g [dict get $l pins_w]] W (not counted); sum of source currents [format %.3g [dict get $l kcl_a]] A" \
-        "  read back [dict get $r checked] nodes ([dict get $r flops] flops, a sample of [dict get $r cells] bitcells, the control nets) within 10% of VDD" \
-        "  stepping: [expr {[llength [dict get $r usage stepping]] ? [join [dict get $r usage stepping] {, }] : "none (the nodesets held through one Newton run)"}]" \
-        "  ngspice [format %.1f [dict get $r ngspice_s]] s wall ([dict get $r usage analysis_s] s analysis, [dict get $r usage max_mb] MB largest), deck built in [format %.1f [dict get $r build_s]] s"
-    return [join $out \n]
+    util::fail "gmin study: no tenfold step of [join $gmins {, }] moves the total by under $limit_pct%"
+}
+
+# Per combination of mode pins, over its clocks and patterns: the mean,
+# the least and the greatest, with the run that gave each. results: runs
+# with leakage. Returns a list of dicts: pins runs mean least greatest
+# (each {value clocks pattern}).
+proc macro::by_mode_pins {results} {
+    set groups [dict create]
+    foreach r $results {
+        if {[dict exists $r error]} continue
+        dict lappend groups [dict get $r mode pins] $r
+    }
+    set out {}
+    dict for {pins runs} $groups {
+        set values [lmap r $runs {dict get $r leakage p_w}]
+        set least [lindex $runs 0]
+        set greatest [lindex $runs 0]
+        foreach r [lrange $runs 1 end] {
+            if {[dict get $r leakage p_w] < [dict get $least leakage p_w]} { set least $r }
+            if {[dict get $r leakage p_w] > [dict get $greatest leakage p_w]} { set greatest $r }
+        }
+        set pick {r {list [dict get $r leakage p_w] [dict get $r mode clocks] [dict get $r mode pattern]}}
+        lappend out [dict create pins $pins runs [llength $runs] mean [util::mean $values] \
+            least [apply $pick $least] greatest [apply $pick $greatest]]
+    }
+    return $out
+}
+
+# The direct runs of a macro at a corner: the gmin study in standby, the
+# chosen gmin, and at that gmin the runs of the CI sample (every
+# combination of the mode pins with the clocks low and the alternating
+# pattern, and standby at every other clock and pattern) or with full the
+# whole set, the drift of standby to drift_stop_s and its long-time level
+# from two starts of the floating nets (VDD and ground). Returns a dict:
+# gmin_runs choice gmin runs by_pins drift long full.
+proc macro::study {ctx full} {
+    variable gmin_steps
+    variable gmin_settle_pct
+    variable drift_stop_s
+    variable long_stop_s
+    variable long_times_s
+    variable long_settle_rel
+    set standby [macro::standby $ctx alternating 0]
+
+    # gmin study
+    set runs [lmap g $gmin_steps {macro::quasi_static gmin[format %g $g] $standby $g}]
+    set gruns [macro::direct $ctx $runs "macro gmin study"]
+    set totals [dict create]
+    foreach r $gruns {
+        if {[dict exists $r error]} {
+            util::fail "[dict get $ctx name]: gmin study run at gmin [dict get $r gmin] failed: [dict get $r error]"
+        }
+        dict set totals [dict get $r gmin] [dict get $r leakage i_supply_a]
+    }
+    lassign [macro::gmin_choice $totals $gmin_settle_pct] gmin shift
+
+    # the set at the chosen gmin
+    if {$full} {
+        set modes [macro::modes $ctx]
+    } else {
+        set modes {}
+        foreach m [macro::modes $ctx alternating] {
+            if {[lsort -unique [dict values [dict get $m clocks]]] eq "0"} { lappend modes $m }
+        }
+        foreach m [macro::modes $ctx] {
+            if {[dict get $m pins] ne [dict get $standby pins]} continue
+            if {[dict get $m clocks] eq [dict get $standby clocks] && [dict get $m pattern] eq [dict get $standby pattern]} continue
+            lappend modes $m
+        }
+    }
+    set k 0
+    set runs [lmap m $modes {macro::quasi_static mode[incr k] $m $gmin}]
+    set results [macro::direct $ctx $runs "macro direct runs"]
+
+    set drift {}
+    set long {}
+    if {$full} {
+        set d [macro::quasi_static drift $standby $gmin]
+        dict set d stop_s $drift_stop_s
+        dict set d step_s [expr {$drift_stop_s / 1000.0}]
+        dict set d times_s [list [expr {$drift_stop_s / 100.0}] $drift_stop_s]
+        dict set d settle_rel none
+        dict set d label "[dict get $d label], to [format %g $drift_stop_s] s"
+        set l1 [dict merge [macro::quasi_static long_vdd $standby $gmin] [dict create stop_s $long_stop_s \
+            step_s [expr {$long_stop_s / 1000.0}] times_s $long_times_s settle_rel $long_settle_rel]]
+        set l0 [dict merge $l1 [dict create id long_ground float_level 0]]
+        dict set l1 label "[dict get $l1 label], floating nets from VDD, to [format %g $long_stop_s] s"
+        dict set l0 label "[dict get $l0 label], floating nets from ground, to [format %g $long_stop_s] s"
+        lassign [macro::direct $ctx [list $d $l1 $l0] "macro drift and long-time runs"] drift l1r l0r
+        set long [list $l1r $l0r]
+    }
+    return [dict create gmin_runs $gruns choice [list $gmin $shift] gmin $gmin runs $results \
+        by_pins [macro::by_mode_pins $results] drift $drift long $long full $full]
+}
+
+# REPORT
+
+proc macro::si {x unit} {
+    return "[format %.4g $x] $unit"
+}
+
+# The names a run reads from the Liberty and the netlist, as a Markdown
+# section.
+proc macro::names_md {ctx} {
+    set pins [dict get $ctx pins]
+    set kinds [dict get $ctx kinds]
+    set out {}
+    lappend out "## Names read" "" "| item | from | value |" "|---|---|---|"
+    lappend out "| power pin | Liberty pg_pin, primary_power | [dict get $pins power] |"
+    lappend out "| ground pin | Liberty pg_pin, primary_ground | [dict get $pins ground] |"
+    lappend out "| mode pins | Liberty when strings | [join [dict get $pins mode_pins] {, }] |"
+    lappend out "| clocks | Liberty clock : true | [join [dict get $pins clocks] {, }] |"
+    lappend out "| word width | Liberty memory group | [dict get $pins word_width] |"
+    lappend out "| bitcell | the most numerous kind with one latch | [dict get $kinds bitcell] |"
+    lappend out "| flop | kinds with two latches | [join [dict get $kinds flop] {, }] |"
+    dict for {k suffix} [dict get $kinds variants] {
+        lappend out "| $suffix | named as the bitcell with a suffix | $k |"
+    }
+    foreach k [concat [list [dict get $kinds bitcell]] [dict get $kinds flop]] {
+        lappend out "| storage nodes of $k | latches found in its netlist | [join [lmap l [dict get $kinds latched $k latches] {join $l { }}] {; }] |"
+    }
+    return $out
+}
+
+# The report of a study (macro::study) in Markdown.
+proc macro::report_md {ctx study} {
+    variable gmin_settle_pct
+    variable settle_rel
+    variable settle_s
+    variable release_s
+    variable stop_s
+    variable switch_model
+    variable long_unique_pct
+    set name [dict get $ctx name]
+    set kinds [dict get $ctx kinds]
+    set pins [dict get $ctx pins]
+    set gmin [dict get $study gmin]
+    set rel [util::relative_to_pdk [dict get $ctx spice]]
+    set out [list "<!-- Generated by bin/skleakmap macro direct[expr {[dict get $study full] ? " --full" : ""}] (lib/skleakmap/macro.tcl) in run [dict get $study run]. -->" \
+        "# Direct runs of $name by hold and release" ""]
+    lappend out "The macro is the kit's netlist ($rel), hierarchy unchanged, its device calls in the fast exact form ([dict get $ctx geometries] geometries) and its ground net [dict get $pins ground] renamed so that a source measures it. Each run is one transient deck at [dict get $ctx corner] ([format %g [dict get $ctx vdd_v]] V, [format %g [dict get $ctx temp_c]] C). Every storage node of the bitcells and flops is tied by a switch ($switch_model) to a hold source at its intended level, and every net that no device drives in the mode and that gates a device or is a bitline is tied to VDD (a net that only gates, a dummy wordline, to ground). The switches open at [format %g $release_s] s and the run goes on to [format %g $stop_s] s. The supply current is read at [join [lmap t $settle_s {format %g $t}] { and }] s and must agree within [format %g $settle_rel]; every flop, the control nets [join $macro::control_nets {, }] and a sample of bitcells are read back at the end. The leakage so defined is quasi-static standby after a precharge." ""
+    lappend out {*}[macro::names_md $ctx]
+    lappend out ""
+    lappend out "Modes: every combination of the mode pins, each clock static at 0 and at 1, data patterns zero and alternating (data bit b stores b mod 2 in every word). Address pins are at 0 (word 0), din carries the pattern's word, every wmask bit is 1, so a write in the mode writes the word it already holds." ""
+
+    # gmin study
+    lappend out "## gmin study" "" "Standby ([macro::mode_text [dict get [lindex [dict get $study gmin_runs] 0] mode]]), tenfold steps; the chosen gmin is the largest whose tenfold decrease moves the supply current by under $gmin_settle_pct%." ""
+    lappend out "| gmin | supply current | change to the next step |" "|---:|---:|---:|"
+    set grs [dict get $study gmin_runs]
+    for {set i 0} {$i < [llength $grs]} {incr i} {
+        set r [lindex $grs $i]
+        set a [dict get $r leakage i_supply_a]
+        set next [expr {$i + 1 < [llength $grs] ? [dict get [lindex $grs $i+1] leakage i_supply_a] : ""}]
+        set change [expr {$next eq "" ? "" : [format %.3f%% [expr {100.0 * abs($a - $next) / abs($next)}]]}]
+        lappend out "| [format %g [dict get $r gmin]] | [macro::si $a A] | $change |"
+    }
+    lappend out "" "Chosen: gmin [format %g $gmin] ([format %.3f [lindex [dict get $study choice] 1]]% to the next step)." ""
+
+    # held set
+    set first [lindex [dict get $study gmin_runs] 0]
+    lappend out "## Held set" "" "In standby ([macro::mode_text [dict get $first mode]]), by role and the subckt that owns the net; every run's count of floating nets held is in the table of runs. A latch that a mode closes (an enabled sense amplifier) is held as storage at the level it sensed." ""
+    lappend out "| role | kind | nets |" "|---|---|---:|"
+    foreach row [dict get $first held] {
+        lassign $row role kind n
+        lappend out "| $role | $kind | $n |"
+    }
+    lappend out ""
+
+    # per mode pins
+    lappend out "## Per combination of mode pins" "" "Mean over the runs of each combination (clocks and patterns), with the least and the greatest and the run that gave each." ""
+    lappend out "| [join [dict get $pins mode_pins] { | }] | runs | mean | least | greatest |" "|[string repeat ---| [llength [dict get $pins mode_pins]]]---:|---:|---|---|"
+    foreach g [dict get $study by_pins] {
+        set cells [lmap p [dict get $pins mode_pins] {dict get $g pins $p}]
+        set show {x {
+            lassign $x v clocks pattern
+            return "[macro::si $v W] ([join [lmap {k c} $clocks {string cat $k = $c}] { }], $pattern)"
+        }}
+        lappend out "| [join $cells { | }] | [dict get $g runs] | [macro::si [dict get $g mean] W] | [apply $show [dict get $g least]] | [apply $show [dict get $g greatest]] |"
+    }
+    lappend out ""
+
+    # every run
+    lappend out "## Runs" "" "Currents out of each source at the last reading; pins and holds summed; KCL is the sum of every source's current." ""
+    lappend out "| mode | supply (A) | ground (A) | pins (A) | holds (A) | KCL (A) | power (W) | floating held | settle | read back | wall (s) | peak (MB) |" \
+        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"
+    foreach r [concat [dict get $study gmin_runs] [dict get $study runs] [expr {[dict get $study full] ? [concat [list [dict get $study drift]] [dict get $study long]] : {}}]] {
+        set wall [dict get $r wall_s][expr {[dict get $r cached] ? " (earlier)" : ""}]
+        if {[dict exists $r error]} {
+            lappend out "| [dict get $r label] | failed: [dict get $r error] |||||||||| $wall | [dict get $r usage max_mb] |"
+            continue
+        }
+        set l [dict get $r leakage]
+        lappend out "| [dict get $r label] | [format %.6g [dict get $l i_supply_a]] | [format %.6g [dict get $l i_ground_a]] | [format %.3g [dict get $l i_pins_a]] | [format %.3g [dict get $l i_holds_a]] | [format %.3g [dict get $l kcl_a]] | [format %.5g [dict get $l p_w]] | [dict get $r floating] | [format %.2g [dict get $l settle]] | [dict get $r checked] | $wall | [dict get $r usage max_mb] |"
+    }
+    lappend out ""
+
+    if {[dict get $study full]} {
+        set quasi [lindex [dict get $study gmin_runs] [lsearch -real [lmap r [dict get $study gmin_runs] {dict get $r gmin}] $gmin]]
+        set q_a [dict get $quasi leakage i_supply_a]
+        set d [dict get $study drift]
+        lappend out "## Two definitions of standby" ""
+        if {[dict exists $d error]} {
+            lappend out "The drift run failed: [dict get $d error]" ""
+        } else {
+            set late [dict get $d leakage i_supply_a]
+            lappend out "Drift: standby at gmin [format %g $gmin] run on to [format %g [dict get $d stop_s]] s draws [macro::si $late A], [format %+.3f [expr {100.0 * ($late - $q_a) / $q_a}]]% from the quasi-static [macro::si $q_a A] at [format %g [lindex $settle_s end]] s." ""
+        }
+        lappend out "| definition | floating nets start at | supply current | change from quasi-static | settle |" "|---|---|---:|---:|---:|"
+        lappend out "| quasi-static after a precharge | VDD, held to [format %g $release_s] s | [macro::si $q_a A] | | [format %.2g [dict get $quasi leakage settle]] |"
+        set longs {}
+        foreach r [dict get $study long] {
+            set from [expr {[dict get $r float_level] ? "VDD" : "ground"}]
+            if {[dict exists $r error]} {
+                lappend out "| long-time level, to [format %g [dict get $r stop_s]] s | $from | failed: [dict get $r error] | | |"
+            } else {
+                set a [dict get $r leakage i_supply_a]
+                lappend longs $a
+                lappend out "| long-time level, to [format %g [dict get $r stop_s]] s | $from | [macro::si $a A] | [format %+.3f [expr {100.0 * ($a - $q_a) / $q_a}]]% | [format %.2g [dict get $r leakage settle]] |"
+            }
+        }
+        lappend out ""
+        if {[llength $longs] == 2} {
+            lassign $longs a b
+            set spread [expr {100.0 * abs($a - $b) / abs($b)}]
+            if {$spread < $long_unique_pct} {
+                lappend out "The two starts reach the same long-time level within [format %.3f $spread]% (limit $long_unique_pct%): its solution is unique here."
+            } else {
+                lappend out "The two starts end [format %.3f $spread]% apart (limit $long_unique_pct%): the long-time level is not unique, and it is reported, not used."
+            }
+        } else {
+            lappend out "The long-time level was not measured from both starts, so its uniqueness is not decided."
+        }
+        lappend out "" "The macro Liberty carries the quasi-static figure: a macro in use is precharged at every access, the floating nets then start from VDD, and their drift takes far longer than an access period; the long-time level is where an idle macro ends and is given beside it." ""
+    }
+    return "[join $out \n]\n"
 }

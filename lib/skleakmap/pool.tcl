@@ -17,7 +17,7 @@ proc pool::workers {{mb_per_job 400}} {
 # jobs: list of dicts with id, files (name -> text, written into the
 # worker's folder before the start) and argv (the command; each word @DIR@
 # becomes the worker's folder).
-# Returns a dict id -> {exit code output text dir folder}.
+# Returns a dict id -> {exit code output text dir folder wall_ms}.
 proc pool::run {jobs workers rundir {label jobs}} {
     variable state
     if {$workers < 1} {
@@ -77,7 +77,7 @@ proc pool::start {job dir} {
     set errfile [file join $dir $id.stderr]
     file delete -force $errfile
     if {[catch {open "|[list {*}$argv 2> $errfile]" r} ch]} {
-        dict set state(results) $id [dict create exit -1 output "cannot start: $ch" dir $dir]
+        dict set state(results) $id [dict create exit -1 output "cannot start: $ch" dir $dir wall_ms 0]
         incr state(done)
         lappend state(free) $dir
         pool::fill
@@ -85,6 +85,7 @@ proc pool::start {job dir} {
     }
     fconfigure $ch -blocking 0 -translation auto
     set state(out,$id) ""
+    set state(start,$id) [clock milliseconds]
     incr state(running)
     fileevent $ch readable [list pool::readable $ch $id $dir]
 }
@@ -116,8 +117,9 @@ proc pool::readable {ch id dir} {
         file delete -force $errfile
     }
     util::write_file [file join $dir $id.log] $state(out,$id)
-    dict set state(results) $id [dict create exit $code output $state(out,$id) dir $dir]
-    unset state(out,$id)
+    dict set state(results) $id [dict create exit $code output $state(out,$id) dir $dir \
+        wall_ms [expr {[clock milliseconds] - $state(start,$id)}]]
+    unset state(out,$id) state(start,$id)
     incr state(done)
     puts stderr "skleakmap: $state(label): $state(done) of $state(total) done"
     lappend state(free) $dir

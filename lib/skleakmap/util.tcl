@@ -101,3 +101,13 @@ proc util::mem_available_mb {} {
     }
     return [expr {$kb / 1024}]
 }
+
+# A path under the kits' folder as $PDK_ROOT/..., as reports name kit files.
+proc util::relative_to_pdk {path} {
+    set root [file normalize [kit::root]]
+    set path [file normalize $path]
+    if {[string first "$root/" $path] == 0} {
+        return "\$PDK_ROOT/[string range $path [string length $root]+1 end]"
+    }
+    return $path
+}

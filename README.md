@@ -32,6 +32,7 @@ CI is `.ci/run`: set-up, the tests, the main job, the project's own checks,
 - tclsh 8.6 with tcltest and tcllib (Debian packages `tcl`, `tcllib`).
 - ngspice 45 (the batch simulator of every figure).
 - Yosys (maps the UC2 design to the kit's cells for its cell usage).
+- sha256sum (GNU coreutils; names the macro's kept runs).
 - the sky130A process kit (`$PDK_ROOT/sky130A`).
 - `signoff`, the project's sign-off command (`signoff help`). Its last
   line is the verdict: only a last line of **SIGNOFF PASS** is signed off.
@@ -160,16 +161,48 @@ Run tile-20261222T212920Z-vm (reports/tile_tt_025C_1v80.md): Dmax 20 um,
 mean -0.24%, sigma +10.5%; Dmax 500 um, mean -0.29%, sigma +5.2%; 401
 decks in 155 s wall.
 
-## The SRAM macro (in progress)
+## The SRAM macro: direct runs by hold and release
 
-    bin/skleakmap macro survey [--publish]       # the macros installed, the smallest-macro rule, census, mode pins
+    bin/skleakmap macro survey [--publish]       # the macros installed, the smallest-macro rule, census, mode pins, names read
+    bin/skleakmap macro direct [--full] [--publish]   # the macro's gmin study and direct runs
 
 The rule (fewest devices, then least LEF area) picks
-sram_1rw1r_32_256_8_sky130 (126,738 devices; reports/macro_survey.md); its
-mode pins, read from the `when` strings of its shipped Liberty, are csb0,
-web0 and csb1. Its bitcell calls sky130_fd_pr__special_pfet_pass, an alias
-that ngspice 45 refuses as the kit ships it (signoff/pending
-brief:uc1-bitcell); the macro decks, modes and direct runs are not built yet.
+sram_1rw1r_32_256_8_sky130 (126,738 devices; reports/macro_survey.md). Its
+power pins (vdd, gnd), mode pins (csb0, web0, csb1), clocks and word width
+are read from its shipped Liberty; its bitcell, the bitcell's replica and
+dummy, and its flop (dff) are found in the census by their latches. The
+netlist is the kit's own, hierarchy unchanged, with two changes made in
+the generated copy only: the ground net gnd is renamed skl_gnd in every
+subckt, so that a source measures it (ngspice reads a net named gnd as
+node 0), and every device call is in the fast exact form, where the
+bitcell's calls of the kit alias sky130_fd_pr__special_pfet_pass take the
+card of sky130_fd_pr__special_pfet_latch that the alias calls (ngspice 45
+refuses the alias as the kit ships it; tests/pfet_pass.test).
+
+One transient deck a mode and data pattern (decks/macro.sp). Every
+storage node (bitcell Q and Q_bar at the pattern, flop latches at the
+level their data and clock give) is tied by a switch to a hold source, and
+every net that no device drives in the mode is tied to VDD, its precharged
+level, when it gates a device or is a bitline; a latch the mode closes (an
+enabled sense amplifier) is held at what it sensed. Which nets those are
+is found at switch level from the netlist and the mode
+(lib/skleakmap/levels.tcl), so the replica bitline of a port that is
+active with its clock low is left to the replica cell that drives it. The
+switches open at 1 ns and the run goes on to 60 ns; the supply current at
+40 and 60 ns must agree within 1e-3, and every flop, the control nets
+(cs, cs_bar, we, we_bar) and 129 bitcells (258 nodes) are read back at the
+end. A mode is every combination of the mode pins, each clock at 0 and 1,
+and the data patterns zero and alternating (64 runs); address pins at 0,
+din at the word's own data, every wmask bit at 1. The macro has its own
+gmin study (standby, 1e-12 to 1e-17). Runs are kept in build/macro/runs/
+by the hash of their deck and netlist and are read back, not run again.
+
+CI runs the gmin study and a fixed sample of 15 runs (the 8 combinations
+of the mode pins with the clocks low and the alternating pattern, standby
+at the 7 other clock and pattern combinations); `--full` runs all 64, the
+drift of standby to 100 us and its long-time level.
+
+The figures of the whole set are in reports/macro_direct_tt_025C_1v80.md.
 
 ## Layout
 
