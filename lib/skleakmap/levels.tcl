@@ -1,10 +1,3 @@
-# Switch-level logic levels of a transistor netlist in one mode. A device
-# conducts when its gate is at the level that turns it on; nets joined by
-# conducting devices take the level of the sources they reach. A net that
-# reaches no source is floating; one that reaches both rails through
-# conducting devices is in conflict; one whose level depends on a gate of
-# unknown level stays unknown (x). Body terminals are not channels.
-
 namespace eval levels {
     # Evaluations of channel-connected groups allowed per group before a
     # relaxation counts as not settling (a loop that oscillates).
@@ -194,6 +187,12 @@ proc levels::root {parentVar i} {
 }
 
 # EVALUATION
+#
+# A device conducts when its gate is at the level that turns it on; nets
+# joined by conducting devices take the level of the sources they reach.
+# A net that reaches no source floats, one that reaches both rails through
+# conducting devices is in conflict, and one whose level hangs on a gate of
+# unknown level stays unknown. Body terminals are no channel.
 
 # Conduction of a device for its gate level: 1 on, 0 off, 2 unknown.
 proc levels::conducts {type level} {

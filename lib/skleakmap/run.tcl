@@ -983,6 +983,7 @@ proc run::macro_direct {vcfg opts} {
     file mkdir $out
     puts stderr "skleakmap: run $run_id, output in $out"
     set ctx [macro::context $kit $corner $name [file join $out netlist]]
+    dict set ctx run $run_id
     set full [dict exists $opts full]
     set study [macro::study $ctx $full]
     dict set study run $run_id

@@ -202,7 +202,38 @@ of the mode pins with the clocks low and the alternating pattern, standby
 at the 7 other clock and pattern combinations); `--full` runs all 64, the
 drift of standby to 100 us and its long-time level.
 
-The figures of the whole set are in reports/macro_direct_tt_025C_1v80.md.
+Figures (runs of run macro-direct-20261223T060739Z-vm, `--full`, 88 min on
+8 cores; reports/macro_direct_tt_025C_1v80.md): the macro's gmin study
+chooses 1e-14 (0.35% to 1e-15; 1e-12 reads 33% high). Every run reads
+back, and the 70 runs read at 40 and 60 ns settle within 1e-3 (the
+greatest ratio 9.7e-4). Leakage per combination of the
+mode pins, over both clock levels of each clock and both patterns (8 runs
+each):
+
+| csb0 | csb1 | web0 | mean | least | greatest |
+|---|---|---|---:|---:|---:|
+| 0 | 0 | 0 | 0.697 uW | 0.679 uW | 0.722 uW |
+| 0 | 0 | 1 | 0.693 uW | 0.665 uW | 0.720 uW |
+| 0 | 1 | 0 | 0.683 uW | 0.669 uW | 0.701 uW |
+| 0 | 1 | 1 | 0.680 uW | 0.656 uW | 0.700 uW |
+| 1 | 0 | 0 | 0.681 uW | 0.646 uW | 0.720 uW |
+| 1 | 0 | 1 | 0.680 uW | 0.645 uW | 0.719 uW |
+| 1 | 1 | 0 | 0.668 uW | 0.637 uW | 0.699 uW |
+| 1 | 1 | 1 | 0.667 uW | 0.636 uW | 0.698 uW |
+
+Standby in the two definitions (clocks low, alternating pattern):
+
+| definition | supply current |
+|---|---:|
+| quasi-static after a precharge (the figure a macro Liberty will carry) | 0.353 uA |
+| the same run on to 100 us | 0.355 uA (+0.6%) |
+| long-time level, floating nets from VDD, 10 s | 16.3 uA |
+| long-time level, floating nets from ground, 10 s | 17.2 uA |
+
+The long-time level is not unique (the two starts end 5.3% apart, over the
+0.5% the study allows), so it is reported, not used. Against the shipped
+Liberty's one constant (9.512 uW at every corner) the quasi-static standby
+power (0.636 uW) is -93%; A4 is not built (signoff/pending brief:a4).
 
 ## Layout
 
@@ -213,7 +244,8 @@ The figures of the whole set are in reports/macro_direct_tt_025C_1v80.md.
     config/             settings as Tcl dicts
     liberty/ reports/   committed samples and short reports, each naming its run
     signoff/            signoff configurations and signoff/pending
-    tests/              tcltest files, fixtures, faults/*.patch, misses.txt
+    tests/              tcltest files, cases/ (inputs written for the tests), fixtures/
+                        (files taken from elsewhere), faults/*.patch, misses.txt
     docs/review.md      the design-review findings and what answers each
     doc/design_review.rst  the cases of the second review that hold for the plan
     build/              not committed: run folders, decks, logs
