@@ -1,115 +1,365 @@
 Design review
 =============
 
-Findings of the review of the changed plan
-------------------------------------------
+We keep one table for every finding of the reviews of the plan. A row
+gives the failing case, its severity, the fix taken (or the reason there
+is none yet) and the test or run that answers it. The rows come from three
+readings, in this order:
 
-The review of the changed plan (../shared/design-review.md, findings 13
-to 20) read the macro's hold and release, its composition model, the
-gmin rule, the output folders and the A4 plan. The findings the macro's
-direct runs answer are entered here.
+- The first review (2026-12-22), findings 1 to 12 and its lesser findings.
+  Three reviewers each hunted one kind of failure (O ordinary operation,
+  L limits, errors and mode changes, B budgets). The review graded none of
+  the twelve, so their rows give the reviewers' tags in place of a grade.
+- The second reading of the plan and the specification (issue 7), cases 1
+  to 5. It ran nothing and graded nothing, so each of its rows is marked
+  case.
+- The review of the changed plan (2026-12-23), findings 13 to 20. It read
+  the macro's hold and release, its composition model, the gmin rule, the
+  output folders and the A4 plan, and simulated nothing.
 
-13. Macro runs overrun CI (serious; answered in part)
-   64 runs a bias point, three held-out points and a gmin study per
-   corner would take 45 to 55 minutes on 8 cores.
-   Fix: CI runs a fixed sample by count, the macro's gmin study (6 runs
-   of standby) and 15 runs at the chosen gmin (the 8 combinations of the
-   mode pins with the clocks low and the alternating pattern, and standby
-   at the 7 other clock and pattern combinations); the whole set of 64
-   runs, the drift and the long-time level come from a named run
-   (``bin/skleakmap macro direct --full``). Runs are kept in a folder
-   named by the hash of the deck and of its netlist, so a deck run before
-   is read, not run again. Run: the CI sample in ``.ci/run``; the time of
-   every run is in reports/macro_direct_tt_025C_1v80.md. Open: the
-   macro Liberty's A1 runs and the other corners (later issues).
+The first and third reviews are given in full in ../shared/design-review.md.
+A row that is not built yet names the row of signoff/pending that keeps it
+open.
 
-17. Holding the replica bitline writes the array (minor)
-   With a port active and its clock low, w_en = we & rbl_bl & cs & !clk;
-   holding rbl_bl high would turn the self-timed write on.
-   Fix: a net is held only if no device drives it in the mode, found at
-   switch level from the netlist (lib/skleakmap/levels.tcl); din carries
-   the word's own data and every wmask bit is 1, so a write writes what
-   the word holds, and a write that fought a cell would be a conflict,
-   which fails the plan. Tests: tests/macro_run.test 2.2 (the replica
-   bitline of an active port with its clock low is not held, the idle
-   port's is), 2.3 (a write of the word it holds has no conflict),
-   tests/levels.test 2.1 to 2.5 and macro_run 2.4 (the rule on a case
-   written for it, tests/cases/floating_lines.spice).
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 32 28
 
-18. Power pins are vdd and gnd on the default macro (minor)
-   The present pin rule would drive vdd to 0 V as an input.
-   Fix: power and ground from the shipped Liberty's pg_pin groups
-   (primary_power, primary_ground); gnd is renamed to skl_gnd in every
-   subckt of the generated netlist and measured by a source of its own.
-   Tests: tests/macro_run.test 1.1 to 1.4 (names and the rename) and 4.1
-   (KCL on the control logic alone: a listed miss at 2.8e-6 of the
-   supply current against the 1e-6 bound, tests/misses.txt); every run's
-   supply, ground, pin and hold currents and their sum are in
-   reports/macro_direct_tt_025C_1v80.md.
+   * - Failing case
+     - Severity
+     - Fix (or the reason for none)
+     - Test or run
+   * - **1** One deck cannot hold two stored states. Each ``op`` restarts
+       from the deck's nodesets, so a latch written to Q = 0 came back at
+       1.8 V, and sdfxtp_1's Q states and the bitcell's Q-bar state would
+       be measured in the wrong state.
+     - ungraded (O1, L2)
+     - One deck per stored-state assignment, with nodesets from a
+       state-setting transient and every stored and railed node read back.
+       This holds for the bitcell (Q = 0 and Q = 1, lib/skleakmap/bitcell.tcl)
+       and for every flop of the cells run (characterise::stored_nodesets,
+       decks/state_set.sp), such as sdfxtp_1's 32 states and dfxtp_1's 8.
+     - tests/bitcell.test 2.2 to 2.4. tests/characterise.test 6.11 reads
+       back dfxtp_1's two stored values, which differ in leakage, and fails
+       a deck given the other value's nodesets. Runs
+       bitcell-20261222T211036Z-vm and cells-20261223T000802Z-vm.
+   * - **2** Macro modes never reach the macro. The mode, address, data and
+       wmask pins pass through flops, and at a fixed clock level a latch
+       holds whatever the ``op`` lands on (on control_logic_rw the internal
+       cs and we matched the pins in 2 of 8 cases).
+     - ungraded (O2, L1)
+     - The macro's direct runs define a mode by its pins, its clock levels
+       and every flop's registered value. Each flop latch is held by a
+       switch at the level its data and clock give and then released, and
+       every flop and the control nets cs, cs_bar, we and we_bar are read
+       back at the end. A node at the wrong rail fails the run. The macro
+       Liberty's modes come later (brief:uc1-macro).
+     - tests/macro_run.test 1.6 (the flop's levels follow the data clocked
+       in) and 3.1 (a node left at the other rail fails the read-back).
+       Every run of macro-direct-20261223T060739Z-vm reads back.
+   * - **3** Bitcell figures taken with bitlines held at VDD. In standby
+       the precharge is off and the bitlines float, and one 128-row column
+       gave 53.7 pA against 87.8 pA from held bitlines.
+     - ungraded (O3)
+     - Not built yet. The macro's bitcell figures are to come from an
+       in-situ column slice per mode (issues 4 and 5).
+     - None yet. The planned run sets the column slice against the same
+       column inside a direct run, within the A1 bound.
+   * - **4** F1 cannot fail A1 as first planned. Doubling one pull-down
+       finger's L moved the off state by -3.4% to -4.5%, which the 10 pA
+       floor hides at cell and tile scale.
+     - ungraded (O4, L3)
+     - Not built yet. F1 is to double both drawn fingers of one side's
+       pull-down and be judged on the array and macro figures, where 5%
+       governs. No bound moves.
+     - None yet (brief:F1).
+   * - **5** A4 gates writing against a placeholder. The shipped 9.517 uW
+       is OpenRAM's model of 1 nW a bitcell, where ngspice gives about
+       0.7 uW.
+     - ungraded (O5)
+     - A4 stays a gate, as the specification makes it. It is not built
+       yet because no macro Liberty exists (finding 14).
+     - None yet. The A4 report with its histogram per state comes later
+       (brief:a4).
+   * - **6** A1's floor is above whole-cell leakage and the cold range is
+       unchecked. At 1.75 V and 40 C clkinv_8 leaks 0.77 pA and nand2_1
+       0.05 pA, and every held-out point was warm.
+     - ungraded (L4)
+     - In part. The gmin study runs at -40, 25 and 125 C from 1e-12 to
+       1e-19. The three cells whose -40 C figures still move by 0.5% or
+       more at the chosen gmin are left undecided and listed. The A1
+       report's columns and the held-out point (1.65 V, -20 C) come later
+       (brief:a1).
+     - reports/gmin_study_tt_025C_1v80.md (run cells-20261223T000802Z-vm),
+       ``bin/skleakmap compare gmin`` and tests/characterise.test 5.x for
+       the choice rule.
+   * - **7** ebufn_4 with enable off depends on how Z is biased. A floating
+       Z gave 3.3 pW, Z at VDD 3.8 pW and Z at 0 13.8 pW, of which 11 pW
+       flowed into the Z source.
+     - ungraded (L5)
+     - With enable off, Z is held at 0 and at VDD in turn, the holding
+       source's power is counted with the supplies' (case 2, which counts
+       more than VPWR alone) and the mean is written, with the rule in the
+       cell's comment. A floating Z is refused (characterise::point_result).
+       The direct runs use the same rule. The side file's statement waits
+       for the side file (brief:sigma-side-file).
+     - tests/characterise.test 7.1 to 7.4. Run cells-20261223T000802Z-vm
+       gives 8.81 pW for !A&TE_B, the mean of the two holds.
+   * - **8** The macro's direct run cannot fit CI as the kit ships it.
+       Bitcell arrays load as about N^2.4, the periphery's expansion took
+       814 s and the whole macro over an hour.
+     - ungraded (B1)
+     - Device calls in the fast exact form, one resolved card a geometry
+       with the hierarchy kept (lib/skleakmap/fastform.tcl). The whole
+       8x1024 macro loads and runs one ``op`` in 77 s on one core (537 MB),
+       and each of its direct runs takes 322 to 705 s. CI runs the sample
+       of finding 13.
+     - tests/fastform_macro.test compares the forms per geometry and
+       corner, a listed miss at tt and ff by one rounding step on a pA off
+       current (tests/misses.txt). tests/pfet_pass.test 3.1 compares the
+       macro's 26 geometries at tt_025C_1v80. Run times are in
+       reports/macro_direct_tt_025C_1v80.md.
+   * - **9** Block Monte Carlo and periphery priced as the latch tile.
+       Binned devices cost about 1 MB and 13 to 35 ms each, so eight
+       parallel decks of the periphery would need about 45 GB.
+     - ungraded (B2)
+     - In part. The tile Monte Carlo runs in the fast exact form, one
+       resolved card a device, and workers are bounded by free memory
+       (pool::workers). The block and the periphery come later.
+     - tests/fastform.test (the fast form equals the wrapper form within
+       1e-6). Run tile-20261222T212920Z-vm ran 401 tile decks of 4,096
+       devices in 155 s wall on 8 workers (reports/tile_tt_025C_1v80.md).
+   * - **10** Per-cell Monte Carlo at one model load a sample. 200 samples
+       of 4 s for every cell and corner would take hours.
+     - ungraded (B3)
+     - The bitcell Monte Carlo packs 100 samples a deck as 100 copies with
+       their own sources.
+     - Run bitcell-20261222T211036Z-vm ran 44 decks (gmin check, nominal,
+       L sweep and 2 x 1000 samples a state) in 77.5 s of pool time
+       (reports/bitcell_tt_025C_1v80.md).
+   * - **11** signoff arcs on the macro times out at every corner. It runs
+       transient trials and then three circuit copies, and the load alone
+       passes 30 min.
+     - ungraded (B4)
+     - In part. F5 is planted on the cell library and caught by signoff
+       arcs and by ``bin/skleakmap compare liberty``. The macro comes with
+       issue 5 and later (brief:F5-macro).
+     - signoff/hd_cells_candidate.toml with
+       tests/faults/F5_leakage_unit_x1000.patch.
+   * - **12** The O(n) estimator with per-pair quadrature takes hours, at
+       K^2 cell-state pairs times the offsets times 0.081 ms.
+     - ungraded (B5)
+     - C(rho) is tabulated once a run and interpolated.
+     - ``bin/skleakmap compare handworked`` and tests/estimator.test set
+       the table against 2-D Simpson at rho 0.5071, 0.7333 and 0.9987.
+       reports/estimator.md (run compare-estimator-20261222T205126Z-vm)
+       gives the O(n) sum at n = 10^5 in 0.041 s, or 0.342 s with every
+       offset interpolated. The time is reported and not tested.
+   * - The polar form refuses Dmax above min(W, H). At Dmax 100 um on the
+       49.9 x 31.6 um tile it was -40% off.
+     - lesser
+     - A3 lists every refused case.
+     - ``bin/skleakmap compare a3`` lists four refused cases at 1.5 and 3
+       times min(W, H). tests/estimator.test accepts Dmax = min(W, H) and
+       refuses a Dmax just above it.
+   * - OpenSTA keeps the last of two groups with one ``when``.
+     - lesser
+     - The writer refuses duplicates (liberty::format_cell).
+     - tests/liberty.test.
+   * - OpenSTA mixes unmatched cases.
+     - lesser
+     - In part. ``bin/skleakmap compare opensta`` holds every pin that a
+       state's ``when`` names (set_case_analysis). The macro's mode pins
+       come later (brief:opensta-check).
+     - tests/compare.test 6.x. In CI on the written library, OpenSTA's
+       report_power matches the direct run of each state of both cell
+       libraries.
+   * - The Liberty holds only corner values, so F4 and F5 must be checked
+       against direct runs and never against the file itself.
+     - lesser
+     - F5 is caught by ``bin/skleakmap compare liberty`` and
+       ``bin/skleakmap compare opensta``, which run each state afresh
+       (decks/direct.sp). F4 comes later (brief:F4).
+     - signoff/hd_cells_candidate.toml, faults F5_read_back and
+       F5_opensta.
+   * - ngspice falls back to a transient operating point and says so in a
+       ``Note:`` line, which a deck with stored nodes must not pass.
+     - lesser
+     - The runner fails the run on that line (ngspice::fatal_line).
+     - tests/ngspice.test.
+   * - **Case 1** Die-wide threshold shifts are missing. Only the length
+       variation has a die-wide (D2D) part, and since the estimator and its
+       Monte Carlo reference share the omission, A2 and A7 cannot see it.
+       A common 10 mV shift against n kT/q of about 36 mV moves
+       subthreshold leakage by roughly 28%.
+     - case
+     - Holds for the plan. Not built yet. The variation part is to carry a
+       common threshold shift per family in the D2D draw and in the
+       conditional means, and one tile's total sigma is to be set beside
+       the kit's own mc sampling.
+     - None yet (brief:d2d-vt).
+   * - **Case 2** A disabled three-state output's pull-down leakage goes
+       uncounted. With ebufn_4 disabled and Z at VDD, the off pull-down
+       leaks from the source that holds Z, not from a supply pin. A short
+       run (enable off, A low, tt, 25 C, gmin 1e-17) showed the Z source
+       delivering 0.46 pA at Z = VDD and sinking 6.05 pA at Z = 0.
+     - case
+     - Holds for the plan, and fixed with finding 7. A disabled output is
+       held at 0 and at VDD in turn, the holding source's power is counted
+       with the supplies' and the mean is written. The direct runs use the
+       same rule.
+     - tests/characterise.test 7.1 to 7.4. Run cells-20261223T000802Z-vm
+       gives ebufn_4 !A&TE_B 8.81 pW, the mean of the two holds.
+   * - **Case 3** Macro sigma spreads the periphery over the array. One
+       rectangle with one random gate per site puts the periphery's
+       leakage, nearly all of standby, evenly over the outline. For a short
+       correlation range the WID variance then comes out too small by about
+       the ratio of the outline to the leaking area.
+     - case
+     - Holds for the plan. Not built yet, because it needs the estimator
+       and the macro.
+     - None yet (brief:macro-regions).
+   * - **Case 4** Known differences between cells are counted as variation.
+       The diagonal term uses the spread of mean leakage across kinds and
+       states, which is not random once the netlist and its states are
+       known, so on a mixed block sigma comes out high (64 pA against
+       50 pA in the case).
+     - case
+     - Holds for the plan. Not built yet (UC2 block).
+     - None yet (brief:block-diagonal).
+   * - **Case 5** A kit-median gate passes on an empty set. Leaving out
+       every cell that misses the gate and then computing the gate on what
+       is written lets it compare nothing and pass, and an undecided check
+       is never a pass.
+     - case
+     - Holds, and it held for A5 already, since all four cells of the first
+       issue missed A5 (run cells-20261222T184821Z-vm) and were left out.
+       ``bin/skleakmap compare a5`` fails when the written library holds no
+       cell, and ``bin/skleakmap compare liberty`` fails on a library with
+       no leakage state. A4 takes the same rule (brief:a4).
+     - Run cells-20261223T000802Z-vm also runs the kinds of the UC2
+       design's cell usage and the brief's sdfxtp_1 and ebufn_4. Three of
+       its 34 cells meet A5 and are written, so the gate judges 48 written
+       states, and the 31 that miss stand in signoff/pending with their
+       figures.
+   * - **13** Macro runs overrun CI. 64 runs a bias point, three held-out
+       points and a gmin study per corner would take 45 to 55 minutes on
+       8 cores.
+     - serious
+     - CI runs a fixed sample by count, the macro's gmin study (6 runs of
+       standby) and 15 runs at the chosen gmin (the 8 combinations of the
+       mode pins with the clocks low and the alternating pattern, and
+       standby at the 7 other clock and pattern combinations). The whole
+       set of 64 runs, the drift and the long-time level come from a named
+       run (``bin/skleakmap macro direct --full``). Runs are kept in a
+       folder named by the hash of the deck and its netlist, so a deck run
+       before is read and not run again. The macro Liberty's A1 runs and
+       the other corners are still open.
+     - The CI sample in .ci/run. tests/macro_run.test 3.11 reads a kept run
+       and runs a changed deck again. The time of every run is in
+       reports/macro_direct_tt_025C_1v80.md.
+   * - **14** A4 deferred while CI stays green. The requirement says a
+       missed kit-median gate fails CI, while the plan lists A4 as not built
+       and a probe measures -93%.
+     - serious
+     - Not taken as proposed (build A4 now and turn CI red), because the
+       requirement's owner asked (issue 7, case 5) for the evidence before
+       the macro work settles the reference, and a red CI would stop every
+       landing. Taken instead, no macro Liberty is released while A4 is
+       unbuilt (the candidate stays in build/), and A4 is built as
+       specified once the reference is settled. Its bound does not move.
+     - None yet. No macro Liberty is built, and the row brief:a4 blocks the
+       release. The macro's quasi-static standby power (0.636 uW, run
+       macro-direct-20261223T060739Z-vm) is -93% against the shipped
+       Liberty's one constant (9.512 uW).
+   * - **15** F1 escapes the composition model. A bitcell's ports do not
+       carry its stored value, so all 8192 cells would share one in-situ
+       state, and F1's doubled device is off for Q = 1 only.
+     - serious
+     - Not built yet. In-situ states are to be keyed on the ports and the
+       internal stored nodes, and F1 is to be judged on both patterns.
+     - None yet. The in-situ grouping test and F1 on both patterns come
+       with the macro Liberty (brief:uc1-macro, brief:F1).
+   * - **16** The gmin rule at -40 C blocks the macro. At -40 C the least
+       states move by about 1e-16 A a gmin step, 3 of 37 cells stayed
+       undecided, and the macro needs all 39 of its leaf kinds decided.
+     - serious
+     - Not built yet. A state whose change is within ngspice's measured
+       repeatability is to count as settled, with the figure reported. The
+       0.5% limit stays, and the macro is to be judged on its composed
+       total per mode.
+     - None yet. The three undecided cells stand in signoff/pending. The
+       corners issue is to measure the repeatability and test unequal
+       settling in both orders.
+   * - **17** Holding the replica bitline writes the array. With a port
+       active and its clock low, w_en = we & rbl_bl & cs & !clk, so holding
+       rbl_bl high would turn the self-timed write on.
+     - minor
+     - A net is held only if no device drives it in the mode, found at
+       switch level from the netlist (lib/skleakmap/levels.tcl). din
+       carries the word's own data and every wmask bit is 1, so a write
+       writes what the word holds. A write that fought a cell would be a
+       conflict, which fails the plan.
+     - tests/macro_run.test 2.2 (the replica bitline of an active port
+       with its clock low is not held, the idle port's is) and 2.3 (a write
+       of the word it holds has no conflict). tests/levels.test 2.1 to 2.5
+       and macro_run 2.4 test the rule on tests/cases/floating_lines.spice.
+   * - **18** The power pins are vdd and gnd on the default macro, and the
+       present pin rule would drive vdd to 0 V as an input.
+     - minor
+     - Power and ground come from the shipped Liberty's pg_pin groups
+       (primary_power, primary_ground). gnd is renamed skl_gnd in every
+       subckt of the generated netlist and measured by a source of its own.
+     - tests/macro_run.test 1.1 to 1.4 (the names and the rename) and 4.1
+       (KCL on the control logic alone, a listed miss at 2.8e-6 of the
+       supply current against the 1e-6 bound). Every run's supply, ground,
+       pin and hold currents and their sum are in
+       reports/macro_direct_tt_025C_1v80.md.
+   * - **19** One gmin per signoff run. signoff takes one gmin for every
+       cell, so a gmin per cell makes the configuration's "same gmin"
+       false.
+     - minor
+     - gmin is chosen per cell at the corner's own temperature. signoff,
+       which takes one gmin, runs at the smallest chosen gmin, and
+       signoff/hd_cells.toml says so.
+     - tests/characterise.test 5.x (the choice per cell, unequal settling
+       in both orders). ``bin/skleakmap compare gmin`` in CI checks that
+       signoff's gmin equals the smallest chosen.
+   * - **20** Staging by rename. rename cannot replace a non-empty folder,
+       and deleting before the rename loses the output when a run is
+       interrupted between the two.
+     - minor
+     - Each run writes in build/<verb>/<corner>.<run id>/, and a symlink
+       build/<verb>/<corner> is switched to it in one rename, under a lock
+       file.
+     - tests/output.test. An interrupt leaves the previous output
+       byte-identical, a held lock is refused, and a missing, a garbled and
+       a stale lock are each tested.
 
-Cases of the second reading
----------------------------
+What was run, and what was not
+------------------------------
 
-The second review of the plan (issue 7) read the plan and the
-specification; it ran nothing. Each case that holds for the plan is
-entered here briefly, with what the project does about it. The first
-review's findings and their answers are in docs/review.md.
+The answers of the first review were checked with these runs:
 
-1. Die-wide threshold shifts are missing
-   The plan splits only the length variation into a die-wide (D2D) and a
-   within-die (WID) part; every threshold shift is drawn per device. A
-   shift common to a whole die, such as the kit's process statistics give
-   per device family, then has no place, and since the estimator and its
-   Monte Carlo reference share the omission, A2 and A7 cannot see it. A
-   common 10 mV shift against n kT/q of about 36 mV moves subthreshold
-   leakage by roughly 28%, where independent shifts average out.
-   Holds for the plan. Not built yet: the variation part (issue 3) is to
-   carry a common threshold shift per family in the D2D draw and in the
-   conditional means, and one tile's total sigma is to be set beside the
-   kit's own mc sampling. Pending row brief:d2d-vt.
+- ``tclsh tests/all.tcl`` gave 367 tests with one listed miss
+  (fastform_macro-2.1).
+- ``bin/skleakmap cells --publish`` (run cells-20261223T000802Z-vm) ran the
+  brief's six cells and the 31 kinds of the UC2 design's Yosys histogram.
+  34 were characterised (three were left undecided by the gmin study) and
+  three were written.
+- ``.ci/run`` on clean clones with an empty HOME passed at commit c9a55ad
+  in 920 s and at commit 19a4357 in 899 s. At 19a4357,
+  signoff/hd_cells.toml gave SIGNOFF OPEN, with every open item in
+  signoff/pending, and signoff/hd_cells_candidate.toml gave SIGNOFF PASS
+  with six faults caught (F5 on arcs, on the read-back and on the OpenSTA
+  case check, F3 on A3, and F2 on the hand-worked case and on A2).
+- ``bin/skleakmap compare opensta`` put the 48 and 444 states of the two
+  cell libraries within 0.1% of their direct runs (reports/opensta_*.md).
+- The runs named in the table, the variation check and the estimator
+  report (reports/).
 
-2. A disabled three-state output's pull-down leakage goes uncounted
-   With ebufn_4 disabled and Z held at VDD, the off pull-down leaks from
-   the source that holds Z, not from a supply pin; counting supply pins
-   only drops it from the mean. A short run (enable off, A low, tt, 25 C,
-   gmin 1e-17) showed the Z source delivering 0.46 pA at Z = VDD and
-   sinking 6.05 pA at Z = 0, so the current is there to count.
-   Holds for the plan. Fixed: in the states where a three-state output is
-   disabled it is held at 0 and at VDD in turn, the holding source's power
-   counted with the supplies', and the mean written; the direct runs use
-   the same rule (run cells-20261223T000802Z-vm: ebufn_4 !A&TE_B 8.81 pW,
-   the mean of the two holds). Tests:
-   tests/characterise.test 7.1 to 7.4.
-
-3. Macro sigma spreads the periphery over the array
-   One rectangle with one random gate per site puts the periphery's
-   leakage, nearly all of the standby figure, evenly over the outline; for
-   a short correlation range the WID variance then comes out too small by
-   about the ratio of the outline to the leaking area. No acceptance item
-   looks at this.
-   Holds for the plan. Not built yet (needs the estimator and the macro);
-   pending row brief:macro-regions.
-
-4. Known differences between cells counted as variation
-   The paper's diagonal term uses the spread of mean leakage across kinds
-   and states, which is not random once the netlist and its states are
-   known; on a mixed block the estimate of sigma comes out high (the case
-   gives 64 pA against 50 pA).
-   Holds for the plan. Not built yet (UC2 block); pending row
-   brief:block-diagonal.
-
-5. A kit-median gate passes on an empty set
-   Leaving out every cell or macro that misses a kit-median gate and then
-   computing the gate on what is written lets the gate compare nothing and
-   pass. A gate that compared nothing has decided nothing, and an undecided
-   check is never a pass.
-   Holds, and it held for A5 already: all four cells of the first issue
-   miss A5 (run cells-20261222T184821Z-vm) and were left out.
-   `bin/skleakmap compare a5` fails when the written library holds no
-   cell, and `bin/skleakmap compare liberty` fails on a library with no
-   leakage state. Since run cells-20261223T000802Z-vm the cells run also
-   takes up the kinds of the UC2 design's cell usage (its Yosys histogram)
-   and the brief's sdfxtp_1 and ebufn_4: three of the 34 cells meet A5 and
-   are written, so the gate judges 48 written states; the 31 that miss
-   stand in signoff/pending with their figures. The rule for A4 is in
-   pending row brief:a4.
+Those sessions did not run ``signoff run --release`` (signoff/pending
+holds rows), a macro mode, characterisation at -40 or 125 C, CharLib,
+OpenSTA report_power on the macro, or the UC2 block's placement and Monte
+Carlo. Each of these is a row of signoff/pending. The macro's direct runs
+came later (run macro-direct-20261223T060739Z-vm).

@@ -1,19 +1,11 @@
 #!/usr/bin/env tclsh
-# tests/all.tcl - runs every tests/*.test in this one process with tcltest,
-# prints a summary and exits non-zero when a test failed or a test file
-# errored. A failed test whose name is listed in tests/misses.txt is a known
-# miss: counted and printed as "listed miss", it does not fail the run. A
-# row of misses.txt that names no test of the suite fails the run.
-#
-#   tclsh tests/all.tcl [tcltest options, e.g. -file netlist.test]
 
 package require tcltest 2.5
 
 set ::skl_all 1
 set here [file normalize [file dirname [info script]]]
 
-# Temp files of the run go to a folder of its own under /tmp, not to the
-# working folder; it is removed at the end.
+# Temp files go to a folder of their own under /tmp, removed at the end.
 close [file tempfile tmp /tmp/skleakmap-tests-]
 file delete $tmp
 file mkdir $tmp
@@ -23,10 +15,10 @@ if {[llength $argv]} {
     tcltest::configure {*}$argv
 }
 
-# --- the known misses ----------------------------------------------------------
+# KNOWN MISSES
 
-# misses.txt as name -> reason; '#' lines and blank lines skipped. A row
-# without a reason or a name listed twice is refused.
+# misses.txt as name -> reason. A row without a reason or a name listed
+# twice is refused.
 proc read_misses {path} {
     set rows [dict create]
     if {![file exists $path]} {
@@ -51,17 +43,36 @@ proc read_misses {path} {
     return $rows
 }
 
-# --- a record of every test call -------------------------------------------------
+# RECORD OF EVERY TEST
 
-# tcltest counts its results in numTests; the difference over one call of
-# [test] says whether that test ran, passed, was skipped or failed. The test
-# files import this wrapper with the rest of tcltest.
+# tcltest counts its results in numTests, so the difference over one call of
+# [test] says whether that test passed, was skipped or failed. The test files
+# import this wrapper with the rest of tcltest.
 namespace eval ::skl_run {
     array set count {Total 0 Passed 0 Skipped 0 Failed 0}
     variable seen {}
     variable failed {}
+    variable skipped {}
+    variable unselected 0
     variable file ""
 }
+
+# A test left out by the run's own -match or -skip patterns is not selected;
+# every other skip fails the run.
+proc ::skl_run::selected {name} {
+    foreach pattern [tcltest::skip] {
+        if {[string match $pattern $name]} {
+            return 0
+        }
+    }
+    foreach pattern [tcltest::match] {
+        if {[string match $pattern $name]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 rename ::tcltest::test ::tcltest::skl_test_orig
 proc ::tcltest::test {name args} {
     variable numTests
@@ -74,13 +85,20 @@ proc ::tcltest::test {name args} {
     if {$code || $numTests(Failed) > $before(Failed)} {
         lappend ::skl_run::failed [list $name $::skl_run::file]
     }
+    if {$numTests(Skipped) > $before(Skipped)} {
+        if {[::skl_run::selected $name]} {
+            lappend ::skl_run::skipped [list $name $::skl_run::file]
+        } else {
+            incr ::skl_run::unselected
+        }
+    }
     return -options $opts $res
 }
 
-# --- the run -------------------------------------------------------------------
+# RUN
 
-# The run lives in a proc: the test files run at global level and their
-# variables must not meet the runner's.
+# The run lives in a proc because the test files run at global level and
+# their variables must not meet the runner's.
 proc main {here tmp argv} {
     set out [tcltest::outputChannel]
     set start_ms [clock milliseconds]
@@ -104,14 +122,14 @@ proc main {here tmp argv} {
             puts $out "Test file error: $::skl_run::file: $msg"
             puts $out [dict get $opts -errorinfo]
             lappend file_errors [list $::skl_run::file $msg]
-            # The file's own cleanupTests did not run: reset the counters and
-            # remove what the file made.
+            # The file's own cleanupTests did not run, so it is called here
+            # to reset the counters and remove what the file made.
             catch {tcltest::cleanupTests}
         }
     }
     set ::skl_run::file ""
 
-    # --- the summary ----------------------------------------------------------------
+    # SUMMARY
 
     set listed {}
     set unlisted {}
@@ -143,8 +161,15 @@ proc main {here tmp argv} {
     puts $out ""
     puts $out "==== skleakmap tests: summary"
     puts $out [format "files %d, tests %d: passed %d, skipped %d, failed %d (listed misses %d, other failures %d), file errors %d" \
-        [llength $files] $::skl_run::count(Total) $::skl_run::count(Passed) $::skl_run::count(Skipped) \
-        $::skl_run::count(Failed) [llength $listed] [llength $unlisted] [llength $file_errors]]
+        [llength $files] [expr {$::skl_run::count(Total) - $::skl_run::unselected}] $::skl_run::count(Passed) \
+        [llength $::skl_run::skipped] $::skl_run::count(Failed) [llength $listed] [llength $unlisted] \
+        [llength $file_errors]]
+    if {$::skl_run::unselected} {
+        puts $out "not selected by -match or -skip: $::skl_run::unselected"
+    }
+    if {[llength $::skl_run::skipped]} {
+        puts $out "SKIPPED: [join [lmap f $::skl_run::skipped {format {%s (%s)} {*}$f}] {, }]"
+    }
     foreach f $listed {
         lassign $f name file
         puts $out "listed miss: $name ($file): [dict get $misses $name]"
@@ -170,7 +195,8 @@ proc main {here tmp argv} {
 
     file delete -force $tmp
 
-    set bad [expr {[llength $unlisted] + [llength $file_errors] + [llength $absent] + [llength $setup_errors]}]
+    set bad [expr {[llength $unlisted] + [llength $::skl_run::skipped] + [llength $file_errors] + [llength $absent] \
+        + [llength $setup_errors]}]
     if {!$whole && !$bad} {
         puts $out "(a partial run: rows of misses.txt were not checked against the suite)"
     }

@@ -1,6 +1,3 @@
-# block.test - lib/skleakmap/block.tcl: the UC2 design's cell usage from
-# Yosys `stat -json`, and its refusals.
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_block {
@@ -56,8 +53,8 @@ test block-2.1 {histogram: Yosys maps designs/acc8.v to the kit's hd cells; a fl
 } -result {1 10 0 1}
 
 test block-2.2 {histogram: a missing design file and a top name that is no Verilog name are refused} -body {
-    catch {block::histogram /nonexistent/x.v x [skl::fixture handres_1.lib] /tmp} m1
-    catch {block::histogram [file join $::skl::tests .. designs acc8.v] {a b} [skl::fixture handres_1.lib] /tmp} m2
+    catch {block::histogram /nonexistent/x.v x [skl::case handres_1.lib] /tmp} m1
+    catch {block::histogram [file join $::skl::tests .. designs acc8.v] {a b} [skl::case handres_1.lib] /tmp} m2
     list $m1 $m2
 } -result {{block: design file not found: /nonexistent/x.v} {block: top module 'a b' is not a plain Verilog name}}
 

@@ -1,12 +1,8 @@
-# characterise.test - lib/skleakmap/characterise.tcl: the cell view read
-# from the kit's views, the points of a deck, the figures of one point, and
-# the gmin study's choice on synthetic tables.
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_char {
-    variable views [dict create spice [skl::fixture handres_1.spice] \
-        liberty [skl::fixture handres_1.lib] lef [skl::fixture handres_1.lef]]
+    variable views [dict create spice [skl::case handres_1.spice] \
+        liberty [skl::case handres_1.lib] lef [skl::case handres_1.lef]]
 
     # A synthetic gmin-study table of one cell at 25 C: for each state, its
     # power (W) at each gmin of the list, largest gmin first.
@@ -57,7 +53,7 @@ test characterise-2.3 {cell_view: SPICE ports that differ from the Liberty pins 
 } -returnCodes error -errorCode SKLEAKMAP -result {handres_1: SPICE ports (A B VGND VNB VPB VPWR Y) differ from Liberty pins (A VGND VNB VPB VPWR Y)}
 
 test characterise-2.4 {cell_view: an output function over a stored node (a flop's IQ) is refused} -setup {
-    set lib [makeFile [string map {{function : "A"} {function : "IQ"}} [util::read_file [skl::fixture handres_1.lib]]] char_iq.lib]
+    set lib [makeFile [string map {{function : "A"} {function : "IQ"}} [util::read_file [skl::case handres_1.lib]]] char_iq.lib]
 } -body {
     characterise::cell_view [dict replace $::t_char::views liberty $lib] handres_1
 } -cleanup {

@@ -1,12 +1,9 @@
-# tests/common.tcl - sourced by every tests/*.test: tcltest, the skleakmap
-# package of this checkout, the fixture folder and the temp folder.
-
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 namespace eval ::skl {
     variable tests [file normalize [file dirname [info script]]]
-    variable fixtures [file join $tests fixtures]
+    variable cases [file join $tests cases]
 }
 
 if {[file normalize [file join $::skl::tests .. lib]] ni $::auto_path} {
@@ -15,7 +12,7 @@ if {[file normalize [file join $::skl::tests .. lib]] ni $::auto_path} {
 package require skleakmap
 
 # A test file run alone puts its temp files in a folder of its own under
-# /tmp (all.tcl sets one for the whole run); removed by cleanupTests.
+# /tmp (all.tcl sets one for the whole run).
 if {![info exists ::skl_all] && ![info exists ::skl::own_tmp]} {
     close [file tempfile ::skl::own_tmp /tmp/skleakmap-tests-]
     file delete $::skl::own_tmp
@@ -26,12 +23,44 @@ if {![info exists ::skl_all] && ![info exists ::skl::own_tmp]} {
     }
 }
 
-proc ::skl::fixture {name} {
-    variable fixtures
-    return [file join $fixtures $name]
+# A test input of tests/cases.
+proc ::skl::case {name} {
+    variable cases
+    return [file join $cases $name]
 }
 
 # Numbers equal within rel (relative).
 proc ::skl::near {a b rel} {
     return [expr {abs($a - $b) <= $rel * abs($b)}]
 }
+
+# KIT AND TOOLS
+
+# A test that needs the kit or ngspice fails naming what is missing. No
+# test constraint stands for them, because a skipped test would pass a
+# machine that lacks the kit.
+proc ::skl::need_ngspice {} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+}
+
+# A file of the sky130A kit, relative to the kit folder.
+proc ::skl::kit_file {relative} {
+    set root [kit::root]
+    set path [file join $root sky130A $relative]
+    if {![file exists $path]} {
+        error "no sky130A kit under PDK_ROOT=$root: \$PDK_ROOT/sky130A/$relative is missing"
+    }
+    return $path
+}
+
+# Match mode kit: a glob pattern in which the kit folder is written
+# $PDK_ROOT, so that expected results hold wherever the kit is.
+proc ::skl::kit_match {expected actual} {
+    if {[catch {kit::root} root]} {
+        return 0
+    }
+    return [string match $expected [string map [list [file join $root] {$PDK_ROOT}] $actual]]
+}
+customMatch kit ::skl::kit_match

@@ -1,7 +1,3 @@
-# compare.test - lib/skleakmap/compare.tcl: the A5 per-state error against
-# the kit's `when` groups, the median of its size, and the judgement of
-# cells against the limit.
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_compare {
@@ -119,7 +115,7 @@ sta.log:1: OpenSTA: Error: cases.tcl line 3, pin u0/A not found.}
 test compare-6.3 {opensta_leakage: OpenSTA reads a written file and gives each state's value in W, by hand 3.24 nW and 6.48 nW} -setup {
     set d [makeDirectory compare_sta]
 } -body {
-    set h [liberty::header_info [liberty::read_header [skl::fixture handres_1.lib]]]
+    set h [liberty::header_info [liberty::read_header [skl::case handres_1.lib]]]
     set c [dict create name handres_1 area 3.7536 comment {} \
         pg_pins {VPWR {pg_type primary_power voltage_name VPWR} VGND {pg_type primary_ground voltage_name VGND}} \
         pins {A {direction input} Y {direction output function A}} \

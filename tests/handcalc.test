@@ -4,7 +4,7 @@
 # written value must be the hand value within 0.1%, which a factor of 2 or
 # of 1000 (or two swapped states) misses by far.
 #
-# The cell handres_1 (tests/fixtures/handres_1.spice), at 1.8 V:
+# The cell handres_1 (tests/cases/handres_1.spice), at 1.8 V:
 #   rpwr  VPWR-VGND 2e9 ohm: I = 1.8 / 2e9 = 0.9 nA, P = 1.8 x 0.9 nA = 1.62 nW
 #   rwell VPB-VNB   2e9 ohm: I = 1.8 / 2e9 = 0.9 nA, P = 1.8 x 0.9 nA = 1.62 nW
 #   gsw   VPWR-VGND 1e-9 S x V(A): A low 0 nA; A high 1e-9 x 1.8 = 1.8 nA,
@@ -17,17 +17,17 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
-testConstraint sram_lib [file exists /opt/pdk/sky130A/libs.ref/sky130_sram_macros/lib/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib]
-
 namespace eval ::t_hand {
     variable hand_nw {!A 3.24 A 6.48}
-    variable sram_lib /opt/pdk/sky130A/libs.ref/sky130_sram_macros/lib/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib
-    variable views [dict create spice [skl::fixture handres_1.spice] \
-        liberty [skl::fixture handres_1.lib] lef [skl::fixture handres_1.lef]]
-    variable kit [dict create name handres_fixture path [skl::fixture ""] \
-        model_lib [skl::fixture handres_models.lib] spinit [skl::fixture handres_spinit]]
+    variable views [dict create spice [skl::case handres_1.spice] \
+        liberty [skl::case handres_1.lib] lef [skl::case handres_1.lef]]
+    variable kit [dict create name handres_fixture path [skl::case ""] \
+        model_lib [skl::case handres_models.lib] spinit [skl::case handres_spinit]]
     variable result ""
+
+    proc sram_lib {} {
+        skl::kit_file libs.ref/sky130_sram_macros/lib/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib
+    }
 
     # The characterised states of handres_1, run once through ngspice and
     # kept for the tests below: a list of point results.
@@ -90,7 +90,8 @@ test handcalc-1.1 {the cell view: supplies from voltage_map, area from the LEF} 
     list [dict get $v supplies] [format %.6g [dict get $v area]] [kit::spinit_lines $::t_hand::kit]
 } -result {{VPWR 1.8 VGND 0.0 VPB 1.8 VNB 0.0} 3.7536 {}}
 
-test handcalc-1.2 {ngspice: per-state supply power equals the hand value in W within 0.1%} -constraints ngspice -setup {
+test handcalc-1.2 {ngspice: per-state supply power equals the hand value in W within 0.1%} -setup {
+    skl::need_ngspice
     set d [makeDirectory handcalc_run]
 } -body {
     lassign [::t_hand::run_once $d] view points
@@ -101,7 +102,8 @@ test handcalc-1.2 {ngspice: per-state supply power equals the hand value in W wi
     removeDirectory handcalc_run
 } -result {}
 
-test handcalc-1.3 {ngspice: each supply's current is the hand value (0.9 nA; 0.9 + 1.8 nA from VPWR when A is high)} -constraints ngspice -setup {
+test handcalc-1.3 {ngspice: each supply's current is the hand value (0.9 nA; 0.9 + 1.8 nA from VPWR when A is high)} -setup {
+    skl::need_ngspice
     set d [makeDirectory handcalc_run]
 } -body {
     lassign [::t_hand::run_once $d] view points
@@ -112,12 +114,13 @@ test handcalc-1.3 {ngspice: each supply's current is the hand value (0.9 nA; 0.9
     removeDirectory handcalc_run
 } -result {{!A {VPWR 9e-10 VGND -9e-10 VPB 9e-10 VNB -9e-10}} {A {VPWR 2.7e-09 VGND -2.7e-09 VPB 9e-10 VNB -9e-10}}}
 
-test handcalc-2.1 {written with the fixture header (1nW) and read back: the hand values in nW} -constraints ngspice -setup {
+test handcalc-2.1 {written with the fixture header (1nW) and read back: the hand values in nW} -setup {
+    skl::need_ngspice
     set d [makeDirectory handcalc_run]
     set o [makeDirectory handcalc_nw]
 } -body {
     lassign [::t_hand::run_once $d] view points
-    set header [liberty::header_info [liberty::read_header [skl::fixture handres_1.lib]]]
+    set header [liberty::header_info [liberty::read_header [skl::case handres_1.lib]]]
     set path [liberty::write [file join $o handcalc_nw.lib] \
         [::t_hand::library handcalc_nw $header $view $points [dict get $view pg_pins]]]
     set cl [liberty::attr [liberty::read_cell $path handres_1] cell_leakage_power]
@@ -128,20 +131,21 @@ test handcalc-2.1 {written with the fixture header (1nW) and read back: the hand
     removeDirectory handcalc_nw
 } -result {{} 1 1nW}
 
-test handcalc-3.1 {the SRAM macro Liberty's header reads: 1mW, operating_conditions OC} -constraints sram_lib -body {
-    set h [liberty::header_info [liberty::read_header $::t_hand::sram_lib]]
+test handcalc-3.1 {the SRAM macro Liberty's header reads: 1mW, operating_conditions OC} -body {
+    set h [liberty::header_info [liberty::read_header [::t_hand::sram_lib]]]
     list [dict get $h units leakage_power_unit] [dict get $h operating_conditions name] \
         [dict get $h default_oc] [dict get $h voltage_map] [dict get $h nom nom_voltage]
 } -result {1mW OC OC {VCCD1 1.8 VSSD1 0.0} 1.8}
 
 # The SRAM header's voltage_map names VCCD1 and VSSD1, so the pg_pins are
 # written against those names.
-test handcalc-3.2 {written with the SRAM macro header and read back: its units, OC, the hand values in mW} -constraints {ngspice sram_lib} -setup {
+test handcalc-3.2 {written with the SRAM macro header and read back: its units, OC, the hand values in mW} -setup {
+    skl::need_ngspice
     set d [makeDirectory handcalc_run]
     set o [makeDirectory handcalc_mw]
 } -body {
     lassign [::t_hand::run_once $d] view points
-    set header [liberty::header_info [liberty::read_header $::t_hand::sram_lib]]
+    set header [liberty::header_info [liberty::read_header [::t_hand::sram_lib]]]
     set pg [dict create \
         VPWR {pg_type primary_power voltage_name VCCD1} VGND {pg_type primary_ground voltage_name VSSD1} \
         VPB {pg_type nwell voltage_name VCCD1} VNB {pg_type pwell voltage_name VSSD1}]
@@ -156,11 +160,12 @@ test handcalc-3.2 {written with the SRAM macro header and read back: its units, 
     removeDirectory handcalc_mw
 } -result {1 OC OC {} 1}
 
-test handcalc-3.3 {the SRAM macro header: pg_pins named VPWR, which its voltage_map lacks, are refused} -constraints {ngspice sram_lib} -setup {
+test handcalc-3.3 {the SRAM macro header: pg_pins named VPWR, which its voltage_map lacks, are refused} -setup {
+    skl::need_ngspice
     set d [makeDirectory handcalc_run]
 } -body {
     lassign [::t_hand::run_once $d] view points
-    set header [liberty::header_info [liberty::read_header $::t_hand::sram_lib]]
+    set header [liberty::header_info [liberty::read_header [::t_hand::sram_lib]]]
     liberty::format_library [::t_hand::library handcalc_bad $header $view $points [dict get $view pg_pins]]
 } -cleanup {
     removeDirectory handcalc_run

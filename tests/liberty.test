@@ -1,7 +1,3 @@
-# liberty.test - lib/skleakmap/liberty.tcl: reading Liberty (whole files,
-# headers, single cells) with refusals that name the file and line, power
-# units, and the writer's refusals and output.
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_liberty {
@@ -18,72 +14,72 @@ namespace eval ::t_liberty {
 # --- reading -------------------------------------------------------------------
 
 test liberty-1.1 {load and header_info: the fixture header} -body {
-    set h [liberty::header_info [liberty::load [skl::fixture handres_1.lib]]]
+    set h [liberty::header_info [liberty::load [skl::case handres_1.lib]]]
     list [dict get $h name] [dict get $h units leakage_power_unit] \
         [dict get $h operating_conditions name] [dict get $h default_oc] \
         [dict get $h voltage_map] [dict get $h nom] [dict get $h capacitive_load_unit]
 } -result {handres_fixture 1nW tt_025C_1v80 tt_025C_1v80 {VPWR 1.8 VGND 0.0 VPB 1.8 VNB 0.0} {nom_process 1.0 nom_temperature 25.0 nom_voltage 1.8} {1.0 pf}}
 
 test liberty-1.2 {read_header: the header alone reads as the whole file's} -body {
-    set a [liberty::header_info [liberty::read_header [skl::fixture handres_1.lib]]]
-    set b [liberty::header_info [liberty::load [skl::fixture handres_1.lib]]]
+    set a [liberty::header_info [liberty::read_header [skl::case handres_1.lib]]]
+    set b [liberty::header_info [liberty::load [skl::case handres_1.lib]]]
     expr {$a eq $b}
 } -result 1
 
 test liberty-1.3 {read_cell and cell_info: pg_pins, pins, area} -body {
-    set i [liberty::cell_info [liberty::read_cell [skl::fixture handres_1.lib] handres_1]]
+    set i [liberty::cell_info [liberty::read_cell [skl::case handres_1.lib] handres_1]]
     list [dict get $i name] [dict get $i area] [dict keys [dict get $i pg_pins]] \
         [dict get $i pg_pins VPB] [dict get $i pins] [dict get $i leakage]
 } -result {handres_1 3.7536 {VPWR VGND VPB VNB} {pg_type nwell voltage_name VPB} {A {direction input} Y {direction output function A}} {}}
 
 test liberty-1.4 {read_cell: leakage groups as {when value related_pg_pin line}} -body {
-    dict get [liberty::cell_info [liberty::read_cell [skl::fixture three_cells.lib] cell_a]] leakage
+    dict get [liberty::cell_info [liberty::read_cell [skl::case three_cells.lib] cell_a]] leakage
 } -result {{A 1.5 VPWR 13}}
 
 test liberty-1.5 {check_header_corner: the fixture header holds at tt_025C_1v80, not at tt_n40C_1v80} -body {
-    set h [liberty::header_info [liberty::read_header [skl::fixture handres_1.lib]]]
+    set h [liberty::header_info [liberty::read_header [skl::case handres_1.lib]]]
     liberty::check_header_corner $h [kit::corner tt_025C_1v80]
     list [catch {liberty::check_header_corner $h [kit::corner tt_n40C_1v80]} m] $m
 } -result {1 {Liberty handres_fixture is for 1.8 V, 25.0 C; corner tt_n40C_1v80 is 1.8 V, -40 C}}
 
 test liberty-2.1 {load: a stray character fails naming the file and line} -body {
-    liberty::load [skl::fixture garbled_stray.lib]
-} -returnCodes error -errorCode SKLEAKMAP -match regexp -result {/tests/fixtures/garbled_stray\.lib:8: garbled text '\?'$}
+    liberty::load [skl::case garbled_stray.lib]
+} -returnCodes error -errorCode SKLEAKMAP -match regexp -result {/tests/cases/garbled_stray\.lib:8: garbled text '\?'$}
 
 test liberty-2.2 {load: a name with neither ':' nor '(' fails naming the file and line} -body {
-    liberty::load [skl::fixture garbled_token.lib]
-} -returnCodes error -errorCode SKLEAKMAP -match regexp -result {/tests/fixtures/garbled_token\.lib:7: expected ':' or '\(' after 'area', found '1\.0'$}
+    liberty::load [skl::case garbled_token.lib]
+} -returnCodes error -errorCode SKLEAKMAP -match regexp -result {/tests/cases/garbled_token\.lib:7: expected ':' or '\(' after 'area', found '1\.0'$}
 
 test liberty-2.3 {load: a group left open fails naming the file and the group's line} -body {
-    liberty::load [skl::fixture garbled_open.lib]
-} -returnCodes error -errorCode SKLEAKMAP -match regexp -result {/tests/fixtures/garbled_open\.lib:4: group library \(garbled_open\) has no closing brace$}
+    liberty::load [skl::case garbled_open.lib]
+} -returnCodes error -errorCode SKLEAKMAP -match regexp -result {/tests/cases/garbled_open\.lib:4: group library \(garbled_open\) has no closing brace$}
 
 test liberty-2.4 {load: a closing brace too many fails naming the file and line} -body {
-    liberty::load [skl::fixture garbled_close.lib]
-} -returnCodes error -errorCode SKLEAKMAP -match regexp -result {/tests/fixtures/garbled_close\.lib:10: '\}' with no open group$}
+    liberty::load [skl::case garbled_close.lib]
+} -returnCodes error -errorCode SKLEAKMAP -match regexp -result {/tests/cases/garbled_close\.lib:10: '\}' with no open group$}
 
 test liberty-2.5 {load: a stray character after a backslash-newline continuation is named at its own line} -body {
-    liberty::load [skl::fixture garbled_continued.lib]
-} -returnCodes error -errorCode SKLEAKMAP -match regexp -result {/tests/fixtures/garbled_continued\.lib:9: garbled text '\?'$}
+    liberty::load [skl::case garbled_continued.lib]
+} -returnCodes error -errorCode SKLEAKMAP -match regexp -result {/tests/cases/garbled_continued\.lib:9: garbled text '\?'$}
 
 test liberty-2.6 {load, read_header, read_cell: a missing file fails naming it} -body {
-    set f [file join [skl::fixture ""] no_such.lib]
+    set f [file join [skl::case ""] no_such.lib]
     lmap s [list [list liberty::load $f] [list liberty::read_header $f] [list liberty::read_cell $f cell_a]] {
         list [catch $s m] [string equal $m "file not found: $f"]
     }
 } -result {{1 1} {1 1} {1 1}}
 
 test liberty-2.7 {read_cell: a stray character in a later cell fails naming the file line} -body {
-    liberty::read_cell [skl::fixture three_cells.lib] cell_c
-} -returnCodes error -errorCode SKLEAKMAP -match regexp -result {/tests/fixtures/three_cells\.lib:32: garbled text '\?'$}
+    liberty::read_cell [skl::case three_cells.lib] cell_c
+} -returnCodes error -errorCode SKLEAKMAP -match regexp -result {/tests/cases/three_cells\.lib:32: garbled text '\?'$}
 
 test liberty-2.8 {read_cell: a name with neither ':' nor '(' in a later cell fails naming the file line} -body {
-    liberty::read_cell [skl::fixture three_cells.lib] cell_b
-} -returnCodes error -errorCode SKLEAKMAP -match regexp -result {/tests/fixtures/three_cells\.lib:26: expected ':' or '\(' after 'capacitance', found '0\.1'$}
+    liberty::read_cell [skl::case three_cells.lib] cell_b
+} -returnCodes error -errorCode SKLEAKMAP -match regexp -result {/tests/cases/three_cells\.lib:26: expected ':' or '\(' after 'capacitance', found '0\.1'$}
 
 test liberty-2.9 {read_cell: a cell the file lacks is refused, also a name that only begins a cell's} -body {
-    list [catch {liberty::read_cell [skl::fixture three_cells.lib] cell_d} m1] [string match "*three_cells.lib: no cell cell_d" $m1] \
-         [catch {liberty::read_cell [skl::fixture three_cells.lib] cell} m2] [string match "*three_cells.lib: no cell cell" $m2]
+    list [catch {liberty::read_cell [skl::case three_cells.lib] cell_d} m1] [string match "*three_cells.lib: no cell cell_d" $m1] \
+         [catch {liberty::read_cell [skl::case three_cells.lib] cell} m2] [string match "*three_cells.lib: no cell cell" $m2]
 } -result {1 1 1 1}
 
 test liberty-2.10 {parse: a comment with no end fails naming the line} -body {
@@ -96,7 +92,7 @@ test liberty-2.11 {parse: two library groups are refused} -body {
 
 test liberty-2.12 {header_info: a header without leakage_power_unit, or with two operating_conditions, is refused} -body {
     set h1 [liberty::parse "library (x) \{\n time_unit : \"1ns\";\n\}\n" h1.lib]
-    set t [util::read_file [skl::fixture handres_1.lib]]
+    set t [util::read_file [skl::case handres_1.lib]]
     set t2 [string map [list "default_operating_conditions" "operating_conditions (oc2) \{\n voltage : 1.8;\n \}\n default_operating_conditions"] $t]
     set h2 [liberty::parse $t2 h2.lib]
     list [catch {liberty::header_info $h1} m1] [string match "*has no voltage_unit" $m1] \
@@ -152,7 +148,7 @@ test liberty-4.5 {format_cell: a garbled when is refused} -body {
 test liberty-4.6 {write and read back: values in the header's unit, cell_leakage_power the mean} -setup {
     set d [makeDirectory liberty_w46]
 } -body {
-    set h [liberty::header_info [liberty::read_header [skl::fixture handres_1.lib]]]
+    set h [liberty::header_info [liberty::read_header [skl::case handres_1.lib]]]
     set path [liberty::write [file join $d liberty_w46.lib] [dict create name w46 header $h \
         comment {{a test library}} cells [list [::t_liberty::cell {!A 3.24e-9 A 6.48e-9}]]]]
     set lib [liberty::load $path]
@@ -167,7 +163,7 @@ test liberty-4.6 {write and read back: values in the header's unit, cell_leakage
 test liberty-4.7 {write and read back: a flop's ff group and its clock pin come back as written} -setup {
     set d [makeDirectory liberty_w47]
 } -body {
-    set h [liberty::header_info [liberty::read_header [skl::fixture handres_1.lib]]]
+    set h [liberty::header_info [liberty::read_header [skl::case handres_1.lib]]]
     set c [dict create name dff1 area 20.0 comment {} \
         pg_pins {VPWR {pg_type primary_power voltage_name VPWR} VGND {pg_type primary_ground voltage_name VGND}} \
         pins {CLK {direction input clock true} D {direction input} Q {direction output function IQ}} \

@@ -1,19 +1,15 @@
-# macro.test - the SRAM macro parts of kit.tcl and netlist.tcl: the
-# "smallest macro" rule, the leaf census with paths, the macros of a kit,
-# the mode pins from a macro Liberty's when strings and the report.
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_macro {
-    variable kitdir [skl::fixture macro_kit]
+    variable kitdir [skl::case macro_kit]
     variable sram [file join $kitdir libs.ref sky130_sram_macros]
     variable spice [file join $sram spice top_macro.spice]
     variable lib [file join $sram lib top_macro_TT_1p8V_25C.lib]
 
-    # The lists of tests/fixtures/macro_lists.txt as a dict; '#' lines are
+    # The lists of tests/cases/macro_lists.txt as a dict; '#' lines are
     # comments.
     proc lists {} {
-        set text [util::read_file [skl::fixture macro_lists.txt]]
+        set text [util::read_file [skl::case macro_lists.txt]]
         set keep [lmap line [split $text \n] {
             if {[string match {#*} [string trim $line]]} continue
             set line
@@ -148,9 +144,9 @@ test macro-4.3 {macro_modes: the leakage_power groups, one with no when, and the
 } -result {{{{} 0.0095} {{!csb0 & web0} 0.0021}} 1mW}
 
 test macro-4.4 {macro_modes: a garbled when fails naming the file and line} -body {
-    kit::macro_modes [skl::fixture macro_garbled_when.lib] top_macro
+    kit::macro_modes [skl::case macro_garbled_when.lib] top_macro
 } -returnCodes error -errorCode SKLEAKMAP -match glob \
-    -result {*/tests/fixtures/macro_garbled_when.lib:56: internal_power group's when "csb1 | !web0": *}
+    -result {*/tests/cases/macro_garbled_when.lib:56: internal_power group's when "csb1 | !web0": *}
 
 test macro-4.5 {macro_modes: a cell the file lacks fails naming both} -body {
     kit::macro_modes $::t_macro::lib no_macro
@@ -171,13 +167,11 @@ test macro-5.1 {macro_report: macros, the rule and choice, the census and the mo
 
 # --- the real kit --------------------------------------------------------------
 
-testConstraint sram_kit [file isdirectory /opt/pdk/sky130A/libs.ref/sky130_sram_macros/spice]
-
 # The chosen name and its device count are read from the kit here, never
 # typed in: the choice must have the fewest devices of the macros with
 # SPICE, its count must be the plain census of its netlist, and its mode
 # pins must be input pins of its Liberty cell.
-test macro-6.1 {real kit: the smallest macro, its device count from the census, its mode pins} -constraints sram_kit -body {
+test macro-6.1 {real kit: the smallest macro, its device count from the census, its mode pins} -body {
     set k [kit::load sky130A]
     set s [kit::macro_survey $k]
     set c [dict get $s chosen]

@@ -1,7 +1,3 @@
-# netlist.test - lib/skleakmap/netlist.tcl: SPICE netlists into subckts and
-# instances, the census of leaf kinds, and the refusal of what it cannot
-# parse, naming the file and line.
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_netlist {
@@ -39,7 +35,7 @@ test netlist-1.3 {parse: an inline '$' comment is dropped} -body {
 } -result {w 1.0 l 0.15}
 
 test netlist-1.4 {load: the fixture cell handres_1} -body {
-    set nl [netlist::load [skl::fixture handres_1.spice]]
+    set nl [netlist::load [skl::case handres_1.spice]]
     set s [netlist::subckt $nl handres_1]
     list [dict get $s ports] [lmap i [dict get $s instances] {dict get $i kind}]
 } -result {{A Y VGND VNB VPB VPWR} {r r r g}}
@@ -65,14 +61,14 @@ test netlist-2.3 {census: a subckt that calls itself is refused} -body {
 } -returnCodes error -errorCode SKLEAKMAP -match glob -result {loop.sp: hierarchy under loop_1 is deeper than 64*}
 
 test netlist-3.1 {load: a garbled line fails naming the file and the line} -body {
-    netlist::load [skl::fixture garbled_netlist.spice]
+    netlist::load [skl::case garbled_netlist.spice]
 } -returnCodes error -errorCode SKLEAKMAP -match regexp \
-    -result {/tests/fixtures/garbled_netlist\.spice:10: cannot parse '@@ this line is no SPICE'$}
+    -result {/tests/cases/garbled_netlist\.spice:10: cannot parse '@@ this line is no SPICE'$}
 
 test netlist-3.2 {load: a missing file fails naming the file} -body {
-    netlist::load [file join [skl::fixture ""] no_such_netlist.spice]
+    netlist::load [file join [skl::case ""] no_such_netlist.spice]
 } -returnCodes error -errorCode SKLEAKMAP -match regexp \
-    -result {^file not found: .*/tests/fixtures/no_such_netlist\.spice$}
+    -result {^file not found: .*/tests/cases/no_such_netlist\.spice$}
 
 test netlist-3.3 {parse: a garbled line fails naming the source and line} -body {
     netlist::parse "* title\n.subckt c_1 A\n%% garbage\n.ends\n" deck.sp

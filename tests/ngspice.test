@@ -1,9 +1,3 @@
-# ngspice.test - lib/skleakmap/ngspice.tcl: the lines of ngspice output that
-# void a run and the reading of printed values; a run fails on a missing or
-# repeated name, an error line, a non-zero exit, a transient-op note or a
-# value that is not a finite number, and no value is defaulted. One real
-# ngspice run of a deck that must fail.
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_ngspice {
@@ -11,8 +5,6 @@ namespace eval ::t_ngspice {
     variable good "\nNote: No compatibility mode selected!\n\nCircuit: * deck\n\nDoing analysis at TEMP = 25.000000 and TNOM = 27.000000\n\nNo. of Data Rows : 1\np0_isup_vpwr_a = 9.0000000000e-10\np0_vout_y_v = 1.8000000000e+00\nNote: Simulation executed from .control section \n"
     variable names {p0_isup_vpwr_a p0_vout_y_v}
 }
-
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 
 test ngspice-1.1 {fatal_line: error lines, a missing model or subckt, a singular matrix, the transient-op notes} -body {
     lmap l {
@@ -81,7 +73,8 @@ test ngspice-3.1 {argv and spiceinit: one thread, batch mode, started in the run
     list [ngspice::argv x.sp] [ngspice::spiceinit {{set ngbehavior=hsa}}]
 } -result [list {env -C @DIR@ OMP_NUM_THREADS=1 ngspice -b x.sp} "* skleakmap run folder: the kit's ngspice start-up lines\nset ngbehavior=hsa\n"]
 
-test ngspice-4.1 {a real ngspice run of a deck that calls an unknown subckt fails in parse} -constraints ngspice -setup {
+test ngspice-4.1 {a real ngspice run of a deck that calls an unknown subckt fails in parse} -setup {
+    skl::need_ngspice
     set d [makeDirectory ngspice_real]
 } -body {
     set deck "* ngspice.test: a deck that calls a subckt nothing defines\nv1 a 0 dc 1.8\nxdut a 0 no_such_cell\n.control\nop\nlet x_a = -i(v1)\nprint x_a\n.endc\n.end\n"

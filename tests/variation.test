@@ -1,15 +1,8 @@
-# variation.test - lib/skleakmap/variation.tcl: the kit's statistics read
-# from a fixture library (hand-worked figures) and from the kit, refusals
-# (a garbled or missing model file, a family the kit lacks, a geometry no
-# bin holds), the shifted copy's text, and the ngspice proofs of the shift
-# mechanism with the kit-sampling check (one run of variation::check and
-# one bitcell deck pair, about 25 s of ngspice).
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_var {
-    variable lib [skl::fixture variation_kit.lib.spice]
-    variable nl [netlist::load [skl::fixture variation_cell.spice]]
+    variable lib [skl::case variation_kit.lib.spice]
+    variable nl [netlist::load [skl::case variation_cell.spice]]
     # The hand-worked figures of the fixture family fixt_nfet at W 0.5,
     # L 0.25 (bin 0):
     #   vth0 mismatch: AGAUSS(0,1,1) x 0.004 / sqrt(0.5 x 0.25)
@@ -28,9 +21,6 @@ namespace eval ::t_var {
         return [dict get [kit::load sky130A] model_lib]
     }
 }
-
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
-testConstraint kit [expr {![catch {kit::load sky130A}]}]
 
 # --- reading the statistics -------------------------------------------------
 
@@ -52,7 +42,7 @@ test variation-1.2 {family_stats: bin 1 has no mismatch term, so its sigma is ze
         [string match *variation_kit_mc.spice:2* [dict get $s dvt_process_source]]
 } -result {fixt_nfet__model.1 0.0 1 1 1}
 
-test variation-1.3 {family_stats: the kit's two bitcell families, sources in the kit's statistics files} -constraints kit -body {
+test variation-1.3 {family_stats: the kit's two bitcell families, sources in the kit's statistics files} -body {
     set lib [::t_var::kit_lib]
     set n [variation::family_stats $lib sky130_fd_pr__special_nfet_latch 0.21 0.15]
     set p [variation::family_stats $lib sky130_fd_pr__special_pfet_latch 0.14 0.15]
@@ -66,7 +56,7 @@ test variation-1.3 {family_stats: the kit's two bitcell families, sources in the
         [string match *undefined\ parameter\ sky130_fd_pr__special_pfet_latch__vth0_diff_0* [dict get $p process_missing]]
 } -result {1 1 1 1 1 1 0 1}
 
-test variation-1.4 {family_stats: the mismatch sigma follows the kit's slope form 1/sqrt(W L)} -constraints kit -body {
+test variation-1.4 {family_stats: the mismatch sigma follows the kit's slope form 1/sqrt(W L)} -body {
     set lib [::t_var::kit_lib]
     set a [dict get [variation::family_stats $lib sky130_fd_pr__special_nfet_latch 0.21 0.15] dvt_mm_sigma_v]
     set b [dict get [variation::family_stats $lib sky130_fd_pr__special_nfet_latch 0.21 0.08] dvt_mm_sigma_v]
@@ -89,7 +79,7 @@ test variation-2.4 {a section the library lacks fails, naming it} -body {
     variation::family_stats $::t_var::lib fixt_nfet 0.5 0.25 tt_nosuch
 } -returnCodes error -errorCode SKLEAKMAP -match glob -result {*variation_kit.lib.spice: no section 'tt_nosuch' (.lib tt_nosuch)}
 
-test variation-2.5 {a family the kit lacks fails, naming it and the section} -constraints kit -body {
+test variation-2.5 {a family the kit lacks fails, naming it and the section} -body {
     variation::family_stats [::t_var::kit_lib] sky130_fd_pr__special_nfet_latch_madeup 0.21 0.15
 } -returnCodes error -errorCode SKLEAKMAP -match glob -result {family 'sky130_fd_pr__special_nfet_latch_madeup' is not defined in section tt_mm of *sky130.lib.spice (*}
 
@@ -204,12 +194,12 @@ namespace eval ::t_var {
     }
 }
 
-test variation-5.1 {ngspice: a zero shift gives the kit device's currents at off, subthreshold and on} -constraints {ngspice kit} -body {
+test variation-5.1 {ngspice: a zero shift gives the kit device's currents at off, subthreshold and on} -setup {skl::need_ngspice} -body {
     set p [dict get [::t_var::check] proofs]
     list [llength [dict get $p zero]] [dict get $p zero_pass] [expr {[dict get $p zero_max] <= 1e-9}]
 } -result {12 1 1}
 
-test variation-5.2 {ngspice: a positive dvth0 lowers an nfet's off current and raises a pfet's} -constraints {ngspice kit} -body {
+test variation-5.2 {ngspice: a positive dvth0 lowers an nfet's off current and raises a pfet's} -setup {skl::need_ngspice} -body {
     set out {}
     foreach r [dict get [::t_var::check] proofs offset] {
         if {[dict get $r bias] ne "off" || [dict get $r dvt_v] != 0.03} continue
@@ -219,34 +209,34 @@ test variation-5.2 {ngspice: a positive dvth0 lowers an nfet's off current and r
     set out
 } -result {special_nfet_latch lower special_pfet_latch higher special_nfet_latch lower special_pfet_latch higher}
 
-test variation-5.3 {ngspice: a Vt shift matches a gate offset within the bound; 6% more offset lies past it} -constraints {ngspice kit} -body {
+test variation-5.3 {ngspice: a Vt shift matches a gate offset within the bound; 6% more offset lies past it} -setup {skl::need_ngspice} -body {
     set p [dict get [::t_var::check] proofs]
     list [dict get $p offset_pass] [dict get $p sense_pass] [dict get $p past_fails]
 } -result {1 1 1}
 
-test variation-5.4 {ngspice: an L shift through lint equals an instance L change inside the bin} -constraints {ngspice kit} -body {
+test variation-5.4 {ngspice: an L shift through lint equals an instance L change inside the bin} -setup {skl::need_ngspice} -body {
     set p [dict get [::t_var::check] proofs]
     set moved [tcl::mathfunc::min {*}[lmap r [dict get $p lshift] {expr {abs([dict get $r moved])}}]]
     list [dict get $p lshift_pass] [expr {$moved > 1e-3}]
 } -result {1 1}
 
-test variation-5.5 {ngspice: the kit's mismatch sampling agrees with the read sigmas within 3 standard errors} -constraints {ngspice kit} -body {
+test variation-5.5 {ngspice: the kit's mismatch sampling agrees with the read sigmas within 3 standard errors} -setup {skl::need_ngspice} -body {
     lmap r [::t_var::rows tt_mm] {dict get $r pass}
 } -result {1 1 1 1}
 
-test variation-5.6 {ngspice: the kit's process sampling agrees for the nfet latch; the kit's mc section cannot load the pfet latch, as read} -constraints {ngspice kit} -body {
+test variation-5.6 {ngspice: the kit's process sampling agrees for the nfet latch; the kit's mc section cannot load the pfet latch, as read} -setup {skl::need_ngspice} -body {
     lmap r [::t_var::rows mc] {
         list [variation::short [lindex [dict get $r geo] 0]] [dict get $r pass] [dict exists $r failed]
     }
 } -result {{special_nfet_latch 1 0} {special_nfet_latch 1 0} {special_pfet_latch 1 1} {special_pfet_latch 1 1}}
 
-test variation-5.7 {check_report: markdown with every section} -constraints {ngspice kit} -body {
+test variation-5.7 {check_report: markdown with every section} -setup {skl::need_ngspice} -body {
     set md [variation::format_check [::t_var::check]]
     list [regexp -all -line {^## } $md] [variation::check_pass [::t_var::check]] \
         [string match "*kit section does not load*" $md]
 } -result {3 1 1}
 
-test variation-6.1 {ngspice: the bitcell through the wrappers with zero shifts draws the kit cell's power in both stored states} -constraints {ngspice kit} -body {
+test variation-6.1 {ngspice: the bitcell through the wrappers with zero shifts draws the kit cell's power in both stored states} -setup {skl::need_ngspice} -body {
     set kit [kit::load sky130A]
     set cfg [source [file join $::skl::tests .. config variation.tcl]]
     set view [bitcell::view $kit [dict get $cfg bitcell]]

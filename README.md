@@ -246,6 +246,5 @@ power (0.636 uW) is -93%; A4 is not built (signoff/pending brief:a4).
     signoff/            signoff configurations and signoff/pending
     tests/              tcltest files, cases/ (inputs written for the tests), fixtures/
                         (files taken from elsewhere), faults/*.patch, misses.txt
-    docs/review.md      the design-review findings and what answers each
     doc/design_review.rst  the cases of the second review that hold for the plan
     build/              not committed: run folders, decks, logs
