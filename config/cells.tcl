@@ -1,11 +1,9 @@
-# Settings of `bin/skleakmap cells` and its checks, as a Tcl dict.
-# cells: the cells the brief names (R7);
-# uc2_design/uc2_top: the UC2 design whose Yosys histogram adds its
-# cell kinds to the list. gmin_steps runs to 1e-19 so that a gmin of 1e-18
-# can be judged too (reports/gmin_study_tt_025C_1v80.md gives each step's
-# shift per cell).
-# The limits are the specification's (issue "Per-state leakage of the first
-# cells"): gmin_settle_pct for the gmin study, a5_median_pct for A5.
+# Settings of `bin/skleakmap cells` and its checks.
+# cells: the cells the brief names (R7); uc2_design and uc2_top: the UC2
+# design whose Yosys histogram adds its cell kinds to the list.
+# gmin_steps runs to 1e-19 so that a gmin of 1e-18 can be judged too. Each
+# cell takes its own gmin from the study at the corner's temperature.
+# gmin_settle_pct and a5_median_pct are the specification's limits.
 # direct_tol_pct is the project's own limit for reading a written Liberty
 # back against direct runs through the same simulator, netlist and gmin:
 # what may differ is the 7-digit rounding of the file (5e-5%) and the op
@@ -20,7 +18,6 @@ dict create \
     uc2_design designs/acc8.v \
     uc2_top acc8 \
     gmin_steps {1e-12 1e-13 1e-14 1e-15 1e-16 1e-17 1e-18 1e-19} \
-    gmin_temps_c {-40 25 125} \
     gmin_settle_pct 0.5 \
     a5_median_pct 25 \
     direct_tol_pct 0.1 \

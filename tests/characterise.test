@@ -104,13 +104,13 @@ test characterise-4.4 {point_result: a supply power not above zero fails} -body 
 
 # Cell a settles at 1e-13: its step from 1e-12 shifts one state by 0.501%,
 # its step from 1e-13 by 0.499%. Cell b settles at 1e-12 (0.499%).
-test characterise-5.1 {gmin_choice: 0.499% is under the 0.5% limit, 0.501% is not; cells in both orders} -body {
+test characterise-5.1 {gmin_choice: 0.499% is under the 0.5% limit, 0.501% is not; each cell its own gmin, cells in both orders} -body {
     set g $::t_char::gmins
     set a [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {0.501 0.499}] A [::t_char::powers 2e-9 {0.1 0.1}]] $g]
     set b [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {0.499 0.2}]] $g]
     set r1 [characterise::gmin_choice [dict create cell_a $a cell_b $b] $g {25} 0.5]
     set r2 [characterise::gmin_choice [dict create cell_b $b cell_a $a] $g {25} 0.5]
-    list [dict get $r1 gmin] [dict get $r2 gmin] \
+    list [dict get $r1 smallest] [dict get $r2 smallest] \
         [lsort -stride 2 [dict get $r1 per_cell]] [lsort -stride 2 [dict get $r2 per_cell]] \
         [format %.4f [dict get $r1 shifts cell_a 25 1e-12]] [format %.4f [dict get $r1 shifts cell_a 25 1e-13]]
 } -result {1e-13 1e-13 {cell_a 1e-13 cell_b 1e-12} {cell_a 1e-13 cell_b 1e-12} 0.5010 0.4990}
@@ -121,39 +121,39 @@ test characterise-5.2 {gmin_choice: the worst state decides, states in both orde
     set s2 [::t_char::powers 3e-9 {0.501 0.1}]
     set c1 [::t_char::cell_points [dict create !A $s1 A $s2] $g]
     set c2 [::t_char::cell_points [dict create A $s2 !A $s1] $g]
-    list [dict get [characterise::gmin_choice [dict create c $c1] $g {25} 0.5] gmin] \
-         [dict get [characterise::gmin_choice [dict create c $c2] $g {25} 0.5] gmin]
+    list [dict get [characterise::gmin_choice [dict create c $c1] $g {25} 0.5] per_cell c] \
+         [dict get [characterise::gmin_choice [dict create c $c2] $g {25} 0.5] per_cell c]
 } -result {1e-13 1e-13}
 
 test characterise-5.3 {gmin_choice: powers that fall as gmin grows count by the size of the shift} -body {
     set g $::t_char::gmins
     set c [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {-0.501 -0.499}]] $g]
-    dict get [characterise::gmin_choice [dict create c $c] $g {25} 0.5] gmin
+    dict get [characterise::gmin_choice [dict create c $c] $g {25} 0.5] per_cell c
 } -result 1e-13
 
-test characterise-5.4 {gmin_choice: a cell that never settles is undecided and left out; alone, the study is refused} -body {
+test characterise-5.4 {gmin_choice: a cell that never settles is undecided with its last step; the others keep their own gmin; alone, nothing settles} -body {
     set g $::t_char::gmins
     set x [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {1.0 0.6}]] $g]
     set b [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {0.499 0.2}]] $g]
     set r [characterise::gmin_choice [dict create cell_x $x cell_b $b] $g {25} 0.5]
     set r2 [characterise::gmin_choice [dict create cell_b $b cell_x $x] $g {25} 0.5]
-    catch {characterise::gmin_choice [dict create cell_x $x] $g {25} 0.5} m
-    list [dict get $r gmin] [dict keys [dict get $r undecided]] [format %.3f [lindex [dict get $r undecided cell_x] 2]] \
-        [dict get $r2 gmin] [dict keys [dict get $r2 undecided]] $m
-} -result {1e-12 cell_x 1.000 1e-12 cell_x {gmin study: for no cell does a gmin of 1e-12, 1e-13, 1e-14 move every state by under 0.5% when made ten times smaller}}
+    set alone [characterise::gmin_choice [dict create cell_x $x] $g {25} 0.5]
+    list [dict get $r per_cell] [dict get $r undecided cell_x] [dict get $r2 per_cell] [dict keys [dict get $r2 undecided]] \
+        [dict get $alone smallest] [dict size [dict get $alone per_cell]]
+} -match glob -result {{cell_b 1e-12} {1e-13 25 0.6000*} {cell_b 1e-12} cell_x {} 0}
 
-test characterise-5.5 {gmin_choice: a cell whose shift at the chosen gmin is not under the limit (0.8%, or 0.501% against 0.499%) is undecided; in both orders} -body {
+test characterise-5.5 {gmin_choice: a cell's gmin does not depend on the other cells (unequal settling, in both orders)} -body {
     set g {1e-12 1e-13 1e-14 1e-15}
     set a [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {0.1 0.8 0.1}]] $g]
     set b [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {0.8 0.1 0.1}]] $g]
-    set c [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {0.1 0.501 0.1}]] $g]
-    set d [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {0.1 0.499 0.1}]] $g]
+    set c [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {0.8 0.501 0.499}]] $g]
+    set d [::t_char::cell_points [dict create !A [::t_char::powers 1e-9 {0.8 0.8 0.8}]] $g]
     set r1 [characterise::gmin_choice [dict create cell_a $a cell_b $b cell_c $c cell_d $d] $g {25} 0.5]
     set r2 [characterise::gmin_choice [dict create cell_d $d cell_c $c cell_b $b cell_a $a] $g {25} 0.5]
-    lassign [dict get $r1 undecided cell_a] ga ta sa
-    list [dict get $r1 gmin] [lsort [dict keys [dict get $r1 undecided]]] [lsort [dict keys [dict get $r2 undecided]]] \
-        $ga $ta [format %.3f $sa] [format %.3f [lindex [dict get $r1 undecided cell_c] 2]]
-} -result {1e-13 {cell_a cell_c} {cell_a cell_c} 1e-13 25 0.800 0.501}
+    set alone [lmap cell {a b c} {dict get [characterise::gmin_choice [dict create cell_$cell [set $cell]] $g {25} 0.5] per_cell cell_$cell}]
+    list [lsort -stride 2 [dict get $r1 per_cell]] [lsort -stride 2 [dict get $r2 per_cell]] $alone \
+        [dict get $r1 smallest] [dict get $r2 smallest] [dict keys [dict get $r1 undecided]] [format %.3f [lindex [dict get $r1 undecided cell_d] 2]]
+} -result {{cell_a 1e-12 cell_b 1e-13 cell_c 1e-14} {cell_a 1e-12 cell_b 1e-13 cell_c 1e-14} {1e-12 1e-13 1e-14} 1e-14 1e-14 cell_d 0.800}
 
 test characterise-5.6 {gmin_choice: an unsorted gmin list is refused} -body {
     characterise::gmin_choice {} {1e-13 1e-12 1e-14} {25} 0.5

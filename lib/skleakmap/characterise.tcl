@@ -597,16 +597,22 @@ proc characterise::point_result {view p vals corner where {rails {}}} {
     return [dict merge $p [dict create p_w $p_w isup $isup iin $iin vout $vout ihold $ihold]]
 }
 
-# The gmin study. table: cell -> list of point results over temps x gmins x
-# states. For each gmin of the list but the last: the largest shift, over
-# every cell, temperature and state, when gmin is made ten times smaller.
-# The chosen gmin is the largest whose shift is under limit_pct for every
-# cell; per cell too. Returns a dict: gmin, per_cell (cell -> gmin), shifts
-# (cell -> temp -> gmin -> max shift pct).
+# GMIN STUDY
+
+# Each cell's gmin from its own points (cell -> point results over temps x
+# gmins x states): the largest gmin at which a tenfold decrease moves every
+# state by under limit_pct at every temperature given. A cell settling at no
+# step is undecided, with its worst shift at the last step. Returns per_cell
+# (cell -> gmin, settled cells), undecided (cell -> {gmin temp_c shift_pct}),
+# shifts (cell -> temp -> gmin -> largest shift) and smallest (the least
+# gmin of per_cell, "" when no cell settles).
 proc characterise::gmin_choice {table gmins temps limit_pct} {
     set sorted [lsort -real -decreasing $gmins]
     if {$sorted ne $gmins} {
         util::fail "gmin study: the gmin list must run from largest to smallest"
+    }
+    if {[llength $gmins] < 2} {
+        util::fail "gmin study: [llength $gmins] gmin steps, at least 2 are needed"
     }
     for {set i 0} {$i < [llength $gmins] - 1} {incr i} {
         if {abs([lindex $gmins $i] / [lindex $gmins [expr {$i+1}]] - 10.0) > 1e-6} {
@@ -615,73 +621,52 @@ proc characterise::gmin_choice {table gmins temps limit_pct} {
     }
     set shifts [dict create]
     set per_cell [dict create]
+    set undecided [dict create]
     dict for {cell points} $table {
-        set byk [dict create]
+        set by_key [dict create]
         foreach p $points {
             set key [list [dict get $p temp_c] [dict get $p gmin] [states::key [dict get $p vec]]]
-            dict set byk $key [dict get $p p_w]
+            dict set by_key $key [dict get $p p_w]
         }
-        set cell_ok ""
+        set chosen ""
+        set last ""
         for {set i 0} {$i < [llength $gmins] - 1} {incr i} {
-            set g [lindex $gmins $i]
-            set g2 [lindex $gmins [expr {$i + 1}]]
-            set worst_all 0.0
-            foreach t $temps {
+            set step_gmin [lindex $gmins $i]
+            set tenth [lindex $gmins [expr {$i + 1}]]
+            set worst_step ""
+            foreach temp_c $temps {
                 set worst 0.0
                 set n 0
-                dict for {key p} $byk {
-                    lassign $key kt kg ks
-                    if {$kt != $t || $kg != $g} continue
-                    set k2 [list $kt $g2 $ks]
-                    if {![dict exists $byk $k2]} {
-                        util::fail "gmin study: $cell has no point at $t C, gmin $g2, state $ks"
+                dict for {key power} $by_key {
+                    lassign $key key_temp key_gmin state
+                    if {$key_temp != $temp_c || $key_gmin != $step_gmin} continue
+                    set smaller [list $key_temp $tenth $state]
+                    if {![dict exists $by_key $smaller]} {
+                        util::fail "gmin study: $cell has no point at $temp_c C, gmin $tenth, state $state"
                     }
-                    set p2 [dict get $byk $k2]
-                    set s [expr {100.0 * abs($p - $p2) / abs($p2)}]
-                    set worst [expr {max($worst, $s)}]
+                    set power_tenth [dict get $by_key $smaller]
+                    set worst [expr {max($worst, 100.0 * abs($power - $power_tenth) / abs($power_tenth))}]
                     incr n
                 }
                 if {$n == 0} {
-                    util::fail "gmin study: $cell has no point at $t C, gmin $g"
+                    util::fail "gmin study: $cell has no point at $temp_c C, gmin $step_gmin"
                 }
-                dict set shifts $cell $t $g $worst
-                set worst_all [expr {max($worst_all, $worst)}]
+                dict set shifts $cell $temp_c $step_gmin $worst
+                if {$worst_step eq "" || $worst > [lindex $worst_step 2]} {
+                    set worst_step [list $step_gmin $temp_c $worst]
+                }
             }
-            if {$cell_ok eq "" && $worst_all < $limit_pct} {
-                set cell_ok $g
+            if {$chosen eq "" && [lindex $worst_step 2] < $limit_pct} {
+                set chosen $step_gmin
             }
+            set last $worst_step
         }
-        dict set per_cell $cell $cell_ok
-    }
-    # The largest gmin that every settling cell accepts is the smallest of
-    # the cells' own. A cell that never settles, or whose shift at that gmin
-    # is not under the limit (shifts need not fall with gmin: at -40 C the
-    # smallest cells sit at ngspice's current noise, about 1e-16 A), is
-    # undecided: it cannot be characterised under the rule and is left out,
-    # with its figure (cell -> {gmin temp shift_pct}, its worst).
-    set settled [lmap g [dict values $per_cell] {expr {$g eq "" ? [continue] : $g}}]
-    if {![llength $settled]} {
-        util::fail "gmin study: for no cell does a gmin of [join $gmins {, }] move every state by under $limit_pct% when made ten times smaller"
-    }
-    set choice [lindex [lsort -real $settled] 0]
-    set undecided [dict create]
-    dict for {cell byt} $shifts {
-        set worst ""
-        dict for {t byg} $byt {
-            set sh [dict get $byg $choice]
-            if {$sh >= $limit_pct && ($worst eq "" || $sh > [lindex $worst 2])} {
-                set worst [list $choice $t $sh]
-            }
-        }
-        if {[dict get $per_cell $cell] eq "" && $worst eq ""} {
-            util::fail "gmin study: $cell settles at no gmin yet moves under $limit_pct% at $choice"
-        }
-        if {$worst ne ""} {
-            dict set undecided $cell $worst
+        if {$chosen eq ""} {
+            dict set undecided $cell $last
+        } else {
+            dict set per_cell $cell $chosen
         }
     }
-    if {[dict size $undecided] == [dict size $shifts]} {
-        util::fail "gmin study: at gmin $choice every cell moves by $limit_pct% or more"
-    }
-    return [dict create gmin $choice per_cell $per_cell shifts $shifts undecided $undecided]
+    set smallest [expr {[dict size $per_cell] ? [lindex [lsort -real [dict values $per_cell]] 0] : ""}]
+    return [dict create per_cell $per_cell undecided $undecided shifts $shifts smallest $smallest]
 }

@@ -129,10 +129,14 @@ proc compare::a5_svg {cell rows limit_pct run_id} {
 
 # Read a written Liberty back and simulate each of its states afresh.
 # Settings that are not figures come from the caller: kit, model section
-# (from the file's operating_conditions name), gmin, run folder.
+# (from the file's operating_conditions name), gmin (one for every cell, or
+# cell -> gmin), run folder.
 # Returns a dict: rows (cell when lib_w direct_w diff_pct ok), fails (list of
 # messages), corner.
 proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
+    foreach cg [liberty::groups [liberty::load $libpath] cell] {
+        compare::cell_gmin $gmin [lindex [dict get $cg args] 0]
+    }
     set lib [liberty::load $libpath]
     set h [liberty::header_info $lib]
     set unit [dict get $h units leakage_power_unit]
@@ -270,7 +274,7 @@ proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
                 @MODEL_LIB@ [dict get $kit model_lib] \
                 @SECTION@ [dict get $corner process] \
                 @NETLIST@ [dict get $views spice] \
-                @GMIN@ [format %.6g $gmin] \
+                @GMIN@ [format %.6g [compare::cell_gmin $gmin $cell]] \
                 @TEMP_C@ [format %.6g $temp] \
                 @SOURCES@ [join [concat $sources [expr {[string match *__held $deck_id] ? $held_sources : {}}]] \n] \
                 @DUT@ "xcell [join $ports { }] $cell" \
@@ -434,4 +438,36 @@ proc compare::opensta_parse {out n where} {
         lappend out [dict get $vals $i]
     }
     return $out
+}
+
+# The gmin a cell runs at: one for every cell, or its own from cell -> gmin.
+proc compare::cell_gmin {gmin cell} {
+    if {[llength $gmin] == 1} {
+        return $gmin
+    }
+    if {![dict exists $gmin $cell]} {
+        util::fail "no gmin for $cell: the gmin study of the cells run did not decide it"
+    }
+    return [dict get $gmin $cell]
+}
+
+# OpenSTA's leakage of each state against its direct run, within tol_pct.
+proc compare::opensta_judge {rows sta_values tol_pct} {
+    if {[llength $rows] != [llength $sta_values]} {
+        util::fail "OpenSTA gave [llength $sta_values] values for [llength $rows] states"
+    }
+    set judged {}
+    set fails {}
+    foreach row $rows sta_w $sta_values {
+        set direct_w [dict get $row direct_w]
+        set diff [expr {100.0 * ($sta_w - $direct_w) / abs($direct_w)}]
+        set ok [expr {abs($diff) <= $tol_pct}]
+        lappend judged [dict create cell [dict get $row cell] when [dict get $row when] \
+                            sta_w $sta_w direct_w $direct_w diff_pct $diff ok $ok]
+        if {!$ok} {
+            lappend fails [format "%s %s: OpenSTA %.5g W, direct run %.5g W (%+.3f%%, limit %s%%)" \
+                               [dict get $row cell] [dict get $row when] $sta_w $direct_w $diff $tol_pct]
+        }
+    }
+    return [dict create rows $judged fails $fails]
 }

@@ -183,6 +183,12 @@ proc liberty::read_header {path} {
 }
 
 # One cell group of a Liberty file, parsed alone.
+# The names of every cell group of a file, in file order.
+proc liberty::cell_names {path} {
+    set text [liberty::text_of $path]
+    return [lmap {whole name} [regexp -all -inline -line {^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)} $text] {set name}]
+}
+
 proc liberty::read_cell {path cell} {
     set text [liberty::text_of $path]
     set q [kit::re_quote $cell]

@@ -168,3 +168,16 @@ proc montecarlo::a2_judge {mc_mean mc_sigma est_mean est_sigma} {
                 mean_ok [expr {abs($em) <= 5.0}] sigma_ok [expr {abs($es) <= 15.0}] \
                 ok [expr {abs($em) <= 5.0 && abs($es) <= 15.0}]]
 }
+
+# A2 of one Dmax: the Monte Carlo totals against the O(n) estimate of the
+# tile with the pattern's state mix (ones: cells storing Q = 1).
+proc montecarlo::a2_of {stats rows cols ones share dmax totals} {
+    set n [expr {$rows * $cols}]
+    lassign [fit::mean_sd $totals] mm ms
+    set cfg [report::tile_config $stats $rows $cols $share $dmax]
+    dict set cfg kinds q0 alpha [expr {double($n - $ones) / $n}]
+    dict set cfg kinds q1 alpha [expr {double($ones) / $n}]
+    set e [estimator::estimate $cfg]
+    set j [montecarlo::a2_judge $mm $ms [dict get $e forms on mean] [dict get $e forms on sigma]]
+    return [dict create dmax_um $dmax mc_mean_w $mm mc_sigma_w $ms totals_w $totals estimate $e judge $j]
+}

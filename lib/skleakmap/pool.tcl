@@ -1,17 +1,40 @@
-# pool.tcl - thin job control: N workers, each with its own run folder, a
-# job list, results by job id. Limits are counts (workers, retries = 0);
-# nothing is timed out. The job list can also be written one command a line
-# for GNU parallel.
-
 namespace eval pool {
     variable state
+    variable jobs ""    ;# --jobs of the command line; "" is the cores
 }
 
-# Workers: the core count, bounded by free memory over the job's estimate.
+# Workers: --jobs or the cores this process may run on, bounded by free
+# memory over the job's estimate.
 proc pool::workers {{mb_per_job 400}} {
-    set cores [util::cores]
+    variable jobs
+    set cores [expr {$jobs eq "" ? [util::cores] : $jobs}]
     set bymem [expr {max(1, [util::mem_available_mb] / $mb_per_job)}]
     return [expr {min($cores, $bymem)}]
+}
+
+proc pool::set_jobs {count} {
+    variable jobs
+    if {![string is integer -strict $count] || $count < 1} {
+        util::fail "--jobs '$count' is not a count of 1 or more"
+    }
+    set jobs $count
+}
+
+# Ends every running job by its pids; returns how many jobs were ended.
+proc pool::stop {} {
+    variable state
+    set ended 0
+    foreach key [array names state pids,*] {
+        foreach pid $state($key) {
+            catch {exec kill -KILL $pid}
+        }
+        foreach pid $state($key) {
+            catch {wait $pid}
+        }
+        unset state($key)
+        incr ended
+    }
+    return $ended
 }
 
 # jobs: list of dicts with id, files (name -> text, written into the
@@ -85,6 +108,7 @@ proc pool::start {job dir} {
     }
     fconfigure $ch -blocking 0 -translation auto
     set state(out,$id) ""
+    set state(pids,$id) [pid $ch]
     set state(start,$id) [clock milliseconds]
     incr state(running)
     fileevent $ch readable [list pool::readable $ch $id $dir]
@@ -94,6 +118,7 @@ proc pool::readable {ch id dir} {
     variable state
     append state(out,$id) [read $ch]
     if {![eof $ch]} return
+    unset state(pids,$id)
     fconfigure $ch -blocking 1
     set code 0
     if {[catch {close $ch} msg opts]} {

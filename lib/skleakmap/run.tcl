@@ -1,7 +1,3 @@
-# run.tcl - the verbs of bin/skleakmap: what runs in which order and where
-# its outputs land. The figures are made by the parts; this file only
-# passes them along.
-
 namespace eval run {}
 
 proc run::outdir {verb corner} {
@@ -12,19 +8,84 @@ proc run::library_name {libname corner} {
     return "skleakmap_${libname}__$corner"
 }
 
-proc run::written_path {cfg} {
-    set c [dict get $cfg corner]
-    return [file join [run::outdir cells $c] [run::library_name [dict get $cfg library] $c].lib]
+# The output a cells run switches: the configured list's, or for a list
+# named on the command line its own, so that a check of a few cells leaves
+# the whole list's library in place.
+proc run::cells_output {cfg} {
+    set corner [dict get $cfg corner]
+    return [expr {[dict exists $cfg named] && [dict get $cfg named] ? "$corner-named" : $corner}]
 }
 
-proc run::candidate_path {cfg} {
-    set c [dict get $cfg corner]
-    return [file join [run::outdir cells $c] [run::library_name [dict get $cfg library] $c].candidate.lib]
+proc run::written_path {cfg {dir ""}} {
+    if {$dir eq ""} { set dir [run::outdir cells [run::cells_output $cfg]] }
+    return [file join $dir [run::library_name [dict get $cfg library] [dict get $cfg corner]].lib]
 }
 
-# The verb `cells`: gmin study, characterisation at the chosen gmin, A5 on
-# every cell, the candidate Liberty (every cell) and the written Liberty
-# (the cells that meet A5), and the reports.
+proc run::candidate_path {cfg {dir ""}} {
+    if {$dir eq ""} { set dir [run::outdir cells [run::cells_output $cfg]] }
+    return [file join $dir [run::library_name [dict get $cfg library] [dict get $cfg corner]].candidate.lib]
+}
+
+# A staged run: body writes in the run folder (its path in the variable
+# named by dirVar); the output's link is switched to it only when body
+# returns 0. An error or a non-zero result removes the run folder.
+proc run::staged {verb name run_id dirVar body} {
+    upvar 1 $dirVar dir
+    set dir [output::begin $verb $name $run_id]
+    puts stderr "skleakmap: run $run_id in $dir"
+    if {[catch {uplevel 1 $body} result options]} {
+        output::abort
+        return -options $options $result
+    }
+    if {$result ne "" && $result != 0} {
+        output::abort
+        puts stderr "skleakmap: run $run_id failed; [file join build $verb $name] is unchanged"
+        return $result
+    }
+    set link [output::commit]
+    puts stderr "skleakmap: run $run_id passed; output in $link"
+    return 0
+}
+
+# CHECKS BEFORE A RUN
+
+proc run::need_tools {tools} {
+    foreach tool $tools {
+        if {[auto_execok $tool] eq ""} {
+            util::fail "$tool is not on PATH (bin/setup installs or checks it)"
+        }
+    }
+}
+
+# Full names of the cells asked for, each refused with its close matches
+# when the kit's Liberty lacks it.
+proc run::check_cells {cells kit libname views} {
+    set known [liberty::cell_names [dict get $views liberty]]
+    set searched [util::relative_to_pdk [dict get $views liberty]]
+    set libraries [lsort [lmap d [glob -nocomplain -types d -directory [file join [dict get $kit path] libs.ref] *] {file tail $d}]]
+    set out {}
+    foreach cell $cells {
+        if {[regexp {^(.+?)__(.+)$} $cell -> prefix short] && $prefix ne $libname} {
+            if {$prefix in $libraries} {
+                util::fail "cell '$cell' is in $prefix, not in $libname: a cells run takes one library (config/cells.tcl library)"
+            }
+            util::fail "cell '$cell' names library '$prefix', which is not in kit [dict get $kit name] on this machine (libraries there: [join $libraries {, }])"
+        }
+        set full [characterise::full_name $libname $cell]
+        if {$full ni $known} {
+            set close [util::close_matches $full $known]
+            util::fail "cell '$cell' is not in $libname (searched $searched)[expr {[llength $close] ? "; close matches: [join $close {, }]" : ""}]"
+        }
+        if {$full ni $out} { lappend out $full }
+    }
+    return $out
+}
+
+# THE CELLS RUN
+
+# gmin study at the corner's temperature, each cell at its own gmin, A5 on
+# every cell, the candidate Liberty (every decided cell) and the written
+# Liberty (the cells that meet A5), and the reports.
 proc run::cells {cfg publish} {
     set run_id [util::run_id cells]
     set kit [kit::load [dict get $cfg kit]]
@@ -33,166 +94,188 @@ proc run::cells {cfg publish} {
     set views [kit::cell_views $kit $libname [dict get $corner name]]
     set header [liberty::header_info [liberty::read_header [dict get $views liberty]]]
     liberty::check_header_corner $header $corner
-    set out [run::outdir cells [dict get $corner name]]
-    file delete -force $out
-    file mkdir $out
-    puts stderr "skleakmap: run $run_id, output in $out"
+    set cells [run::check_cells [dict get $cfg cells] $kit $libname $views]
+    run::need_tools [concat ngspice [expr {[dict exists $cfg uc2_design] ? "yosys" : ""}]]
+    if {[dict exists $cfg uc2_design] && ![file exists [dict get $cfg uc2_design]]} {
+        util::fail "UC2 design [dict get $cfg uc2_design] not found"
+    }
 
-    set cells [run::cell_list $cfg $views $out $run_id]
-    set cv {}
-    foreach c $cells { lappend cv [characterise::cell_view $views $c] }
+    set status [run::staged cells [run::cells_output $cfg] $run_id out {
+        run::cells_in $cfg $run_id $kit $corner $views $header $cells $out
+    }]
+    if {$status} {
+        return $status
+    }
+    set out [run::outdir cells [run::cells_output $cfg]]
+    if {$publish} {
+        run::publish_cells $cfg $corner $out
+    }
+    return 0
+}
+
+proc run::cells_in {cfg run_id kit corner views header cells out} {
+    set libname [dict get $cfg library]
+    set cells [run::cell_list $cfg $cells $views $out $run_id]
+    set views_of_cells [lmap cell $cells {characterise::cell_view $views $cell}]
 
     # gmin study
     set gmins [dict get $cfg gmin_steps]
-    set temps [dict get $cfg gmin_temps_c]
-    set ps [dict create]
-    foreach v $cv {
-        dict set ps [dict get $v name] [characterise::points $v $temps $gmins]
+    set temp_c [dict get $corner temp_c]
+    set pointsets [dict create]
+    foreach view $views_of_cells {
+        dict set pointsets [dict get $view name] [characterise::points $view [list $temp_c] $gmins]
     }
-    set table [characterise::run $kit $corner $cv $ps [file join $out run gmin] $run_id "gmin study decks"]
+    set table [characterise::run $kit $corner $views_of_cells $pointsets [file join $out run gmin] $run_id "gmin study decks"]
     set limit [dict get $cfg gmin_settle_pct]
-    set choice [characterise::gmin_choice $table $gmins $temps $limit]
-    set gmin [dict get $choice gmin]
-    util::write_file [file join $out gmin] "$gmin\n"
-    # Cells the study leaves undecided are not characterised; their figures
-    # go to a file that compare a5 holds against signoff/pending.
-    set und [dict get $choice undecided]
+    set choice [characterise::gmin_choice $table $gmins [list $temp_c] $limit]
+    if {![dict size [dict get $choice per_cell]]} {
+        util::fail "gmin study: no cell settles at any gmin of [join $gmins {, }] at $temp_c C"
+    }
+    set lines [lmap {cell gmin} [dict get $choice per_cell] {list $cell $gmin}]
+    util::write_file [file join $out gmin] "[join $lines \n]\n"
+
+    # Undecided cells are not characterised; compare a5 holds their figures
+    # against signoff/pending.
     set lines {}
-    dict for {c w} $und {
-        lassign $w g t sh
-        lappend lines [format "%s %s %s %.3f" $c $g $t $sh]
-        puts [format "gmin study undecided %-28s moves %.3f%% at %s C from gmin %s to a tenth of it: left out" $c $sh $t $g]
+    dict for {cell worst} [dict get $choice undecided] {
+        lassign $worst step_gmin worst_temp shift_pct
+        lappend lines [format "%s %s %s %.3f" $cell $step_gmin $worst_temp $shift_pct]
+        puts [format "gmin study undecided %-28s moves %.3f%% at %s C from gmin %s to a tenth of it: left out" $cell $shift_pct $worst_temp $step_gmin]
     }
     util::write_file [file join $out gmin_undecided] [expr {[llength $lines] ? "[join $lines \n]\n" : ""}]
-    set cv [lmap v $cv {expr {[dict exists $und [dict get $v name]] ? [continue] : $v}}]
+    set views_of_cells [lmap view $views_of_cells {
+        expr {[dict exists $choice per_cell [dict get $view name]] ? $view : [continue]}
+    }]
 
-    # characterisation at the corner and the chosen gmin: the study's own
-    # ops at that temperature and gmin where the study ran it (each op of a
-    # deck starts afresh from the deck's nodesets, so a deck of its own
-    # would repeat them), else decks of their own
-    set tc [dict get $corner temp_c]
-    set res [dict create]
-    if {[lsearch -real $temps $tc] >= 0} {
-        foreach v $cv {
-            set c [dict get $v name]
-            dict set res $c [lmap p [dict get $table $c] {
-                expr {[dict get $p temp_c] == $tc && [dict get $p gmin] == $gmin ? $p : [continue]}
-            }]
-            if {[llength [dict get $res $c]] != [llength [characterise::states_of $v]]} {
-                util::fail "$c: the gmin study holds [llength [dict get $res $c]] states at $tc C and gmin $gmin, the cell [llength [characterise::states_of $v]]"
-            }
+    # Each cell's figures are the study's own ops at its gmin: every op of a
+    # deck starts afresh from the deck's nodesets, so a deck of its own would
+    # repeat them.
+    set results [dict create]
+    foreach view $views_of_cells {
+        set cell [dict get $view name]
+        set gmin [dict get $choice per_cell $cell]
+        dict set results $cell [lmap p [dict get $table $cell] {
+            expr {[dict get $p gmin] == $gmin ? $p : [continue]}
+        }]
+        if {[llength [dict get $results $cell]] != [llength [characterise::states_of $view]]} {
+            util::fail "$cell: the gmin study holds [llength [dict get $results $cell]] states at gmin $gmin, the cell [llength [characterise::states_of $view]]"
         }
-    } else {
-        set ps [dict create]
-        foreach v $cv {
-            dict set ps [dict get $v name] [characterise::points $v [list $tc] [list $gmin]]
-        }
-        set res [characterise::run $kit $corner $cv $ps [file join $out run cells] $run_id "cell decks"]
     }
 
     # A5 on every characterised cell decides what is written.
     set kit_unit [dict get $header units leakage_power_unit]
-    set bycell [dict create]
-    foreach v $cv {
-        set c [dict get $v name]
-        set ours [lmap p [dict get $res $c] {list [dict get $p when] [dict get $p p_w]}]
-        dict set bycell $c [compare::a5_errors $c $ours [dict get $v kit_leakage] $kit_unit]
+    set by_cell [dict create]
+    foreach view $views_of_cells {
+        set cell [dict get $view name]
+        set ours [lmap p [dict get $results $cell] {list [dict get $p when] [dict get $p p_w]}]
+        dict set by_cell $cell [compare::a5_errors $cell $ours [dict get $view kit_leakage] $kit_unit]
     }
     set a5_limit [dict get $cfg a5_median_pct]
-    set judge [compare::a5_judge $bycell $a5_limit]
+    set judge [compare::a5_judge $by_cell $a5_limit]
 
+    # Liberty
     set setup [dict create corner_name [dict get $corner name] libname $libname \
-                   kit_name [dict get $kit name] vdd_v [dict get $corner vdd_v] gmin $gmin \
+                   kit_name [dict get $kit name] vdd_v [dict get $corner vdd_v] \
                    kit_liberty [dict get $views liberty]]
     set lib_cells {}
-    foreach v $cv {
-        set c [dict get $v name]
-        set states [lmap p [dict get $res $c] {
-            dict create when [dict get $p when] p_w [dict get $p p_w] related_pg_pin [dict get $v primary]
+    foreach view $views_of_cells {
+        set cell [dict get $view name]
+        set states [lmap p [dict get $results $cell] {
+            dict create when [dict get $p when] p_w [dict get $p p_w] related_pg_pin [dict get $view primary]
         }]
-        lappend lib_cells [dict create name $c area [dict get $v area] \
-            pg_pins [dict get $v pg_pins] pins [dict get $v pins] ff [dict get $v ff] states $states \
-            comment [run::cell_comments $v [dict get $judge per_cell $c]]]
+        lappend lib_cells [dict create name $cell area [dict get $view area] \
+            pg_pins [dict get $view pg_pins] pins [dict get $view pins] ff [dict get $view ff] states $states \
+            comment [run::cell_comments $view [dict get $judge per_cell $cell] [dict get $choice per_cell $cell] $corner]]
     }
     set name [run::library_name $libname [dict get $corner name]]
     set common [list \
         "Generated by bin/skleakmap cells (lib/skleakmap/liberty.tcl); do not edit." \
-        "Run $run_id; kit [dict get $kit name], $libname, corner [dict get $corner name]: model section [dict get $corner process] of libs.tech/combined, [dict get $corner vdd_v] V, [dict get $corner temp_c] C; ngspice gmin $gmin (from the gmin study)." \
-        "Header units, operating_conditions, nom_* and voltage_map are read from [dict get $views liberty]." \
+        "Run $run_id; kit [dict get $kit name], $libname, corner [dict get $corner name]: model section [dict get $corner process] of libs.tech/combined, [dict get $corner vdd_v] V, [dict get $corner temp_c] C; each cell at its own ngspice gmin, given in its comment (gmin study)." \
+        "Header units, operating_conditions, nom_* and voltage_map are read from [util::relative_to_pdk [dict get $views liberty]]." \
         "Each leakage_power value is the power out of every supply source of the cell (the sum of V x I over its pg_pins) in that input state, from an ngspice op on the kit's netlist; related_pg_pin names the cell's primary power pin."]
-    set left [lmap c [dict get $judge miss] {format "%s (A5 median %.1f%%)" $c [dict get $judge per_cell $c]}]
+    set left [lmap cell [dict get $judge miss] {format "%s (A5 median %.1f%%)" $cell [dict get $judge per_cell $cell]}]
     set written_comment [concat $common [list \
         "Cells: those whose A5 median error is at most $a5_limit%. Left out: [expr {[llength $left] ? [join $left {, }] : {none}}]."]]
-    set cand_comment [concat $common [list \
+    set candidate_comment [concat $common [list \
         "Candidate library: every characterised cell, A5 not applied. Not released; the written library is $name.lib."]]
-    liberty::write [run::candidate_path $cfg] [dict create name $name header $header \
-        comment $cand_comment cells $lib_cells]
-    set written_cells [lmap c $lib_cells {
-        if {[dict get $c name] ni [dict get $judge pass]} continue
-        set c
+    liberty::write [run::candidate_path $cfg $out] [dict create name $name header $header \
+        comment $candidate_comment cells $lib_cells]
+    set written_cells [lmap cell $lib_cells {
+        expr {[dict get $cell name] in [dict get $judge pass] ? $cell : [continue]}
     }]
-    liberty::write [run::written_path $cfg] [dict create name $name header $header \
+    liberty::write [run::written_path $cfg $out] [dict create name $name header $header \
         comment $written_comment cells $written_cells]
 
     # reports
     util::write_file [file join $out gmin_study.md] \
-        [report::gmin_md $run_id $setup $choice $table $gmins $temps $limit]
-    set svgrel a5_[dict get $corner name]
-    foreach c [dict keys $bycell] {
-        util::write_file [file join $out $svgrel $c.svg] \
-            [compare::a5_svg $c [dict get $bycell $c] $a5_limit $run_id]
+        [report::gmin_md $run_id $setup $choice $table $gmins $temp_c $limit]
+    set svg_folder a5_[dict get $corner name]
+    foreach cell [dict keys $by_cell] {
+        util::write_file [file join $out $svg_folder $cell.svg] \
+            [compare::a5_svg $cell [dict get $by_cell $cell] $a5_limit $run_id]
     }
     util::write_file [file join $out a5.md] \
-        [report::a5_md $run_id $setup $bycell $judge $a5_limit $svgrel]
+        [report::a5_md $run_id $setup $by_cell $judge $a5_limit $svg_folder]
 
     puts "run $run_id"
-    puts "gmin $gmin"
-    dict for {c m} [dict get $judge per_cell] {
-        puts [format "A5 %-28s median |error| %6.1f%%  %s" $c $m \
-                  [expr {$c in [dict get $judge pass] ? "written" : "left out"}]]
+    dict for {cell gmin} [dict get $choice per_cell] {
+        puts [format "gmin %-28s %s" $cell $gmin]
     }
-    puts "written [run::written_path $cfg] ([llength $written_cells] cells)"
-    puts "candidate [run::candidate_path $cfg] ([llength $lib_cells] cells)"
-    if {$publish} {
-        set cn [dict get $corner name]
-        file mkdir liberty reports
-        file copy -force [run::written_path $cfg] liberty/
-        file copy -force [file join $out gmin_study.md] reports/gmin_study_$cn.md
-        file copy -force [file join $out a5.md] reports/a5_$cn.md
-        if {[file exists [file join $out uc2_histogram.md]]} {
-            file copy -force [file join $out uc2_histogram.md] reports/uc2_histogram_[dict get $cfg uc2_top].md
-        }
-        file delete -force reports/$svgrel
-        file copy -force [file join $out $svgrel] reports/$svgrel
-        puts "published liberty/[file tail [run::written_path $cfg]], reports/gmin_study_$cn.md, reports/a5_$cn.md, reports/$svgrel/"
+    puts "gmin smallest [dict get $choice smallest] (signoff runs at it)"
+    dict for {cell median} [dict get $judge per_cell] {
+        puts [format "A5 %-28s median |error| %6.1f%%  %s" $cell $median \
+                  [expr {$cell in [dict get $judge pass] ? "written" : "left out"}]]
     }
+    puts "written [file tail [run::written_path $cfg]] ([llength $written_cells] cells)"
+    puts "candidate [file tail [run::candidate_path $cfg]] ([llength $lib_cells] cells)"
+    return 0
 }
 
-# The comment lines of a written cell: its A5 figure and the rules that
-# made its states (a flop's stored value, a three-state output's holds).
-proc run::cell_comments {view a5} {
-    set out [list [format "A5 median |error| against the kit's when groups: %.1f%%" $a5]]
+# --publish copies from the folder the output's link names.
+proc run::publish_cells {cfg corner out} {
+    if {[dict exists $cfg named] && [dict get $cfg named]} {
+        util::fail "cells --publish publishes the configured cell list only, not a list named on the command line"
+    }
+    set target [file join [file dirname $out] [output::target $out]]
+    set corner_name [dict get $corner name]
+    set svg_folder a5_$corner_name
+    file mkdir liberty reports
+    file copy -force [run::written_path $cfg $target] liberty/
+    file copy -force [file join $target gmin_study.md] reports/gmin_study_$corner_name.md
+    file copy -force [file join $target a5.md] reports/a5_$corner_name.md
+    if {[file exists [file join $target uc2_histogram.md]]} {
+        file copy -force [file join $target uc2_histogram.md] reports/uc2_histogram_[dict get $cfg uc2_top].md
+    }
+    file delete -force reports/$svg_folder
+    file copy -force [file join $target $svg_folder] reports/$svg_folder
+    puts "published from [file tail $target]: liberty/[file tail [run::written_path $cfg]], reports/gmin_study_$corner_name.md, reports/a5_$corner_name.md, reports/$svg_folder/"
+}
+
+# A written cell's comment lines: its gmin and A5 figure, and the rules
+# that made its states (a flop's stored value, a three-state output's holds).
+proc run::cell_comments {view a5 gmin corner} {
+    set out [list \
+        [format "ngspice gmin %s, the largest at which a tenfold decrease moves every state by under the gmin study's limit at %s C" $gmin [dict get $corner temp_c]] \
+        [format "A5 median |error| against the kit's when groups: %.1f%%" $a5]]
     if {[dict get $view seq] ne ""} {
         lappend out "Stored state: each state's op starts from nodesets of every internal node, taken from a transient that clocks the stored value in (decks/state_set.sp); the state pin and every internal node left at a rail are read back after the op."
     }
-    dict for {pin f} [dict get $view tristate] {
-        lappend out "Three-state output $pin: where $f disables it, the value is the mean over $pin held at 0 and at VDD by a source, that source's power counted with the supplies'."
+    dict for {pin function} [dict get $view tristate] {
+        lappend out "Three-state output $pin: where $function disables it, the value is the mean over $pin held at 0 and at VDD by a source, that source's power counted with the supplies'."
     }
     return $out
 }
 
-# The cells a cells run characterises: the brief's list (cfg cells), then
-# every kind of the UC2 design's Yosys histogram that the list lacks.
-proc run::cell_list {cfg views out run_id} {
-    set libname [dict get $cfg library]
-    set cells [lmap c [dict get $cfg cells] {characterise::full_name $libname $c}]
+# The cells a cells run characterises: the list asked for, then every kind
+# of the UC2 design's Yosys histogram that the list lacks.
+proc run::cell_list {cfg cells views out run_id} {
     if {[dict exists $cfg uc2_design]} {
         set design [dict get $cfg uc2_design]
         set top [dict get $cfg uc2_top]
-        set h [block::histogram $design $top [dict get $views liberty] [file join $out block]]
-        util::write_file [file join $out uc2_histogram.md] [block::histogram_md $h $design $top $run_id]
-        foreach c [dict keys [dict get $h cells]] {
-            if {$c ni $cells} { lappend cells $c }
+        set histogram [block::histogram $design $top [dict get $views liberty] [file join $out block]]
+        util::write_file [file join $out uc2_histogram.md] [block::histogram_md $histogram $design $top $run_id]
+        foreach cell [dict keys [dict get $histogram cells]] {
+            if {$cell ni $cells} { lappend cells $cell }
         }
     }
     return $cells
@@ -203,19 +286,24 @@ proc run::compare_liberty {cfg opts} {
     set run_id [util::run_id compare-liberty]
     set kit [kit::load [dict get $cfg kit]]
     set lib [expr {[dict exists $opts lib] ? [dict get $opts lib] : [run::written_path $cfg]}]
-    if {[dict exists $opts gmin]} {
-        set gmin [dict get $opts gmin]
-    } else {
-        set gfile [file join [run::outdir cells [dict get $cfg corner]] gmin]
-        set gmin [string trim [util::read_file $gfile]]
-    }
-    set gmin [util::real $gmin "gmin"]
+    set gmin [run::gmin_of $cfg $opts]
     set tol [dict get $cfg direct_tol_pct]
-    set out [run::outdir compare [dict get $cfg corner]]
     set tag [file rootname [file tail $lib]]
-    file delete -force [file join $out run_$tag]
-    set r [compare::liberty_direct $lib $kit [dict get $cfg library] $gmin $tol [file join $out run_$tag] $run_id]
-    set md [report::direct_md $run_id $lib $gmin $tol $r]
+    run::need_tools ngspice
+    set name [dict get $cfg corner]/liberty_$tag
+    set status [run::staged compare $name $run_id out {
+        run::compare_liberty_in $run_id $kit $cfg $lib $gmin $tol $out
+    }]
+    if {!$status && [dict exists $opts publish]} {
+        file copy -force [file join [run::outdir compare $name] liberty_$tag.md] reports/liberty_$tag.md
+    }
+    return $status
+}
+
+proc run::compare_liberty_in {run_id kit cfg lib gmin tol out} {
+    set tag [file rootname [file tail $lib]]
+    set r [compare::liberty_direct $lib $kit [dict get $cfg library] $gmin $tol [file join $out run] $run_id]
+    set md [report::direct_md $run_id $lib [run::gmin_text $gmin] $tol $r]
     util::write_file [file join $out liberty_$tag.md] $md
     foreach row [dict get $r rows] {
         puts [format "%s %-28s %-22s Liberty %.5g W  direct %.5g W  %+.4f%%" \
@@ -223,9 +311,6 @@ proc run::compare_liberty {cfg opts} {
                   [dict get $row lib_w] [dict get $row direct_w] [dict get $row diff_pct]]
     }
     foreach f [dict get $r fails] { puts "FAIL $f" }
-    if {[dict exists $opts publish]} {
-        file copy -force [file join $out liberty_$tag.md] reports/liberty_$tag.md
-    }
     if {[llength [dict get $r fails]]} {
         puts "LIBERTY-DIRECT FAIL $lib"
         return 1
@@ -241,57 +326,44 @@ proc run::compare_liberty {cfg opts} {
 
 # The OpenSTA case check: each state of a written Liberty held by
 # set_case_analysis in OpenSTA, its report_power leakage against a direct
-# ngspice run of that state (compare::liberty_direct's decks; the expected
-# value never comes from the file), within direct_tol_pct.
+# ngspice run of that state (the expected value never comes from the file).
 proc run::compare_opensta {cfg opts} {
     set run_id [util::run_id compare-opensta]
     set kit [kit::load [dict get $cfg kit]]
     set lib [expr {[dict exists $opts lib] ? [dict get $opts lib] : [run::written_path $cfg]}]
-    if {[dict exists $opts gmin]} {
-        set gmin [dict get $opts gmin]
-    } else {
-        set gmin [string trim [util::read_file [file join [run::outdir cells [dict get $cfg corner]] gmin]]]
-    }
-    set gmin [util::real $gmin "gmin"]
+    set gmin [run::gmin_of $cfg $opts]
     set tol [dict get $cfg direct_tol_pct]
-    set out [run::outdir compare [dict get $cfg corner]]
     set tag [file rootname [file tail $lib]]
-    file delete -force [file join $out opensta_$tag]
-    set r [compare::liberty_direct $lib $kit [dict get $cfg library] $gmin $tol [file join $out opensta_$tag direct] $run_id]
+    run::need_tools {ngspice sta}
+    set name [dict get $cfg corner]/opensta_$tag
+    set status [run::staged compare $name $run_id out {
+        run::compare_opensta_in $run_id $kit $cfg $lib $gmin $tol $out
+    }]
+    if {!$status && [dict exists $opts publish]} {
+        file copy -force [file join [run::outdir compare $name] opensta_$tag.md] reports/opensta_$tag.md
+    }
+    return $status
+}
+
+proc run::compare_opensta_in {run_id kit cfg lib gmin tol out} {
+    set tag [file rootname [file tail $lib]]
+    set r [compare::liberty_direct $lib $kit [dict get $cfg library] $gmin $tol [file join $out direct] $run_id]
     set rows [dict get $r rows]
     if {![llength $rows]} {
         puts "OPENSTA FAIL $lib: no leakage state to judge ([dict get $r cells] cells)"
         return 1
     }
     set states [lmap row $rows {list [dict get $row cell] [dict get $row when]}]
-    set sta [compare::opensta_leakage $lib $states [file join $out opensta_$tag sta] $run_id]
-    set fails {}
-    set md [list "# [file tail $lib] in OpenSTA against direct ngspice runs" "" \
-        "Generated by \`bin/skleakmap compare opensta\` (lib/skleakmap/run.tcl, compare.tcl; sta/leakage_cases.tcl) in run \`$run_id\`. OpenSTA reads the file and a netlist with one instance of each cell; each state is held by set_case_analysis and report_power gives the instance's leakage. The expected value is a fresh ngspice run of the state (decks/direct.sp, gmin $gmin). Limit (the project's own, as for the read-back): $tol%." "" \
-        "| cell | state | OpenSTA (pW) | direct (pW) | difference |" "|---|---|---:|---:|---:|"]
-    foreach row $rows w $sta {
-        set d [dict get $row direct_w]
-        set diff [expr {100.0 * ($w - $d) / abs($d)}]
-        set ok [expr {abs($diff) <= $tol}]
-        lappend md [format "| %s | %s | %s | %s | %+.4f%% |" [dict get $row cell] [dict get $row when] [report::pw $w] [report::pw $d] $diff]
-        puts [format "%s %-28s %-22s OpenSTA %.5g W  direct %.5g W  %+.4f%%" [expr {$ok ? "pass" : "FAIL"}] \
-                  [dict get $row cell] [dict get $row when] $w $d $diff]
-        if {!$ok} {
-            lappend fails [format "%s %s: OpenSTA %.5g W, direct run %.5g W (%+.3f%%, limit %s%%)" [dict get $row cell] [dict get $row when] $w $d $diff $tol]
-        }
+    set sta [compare::opensta_leakage $lib $states [file join $out sta] $run_id]
+    set judged [compare::opensta_judge $rows $sta $tol]
+    util::write_file [file join $out opensta_$tag.md] \
+        [report::opensta_md $run_id $lib [run::gmin_text $gmin] $tol $judged]
+    foreach row [dict get $judged rows] {
+        puts [format "%s %-28s %-22s OpenSTA %.5g W  direct %.5g W  %+.4f%%" [expr {[dict get $row ok] ? "pass" : "FAIL"}] \
+                  [dict get $row cell] [dict get $row when] [dict get $row sta_w] [dict get $row direct_w] [dict get $row diff_pct]]
     }
-    lappend md ""
-    if {[llength $fails]} {
-        lappend md "Failed:" {*}[lmap f $fails {string cat "- " $f}]
-    } else {
-        lappend md "Every state within $tol%."
-    }
-    util::write_file [file join $out opensta_$tag.md] "[join $md \n]\n"
-    if {[dict exists $opts publish]} {
-        file copy -force [file join $out opensta_$tag.md] reports/opensta_$tag.md
-    }
-    foreach f $fails { puts "FAIL $f" }
-    if {[llength $fails]} {
+    foreach fail [dict get $judged fails] { puts "FAIL $fail" }
+    if {[llength [dict get $judged fails]]} {
         puts "OPENSTA FAIL $lib"
         return 1
     }
@@ -436,11 +508,46 @@ proc run::pending_rows {path} {
     return $rows
 }
 
-# The gmin of the study's run against the gmin of each signoff
-# configuration's [spice] options: signoff must simulate at the same gmin.
+# Each cell's gmin from the last cells run (its gmin file, cell and gmin a
+# line), or the --gmin given for every cell.
+proc run::gmin_of {cfg opts} {
+    if {[dict exists $opts gmin]} {
+        return [util::real [dict get $opts gmin] "--gmin"]
+    }
+    return [run::cell_gmins [file join [run::outdir cells [dict get $cfg corner]] gmin]]
+}
+
+proc run::cell_gmins {path} {
+    set gmins [dict create]
+    set n 0
+    foreach line [split [util::read_file $path] \n] {
+        incr n
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 2} {
+            util::fail "$path:$n: garbled line '$line' (a cell and its gmin)"
+        }
+        lassign $line cell gmin
+        dict set gmins $cell [util::real $gmin "$path:$n: gmin of $cell"]
+    }
+    if {![dict size $gmins]} {
+        util::fail "$path holds no cell's gmin"
+    }
+    return $gmins
+}
+
+proc run::gmin_text {gmin} {
+    if {[llength $gmin] == 1} {
+        return "gmin $gmin"
+    }
+    set values [lsort -real -unique [dict values $gmin]]
+    return "each cell at its own gmin ([join $values {, }])"
+}
+
+# signoff takes one gmin for the whole library: each signoff configuration's
+# [spice] gmin must be the smallest that the study chose for a cell.
 proc run::compare_gmin {cfg opts} {
     set gfile [file join [run::outdir cells [dict get $cfg corner]] gmin]
-    set gmin [util::real [string trim [util::read_file $gfile]] "$gfile"]
+    set smallest [lindex [lsort -real [dict values [run::cell_gmins $gfile]]] 0]
     set files [lsort [glob -nocomplain signoff/[dict get $cfg signoff_name]*.toml]]
     if {![llength $files]} {
         util::fail "no signoff/[dict get $cfg signoff_name]*.toml"
@@ -454,11 +561,11 @@ proc run::compare_gmin {cfg opts} {
             continue
         }
         set g [util::real $g "$f gmin"]
-        if {abs($g - $gmin) > 1e-9 * $gmin} {
-            puts "FAIL $f: gmin $g, the study chose $gmin"
+        if {abs($g - $smallest) > 1e-9 * $smallest} {
+            puts "FAIL $f: gmin $g, the smallest gmin the study chose for a cell is $smallest"
             incr fails
         } else {
-            puts "pass $f: gmin $g, as the study chose"
+            puts "pass $f: gmin $g, the smallest the study chose for a cell"
         }
     }
     return [expr {$fails > 0}]
@@ -535,10 +642,19 @@ proc run::bitcell {vcfg publish} {
     set kit [kit::load [dict get $vcfg kit]]
     set corner [kit::corner [dict get $vcfg corner]]
     set view [bitcell::view $kit [dict get $vcfg bitcell]]
-    set out [run::outdir bitcell [dict get $corner name]]
-    file delete -force $out
-    file mkdir $out
-    puts stderr "skleakmap: run $run_id, output in $out"
+    run::need_tools ngspice
+    set status [run::staged bitcell [dict get $corner name] $run_id out {
+        run::bitcell_in $vcfg $run_id $kit $corner $view $out
+    }]
+    if {!$status && $publish} {
+        file mkdir reports
+        file copy -force [file join [run::outdir bitcell [dict get $corner name]] bitcell.md] reports/bitcell_[dict get $corner name].md
+        puts "published reports/bitcell_[dict get $corner name].md"
+    }
+    return $status
+}
+
+proc run::bitcell_in {vcfg run_id kit corner view out} {
     set lib [dict get $kit model_lib]
     set sub [netlist::subckt [characterise::netlist_of [dict get $view path]] [dict get $view subckt]]
     set families [variation::cell_families $sub]
@@ -677,41 +793,43 @@ proc run::bitcell {vcfg publish} {
                   [dict get $s lonly_mu_w] [dict get $s lonly_sigma_w] [dict get $s fitted_mean_w] [dict get $s fitted_sigma_w]]
     }
     puts "run $run_id: [llength $decks] decks in $wall_s s"
-    if {$publish} {
-        file mkdir reports
-        file copy -force [file join $out bitcell.md] reports/bitcell_[dict get $corner name].md
-        puts "published reports/bitcell_[dict get $corner name].md"
-    }
+    return 0
 }
 
 # The kit's statistics and the shift mechanism: read, proven against second
 # simulations and against the kit's own tt_mm and mc sampling; the bitcell
 # with zero shifts against the cell as shipped.
 proc run::compare_variation {vcfg opts} {
+    set run_id [util::run_id compare-variation]
     set kit [kit::load [dict get $vcfg kit]]
     set corner [kit::corner [dict get $vcfg corner]]
     set view [bitcell::view $kit [dict get $vcfg bitcell]]
     set sub [netlist::subckt [characterise::netlist_of [dict get $view path]] [dict get $view subckt]]
-    set out [run::outdir compare [dict get $corner name]]
-    file delete -force [file join $out run_variation]
+    run::need_tools ngspice
+    set name [dict get $corner name]/variation
+    set status [run::staged compare $name $run_id out {
+        run::compare_variation_in $vcfg $kit $corner $view $sub $out
+    }]
+    if {!$status && [dict exists $opts publish]} {
+        file copy -force [file join [run::outdir compare $name] variation.md] reports/variation_[dict get $corner name].md
+    }
+    return $status
+}
+
+proc run::compare_variation_in {vcfg kit corner view sub out} {
     set r [variation::check $kit $corner $sub [file join $out run_variation] \
                [dict create samples [dict get $vcfg check_samples] seed [dict get $vcfg check_seed]]]
     set md [variation::format_check $r]
     set z [variation::cell_zero_check $kit $corner $view $sub [file join $out run_variation_cell]]
+    append md [report::zero_shift_md $z $variation::zero_rel_max]
     set fails 0
-    append md "\n## The bitcell with zero shifts\n\nEach stored state: the shipped cell, the shifted copy with every shift zero and with dVt scaled by 1 (one draw) in one deck (gmin 1e-15); the zero copy must give the shipped cell's power (relative difference at most [set variation::zero_rel_max]).\n\n| state | shipped (pW) | zero shift (pW) | relative difference | one draw (pW) |\n|---|---:|---:|---:|---:|\n"
-    dict for {st v} $z {
-        append md [format "| %s | %.6g | %.6g | %.2e | %.6g |\n" $st [expr {1e12 * [dict get $v kit_w]}] \
-                       [expr {1e12 * [dict get $v zero_w]}] [dict get $v rel] [expr {1e12 * [dict get $v shifted_w]}]]
-        if {[dict get $v rel] > $variation::zero_rel_max} {
-            puts "FAIL bitcell $st: zero shift differs from the shipped cell by [dict get $v rel]"
+    dict for {state check} $z {
+        if {[dict get $check rel] > $variation::zero_rel_max} {
+            puts "FAIL bitcell $state: zero shift differs from the shipped cell by [dict get $check rel]"
             incr fails
         }
     }
     util::write_file [file join $out variation.md] $md
-    if {[dict exists $opts publish]} {
-        file copy -force [file join $out variation.md] reports/variation_[dict get $corner name].md
-    }
     if {![variation::check_pass $r]} {
         puts "FAIL: a proof or a sampling check of the variation part (see [file join $out variation.md])"
         incr fails
@@ -725,41 +843,24 @@ proc run::compare_variation {vcfg opts} {
 }
 
 # The estimator's report: A3, the hand-worked cases and the timing of the
-# O(n) sum (n = 10^5, budget 1 s, the specification's) and of the polar
-# form (n = 10^9). The timing is reported, not a gate (limits are by count).
+# O(n) sum and of the polar form. The timing is reported, not a gate.
 proc run::estimator_report {opts} {
     set run_id [util::run_id compare-estimator]
+    set status [run::staged compare estimator $run_id out {
+        run::estimator_report_in $run_id $out
+    }]
+    if {!$status && [dict exists $opts publish]} {
+        file copy -force [file join [run::outdir compare estimator] estimator.md] reports/estimator.md
+    }
+    return $status
+}
+
+proc run::estimator_report_in {run_id out} {
     set a3 [estimator::a3 [estimator::a3_cases]]
     set hw [estimator::handworked]
     set tm [estimator::timing]
-    set o {}
-    lappend o "# The random-gate estimator: A3, hand-worked cases, timing" ""
-    lappend o "Generated by `bin/skleakmap compare estimator` (lib/skleakmap/run.tcl) in run `$run_id`; lib/skleakmap/estimator.tcl, pure Tcl." ""
-    lappend o "## A3: polar single integral against the rectangular double integral (limit 0.1%)" ""
-    lappend o "| W (um) | H (um) | Dmax (um) | D2D share | double | polar | difference | verdict |" "|---:|---:|---:|---:|---:|---:|---:|---|"
-    foreach r [dict get $a3 rows] {
-        lappend o [format "| %s | %s | %s | %s | %.9e | %.9e | %+.2e%% | %s |" [dict get $r W] [dict get $r H] [dict get $r Dmax] \
-            [dict get $r d2d_share] [dict get $r double] [dict get $r polar] [dict get $r diff_pct] [expr {[dict get $r ok] ? "pass" : "FAIL"}]]
-    }
-    lappend o "" "Refused, as they must be (Dmax over min(W,H)):" ""
-    foreach r [dict get $a3 refused] {
-        lappend o "- [dict get $r message] ([expr {[dict get $r ok] ? "pass" : "FAIL"}])"
-    }
-    lappend o "" "## Hand-worked cases" "" "| case | expected | got | verdict |" "|---|---:|---:|---|"
-    foreach r $hw {
-        lappend o [format "| %s | %.10g | %.10g | %s |" [dict get $r name] [dict get $r expected] [dict get $r got] [expr {[dict get $r ok] ? "pass" : "FAIL"}]]
-    }
-    lappend o "" "## Timing (this machine, one Tcl thread)" ""
-    lappend o [format "- O(n) sum, n = %d: %.3f s (every offset interpolated: %.3f s); budget %.1f s." \
-        [dict get $tm on_n] [expr {[dict get $tm on_us] / 1e6}] [expr {[dict get $tm on_worst_us] / 1e6}] [expr {[dict get $tm on_budget_us] / 1e6}]]
-    lappend o [format "- Polar form, n = %d: %.4f s." [dict get $tm polar_n] [expr {[dict get $tm polar_us] / 1e6}]]
-    lappend o [format "- C(rho) table, once a run: %.3f s." [expr {[dict get $tm table_us] / 1e6}]]
-    set md "[join $o \n]\n"
-    set out [run::outdir compare estimator]
+    set md [report::estimator_md $run_id $a3 $hw $tm]
     util::write_file [file join $out estimator.md] $md
-    if {[dict exists $opts publish]} {
-        file copy -force [file join $out estimator.md] reports/estimator.md
-    }
     puts $md
     set ok [expr {[dict get $a3 pass] && [llength [lmap r $hw {if {[dict get $r ok]} continue; set r}]] == 0}]
     puts [expr {$ok ? "ESTIMATOR PASS" : "ESTIMATOR FAIL"}]
@@ -789,10 +890,18 @@ proc run::tile {vcfg opts} {
         util::fail "$sfile not found: run bin/skleakmap bitcell first"
     }
     set stats [source $sfile]
-    set out [run::outdir tile [dict get $corner name]]
-    file delete -force $out
-    file mkdir $out
-    puts stderr "skleakmap: run $run_id, output in $out"
+    run::need_tools ngspice
+    set status [run::staged tile [dict get $corner name] $run_id out {
+        run::tile_in $vcfg $run_id $kit $corner $view $rows $cols $samples $seed $stats $out
+    }]
+    if {!$status && [dict exists $opts publish]} {
+        file copy -force [file join [run::outdir tile [dict get $corner name]] tile.md] reports/tile_[dict get $corner name].md
+    }
+    return $status
+}
+
+proc run::tile_in {vcfg run_id kit corner view rows cols samples seed stats out} {
+    set n [expr {$rows * $cols}]
     set gmin [dict get $stats gmin]
     set size [dict get $stats size]
     set w [dict get $size width_um]
@@ -865,7 +974,7 @@ proc run::tile {vcfg opts} {
     set a2 {}
     foreach dmax $dmaxes di [lsearch -all $dmaxes *] {
         set totals [lmap s [lsearch -all [lrepeat $samples x] x] {dict get $res "d${di}_s$s"}]
-        lappend a2 [run::a2_of $stats $rows $cols $ones $share $dmax $totals]
+        lappend a2 [montecarlo::a2_of $stats $rows $cols $ones $share $dmax $totals]
     }
     set result [dict create run $run_id corner [dict get $corner name] rows $rows cols $cols samples $samples \
         seed $seed ones $ones d2d_share $share sigma_l_um $sref w_um $w h_um $h gmin $gmin \
@@ -875,9 +984,6 @@ proc run::tile {vcfg opts} {
         "# Generated by bin/skleakmap tile (lib/skleakmap/run.tcl), run $run_id; do not edit.\n[list dict create {*}$result]\n"
     set md [report::tile_md $result]
     util::write_file [file join $out tile.md] $md
-    if {[dict exists $opts publish]} {
-        file copy -force [file join $out tile.md] reports/tile_[dict get $corner name].md
-    }
     puts [format "A1 tile: built from the bitcell %.6g W, direct %.6g W: %s" $built $direct [expr {$a1_ok ? "pass" : "FAIL"}]]
     set fails [expr {!$a1_ok}]
     foreach r $a2 {
@@ -895,19 +1001,6 @@ proc run::tile {vcfg opts} {
     }
     puts "TILE PASS"
     return 0
-}
-
-# A2 of one Dmax: the Monte Carlo totals against the O(n) estimate of the
-# tile with the pattern's state mix (ones: cells storing Q = 1).
-proc run::a2_of {stats rows cols ones share dmax totals} {
-    set n [expr {$rows * $cols}]
-    lassign [fit::mean_sd $totals] mm ms
-    set cfg [report::tile_config $stats $rows $cols $share $dmax]
-    dict set cfg kinds q0 alpha [expr {double($n - $ones) / $n}]
-    dict set cfg kinds q1 alpha [expr {double($ones) / $n}]
-    set e [estimator::estimate $cfg]
-    set j [montecarlo::a2_judge $mm $ms [dict get $e forms on mean] [dict get $e forms on sigma]]
-    return [dict create dmax_um $dmax mc_mean_w $mm mc_sigma_w $ms totals_w $totals estimate $e judge $j]
 }
 
 # A2 recomputed from the Monte Carlo totals of the last `tile` run and the
@@ -933,7 +1026,7 @@ proc run::compare_a2 {vcfg opts} {
     set ones [dict get $mc ones]
     set fails 0
     foreach a [dict get $mc a2] {
-        set r [run::a2_of $stats $rows $cols $ones [dict get $mc d2d_share] [dict get $a dmax_um] [dict get $a totals_w]]
+        set r [montecarlo::a2_of $stats $rows $cols $ones [dict get $mc d2d_share] [dict get $a dmax_um] [dict get $a totals_w]]
         set j [dict get $r judge]
         puts [format "%s Dmax %s um: MC mean %.5g sigma %.5g; O(n) mean %.5g sigma %.5g; errors %+.2f%% %+.2f%%" \
                   [expr {[dict get $j ok] ? "pass" : "FAIL"}] [dict get $a dmax_um] [dict get $r mc_mean_w] \
@@ -954,16 +1047,22 @@ proc run::compare_a2 {vcfg opts} {
 proc run::macro_survey {vcfg opts} {
     set run_id [util::run_id macro-survey]
     set kit [kit::load [dict get $vcfg kit]]
-    set survey [kit::macro_survey $kit [dict get $vcfg corner]]
-    set name [dict get $survey chosen name]
-    set ctx [macro::context $kit [dict get $vcfg corner] $name [file join [run::outdir macro [dict get $vcfg corner]] netlist]]
-    set md "<!-- Generated by bin/skleakmap macro survey (lib/skleakmap/kit.tcl, lib/skleakmap/macro.tcl) in run $run_id. -->\n[kit::macro_report $survey]\n[join [macro::names_md $ctx] \n]\n"
-    set out [run::outdir macro [dict get $vcfg corner]]
-    util::write_file [file join $out survey.md] $md
-    if {[dict exists $opts publish]} {
+    set corner [dict get $vcfg corner]
+    set survey [kit::macro_survey $kit $corner]
+    set status [run::staged macro survey/$corner $run_id out {
+        run::macro_survey_in $run_id $kit $corner $survey $out
+    }]
+    if {!$status && [dict exists $opts publish]} {
         file mkdir reports
-        file copy -force [file join $out survey.md] reports/macro_survey.md
+        file copy -force [file join [run::outdir macro survey/$corner] survey.md] reports/macro_survey.md
     }
+    return $status
+}
+
+proc run::macro_survey_in {run_id kit corner survey out} {
+    set ctx [macro::context $kit $corner [dict get $survey chosen name] [file join $out netlist]]
+    set md "<!-- Generated by bin/skleakmap macro survey (lib/skleakmap/kit.tcl, lib/skleakmap/macro.tcl) in run $run_id. -->\n[kit::macro_report $survey]\n[join [macro::names_md $ctx] \n]\n"
+    util::write_file [file join $out survey.md] $md
     puts $md
     return 0
 }
@@ -977,29 +1076,119 @@ proc run::macro_direct {vcfg opts} {
     set kit [kit::load [dict get $vcfg kit]]
     set corner [expr {[dict exists $opts corner] ? [dict get $opts corner] : [dict get $vcfg corner]}]
     kit::corner $corner
+    set full [dict exists $opts full]
+    if {[dict exists $opts publish] && !$full} {
+        util::fail "macro direct --publish publishes the full set only: add --full"
+    }
     set chosen [kit::smallest_macro [kit::sram_macros $kit $corner]]
-    set name [dict get $chosen name]
-    set out [run::outdir macro $corner]
-    file mkdir $out
-    puts stderr "skleakmap: run $run_id, output in $out"
+    run::need_tools ngspice
+    set status [run::staged macro $corner $run_id out {
+        run::macro_direct_in $run_id $kit $corner [dict get $chosen name] $full $out
+    }]
+    if {!$status && [dict exists $opts publish]} {
+        file mkdir reports
+        file copy -force [file join [run::outdir macro $corner] macro_direct.md] reports/macro_direct_$corner.md
+    }
+    return $status
+}
+
+proc run::macro_direct_in {run_id kit corner name full out} {
     set ctx [macro::context $kit $corner $name [file join $out netlist]]
     dict set ctx run $run_id
-    set full [dict exists $opts full]
     set study [macro::study $ctx $full]
     dict set study run $run_id
     set md [macro::report_md $ctx $study]
     util::write_file [file join $out macro_direct.md] $md
-    if {[dict exists $opts publish]} {
-        if {!$full} {
-            util::fail "macro direct --publish publishes the full set only: add --full"
-        }
-        file mkdir reports
-        file copy -force [file join $out macro_direct.md] reports/macro_direct_$corner.md
-    }
     puts $md
     set failed [lmap r [dict get $study runs] {expr {[dict exists $r error] ? $r : [continue]}}]
     foreach r $failed {
         puts stderr "skleakmap: macro direct: [dict get $r label]: [dict get $r error]"
     }
     return [expr {[llength $failed] ? 1 : 0}]
+}
+
+# VERBS OF THE COMMAND LINE
+
+proc run::cells_config {options} {
+    set cfg [source [file join config cells.tcl]]
+    foreach key {kit corner} {
+        if {[dict exists $options $key]} { dict set cfg $key [dict get $options $key] }
+    }
+    return $cfg
+}
+
+proc run::variation_config {} {
+    return [source [file join config variation.tcl]]
+}
+
+proc run::verb_cells {options words} {
+    set cfg [run::cells_config $options]
+    if {[llength $words]} {
+        # the cells named are the whole list: no UC2 histogram
+        dict set cfg cells $words
+        dict set cfg named 1
+        dict unset cfg uc2_design
+    }
+    return [run::cells $cfg [dict exists $options publish]]
+}
+
+proc run::verb_compare_liberty {options words} {
+    return [run::compare_liberty [run::cells_config $options] $options]
+}
+
+proc run::verb_compare_opensta {options words} {
+    return [run::compare_opensta [run::cells_config $options] $options]
+}
+
+proc run::verb_compare_a5 {options words} {
+    return [run::compare_a5 [run::cells_config $options] $options]
+}
+
+proc run::verb_compare_gmin {options words} {
+    return [run::compare_gmin [run::cells_config $options] $options]
+}
+
+proc run::verb_compare_a2 {options words} {
+    return [run::compare_a2 [run::variation_config] $options]
+}
+
+proc run::verb_compare_a3 {options words} {
+    return [run::compare_a3 $options]
+}
+
+proc run::verb_compare_handworked {options words} {
+    return [run::compare_handworked $options]
+}
+
+proc run::verb_compare_estimator {options words} {
+    return [run::estimator_report $options]
+}
+
+proc run::verb_compare_variation {options words} {
+    return [run::compare_variation [run::variation_config] $options]
+}
+
+proc run::verb_bitcell {options words} {
+    return [run::bitcell [run::variation_config] [dict exists $options publish]]
+}
+
+proc run::verb_tile {options words} {
+    return [run::tile [run::variation_config] $options]
+}
+
+proc run::verb_macro_survey {options words} {
+    return [run::macro_survey [run::variation_config] $options]
+}
+
+proc run::verb_macro_direct {options words} {
+    return [run::macro_direct [run::variation_config] $options]
+}
+
+proc run::verb_estimate {options words} {
+    set path [lindex $words 0]
+    if {![file isfile $path]} {
+        util::fail "estimate: no config file '$path'"
+    }
+    run::estimate [file normalize $path]
+    return 0
 }

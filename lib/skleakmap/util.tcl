@@ -1,5 +1,3 @@
-# util.tcl - small helpers shared by the parts: file I/O, errors, statistics.
-
 namespace eval util {
     namespace export *
 }
@@ -86,12 +84,65 @@ proc util::run_id {verb} {
     return "$verb-$t-[info hostname]"
 }
 
+# The cores this process may run on: its affinity list, as nproc counts.
 proc util::cores {} {
+    if {[file readable /proc/self/status]
+        && [regexp -line {^Cpus_allowed_list:\s*(\S+)} [util::read_file /proc/self/status] -> list]} {
+        set n 0
+        foreach range [split $list ,] {
+            if {[regexp {^(\d+)-(\d+)$} $range -> first last]} {
+                incr n [expr {$last - $first + 1}]
+            } elseif {[string is integer -strict $range]} {
+                incr n
+            } else {
+                util::fail "cannot count the cores: Cpus_allowed_list '$list' of /proc/self/status"
+            }
+        }
+        if {$n > 0} { return $n }
+    }
     if {[file readable /proc/cpuinfo]} {
         set n [regexp -all -line {^processor\s*:} [util::read_file /proc/cpuinfo]]
         if {$n > 0} { return $n }
     }
-    util::fail "cannot count the cores: /proc/cpuinfo has no processor line"
+    util::fail "cannot count the cores: neither /proc/self/status nor /proc/cpuinfo gives them"
+}
+
+# Edit distance of two words (insertions, deletions, substitutions).
+proc util::distance {a b} {
+    set la [string length $a]
+    set lb [string length $b]
+    set row {}
+    for {set j 0} {$j <= $lb} {incr j} { lappend row $j }
+    for {set i 1} {$i <= $la} {incr i} {
+        set next [list $i]
+        set ca [string index $a [expr {$i - 1}]]
+        for {set j 1} {$j <= $lb} {incr j} {
+            set cost [expr {$ca eq [string index $b [expr {$j - 1}]] ? 0 : 1}]
+            lappend next [expr {min([lindex $row $j] + 1, [lindex $next end] + 1, [lindex $row [expr {$j - 1}]] + $cost)}]
+        }
+        set row $next
+    }
+    return [lindex $row end]
+}
+
+# The known words nearest to a mistyped one: those at the least distance,
+# at most count of them, and none farther than a third of the word's length
+# (2 edits for short words).
+proc util::close_matches {word known {count 3}} {
+    set limit [expr {max(2, [string length $word] / 3)}]
+    set best ""
+    set matches {}
+    foreach k [lsort -unique $known] {
+        set d [util::distance $word $k]
+        if {$d > $limit} continue
+        if {$best eq "" || $d < $best} {
+            set best $d
+            set matches [list $k]
+        } elseif {$d == $best} {
+            lappend matches $k
+        }
+    }
+    return [lrange $matches 0 [expr {$count - 1}]]
 }
 
 proc util::mem_available_mb {} {

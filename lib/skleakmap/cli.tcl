@@ -1,0 +1,318 @@
+namespace eval cli {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # VERB TABLE
+    # verb words, arguments, options (name kind help), summary, handler.
+    # Option kinds: flag, text, file, count, real.
+    variable verbs {
+        {cells} {[CELL ...]} {
+            {corner text "corner as the kit names it (default tt_025C_1v80)"}
+            {kit text "process kit under $PDK_ROOT (default sky130A)"}
+            {publish flag "copy the written Liberty and the reports into liberty/ and reports/"}
+            {jobs count "ngspice runs at once (default: the cores this process may use)"}
+        } "per-state leakage Liberty of kit cells: the configured list and the UC2 design's kinds, or the cells named" run::verb_cells
+        {compare liberty} {} {
+            {lib file "Liberty to read back (default: the written library)"}
+            {gmin real "one gmin for every cell (default: each cell's own from the cells run)"}
+            {corner text "corner"}
+            {kit text "process kit"}
+            {publish flag "copy the report into reports/"}
+            {jobs count "ngspice runs at once"}
+        } "a Liberty read back against direct ngspice runs of each state" run::verb_compare_liberty
+        {compare opensta} {} {
+            {lib file "Liberty to check (default: the written library)"}
+            {gmin real "one gmin for every cell (default: each cell's own)"}
+            {corner text "corner"}
+            {kit text "process kit"}
+            {publish flag "copy the report into reports/"}
+            {jobs count "ngspice runs at once"}
+        } "OpenSTA report_power of each state under set_case_analysis against direct runs" run::verb_compare_opensta
+        {compare a5} {} {
+            {corner text "corner"}
+            {kit text "process kit"}
+            {pending file "pending list (default signoff/pending)"}
+        } "A5: median error per cell against the kit's when groups, on the written library" run::verb_compare_a5
+        {compare gmin} {} {
+            {corner text "corner"}
+        } "signoff's gmin against the smallest gmin the cells run chose" run::verb_compare_gmin
+        {compare a2} {} {} "A2: the tile Monte Carlo against the estimator, from the last tile run" run::verb_compare_a2
+        {compare a3} {} {} "A3: the polar single integral against the rectangular double integral" run::verb_compare_a3
+        {compare handworked} {} {} "the estimator's hand-worked cases" run::verb_compare_handworked
+        {compare estimator} {} {
+            {publish flag "copy the report into reports/"}
+        } "the estimator's report: A3, hand-worked cases, timing" run::verb_compare_estimator
+        {compare variation} {} {
+            {publish flag "copy the report into reports/"}
+            {jobs count "ngspice runs at once"}
+        } "the kit's statistics and the shift mechanism against second simulations" run::verb_compare_variation
+        {bitcell} {} {
+            {publish flag "copy the report into reports/"}
+            {jobs count "ngspice runs at once"}
+        } "the bitcell per stored state, nominal and under variation" run::verb_bitcell
+        {tile} {} {
+            {rows count "rows of the tile"}
+            {cols count "columns of the tile"}
+            {samples count "Monte Carlo samples"}
+            {seed count "seed of the draws"}
+            {publish flag "copy the report into reports/"}
+            {jobs count "ngspice runs at once"}
+        } "the bitcell tile: A1 nominal and the Monte Carlo for A2" run::verb_tile
+        {macro survey} {} {
+            {publish flag "copy the report into reports/"}
+        } "the SRAM macros installed, the smallest-macro rule, the chosen macro's census" run::verb_macro_survey
+        {macro direct} {} {
+            {full flag "every mode, clock and pattern, the drift and the long-time level"}
+            {corner text "corner"}
+            {publish flag "copy the report into reports/ (with --full only)"}
+            {jobs count "ngspice runs at once"}
+        } "the smallest macro's direct runs by hold and release" run::verb_macro_direct
+        {estimate} {CONFIG} {} "the random-gate estimator alone on a Tcl config file" run::verb_estimate
+        {help} {[VERB]} {} "this text, or one verb's" cli::help
+    }
+}
+
+# ERRORS
+
+# A mistake on the command line: one line, exit 2.
+proc cli::usage_error {msg} {
+    return -code error -level 1 -errorcode {SKLEAKMAP USAGE} $msg
+}
+
+# VERBS
+
+proc cli::entries {} {
+    variable verbs
+    set out {}
+    foreach {words arguments options summary handler} $verbs {
+        lappend out [dict create words $words arguments $arguments options $options \
+                         summary $summary handler $handler]
+    }
+    return $out
+}
+
+# The entry that argv names and the rest of argv, or a usage error naming
+# the word that matches no verb.
+proc cli::find {argv} {
+    set entries [cli::entries]
+    set firsts [lsort -unique [lmap entry $entries {lindex [dict get $entry words] 0}]]
+    set first [lindex $argv 0]
+    if {$first eq ""} {
+        cli::usage_error "no verb given; 'skleakmap help' lists the verbs"
+    }
+    if {$first ni $firsts} {
+        set close [util::close_matches $first $firsts]
+        cli::usage_error "unknown verb '$first'[cli::close_text $close]; 'skleakmap help' lists the verbs"
+    }
+    set seconds [lmap entry $entries {
+        expr {[lindex [dict get $entry words] 0] eq $first && [llength [dict get $entry words]] == 2 ? [lindex [dict get $entry words] 1] : [continue]}
+    }]
+    if {![llength $seconds]} {
+        foreach entry $entries {
+            if {[dict get $entry words] eq [list $first]} {
+                return [list $entry [lrange $argv 1 end]]
+            }
+        }
+    }
+    set second [lindex $argv 1]
+    if {$second eq "" || $second in {--help -h}} {
+        if {$second ne ""} {
+            return [list [dict create words [list $first] help_only 1] {}]
+        }
+        cli::usage_error "$first needs one of: [join $seconds {, }]"
+    }
+    if {$second ni $seconds} {
+        set close [util::close_matches $second $seconds]
+        cli::usage_error "unknown $first '$second'[cli::close_text $close]; one of: [join $seconds {, }]"
+    }
+    foreach entry $entries {
+        if {[dict get $entry words] eq [list $first $second]} {
+            return [list $entry [lrange $argv 2 end]]
+        }
+    }
+}
+
+proc cli::close_text {close} {
+    if {![llength $close]} {
+        return ""
+    }
+    return " (did you mean [join $close { or }]?)"
+}
+
+# Options and words of one verb. Returns {options words}; options is a
+# dict name -> value (flags -> 1).
+proc cli::parse {entry argv} {
+    set verb [join [dict get $entry words] " "]
+    set kinds [dict create]
+    foreach option [dict get $entry options] {
+        lassign $option name kind
+        dict set kinds $name $kind
+    }
+    set options [dict create]
+    set words {}
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set word [lindex $argv $i]
+        if {$word in {--help -h}} {
+            dict set options help 1
+            continue
+        }
+        if {![string match --* $word]} {
+            lappend words $word
+            continue
+        }
+        set name [string range $word 2 end]
+        if {[regexp {^([^=]+)=(.*)$} $name -> name value]} {
+            set inline 1
+        } else {
+            set inline 0
+        }
+        if {![dict exists $kinds $name]} {
+            set close [util::close_matches --$name [lmap n [dict keys $kinds] {format --%s $n}]]
+            cli::usage_error "$verb: unknown option '--$name'[cli::close_text $close][expr {[dict size $kinds] ? "; options: [join [lmap n [dict keys $kinds] {format --%s $n}] {, }]" : "; it takes no options"}]"
+        }
+        set kind [dict get $kinds $name]
+        if {$kind eq "flag"} {
+            if {$inline} {
+                cli::usage_error "$verb: --$name takes no value"
+            }
+            dict set options $name 1
+            continue
+        }
+        if {!$inline} {
+            incr i
+            if {$i >= [llength $argv]} {
+                cli::usage_error "$verb: option --$name needs a value"
+            }
+            set value [lindex $argv $i]
+        }
+        dict set options $name [cli::value $verb $name $kind $value]
+    }
+    cli::check_words $entry $words
+    return [list $options $words]
+}
+
+proc cli::value {verb name kind value} {
+    switch -- $kind {
+        count {
+            if {![string is integer -strict $value] || $value < 1} {
+                cli::usage_error "$verb: --$name '$value' is not a count of 1 or more"
+            }
+        }
+        real {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                cli::usage_error "$verb: --$name '$value' is not a number"
+            }
+            if {$value <= 0} {
+                cli::usage_error "$verb: --$name '$value' is not above zero"
+            }
+        }
+        file {
+            if {![file isfile $value]} {
+                cli::usage_error "$verb: --$name: no file '$value'"
+            }
+            set value [file normalize $value]
+        }
+        text {
+            if {$value eq "" || [string match -* $value]} {
+                cli::usage_error "$verb: --$name needs a value, not '$value'"
+            }
+        }
+    }
+    return $value
+}
+
+proc cli::check_words {entry words} {
+    set verb [join [dict get $entry words] " "]
+    set arguments [dict get $entry arguments]
+    if {$arguments eq ""} {
+        if {[llength $words]} {
+            cli::usage_error "$verb: unexpected word '[lindex $words 0]'; it takes [expr {[llength [dict get $entry options]] ? "only options" : "nothing"}]"
+        }
+    } elseif {$arguments eq "CONFIG"} {
+        if {[llength $words] != 1} {
+            cli::usage_error "$verb: needs one CONFIG file, got [llength $words] words"
+        }
+    } elseif {$arguments eq {[VERB]}} {
+        return
+    }
+}
+
+# HELP
+
+proc cli::usage_line {entry} {
+    set line "skleakmap [join [dict get $entry words] { }]"
+    if {[dict get $entry arguments] ne ""} {
+        append line " [dict get $entry arguments]"
+    }
+    foreach option [dict get $entry options] {
+        lassign $option name kind
+        append line [expr {$kind eq "flag" ? " \[--$name\]" : " \[--$name [string toupper [expr {$kind eq "text" ? "value" : $kind}]]\]"}]
+    }
+    return $line
+}
+
+proc cli::help_text {{words {}}} {
+    set entries [cli::entries]
+    if {![llength $words]} {
+        set lines {"usage:"}
+        foreach entry $entries {
+            lappend lines "  [cli::usage_line $entry]"
+        }
+        lappend lines "" "'skleakmap help VERB' or 'skleakmap VERB --help' describes one verb. Exit 0 on success, 1 on a failed run or check, 2 on a usage error, 130 on an interrupt."
+        return [join $lines \n]
+    }
+    set matching [lmap entry $entries {
+        expr {[lrange [dict get $entry words] 0 [llength $words]-1] eq $words ? $entry : [continue]}
+    }]
+    if {![llength $matching]} {
+        cli::find $words
+        cli::usage_error "no verb '[join $words { }]'"
+    }
+    set lines {}
+    foreach entry $matching {
+        lappend lines [cli::usage_line $entry] "  [dict get $entry summary]"
+        foreach option [dict get $entry options] {
+            lassign $option name kind help
+            lappend lines [format "    --%-10s %s" $name $help]
+        }
+        lappend lines ""
+    }
+    return [string trimright [join $lines \n]]
+}
+
+proc cli::help {options words} {
+    puts [cli::help_text $words]
+    return 0
+}
+
+# MAIN
+
+# Runs argv; returns the exit code. A usage error is raised with errorcode
+# {SKLEAKMAP USAGE}.
+proc cli::main {argv} {
+    variable root
+    if {[lindex $argv 0] in {--help -h}} {
+        set argv [list help {*}[lrange $argv 1 end]]
+    }
+    lassign [cli::find $argv] entry rest
+    if {[dict exists $entry help_only]} {
+        puts [cli::help_text [dict get $entry words]]
+        return 0
+    }
+    lassign [cli::parse $entry $rest] options words
+    if {[dict exists $options help]} {
+        puts [cli::help_text [dict get $entry words]]
+        return 0
+    }
+    if {[dict get $entry arguments] eq "CONFIG"} {
+        set words [list [file normalize [lindex $words 0]]]
+    }
+    cd $root
+    if {[dict exists $options jobs]} {
+        pool::set_jobs [dict get $options jobs]
+    }
+    set code [[dict get $entry handler] $options $words]
+    if {$code eq ""} {
+        set code 0
+    }
+    return $code
+}
