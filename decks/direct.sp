@@ -1,19 +1,21 @@
-* skleakmap direct deck: @TITLE@
-* Filled by lib/skleakmap/compare.tcl from decks/direct.sp (@RUN@).
-* The check deck of a written Liberty: the kit netlist as shipped, sources
-* and levels from the file's voltage_map and when strings, and the power
-* out of every supply source summed here, in the deck.
+* skleakmap direct deck: @TITLE@ (run @RUN@)
 .lib "@MODEL_LIB@" @SECTION@
 .include "@NETLIST@"
 .option gmin=@GMIN@
 .temp @TEMP_C@
-@SOURCES@
+* supplies from the Liberty's voltage_map
+@SUPPLIES@
+* inputs
+@INPUTS@
+* disabled three-state outputs held at a rail
+@HOLDS@
+* the cell as the kit ships it
 @DUT@
-* a flop's stored state: nodesets from its stored-state deck
+* stored state from the flop's stored-state deck
 @NODESETS@
 .control
 set num_threads=1
 set numdgt=10
-@STATES@
+@POINTS@
 .endc
 .end

@@ -1,5 +1,4 @@
 * skleakmap macro direct run by hold and release: @TITLE@
-* Filled by lib/skleakmap/macro.tcl from decks/macro.sp.
 .option scale=@SCALE@
 @CARDS@
 .include "@NETLIST@"

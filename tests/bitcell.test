@@ -1,7 +1,3 @@
-# bitcell.test - lib/skleakmap/bitcell.tcl: the deck of a stored state,
-# the rail check of the stored nodes, the Monte Carlo draws and the
-# conditional-mean fit; kit::mag_size on fixtures.
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_bc {
@@ -13,13 +9,13 @@ namespace eval ::t_bc {
     # stored nodes (V)
     proc vals {q qb} {
         return [dict create k0_isup_bl_a 1e-13 k0_isup_br_a 2e-13 k0_isup_wl_a 5e-14 \
-                    k0_isup_vdd_a 3e-13 k0_v_q_v $q k0_v_q_bar_v $qb]
+                    k0_isup_vdd_a 3e-13 k0_vnode_0_v $q k0_vnode_1_v $qb]
     }
 }
 
 test bitcell-1.1 {deck: sources per copy at their levels, ground at 0, nodesets of the state} -body {
     lassign [bitcell::deck $::t_bc::view [list [dict create id k0 subckt cell2] [dict create id k1 subckt cell2]] q1 $::t_bc::setup ""] text names
-    list [regexp -line {^vbl_k0 bl_k0 0 dc 1.8$} $text] [regexp -line {^vwl_k1 wl_k1 0 dc 0$} $text] \
+    list [regexp -line {^vsup_bl_k0 bl_k0 0 dc 1.8$} $text] [regexp -line {^vsup_wl_k1 wl_k1 0 dc 0$} $text] \
         [regexp -line {^xk0 bl_k0 br_k0 wl_k0 vdd_k0 0 cell2$} $text] \
         [regexp -line {^\.nodeset v\(xk1\.q\)=1\.8 v\(xk1\.q_bar\)=0$} $text] [llength $names]
 } -result {1 1 1 1 12}

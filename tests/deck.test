@@ -1,5 +1,3 @@
-# deck.test - lib/skleakmap/deck.tcl: filling the deck templates of decks/.
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_deck {
@@ -31,5 +29,141 @@ test deck-2.2 {leakage: a point id that is not a lower-case name is refused} -bo
 test deck-2.3 {leakage: a point with no level for an input is refused} -body {
     deck::leakage $::t_deck::cell [list [dict create id p0 vec {B 0} temp_c 25 gmin 1e-12]] $::t_deck::setup
 } -returnCodes error -errorCode SKLEAKMAP -result {deck point p0 gives no level for input A}
+
+# NAMES
+
+test deck-3.1 {names: sources by kind and pin, readings by point, quantity, object and unit} -body {
+    list [deck::source sup VPWR] [deck::source in TE_B] [deck::source hold Z] [deck::source sup BL k0] \
+        [deck::reading p0 isup VPWR a] [deck::reading s1 vnode 3 v] [deck::reading st2h1 power "" w]
+} -result {vsup_vpwr vin_te_b vhold_z vsup_bl_k0 p0_isup_vpwr_a s1_vnode_3_v st2h1_power_w}
+
+test deck-3.2 {names: a source kind outside sup, in and hold is refused} -body {
+    deck::source out Z
+} -returnCodes error -errorCode SKLEAKMAP -result {deck source kind 'out' is not sup, in or hold}
+
+# A made-up cell: one supply, two inputs, one output that a source holds.
+namespace eval ::t_deck {
+    variable buffer [dict create name tbuf_1 ports {A TE_B Z VPWR} supplies {VPWR 1.8} \
+        inputs {A TE_B} outputs {Z} netlist /fixture/tbuf_1.spice]
+    variable held_setup [dict merge $setup [dict create held {Z}]]
+    variable held_point [dict create id p0 vec {A 1 TE_B 1} holds {Z 1} temp_c 25 gmin 1e-15]
+
+    # The lines of a deck between two marker lines, without either.
+    proc between {text from to} {
+        set lines [split $text \n]
+        set start [lsearch -exact $lines $from]
+        set stop [lsearch -exact $lines $to]
+        return [lrange $lines [expr {$start + 1}] [expr {$stop - 1}]]
+    }
+
+    proc lines {text pattern} {
+        return [lsearch -all -inline -regexp [split $text \n] $pattern]
+    }
+}
+
+# CELL DECKS
+
+test deck-4.1 {leakage: the sources, the cell and the control lines of a point with a held output} -body {
+    lassign [deck::leakage $::t_deck::buffer [list $::t_deck::held_point] $::t_deck::held_setup] text names
+    list [::t_deck::lines $text {^[vx]}] [::t_deck::between $text .control .endc] $names
+} -result {{{vsup_vpwr VPWR 0 dc 1.8} {vin_a A 0 dc 0} {vin_te_b TE_B 0 dc 0} {vhold_z Z 0 dc 0} {xdut A TE_B Z VPWR tbuf_1}} {{set num_threads=1} {set numdgt=10} {* point p0} {option temp=25} {option gmin=1e-15} {alter vin_a dc=1.8} {alter vin_te_b dc=1.8} {alter vhold_z dc=1.8} op {let p0_isup_vpwr_a = -i(vsup_vpwr)} {let p0_iin_a_a = -i(vin_a)} {let p0_iin_te_b_a = -i(vin_te_b)} {let p0_ihold_z_a = -i(vhold_z)} {let p0_vout_z_v = v(Z)} {print p0_isup_vpwr_a p0_iin_a_a p0_iin_te_b_a p0_ihold_z_a p0_vout_z_v}} {p0_isup_vpwr_a p0_iin_a_a p0_iin_te_b_a p0_ihold_z_a p0_vout_z_v}}
+
+test deck-4.2 {leakage: a stored state as nodesets, its nodes read back by index} -body {
+    set setup [dict merge $::t_deck::setup [dict create nodesets {n1 1.8 N2 0} readback {n1 N2}]]
+    set point [dict create id p0 vec {A 0 TE_B 0} temp_c 25 gmin 1e-15]
+    lassign [deck::leakage [dict replace $::t_deck::buffer outputs {}] [list $point] $setup] text names
+    list [::t_deck::lines $text {^\.nodeset}] [::t_deck::lines $text {vnode}]
+} -result {{{.nodeset v(xdut.n1)=1.8 v(xdut.n2)=0}} {{let p0_vnode_0_v = v(xdut.n1)} {let p0_vnode_1_v = v(xdut.n2)} {print p0_isup_vpwr_a p0_iin_a_a p0_iin_te_b_a p0_vnode_0_v p0_vnode_1_v}}}
+
+test deck-4.3 {leakage: a point with no level for the held output is refused, naming it} -body {
+    deck::leakage $::t_deck::buffer [list [dict remove $::t_deck::held_point holds]] $::t_deck::held_setup
+} -returnCodes error -errorCode SKLEAKMAP -result {deck point p0 gives no level for output Z, which the deck holds at a rail}
+
+test deck-4.4 {direct: the power of a point summed in the deck over the supply and the hold} -body {
+    set setup [dict merge $::t_deck::held_setup [dict create gmin 1e-18 temp_c 25]]
+    lassign [deck::direct $::t_deck::buffer [list [dict create id st0h0 vec {A 0 TE_B 1} holds {Z 0}] \
+        [dict create id st0h1 vec {A 0 TE_B 1} holds {Z 1}]] $setup] text names
+    list [::t_deck::lines $text {^(\.option|\.temp|v|x)}] [::t_deck::lines $text {^(alter|op|let|print)}] $names
+} -result {{{.option gmin=1e-18} {.temp 25} {vsup_vpwr VPWR 0 dc 1.8} {vin_a A 0 dc 0} {vin_te_b TE_B 0 dc 0} {vhold_z Z 0 dc 0} {xdut A TE_B Z VPWR tbuf_1}} {{alter vin_a dc=0} {alter vin_te_b dc=1.8} {alter vhold_z dc=0} op {let st0h0_power_w = 1.8*(-i(vsup_vpwr)) + 0*(-i(vhold_z))} {print st0h0_power_w} {alter vin_a dc=0} {alter vin_te_b dc=1.8} {alter vhold_z dc=1.8} op {let st0h1_power_w = 1.8*(-i(vsup_vpwr)) + 1.8*(-i(vhold_z))} {print st0h1_power_w}} {st0h0_power_w st0h1_power_w}}
+
+test deck-4.5 {direct: a point with no level for an input is refused, naming it} -body {
+    deck::direct $::t_deck::buffer [list [dict create id st0 vec {A 1} holds {Z 0}]] [dict merge $::t_deck::held_setup {gmin 1e-18 temp_c 25}]
+} -returnCodes error -errorCode SKLEAKMAP -result {deck point st0 gives no level for input TE_B}
+
+# STORED-STATE DECKS
+
+namespace eval ::t_deck {
+    variable flop_cell [dict create name tdff_1 ports {CLK D Q VPWR} supplies {VPWR 1.8} inputs {CLK D} netlist /fixture/tdff_1.spice]
+    variable flop [dict create clock CLK active 1 state_pin Q nodes {m s}]
+    variable flop_setup [dict create model_lib /fixture/models.lib section tt temp_c 25 vdd_v 1.8 run run-1 title t]
+}
+
+test deck-5.1 {state_set: the clock's and the data's waveforms, the state pin and the nodes read at the end} -body {
+    set state [dict create id s0 when {CLK&D&Q} levels {CLK 1 D 1} setting {D 1}]
+    lassign [deck::state_set $::t_deck::flop_cell $::t_deck::flop [list $state] $::t_deck::flop_setup] text names
+    list [::t_deck::lines $text {^[vx]}] [::t_deck::between $text {set numdgt=10} .endc] $names
+} -result {{{vsup_vpwr VPWR 0 dc 1.8} {vin_clk CLK 0 pwl(0 0 2n 0 2.1n 0 6n 0 6.1n 0)} {vin_d D 0 pwl(0 0 4n 0 4.1n 0)} {xdut CLK D Q VPWR tdff_1}} {{* state s0: CLK&D&Q} {alter @vin_clk[pwl] = [ 0 0 2n 0 2.1n 1.8 6n 1.8 6.1n 1.8 ]} {alter @vin_d[pwl] = [ 0 1.8 4n 1.8 4.1n 1.8 ]} {tran 100p 10n} {let s0_end = length(time) - 1} {let s0_vout_q_v = v(Q)[s0_end]} {let s0_vnode_0_v = v(xdut.m)[s0_end]} {let s0_vnode_1_v = v(xdut.s)[s0_end]} {print s0_vout_q_v s0_vnode_0_v s0_vnode_1_v}} {s0_vout_q_v s0_vnode_0_v s0_vnode_1_v}}
+
+test deck-5.2 {state_set: a state with no level for an input is refused, naming it} -body {
+    set state [dict create id s0 when {CLK&Q} levels {CLK 1} setting {D 1}]
+    deck::state_set $::t_deck::flop_cell $::t_deck::flop [list $state] $::t_deck::flop_setup
+} -returnCodes error -errorCode SKLEAKMAP -result {deck state s0 gives no level for input D}
+
+# ARRAY DECKS
+
+namespace eval ::t_deck {
+    variable array_setup [dict create model_lib /fixture/models.lib section tt gmin 1e-17 temp_c 25 run run-1 title t defs ""]
+}
+
+test deck-6.1 {bitcell: each copy's own sources, its call and stored state, its readings} -body {
+    set cell [dict create ports {BL WL VDD GND} ground GND levels {BL 1.8 WL 0.0 VDD 1.8} stored {Q 1.8 Q_bar 0.0} netlist /fixture/cell.spice]
+    lassign [deck::bitcell $cell [list [dict create id k0 subckt cell2]] [dict merge $::t_deck::array_setup {state q1}]] text names
+    list [::t_deck::lines $text {^([vx]|\.nodeset)}] [::t_deck::lines $text {^(let|print)}] [lindex [split $text \n] 0]
+} -result {{{vsup_bl_k0 bl_k0 0 dc 1.8} {vsup_wl_k0 wl_k0 0 dc 0} {vsup_vdd_k0 vdd_k0 0 dc 1.8} {xk0 bl_k0 wl_k0 vdd_k0 0 cell2} {.nodeset v(xk0.q)=1.8 v(xk0.q_bar)=0}} {{let k0_isup_bl_a = -i(vsup_bl_k0)} {let k0_isup_wl_a = -i(vsup_wl_k0)} {let k0_isup_vdd_a = -i(vsup_vdd_k0)} {let k0_vnode_0_v = v(xk0.q)} {let k0_vnode_1_v = v(xk0.q_bar)} {print k0_isup_bl_a k0_isup_wl_a k0_isup_vdd_a k0_vnode_0_v k0_vnode_1_v}} {* skleakmap bitcell deck: t (state q1, run run-1)}}
+
+test deck-6.2 {bitcell: a port with no level is refused, naming it} -body {
+    set cell [dict create ports {BL WL VDD GND} ground GND levels {BL 1.8 VDD 1.8} stored {Q 1.8} netlist /fixture/cell.spice]
+    deck::bitcell $cell [list [dict create id k0 subckt cell2]] [dict merge $::t_deck::array_setup {state q1}]
+} -returnCodes error -errorCode SKLEAKMAP -result {bitcell copy k0: no level for port WL}
+
+test deck-6.3 {tile: shared sources read at the point tile, each site's stored nodes at its own} -body {
+    set sites [list [dict create id c0 subckt cell2 nodes {bl_c0 wl_r0 vdd 0} stored {Q 1.8 Q_bar 0.0}] \
+        [dict create id c1 subckt cell2 nodes {bl_c1 wl_r0 vdd 0} stored {Q 0.0 Q_bar 1.8}]]
+    lassign [deck::tile {{vdd vdd 1.8} {bl_c0 bl_c0 1.8} {bl_c1 bl_c1 1.8} {wl_r0 wl_r0 0.0}} $sites \
+        [dict merge $::t_deck::array_setup {netlist /fixture/cell.spice}]] text names
+    list [::t_deck::lines $text {^([vx]|\.nodeset)}] $names
+} -result {{{vsup_vdd vdd 0 dc 1.8} {vsup_bl_c0 bl_c0 0 dc 1.8} {vsup_bl_c1 bl_c1 0 dc 1.8} {vsup_wl_r0 wl_r0 0 dc 0} {xc0 bl_c0 wl_r0 vdd 0 cell2} {xc1 bl_c1 wl_r0 vdd 0 cell2} {.nodeset v(xc0.q)=1.8 v(xc0.q_bar)=0} {.nodeset v(xc1.q)=0 v(xc1.q_bar)=1.8}} {tile_isup_vdd_a tile_isup_bl_c0_a tile_isup_bl_c1_a tile_isup_wl_r0_a c0_vnode_0_v c0_vnode_1_v c1_vnode_0_v c1_vnode_1_v}}
+
+# MACRO DECKS
+
+namespace eval ::t_deck {
+    variable macro_circuit [dict create scale 1e-6 cards "* cards" netlist m.sp options klu vdd_v 1.8 \
+        instance "xm vdd csb gnd m" sources {{sup vdd vdd 1.8} {in csb csb 1.8} {sup gnd skl_gnd 0.0}} \
+        holds {xm.q 1 xm.qb 0} hold {model {vt=0.9 vh=0 ron=10 roff=1e15} release_s 1e-9 edge_s 1e-11}]
+    variable macro_run [dict create title t gmin 1e-14 temp_c 25 step_s 1e-10 stop_s 6e-8 times_s {4e-8 6e-8}]
+}
+
+test deck-7.1 {macro: sources, hold rails and their release, switches, saves and readings at each time} -body {
+    set d [deck::macro $::t_deck::macro_circuit $::t_deck::macro_run {xm.q}]
+    set text [dict get $d text]
+    list [::t_deck::lines $text {^([vx]|s\d|\.model|save|tran)}] [::t_deck::lines $text {^let .*(vdd|csb|vnode)}] \
+        [dict get $d currents t60n] [dict get $d readback] [dict get $d switches]
+} -result {{{vsup_vdd vdd 0 dc 1.8} {vin_csb csb 0 dc 1.8} {vsup_gnd skl_gnd 0 dc 0} {vhold_hi skl_hold_hi 0 dc 1.8} {vhold_lo skl_hold_lo 0 dc 0} {vhold_ctl skl_hold_ctl 0 pwl(0 1.8 1e-09 1.8 1.01e-09 0)} {xm vdd csb gnd m} {.model skl_hold sw vt=0.9 vh=0 ron=10 roff=1e15} {s1 xm.q skl_hold_hi skl_hold_ctl 0 skl_hold} {s2 xm.qb skl_hold_lo skl_hold_ctl 0 skl_hold} {save vsup_vdd#branch vin_csb#branch vsup_gnd#branch vhold_hi#branch vhold_lo#branch v(xm.q)} {tran 1e-10 6e-08}} {{let t40n_isup_vdd_a = -i(vsup_vdd)[400]} {let t60n_isup_vdd_a = -i(vsup_vdd)[600]} {let t40n_iin_csb_a = -i(vin_csb)[400]} {let t60n_iin_csb_a = -i(vin_csb)[600]} {let t60n_vnode_0_v = v(xm.q)[600]}} {{t60n_isup_vdd_a sup vdd} {t60n_iin_csb_a in csb} {t60n_isup_gnd_a sup gnd} {t60n_ihold_hi_a hold hi} {t60n_ihold_lo_a hold lo}} t60n_vnode_0_v 2}
+
+test deck-7.2 {macro: a read time off the step is refused} -body {
+    deck::macro $::t_deck::macro_circuit [dict replace $::t_deck::macro_run times_s {4.005e-8 6e-8}] {}
+} -returnCodes error -errorCode SKLEAKMAP -result {read time 4.005e-8 s is no multiple of the step 1e-10 s}
+
+# TEMPLATES
+
+test deck-8.1 {a deck whose template holds a placeholder no proc fills is refused, naming it} -setup {
+    set saved $::deck::dir
+    set ::deck::dir [makeDirectory deck_templates]
+    makeFile "[string trimright [util::read_file [file join $saved leakage.sp]]]\n* @EXTRA@" leakage.sp $::deck::dir
+} -body {
+    deck::leakage $::t_deck::cell [list [dict create id p0 vec {A 0} temp_c 25 gmin 1e-12]] $::t_deck::setup
+} -cleanup {
+    set ::deck::dir $saved
+} -returnCodes error -errorCode SKLEAKMAP -result {deck template: @EXTRA@ was not filled}
 
 cleanupTests

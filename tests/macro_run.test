@@ -120,9 +120,9 @@ test macro_run-2.4 {the floating rule on the case: a line held; a stack node bet
 # CHECKS OF A RUN
 
 test macro_run-3.1 {read-back: a node at the level the plan wants passes; one the hold left at the other rail fails} -body {
-    set checks {{rb1_v 1 {bitcell a node q, stored 1}} {rb2_v 0 {bitcell a node q_bar, stored 1}}}
-    list [macro::readback $checks {rb1_v 1.79 rb2_v 0.01} 1.8 deck] \
-        [catch {macro::readback $checks {rb1_v 0.02 rb2_v 1.78} 1.8 deck} m] $m
+    set checks {{t60n_vnode_0_v 1 {bitcell a node q, stored 1}} {t60n_vnode_1_v 0 {bitcell a node q_bar, stored 1}}}
+    list [macro::readback $checks {t60n_vnode_0_v 1.79 t60n_vnode_1_v 0.01} 1.8 deck] \
+        [catch {macro::readback $checks {t60n_vnode_0_v 0.02 t60n_vnode_1_v 1.78} 1.8 deck} m] $m
 } -result {2 1 {deck: read-back: bitcell a node q, stored 1 is at 0.02 V, the mode wants 1.8 V}}
 
 test macro_run-3.2 {a wrong hold on a net the plan does not hold is refused} -body {
@@ -164,22 +164,26 @@ test macro_run-3.7 {gmin choice: no step that settles fails, and steps that are 
 } -result {1 {gmin study: no tenfold step of 1e-12, 1e-13 moves the total by under 0.5%} 1 {gmin study: 1e-12 and 1e-14 are no tenfold step}}
 
 test macro_run-3.8 {vector names of read times} -body {
-    lmap t {4e-08 6e-08 1e-4 5.0 1.5e-9} {macro::time_tag $t}
+    lmap t {4e-08 6e-08 1e-4 5.0 1.5e-9} {deck::time_tag $t}
 } -result {t40n t60n t100u t5 t1500p}
 
 test macro_run-3.9 {leakage: power is VDD times the current out of the supply; ground and KCL signs (a hand calculation)} -body {
     set ctx [dict create vdd_v 1.8]
-    set deck [dict create tags {t40n t60n} currents {v_vdd supply v_gnd ground v_csb0 pin v_hold_hi hold}]
-    set vals [dict create i_vdd_t40n_a -2.0001e-7 i_vdd_t60n_a -2.0e-7 i_gnd_t40n_a 2.0e-7 i_gnd_t60n_a 1.99999e-7 \
-        i_csb0_t40n_a 0.0 i_csb0_t60n_a -1e-12 i_hold_hi_t40n_a 0.0 i_hold_hi_t60n_a 0.0]
+    set currents [dict create]
+    foreach tag {t40n t60n} {
+        dict set currents $tag [list ${tag}_isup_vdd_a supply ${tag}_isup_gnd_a ground ${tag}_iin_csb0_a pin ${tag}_ihold_hi_a hold]
+    }
+    set deck [dict create tags {t40n t60n} currents $currents]
+    set vals [dict create t40n_isup_vdd_a 2.0001e-7 t60n_isup_vdd_a 2.0e-7 t40n_isup_gnd_a -2.0e-7 t60n_isup_gnd_a -1.99999e-7 \
+        t40n_iin_csb0_a 0.0 t60n_iin_csb0_a 1e-12 t40n_ihold_hi_a 0.0 t60n_ihold_hi_a 0.0]
     set l [macro::leakage $ctx $deck $vals]
     list [format %.4g [dict get $l i_supply_a]] [format %.4g [dict get $l p_w]] [format %.6g [dict get $l i_ground_a]] \
         [format %.3g [dict get $l i_pins_a]] [format %.3g [dict get $l kcl_a]] [format %.3g [dict get $l settle]]
 } -result {2e-07 3.6e-07 1.99999e-07 1e-12 2e-12 5e-05}
 
 test macro_run-3.10 {leakage: a supply that gives no current out is refused} -body {
-    set deck [dict create tags {t40n t60n} currents {v_vdd supply}]
-    macro::leakage [dict create vdd_v 1.8] $deck {i_vdd_t40n_a 1e-9 i_vdd_t60n_a 1e-9}
+    set deck [dict create tags {t40n t60n} currents {t40n {t40n_isup_vdd_a supply} t60n {t60n_isup_vdd_a supply}}]
+    macro::leakage [dict create vdd_v 1.8] $deck {t40n_isup_vdd_a -1e-9 t60n_isup_vdd_a -1e-9}
 } -returnCodes error -match glob -result {leakage: the supply gives -1e-09 A, not above zero}
 
 test macro_run-3.11 {kept runs: the same deck is read from its folder, a changed deck runs again} -body {

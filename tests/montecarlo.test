@@ -1,6 +1,3 @@
-# montecarlo.test - lib/skleakmap/montecarlo.tcl: the data pattern, the
-# tile deck's wiring, the read-back of the stored pattern, and A2's judge.
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_mc {
@@ -9,8 +6,9 @@ namespace eval ::t_mc {
     variable setup [dict create title t run r model_lib m.lib section tt vdd_v 1.8 temp_c 25 gmin 1e-17]
     # printed values of a 1 x 2 tile with pattern {1 0}: sources (A), nodes (V)
     proc vals {q0 qb0 q1 qb1} {
-        return [dict create vvdd_a 1e-12 vbl_c0_a 1e-13 vbr_c0_a 2e-13 vbl_c1_a 3e-13 vbr_c1_a 4e-13 \
-                    vwl_r0_a 7e-13 c0_v_q_v $q0 c0_v_q_bar_v $qb0 c1_v_q_v $q1 c1_v_q_bar_v $qb1]
+        return [dict create tile_isup_vdd_a 1e-12 tile_isup_bl_c0_a 1e-13 tile_isup_br_c0_a 2e-13 tile_isup_bl_c1_a 3e-13 \
+                    tile_isup_br_c1_a 4e-13 tile_isup_wl_r0_a 7e-13 \
+                    c0_vnode_0_v $q0 c0_vnode_1_v $qb0 c1_vnode_0_v $q1 c1_vnode_1_v $qb1]
     }
 }
 
@@ -25,8 +23,8 @@ test montecarlo-1.2 {pattern: an odd count is refused} -body {
 
 test montecarlo-2.1 {tile deck: bitlines a column, wordlines a row, ground at 0, nodesets of the pattern} -body {
     lassign [montecarlo::tile_deck $::t_mc::view 2 2 [lrepeat 4 cell2] {1 0 0 1} $::t_mc::setup ""] text names
-    list [regexp -line {^xc3 bl_c1 br_c1 wl_r1 vdd 0 cell2$} $text] [regexp -line {^vbr_c0 br_c0 0 dc 1.8$} $text] \
-        [regexp -line {^vwl_r1 wl_r1 0 dc 0$} $text] \
+    list [regexp -line {^xc3 bl_c1 br_c1 wl_r1 vdd 0 cell2$} $text] [regexp -line {^vsup_br_c0 br_c0 0 dc 1.8$} $text] \
+        [regexp -line {^vsup_wl_r1 wl_r1 0 dc 0$} $text] \
         [regexp -line {^\.nodeset v\(xc1\.q\)=0 v\(xc1\.q_bar\)=1\.8$} $text] [llength $names]
 } -result {1 1 1 1 15}
 

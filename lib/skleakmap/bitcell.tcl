@@ -1,15 +1,3 @@
-# bitcell.tcl - the SRAM bitcell's leakage per stored state from the kit's
-# own netlist: one deck per stored state (design-review finding 1), K copies
-# of the cell per deck, each with its own sources (finding 10), the stored
-# nodes set by nodesets and checked against their intended rails after the
-# op.
-#
-# Bias of the cell figure: wordlines at 0 V, bitlines held at VDD (the
-# precharged state); the power of a copy is the sum of V x I over its VDD
-# and bitline sources, so the access devices' leakage is counted. The
-# macro's in-situ figures with floating bitlines (finding 3) are the macro
-# issue's.
-
 namespace eval bitcell {}
 
 # The bitcell as the decks need it: cfg holds library (the kit's folder
@@ -60,52 +48,16 @@ proc bitcell::port_level {view port vdd} {
 # {text expected_names}.
 proc bitcell::deck {view copies state setup defs} {
     set vdd [dict get $setup vdd_v]
-    set levels [dict get [bitcell::states $view] $state]
-    set lines {}
-    set prints {}
-    set names {}
-    foreach c $copies {
-        set k [dict get $c id]
-        if {![regexp {^[a-z][a-z0-9_]*$} $k]} {
-            util::fail "bitcell copy id '$k' is not a lower-case name"
+    set levels [dict create]
+    foreach port [dict get $view ports] {
+        if {$port ne [dict get $view ground]} {
+            dict set levels $port [bitcell::port_level $view $port $vdd]
         }
-        set conn {}
-        foreach p [dict get $view ports] {
-            if {$p eq [dict get $view ground]} {
-                lappend conn 0
-                continue
-            }
-            set node "[deck::id $p]_$k"
-            lappend conn $node
-            lappend lines "v[deck::id $p]_$k $node 0 dc [format %.6g [bitcell::port_level $view $p $vdd]]"
-            set n "${k}_isup_[deck::id $p]_a"
-            lappend prints "let $n = -i(v[deck::id $p]_$k)"
-            lappend names $n
-        }
-        lappend lines "x$k [join $conn { }] [dict get $c subckt]"
-        set ns {}
-        dict for {node bit} $levels {
-            lappend ns "v(x$k.[string tolower $node])=[format %.6g [expr {$bit ? $vdd : 0.0}]]"
-            set n "${k}_v_[deck::id $node]_v"
-            lappend prints "let $n = v(x$k.[string tolower $node])"
-            lappend names $n
-        }
-        lappend lines ".nodeset [join $ns { }]"
     }
-    set out [deck::print_groups $prints]
-    set text [deck::fill [deck::template bitcell.sp] [list \
-        @TITLE@ [dict get $setup title] \
-        @RUN@ [dict get $setup run] \
-        @STATE@ $state \
-        @MODEL_LIB@ [dict get $setup model_lib] \
-        @SECTION@ [dict get $setup section] \
-        @NETLIST@ [dict get $view path] \
-        @GMIN@ [format %.6g [dict get $setup gmin]] \
-        @TEMP_C@ [format %.6g [dict get $setup temp_c]] \
-        @DEFS@ $defs \
-        @COPIES@ [join $lines \n] \
-        @PRINTS@ [join $out \n]]]
-    return [list $text $names]
+    set stored [dict map {node bit} [dict get [bitcell::states $view] $state] {deck::rail $bit $vdd}]
+    set cell [dict create ports [dict get $view ports] ground [dict get $view ground] \
+                  levels $levels stored $stored netlist [dict get $view path]]
+    return [deck::bitcell $cell $copies [dict merge $setup [dict create state $state defs $defs]]]
 }
 
 # Figures of each copy from a deck's printed values: p_w and the stored
@@ -114,24 +66,26 @@ proc bitcell::deck {view copies state setup defs} {
 proc bitcell::results {view copies state vals vdd where} {
     set levels [dict get [bitcell::states $view] $state]
     set out [dict create]
-    foreach c $copies {
-        set k [dict get $c id]
+    foreach copy $copies {
+        set id [dict get $copy id]
         set p_w 0.0
-        foreach p [dict get $view ports] {
-            if {$p eq [dict get $view ground]} continue
-            set v [bitcell::port_level $view $p $vdd]
-            set p_w [expr {$p_w + $v * [dict get $vals "${k}_isup_[deck::id $p]_a"]}]
+        foreach port [dict get $view ports] {
+            if {$port eq [dict get $view ground]} continue
+            set volts [bitcell::port_level $view $port $vdd]
+            set p_w [expr {$p_w + $volts * [dict get $vals [deck::reading $id isup $port a]]}]
         }
+        set index 0
         dict for {node bit} $levels {
-            set v [dict get $vals "${k}_v_[deck::id $node]_v"]
-            if {abs($v - $bit * $vdd) > 0.1 * $vdd} {
-                util::fail "$where: copy $k state $state: stored node $node is at [format %.4g $v] V, not at its rail ([expr {$bit ? $vdd : 0}] V)"
+            set volts [dict get $vals [deck::reading $id vnode $index v]]
+            if {abs($volts - $bit * $vdd) > 0.1 * $vdd} {
+                util::fail "$where: copy $id state $state: stored node $node is at [format %.4g $volts] V, not at its rail ([expr {$bit ? $vdd : 0}] V)"
             }
+            incr index
         }
         if {!($p_w > 0.0)} {
-            util::fail "$where: copy $k state $state: power [format %.4g $p_w] W is not above zero"
+            util::fail "$where: copy $id state $state: power [format %.4g $p_w] W is not above zero"
         }
-        dict set out $k $p_w
+        dict set out $id $p_w
     }
     return $out
 }

@@ -1,10 +1,3 @@
-# characterise.tcl - per-state supply leakage of kit cells from the project's
-# own ngspice runs, and the gmin study that fixes the gmin they run at.
-#
-# Leakage of a state is the current out of every supply source times its
-# voltage, summed over the cell's pg_pins, in watts; the Liberty writer is
-# the one place that converts it to the header's unit.
-
 namespace eval characterise {
     variable netlists [dict create]
 }
@@ -286,115 +279,72 @@ proc characterise::setting_vector {view iq} {
     util::fail "[dict get $view name]: no input vector makes next_state [dict get $seq next_state] equal $iq"
 }
 
-# Pass one for flops: one transient deck per cell (decks/state_set.sp) that,
-# for each state, clocks the stored value in (inputs at a setting vector,
-# the clock's active edge at 2 ns), moves the other inputs to the state's
-# levels at 4 ns and the clock to its level at 6 ns, and prints every
-# internal node at 10 ns. The state pin must then show the stored value.
-# Returns state key -> node -> volts, the nodesets of that state's op.
+# Pass one for flops: one transient deck per cell that clocks each stored
+# state in (deck::state_set). The state pin must then show the stored
+# value. Returns state key -> node -> volts, the nodesets of that state's
+# op.
 proc characterise::stored_nodesets {kit corner views rundir run_id} {
     set vdd [dict get $corner vdd_v]
     set texts [dict create]
     set expect [dict create]
     set plan [dict create]
+    set setup [dict create model_lib [dict get $kit model_lib] section [dict get $corner process] \
+                   temp_c [dict get $corner temp_c] vdd_v $vdd run $run_id]
     foreach view $views {
         set cell [dict get $view name]
         set seq [dict get $view seq]
-        set clk [dict get $seq clock]
-        set act [dict get $seq clock_active]
+        set clock [dict get $seq clock]
         set nodes [characterise::internal_nodes $view]
-        set sup {}
-        dict for {pin v} [dict get $view supplies] {
-            lappend sup "vsup_[deck::id $pin] $pin 0 dc [format %.6g $v]"
-        }
-        set ins {}
-        foreach pin [dict get $view inputs] {
-            if {$pin eq $clk} {
-                lappend ins "vin_[deck::id $pin] $pin 0 pwl(0 0 2n 0 2.1n 0 6n 0 6.1n 0)"
-            } else {
-                lappend ins "vin_[deck::id $pin] $pin 0 pwl(0 0 4n 0 4.1n 0)"
-            }
-        }
-        set body {}
-        set names {}
+        set flop [dict create clock $clock active [dict get $seq clock_active] \
+                      state_pin [dict get $seq state_pin] nodes $nodes]
+
+        # one state per stored value and input vector
+        set states {}
         set keys {}
-        set i 0
-        foreach st [characterise::states_of $view] {
-            set key [states::key [dict get $st vec]]
+        foreach state [characterise::states_of $view] {
+            set key [states::key [dict get $state vec]]
             if {$key in $keys} continue
             lappend keys $key
-            set setv [characterise::setting_vector $view [dict get $st iq]]
-            lappend body "* state s$i: [dict get $st when]"
-            foreach pin [dict get $view inputs] {
-                set to [expr {[dict get $st vec $pin] ? $vdd : 0.0}]
-                if {$pin eq $clk} {
-                    set idle [expr {$act ? 0.0 : $vdd}]
-                    set edge [expr {$act ? $vdd : 0.0}]
-                    lappend body [format "alter @vin_%s\[pwl\] = \[ 0 %g 2n %g 2.1n %g 6n %g 6.1n %g \]" \
-                                      [deck::id $pin] $idle $idle $edge $edge $to]
-                } else {
-                    set from [expr {[dict get $setv $pin] ? $vdd : 0.0}]
-                    lappend body [format "alter @vin_%s\[pwl\] = \[ 0 %g 4n %g 4.1n %g \]" \
-                                      [deck::id $pin] $from $from $to]
-                }
-            }
-            lappend body "tran 100p 10n"
-            set lets [list "let s${i}_end = length(time) - 1"]
-            set sp [dict get $seq state_pin]
-            lappend lets "let s${i}_q = v($sp)\[s${i}_end\]"
-            set j 0
-            foreach n $nodes {
-                lappend lets "let s${i}_n$j = v(xdut.$n)\[s${i}_end\]"
-                incr j
-            }
-            lappend body [lindex $lets 0] {*}[deck::print_groups [lrange $lets 1 end]]
-            lappend names s${i}_q
-            for {set j 0} {$j < [llength $nodes]} {incr j} {
-                lappend names s${i}_n$j
-            }
-            dict set plan $cell $key [dict create i $i st $st]
-            incr i
+            set id s[llength $states]
+            set setting [characterise::setting_vector $view [dict get $state iq]]
+            lappend states [dict create id $id when [dict get $state when] \
+                                levels [dict get $state vec] setting $setting]
+            dict set plan $cell $key [dict create id $id state $state]
         }
-        set text [deck::fill [deck::template state_set.sp] [list \
-            @TITLE@ "$cell: stored states set by its clock, [llength $keys] states" \
-            @RUN@ $run_id \
-            @MODEL_LIB@ [dict get $kit model_lib] \
-            @SECTION@ [dict get $corner process] \
-            @NETLIST@ [dict get $view netlist] \
-            @TEMP_C@ [format %.6g [dict get $corner temp_c]] \
-            @SUPPLIES@ [join $sup \n] \
-            @INPUTS@ [join $ins \n] \
-            @DUT@ "xdut [join [dict get $view ports] { }] $cell" \
-            @STATES@ [join $body \n]]]
+
+        dict set setup title "$cell: stored states set by its clock, [llength $states] states"
+        lassign [deck::state_set $view $flop $states $setup] text names
         dict set texts ${cell}__set $text
         dict set expect ${cell}__set $names
         dict set plan $cell nodes $nodes
     }
     set spinit [ngspice::spiceinit [kit::spinit_lines $kit]]
     set results [ngspice::run_decks $texts $expect $spinit $rundir "stored-state decks"]
+
+    # the state pin at its stored value, every node's level
     set out [dict create]
     foreach view $views {
         set cell [dict get $view name]
-        set r [dict get $results ${cell}__set]
-        set vals [dict get $r vals]
+        set result [dict get $results ${cell}__set]
+        set vals [dict get $result vals]
         set nodes [dict get $plan $cell nodes]
-        set sp [dict get $view seq state_pin]
-        dict for {key p} [dict get $plan $cell] {
+        set pin [dict get $view seq state_pin]
+        dict for {key entry} [dict get $plan $cell] {
             if {$key eq "nodes"} continue
-            set i [dict get $p i]
-            set st [dict get $p st]
-            set want [dict get $st vec $sp]
-            set q [dict get $vals s${i}_q]
-            if {abs($q - $want * $vdd) > 0.1 * $vdd} {
-                util::fail "[dict get $r where]: $cell state [dict get $st when]: after its clock the state pin $sp is at [format %.4g $q] V, not at the level of $want"
+            set id [dict get $entry id]
+            set state [dict get $entry state]
+            set want [dict get $state vec $pin]
+            set volts [dict get $vals [deck::reading $id vout $pin v]]
+            if {abs($volts - $want * $vdd) > 0.1 * $vdd} {
+                util::fail "[dict get $result where]: $cell state [dict get $state when]: after its clock the state pin $pin is at [format %.4g $volts] V, not at the level of $want"
             }
-            set ns [dict create]
-            set j 0
-            foreach n $nodes {
-                dict set ns $n [dict get $vals s${i}_n$j]
-                incr j
+            set levels [dict create]
+            set index 0
+            foreach node $nodes {
+                dict set levels $node [dict get $vals [deck::reading $id vnode $index v]]
+                incr index
             }
-            dict set out $cell $key $ns
+            dict set out $cell $key $levels
         }
     }
     return $out
@@ -425,52 +375,59 @@ proc characterise::run {kit corner views pointsets rundir run_id label {per_deck
     set expect_nodes [dict create]
     foreach view $views {
         set cell [dict get $view name]
-        # groups of points that share a deck: all of them, or per stored state
+
+        # points that share a deck: all of them, or those of one stored state
         set groups [dict create]
-        foreach p [dict get $pointsets $cell] {
-            set g [expr {[dict get $view seq] eq "" ? "all" : [states::key [dict get $p vec]]}]
-            set held [expr {[dict exists $p holds] ? [lsort [dict keys [dict get $p holds]]] : {}}]
-            dict lappend groups [list $g $held] $p
+        foreach point [dict get $pointsets $cell] {
+            set stored_key [expr {[dict get $view seq] eq "" ? "all" : [states::key [dict get $point vec]]}]
+            set held [expr {[dict exists $point holds] ? [lsort [dict keys [dict get $point holds]]] : {}}]
+            dict lappend groups [list $stored_key $held] $point
         }
-        set gi 0
-        dict for {gk pts} $groups {
-            lassign $gk g held
-            set s $setup
-            dict set s held $held
-            if {$g ne "all"} {
-                set ns [dict get $stored $cell $g]
-                set nodes [dict keys $ns]
-                dict set s nodesets $ns
-                dict set s readback $nodes
+
+        set part 0
+        dict for {group points} $groups {
+            lassign $group stored_key held
+            set deck_setup $setup
+            dict set deck_setup held $held
+            if {$stored_key ne "all"} {
+                set levels [dict get $stored $cell $stored_key]
+                set nodes [dict keys $levels]
+                dict set deck_setup nodesets $levels
+                dict set deck_setup readback $nodes
+
                 # the rail each node sat at after the state was clocked in
                 set vdd [dict get $corner vdd_v]
                 set rails [dict create]
-                set j 0
-                foreach n $nodes {
-                    set v [dict get $ns $n]
-                    if {abs($v) <= 0.1 * $vdd} {
-                        dict set rails $j [list $n 0]
-                    } elseif {abs($v - $vdd) <= 0.1 * $vdd} {
-                        dict set rails $j [list $n 1]
+                set index 0
+                foreach node $nodes {
+                    set volts [dict get $levels $node]
+                    if {abs($volts) <= 0.1 * $vdd} {
+                        dict set rails $index [list $node 0]
+                    } elseif {abs($volts - $vdd) <= 0.1 * $vdd} {
+                        dict set rails $index [list $node 1]
                     }
-                    incr j
+                    incr index
                 }
-                foreach p $pts { dict set expect_nodes $cell [dict get $p id] $rails }
+                foreach point $points {
+                    dict set expect_nodes $cell [dict get $point id] $rails
+                }
             }
-            set n [llength $pts]
-            set parts [expr {max(1, ($n + $per_deck - 1) / $per_deck)}]
-            for {set k 0} {$k < $parts} {incr k} {
-                set chunk [lrange $pts [expr {$k * $per_deck}] [expr {($k + 1) * $per_deck - 1}]]
-                set id [expr {[dict size $groups] == 1 && $parts == 1 ? $cell : "${cell}__part$gi"}]
-                incr gi
-                dict set s title "$cell, [llength $chunk] of [llength [dict get $pointsets $cell]] points"
-                lassign [deck::leakage $view $chunk $s] text names
+
+            set count [llength $points]
+            set chunks [expr {max(1, ($count + $per_deck - 1) / $per_deck)}]
+            for {set k 0} {$k < $chunks} {incr k} {
+                set chunk [lrange $points [expr {$k * $per_deck}] [expr {($k + 1) * $per_deck - 1}]]
+                set id [expr {[dict size $groups] == 1 && $chunks == 1 ? $cell : "${cell}__part$part"}]
+                incr part
+                dict set deck_setup title "$cell, [llength $chunk] of [llength [dict get $pointsets $cell]] points"
+                lassign [deck::leakage $view $chunk $deck_setup] text names
                 dict set texts $id $text
                 dict set expect $id $names
                 dict lappend decks $cell $id
             }
         }
     }
+
     set results [ngspice::run_decks $texts $expect $spinit $rundir $label]
     set out [dict create]
     foreach view $views {
@@ -539,13 +496,13 @@ proc characterise::point_result {view p vals corner where {rails {}}} {
     set p_w 0.0
     set isup [dict create]
     dict for {pin v} [dict get $view supplies] {
-        set i [dict get $vals "${k}_isup_[deck::id $pin]_a"]
+        set i [dict get $vals [deck::reading $k isup $pin a]]
         dict set isup $pin $i
         set p_w [expr {$p_w + $v * $i}]
     }
     set iin [dict create]
     foreach pin [dict get $view inputs] {
-        dict set iin $pin [dict get $vals "${k}_iin_[deck::id $pin]_a"]
+        dict set iin $pin [dict get $vals [deck::reading $k iin $pin a]]
     }
     set fvec [dict get $p vec]
     set seq [dict get $view seq]
@@ -567,7 +524,7 @@ proc characterise::point_result {view p vals corner where {rails {}}} {
         if {$pin ni [characterise::disabled $view [dict get $p vec]]} {
             util::fail "$where: [dict get $view name] state [dict get $p when]: output $pin is held but not disabled"
         }
-        set i [dict get $vals "${k}_ihold_[deck::id $pin]_a"]
+        set i [dict get $vals [deck::reading $k ihold $pin a]]
         if {abs($i) > 1e-6} {
             util::fail "$where: [dict get $view name] state [dict get $p when]: the source holding $pin at [expr {$lv ? {VDD} : 0}] carries [format %.4g $i] A, more than 1 uA: the output is not off"
         }
@@ -576,7 +533,7 @@ proc characterise::point_result {view p vals corner where {rails {}}} {
     }
     set vout [dict create]
     foreach pin [dict get $view outputs] {
-        set v [dict get $vals "${k}_vout_[deck::id $pin]_v"]
+        set v [dict get $vals [deck::reading $k vout $pin v]]
         dict set vout $pin $v
         if {[dict exists $holds $pin]} continue
         set want [states::eval_function [dict get $view functions $pin] $fvec]
@@ -586,7 +543,7 @@ proc characterise::point_result {view p vals corner where {rails {}}} {
     }
     dict for {j nr} $rails {
         lassign $nr node want
-        set v [dict get $vals "${k}_vnode_${j}_v"]
+        set v [dict get $vals [deck::reading $k vnode $j v]]
         if {abs($v - $want * $vdd) > 0.1 * $vdd} {
             util::fail "$where: [dict get $view name] state [dict get $p when] at [dict get $p temp_c] C: internal node $node is at [format %.4g $v] V after the op, its stored-state deck left it at the level of $want: the op landed in another state"
         }

@@ -1,14 +1,3 @@
-# compare.tcl - the project's own checks on what it writes:
-#  - opensta: OpenSTA, a reader that is not the project's, holds each
-#    state by set_case_analysis and its report_power leakage is compared
-#    with the direct runs of liberty_direct;
-#  - liberty_direct: a written Liberty, read back from the file, against
-#    direct ngspice runs of each of its states through a separate deck
-#    (decks/direct.sp) that includes the kit netlist as shipped; the
-#    expected value is simulated, never taken from the file;
-#  - a5: per-state error against the kit's shipped `when` groups, median
-#    per cell and overall, with an error histogram (SVG) per cell.
-
 namespace eval compare {}
 
 # --- A5 ----------------------------------------------------------------------
@@ -142,7 +131,6 @@ proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
     set views [kit::cell_views $kit $libname [dict get $corner name]]
     set nl [netlist::load [dict get $views spice]]
     set spinit [ngspice::spiceinit [kit::spinit_lines $kit]]
-    set template [deck::template direct.sp]
     set jobs {}
     set plan [dict create]
     set fails {}
@@ -166,32 +154,29 @@ proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
     foreach cg $cells {
         set ci [liberty::cell_info $cg]
         set cell [dict get $ci name]
-        set ports [dict get [netlist::subckt $nl $cell] ports]
-        set sources {}
-        set power_terms {}
+
+        # the cell as the file gives it
+        set supplies [dict create]
         dict for {pg attrs} [dict get $ci pg_pins] {
-            set v [dict get $h voltage_map [dict get $attrs voltage_name]]
-            set src "v_[deck::id $pg]"
-            lappend sources "$src $pg 0 dc [format %.6g $v]"
-            lappend power_terms "[format %.6g $v]*(-i($src))"
+            dict set supplies $pg [dict get $h voltage_map [dict get $attrs voltage_name]]
         }
         set inputs {}
+        set tristate [dict create]
         dict for {pin attrs} [dict get $ci pins] {
             if {[dict get $attrs direction] eq "input"} {
                 lappend inputs $pin
-                lappend sources "v_[deck::id $pin] $pin 0 dc 0"
             }
-        }
-        set is_seq [llength [dict get $ci ff]]
-        set tristate [dict create]
-        dict for {pin attrs} [dict get $ci pins] {
             if {[dict exists $attrs three_state]} {
                 dict set tristate $pin [dict get $attrs three_state]
             }
         }
-        set held_sources [lmap pin [dict keys $tristate] {format "v_hold_%s %s 0 dc 0" [deck::id $pin] $pin}]
-        set bodies [dict create]
-        set names {}
+        set view [dict create name $cell ports [dict get [netlist::subckt $nl $cell] ports] \
+                      supplies $supplies inputs $inputs outputs {} netlist [dict get $views spice]]
+        set is_seq [llength [dict get $ci ff]]
+
+        # the points of each state, grouped into decks
+        set deck_points [dict create]
+        set deck_setups [dict create]
         set k 0
         set states {}
         foreach g [dict get $ci leakage] {
@@ -201,39 +186,26 @@ proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
                 continue
             }
             set vec [states::parse_when $when]
-            set body {}
             foreach pin $inputs {
                 if {![dict exists $vec $pin]} {
                     util::fail "$libpath:$line: $cell when '$when' sets no level for input $pin"
                 }
-                lappend body "alter v_[deck::id $pin] dc=[expr {[dict get $vec $pin] ? [format %.6g $vdd] : 0}]"
             }
-            set deck_id $cell
             # A disabled three-state output: the mean over the output held
             # at 0 and at VDD, the holding source's power counted (the
             # characteriser's rule, issue 7 case 2).
             set off [lmap {pin f} $tristate {expr {[states::eval_function $f $vec] ? $pin : [continue]}}]
+            set points {}
             if {[llength $off]} {
-                set terms {}
-                set hi 0
-                foreach lv [states::vectors $off] {
-                    set extra {}
-                    dict for {pin l} $lv {
-                        lappend body "alter v_hold_[deck::id $pin] dc=[expr {$l ? [format %.6g $vdd] : 0}]"
-                        lappend extra "[expr {$l ? [format %.6g $vdd] : 0}]*(-i(v_hold_[deck::id $pin]))"
-                    }
-                    lappend body "op"
-                    lappend body "let st${k}_h$hi = [join [concat $power_terms $extra] { + }]"
-                    lappend body "print st${k}_h$hi"
-                    lappend terms st${k}_h$hi
-                    incr hi
+                set hold 0
+                foreach levels [states::vectors $off] {
+                    lappend points [dict create id st${k}h$hold vec $vec holds $levels]
+                    incr hold
                 }
-                set deck_id ${cell}__held
+                set deck_id ${cell}__held_[join [lmap pin $off {deck::id $pin}] _]
             } else {
-                lappend body "op"
-                lappend body "let st${k}_p_w = [join $power_terms { + }]"
-                lappend body "print st${k}_p_w"
-                set terms [list st${k}_p_w]
+                lappend points [dict create id st$k vec $vec]
+                set deck_id $cell
             }
             set nodesets {}
             if {$is_seq} {
@@ -241,13 +213,12 @@ proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
                 if {![dict exists $stored $cell $key]} {
                     util::fail "$libpath:$line: $cell when '$when' is no state the cell can hold"
                 }
-                dict for {node v} [dict get $stored $cell $key] {
-                    lappend nodesets ".nodeset v(xcell.$node)=[format %.6g $v]"
-                }
+                set nodesets [dict get $stored $cell $key]
                 set deck_id ${cell}__st$k
             }
-            dict lappend bodies $deck_id [list $body $nodesets]
-            lappend names {*}$terms
+            dict lappend deck_points $deck_id {*}$points
+            dict set deck_setups $deck_id [dict create held $off nodesets $nodesets]
+            set terms [lmap point $points {deck::reading [dict get $point id] power "" w}]
             # the state's direct figure is the mean of its terms (one, or
             # one per hold of its disabled outputs)
             lappend states [list $when [liberty::from_unit [util::real $value "$libpath:$line: value"] $unit] $terms $deck_id]
@@ -257,29 +228,17 @@ proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
             lappend fails "$cell: no leakage_power group with a when"
             continue
         }
-        dict for {deck_id parts} $bodies {
-            set body {}
-            set nodesets {}
-            foreach part $parts {
-                lappend body {*}[lindex $part 0]
-                set nodesets [lindex $part 1]
-            }
-            set deck [deck::fill $template [list \
-                @TITLE@ "$cell: the states of [file tail $libpath]" \
-                @RUN@ $run_id \
-                @MODEL_LIB@ [dict get $kit model_lib] \
-                @SECTION@ [dict get $corner process] \
-                @NETLIST@ [dict get $views spice] \
-                @GMIN@ [format %.6g $gmin] \
-                @TEMP_C@ [format %.6g $temp] \
-                @SOURCES@ [join [concat $sources [expr {[string match *__held $deck_id] ? $held_sources : {}}]] \n] \
-                @DUT@ "xcell [join $ports { }] $cell" \
-                @NODESETS@ [expr {[llength $nodesets] ? [join $nodesets \n] : "* no stored state: no nodesets"}] \
-                @STATES@ [join $body \n]]]
+
+        dict for {deck_id points} $deck_points {
+            set setup [dict merge [dict get $deck_setups $deck_id] [dict create \
+                title "$cell: the states of [file tail $libpath]" run $run_id \
+                model_lib [dict get $kit model_lib] section [dict get $corner process] \
+                vdd_v $vdd gmin $gmin temp_c $temp]]
+            lassign [deck::direct $view $points $setup] deck
             lappend jobs [dict create id $deck_id argv [ngspice::argv $deck_id.sp] \
                               files [dict create .spiceinit $spinit $deck_id.sp $deck]]
         }
-        dict set plan $cell [dict create states $states names $names \
+        dict set plan $cell [dict create states $states \
                                  cell_leakage [liberty::attr $cg cell_leakage_power ""]]
     }
     set results [pool::run $jobs [pool::workers] $rundir "direct decks"]

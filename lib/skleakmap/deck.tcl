@@ -1,13 +1,11 @@
-# deck.tcl - fills the SPICE deck templates of decks/ for ngspice.
-#
-# A leakage deck holds one cell and a list of operating points; each point
-# sets the inputs (alter), the temperature and gmin (option), runs op and
-# prints, as "name = value", the current out of every source (A) and the
-# voltage of every output (V). Names are lower case, as ngspice prints them.
-
 namespace eval deck {
     variable dir [file normalize [file join [file dirname [info script]] .. .. decks]]
+    # Names on one print, save or .nodeset line. A longer control line
+    # overruns ngspice's line buffer.
+    variable per_line 20
 }
+
+# TEMPLATES
 
 proc deck::template {name} {
     variable dir
@@ -22,131 +20,533 @@ proc deck::fill {template map} {
     return $text
 }
 
-# Control lines for a list of "let NAME = EXPR" lines: the lets, with a
-# print of their names after every 20, so that no line grows past
-# ngspice's line buffer.
-proc deck::print_groups {lets} {
+# NAMES
+
+# SPICE-safe lower-case name of a pin for source and vector names.
+proc deck::id {pin} {
+    return [string tolower [regsub -all {[^A-Za-z0-9_]} $pin _]]
+}
+
+# A source is v<kind>_<pin>, kind sup, in or hold. A copy whose sources
+# are its own adds its id as scope.
+proc deck::source {kind pin {scope ""}} {
+    if {$kind ni {sup in hold}} {
+        util::fail "deck source kind '$kind' is not sup, in or hold"
+    }
+    set name "v${kind}_[deck::id $pin]"
+    if {$scope ne ""} {
+        append name _$scope
+    }
+    return $name
+}
+
+# A reading is <point>_<quantity>_<object>_<unit>. isup, iin and ihold are
+# the current out of that kind of source (A), vout the voltage of an
+# output pin and vnode of an internal node by its index in the read-back
+# list (V), power the V x I of the counted sources summed in the deck (W,
+# no object).
+proc deck::reading {point quantity object unit} {
+    set parts [list $point $quantity]
+    if {$object ne ""} {
+        lappend parts [deck::id $object]
+    }
+    lappend parts $unit
+    return [join $parts _]
+}
+
+proc deck::check_id {id what} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $id]} {
+        util::fail "$what '$id' is not a lower-case name"
+    }
+}
+
+proc deck::optional {dict key default} {
+    return [expr {[dict exists $dict $key] ? [dict get $dict $key] : $default}]
+}
+
+# LINES
+
+proc deck::number {value} {
+    return [format %.6g $value]
+}
+
+# The rail of a logic level: VDD for 1, 0 V for 0.
+proc deck::rail {bit vdd} {
+    return [expr {$bit ? $vdd : 0.0}]
+}
+
+proc deck::dc {volts} {
+    return "dc [deck::number $volts]"
+}
+
+proc deck::source_line {kind pin node value {scope ""}} {
+    return "[deck::source $kind $pin $scope] $node 0 $value"
+}
+
+proc deck::alter {source volts} {
+    return "alter $source dc=[deck::number $volts]"
+}
+
+# .nodeset lines of an instance's nodes, levels node -> volts.
+proc deck::nodesets {instance levels} {
+    variable per_line
+    set cards {}
+    dict for {node volts} $levels {
+        lappend cards "v($instance.[string tolower $node])=[deck::number $volts]"
+    }
     set out {}
-    for {set i 0} {$i < [llength $lets]} {incr i 20} {
-        set chunk [lrange $lets $i [expr {$i + 19}]]
-        lappend out {*}$chunk
-        lappend out "print [join [lmap l $chunk {lindex $l 1}] { }]"
+    for {set i 0} {$i < [llength $cards]} {incr i $per_line} {
+        lappend out ".nodeset [join [lrange $cards $i [expr {$i + $per_line - 1}]] { }]"
     }
     return $out
 }
 
-# SPICE-safe lower-case name of a pin for source and vector names.
-proc deck::id {pin} {
-    set s [string tolower [regsub -all {[^A-Za-z0-9_]} $pin _]]
-    return $s
+# Control lines for a list of "let NAME = EXPR" lines: the lets, with a
+# print of their names after every per_line of them.
+proc deck::print_groups {lets} {
+    variable per_line
+    set out {}
+    for {set i 0} {$i < [llength $lets]} {incr i $per_line} {
+        set chunk [lrange $lets $i [expr {$i + $per_line - 1}]]
+        lappend out {*}$chunk
+        lappend out "print [join [lmap line $chunk {lindex $line 1}] { }]"
+    }
+    return $out
 }
 
-# cell: dict with name, ports (subckt order), supplies (pin -> volts),
-#   inputs (pin list), outputs (pin list), netlist (path)
-# points: list of dicts with id, vec (pin -> 0|1), temp_c, gmin
-# setup: dict with model_lib section vdd_v run title, and for a flop's
-#   state nodesets (internal node -> volts, a .nodeset card for every op of
-#   the deck) and readback (internal nodes printed after each op as
-#   <point>_vnode_<index>_v)
-# Returns {deck_text expected_names}.
-proc deck::leakage {cell points setup} {
+# Control lines of readings, a list of {name expression}.
+proc deck::measure {readings} {
+    return [deck::print_groups [lmap reading $readings {
+        lassign $reading name expression
+        string cat "let $name = " $expression
+    }]]
+}
+
+proc deck::names {readings} {
+    return [lmap reading $readings {lindex $reading 0}]
+}
+
+# CELL DECKS
+
+# One cell over a list of points, an op each with the inputs set by
+# alter. cell: name ports supplies (pin -> volts) inputs outputs netlist.
+# points: dicts of id and vec (input -> 0|1), optionally temp_c and gmin
+# (set by option before the op) and holds (held output -> 0|1). setup:
+# model_lib section vdd_v run title, optionally gmin and temp_c of the
+# header (the first point's otherwise), held (the outputs a source holds
+# at a rail), nodesets (internal node -> volts) and readback (internal
+# nodes read after each op). kind: currents (every source's current,
+# every output's and read-back node's voltage) or power (V x I over the
+# supplies and holds). Returns {text names}.
+proc deck::cell_deck {template cell points setup kind} {
+    if {$kind ni {currents power}} {
+        util::fail "deck readings '$kind' are not currents or power"
+    }
+    if {![llength $points]} {
+        util::fail "deck of [dict get $cell name]: no points"
+    }
     set vdd [dict get $setup vdd_v]
-    set sup {}
-    dict for {pin v} [dict get $cell supplies] {
-        lappend sup "vsup_[deck::id $pin] $pin 0 dc [format %.6g $v]"
+    set held [deck::optional $setup held {}]
+    set readback [deck::optional $setup readback {}]
+
+    # sources, the cell and its stored state
+    set supply_lines {}
+    dict for {pin volts} [dict get $cell supplies] {
+        lappend supply_lines [deck::source_line sup $pin $pin [deck::dc $volts]]
     }
-    set ins {}
-    foreach pin [dict get $cell inputs] {
-        lappend ins "vin_[deck::id $pin] $pin 0 dc 0"
+    set input_lines [lmap pin [dict get $cell inputs] {deck::source_line in $pin $pin [deck::dc 0]}]
+    set hold_lines [lmap pin $held {deck::source_line hold $pin $pin [deck::dc 0]}]
+    set nodeset_lines [deck::nodesets xdut [deck::optional $setup nodesets {}]]
+    if {![llength $nodeset_lines]} {
+        set nodeset_lines [list "* no stored state: no nodesets"]
     }
-    # disabled three-state outputs held at a rail, the level set per point
-    set held [expr {[dict exists $setup held] ? [dict get $setup held] : {}}]
-    foreach pin $held {
-        lappend ins "vhold_[deck::id $pin] $pin 0 dc 0"
-    }
-    set dut "xdut [join [dict get $cell ports] { }] [dict get $cell name]"
-    set readback [expr {[dict exists $setup readback] ? [dict get $setup readback] : {}}]
-    set nodesets {}
-    if {[dict exists $setup nodesets]} {
-        dict for {node v} [dict get $setup nodesets] {
-            lappend nodesets "v(xdut.$node)=[format %.6g $v]"
-        }
-    }
-    set nodeset_lines [expr {[llength $nodesets] ? [lmap c $nodesets {string cat ".nodeset " $c}] : [list "* no stored state: no nodesets"]}]
+
+    # the points
     set body {}
     set names {}
-    set first [lindex $points 0]
-    foreach p $points {
-        set k [dict get $p id]
-        if {![regexp {^[a-z][a-z0-9_]*$} $k]} {
-            util::fail "deck point id '$k' is not a lower-case name"
-        }
-        lappend body "* point $k"
-        lappend body "option temp=[format %.6g [dict get $p temp_c]]"
-        lappend body "option gmin=[format %.6g [dict get $p gmin]]"
-        foreach pin [dict get $cell inputs] {
-            if {![dict exists $p vec $pin]} {
-                util::fail "deck point $k gives no level for input $pin"
+    foreach point $points {
+        set id [dict get $point id]
+        deck::check_id $id "deck point id"
+        lappend body "* point $id"
+        foreach option {temp gmin} key {temp_c gmin} {
+            if {[dict exists $point $key]} {
+                lappend body "option $option=[deck::number [dict get $point $key]]"
             }
-            set v [expr {[dict get $p vec $pin] ? $vdd : 0.0}]
-            lappend body "alter vin_[deck::id $pin] dc=[format %.6g $v]"
-        }
-        foreach pin $held {
-            if {![dict exists $p holds $pin]} {
-                util::fail "deck point $k gives no level for output $pin, which the deck holds at a rail"
-            }
-            set v [expr {[dict get $p holds $pin] ? $vdd : 0.0}]
-            lappend body "alter vhold_[deck::id $pin] dc=[format %.6g $v]"
-        }
-        if {[dict exists $p holds] && [lsort [dict keys [dict get $p holds]]] ne [lsort $held]} {
-            util::fail "deck point $k holds [dict keys [dict get $p holds]], the deck [join $held { }]"
-        }
-        lappend body "op"
-        set vecs {}
-        foreach pin [dict keys [dict get $cell supplies]] {
-            set n "${k}_isup_[deck::id $pin]_a"
-            lappend body "let $n = -i(vsup_[deck::id $pin])"
-            lappend vecs $n
         }
         foreach pin [dict get $cell inputs] {
-            set n "${k}_iin_[deck::id $pin]_a"
-            lappend body "let $n = -i(vin_[deck::id $pin])"
-            lappend vecs $n
+            if {![dict exists $point vec $pin]} {
+                util::fail "deck point $id gives no level for input $pin"
+            }
+            lappend body [deck::alter [deck::source in $pin] [deck::rail [dict get $point vec $pin] $vdd]]
         }
+        set holds [deck::optional $point holds {}]
         foreach pin $held {
-            set n "${k}_ihold_[deck::id $pin]_a"
-            lappend body "let $n = -i(vhold_[deck::id $pin])"
-            lappend vecs $n
+            if {![dict exists $holds $pin]} {
+                util::fail "deck point $id gives no level for output $pin, which the deck holds at a rail"
+            }
+            lappend body [deck::alter [deck::source hold $pin] [deck::rail [dict get $holds $pin] $vdd]]
         }
-        foreach pin [dict get $cell outputs] {
-            set n "${k}_vout_[deck::id $pin]_v"
-            lappend body "let $n = v($pin)"
-            lappend vecs $n
+        if {[dict exists $point holds] && [lsort [dict keys $holds]] ne [lsort $held]} {
+            util::fail "deck point $id holds [dict keys $holds], the deck [join $held { }]"
         }
-        set j 0
-        foreach node $readback {
-            set n "${k}_vnode_${j}_v"
-            lappend body "let $n = v(xdut.$node)"
-            lappend vecs $n
-            incr j
-        }
-        foreach chunk [deck::print_groups [lmap v $vecs {list let $v}]] {
-            if {[string match print* $chunk]} { lappend body $chunk }
-        }
-        lappend names {*}$vecs
+        lappend body op
+        set readings [deck::cell_readings $id $cell $held $holds $readback $vdd $kind]
+        lappend body {*}[deck::measure $readings]
+        lappend names {*}[deck::names $readings]
     }
-    set text [deck::fill [deck::template leakage.sp] [list \
+
+    set first [lindex $points 0]
+    foreach key {gmin temp_c} {
+        set header($key) [deck::number [dict get [expr {[dict exists $setup $key] ? $setup : $first}] $key]]
+    }
+    set text [deck::fill [deck::template $template] [list \
         @TITLE@ [dict get $setup title] \
         @RUN@ [dict get $setup run] \
         @MODEL_LIB@ [dict get $setup model_lib] \
         @SECTION@ [dict get $setup section] \
         @NETLIST@ [dict get $cell netlist] \
-        @GMIN@ [format %.6g [dict get $first gmin]] \
-        @TEMP_C@ [format %.6g [dict get $first temp_c]] \
-        @SUPPLIES@ [join $sup \n] \
-        @INPUTS@ [join $ins \n] \
-        @DUT@ $dut \
+        @GMIN@ $header(gmin) \
+        @TEMP_C@ $header(temp_c) \
+        @SUPPLIES@ [join $supply_lines \n] \
+        @INPUTS@ [join $input_lines \n] \
+        @HOLDS@ [join $hold_lines \n] \
+        @DUT@ "xdut [join [dict get $cell ports] { }] [dict get $cell name]" \
         @NODESETS@ [join $nodeset_lines \n] \
         @POINTS@ [join $body \n]]]
     return [list $text $names]
+}
+
+# The readings of one point of a cell deck.
+proc deck::cell_readings {point cell held holds readback vdd kind} {
+    if {$kind eq "power"} {
+        set terms {}
+        dict for {pin volts} [dict get $cell supplies] {
+            lappend terms "[deck::number $volts]*(-i([deck::source sup $pin]))"
+        }
+        foreach pin $held {
+            lappend terms "[deck::number [deck::rail [dict get $holds $pin] $vdd]]*(-i([deck::source hold $pin]))"
+        }
+        return [list [list [deck::reading $point power "" w] [join $terms { + }]]]
+    }
+    set out {}
+    foreach pin [dict keys [dict get $cell supplies]] {
+        lappend out [list [deck::reading $point isup $pin a] "-i([deck::source sup $pin])"]
+    }
+    foreach pin [dict get $cell inputs] {
+        lappend out [list [deck::reading $point iin $pin a] "-i([deck::source in $pin])"]
+    }
+    foreach pin $held {
+        lappend out [list [deck::reading $point ihold $pin a] "-i([deck::source hold $pin])"]
+    }
+    foreach pin [dict get $cell outputs] {
+        lappend out [list [deck::reading $point vout $pin v] "v($pin)"]
+    }
+    set index 0
+    foreach node $readback {
+        lappend out [list [deck::reading $point vnode $index v] "v(xdut.[string tolower $node])"]
+        incr index
+    }
+    return $out
+}
+
+# The leakage deck of a cell (decks/leakage.sp): every source's current
+# and every output's voltage at each point.
+proc deck::leakage {cell points setup} {
+    return [deck::cell_deck leakage.sp $cell $points $setup currents]
+}
+
+# The check deck of a written Liberty (decks/direct.sp): each point's power
+# summed in the deck.
+proc deck::direct {cell points setup} {
+    return [deck::cell_deck direct.sp $cell $points $setup power]
+}
+
+# STORED-STATE DECKS
+
+# A flop's stored states (decks/state_set.sp). For each state a transient
+# clocks the stored value in (the other inputs at its setting levels, the
+# clock's active edge at 2 ns), moves the other inputs to the state's
+# levels at 4 ns and the clock at 6 ns, and reads the state pin and every
+# internal node at 10 ns. cell: name ports supplies inputs netlist. flop:
+# clock, active (the level its active edge goes to), state_pin, nodes.
+# states: dicts of id, when, levels (input -> 0|1) and setting (input other
+# than the clock -> 0|1). setup: model_lib section temp_c vdd_v run title.
+# Returns {text names}.
+proc deck::state_set {cell flop states setup} {
+    set vdd [dict get $setup vdd_v]
+    set clock [dict get $flop clock]
+    set active [dict get $flop active]
+
+    # sources and the cell
+    set supply_lines {}
+    dict for {pin volts} [dict get $cell supplies] {
+        lappend supply_lines [deck::source_line sup $pin $pin [deck::dc $volts]]
+    }
+    set input_lines {}
+    foreach pin [dict get $cell inputs] {
+        if {$pin eq $clock} {
+            lappend input_lines [deck::source_line in $pin $pin "pwl(0 0 2n 0 2.1n 0 6n 0 6.1n 0)"]
+        } else {
+            lappend input_lines [deck::source_line in $pin $pin "pwl(0 0 4n 0 4.1n 0)"]
+        }
+    }
+
+    # the states
+    set body {}
+    set names {}
+    foreach state $states {
+        set id [dict get $state id]
+        deck::check_id $id "deck state id"
+        lappend body "* state $id: [dict get $state when]"
+        foreach pin [dict get $cell inputs] {
+            if {![dict exists $state levels $pin]} {
+                util::fail "deck state $id gives no level for input $pin"
+            }
+            set to [deck::rail [dict get $state levels $pin] $vdd]
+            if {$pin eq $clock} {
+                set idle [deck::rail [expr {!$active}] $vdd]
+                set edge [deck::rail $active $vdd]
+                lappend body [format "alter @%s\[pwl\] = \[ 0 %g 2n %g 2.1n %g 6n %g 6.1n %g \]" \
+                                  [deck::source in $pin] $idle $idle $edge $edge $to]
+            } else {
+                if {![dict exists $state setting $pin]} {
+                    util::fail "deck state $id gives no setting level for input $pin"
+                }
+                set from [deck::rail [dict get $state setting $pin] $vdd]
+                lappend body [format "alter @%s\[pwl\] = \[ 0 %g 4n %g 4.1n %g \]" \
+                                  [deck::source in $pin] $from $from $to]
+            }
+        }
+        lappend body "tran 100p 10n"
+        set end ${id}_end
+        lappend body "let $end = length(time) - 1"
+        set pin [dict get $flop state_pin]
+        set readings [list [list [deck::reading $id vout $pin v] "v($pin)\[$end\]"]]
+        set index 0
+        foreach node [dict get $flop nodes] {
+            lappend readings [list [deck::reading $id vnode $index v] "v(xdut.[string tolower $node])\[$end\]"]
+            incr index
+        }
+        lappend body {*}[deck::measure $readings]
+        lappend names {*}[deck::names $readings]
+    }
+
+    set text [deck::fill [deck::template state_set.sp] [list \
+        @TITLE@ [dict get $setup title] \
+        @RUN@ [dict get $setup run] \
+        @MODEL_LIB@ [dict get $setup model_lib] \
+        @SECTION@ [dict get $setup section] \
+        @NETLIST@ [dict get $cell netlist] \
+        @TEMP_C@ [deck::number [dict get $setup temp_c]] \
+        @SUPPLIES@ [join $supply_lines \n] \
+        @INPUTS@ [join $input_lines \n] \
+        @DUT@ "xdut [join [dict get $cell ports] { }] [dict get $cell name]" \
+        @POINTS@ [join $body \n]]]
+    return [list $text $names]
+}
+
+# ARRAY DECKS
+
+# Copies of a cell in one op, each with a source of its own on every port
+# but ground (decks/bitcell.sp). cell: ports, ground (tied to node 0),
+# levels (port -> volts), stored (node -> volts, set by nodesets and read
+# back), netlist. copies: dicts of id (the point of its readings) and
+# subckt. setup: model_lib section gmin temp_c run title state defs.
+# Returns {text names}.
+proc deck::bitcell {cell copies setup} {
+    set lines {}
+    set readings {}
+    foreach copy $copies {
+        set id [dict get $copy id]
+        deck::check_id $id "bitcell copy id"
+        set nodes {}
+        foreach port [dict get $cell ports] {
+            if {$port eq [dict get $cell ground]} {
+                lappend nodes 0
+                continue
+            }
+            if {![dict exists $cell levels $port]} {
+                util::fail "bitcell copy $id: no level for port $port"
+            }
+            set node "[deck::id $port]_$id"
+            lappend nodes $node
+            lappend lines [deck::source_line sup $port $node [deck::dc [dict get $cell levels $port]] $id]
+            lappend readings [list [deck::reading $id isup $port a] "-i([deck::source sup $port $id])"]
+        }
+        lappend lines "x$id [join $nodes { }] [dict get $copy subckt]"
+        lappend lines {*}[deck::nodesets x$id [dict get $cell stored]]
+        set index 0
+        foreach node [dict keys [dict get $cell stored]] {
+            lappend readings [list [deck::reading $id vnode $index v] "v(x$id.[string tolower $node])"]
+            incr index
+        }
+    }
+    set text [deck::fill [deck::template bitcell.sp] [list \
+        @TITLE@ [dict get $setup title] \
+        @RUN@ [dict get $setup run] \
+        @STATE@ [dict get $setup state] \
+        @MODEL_LIB@ [dict get $setup model_lib] \
+        @SECTION@ [dict get $setup section] \
+        @NETLIST@ [dict get $cell netlist] \
+        @GMIN@ [deck::number [dict get $setup gmin]] \
+        @TEMP_C@ [deck::number [dict get $setup temp_c]] \
+        @DEFS@ [dict get $setup defs] \
+        @COPIES@ [join $lines \n] \
+        @READINGS@ [join [deck::measure $readings] \n]]]
+    return [list $text [deck::names $readings]]
+}
+
+# Cells in one op under shared sources (decks/tile.sp). supplies: {pin
+# node volts}, pin naming the source, read at the point tile. sites:
+# dicts of id (the point of its node readings), subckt, nodes (in port
+# order) and stored (node -> volts, set by nodesets and read back).
+# setup: model_lib section netlist gmin temp_c run title defs. Returns
+# {text names}.
+proc deck::tile {supplies sites setup} {
+    set source_lines {}
+    set readings {}
+    foreach supply $supplies {
+        lassign $supply pin node volts
+        lappend source_lines [deck::source_line sup $pin $node [deck::dc $volts]]
+        lappend readings [list [deck::reading tile isup $pin a] "-i([deck::source sup $pin])"]
+    }
+    set cell_lines {}
+    set nodeset_lines {}
+    foreach site $sites {
+        set id [dict get $site id]
+        deck::check_id $id "tile site id"
+        lappend cell_lines "x$id [join [dict get $site nodes] { }] [dict get $site subckt]"
+        lappend nodeset_lines {*}[deck::nodesets x$id [dict get $site stored]]
+        set index 0
+        foreach node [dict keys [dict get $site stored]] {
+            lappend readings [list [deck::reading $id vnode $index v] "v(x$id.[string tolower $node])"]
+            incr index
+        }
+    }
+    set text [deck::fill [deck::template tile.sp] [list \
+        @TITLE@ [dict get $setup title] \
+        @RUN@ [dict get $setup run] \
+        @MODEL_LIB@ [dict get $setup model_lib] \
+        @SECTION@ [dict get $setup section] \
+        @NETLIST@ [dict get $setup netlist] \
+        @GMIN@ [deck::number [dict get $setup gmin]] \
+        @TEMP_C@ [deck::number [dict get $setup temp_c]] \
+        @DEFS@ [dict get $setup defs] \
+        @SUPPLIES@ [join $source_lines \n] \
+        @CELLS@ [join $cell_lines \n] \
+        @NODESETS@ [join $nodeset_lines \n] \
+        @READINGS@ [join [deck::measure $readings] \n]]]
+    return [list $text [deck::names $readings]]
+}
+
+# MACRO DECKS
+
+# A macro by hold and release (decks/macro.sp): its sources, a switch from
+# every held net to the hold rail of its level, the switches opened at the
+# release, and a transient linearized on its own step. circuit: scale
+# cards netlist options instance (the macro's call), sources ({kind pin
+# node volts}, in deck order), holds (net and 0|1, flat), vdd_v, and hold:
+# model release_s edge_s. run: title gmin temp_c step_s stop_s times_s. readback:
+# nodes read at the end. Each source's current is read at every time (the
+# time's tag is the point); the read-back nodes at the last. Returns a
+# dict: text names currents (tag -> {name kind pin}) readback (names in
+# the order of the nodes) tags switches.
+proc deck::macro {circuit run readback} {
+    variable per_line
+    set vdd [dict get $circuit vdd_v]
+    set hold [dict get $circuit hold]
+
+    # sources, the hold rails and their release
+    set source_lines {}
+    foreach source [dict get $circuit sources] {
+        lassign $source kind pin node volts
+        lappend source_lines [deck::source_line $kind $pin $node [deck::dc $volts]]
+    }
+    set measured [dict get $circuit sources]
+    lappend source_lines [deck::source_line hold hi skl_hold_hi [deck::dc $vdd]] \
+        [deck::source_line hold lo skl_hold_lo [deck::dc 0]]
+    lappend measured {hold hi} {hold lo}
+    set release [dict get $hold release_s]
+    lappend source_lines [format "vhold_ctl skl_hold_ctl 0 pwl(0 %s %.6g %s %.6g 0)" \
+        [deck::number $vdd] $release [deck::number $vdd] [expr {$release + [dict get $hold edge_s]}]]
+
+    # hold switches
+    set hold_lines [list ".model skl_hold sw [dict get $hold model]"]
+    set count 0
+    foreach {net level} [dict get $circuit holds] {
+        lappend hold_lines "s[incr count] $net [expr {$level ? "skl_hold_hi" : "skl_hold_lo"}] skl_hold_ctl 0 skl_hold"
+    }
+
+    # readings: the currents at each time, the read-back nodes at the end.
+    # They are taken from the run linearized on its own step because meas
+    # prints to 7 digits only.
+    set step [dict get $run step_s]
+    set tags {}
+    set steps {}
+    foreach t [dict get $run times_s] {
+        set i [expr {round($t / $step)}]
+        if {abs($i * $step - $t) > 1e-9 * $t} {
+            util::fail "read time $t s is no multiple of the step $step s"
+        }
+        lappend tags [deck::time_tag $t]
+        lappend steps $i
+    }
+    set saves {}
+    set readings {}
+    set currents [dict create]
+    foreach source $measured {
+        lassign $source kind pin
+        set name [deck::source $kind $pin]
+        lappend saves "$name#branch"
+        foreach tag $tags i $steps {
+            set reading [deck::reading $tag i$kind $pin a]
+            lappend readings [list $reading "-i($name)\[$i\]"]
+            dict lappend currents $tag [list $reading $kind $pin]
+        }
+    }
+    set last [lindex $tags end]
+    set read_names {}
+    set index 0
+    foreach node $readback {
+        if {![regexp {^[a-z0-9_.]+$} $node]} {
+            util::fail "read-back node $node cannot be named in ngspice's v()"
+        }
+        set reading [deck::reading $last vnode $index v]
+        lappend saves "v($node)"
+        lappend readings [list $reading "v($node)\[[lindex $steps end]\]"]
+        lappend read_names $reading
+        incr index
+    }
+    set save_lines {}
+    for {set i 0} {$i < [llength $saves]} {incr i $per_line} {
+        lappend save_lines "save [join [lrange $saves $i [expr {$i + $per_line - 1}]] { }]"
+    }
+
+    set text [deck::fill [deck::template macro.sp] [list \
+        @TITLE@ [dict get $run title] \
+        @SCALE@ [format %.15g [dict get $circuit scale]] \
+        @CARDS@ [dict get $circuit cards] \
+        @NETLIST@ [dict get $circuit netlist] \
+        @GMIN@ [deck::number [dict get $run gmin]] \
+        @OPTIONS@ [dict get $circuit options] \
+        @TEMP_C@ [deck::number [dict get $run temp_c]] \
+        @SOURCES@ [join $source_lines \n] \
+        @MACRO@ [dict get $circuit instance] \
+        @HOLDS@ [join $hold_lines \n] \
+        @SAVES@ [join $save_lines \n] \
+        @TRAN@ "tran [deck::number $step] [deck::number [dict get $run stop_s]]" \
+        @READINGS@ [join [deck::measure $readings] \n]]]
+    return [dict create text $text names [deck::names $readings] currents $currents \
+        readback $read_names tags $tags switches $count]
+}
+
+# A time as the point of a reading: 4e-08 -> t40n.
+proc deck::time_tag {t} {
+    foreach {unit scale} {{} 1.0 m 1e-3 u 1e-6 n 1e-9 p 1e-12} {
+        set x [expr {$t / $scale}]
+        if {$x >= 1.0 && abs($x - round($x)) < 1e-9} {
+            return "t[expr {round($x)}]$unit"
+        }
+    }
+    util::fail "time $t s has no whole number of s, ms, us, ns or ps"
 }

@@ -758,7 +758,8 @@ proc macro::sample_cells {n count} {
 #                precharged level; 0 for the other start of the long run)
 #   wrong        net name -> level: holds that disagree with the plan (a
 #                test of the read-back)
-# Returns a dict: text names checks sources (source name -> pin or role).
+# Returns deck::macro's dict with checks ({reading want what}) and
+# currents (tag -> {reading role}, role supply, ground, pin or hold).
 proc macro::deck {ctx plan run} {
     variable top_inst
     variable ground_net
@@ -769,38 +770,37 @@ proc macro::deck {ctx plan run} {
     variable options
     set vdd [dict get $ctx vdd_v]
     set names [dict get $ctx flat names]
-    set level_v [list 0 [format %.12g $vdd]]
     set wrong [expr {[dict exists $run wrong] ? [dict get $run wrong] : {}}]
 
-    # sources: pins, ground, the hold rails and their release
-    set src {}
-    set currents [dict create]
-    dict for {pin v} [dict get $plan sources] {
-        set id "v_[deck::id $pin]"
-        lappend src "$id $pin 0 dc [lindex $level_v $v]"
-        dict set currents $id [expr {$pin eq [dict get $ctx pins power] ? "supply" : "pin"}]
+    # sources: the pins and ground
+    set power [dict get $ctx pins power]
+    set ground [dict get $ctx pins ground]
+    set sources {}
+    set roles [dict create]
+    dict for {pin level} [dict get $plan sources] {
+        if {$pin eq $power} {
+            lappend sources [list sup $pin $pin [deck::rail $level $vdd]]
+            dict set roles sup $pin supply
+        } else {
+            lappend sources [list in $pin $pin [deck::rail $level $vdd]]
+            dict set roles in $pin pin
+        }
     }
-    lappend src "v_[deck::id [dict get $ctx pins ground]] $ground_net 0 dc 0"
-    dict set currents "v_[deck::id [dict get $ctx pins ground]]" ground
-    lappend src "v_hold_hi skl_hold_hi 0 dc [lindex $level_v 1]" "v_hold_lo skl_hold_lo 0 dc 0"
-    dict set currents v_hold_hi hold
-    dict set currents v_hold_lo hold
-    lappend src [format "v_hold_ctl skl_hold_ctl 0 pwl(0 %s %.6g %s %.6g 0)" [lindex $level_v 1] \
-        $release_s [lindex $level_v 1] [expr {$release_s + $release_edge_s}]]
+    lappend sources [list sup $ground $ground_net 0.0]
+    dict set roles sup $ground ground
 
-    # hold switches
-    set sw [list ".model skl_hold sw $switch_model"]
-    set nswitch 0
+    # held nets and their levels
+    set holds {}
     set float [dict get $run float_level]
-    dict for {id v} [dict get $plan holds] {
+    dict for {id level} [dict get $plan holds] {
         set name [lindex $names $id]
-        if {[lindex [dict get $plan roles $id] 0] eq "floating" && $v == 1} {
-            set v $float
+        if {[lindex [dict get $plan roles $id] 0] eq "floating" && $level == 1} {
+            set level $float
         }
         if {[dict exists $wrong $name]} {
-            set v [dict get $wrong $name]
+            set level [dict get $wrong $name]
         }
-        lappend sw "s[incr nswitch] $name [expr {$v ? "skl_hold_hi" : "skl_hold_lo"}] skl_hold_ctl 0 skl_hold"
+        lappend holds $name $level
     }
     foreach name [dict keys $wrong] {
         if {![dict exists [dict get $ctx flat index] $name] || ![dict exists [dict get $plan holds] [dict get $ctx flat index $name]]} {
@@ -808,73 +808,30 @@ proc macro::deck {ctx plan run} {
         }
     }
 
-    # readings: every source current at each time, the read-back nodes at
-    # the end, from the run linearized on its own step (meas would print
-    # them to 7 digits only)
-    set step [expr {[dict exists $run step_s] ? [dict get $run step_s] : $step_s}]
-    set lets {}
-    set measured {}
-    set saves {}
-    set t_names {}
-    set index {}
-    foreach t [dict get $run times_s] {
-        lappend t_names [macro::time_tag $t]
-        set i [expr {round($t / $step)}]
-        if {abs($i * $step - $t) > 1e-9 * $t} {
-            util::fail "read time $t s is no multiple of the step $step s"
-        }
-        lappend index $i
-    }
-    dict for {id role} $currents {
-        lappend saves "$id#branch"
-        foreach tag $t_names i $index {
-            set nm "i_[string range $id 2 end]_${tag}_a"
-            lappend lets "let $nm = i($id)\[$i\]"
-            lappend measured $nm
-        }
-    }
-    set checks {}
-    set k 0
-    set last [lindex $index end]
-    foreach c [dict get $plan checks] {
-        lassign $c node want what
-        if {![macro::printable $node]} {
-            util::fail "read-back node $node cannot be named in ngspice's v()"
-        }
-        set nm "rb[incr k]_v"
-        lappend saves "v($node)"
-        lappend lets "let $nm = v($node)\[$last\]"
-        lappend measured $nm
-        lappend checks [list $nm $want $what]
-    }
-    set ports [lmap p [dict get [netlist::subckt [dict get $ctx nl] [dict get $ctx top]] ports] {set p}]
-    set save_lines {}
-    for {set i 0} {$i < [llength $saves]} {incr i 20} {
-        lappend save_lines "save [join [lrange $saves $i [expr {$i + 19}]] { }]"
-    }
-    set text [deck::fill [deck::template macro.sp] [list \
-        @TITLE@ "[dict get $ctx name] [dict get $run label]" \
-        @SCALE@ [format %.15g [dict get $ctx scale]] @CARDS@ [dict get $ctx cards] \
-        @NETLIST@ [file tail [dict get $ctx netlist]] \
-        @GMIN@ [format %.6g [dict get $run gmin]] @OPTIONS@ $options \
-        @TEMP_C@ [format %.6g [dict get $ctx temp_c]] @SOURCES@ [join $src \n] \
-        @MACRO@ "$top_inst [join $ports { }] [dict get $ctx top]" \
-        @HOLDS@ [join $sw \n] @SAVES@ [join $save_lines \n] \
-        @TRAN@ "tran [format %.6g $step] [format %.6g [dict get $run stop_s]]" \
-        @READINGS@ [join [deck::print_groups $lets] \n]]]
-    return [dict create text $text names $measured checks $checks currents $currents tags $t_names \
-        switches $nswitch]
-}
+    set ports [dict get [netlist::subckt [dict get $ctx nl] [dict get $ctx top]] ports]
+    set circuit [dict create scale [dict get $ctx scale] cards [dict get $ctx cards] \
+        netlist [file tail [dict get $ctx netlist]] options $options vdd_v $vdd \
+        instance "$top_inst [join $ports { }] [dict get $ctx top]" sources $sources holds $holds \
+        hold [dict create model $switch_model release_s $release_s edge_s $release_edge_s]]
+    set settings [dict create title "[dict get $ctx name] [dict get $run label]" gmin [dict get $run gmin] \
+        temp_c [dict get $ctx temp_c] step_s [expr {[dict exists $run step_s] ? [dict get $run step_s] : $step_s}] \
+        stop_s [dict get $run stop_s] times_s [dict get $run times_s]]
+    set deck [deck::macro $circuit $settings [lmap check [dict get $plan checks] {lindex $check 0}]]
 
-# A time as part of a vector name: 4e-08 -> t40n.
-proc macro::time_tag {t} {
-    foreach {unit scale} {{} 1.0 m 1e-3 u 1e-6 n 1e-9 p 1e-12} {
-        set x [expr {$t / $scale}]
-        if {$x >= 1.0 && abs($x - round($x)) < 1e-9} {
-            return "t[expr {round($x)}]$unit"
+    # each reading's role and each read-back's rail
+    set currents [dict create]
+    dict for {tag readings} [dict get $deck currents] {
+        dict set currents $tag {}
+        foreach reading $readings {
+            lassign $reading name kind pin
+            dict lappend currents $tag $name [expr {$kind eq "hold" ? "hold" : [dict get $roles $kind $pin]}]
         }
     }
-    util::fail "time $t s has no whole number of s, ms, us, ns or ps"
+    set checks [lmap check [dict get $plan checks] name [dict get $deck readback] {
+        lassign $check node want what
+        list $name $want $what
+    }]
+    return [dict merge $deck [dict create currents $currents checks $checks]]
 }
 
 # THE RESULT
@@ -920,9 +877,8 @@ proc macro::leakage {ctx deck vals {rel ""}} {
     set out [dict create]
     foreach tag [dict get $deck tags] {
         set sum [dict create supply 0.0 ground 0.0 pin 0.0 hold 0.0]
-        dict for {id role} [dict get $deck currents] {
-            set i [dict get $vals "i_[string range $id 2 end]_${tag}_a"]
-            dict set sum $role [expr {[dict get $sum $role] - $i}]
+        foreach {name role} [dict get $deck currents $tag] {
+            dict set sum $role [expr {[dict get $sum $role] + [dict get $vals $name]}]
         }
         dict set out $tag $sum
     }

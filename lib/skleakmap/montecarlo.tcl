@@ -1,12 +1,3 @@
-# montecarlo.tcl - the bitcell tile as an array under variation: one deck a
-# sample, every source of the tile measured in that deck, each cell's
-# stored nodes read back against the data pattern.
-#
-# Array wiring: the cell's supply port to one VDD source, its bitline ports
-# to one source per column and port (held at VDD), its wordline ports to one
-# source per row and port (0 V), its ground port to node 0. Cells are
-# numbered row-major: site i is row i / cols, column i % cols.
-
 namespace eval montecarlo {}
 
 # A seeded data pattern of n bits with n/2 ones (n even): a Fisher-Yates
@@ -26,28 +17,29 @@ proc montecarlo::pattern {n seed} {
     return $bits
 }
 
-# The node of a port of the cell at row r, column c.
-proc montecarlo::port_node {view port r c} {
+# Array wiring: the cell's supply port to one VDD source, its bitline
+# ports to one source per column and port (held at VDD), its wordline ports
+# to one source per row and port (0 V), its ground port to node 0. Sites
+# are numbered row-major: site i is row i / cols, column i % cols.
+proc montecarlo::port_node {view port row column} {
     if {$port eq [dict get $view supply]} { return vdd }
     if {$port eq [dict get $view ground]} { return 0 }
-    if {$port in [dict get $view bitlines]} { return "[deck::id $port]_c$c" }
-    if {$port in [dict get $view wordlines]} { return "[deck::id $port]_r$r" }
+    if {$port in [dict get $view bitlines]} { return "[deck::id $port]_c$column" }
+    if {$port in [dict get $view wordlines]} { return "[deck::id $port]_r$row" }
     util::fail "tile: port $port of [dict get $view subckt] is neither supply, ground, bitline nor wordline"
 }
 
-# The sources of the tile: {name node volts}.
+# The sources of the tile: {node volts}, each source named by its node.
 proc montecarlo::sources {view rows cols vdd} {
-    set out [list [list vvdd vdd $vdd]]
-    for {set c 0} {$c < $cols} {incr c} {
-        foreach p [dict get $view bitlines] {
-            set n "[deck::id $p]_c$c"
-            lappend out [list v$n $n $vdd]
+    set out [list [list vdd $vdd]]
+    for {set column 0} {$column < $cols} {incr column} {
+        foreach port [dict get $view bitlines] {
+            lappend out [list "[deck::id $port]_c$column" $vdd]
         }
     }
-    for {set r 0} {$r < $rows} {incr r} {
-        foreach p [dict get $view wordlines] {
-            set n "[deck::id $p]_r$r"
-            lappend out [list v$n $n 0.0]
+    for {set row 0} {$row < $rows} {incr row} {
+        foreach port [dict get $view wordlines] {
+            lappend out [list "[deck::id $port]_r$row" 0.0]
         }
     }
     return $out
@@ -56,45 +48,26 @@ proc montecarlo::sources {view rows cols vdd} {
 # The deck of one tile. cells: one subckt name a site (row-major); pattern:
 # one bit a site (Q high for 1). Returns {text expected_names}.
 proc montecarlo::tile_deck {view rows cols cells pattern setup defs} {
-    set n [expr {$rows * $cols}]
-    if {[llength $cells] != $n || [llength $pattern] != $n} {
+    set count [expr {$rows * $cols}]
+    if {[llength $cells] != $count || [llength $pattern] != $count} {
         util::fail "tile deck: $rows x $cols sites, [llength $cells] cells and [llength $pattern] pattern bits"
     }
     set vdd [dict get $setup vdd_v]
     lassign [dict get $view stored] q qb
-    set src {}
-    set prints {}
-    set names {}
-    foreach s [montecarlo::sources $view $rows $cols $vdd] {
-        lassign $s name node v
-        lappend src "$name $node 0 dc [format %.6g $v]"
-        lappend prints "let ${name}_a = -i($name)"
-        lappend names ${name}_a
-    }
-    set lines {}
-    set ns {}
-    for {set i 0} {$i < $n} {incr i} {
-        set r [expr {$i / $cols}]
-        set c [expr {$i % $cols}]
-        set conn [lmap p [dict get $view ports] {montecarlo::port_node $view $p $r $c}]
-        lappend lines "xc$i [join $conn { }] [lindex $cells $i]"
+    set supplies [lmap source [montecarlo::sources $view $rows $cols $vdd] {
+        lassign $source node volts
+        list $node $node $volts
+    }]
+    set sites {}
+    for {set i 0} {$i < $count} {incr i} {
+        set row [expr {$i / $cols}]
+        set column [expr {$i % $cols}]
         set bit [lindex $pattern $i]
-        lappend ns ".nodeset v(xc$i.[string tolower $q])=[format %.6g [expr {$bit ? $vdd : 0.0}]] v(xc$i.[string tolower $qb])=[format %.6g [expr {$bit ? 0.0 : $vdd}]]"
-        foreach node [list $q $qb] {
-            set nm "c${i}_v_[deck::id $node]_v"
-            lappend prints "let $nm = v(xc$i.[string tolower $node])"
-            lappend names $nm
-        }
+        lappend sites [dict create id c$i subckt [lindex $cells $i] \
+            nodes [lmap port [dict get $view ports] {montecarlo::port_node $view $port $row $column}] \
+            stored [dict create $q [deck::rail $bit $vdd] $qb [deck::rail [expr {!$bit}] $vdd]]]
     }
-    set out [deck::print_groups $prints]
-    set text [deck::fill [deck::template tile.sp] [list \
-        @TITLE@ [dict get $setup title] @RUN@ [dict get $setup run] \
-        @MODEL_LIB@ [dict get $setup model_lib] @SECTION@ [dict get $setup section] \
-        @NETLIST@ [dict get $view path] @GMIN@ [format %.6g [dict get $setup gmin]] \
-        @TEMP_C@ [format %.6g [dict get $setup temp_c]] @DEFS@ $defs \
-        @SOURCES@ [join $src \n] @CELLS@ [join $lines \n] @NODESETS@ [join $ns \n] \
-        @PRINTS@ [join $out \n]]]
-    return [list $text $names]
+    return [deck::tile $supplies $sites [dict merge $setup [dict create netlist [dict get $view path] defs $defs]]]
 }
 
 # The tile's power from a deck's printed values, every cell's stored nodes
@@ -102,18 +75,18 @@ proc montecarlo::tile_deck {view rows cols cells pattern setup defs} {
 # fails the sample and the run; no sample is dropped.
 proc montecarlo::tile_result {view rows cols pattern vals vdd where} {
     set p_w 0.0
-    foreach s [montecarlo::sources $view $rows $cols $vdd] {
-        lassign $s name node v
-        set p_w [expr {$p_w + $v * [dict get $vals ${name}_a]}]
+    foreach source [montecarlo::sources $view $rows $cols $vdd] {
+        lassign $source node volts
+        set p_w [expr {$p_w + $volts * [dict get $vals [deck::reading tile isup $node a]]}]
     }
     lassign [dict get $view stored] q qb
-    set n [expr {$rows * $cols}]
-    for {set i 0} {$i < $n} {incr i} {
+    set count [expr {$rows * $cols}]
+    for {set i 0} {$i < $count} {incr i} {
         set bit [lindex $pattern $i]
-        foreach node [list $q $qb] want [list $bit [expr {!$bit}]] {
-            set v [dict get $vals "c${i}_v_[deck::id $node]_v"]
-            if {abs($v - $want * $vdd) > 0.1 * $vdd} {
-                util::fail "$where: cell $i (row [expr {$i / $cols}], column [expr {$i % $cols}]): stored node $node is at [format %.4g $v] V, the pattern wants [expr {$want ? $vdd : 0}] V"
+        foreach node [list $q $qb] want [list $bit [expr {!$bit}]] index {0 1} {
+            set volts [dict get $vals [deck::reading c$i vnode $index v]]
+            if {abs($volts - $want * $vdd) > 0.1 * $vdd} {
+                util::fail "$where: cell $i (row [expr {$i / $cols}], column [expr {$i % $cols}]): stored node $node is at [format %.4g $volts] V, the pattern wants [expr {$want ? $vdd : 0}] V"
             }
         }
     }
