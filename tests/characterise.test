@@ -138,9 +138,9 @@ test characterise-5.4 {gmin_choice: a cell that never settles is undecided with 
     set r [characterise::gmin_choice [dict create cell_x $x cell_b $b] $g {25} 0.5]
     set r2 [characterise::gmin_choice [dict create cell_b $b cell_x $x] $g {25} 0.5]
     set alone [characterise::gmin_choice [dict create cell_x $x] $g {25} 0.5]
-    list [dict get $r per_cell] [dict get $r undecided cell_x] [dict get $r2 per_cell] [dict keys [dict get $r2 undecided]] \
+    list [dict get $r per_cell] [lreplace [dict get $r undecided cell_x] 2 2 [format %.3f [lindex [dict get $r undecided cell_x] 2]]] [dict get $r2 per_cell] [dict keys [dict get $r2 undecided]] \
         [dict get $alone smallest] [dict size [dict get $alone per_cell]]
-} -match glob -result {{cell_b 1e-12} {1e-13 25 0.6000*} {cell_b 1e-12} cell_x {} 0}
+} -result {{cell_b 1e-12} {1e-13 25 0.600} {cell_b 1e-12} cell_x {} 0}
 
 test characterise-5.5 {gmin_choice: a cell's gmin does not depend on the other cells (unequal settling, in both orders)} -body {
     set g {1e-12 1e-13 1e-14 1e-15}

@@ -199,17 +199,6 @@ test output-2.7 {lock: with no lock file the run goes ahead and writes one namin
 
 # READ-ONLY FOLDERS
 
-test output-3.1 {begin: a read-only build folder is refused in one line naming it; nothing changes} -setup {
-    ::t_out::fresh
-    ::t_out::read_only build/cells 1
-} -body {
-    set code [catch {output::begin cells tt_025C_1v80 cells-20261223T000010Z-second} message]
-    list $code [string match "cannot write in */build/cells: it is read-only" $message] [::t_out::listing]
-} -cleanup {
-    ::t_out::read_only build/cells 0
-    ::t_out::back
-} -result {1 1 {tt_025C_1v80 tt_025C_1v80.cells-20261223T000000Z-first}}
-
 namespace eval ::t_out {
     # root ignores modes, so it makes the folder immutable instead
     proc read_only {dir on} {
@@ -220,5 +209,16 @@ namespace eval ::t_out {
         }
     }
 }
+
+test output-3.1 {begin: a read-only build folder is refused in one line naming it; nothing changes} -setup {
+    ::t_out::fresh
+    ::t_out::read_only build/cells 1
+} -body {
+    set code [catch {output::begin cells tt_025C_1v80 cells-20261223T000010Z-second} message]
+    list $code [string match "cannot write in */build/cells: it is read-only" $message] [::t_out::listing]
+} -cleanup {
+    ::t_out::read_only build/cells 0
+    ::t_out::back
+} -result {1 1 {tt_025C_1v80 tt_025C_1v80.cells-20261223T000000Z-first}}
 
 cleanupTests

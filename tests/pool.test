@@ -45,4 +45,20 @@ test pool-2.1 {parallel_lines: one command a line, words quoted where the shell 
         [dict create id c2 argv {echo "a b" it's}]] /run
 } -result "env -C /run/c1 OMP_NUM_THREADS=1 ngspice -b c1.sp\necho 'a b' 'it'\\''s'"
 
+test pool-3.1 {set_jobs: 1 is taken and bounds the workers; 0, -1 and a word are refused} -body {
+    pool::set_jobs 1
+    set one [pool::workers 1]
+    set refused [lmap count {0 -1 two 1.5} {catch {pool::set_jobs $count} message; set message}]
+    set pool::jobs ""
+    list $one $refused
+} -result {1 {{--jobs '0' is not a count of 1 or more} {--jobs '-1' is not a count of 1 or more} {--jobs 'two' is not a count of 1 or more} {--jobs '1.5' is not a count of 1 or more}}}
+
+test pool-3.2 {stop: a running job is ended by its pid and counted} -body {
+    set pool::state(pids,probe) [pid [set channel [open "|sleep 600" r]]]
+    set ended [pool::stop]
+    set pid_gone [expr {![file exists /proc/[pid $channel]] || [string match *Z* [lindex [split [util::read_file /proc/[pid $channel]/stat] " "] 2]]}]
+    catch {close $channel}
+    list $ended $pid_gone [array names pool::state pids,*]
+} -result {1 1 {}}
+
 cleanupTests

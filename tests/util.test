@@ -83,4 +83,23 @@ test util-5.1 {a kit path is named from $PDK_ROOT; a path outside it is left as 
     list [util::relative_to_pdk [file join $root sky130A libs.ref x.spice]] [util::relative_to_pdk /tmp/x.spice]
 } -result {{$PDK_ROOT/sky130A/libs.ref/x.spice} /tmp/x.spice}
 
+# CLOSE MATCHES
+
+test util-6.1 {distance: insertions, deletions and substitutions} -body {
+    list [util::distance kitten sitting] [util::distance "" abc] [util::distance abc abc] [util::distance ab ba]
+} -result {3 3 0 2}
+
+test util-6.2 {close_matches: the nearest wins, given in both orders} -body {
+    list [util::close_matches nand2_l {nand3_1 nand2_1}] [util::close_matches nand2_l {nand2_1 nand3_1}]
+} -result {nand2_1 nand2_1}
+
+test util-6.3 {close_matches: equal distances are all named, sorted; none past a third of the word} -body {
+    list [util::close_matches nand2_l {nand2_4 nand2_1 nand2_2}] [util::close_matches cells {tile macro}] \
+        [util::close_matches abcdefgh {abcdexyz}] [util::close_matches abcdefgh {abcdefxy}]
+} -result {{nand2_1 nand2_2 nand2_4} {} {} abcdefxy}
+
+test util-6.4 {cores: the affinity list counts at least one core} -body {
+    expr {[util::cores] >= 1}
+} -result 1
+
 cleanupTests

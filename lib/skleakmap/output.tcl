@@ -129,7 +129,7 @@ proc output::take_lock {lock run_id} {
         if {[output::alive $holder_pid $holder_host $holder_start]} {
             util::fail "[file rootname $lock] is in use by run $holder_run (pid $holder_pid on $holder_host); its lock is $lock"
         }
-        puts stderr "skleakmap: the lock $lock of run $holder_run is stale (pid $holder_pid is gone): taken over"
+        puts stderr "skleakmap: the lock $lock of run $holder_run is stale (pid $holder_pid no longer runs it): taken over"
         file delete $lock
     }
     util::fail "cannot take the lock $lock: another run took it first"
