@@ -1,6 +1,3 @@
-# pool.test - lib/skleakmap/pool.tcl: jobs in worker folders, results by
-# job id with exit code and output, and the GNU parallel job list.
-
 source [file join [file dirname [info script]] common.tcl]
 
 test pool-1.1 {run: exit codes and output by job id, files written into the worker folder} -setup {

@@ -1,6 +1,3 @@
-# util.test - lib/skleakmap/util.tcl: median, mean, the reading of a number
-# as ngspice or a file prints it, and file reading.
-
 source [file join [file dirname [info script]] common.tcl]
 
 test util-1.1 {median: odd count, given unsorted in both orders} -body {

@@ -117,8 +117,7 @@ proc bitcell::run {kit view corner gmin decks rundir run_id label} {
     return $out
 }
 
-# --- the bitcell under variation --------------------------------------------
-
+# THE BITCELL UNDER VARIATION
 # Draws of the per-cell Monte Carlo (paper, section 2.1.1: L shared by the
 # cell's devices, Vt independent per device): n samples from one seeded
 # generator, each {dl_um dl_by_family dvth0_by_instance}. sigmas: list of

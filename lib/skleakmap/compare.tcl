@@ -1,7 +1,6 @@
 namespace eval compare {}
 
-# --- A5 ----------------------------------------------------------------------
-
+# A5
 # Per-state error of our figures against the kit's `when` groups of a cell.
 # ours: list of {when p_w}; kit: list of {when value related line} in the
 # kit header's unit kit_unit. Returns a list of dicts when ours_w kit_w
@@ -114,8 +113,7 @@ proc compare::a5_svg {cell rows limit_pct run_id} {
     return "[join $out \n]\n"
 }
 
-# --- the Liberty against direct runs -----------------------------------------
-
+# THE LIBERTY AGAINST DIRECT RUNS
 # Read a written Liberty back and simulate each of its states afresh.
 # Settings that are not figures come from the caller: kit, model section
 # (from the file's operating_conditions name), gmin (one for every cell, or
@@ -282,8 +280,7 @@ proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
     return [dict create rows $rows fails $fails corner $corner cells [llength $cells] unit $unit]
 }
 
-# --- OpenSTA case check ------------------------------------------------------
-
+# OPENSTA CASE CHECK
 # OpenSTA's leakage of every state of a Liberty file: one instance per
 # cell in a generated netlist, each state's pins held by set_case_analysis
 # (inputs at the module's ports; a flop's state pin at the instance's pin),

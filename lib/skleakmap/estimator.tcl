@@ -1,24 +1,7 @@
-# estimator.tcl - the random-gate (RG) estimator of full-chip leakage of
-# "Modeling and Estimation of Full-Chip Leakage Current Considering
-# Within-Die Correlation" (DAC 2007; "the paper" below), sections 2.1 to 3.2,
-# as architecture.md section 4 ("estimator", "leakage model", "variation")
-# and design-review finding 12 describe it. Pure Tcl, no ngspice.
-#
-# Parts of this file:
-#   quadrature rules    Gauss-Hermite and Gauss-Legendre by Newton's method
-#   fitted form         moments of X = a exp(b dL + c dL^2) (paper sec. 2.1.2)
-#   random gate         mu_XI, E[X_I^2], sigma_XI^2 (eq. 7, 8)
-#   C(rho)              covariance of the mixed conditional mean (eq. 9-11),
-#                       tabulated on a rho grid and interpolated
-#   correlation         rho_wd (spherical) and rho_L (D2D + WID)
-#   three forms         O(n) sum (eq. 17), double integral (eq. 19-20),
-#                       polar single integral (eq. 21-26)
-#   estimate            config dict -> mean and sigma by each form
-#   checks              A3, the hand-worked cases, timing
-#
-# Lengths are in um (site pitch, W, H, Dmax); dL is in whatever unit the
-# fitted (a b c) or the conditional-mean commands use, with sigma_L in the
-# same unit; leakage X in whatever unit mu and sigma use (A or W).
+# The random-gate estimator of "Modeling and Estimation of Full-Chip Leakage
+# Current Considering Within-Die Correlation" (DAC 2007), sections 2.1 to 3.2.
+# Lengths are in um; dL and leakage take the units of the fitted form, and
+# sigma_L must be in the same unit as dL.
 
 namespace eval estimator {
     # Gauss-Hermite order of the C(rho) table: exact for polynomials of
@@ -37,8 +20,7 @@ namespace eval estimator {
     variable tables [dict create]
 }
 
-# --- quadrature rules -------------------------------------------------------
-
+# QUADRATURE RULES
 # Gauss-Hermite nodes and weights for the weight exp(-t^2) on the real line:
 # {nodes weights}. Newton's method on the orthonormal Hermite recurrence
 # with the starting guesses of Numerical Recipes' gauher; each root is
@@ -168,8 +150,7 @@ proc estimator::composite_nodes {breaks panels q} {
     return $out
 }
 
-# --- fitted form (paper sec. 2.1.2, eq. 1-4) ----------------------------------
-
+# FITTED FORM (PAPER SEC. 2.1.2, EQ. 1-4)
 # E[X^t] = E[exp(t Y)] for X = a exp(b dL + c dL^2), dL ~ N(mu, sigma_L^2),
 # in the stable form of architecture section 4 ("leakage model"):
 #   Y = alpha + beta z + gamma z^2, z ~ N(0,1), with
@@ -247,8 +228,7 @@ proc estimator::fitted_cross_moment {fm fn mu sigma_L rho} {
     return [expr {exp($k + 0.5 * $quad) / sqrt($det)}]
 }
 
-# --- random gate (paper sec. 2.2.2, eq. 6-8) -------------------------------------
-
+# RANDOM GATE (PAPER SEC. 2.2.2, EQ. 6-8)
 # kinds: a list of {alpha mu sigma}. Returns {mu sigma2 m2}:
 # mu_XI = sum alpha_i mu_i (eq. 7), E[X_I^2] = sum alpha_i (sigma_i^2 + mu_i^2)
 # (eq. 8), sigma_XI^2 = E[X_I^2] - mu_XI^2.
@@ -265,7 +245,7 @@ proc estimator::rg_moments {kinds} {
     return [dict create mu $mu sigma2 $var m2 $m2]
 }
 
-# --- C(rho): covariance of the mixed conditional mean (eq. 9-11) -------------------
+# C(RHO): COVARIANCE OF THE MIXED CONDITIONAL MEAN (EQ. 9-11)
 #
 # For sites li != lj the paper's eq. 9 gives C_XI = sum_m sum_n alpha_m
 # alpha_n C_mn(li, lj). Given dL at both sites, the two cells' leakages are
@@ -356,7 +336,7 @@ proc estimator::c_simpson {terms mu sigma_L rho {half_width 10.0} {intervals 200
     return $c
 }
 
-# --- tables and their interpolation -------------------------------------------------
+# TABLES AND THEIR INTERPOLATION
 #
 # A table is the dict {x0 h values cubics} of values at x0, x0 + h, ...,
 # x0 + K h. Interpolation: piecewise cubic Lagrange through four grid
@@ -449,8 +429,7 @@ proc estimator::c_table_build {terms mu sigma_L rho_min intervals} {
     return [estimator::table_make $rho_min $h $values]
 }
 
-# --- correlation (architecture sec. 4, "variation" and "estimator") ------------------
-
+# CORRELATION (ARCHITECTURE SEC. 4, "VARIATION" AND "ESTIMATOR")
 # WID correlation: the spherical model of range Dmax, zero at and beyond it.
 proc estimator::rho_wd {r_um dmax_um} {
     if {$r_um >= $dmax_um} {
@@ -466,7 +445,7 @@ proc estimator::rho_l {r_um dmax_um d2d_share} {
     return [expr {$d2d_share + (1.0 - $d2d_share) * [estimator::rho_wd $r_um $dmax_um]}]
 }
 
-# --- the model of one run ------------------------------------------------------------
+# THE MODEL OF ONE RUN
 #
 # config (a dict; the `bin/skleakmap estimate CONFIG` file holds one):
 #   sites      {rows R cols C pitch_um {w h}}   R x C sites, pitch w (along a
@@ -625,7 +604,7 @@ proc estimator::shortcut_model {model} {
     return $model
 }
 
-# --- the three forms of Var(total) -----------------------------------------------------
+# THE THREE FORMS OF VAR(TOTAL)
 #
 # Every form splits C(r) = C0 + (C(r) - C0), C0 = C(s_dd^2 / s_L^2), the
 # covariance of two sites beyond Dmax; in the paper's terms rho_C = C0 /
@@ -771,7 +750,7 @@ proc estimator::polar_variance {model} {
     return [dict create var [expr {$wid + $d2d}] wid $wid d2d $d2d]
 }
 
-# --- estimate: config -> mean and sigma by each form -------------------------------------
+# ESTIMATE: CONFIG -> MEAN AND SIGMA BY EACH FORM
 #
 # Returns a dict:
 #   n W_um H_um mu_xi sigma_xi c0 rho_c mean
@@ -828,8 +807,7 @@ proc estimator::estimate {config} {
         table_us $table_us forms $forms]
 }
 
-# --- checks ----------------------------------------------------------------------------
-
+# CHECKS
 # The kinds of the checks: three fitted forms of the shape sky130 cells
 # show (leakage falling with L), dL in nm with sigma_L 1.5 nm.
 proc estimator::check_kinds {} {
@@ -999,8 +977,7 @@ proc estimator::fitted_simpson {a b c mu sigma_L} {
     return [list $s1 $s2]
 }
 
-# --- timing ----------------------------------------------------------------------------
-
+# TIMING
 # The O(n) sum at n = 10^5 sites (250 x 400, pitch 1 um) with Dmax half of
 # min(W, H) and with Dmax beyond the diagonal (every offset interpolated,
 # the worst case), and the polar form at n = 10^9 sites (25000 x 40000);

@@ -1,15 +1,5 @@
-# field.tcl - the channel-length field of one Monte Carlo sample: one D2D
-# draw shared by every site plus a WID field over the sites whose
-# correlation is rho_wd (estimator::rho_wd, spherical, zero at Dmax).
-#
-#   sites       the site centres of a rows x cols grid, row-major
-#   cholesky    L with L L^T = A for a symmetric positive semi-definite A
-#   factor      L of rho_wd over a site set, built once a run
-#   split       sigma_L and the D2D share -> s_dd, s_wd
-#   sample(s)   dL per site: d2d + s_wd L z, from the project's rng
-#
-# Lengths (site positions, Dmax) are in um. The draws carry the `_um` names
-# of the plan; their unit is that of sigma_L (the fitted form's dL unit).
+# Site positions and Dmax are in um. The draws carry the `_um` names of the
+# plan, but their unit is that of sigma_L (the fitted form's dL unit).
 
 namespace eval field {
     # The Cholesky guard: a pivot within this fraction of its diagonal
@@ -24,8 +14,7 @@ namespace eval field {
     variable max_sites 1500
 }
 
-# --- sites ------------------------------------------------------------------------
-
+# SITES
 # Centres of a rows x cols grid of pitch w_um (x, along a row) by h_um (y),
 # the first site's corner at the origin: site (r, c) is at
 # ((c + 0.5) w, (r + 0.5) h) and has index r * cols + c (row-major: row 0
@@ -53,8 +42,7 @@ proc field::sites {rows cols w_um h_um} {
     return $out
 }
 
-# --- Cholesky ---------------------------------------------------------------------
-
+# CHOLESKY
 # The lower factor of a symmetric positive semi-definite matrix (a list of
 # rows). Returns {L rows zero_pivots N}: L as a square list of rows with
 # zeros above the diagonal, and the count of pivots taken as zero.
@@ -180,8 +168,7 @@ proc field::check_matrix {matrix} {
     return $matrix
 }
 
-# --- the factor of one run ------------------------------------------------------------
-
+# THE FACTOR OF ONE RUN
 # The Cholesky factor of rho_wd over a site list ({x_um y_um} pairs, the
 # order of every per-site list that follows). Returns the cholesky dict
 # with sites and dmax_um added; build it once a run and pass it to every
@@ -229,8 +216,7 @@ proc field::factor {sites dmax_um} {
     return $f
 }
 
-# --- D2D and WID ---------------------------------------------------------------------
-
+# D2D AND WID
 # The split of sigma_L into its D2D and WID parts: s_dd^2 = share sigma_L^2,
 # s_wd^2 = (1 - share) sigma_L^2. Returns {s_dd s_wd}.
 proc field::split {sigma_L d2d_share} {

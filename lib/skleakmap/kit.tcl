@@ -1,7 +1,3 @@
-# kit.tcl - where the process kit keeps what skleakmap reads: the model
-# library and its sections, the standard-cell SPICE, Liberty and LEF, and the
-# ngspice start-up lines. Every error names the missing file or kit.
-
 namespace eval kit {
     # The model library of libs.tech/combined loads several times faster in
     # ngspice than libs.tech/ngspice's (architecture section 2).
@@ -139,8 +135,7 @@ proc kit::re_quote {s} {
     return [regsub -all {[][\\.*+?(){}|^$]} $s {\\&}]
 }
 
-# --- SRAM macros ---------------------------------------------------------------
-
+# SRAM MACROS
 namespace eval kit {
     variable sram_rel libs.ref/sky130_sram_macros
 }

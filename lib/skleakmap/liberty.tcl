@@ -1,6 +1,3 @@
-# liberty.tcl - reads Liberty (the kit's header and cells, and our own files
-# back) and writes the per-state leakage Liberty.
-#
 # A parsed group is a dict: type, args (list), line, items. Each item is a
 # list {kind name value line}: kind "attr" (simple attribute, value a
 # string), "complex" (complex attribute, value the argument list) or
@@ -14,8 +11,7 @@ namespace eval liberty {
     variable nom_attrs {nom_process nom_temperature nom_voltage}
 }
 
-# --- reading -----------------------------------------------------------------
-
+# READING
 # Tokens of a Liberty text with their offsets: {token offset} pairs.
 # Comments are dropped, a backslash-newline is white space; any character
 # that fits no token is refused, naming the line (base_line: the lines of
@@ -212,8 +208,7 @@ proc liberty::read_cell {path cell} {
     return [lindex $groups 0 2]
 }
 
-# --- access ------------------------------------------------------------------
-
+# ACCESS
 proc liberty::items {items kind {name *}} {
     set out {}
     foreach it $items {
@@ -342,8 +337,7 @@ proc liberty::cell_info {cell} {
     return $info
 }
 
-# --- units -------------------------------------------------------------------
-
+# UNITS
 # Watts in one unit of a Liberty power unit string: "1nW" -> 1e-9.
 proc liberty::power_unit_w {unit} {
     if {![regexp {^\s*(1|10|100)\s*(m|u|n|p|f)?W\s*$} $unit -> mult prefix]} {
@@ -362,8 +356,7 @@ proc liberty::from_unit {value unit} {
     return [expr {$value * [liberty::power_unit_w $unit]}]
 }
 
-# --- writing -----------------------------------------------------------------
-
+# WRITING
 proc liberty::q {s} { return "\"$s\"" }
 
 proc liberty::num {x} {

@@ -571,8 +571,7 @@ proc run::compare_gmin {cfg opts} {
     return [expr {$fails > 0}]
 }
 
-# --- the estimator's checks and the estimate verb ---------------------------
-
+# THE ESTIMATOR'S CHECKS AND THE ESTIMATE VERB
 # A3: the polar single integral against the rectangular double integral on
 # the fixed case list (limit 0.1%, the specification's); cases with Dmax
 # over min(W,H) must be refused.
@@ -631,8 +630,7 @@ proc run::estimate {path} {
     return $r
 }
 
-# --- the bitcell per stored state, nominal and under variation ----------------
-
+# THE BITCELL PER STORED STATE, NOMINAL AND UNDER VARIATION
 # The verb `bitcell`: the gmin check of the bitcell, its per-state leakage
 # nominal and under variation (per-cell Monte Carlo, K samples a deck), the
 # L sweep and its fitted form, the statistics for the estimator, and the
@@ -867,8 +865,7 @@ proc run::estimator_report_in {run_id out} {
     return [expr {!$ok}]
 }
 
-# --- the tile Monte Carlo against the estimator (A2) and A1 on the tile -------
-
+# THE TILE MONTE CARLO AGAINST THE ESTIMATOR (A2) AND A1 ON THE TILE
 # The verb `tile`: the bitcell tile with the stored pattern, nominal (A1
 # against the bitcell's per-state figures) and under variation for each
 # Dmax of the config (A2 against the estimator). Needs the statistics of a
