@@ -209,7 +209,7 @@ proc cli::value {verb name kind value} {
             if {![file isfile $value]} {
                 cli::usage_error "$verb: --$name: no file '$value'"
             }
-            set value [file normalize $value]
+            set value [cli::path $value]
         }
         text {
             if {$value eq "" || [string match -* $value]} {
@@ -218,6 +218,29 @@ proc cli::value {verb name kind value} {
         }
     }
     return $value
+}
+
+# A path given on the command line, made to hold after the tool changes to
+# its own folder: relative to that folder when it lies inside it, else
+# absolute. Links in it are kept, not resolved.
+proc cli::path {value} {
+    variable root
+    set absolute [file join [pwd] $value]
+    set parts [file split $absolute]
+    set clean {}
+    foreach part $parts {
+        if {$part eq "."} continue
+        if {$part eq ".." && [llength $clean] > 1} {
+            set clean [lrange $clean 0 end-1]
+            continue
+        }
+        lappend clean $part
+    }
+    set absolute [file join {*}$clean]
+    if {[string first $root/ $absolute] == 0} {
+        return [string range $absolute [string length $root]+1 end]
+    }
+    return $absolute
 }
 
 proc cli::check_words {entry words} {
@@ -304,7 +327,7 @@ proc cli::main {argv} {
         return 0
     }
     if {[dict get $entry arguments] eq "CONFIG"} {
-        set words [list [file normalize [lindex $words 0]]]
+        set words [list [cli::path [lindex $words 0]]]
     }
     cd $root
     if {[dict exists $options jobs]} {
