@@ -1,11 +1,3 @@
-# fastform.test - lib/skleakmap/fastform.tcl: the fast exact form of the
-# shifted bitcell against the wrapper form of variation.tcl (the same
-# shifts, both stored states, every source current of every copy within
-# fastform::equal_rel_max), with the kit library loaded and without it
-# (kit_free); a wrong bin and a wrong card value fail that check; a
-# 256-copy tile deck in the kit-free form within the tile budget (12 s a
-# deck, one thread). About 15 s of ngspice, at most 3 runs at once.
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_ff {
@@ -16,7 +8,7 @@ namespace eval ::t_ff {
     variable section [dict get $corner process]
     variable view [bitcell::view $kit [dict get $cfg bitcell]]
     variable sub [netlist::subckt [characterise::netlist_of [dict get $view path]] [dict get $view subckt]]
-    variable fams [variation::cell_families $sub]
+    variable fams [shift::families $sub]
     variable form [fastform::form $lib $section $sub]
     # ngspice runs of this file at once
     variable workers 3
@@ -30,7 +22,7 @@ namespace eval ::t_ff {
         variable lib
         variable sub
         variable fams
-        set sig [variation::device_sigmas $lib $sub $fams]
+        set sig [statistics::device_sigmas $lib $sub $fams]
         set sl [dict create [lindex $fams 0] 0.009 [lindex $fams 1] 0.006]
         set d [bitcell::draws $sig $sl [lindex $fams 0] 3 11 1]
         set zero [dict create]
@@ -59,7 +51,7 @@ namespace eval ::t_ff {
             lassign $s dv dl
             if {$kind eq "wrapper"} {
                 set name "skl_t_${prefix}_$i"
-                lappend defs [variation::shift_subckt $sub $name $dv $dl $fams]
+                lappend defs [shift::copy $sub $name $dv $dl $fams]
                 lappend copies [dict create id "$prefix$i" subckt $name]
             } else {
                 lappend copies [dict create id "$prefix$i" subckt [fastform::call $kind $dv $dl]]
@@ -67,7 +59,7 @@ namespace eval ::t_ff {
             incr i
         }
         if {$kind eq "wrapper"} {
-            set defs [linsert $defs 0 [variation::wrapper_library $lib $section $fams]]
+            set defs [linsert $defs 0 [shift::wrappers $lib $section $fams]]
         } else {
             set defs [list [fastform::cell_def $kind]]
         }
@@ -151,7 +143,7 @@ namespace eval ::t_ff {
     }
 }
 
-# --- the form, without ngspice ------------------------------------------------------
+# THE FORM, WITHOUT NGSPICE
 
 test fastform-1.1 {form: each device on the card its W, L selects; vth0 and lint bound to the shifts} -body {
     set out {}
@@ -181,7 +173,7 @@ test fastform-1.4 {kit_free: a deck that calls the kit's cell is refused} -body 
     list [catch {fastform::kit_free $::t_ff::form $deck} m] [string match *does\ not\ define* $m]
 } -result {1 1}
 
-# --- equality against the wrapper form ------------------------------------------------
+# EQUALITY AGAINST THE WRAPPER FORM
 
 test fastform-2.1 {fast form equals the wrapper form (both states, four shift sets, kit library loaded and kit-free); a wrong bin and a wrong u0 fail the check} -body {
     set sets [::t_ff::shift_sets]
@@ -216,12 +208,12 @@ test fastform-2.1 {fast form equals the wrapper form (both states, four shift se
     dict map {what rel} $worst {expr {$rel <= $fastform::equal_rel_max ? "equal" : "differs"}}
 } -result {lib equal free equal badbin differs badu0 differs}
 
-# --- the tile budget --------------------------------------------------------------------
+# THE TILE BUDGET
 
 test fastform-3.1 {a 256-copy tile deck in the kit-free form runs within the tile budget on one thread} -body {
     set n 256
     set rows 16
-    set sig [variation::device_sigmas $::t_ff::lib $::t_ff::sub $::t_ff::fams]
+    set sig [statistics::device_sigmas $::t_ff::lib $::t_ff::sub $::t_ff::fams]
     set d [bitcell::draws $sig [dict create [lindex $::t_ff::fams 0] 0.009 [lindex $::t_ff::fams 1] 0.009] [lindex $::t_ff::fams 0] $n 5 1]
     set cells [lmap x $d {lassign $x dlr dl dv; fastform::call $::t_ff::form $dv $dl}]
     set pattern [montecarlo::pattern $n 7]

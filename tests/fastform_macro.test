@@ -1,15 +1,3 @@
-# fastform_macro.test - lib/skleakmap/fastform.tcl, the fast exact form per
-# geometry of the kit's SRAM macro (architecture section 4, "deck" and
-# "macro"; design-review finding 8): the geometries the macro's hierarchy
-# uses, counted as the census counts them; the rewritten netlist keeps
-# every subckt and calls no kit family; every geometry at every m the
-# macro writes, as the kit's call and in the fast form side by side at
-# three bias points (off, subthreshold, on) at corners tt, ss and ff,
-# within fastform::equal_rel_max on every current (the largest difference
-# above fastform::equal_abs_a is printed beside it, not judged); one
-# geometry on the card of the next bin in W must differ. Listed as a miss
-# in tests/misses.txt while tt and ff miss the bound by one rounding step. Four decks, at most 3 ngspice runs at once, about 30 s.
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_ffm {
@@ -52,8 +40,8 @@ namespace eval ::t_ffm {
             set f [fastform::geometry_family $sec [dict get $g family]]
             set l [util::real [dict get $g params l] l]
             set w [util::real [dict get $g params w] w]
-            set right [variation::card_for $sec $f $w $l]
-            set next [variation::card_for $sec $f [expr {[dict get $right limits_um wmax] * 1.001}] $l]
+            set right [models::card $sec $f $w $l]
+            set next [models::card $sec $f [expr {[dict get $right limits_um wmax] * 1.001}] $l]
             if {[dict get $next name] eq [dict get $right name]} {
                 util::fail "no next bin in W for [dict get $g key]"
             }
@@ -63,7 +51,7 @@ namespace eval ::t_ffm {
     }
 }
 
-# --- the geometries and the rewritten netlist, without ngspice ---------------------------
+# THE GEOMETRIES AND THE REWRITTEN NETLIST, WITHOUT NGSPICE
 
 test fastform_macro-1.1 {geometries: per family, the devices counted as the census counts them; W and L on every one} -body {
     set census [netlist::census $::t_ffm::nl $::t_ffm::top]
@@ -106,7 +94,15 @@ test fastform_macro-1.2 {rewrite_netlist: every subckt kept with its ports and i
         $kit_calls $unknown [expr {[llength $models] == [llength $geos]}]
 } -result {1 1 0 0 1}
 
-# --- equality against the kit's subckt ---------------------------------------------------
+test fastform_macro-1.3 {deck::fastform_macro: a source and a current for every port the pins name, the others left to the netlist, every port on the call} -body {
+    set setup [dict create scale 1e-6 cards "* cards" netlist macro_fast.sp gmin 1e-15 options "" \
+        temp_c 25 title "macro deck" run fastform-macro-test]
+    lassign [deck::fastform_macro top {VDD gnd A B} {vdd 1.8 a 0} $setup] text names
+    list $names [regexp -all -inline -line {^v_.*$} $text] [regexp -inline -line {^xmacro .*$} $text] \
+        [regexp -inline -line {^\.option scale=.*$} $text]
+} -result {{i_vdd_a i_a_a} {{v_vdd VDD 0 dc 1.8} {v_a A 0 dc 0}} {{xmacro VDD gnd A B top}} {{.option scale=1e-06}}}
+
+# EQUALITY AGAINST THE KIT'S SUBCKT
 
 test fastform_macro-2.1 {every geometry at every m, three biases, corners tt ss ff: the fast form equals the kit's call; a wrong bin differs} -body {
     set jobs {}

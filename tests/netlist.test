@@ -1,7 +1,3 @@
-# netlist.test - lib/skleakmap/netlist.tcl: SPICE netlists into subckts and
-# instances, the census of leaf kinds, and the refusal of what it cannot
-# parse, naming the file and line.
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_netlist {
@@ -109,5 +105,50 @@ test netlist-3.10 {parse: a garbled parameter fails naming the line} -body {
 test netlist-3.11 {subckt: a subckt the netlist lacks fails naming the file} -body {
     netlist::subckt [netlist::parse $::t_netlist::small small.sp] inv_2
 } -returnCodes error -errorCode SKLEAKMAP -result {small.sp: no subckt inv_2}
+
+# STATEMENTS
+
+namespace eval ::t_netlist {
+    variable card {.param a = 1
+.model m.0 nmos
++ lmin = 1e-7 lmax = 2e-7
+*(a comment inside the continuation)
++ vth0 = {0.5 + a} ; an inline comment
++ tox = 4e-9
+.ends
+}
+}
+
+test netlist-4.1 {statements: '+' lines join the statement before, each piece keeps its own line} -body {
+    netlist::statements $::t_netlist::card card.spice 10
+} -result {{10 {{10 {.param a = 1}}}} {11 {{11 {.model m.0 nmos}} {12 { lmin = 1e-7 lmax = 2e-7}} {14 { vth0 = {0.5 + a}}} {15 { tox = 4e-9}}}} {16 {{16 .ends}}}}
+
+test netlist-4.2 {logical_lines: a comment line inside a continuation and an inline comment are dropped} -body {
+    lindex [netlist::logical_lines $::t_netlist::card card.spice] 1
+} -result {2 {.model m.0 nmos  lmin = 1e-7 lmax = 2e-7  vth0 = {0.5 + a}  tox = 4e-9}}
+
+test netlist-4.3 {statement_assignments: the name=value pairs of every piece with the piece's line} -body {
+    netlist::statement_assignments [lindex [netlist::statements $::t_netlist::card card.spice] 1 1] card.spice {^\s*\.model\s+\S+\s+\S+}
+} -result {{lmin 1e-7 3} {lmax 2e-7 3} {vth0 {{0.5 + a}} 5} {tox 4e-9 6}}
+
+test netlist-4.4 {statement_assignments: a garbled continuation fails naming the file and its own line} -body {
+    set text ".model m.0 nmos\n+ lmin = 1e-7\n\n+ vth0 = {0.5 + (a}\n"
+    netlist::statement_assignments [lindex [netlist::statements $text card.spice] 0 1] card.spice {^\s*\.model\s+\S+\s+\S+}
+} -returnCodes error -errorCode SKLEAKMAP -result {card.spice:4: unbalanced quotes, braces or parentheses in 'vth0 = {0.5 + (a}'}
+
+test netlist-4.5 {statements: a '+' line with no statement before it fails naming the file and the line of a part} -body {
+    netlist::statements "* first\n+ l = 1\n" models.spice 31
+} -returnCodes error -errorCode SKLEAKMAP -result {models.spice:32: a continuation line '+' with no line before it}
+
+test netlist-4.6 {lib_section: the text of a section and its .lib line; a section the file lacks fails} -body {
+    lassign [netlist::lib_section [skl::fixture variation_kit.lib.spice] tt_mm] start body
+    list $start [llength [netlist::statements $body lib [expr {$start + 1}]]] \
+        [catch {netlist::lib_section [skl::fixture variation_kit.lib.spice] ff} m] [string match {*: no section 'ff' (.lib ff)} $m]
+} -result {11 5 1 1}
+
+test netlist-4.7 {number: scale suffixes, and a word that is no number fails naming where} -body {
+    list [netlist::number 1.5u here] [netlist::number 2meg here] [netlist::number 3 here] \
+        [catch {netlist::number u3 here:7} m] $m
+} -result {1.5e-6 2000000.0 3.0 1 {here:7: 'u3' is not a number}}
 
 cleanupTests

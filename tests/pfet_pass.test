@@ -126,7 +126,7 @@ namespace eval ::t_pp {
 # --- THE ALIAS RULE, WITHOUT NGSPICE ------------------------------------------------
 
 test pfet_pass-1.1 {alias_target: the kit's pass alias gives the pfet latch, nfet_01v8 (a family with cards) nothing; a fixture alias passes, one that changes a parameter or holds two elements is none, and geometry_family refuses it} -body {
-    set fs [variation::section_read $::t_pp::cases fixture]
+    set fs [models::section $::t_pp::cases fixture]
     set failed [catch {fastform::geometry_family $fs skl_case_wider} m]
     list [fastform::alias_target $::t_pp::sec $::t_pp::alias] \
         [fastform::alias_target $::t_pp::sec sky130_fd_pr__nfet_01v8] \

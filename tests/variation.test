@@ -1,10 +1,3 @@
-# variation.test - lib/skleakmap/variation.tcl: the kit's statistics read
-# from a fixture library (hand-worked figures) and from the kit, refusals
-# (a garbled or missing model file, a family the kit lacks, a geometry no
-# bin holds), the shifted copy's text, and the ngspice proofs of the shift
-# mechanism with the kit-sampling check (one run of variation::check and
-# one bitcell deck pair, about 25 s of ngspice).
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_var {
@@ -32,10 +25,10 @@ namespace eval ::t_var {
 testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 testConstraint kit [expr {![catch {kit::load sky130A}]}]
 
-# --- reading the statistics -------------------------------------------------
+# READING THE STATISTICS
 
-test variation-1.1 {family_stats: the fixture family's sigmas as worked by hand} -body {
-    set s [variation::family_stats $::t_var::lib fixt_nfet 0.5 0.25]
+test variation-1.1 {statistics::family: the fixture family's sigmas as worked by hand} -body {
+    set s [statistics::family $::t_var::lib fixt_nfet 0.5 0.25]
     set out {}
     dict for {k v} $::t_var::hand {
         lappend out $k [skl::near [dict get $s $k] $v 1e-12]
@@ -44,18 +37,18 @@ test variation-1.1 {family_stats: the fixture family's sigmas as worked by hand}
         bin [dict get $s bin_l_um] missing [dict exists $s process_missing]
 } -result {dvt_mm_sigma_v 1 tox_mm_rel_sigma 1 dvt_process_sigma_v 1 dl_process_sigma_um 1 dl_mm_sigma_um 0.0 card fixt_nfet__model.0 bin {0.15 1.0} missing 0}
 
-test variation-1.2 {family_stats: bin 1 has no mismatch term, so its sigma is zero; the sources name the lines} -body {
-    set s [variation::family_stats $::t_var::lib fixt_nfet 0.5 0.1]
+test variation-1.2 {statistics::family: bin 1 has no mismatch term, so its sigma is zero; the sources name the lines} -body {
+    set s [statistics::family $::t_var::lib fixt_nfet 0.5 0.1]
     list [dict get $s card] [dict get $s dvt_mm_sigma_v] \
         [string match *variation_fixt.pm3.spice:18* [dict get $s dvt_mm_source]] \
         [string match *variation_kit_mc.spice:5* [dict get $s dvt_process_source]] \
         [string match *variation_kit_mc.spice:2* [dict get $s dvt_process_source]]
 } -result {fixt_nfet__model.1 0.0 1 1 1}
 
-test variation-1.3 {family_stats: the kit's two bitcell families, sources in the kit's statistics files} -constraints kit -body {
+test variation-1.3 {statistics::family: the kit's two bitcell families, sources in the kit's statistics files} -constraints kit -body {
     set lib [::t_var::kit_lib]
-    set n [variation::family_stats $lib sky130_fd_pr__special_nfet_latch 0.21 0.15]
-    set p [variation::family_stats $lib sky130_fd_pr__special_pfet_latch 0.14 0.15]
+    set n [statistics::family $lib sky130_fd_pr__special_nfet_latch 0.21 0.15]
+    set p [statistics::family $lib sky130_fd_pr__special_pfet_latch 0.14 0.15]
     list [expr {[dict get $n dvt_mm_sigma_v] > 0}] \
         [string match *special_nfet_latch__mismatch.corner.spice:* [dict get $n dvt_mm_source]] \
         [string match *parameters/montecarlo.spice:* [dict get $n dvt_process_source]] \
@@ -66,51 +59,51 @@ test variation-1.3 {family_stats: the kit's two bitcell families, sources in the
         [string match *undefined\ parameter\ sky130_fd_pr__special_pfet_latch__vth0_diff_0* [dict get $p process_missing]]
 } -result {1 1 1 1 1 1 0 1}
 
-test variation-1.4 {family_stats: the mismatch sigma follows the kit's slope form 1/sqrt(W L)} -constraints kit -body {
+test variation-1.4 {statistics::family: the mismatch sigma follows the kit's slope form 1/sqrt(W L)} -constraints kit -body {
     set lib [::t_var::kit_lib]
-    set a [dict get [variation::family_stats $lib sky130_fd_pr__special_nfet_latch 0.21 0.15] dvt_mm_sigma_v]
-    set b [dict get [variation::family_stats $lib sky130_fd_pr__special_nfet_latch 0.21 0.08] dvt_mm_sigma_v]
+    set a [dict get [statistics::family $lib sky130_fd_pr__special_nfet_latch 0.21 0.15] dvt_mm_sigma_v]
+    set b [dict get [statistics::family $lib sky130_fd_pr__special_nfet_latch 0.21 0.08] dvt_mm_sigma_v]
     skl::near [expr {$b / $a}] [expr {sqrt(0.15 / 0.08)}] 1e-12
 } -result 1
 
 test variation-2.1 {a garbled model file fails, naming its file and line} -body {
-    variation::family_stats $::t_var::lib fixt_nfet 0.5 0.25 garbled
+    statistics::family $::t_var::lib fixt_nfet 0.5 0.25 garbled
 } -returnCodes error -errorCode SKLEAKMAP -match glob -result {*variation_garbled.pm3.spice:12: unbalanced quotes, braces or parentheses in 'vth0 = *}
 
 test variation-2.2 {a model file the library includes but that is absent fails, naming it} -body {
-    variation::family_stats $::t_var::lib fixt_nfet 0.5 0.25 absent
+    statistics::family $::t_var::lib fixt_nfet 0.5 0.25 absent
 } -returnCodes error -errorCode SKLEAKMAP -match glob -result {model file not found: */variation_absent.spice}
 
 test variation-2.3 {a missing model library fails, naming it} -body {
-    variation::family_stats /no/such/sky130.lib.spice fixt_nfet 0.5 0.25
+    statistics::family /no/such/sky130.lib.spice fixt_nfet 0.5 0.25
 } -returnCodes error -errorCode SKLEAKMAP -result {model library not found: /no/such/sky130.lib.spice}
 
 test variation-2.4 {a section the library lacks fails, naming it} -body {
-    variation::family_stats $::t_var::lib fixt_nfet 0.5 0.25 tt_nosuch
+    statistics::family $::t_var::lib fixt_nfet 0.5 0.25 tt_nosuch
 } -returnCodes error -errorCode SKLEAKMAP -match glob -result {*variation_kit.lib.spice: no section 'tt_nosuch' (.lib tt_nosuch)}
 
 test variation-2.5 {a family the kit lacks fails, naming it and the section} -constraints kit -body {
-    variation::family_stats [::t_var::kit_lib] sky130_fd_pr__special_nfet_latch_madeup 0.21 0.15
+    statistics::family [::t_var::kit_lib] sky130_fd_pr__special_nfet_latch_madeup 0.21 0.15
 } -returnCodes error -errorCode SKLEAKMAP -match glob -result {family 'sky130_fd_pr__special_nfet_latch_madeup' is not defined in section tt_mm of *sky130.lib.spice (*}
 
 test variation-2.6 {a geometry no bin holds fails, naming the family} -body {
-    variation::family_stats $::t_var::lib fixt_nfet 0.5 2.0
+    statistics::family $::t_var::lib fixt_nfet 0.5 2.0
 } -returnCodes error -errorCode SKLEAKMAP -match glob -result {no bin of fixt_nfet (*variation_fixt.pm3.spice) holds W=0.5 L=2.0}
 
-test variation-2.7 {value: a parameter nothing defines fails, naming it} -body {
-    variation::value {} {0.5+fixt_nfet__nosuch} {} {} here.spice:3
+test variation-2.7 {models::value: a parameter nothing defines fails, naming it} -body {
+    models::value {} {0.5+fixt_nfet__nosuch} {} {} here.spice:3
 } -returnCodes error -errorCode SKLEAKMAP -result {here.spice:3: undefined parameter fixt_nfet__nosuch}
 
-# --- the shift mechanism's text ------------------------------------------------
+# THE SHIFT MECHANISM'S TEXT
 
-test variation-3.1 {handle: vth0, lint and tox move with one kit parameter each, and how much} -body {
-    set sec [variation::section_read $::t_var::lib tt]
-    lmap p {vth0 lint tox} {variation::handle $sec fixt_nfet $p}
+test variation-3.1 {shift::handle: vth0, lint and tox move with one kit parameter each, and how much} -body {
+    set sec [models::section $::t_var::lib tt]
+    lmap p {vth0 lint tox} {shift::handle $sec fixt_nfet $p}
 } -result {{fixt_nfet__vth0_diff_0 1.0} {fixt_nfet__lint_diff 1.0} {fixt_nfet__tox_mult 4e-9}}
 
-test variation-3.2 {wrapper_library: the kit's values through aliases, the shift added in the wrapper's scope} -body {
-    variation::wrapper_library $::t_var::lib tt fixt_nfet
-} -result {* skleakmap shift wrappers (lib/skleakmap/variation.tcl), section tt
+test variation-3.2 {shift::wrappers: the kit's values through aliases, the shift added in the wrapper's scope} -body {
+    shift::wrappers $::t_var::lib tt fixt_nfet
+} -result {* skleakmap shift wrappers (lib/skleakmap/shift.tcl), section tt
 * fixt_nfet: vth0 moves with fixt_nfet__vth0_diff_0 (d vth0 / d it = 1), lint with fixt_nfet__lint_diff (d lint / d it = 1)
 .param skl_fixt_nfet_vth0_kit = {fixt_nfet__vth0_diff_0}
 .param skl_fixt_nfet_lint_kit = {fixt_nfet__lint_diff}
@@ -121,8 +114,8 @@ x0 d g s b fixt_nfet l={l} w={w} mult={mult}
 .ends skl_fixt_nfet
 }
 
-test variation-3.3 {shift_subckt: one dVt per device, one dL per family, the instance's own parameters kept} -body {
-    variation::shift_subckt [netlist::subckt $::t_var::nl fixt_cell] fixt_cell_s1 {X1 0.01 X2 -0.02} 0.003 fixt_nfet
+test variation-3.3 {shift::copy: one dVt per device, one dL per family, the instance's own parameters kept} -body {
+    shift::copy [netlist::subckt $::t_var::nl fixt_cell] fixt_cell_s1 {X1 0.01 X2 -0.02} 0.003 fixt_nfet
 } -result {* fixt_cell shifted: dvth0_v per device (V), dl_um per family (um)
 .subckt fixt_cell_s1 A Y VDD GND
 X1 Y A GND GND skl_fixt_nfet w=0.5 l=0.25 m=1 dvth0_v=0.01 dl_um=0.003
@@ -130,23 +123,28 @@ X2 VDD A Y GND skl_fixt_nfet w=0.5 l=0.1 dvth0_v=-0.02 dl_um=0.003
 .ends fixt_cell_s1
 }
 
-test variation-3.4 {shift_subckt: a device with no shift given is refused, never defaulted} -body {
-    variation::shift_subckt [netlist::subckt $::t_var::nl fixt_cell] s1 {X1 0.01} 0.0 fixt_nfet
+test variation-3.4 {shift::copy: a device with no shift given is refused, never defaulted} -body {
+    shift::copy [netlist::subckt $::t_var::nl fixt_cell] s1 {X1 0.01} 0.0 fixt_nfet
 } -returnCodes error -errorCode SKLEAKMAP -result {dvth0_v gives no shift for X2 of fixt_cell}
 
-test variation-3.5 {shift_subckt: a shift for an instance the cell lacks is refused} -body {
-    variation::shift_subckt [netlist::subckt $::t_var::nl fixt_cell] s1 {X1 0 X2 0 X3 0} 0.0 fixt_nfet
+test variation-3.5 {shift::copy: a shift for an instance the cell lacks is refused} -body {
+    shift::copy [netlist::subckt $::t_var::nl fixt_cell] s1 {X1 0 X2 0 X3 0} 0.0 fixt_nfet
 } -returnCodes error -errorCode SKLEAKMAP -result {dvth0_v names 'X3', which is no instance of fixt_cell}
 
-test variation-3.6 {shift_subckt: an instance of another device is refused, naming it} -body {
-    variation::shift_subckt [netlist::subckt $::t_var::nl fixt_mixed] s1 {X1 0 X2 0} 0.0 fixt_nfet
+test variation-3.6 {shift::copy: an instance of another device is refused, naming it} -body {
+    shift::copy [netlist::subckt $::t_var::nl fixt_mixed] s1 {X1 0 X2 0} 0.0 fixt_nfet
 } -returnCodes error -errorCode SKLEAKMAP -result {fixt_mixed: instance X2 (line 9) calls other_device, not one of the shifted families (fixt_nfet)}
 
-test variation-3.7 {shift_subckt: a dL for a family the copy does not shift is refused} -body {
-    variation::shift_subckt [netlist::subckt $::t_var::nl fixt_cell] s1 {X1 0 X2 0} {fixt_pfet 0.01} fixt_nfet
+test variation-3.7 {shift::copy: a dL for a family the copy does not shift is refused} -body {
+    shift::copy [netlist::subckt $::t_var::nl fixt_cell] s1 {X1 0 X2 0} {fixt_pfet 0.01} fixt_nfet
 } -returnCodes error -errorCode SKLEAKMAP -result {dl_um names family 'fixt_pfet', which is not among the shifted families (fixt_nfet)}
 
-# --- the proofs' verdicts on made-up currents ---------------------------------
+test variation-3.8 {deck::device_lines: a pfet's source and body at VDD, its gate and drain below; an id that is no lower-case name is refused} -body {
+    set device [dict create id p1 polarity -1 vgs_v -0.2 vds_v -1.8 model skl_fixt_nfet params {w 0.5 l 0.25}]
+    list [deck::device_lines $device 1.8] [catch {deck::device_lines [dict set device id P1] 1.8} m] $m
+} -result {{{vd_p1 d_p1 0 dc 0} {vg_p1 g_p1 0 dc 1.6} {vs_p1 s_p1 0 dc 1.8} {vb_p1 b_p1 0 dc 1.8} {xp1 d_p1 g_p1 s_p1 b_p1 skl_fixt_nfet w=0.5 l=0.25}} 1 {device id 'P1' is not a lower-case name}}
+
+# THE PROOFS' VERDICTS ON MADE-UP CURRENTS
 
 namespace eval ::t_var {
     # Proof devices of one nfet-like geometry and currents of an ideal
@@ -164,25 +162,25 @@ namespace eval ::t_var {
         return $vals
     }
     proc ideal_figures {sign} {
-        set sec [variation::section_read $::t_var::lib tt]
+        set sec [models::section $::t_var::lib tt]
         set geos {{fixt_nfet 0.5 0.25}}
         set devs [variation::proof_devices $sec $geos 1.8 {-0.1 0.03}]
         return [variation::proof_figures $geos $devs [ideal_vals $devs $sign]]
     }
 }
 
-test variation-4.1 {proof_figures: an ideal device passes, and the 6% case lies past the bound} -body {
+test variation-4.1 {variation::proof_figures: an ideal device passes, and the 6% case lies past the bound} -body {
     set f [::t_var::ideal_figures 1]
     list [dict get $f zero_pass] [dict get $f lshift_pass] [dict get $f offset_pass] \
         [dict get $f sense_pass] [dict get $f past_fails] [expr {[dict get $f offset_max] < 1e-9}]
 } -result {1 1 1 1 1 1}
 
-test variation-4.2 {proof_figures: a Vt shift of the wrong sign fails the offset and the sense checks} -body {
+test variation-4.2 {variation::proof_figures: a Vt shift of the wrong sign fails the offset and the sense checks} -body {
     set f [::t_var::ideal_figures -1]
     list [dict get $f offset_pass] [dict get $f sense_pass]
 } -result {0 0}
 
-# --- ngspice: proofs and the kit's sampling -------------------------------------
+# NGSPICE: PROOFS AND THE KIT'S SAMPLING
 
 namespace eval ::t_var {
     variable check ""
@@ -214,7 +212,7 @@ test variation-5.2 {ngspice: a positive dvth0 lowers an nfet's off current and r
     foreach r [dict get [::t_var::check] proofs offset] {
         if {[dict get $r bias] ne "off" || [dict get $r dvt_v] != 0.03} continue
         lassign [dict get $r geo] fam
-        lappend out [variation::short $fam] [expr {[dict get $r shifted_a] < [dict get $r unshifted_a] ? "lower" : "higher"}]
+        lappend out [shift::short $fam] [expr {[dict get $r shifted_a] < [dict get $r unshifted_a] ? "lower" : "higher"}]
     }
     set out
 } -result {special_nfet_latch lower special_pfet_latch higher special_nfet_latch lower special_pfet_latch higher}
@@ -236,11 +234,11 @@ test variation-5.5 {ngspice: the kit's mismatch sampling agrees with the read si
 
 test variation-5.6 {ngspice: the kit's process sampling agrees for the nfet latch; the kit's mc section cannot load the pfet latch, as read} -constraints {ngspice kit} -body {
     lmap r [::t_var::rows mc] {
-        list [variation::short [lindex [dict get $r geo] 0]] [dict get $r pass] [dict exists $r failed]
+        list [shift::short [lindex [dict get $r geo] 0]] [dict get $r pass] [dict exists $r failed]
     }
 } -result {{special_nfet_latch 1 0} {special_nfet_latch 1 0} {special_pfet_latch 1 1} {special_pfet_latch 1 1}}
 
-test variation-5.7 {check_report: markdown with every section} -constraints {ngspice kit} -body {
+test variation-5.7 {variation::format_check: markdown with every section} -constraints {ngspice kit} -body {
     set md [variation::format_check [::t_var::check]]
     list [regexp -all -line {^## } $md] [variation::check_pass [::t_var::check]] \
         [string match "*kit section does not load*" $md]

@@ -205,7 +205,7 @@ proc bitcell::sample_decks {view sub families wrappers samples k state prefix} {
             lassign $s dl_ref dl dv
             set id "s$i"
             set name "skl_cell_${prefix}_$i"
-            lappend defs [variation::shift_subckt $sub $name $dv $dl $families]
+            lappend defs [shift::copy $sub $name $dv $dl $families]
             lappend copies [dict create id $id subckt $name sample $i]
             incr i
         }

@@ -1,70 +1,35 @@
-# fastform.tcl - the fast exact form of a shifted cell (architecture
-# section 4, "deck"; design-review findings 8 to 10).
-#
-# The wrapper form (variation.tcl) gives every copy of a cell a subckt of
-# its own whose devices call a wrapper subckt per family, which calls the
-# kit's family subckt: three levels of numparam expansion a device, inside
-# a deck that loads the whole kit library. The fast form is one subckt for
-# the cell, defined once a deck, whose devices are plain M elements, each
-# calling a model card of its own inside that subckt; a copy is a call of
-# it with the copy's shifts as instance parameters (one dvth0 a device, one
-# dl a family). Measured on the 16 x 16 tile (256 copies, 4096 devices,
-# one thread): wrapper form 14 s, fast form 8 s with the kit library
-# loaded, 2.6 s without it (fastform::kit_free), currents equal.
-#
-# Every card value is the kit card's for that instance, from the kit's own
-# files read by variation::section_read: the card the instance's W, L
-# selects (variation::card_for); a value the kit writes as a plain number
-# is copied as written (level, version and the bin limits keep the kit's
-# text); an {expr} is evaluated with the kit subckt's .param defaults and
-# the instance's W, L and written as numparam writes a value it
-# substitutes (%.15e). vth0 and lint stay the kit's own expressions, each
-# kit name bound to its value, the shift handle (FAMILY__vth0_diff_0,
-# FAMILY__lint_diff) bound to the kit value moved by the copy's shift with
-# the wrapper's own arithmetic (variation::wrapper_library): numparam
-# evaluates them per copy as it does the wrapper's. The M element keeps
-# the kit subckt's own (l, w, ad, as, pd, ps, nrd, nrs).
-#
-# A section whose cards draw mismatch (MC_MM_SWITCH not 0: AGAUSS per
-# instance) has no fixed card; such a section is refused.
-
 namespace eval fastform {
-    # Forms already built, by kit library, its modification time, section
-    # and cell.
+    # cell forms built, by kit library, its modification time, section and cell
     variable forms
     array set forms {}
-    # The equality bound of the fast form against the wrapper form
-    # (relative, on every source current of a copy). Forms with equal
-    # parameters differ by the solver's convergence alone: measured up to
-    # 5e-8 on the tile.
+    # geometry forms built, by library, its modification time, section,
+    # geometry key and card
+    variable geo_forms
+    array set geo_forms {}
+    # families of the sections read for fixed cards, by library, section
+    # and family
+    variable families
+    array set families {}
+    # sections read for fixed cards, by library, modification time, section
+    variable fixed_sections
+    array set fixed_sections {}
+    # instance parameter a geometry may carry besides those the family
+    # subckt declares
+    variable call_multiplier m
+    # The fast form against the wrapper form, relative, on every source
+    # current of a copy. Forms with equal parameters differ by the solver's
+    # convergence alone (measured up to 5e-8 on the tile).
     variable equal_rel_max 1e-6
+    # A geometry form against the kit's call differs by 5.6e-17 A (2^-54)
+    # on the drain of a 7-finger nfet_01v8 (W 1.68, L 0.15, m=7) off at
+    # 4.6 pA, its card and instance parameters identical to the kit's by
+    # showmod, in every deck tried. This bound is four times that. It is
+    # reported beside the verdict and never used for it, because the
+    # verdict is equal_rel_max on every current.
+    variable equal_abs_a 2.2e-16
 }
 
-# --- reading the kit's family subckt -----------------------------------------------
-
-# Statements of a family's subckt from .subckt to .ends: {line text} each,
-# continuation lines joined, comments dropped.
-proc fastform::family_statements {fam} {
-    set path [dict get $fam file]
-    set lines [split [util::read_file $path] \n]
-    set out {}
-    set n [dict get $fam line]
-    set len [llength $lines]
-    for {set i [expr {$n - 1}]} {$i < $len} {incr i} {
-        set t [string trim [lindex $lines $i]]
-        if {$t eq "" || [string index $t 0] eq "*"} continue
-        if {[string index $t 0] eq "+"} {
-            if {![llength $out]} continue
-            lset out end [list [lindex $out end 0] "[lindex $out end 1] [string range $t 1 end]"]
-            continue
-        }
-        lappend out [list [expr {$i + 1}] $t]
-        if {[regexp -nocase {^\.ends\M} $t]} {
-            return $out
-        }
-    }
-    util::fail "$path:$n: subckt [dict get $fam name] has no .ends"
-}
+# THE FAMILY'S DEVICE
 
 # The one device of a family's subckt: {line name nodes model params},
 # params the {name expr} pairs as written. The subckt must hold one M
@@ -72,11 +37,9 @@ proc fastform::family_statements {fam} {
 proc fastform::family_device {fam} {
     set path [dict get $fam file]
     set found {}
-    foreach s [fastform::family_statements $fam] {
-        lassign $s n t
-        set c [string tolower [string index $t 0]]
-        if {$c eq "."} continue
-        if {$c ne "m"} {
+    foreach element [dict get $fam elements] {
+        lassign $element n t
+        if {[string tolower [string index $t 0]] ne "m"} {
             util::fail "$path:$n: subckt [dict get $fam name] holds '$t', not an M element; the fast form copies one M element"
         }
         if {[llength $found]} {
@@ -93,7 +56,7 @@ proc fastform::family_device {fam} {
         if {[llength $head] != 6} {
             util::fail "$path:$n: M element of [dict get $fam name] is not 'name d g s b model name=value ...'"
         }
-        set params [variation::assignments [join [lrange $w 6 end] { }] "$path:$n"]
+        set params [netlist::assignments [join [lrange $w 6 end] { }] "$path:$n"]
         set found [list $n [lindex $head 0] [lrange $head 1 4] [lindex $head 5] $params]
     }
     if {![llength $found]} {
@@ -102,7 +65,7 @@ proc fastform::family_device {fam} {
     return $found
 }
 
-# --- values -------------------------------------------------------------------------
+# VALUES
 
 # A number as numparam writes a value it substitutes into a line.
 proc fastform::np {x} {
@@ -120,41 +83,25 @@ proc fastform::literal {x} {
 # exact literal); function calls and numbers as written. The result is
 # evaluated by numparam in the deck.
 proc fastform::bound_expr {table expr locals bind where} {
-    set e [string trim $expr]
-    if {[regexp {^'(.*)'$} $e -> in] || [regexp {^\{(.*)\}$} $e -> in] || [regexp {^"(.*)"$} $e -> in]} {
-        set e $in
-    }
     set out ""
-    set i 0
-    set len [string length $e]
-    while {$i < $len} {
-        set rest [string range $e $i end]
-        if {[regexp -nocase {\A(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|mil|[fpnumkgt])?} $rest num]} {
-            append out $num
-            incr i [string length $num]
+    foreach token [models::tokens $expr] {
+        lassign $token kind name
+        if {$kind ne "name"} {
+            append out $name
             continue
         }
-        if {[regexp {\A[A-Za-z_][A-Za-z0-9_]*} $rest name]} {
-            set after [string trimleft [string range $rest [string length $name] end]]
-            set lname [string tolower $name]
-            if {[string index $after 0] eq "("} {
-                append out $name
-            } elseif {[dict exists $bind $lname]} {
-                append out "([dict get $bind $lname])"
-            } elseif {[dict exists $locals $lname]} {
-                append out [fastform::literal [dict get $locals $lname]]
-            } elseif {[dict exists $table $lname]} {
-                set d [dict get $table $lname]
-                append out [fastform::literal [variation::value $table [dict get $d expr] {} {} \
-                    "[dict get $d file]:[dict get $d line]: $lname"]]
-            } else {
-                util::fail "$where: undefined parameter $lname"
-            }
-            incr i [string length $name]
-            continue
+        set lname [string tolower $name]
+        if {[dict exists $bind $lname]} {
+            append out "([dict get $bind $lname])"
+        } elseif {[dict exists $locals $lname]} {
+            append out [fastform::literal [dict get $locals $lname]]
+        } elseif {[dict exists $table $lname]} {
+            set d [dict get $table $lname]
+            append out [fastform::literal [models::value $table [dict get $d expr] {} {} \
+                "[dict get $d file]:[dict get $d line]: $lname"]]
+        } else {
+            util::fail "$where: undefined parameter $lname"
         }
-        append out [string index $e $i]
-        incr i
     }
     return $out
 }
@@ -166,7 +113,7 @@ proc fastform::card_value {table d locals where} {
     if {[regexp -nocase {^[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?$} $e]} {
         return $e
     }
-    return [fastform::np [variation::value $table $e $locals {} $where]]
+    return [fastform::np [models::value $table $e $locals {} $where]]
 }
 
 # SPICE-safe parameter names of the shifts.
@@ -174,24 +121,24 @@ proc fastform::dv_param {inst_name} {
     return "dvth0_[string tolower [regsub -all {[^A-Za-z0-9_]} $inst_name _]]"
 }
 proc fastform::dl_param {family} {
-    return "dl_[variation::short $family]"
+    return "dl_[shift::short $family]"
 }
 
 # One device of the cell in the fast form: the card's values for the
 # instance (vth0 and lint as bound expressions of the shift parameters)
-# and the M element. f: the family (variation::family_def plus handles,
+# and the M element. f: the family (models::family plus handles,
 # kit values, device and ports as fastform::form sets them); inst: the
-# cell's instance; card: the card it calls (variation::card_for; a test
+# cell's instance; card: the card it calls (models::card; a test
 # may pass another).
 proc fastform::device_form {sec f inst card} {
     set table [dict get $sec params]
     set name [dict get $inst name]
-    lassign [variation::instance_wl $inst] w l
-    set loc [variation::instance_locals $sec $f $w $l]
+    lassign [netlist::instance_wl $inst] w l
+    set loc [models::locals $sec $f $w $l]
     set scale [dict get $sec scale]
     lassign [dict get $f handles vth0] hv cv
     lassign [dict get $f handles lint] hl cl
-    # the wrapper's arithmetic (variation::wrapper_library)
+    # the wrapper's arithmetic (shift::wrappers)
     set bind [dict create \
         $hv "[fastform::literal [dict get $f kit_vth0]] + [fastform::dv_param $name] / ([format %.15g $cv])" \
         $hl "[fastform::literal [dict get $f kit_lint]] - [format %.15g [expr {0.5 * $scale}]] * [fastform::dl_param [dict get $f name]] / ([format %.15g $cl])"]
@@ -205,14 +152,14 @@ proc fastform::device_form {sec f inst card} {
         }
     }
     foreach p {vth0 lint} {
-        variation::card_param $card $p
+        models::card_param $card $p
     }
     # the M element of the kit subckt, its nodes by the subckt's ports
     lassign [dict get $f device] dline dname dnodes dmodel dparams
     set ip {}
     foreach a $dparams {
         lassign $a k e
-        lappend ip $k [fastform::np [variation::value $table $e $loc {} "[dict get $f file]:$dline: $k"]]
+        lappend ip $k [fastform::np [models::value $table $e $loc {} "[dict get $f file]:$dline: $k"]]
     }
     set pmap [dict create]
     if {[llength [dict get $f ports]] != [llength [dict get $inst nodes]]} {
@@ -232,7 +179,16 @@ proc fastform::device_form {sec f inst card} {
         type [dict get $card type] values $values nodes $nodes iparams $ip]
 }
 
-# --- the form ------------------------------------------------------------------------
+# THE CELL FORM
+
+# The fast form of a cell is one subckt, defined once a deck, whose
+# devices are M elements on model cards of their own; a copy is a call of
+# it with the copy's shifts as instance parameters (one dvth0 a device, one
+# dl a family). Every card value is the kit card's for that instance: a
+# plain number as the kit writes it, an expression evaluated and written
+# as numparam writes a value it substitutes (%.15e). vth0 and lint stay
+# the kit's expressions, their shift handles bound to the kit value moved
+# by the copy's shift with the wrapper's own arithmetic (shift::wrappers).
 
 # The fast form of a cell for a section of the model library: the
 # families with their handles, one device_form per instance. Built once
@@ -246,28 +202,28 @@ proc fastform::form {lib section subckt {cards {}}} {
     if {[info exists forms($key)]} {
         return $forms($key)
     }
-    set sec [variation::section_read $lib $section]
+    set sec [models::section $lib $section]
     set table [dict get $sec params]
     if {![dict exists $table mc_mm_switch]} {
         util::fail "section $section of $lib defines no mc_mm_switch; the fast form needs the mismatch switch off"
     }
-    set v [variation::value $table [dict get $table mc_mm_switch expr] {} {} "$section: mc_mm_switch"]
+    set v [models::value $table [dict get $table mc_mm_switch expr] {} {} "$section: mc_mm_switch"]
     if {$v != 0} {
         util::fail "section $section of $lib sets mc_mm_switch = $v: its cards draw per instance, which no fixed card reproduces"
     }
     set fams [dict create]
-    foreach family [variation::cell_families $subckt] {
-        set f [variation::family_def $sec $family]
-        set hv [variation::handle $sec $family vth0]
-        set hl [variation::handle $sec $family lint]
+    foreach family [shift::families $subckt] {
+        set f [models::family $sec $family]
+        set hv [shift::handle $sec $family vth0]
+        set hl [shift::handle $sec $family lint]
         dict set f handles [dict create vth0 $hv lint $hl]
         dict set f device [fastform::family_device $f]
-        dict set f ports [variation::family_ports $f]
+        dict set f ports [models::ports $f]
         # the kit's own values of the handles in this section (the
         # wrapper reads them through its alias .params)
         foreach k {vth0 lint} h [list $hv $hl] {
             set hn [lindex $h 0]
-            dict set f kit_$k [variation::value $table [dict get $table $hn expr] {} {} "$section: $hn"]
+            dict set f kit_$k [models::value $table [dict get $table $hn expr] {} {} "$section: $hn"]
         }
         dict set fams [string tolower $family] $f
     }
@@ -280,11 +236,11 @@ proc fastform::form {lib section subckt {cards {}}} {
             util::fail "[dict get $subckt name]: instance $name gives $k=$v; the fast form copies W and L only (m=1)"
         }
         set f [dict get $fams [string tolower [dict get $inst model]]]
-        lassign [variation::instance_wl $inst] w l
+        lassign [netlist::instance_wl $inst] w l
         if {[dict exists $cards $name]} {
             set card [fastform::card_named $f [dict get $cards $name]]
         } else {
-            set card [variation::card_for $sec $f $w $l]
+            set card [models::card $sec $f $w $l]
         }
         lappend insts [fastform::device_form $sec $f $inst $card]
     }
@@ -350,10 +306,10 @@ proc fastform::cell_def {form} {
 # shifts. dvth0_v: instance -> V for every device (added to the card's
 # vth0, signed as the kit signs vth0); dl_um: family -> um (added to Leff
 # of every device of the family), or one number for every family. The
-# same arguments as variation::shift_subckt.
+# same arguments as shift::copy.
 proc fastform::call {form dvth0_v dl_um} {
     set fams [dict get $form families]
-    set dl_um [variation::shift_args $fams $dl_um $dvth0_v \
+    set dl_um [shift::arguments $fams $dl_um $dvth0_v \
         [lmap i [dict get $form instances] {dict get $i name}] [dict get $form cell] \
         "[dict get $form cell] does not call"]
     set ps {}
@@ -373,7 +329,7 @@ proc fastform::call {form dvth0_v dl_um} {
     return "[fastform::cell_name $form] [join $ps { }]"
 }
 
-# --- decks without the kit library ------------------------------------------------------
+# DECKS WITHOUT THE KIT LIBRARY
 
 # A filled deck whose devices are all in the fast form, without the kit:
 # its .lib and .include lines dropped, the library's scale option in
@@ -421,7 +377,7 @@ proc fastform::kit_free {form text} {
     return [join $out \n]
 }
 
-# --- the equality figure --------------------------------------------------------------
+# EQUALITY FIGURE
 
 # Largest relative difference between two sets of printed currents (dicts
 # name -> A, the same names): |a - b| / max(|a|, |b|), pairs both zero
@@ -448,54 +404,18 @@ proc fastform::max_rel_diff {a b} {
     return [list $worst $at]
 }
 
-# --- the fast form of a netlist, per geometry (architecture section 4,
-# "deck" and "macro"; design-review finding 8) ---------------------------------------
-#
-# A macro's device calls, each a call of a kit family subckt (48 bins for
-# nfet_01v8 and pfet_01v8, copied by numparam into every instance), become
-# plain M elements on one resolved card per geometry and section: a
-# geometry is a family with the instance parameters the call writes (W, L,
-# ad, as, pd, ps, ...; m stays on the call as written, a multiplier of the
-# element as on the kit's call). The card is the kit card the geometry
-# selects (variation::card_for), its values as numparam leaves them for
-# that call (fastform::card_value); the M element carries the kit M
-# element's own instance parameters evaluated for the call (delvto
-# included). The cards are global .model lines: no device holds a card of
-# its own, so numparam copies none. The macro's subckts stay as written;
-# only the device lines change.
+# FAST FORM PER GEOMETRY
 
-namespace eval fastform {
-    # Geometry forms already built, by library, its modification time,
-    # section, geometry key and card.
-    variable geo_forms
-    array set geo_forms {}
-    # Families of the sections read for fixed cards, by library, section
-    # and family.
-    variable families
-    array set families {}
-    # Sections read for fixed cards, by library, modification time, section.
-    variable fixed_sections
-    array set fixed_sections {}
-    # Instance parameters a geometry may carry besides those the family
-    # subckt declares: m, the element multiplier.
-    variable call_multiplier m
-    # The geometry form against the kit's call: relative difference at
-    # most equal_rel_max (above), or an absolute difference within the
-    # solver's resolution of a current. Measured: a 7-finger nfet_01v8
-    # (W 1.68, L 0.15, m=7) off at 4.6 pA, its card and instance
-    # parameters identical to the kit's (showmod, show), differs by
-    # 5.6e-17 A (2^-54) on the drain in every deck tried, alone, swapped
-    # or doubled; m=3, 5 and 8 of the same geometry agree to the last
-    # digit. Four times that difference; a wrong bin moves the on current
-    # by orders of magnitude more.
-    # It is reported beside the verdict, never used for it: the verdict is
-    # the issue's bound, relative difference under 1e-6 on every current.
-    variable equal_abs_a 2.2e-16
-}
+# A macro's calls of the kit's device subckts (48 bins for nfet_01v8 and
+# pfet_01v8, copied by numparam into every instance) become M elements on
+# one resolved card per geometry and section, a geometry being a family
+# with the instance parameters the call writes (m stays on the call). The
+# cards are global .model lines, so numparam copies none, and the macro's
+# subckts stay as written.
 
 # A number as the netlist writes it, for a geometry key: one text per value.
 proc fastform::key_number {text where} {
-    return [format %.12g [variation::number $text $where]]
+    return [format %.12g [netlist::number $text $where]]
 }
 
 # The geometry of a kit device call: {family params m}, family in lower
@@ -604,13 +524,13 @@ proc fastform::geometry_counts {nl name memoVar orderVar firstVar depth} {
                 dict set first $key [list $family $params]
                 lappend order $key
             }
-            set mv [expr {$m eq "" ? 1.0 : [variation::number $m "$where: m"]}]
+            set mv [expr {$m eq "" ? 1.0 : [netlist::number $m "$where: m"]}]
             set add [list 1 $mv [list $mv]]
         } else {
             set sub [fastform::geometry_counts $nl [dict get $inst model] memo order first [expr {$depth + 1}]]
             set mult 1.0
             if {[dict exists $inst params m]} {
-                set mult [variation::number [dict get $inst params m] "$where: m"]
+                set mult [netlist::number [dict get $inst params m] "$where: m"]
             }
             if {[dict size [dict remove [dict get $inst params] m]]} {
                 util::fail "$where: [dict get $inst name] passes parameters to [dict get $inst model]; the fast form keeps subckt calls as written and takes none"
@@ -647,7 +567,7 @@ proc fastform::geometry_add {outVar key add} {
 proc fastform::geometry_locals {sec f params where} {
     set given [dict create]
     dict for {k v} $params {
-        dict set given $k [variation::number $v "$where: $k"]
+        dict set given $k [netlist::number $v "$where: $k"]
     }
     if {[dict exists $f alias]} {
         set a [dict get $f alias]
@@ -673,7 +593,7 @@ proc fastform::scope_locals {sec name defs given where} {
     }
     dict for {k d} $defs {
         if {[dict exists $given $k]} continue
-        dict set loc $k [variation::value [dict get $sec params] [fastform::uncommented [dict get $d expr]] $loc {} \
+        dict set loc $k [models::value [dict get $sec params] [dict get $d expr] $loc {} \
             "[dict get $d file]:[dict get $d line]: $k"]
     }
     return $loc
@@ -692,7 +612,7 @@ proc fastform::subckt_defs {f params} {
 
 # The name=value pairs of a family's .subckt line, each {name expr}.
 proc fastform::subckt_line_params {f} {
-    set t [lindex [fastform::family_statements $f] 0 1]
+    set t [netlist::joined [lindex [dict get $f head] 1]]
     set t [regsub -all {\s*=\s*} $t =]
     set w [regexp -all -inline {\S+} $t]
     set i [lsearch -glob $w *=*]
@@ -700,11 +620,11 @@ proc fastform::subckt_line_params {f} {
         return {}
     }
     set rest [lmap x [lrange $w $i end] {expr {[string tolower $x] eq "params:" ? [continue] : $x}}]
-    return [variation::assignments [join $rest { }] "[dict get $f file]:[dict get $f line]"]
+    return [netlist::assignments [join $rest { }] "[dict get $f file]:[dict get $f line]"]
 }
 
-# The family of a section with what the geometry form needs (cached in the
-# section's family_def): device, ports, polarity. A kit subckt that is an
+# The family of a section with what the geometry form needs (cached):
+# device, ports, polarity. A kit subckt that is an
 # alias of a family (fastform::alias_target) gives that family, its M
 # element's nodes named by the alias's ports, with alias_of (the alias in
 # lower case) and alias (fastform::alias_def).
@@ -734,69 +654,30 @@ proc fastform::geometry_family {sec family} {
         return $f
     }
     set lkey [string tolower $family]
-    if {[dict exists $sec subckts $lkey] && ![llength [dict get $sec subckts $lkey raw_cards]]} {
+    if {[dict exists $sec subckts $lkey] && ![llength [dict get $sec subckts $lkey model_statements]]} {
         set raw [dict get $sec subckts $lkey]
         util::fail "[dict get $raw file]:[dict get $raw line]: subckt [dict get $raw name] holds no model card and is no alias of a family (one X element calling a family subckt of section [dict get $sec section] with its own ports and parameters passed through by name)"
     }
-    set f [variation::family_def $sec $family]
+    set f [models::family $sec $family]
     dict set f device [fastform::family_device $f]
-    dict set f ports [variation::family_ports $f]
-    set types [lsort -unique [lmap c [dict get $f cards] {dict get $c type}]]
-    switch -- $types {
-        nmos { dict set f polarity 1 }
-        pmos { dict set f polarity -1 }
-        default { util::fail "family $family: cards of type '[join $types {, }]', not all nmos or all pmos" }
-    }
+    dict set f ports [models::ports $f]
+    dict set f polarity [models::polarity $f]
     set families($key) $f
     return $f
 }
 
-# --- KIT ALIASES ------------------------------------------------------------------
+# KIT ALIASES
 
-# Words of a joined element line, split at blanks outside braces, quotes
-# and parentheses, 'a = b' joined to 'a=b'.
-proc fastform::element_words {text} {
-    set text [regsub -all {\s*=\s*} $text =]
-    set out {}
-    set word ""
-    set depth 0
-    set quote ""
-    foreach c [split $text ""] {
-        if {$quote ne ""} {
-            if {$c eq $quote} { set quote "" }
-            append word $c
-            continue
-        }
-        switch -- $c {
-            ' - \" { set quote $c }
-            \{ - ( { incr depth }
-            \} - ) { incr depth -1 }
-        }
-        if {$depth == 0 && [string is space $c]} {
-            if {$word ne ""} {
-                lappend out $word
-                set word ""
-            }
-            continue
-        }
-        append word $c
-    }
-    if {$word ne ""} {
-        lappend out $word
-    }
-    return $out
-}
-
-# The parameters of a subckt of a section as read (variation::section_read),
+# The parameters of a subckt of a section as read (models::section),
 # its cards not parsed: fastform::subckt_defs of its .subckt line and
 # .params.
 proc fastform::raw_defs {raw} {
     set params [dict create]
-    foreach r [dict get $raw raw_params] {
-        lassign $r path offset pieces
-        foreach a [variation::piece_assignments $pieces $path $offset {^\s*\.param}] {
-            lassign $a name value ln
-            dict set params $name [dict create expr $value file $path line $ln]
+    set path [dict get $raw file]
+    foreach statement [dict get $raw param_statements] {
+        foreach a [netlist::statement_assignments [lindex $statement 1] $path {^\s*\.param}] {
+            lassign $a name value line
+            dict set params $name [dict create expr $value file $path line $line]
         }
     }
     return [fastform::subckt_defs $raw $params]
@@ -817,16 +698,14 @@ proc fastform::alias_def {sec family} {
         return {}
     }
     set raw [dict get $sec subckts $key]
-    if {[llength [dict get $raw raw_cards]]} {
+    if {[llength [dict get $raw model_statements]]} {
         return {}
     }
-    set elements [lmap s [fastform::family_statements $raw] {
-        expr {[string index [lindex $s 1] 0] eq "." ? [continue] : $s}
-    }]
+    set elements [dict get $raw elements]
     if {[llength $elements] != 1} {
         return {}
     }
-    set words [fastform::element_words [lindex $elements 0 1]]
+    set words [netlist::element_words [lindex $elements 0 1]]
     if {[string tolower [string index [lindex $words 0] 0]] ne "x"} {
         return {}
     }
@@ -848,13 +727,13 @@ proc fastform::alias_def {sec family} {
     set target [string tolower $target_name]
     set nodes [lrange $nodes 0 end-1]
     if {$target eq $key || ![dict exists $sec subckts $target] ||
-        ![llength [dict get $sec subckts $target raw_cards]]} {
+        ![llength [dict get $sec subckts $target model_statements]]} {
         return {}
     }
     set traw [dict get $sec subckts $target]
-    set ports [variation::family_ports $raw]
+    set ports [models::ports $raw]
     set lnodes [lmap n $nodes {string tolower $n}]
-    if {[llength $nodes] != [llength [variation::family_ports $traw]] ||
+    if {[llength $nodes] != [llength [models::ports $traw]] ||
         [lsort $lnodes] ne [lsort $ports] || [llength [lsort -unique $lnodes]] != [llength $lnodes]} {
         return {}
     }
@@ -896,8 +775,8 @@ proc fastform::alias_redefinition {sec family} {
     }
     set defs {}
     dict for {k d} [dict get $a defs] {
-        set e [fastform::uncommented [dict get $d expr]]
-        if {[llength [fastform::element_words $e]] != 1} {
+        set e [dict get $d expr]
+        if {[llength [netlist::element_words $e]] != 1} {
             set e "\{$e\}"
         }
         lappend defs "$k=$e"
@@ -935,37 +814,30 @@ proc fastform::alias_wrapper {sec geo} {
     return "[join $out \n]\n"
 }
 
-# An expression without ngspice's inline comment (' ; ' to the end: the
-# kit writes "5.856e-03 ;  Pmos VT").
-proc fastform::uncommented {e} {
-    return [string trim [regsub {\s;.*$} $e {}]]
-}
-
 # A section read for fixed cards (cached): refused when its mismatch or
 # process switch is on (its cards then draw, which no fixed card
 # reproduces). With both off every GAUSS term of the continuous models'
 # parameters is multiplied by a zero switch; GAUSS is read as AGAUSS,
-# whose value without a draw is its mean, as variation::value evaluates it.
+# whose value without a draw is its mean, as models::value evaluates it.
 proc fastform::fixed_section {lib section} {
     variable fixed_sections
     set key [list [file normalize $lib] [file mtime $lib] $section]
     if {[info exists fixed_sections($key)]} {
         return $fixed_sections($key)
     }
-    set sec [variation::section_read $lib $section]
+    set sec [models::section $lib $section]
     set table [dict get $sec params]
     foreach sw {mc_mm_switch mc_pr_switch} {
         if {![dict exists $table $sw]} {
             util::fail "section $section of $lib defines no $sw; the fast form needs the mismatch and process switches off"
         }
-        set v [variation::value $table [dict get $table $sw expr] {} {} "$section: $sw"]
+        set v [models::value $table [dict get $table $sw expr] {} {} "$section: $sw"]
         if {$v != 0} {
             util::fail "section $section of $lib sets $sw = $v: its cards draw, which no fixed card reproduces"
         }
     }
     dict for {k d} $table {
-        set e [fastform::uncommented [dict get $d expr]]
-        dict set table $k expr $e
+        set e [dict get $d expr]
         if {[regexp -nocase {(^|[^A-Za-z0-9_])gauss\s*\(} $e]} {
             dict set table $k expr [regsub -all -nocase {(^|[^A-Za-z0-9_])gauss\s*\(} $e {\1agauss(}]
         }
@@ -992,7 +864,7 @@ proc fastform::geometry_form {lib section geo {card ""}} {
     set f [fastform::geometry_family $sec $family]
     set loc [fastform::geometry_locals $sec $f [dict get $geo params] $where]
     if {$card eq ""} {
-        set c [variation::card_for $sec $f [dict get $loc w] [dict get $loc l]]
+        set c [models::card $sec $f [dict get $loc w] [dict get $loc l]]
         if {[dict exists $loc nf] && [dict get $loc nf] != 1} {
             util::fail "$where: nf = [dict get $loc nf]; the card is chosen by W, L of one finger only"
         }
@@ -1001,14 +873,13 @@ proc fastform::geometry_form {lib section geo {card ""}} {
     }
     set values {}
     dict for {p d} [dict get $c params] {
-        dict set d expr [fastform::uncommented [dict get $d expr]]
         lappend values $p [fastform::card_value $table $d $loc "[dict get $d file]:[dict get $d line]: $p"]
     }
     lassign [dict get $f device] dline dname dnodes dmodel dparams
     set ip {}
     foreach a $dparams {
         lassign $a k e
-        lappend ip $k [fastform::np [variation::value $table [fastform::uncommented $e] $loc {} "[dict get $f file]:$dline: $k"]]
+        lappend ip $k [fastform::np [models::value $table $e $loc {} "[dict get $f file]:$dline: $k"]]
     }
     # the M element's nodes by the subckt's ports
     set order {}
@@ -1087,13 +958,7 @@ proc fastform::device_line {section geo form inst} {
 # {text geometries}: the netlist text and the geometries it calls; the
 # cards are fastform::geometry_cards of the same geometries.
 proc fastform::rewrite_netlist {lib section netlist {top ""}} {
-    if {[file exists $netlist]} {
-        set where [file normalize $netlist]
-        set text [util::read_file $netlist]
-    } else {
-        set where "netlist text"
-        set text $netlist
-    }
+    lassign [netlist::text_of $netlist] text where
     set nl [netlist::parse $text $where]
     set geos [fastform::geometries $nl $top]
     set byk [dict create]
@@ -1145,7 +1010,7 @@ proc fastform::rewrite_netlist {lib section netlist {top ""}} {
     return [list "[join $out \n]\n" $geos]
 }
 
-# --- KIT FORM OF A NETLIST ----------------------------------------------------------
+# KIT FORM OF A NETLIST
 
 # A netlist in the kit's own form, for decks that load the kit library:
 # every subckt that calls a kit alias (fastform::alias_target) holds the
@@ -1157,15 +1022,9 @@ proc fastform::rewrite_netlist {lib section netlist {top ""}} {
 # continuations joined). netlist: SPICE text or a path. Returns the text;
 # callers write it into build/.
 proc fastform::kit_form_netlist {lib section netlist} {
-    if {[file exists $netlist]} {
-        set where [file normalize $netlist]
-        set text [util::read_file $netlist]
-    } else {
-        set where "netlist text"
-        set text $netlist
-    }
+    lassign [netlist::text_of $netlist] text where
     set nl [netlist::parse $text $where]
-    set sec [variation::section_read $lib $section]
+    set sec [models::section $lib $section]
 
     # alias calls by line, and the aliases of every subckt in order of use
     set targets [dict create]
@@ -1182,7 +1041,7 @@ proc fastform::kit_form_netlist {lib section netlist} {
             set n [dict get $inst line]
             if {[dict exists $inst params m]} {
                 set m [dict get $inst params m]
-                if {[variation::number $m "$where:$n: m"] != 1.0} {
+                if {[netlist::number $m "$where:$n: m"] != 1.0} {
                     util::fail "$where:$n: [dict get $inst name] calls the kit alias [dict get $inst model] with m=$m; ngspice takes no m on a call of an alias defined inside a subckt, and only m=1 is dropped"
                 }
             }
@@ -1232,7 +1091,7 @@ proc fastform::kit_form_netlist {lib section netlist} {
     return "[join $out \n]\n"
 }
 
-# --- the equality of the geometry form against the kit subckt --------------------
+# EQUALITY OF THE GEOMETRY FORM
 
 # The devices of an equality deck: every geometry at every m it is written
 # with, at each bias point of variation::bias_points (subthreshold Vgs
@@ -1253,76 +1112,64 @@ proc fastform::equality_devices {lib section geos vdd sub_v} {
     return $out
 }
 
-# Lines of one device of an equality deck in one form (kit: the call as
-# the netlist writes it, or the call of its wrapper for an alias geometry
-# (fastform::alias_wrapper); fast: the geometry's M element), with its own
-# drain, gate, source and body sources (source and body at 0 V for an
-# nfet, at VDD for a pfet). Returns {lines names}: the drain and source
-# currents printed.
-proc fastform::equality_lines {section dev form vdd {gform {}}} {
-    set k "[dict get $dev id]_$form"
-    set g [dict get $dev geo]
-    set vs [expr {[dict get $dev pol] > 0 ? 0.0 : $vdd}]
-    set vg [expr {$vs + [dict get $dev vgs_v]}]
-    set vd [expr {$vs + [dict get $dev vds_v]}]
-    set lines [list "vd_$k d_$k 0 dc [format %.12g $vd]" "vg_$k g_$k 0 dc [format %.12g $vg]" \
-                   "vs_$k s_$k 0 dc [format %.12g $vs]" "vb_$k b_$k 0 dc [format %.12g $vs]"]
-    set nodes [list d_$k g_$k s_$k b_$k]
+# One device of an equality deck in one form, as deck::device_lines
+# takes it: kit, the call as the netlist writes it (an alias geometry
+# calls its wrapper, fastform::alias_wrapper), or fast, the geometry's M
+# element.
+proc fastform::equality_device {section dev form gform} {
+    set id "[dict get $dev id]_$form"
+    set geo [dict get $dev geo]
     set m [format %g [dict get $dev m]]
-    if {$form eq "kit" && [dict exists $gform alias_of] && [dict get $gform alias_of] ne ""} {
+    set device [dict create id $id polarity [dict get $dev pol] vgs_v [dict get $dev vgs_v] vds_v [dict get $dev vds_v]]
+    if {$form eq "kit" && [dict get $gform alias_of] ne ""} {
         if {[dict get $dev m] != 1} {
-            util::fail "geometry [dict get $g key] at m=$m: the wrapper of an alias takes no multiplier (fastform::alias_wrapper)"
+            util::fail "geometry [dict get $geo key] at m=$m: the wrapper of an alias takes no multiplier (fastform::alias_wrapper)"
         }
-        lappend lines "x$k [join $nodes { }] [fastform::alias_wrapper_name $g]"
+        dict set device model [fastform::alias_wrapper_name $geo]
+        dict set device params {}
     } elseif {$form eq "kit"} {
-        set ps {}
-        dict for {p v} [dict get $g params] { lappend ps "$p=$v" }
-        lappend lines "x$k [join $nodes { }] [dict get $g family] [join $ps { }] m=$m"
+        dict set device model [dict get $geo family]
+        dict set device params [concat [dict get $geo params] [list m $m]]
     } else {
-        set inst [dict create name x$k nodes $nodes params [dict create m $m]]
-        lappend lines [fastform::device_line $section $g $gform $inst]
+        if {[dict get $gform nports] != 4} {
+            util::fail "call x$id has 4 nodes, [dict get $geo family] [dict get $gform nports] ports"
+        }
+        dict set device element mx$id
+        dict set device model [fastform::geometry_model $section $geo]
+        dict set device params [concat [dict get $gform iparams] [list m $m]]
+        dict set device terminals [lmap i [dict get $gform node_order] {lindex {d g s b} $i}]
     }
-    return [list $lines [list "${k}_id_a" "${k}_is_a"] [list "let ${k}_id_a = i(vd_$k)" "let ${k}_is_a = i(vs_$k)"]]
+    return $device
 }
 
 # An equality deck: every device of fastform::equality_devices as the kit's
-# call and in the fast form side by side, in one op; an alias geometry's
-# kit form calls its wrapper, one a geometry. setup: vdd_v temp_c gmin
-# title run. cards: geometry id -> card name (a wrong bin). Returns
-# {text names}.
+# call and in the fast form side by side, in one op. setup: vdd_v temp_c
+# gmin sub_v title run. cards: geometry id -> card name (a wrong bin).
+# Returns {text names}.
 proc fastform::equality_deck {lib section geos setup {cards {}}} {
-    set vdd [dict get $setup vdd_v]
-    set devs [fastform::equality_devices $lib $section $geos $vdd [dict get $setup sub_v]]
-    set lines {}
-    set lets {}
-    set names {}
+    set devs [fastform::equality_devices $lib $section $geos [dict get $setup vdd_v] [dict get $setup sub_v]]
 
     # wrappers of the alias geometries
     set sec [fastform::fixed_section $lib $section]
-    foreach g $geos {
-        if {[dict exists [fastform::geometry_family $sec [dict get $g family]] alias_of]} {
-            lappend lines [string trimright [fastform::alias_wrapper $sec $g] \n]
+    set wrappers {}
+    foreach geo $geos {
+        if {[dict exists [fastform::geometry_family $sec [dict get $geo family]] alias_of]} {
+            lappend wrappers [string trimright [fastform::alias_wrapper $sec $geo] \n]
         }
     }
 
+    set devices {}
     foreach dev $devs {
-        set g [dict get $dev geo]
-        set card [expr {[dict exists $cards [dict get $g id]] ? [dict get $cards [dict get $g id]] : ""}]
-        set gform [fastform::geometry_form $lib $section $g $card]
+        set geo [dict get $dev geo]
+        set card [expr {[dict exists $cards [dict get $geo id]] ? [dict get $cards [dict get $geo id]] : ""}]
+        set gform [fastform::geometry_form $lib $section $geo $card]
         foreach form {kit fast} {
-            lassign [fastform::equality_lines $section $dev $form $vdd $gform] l n t
-            lappend lines {*}$l
-            lappend names {*}$n
-            lappend lets {*}$t
+            lappend devices [fastform::equality_device $section $dev $form $gform]
         }
     }
-    set prints [deck::print_groups $lets]
-    set text [deck::fill [deck::template fastform_devices.sp] [list \
-        @TITLE@ [dict get $setup title] @RUN@ [dict get $setup run] \
-        @MODEL_LIB@ $lib @SECTION@ $section @CARDS@ [fastform::geometry_cards $lib $section $geos $cards] \
-        @GMIN@ [format %.6g [dict get $setup gmin]] @TEMP_C@ [format %.6g [dict get $setup temp_c]] \
-        @DEVICES@ [join $lines \n] @PRINTS@ [join $prints \n]]]
-    return [list $text $names]
+    set setup [dict merge $setup [dict create model_lib $lib section $section wrappers [join $wrappers \n] \
+        cards [fastform::geometry_cards $lib $section $geos $cards]]]
+    return [deck::fastform_devices $devices $setup]
 }
 
 # The equality figures of a run: per geometry the equality check of its
@@ -1345,36 +1192,6 @@ proc fastform::equality_figures {geos vals} {
         dict set out [dict get $g id] [fastform::equality_check $kit $fast]
     }
     return $out
-}
-
-# --- the macro deck -------------------------------------------------------------
-
-# A deck of a whole netlist's top in the fast form, kit-free: the cards and
-# the rewritten netlist (a path, written by the caller into build/), every
-# port a source at the volts given in pins (port -> V, a port not named
-# left to the netlist), one op, the current out of every source printed.
-# setup: scale gmin temp_c title run options. Returns {text names}.
-proc fastform::macro_deck {cards_text netlist_path top ports pins setup} {
-    set src {}
-    set lets {}
-    set names {}
-    set nodes {}
-    foreach p $ports {
-        set n [string tolower $p]
-        lappend nodes $p
-        if {![dict exists $pins $n]} continue
-        set id [deck::id $p]
-        lappend src "v_$id $p 0 dc [format %.12g [dict get $pins $n]]"
-        lappend lets "let i_${id}_a = i(v_$id)"
-        lappend names "i_${id}_a"
-    }
-    set text [deck::fill [deck::template fastform_macro.sp] [list \
-        @TITLE@ [dict get $setup title] @RUN@ [dict get $setup run] \
-        @SCALE@ [format %.15g [dict get $setup scale]] @CARDS@ $cards_text @NETLIST@ $netlist_path \
-        @GMIN@ [format %.6g [dict get $setup gmin]] @OPTIONS@ [dict get $setup options] \
-        @TEMP_C@ [format %.6g [dict get $setup temp_c]] @SOURCES@ [join $src \n] \
-        @MACRO@ "xmacro [join $nodes { }] $top" @PRINTS@ [join [deck::print_groups $lets] \n]]]
-    return [list $text $names]
 }
 
 # The equality check of two sets of currents (dicts name -> A, the same

@@ -1,45 +1,202 @@
-# netlist.tcl - reads SPICE netlists (the kit's cell and macro netlists) into
-# subckts and instances, and walks a hierarchy into a census of leaf kinds.
-# What it cannot parse it refuses, naming the file and line.
-
 namespace eval netlist {
-    # Dot-commands that a netlist may hold; anything else is refused.
+    # dot-commands a netlist may hold; anything else is refused
     variable known_dots {.subckt .ends .include .inc .lib .endl .param .option
         .options .global .model .end .temp .title}
-    # First letters of the elements ngspice knows that a cell netlist uses.
+    # element letters a cell netlist uses
     variable known_elements {x m r c l v i d q j k e f g h b}
 }
 
-# Logical lines of a SPICE text: comments dropped, '+' continuations joined.
-# Each item is {line_number text}; the number is that of the first line.
-proc netlist::logical_lines {text where} {
+# STATEMENTS
+
+# Statements of a SPICE text, each {line pieces}: pieces are the first
+# line and every '+' line after it (without the '+'), each {line text}.
+# Comment lines between a statement and its continuations are passed over.
+# first: the number of the text's first line, for a part of a file.
+proc netlist::statements {text where {first 1}} {
     set out {}
-    set n 0
+    set number [expr {$first - 1}]
     foreach raw [split $text \n] {
-        incr n
+        incr number
         set line [string trimright $raw "\r \t"]
-        # An inline comment starts at ' $ ' or ' ; ' (ngspice's forms).
+        # ngspice's inline comments
         regsub {\s[$;]\s.*$} $line {} line
         set trimmed [string trimleft $line]
         if {$trimmed eq "" || [string index $trimmed 0] eq "*"} continue
         if {[string index $trimmed 0] eq "+"} {
             if {![llength $out]} {
-                util::fail "$where:$n: a continuation line '+' with no line before it"
+                util::fail "$where:$number: a continuation line '+' with no line before it"
             }
-            set last [lindex $out end]
-            lset out end [list [lindex $last 0] "[lindex $last 1] [string range $trimmed 1 end]"]
+            lset out end 1 end+1 [list $number [string range $trimmed 1 end]]
             continue
         }
-        lappend out [list $n $trimmed]
+        lappend out [list $number [list [list $number $trimmed]]]
     }
     return $out
 }
 
-# Split a logical line into words, with 'a = b' joined to 'a=b'.
+# The text of a statement, its pieces joined.
+proc netlist::joined {pieces} {
+    return [join [lmap piece $pieces {lindex $piece 1}] " "]
+}
+
+# Logical lines of a SPICE text, each {line text}.
+proc netlist::logical_lines {text where} {
+    return [lmap statement [netlist::statements $text $where] {
+        list [lindex $statement 0] [netlist::joined [lindex $statement 1]]
+    }]
+}
+
+# SPICE text given as text or as the path of a file: {text where}.
+proc netlist::text_of {netlist} {
+    if {[file exists $netlist]} {
+        return [list [util::read_file $netlist] [file normalize $netlist]]
+    }
+    return [list $netlist "netlist text"]
+}
+
+# The text of a section of a .lib file and the number of its .lib line.
+proc netlist::lib_section {path section} {
+    set lines [split [util::read_file $path] \n]
+    set start -1
+    set number 0
+    foreach line $lines {
+        incr number
+        if {$start < 0 && [regexp -nocase "^\\s*\\.lib\\s+[kit::re_quote $section]\\s*\$" $line]} {
+            set start $number
+        } elseif {$start >= 0 && [regexp -nocase {^\s*\.endl\M} $line]} {
+            return [list $start [join [lrange $lines $start [expr {$number - 2}]] \n]]
+        }
+    }
+    if {$start < 0} {
+        util::fail "$path: no section '$section' (.lib $section)"
+    }
+    util::fail "$path: section '$section' (line $start) has no .endl"
+}
+
+# WORDS AND VALUES
+
+# Words of a logical line, with 'a = b' joined to 'a=b'.
 proc netlist::words {text} {
     regsub -all {\s*=\s*} $text {=} text
     return [regexp -all -inline {\S+} $text]
 }
+
+# Words of an element line split at blanks outside quotes, braces and
+# parentheses, with 'a = b' joined to 'a=b'.
+proc netlist::element_words {text} {
+    set text [regsub -all {\s*=\s*} $text =]
+    set out {}
+    set word ""
+    set depth 0
+    set quote ""
+    foreach char [split $text ""] {
+        if {$quote ne ""} {
+            if {$char eq $quote} { set quote "" }
+            append word $char
+            continue
+        }
+        switch -- $char {
+            ' - \" { set quote $char }
+            \{ - ( { incr depth }
+            \} - ) { incr depth -1 }
+        }
+        if {$depth == 0 && [string is space $char]} {
+            if {$word ne ""} {
+                lappend out $word
+                set word ""
+            }
+            continue
+        }
+        append word $char
+    }
+    if {$word ne ""} {
+        lappend out $word
+    }
+    return $out
+}
+
+# The name=value assignments of a piece of text, each {name value}, names
+# in lower case. A value runs to the next name= outside quotes, braces and
+# parentheses.
+proc netlist::assignments {text where} {
+    set out {}
+    set starts {}
+    set depth 0
+    set quote ""
+    set length [string length $text]
+    for {set i 0} {$i < $length} {incr i} {
+        set char [string index $text $i]
+        if {$quote ne ""} {
+            if {$char eq $quote} { set quote "" }
+            continue
+        }
+        switch -- $char {
+            ' - \" { set quote $char; continue }
+            \{ - ( { incr depth; continue }
+            \} - ) { incr depth -1; continue }
+        }
+        if {$depth == 0 && [regexp {[A-Za-z_]} $char] &&
+            ($i == 0 || [regexp {[\s,]} [string index $text [expr {$i - 1}]]]) &&
+            [regexp -start $i {\A[A-Za-z_][A-Za-z0-9_.]*\s*=(?!=)} $text match]} {
+            lappend starts [list $i [string length $match]]
+            incr i [expr {[string length $match] - 1}]
+        }
+    }
+    if {$depth != 0 || $quote ne ""} {
+        util::fail "$where: unbalanced quotes, braces or parentheses in '[string trim $text]'"
+    }
+    set count [llength $starts]
+    if {$count == 0} {
+        if {[string trim $text] ne ""} {
+            util::fail "$where: no name=value in '[string trim $text]'"
+        }
+        return {}
+    }
+    set head [string trim [string range $text 0 [expr {[lindex $starts 0 0] - 1}]]]
+    if {$head ne ""} {
+        util::fail "$where: '$head' before the first name=value"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $starts $k] start size
+        set end [expr {$k + 1 < $count ? [lindex $starts [expr {$k + 1}] 0] - 1 : $length - 1}]
+        regexp {\A([A-Za-z_][A-Za-z0-9_.]*)} [string range $text $start end] -> name
+        set value [string trim [string range $text [expr {$start + $size}] $end]]
+        if {$value eq ""} {
+            util::fail "$where: $name has no value"
+        }
+        lappend out [list [string tolower $name] $value]
+    }
+    return $out
+}
+
+# The assignments of a statement's pieces, each {name value line}, after
+# what matches lead (the command and its words) is cut from the first.
+proc netlist::statement_assignments {pieces where lead} {
+    set out {}
+    set first 1
+    foreach piece $pieces {
+        lassign $piece number text
+        if {$first} {
+            regsub -nocase $lead $text {} text
+            set first 0
+        }
+        foreach assignment [netlist::assignments $text "$where:$number"] {
+            lappend out [list {*}$assignment $number]
+        }
+    }
+    return $out
+}
+
+# A SPICE number with its scale suffix.
+proc netlist::number {text where} {
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*$} $text -> value suffix]} {
+        util::fail "$where: '$text' is not a number"
+    }
+    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 mil 25.4e-6 g 1e9 t 1e12} [string tolower $suffix]]
+    return [expr {double($value) * $scale}]
+}
+
+# PARSING
 
 proc netlist::load {path} {
     return [netlist::parse [util::read_file $path] $path]
@@ -177,6 +334,19 @@ proc netlist::subckt {nl name} {
     return [dict get $nl subckts $key]
 }
 
+# W and L of an instance, as numbers.
+proc netlist::instance_wl {inst} {
+    foreach k {w l} {
+        if {![dict exists $inst params $k]} {
+            util::fail "instance [dict get $inst name] (line [dict get $inst line]) gives no $k"
+        }
+        set $k [util::real [dict get $inst params $k] "instance [dict get $inst name] $k"]
+    }
+    return [list $w $l]
+}
+
+# CENSUS
+
 # Census of leaf kinds under a subckt: leaf kind -> count. A leaf is a
 # MOSFET (by model) or a call of a subckt this netlist does not define (a
 # kit device). Multipliers m= and mult= count.
@@ -210,20 +380,13 @@ proc netlist::census_walk {nl name mult outVar depth} {
     }
 }
 
-# --- leaf census with paths ---------------------------------------------------
-#
-# A leaf kind is one of two things:
-#   - a leaf subckt: a subckt of this netlist that calls no subckt of this
-#     netlist, only devices (the bitcell sky130_fd_bd_sram__openram_dp_cell,
-#     its replica and dummy cells, the periphery's gates, sense amps and
-#     flops);
-#   - a device model called outside a leaf subckt: an M element's model or
-#     the call of a subckt the netlist does not define (a kit device).
-# Devices are what netlist::census counts (M elements and calls of kit
-# subckts); R, C and sources are not devices and are no kind. Counts carry
-# m= and mult= through every level. An instance path is the instance names
-# from below the top subckt down to the leaf, joined by '.', as written.
-# The top subckt itself is never a kind.
+# LEAF CENSUS
+
+# A leaf kind is a subckt of the netlist that calls no other subckt of it
+# (the bitcell, the periphery's gates, sense amps and flops), or a device
+# model called outside such a subckt. R, C and sources are no kind, and
+# the top subckt is never one. An instance path names the instances below
+# the top down to the leaf, joined by '.'.
 
 # The multiplier of an instance (m= times mult=), an integer when it is one.
 proc netlist::inst_mult {nl inst} {

@@ -541,17 +541,17 @@ proc run::bitcell {vcfg publish} {
     puts stderr "skleakmap: run $run_id, output in $out"
     set lib [dict get $kit model_lib]
     set sub [netlist::subckt [characterise::netlist_of [dict get $view path]] [dict get $view subckt]]
-    set families [variation::cell_families $sub]
-    set wrappers [variation::wrapper_library $lib [dict get $corner process] $families]
-    set sigmas [variation::device_sigmas $lib $sub $families]
+    set families [shift::families $sub]
+    set wrappers [shift::wrappers $lib [dict get $corner process] $families]
+    set sigmas [statistics::device_sigmas $lib $sub $families]
     # L sigma per family from its first device (the cell's drawn L)
     set sigma_l [dict create]
     set fstats [dict create]
     foreach f $families {
         foreach inst [dict get $sub instances] {
             if {[dict get $inst model] ne $f} continue
-            lassign [variation::instance_wl $inst] w l
-            set st [variation::family_stats $lib $f $w $l]
+            lassign [netlist::instance_wl $inst] w l
+            set st [statistics::family $lib $f $w $l]
             dict set fstats $f $st
             dict set sigma_l $f [dict get $st dl_process_sigma_um]
             break
@@ -801,7 +801,7 @@ proc run::tile {vcfg opts} {
     set pattern [montecarlo::pattern $n $seed]
     set lib [dict get $kit model_lib]
     set sub [netlist::subckt [characterise::netlist_of [dict get $view path]] [dict get $view subckt]]
-    set families [variation::cell_families $sub]
+    set families [shift::families $sub]
     set sigmas [dict get $stats sigmas]
     set sigma_l [dict get $stats sigma_l_um]
     set ref [dict get $stats ref_family]
