@@ -85,12 +85,12 @@ open.
        unchecked. At 1.75 V and 40 C clkinv_8 leaks 0.77 pA and nand2_1
        0.05 pA, and every held-out point was warm.
      - ungraded (L4)
-     - In part. The gmin study runs at -40, 25 and 125 C from 1e-12 to
-       1e-19. The three cells whose -40 C figures still move by 0.5% or
-       more at the chosen gmin are left undecided and listed. The A1
-       report's columns and the held-out point (1.65 V, -20 C) come later
-       (brief:a1).
-     - reports/gmin_study_tt_025C_1v80.md (run cells-20261223T000802Z-vm),
+     - In part. The gmin study runs from 1e-12 to 1e-19 at the corner's
+       own temperature, each cell at its own gmin (finding 19); the -40 C
+       corner is characterised with its own study in the corners issue
+       (brief:corners-n40-125). The A1 report's columns and the held-out
+       point (1.65 V, -20 C) come later (brief:a1).
+     - reports/gmin_study_tt_025C_1v80.md (run cells-20261223T095057Z-vm),
        ``bin/skleakmap compare gmin`` and tests/characterise.test 5.x for
        the choice rule.
    * - **7** ebufn_4 with enable off depends on how Z is biased. A floating
@@ -319,22 +319,37 @@ open.
        cell, so a gmin per cell makes the configuration's "same gmin"
        false.
      - minor
-     - gmin is chosen per cell at the corner's own temperature. signoff,
-       which takes one gmin, runs at the smallest chosen gmin, and
-       signoff/hd_cells.toml says so.
-     - tests/characterise.test 5.x (the choice per cell, unequal settling
-       in both orders). ``bin/skleakmap compare gmin`` in CI checks that
-       signoff's gmin equals the smallest chosen.
+     - gmin is chosen per cell at the corner's own temperature, and a
+       cell's comment in the Liberty gives it. signoff, which takes one
+       gmin, runs at the smallest chosen gmin, and both signoff
+       configurations say so. Run cells-20261223T095057Z-vm: 1e-15 to
+       1e-18 by cell, signoff at 1e-18; a31oi_1, o21ai_0 and o31ai_1,
+       undecided at -40 C before, settle at 25 C.
+     - tests/characterise.test 5.1 to 5.5 (the choice per cell, unequal
+       settling in both orders, a cell's gmin alone and among others),
+       tests/cli.test 4.1 (a one-cell run gives that cell the same figures
+       and gmin as a run with another cell), and ``bin/skleakmap compare
+       gmin`` in CI (signoff's gmin equals the smallest chosen).
    * - **20** Staging by rename. rename cannot replace a non-empty folder,
        and deleting before the rename loses the output when a run is
-       interrupted between the two.
+       interrupted between the two. Measured on what had landed: of 16
+       bad-input and interrupt cases, 7 lost the last good output, because
+       the cells run deleted its folder before checking its inputs.
      - minor
-     - Each run writes in build/<verb>/<corner>.<run id>/, and a symlink
-       build/<verb>/<corner> is switched to it in one rename, under a lock
-       file.
-     - tests/output.test. An interrupt leaves the previous output
-       byte-identical, a held lock is refused, and a missing, a garbled and
-       a stale lock are each tested.
+     - Each run writes in build/<verb>/<corner>.<run id>/, and the link
+       build/<verb>/<corner> is switched to it in one rename (a new link
+       renamed over the old one) when every step has passed, under a lock
+       file naming the run id, pid and process start. Inputs, tools and
+       the kit are checked before anything is started. SIGINT and SIGTERM
+       end the run's ngspice processes by their pids and remove the run
+       folder (lib/skleakmap/output.tcl, Tclx signal trap).
+     - tests/output.test 1.x (switch, abort, the layout before run
+       folders, leftover folders) and 2.x (a held lock refused, a stale
+       lock taken over, a reused pid, a garbled and an empty lock
+       refused, no lock); tests/cli.test 1.1 to 1.16 (16 bad-input cases,
+       each with its message, build/ checksums unchanged) and 3.1, 3.2
+       (SIGINT and SIGTERM after the first deck: exit 130, no ngspice
+       process of the run left, build/ unchanged).
 
 What was run, and what was not
 ------------------------------

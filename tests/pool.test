@@ -53,7 +53,12 @@ test pool-3.1 {set_jobs: 1 is taken and bounds the workers; 0, -1 and a word are
 test pool-3.2 {stop: a running job is ended by its pid and counted} -body {
     set pool::state(pids,probe) [pid [set channel [open "|sleep 600" r]]]
     set ended [pool::stop]
-    set pid_gone [expr {![file exists /proc/[pid $channel]] || [string match *Z* [lindex [split [util::read_file /proc/[pid $channel]/stat] " "] 2]]}]
+    # the kill lands a little later: look again, by count
+    for {set look 0} {$look < 1000} {incr look} {
+        set pid_gone [expr {[output::start_ticks [pid $channel]] eq "" || [lindex [split [util::read_file /proc/[pid $channel]/stat] " "] 2] eq "Z"}]
+        if {$pid_gone} break
+        after 10
+    }
     catch {close $channel}
     list $ended $pid_gone [array names pool::state pids,*]
 } -result {1 1 {}}

@@ -121,7 +121,7 @@ proc bitcell::run {kit view corner gmin decks rundir run_id label} {
 # Draws of the per-cell Monte Carlo (paper, section 2.1.1: L shared by the
 # cell's devices, Vt independent per device): n samples from one seeded
 # generator, each {dl_um dl_by_family dvth0_by_instance}. sigmas: list of
-# dicts from variation::device_sigmas; sigma_l: family -> sd of its Leff
+# dicts from statistics::device_sigmas; sigma_l: family -> sd of its Leff
 # shift (um); ref: the family whose shift is the sample's dL (the others
 # move with it, fully correlated, each by its own sd). with_vt 0 gives
 # L-only samples (every dVt zero) with the same L draws.

@@ -15,23 +15,25 @@ is not built yet is listed, row by row, in signoff/pending.
 ## Two commands
 
 On a fresh Debian machine with the sky130A kit under `$PDK_ROOT` (default
-/opt/pdk), ngspice 45, Yosys and `signoff` on the PATH:
+/opt/pdk), ngspice 45, Yosys, OpenSTA and `signoff` on the PATH:
 
     bin/setup && bin/skleakmap cells        # the main job: default cells, tt_025C_1v80
     bin/setup && tclsh tests/all.tcl        # the tests
 
-`bin/setup` installs the Debian packages it needs (tcl, tcllib) with
-apt-get and checks tclsh 8.6, ngspice 45, Yosys, the kit and `signoff`; it stops
-with a message naming what is missing.
+`bin/setup` installs the Debian packages it needs (tcl, tcllib, tclx8.4)
+with apt-get and checks tclsh 8.6, ngspice 45, Yosys, OpenSTA, the kit and
+`signoff`; it stops with a message naming what is missing.
 
 CI is `.ci/run`: set-up, the tests, the main job, the project's own checks,
 `signoff run` on each signoff/*.toml, then it prints signoff/pending.
 
 ## Tools the project needs
 
-- tclsh 8.6 with tcltest and tcllib (Debian packages `tcl`, `tcllib`).
+- tclsh 8.6 with tcltest, tcllib and Tclx (Debian packages `tcl`, `tcllib`,
+  `tclx8.4`; Tclx gives the command line its signal handling).
 - ngspice 45 (the batch simulator of every figure).
 - Yosys (maps the UC2 design to the kit's cells for its cell usage).
+- OpenSTA (`sta`; reads the written Liberty in the case check).
 - sha256sum (GNU coreutils; names the macro's kept runs).
 - the sky130A process kit (`$PDK_ROOT/sky130A`).
 - `signoff`, the project's sign-off command (`signoff help`). Its last
@@ -39,9 +41,41 @@ CI is `.ci/run`: set-up, the tests, the main job, the project's own checks,
   SIGNOFF OPEN means that everything that failed stands in signoff/pending;
   it is not a sign-off.
 
+## Command line
+
+`bin/skleakmap help` lists the verbs and `bin/skleakmap help VERB` (or
+`VERB --help`) describes one; both come from the verb table in
+lib/skleakmap/cli.tcl. `--jobs N` sets how many ngspice runs go at once
+(default: the cores this process may run on). A mistake names the word
+that was wrong and, where there is one, the nearest word it could have
+been. A cell that is not in the library names the Liberty that was
+searched and its close matches; a cell of a library that is not installed
+says so. ngspice, Yosys, OpenSTA and the kit are checked before anything
+is started.
+
+| exit | meaning |
+|---:|---|
+| 0 | the run passed every step |
+| 1 | a run or check failed, or the tool refused an input (one line on stderr) |
+| 2 | usage error |
+| 130 | interrupted (SIGINT or SIGTERM) |
+
+A run writes only in its own folder, build/<verb>/<corner>.<run id>/.
+When every step has passed, the link build/<verb>/<corner> is switched to
+that folder in one rename and the folder it named before is removed. A
+failed or interrupted run removes its own folder and leaves the link and
+the previous output as they were; an interrupt also ends the run's ngspice
+processes by their pids. A lock file build/<verb>/<corner>.lock keeps a
+second run off the same output: the refusal names the holder's run id and
+pid. A lock whose process is gone is taken over, and a garbled one is
+refused. `--publish` copies from the folder the link names. A cells run
+with cells named on the command line has an output of its own,
+build/cells/<corner>-named, so that a check of a few cells leaves the
+library of the whole list in place.
+
 ## The main job: `bin/skleakmap cells`
 
-    bin/skleakmap cells [CELL ...] [--corner tt_025C_1v80] [--publish]
+    bin/skleakmap cells [CELL ...] [--corner tt_025C_1v80] [--jobs N] [--publish]
 
 The cells: those config/cells.tcl names from the brief (sky130_fd_sc_hd__
 clkinv_8, a2bb2o_1, mux2i_2, fa_1, sdfxtp_1, ebufn_4), then every kind of
@@ -52,19 +86,16 @@ on the command line replace the whole list. Corner tt_025C_1v80 (model
 section tt of libs.tech/combined, 1.80 V, 25 C), the kit's own SPICE
 netlist of each cell:
 
-1. gmin study: every state at gmin 1e-12 ... 1e-19 and at -40, 25 and
-   125 C; the chosen gmin is the largest where a tenfold decrease moves
-   every state of every settling cell by under 0.5%. A cell that still
-   moves by 0.5% or more at that gmin is undecided: it is not
-   characterised and stands in signoff/pending with its figure.
-   The study's decks hold at most 96 points, inputs changed by `alter`,
-   one ngspice process with one thread a deck, one run folder per worker,
-   a pool sized to the cores. Each output is checked against the rail its
-   Liberty function gives.
-2. characterisation: the study's ops at the corner's temperature and the
-   chosen gmin are the figures (each op of a deck starts afresh from the
-   deck's nodesets; a corner whose temperature the study did not run gets
-   decks of its own).
+1. gmin study: every state at gmin 1e-12 ... 1e-19 at the corner's own
+   temperature. Each cell takes its own gmin, the largest at which a
+   tenfold decrease moves every state of that cell by under 0.5%, so a
+   cell's figures never depend on the other cells of the run. A cell that
+   settles at no step is not characterised and stands in signoff/pending
+   with its figure. The study's decks hold at most 96 points of one cell,
+   inputs changed by `alter`, one ngspice process with one thread a deck.
+   Each output is checked against the rail its Liberty function gives.
+2. characterisation: the study's ops at each cell's gmin are its figures
+   (each op of a deck starts afresh from the deck's nodesets).
    - A flop (one `ff` group): each state includes the stored value. A
      transient deck (decks/state_set.sp) clocks each state's value in and
      takes the inputs and clock to the state's levels; every internal node
@@ -79,43 +110,50 @@ netlist of each cell:
    whose median error misses 25% is left out of the written library and
    stands in signoff/pending with its figure.
 
-Outputs go to build/cells/tt_025C_1v80/: the written Liberty (cells that
-meet A5), the candidate Liberty (every characterised cell, not released),
-the gmin study, A5 and UC2 usage reports, and one error histogram (SVG)
-per cell. `--publish` copies the written Liberty to liberty/ and the
-reports to reports/.
+Outputs (build/cells/tt_025C_1v80/): the written Liberty (cells that meet
+A5), the candidate Liberty (every characterised cell, not released), each
+cell's gmin, the gmin study, A5 and UC2 usage reports, and one error
+histogram (SVG) per cell. Each cell's comment in the Liberty gives its
+gmin. signoff takes one gmin for a whole library, so its configurations
+run at the smallest gmin chosen for a cell; `compare gmin` checks that.
+`--publish` copies the written Liberty to liberty/ and the reports to
+reports/.
 
 The project's own checks:
 
     bin/skleakmap compare liberty [--lib FILE]   # the file read back against direct ngspice runs
     bin/skleakmap compare opensta [--lib FILE]   # OpenSTA's report_power per state (set_case_analysis) against direct runs
     bin/skleakmap compare a5                     # A5 on what is written; left-out cells listed in pending
-    bin/skleakmap compare gmin                   # the study's gmin is signoff's [spice] option
+    bin/skleakmap compare gmin                   # signoff's gmin is the smallest a cell took
 
-## Results so far (run cells-20261223T000802Z-vm)
+## Results so far (run cells-20261223T095057Z-vm)
 
-- gmin: 1e-18 (reports/gmin_study_tt_025C_1v80.md). a31oi_1, o21ai_0 and
-  o31ai_1 are undecided there (0.66%, 1.14% and 2.11% at -40 C from 1e-18
-  to 1e-19) and are not characterised.
-- 34 cells characterised, 444 states. A5 median |error| against the kit's
-  `when` groups (reports/a5_tt_025C_1v80.md): three cells meet 25% and
-  are written (a21oi_1 20.5%, a221o_1 11.1%, o21a_1 23.5%; overall 19.0%
-  over their 48 states); 31 miss, from fa_1 28.6% to nor3b_1 261.2%
-  (clkinv_8 166.2%, sdfxtp_1 71.0%, ebufn_4 39.7%, dfxtp_1 86.2%), and
-  stand in signoff/pending. The kit's numbers are not SPICE figures of
-  these netlists by this simulator (PMOS-off states run far above them,
-  NMOS-off states below), and nothing is tuned toward them.
-- The written library (liberty/skleakmap_sky130_fd_sc_hd__tt_025C_1v80.lib,
-  3 cells) and the candidate library (34 cells) read back against direct
-  runs: every state within 0.1%
-  (reports/liberty_skleakmap_sky130_fd_sc_hd__tt_025C_1v80.md and
-  ...candidate.md); OpenSTA, holding each state by set_case_analysis,
-  reports every state of both files within 0.1% of the direct runs too
-  (reports/opensta_skleakmap_sky130_fd_sc_hd__tt_025C_1v80.md and
-  ...candidate.md). signoff/hd_cells.toml ends SIGNOFF OPEN (the cells left
-  out stand in signoff/pending); signoff/hd_cells_candidate.toml signs off
-  the candidate with fault F5 planted (caught by signoff's arcs, by the
-  read-back and by the OpenSTA case check).
+gmin per cell at 25 C (reports/gmin_study_tt_025C_1v80.md): 1e-15 for 8
+cells, 1e-16 for 22, 1e-17 for 3 and 1e-18 for 4; signoff runs at 1e-18.
+Every one of the 37 cells settles at 25 C, a31oi_1, o21ai_0 and o31ai_1
+too (the study at -40 C had left them undecided). A5 median |error|
+against the kit's `when` groups (reports/a5_tt_025C_1v80.md):
+
+| cell | A5 median | library |
+|---|---:|---|
+| a221o_1 | 11.0% | written |
+| a31oi_1 | 16.0% | written |
+| a21oi_1 | 20.3% | written |
+| o21a_1 | 23.8% | written |
+| 33 others, fa_1 28.3% to nor3b_1 262.1% | over 25% | candidate only, listed in signoff/pending |
+
+The overall median over the 64 written states is 17.7%. The kit's numbers
+are not SPICE figures of these netlists by this simulator (PMOS-off states
+run far above them, NMOS-off states below), and nothing is tuned toward
+them. Both libraries read back against direct runs with every state within
+0.1% (64 and 484 states; reports/liberty_skleakmap_sky130_fd_sc_hd__tt_025C_1v80.md
+and ...candidate.md), and OpenSTA, holding each state by set_case_analysis,
+reports every state of both within 0.1% of the direct runs
+(reports/opensta_skleakmap_sky130_fd_sc_hd__tt_025C_1v80.md and
+...candidate.md). signoff/hd_cells.toml ends SIGNOFF OPEN (the cells left
+out stand in signoff/pending); signoff/hd_cells_candidate.toml signs off
+the candidate with fault F5 planted (caught by signoff's arcs, by the
+read-back and by the OpenSTA case check).
 
 ## The estimator and the bitcell under variation
 
@@ -132,7 +170,7 @@ the rectangular double integral and the polar single integral, with the
 die-to-die part as a constant, on C(rho), the covariance of the random
 gate's mixed conditional mean, tabulated once a run. Its config is a Tcl
 script whose result is a dict (see config/estimate_tile.tcl). The variation
-part (lib/skleakmap/variation.tcl) reads the kit's mismatch and process
+part (lib/skleakmap/statistics.tcl, shift.tcl) reads the kit's mismatch and process
 statistics from the model files and applies them as per-instance Vt and L
 shifts through wrapper subckts; config/variation.tcl holds the D2D share
 of the L variance and the correlation range Dmax, both assumptions.
@@ -240,11 +278,11 @@ power (0.636 uW) is -93%; A4 is not built (signoff/pending brief:a4).
     bin/skleakmap       command line, one verb per job
     bin/setup           installs and checks what the project needs
     lib/skleakmap/      the Tcl package, one file per part
-    decks/              SPICE deck templates, filled by deck.tcl and compare.tcl
+    decks/              SPICE deck templates, filled by deck.tcl
     config/             settings as Tcl dicts
     liberty/ reports/   committed samples and short reports, each naming its run
     signoff/            signoff configurations and signoff/pending
     tests/              tcltest files, cases/ (inputs written for the tests), fixtures/
                         (files taken from elsewhere), faults/*.patch, misses.txt
-    doc/design_review.rst  the cases of the second review that hold for the plan
+    doc/design_review.rst  the review table: each finding, its severity, the fix and the test or run
     build/              not committed: run folders, decks, logs
