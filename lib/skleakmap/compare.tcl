@@ -435,3 +435,304 @@ proc compare::opensta_parse {out n where} {
     }
     return $out
 }
+
+# TOOLS READING THE LIBERTY
+
+# What a library offers a mapper: its cells, its flops (an ff group), its
+# inverters and its two-input AND, NAND, OR and NOR gates (one output, no
+# three_state, the function's truth table).
+proc compare::map_kinds {lib} {
+    set cells {}
+    set flops {}
+    set inverters {}
+    set gates2 {}
+    foreach cg [liberty::groups $lib cell] {
+        set ci [liberty::cell_info $cg]
+        set name [dict get $ci name]
+        lappend cells $name
+        if {[llength [dict get $ci ff]]} {
+            lappend flops $name
+            continue
+        }
+        set ins {}
+        set outs {}
+        dict for {pin attrs} [dict get $ci pins] {
+            switch -- [dict get $attrs direction] {
+                input { lappend ins $pin }
+                output { lappend outs $pin }
+            }
+        }
+        if {[llength $ins] ni {1 2} || [llength $outs] != 1} continue
+        set attrs [dict get $ci pins [lindex $outs 0]]
+        if {![dict exists $attrs function] || [dict exists $attrs three_state]} continue
+        set table [lmap vec [states::vectors $ins] {states::eval_function [dict get $attrs function] $vec}]
+        switch -- $table {
+            {1 0} { lappend inverters $name }
+            {0 0 0 1} - {1 1 1 0} - {0 1 1 1} - {1 0 0 0} { lappend gates2 $name }
+        }
+    }
+    return [dict create cells $cells flops $flops inverters $inverters gates2 $gates2]
+}
+
+# Yosys maps design (top module top) with the Liberty file libpath alone
+# (synth/map_check.ys): dfflibmap where the library has a flop, abc with an
+# area-only script, then no Yosys internal cell may be left. Returns a dict:
+# ok, reasons (why it failed: Yosys's error and what the library lacks),
+# kinds (map_kinds), and on a pass cells, total, area, netlist. Yosys's exit
+# and its report decide; a crash or a report that does not parse is a fail.
+proc compare::yosys_map {libpath design top dir} {
+    foreach {what path} [list liberty $libpath design $design] {
+        if {![file exists $path]} {
+            util::fail "yosys map: $what file not found: $path"
+        }
+    }
+    if {[auto_execok yosys] eq ""} {
+        util::fail "yosys map: yosys is not on PATH"
+    }
+    set kinds [compare::map_kinds [liberty::load $libpath]]
+    if {![llength [dict get $kinds cells]]} {
+        util::fail "yosys map: $libpath has no cell"
+    }
+    file mkdir $dir
+    set lib [file normalize $libpath]
+    set json [file join $dir stat.json]
+    set netlist [file join $dir $top.mapped.v]
+    set log [file join $dir yosys.log]
+    file delete -force $json $netlist $log
+    set dff [expr {[llength [dict get $kinds flops]] ? "dfflibmap -liberty $lib" : "# no ff group in the library: dfflibmap left out"}]
+    set script [deck::fill [util::read_file [file join $::deck::dir .. synth map_check.ys]] [list \
+        @DESIGN@ [file normalize $design] @TOP@ $top @LIBERTY@ $lib @DFFLIBMAP@ $dff \
+        @JSON@ $json @NETLIST@ $netlist]]
+    set ys [file join $dir map_check.ys]
+    util::write_file $ys $script
+    # Yosys's abc stalls when TMPDIR is long or TERM unset: both set here.
+    set status 0
+    if {[catch {exec env TMPDIR=/tmp TERM=xterm yosys -q -l $log -s $ys 2>@1} out opts]} {
+        lassign [dict get $opts -errorcode] code pid detail
+        set status [switch -- $code CHILDSTATUS {set detail} CHILDKILLED {string cat "killed by " $detail} default {set code}]
+    }
+    set reasons {}
+    if {$status ne "0"} {
+        set text [expr {[file exists $log] ? [util::read_file $log] : $out}]
+        set err [lsearch -inline -regexp [split "$text\n$out" \n] {^ERROR:}]
+        lappend reasons [expr {$err ne "" ? "Yosys stops with '[string trim $err]'" : "Yosys exits with status $status and prints no ERROR line"}]
+    } elseif {[catch {block::parse_stat [util::read_file $json] $top $json} stat]} {
+        lappend reasons "Yosys's stat report does not parse: $stat"
+    } elseif {![file exists $netlist]} {
+        lappend reasons "Yosys wrote no mapped netlist $netlist"
+    }
+    if {[llength $reasons]} {
+        set lacks {}
+        if {![llength [dict get $kinds inverters]]} {
+            lappend lacks "no inverter"
+        }
+        if {![llength [dict get $kinds gates2]]} {
+            lappend lacks "no two-input gate"
+        }
+        if {[llength $lacks]} {
+            lappend reasons "the library ([llength [dict get $kinds cells]] cells) has [join $lacks { and }], and ABC's amap needs an inverter and a two-input AND, NAND, OR or NOR gate"
+        }
+        if {![llength [dict get $kinds flops]]} {
+            lappend reasons "it has no flop (no ff group), so no flop of the design can be mapped"
+        }
+        return [dict create ok 0 reasons $reasons kinds $kinds log $log]
+    }
+    return [dict merge $stat [dict create ok 1 reasons {} kinds $kinds netlist $netlist log $log]]
+}
+
+# The state of a cell that differs most from its other states (largest
+# least relative distance), so that OpenSTA picking a wrong state shows.
+# Returns {when value related}.
+proc compare::distinct_state {ci} {
+    set groups [lmap g [dict get $ci leakage] {expr {[lindex $g 0] ne "" ? $g : [continue]}}]
+    if {![llength $groups]} {
+        util::fail "[dict get $ci name]: no leakage_power group with a when"
+    }
+    set best [lindex $groups 0]
+    set best_d -1
+    foreach g $groups {
+        set v [util::real [lindex $g 1] "[dict get $ci name] [lindex $g 0]"]
+        set d Inf
+        foreach h $groups {
+            if {$h eq $g} continue
+            set w [util::real [lindex $h 1] "[dict get $ci name] [lindex $h 0]"]
+            set d [expr {min($d, abs($v - $w) / max(abs($v), abs($w), 1e-300))}]
+        }
+        if {$d > $best_d} {
+            set best $g
+            set best_d $d
+        }
+    }
+    return [lrange $best 0 2]
+}
+
+# The first cell of a library that OpenSTA can time through with no clock:
+# no ff group and no three-state output. Returns its cell_info.
+proc compare::combinational_cell {lib where} {
+    foreach cg [liberty::groups $lib cell] {
+        set ci [liberty::cell_info $cg]
+        if {[llength [dict get $ci ff]]} continue
+        set three [lmap {p a} [dict get $ci pins] {expr {[dict exists $a three_state] ? $p : [continue]}}]
+        if {![llength $three]} {
+            return $ci
+        }
+    }
+    util::fail "$where has no cell without an ff group or a three-state output"
+}
+
+# A Liberty of one cell and one of its states, from a written file, for the
+# direct run of that state (compare::liberty_direct).
+proc compare::state_liberty {libpath cell when path} {
+    set lib [liberty::load $libpath]
+    set header [liberty::header_info $lib]
+    set unit [dict get $header units leakage_power_unit]
+    foreach cg [liberty::groups $lib cell] {
+        set ci [liberty::cell_info $cg]
+        if {[dict get $ci name] ne $cell} continue
+        set key [states::key [states::parse_when $when]]
+        foreach g [dict get $ci leakage] {
+            lassign $g w value related
+            if {$w eq "" || [states::key [states::parse_when $w]] ne $key} continue
+            set state [dict create when $w p_w [liberty::from_unit [util::real $value "$libpath $cell $w"] $unit] related_pg_pin $related]
+            liberty::write $path [dict create name [dict get $header name] header $header \
+                comment [list "One state of $cell from $libpath, for its direct run."] \
+                cells [list [dict create name $cell area [dict get $ci area] pg_pins [dict get $ci pg_pins] \
+                    pins [dict get $ci pins] ff [dict get $ci ff] states [list $state] comment {}]]]
+            return $path
+        }
+        util::fail "$libpath: $cell has no state $when"
+    }
+    util::fail "$libpath: no cell $cell"
+}
+
+# OpenSTA with the kit's Liberty and ours in one run (sta/kit_timing.tcl),
+# the kit's on scene timing and ours on scene leakage: instance u0 of cell
+# drives an input of a second instance u1 (so that the path sees a pin
+# capacitance), the unconstrained path through u0's output is reported on
+# the timing scene, then the state when of u0 is held by set_case_analysis
+# and report_power gives its leakage on the leakage scene. A second run with
+# the kit's Liberty alone gives the reference path. Returns a dict: warnings
+# (every log line with a warning or an error), arrival_kit (kit alone) and
+# arrival_both (ns), path (u0's line of the report), leakage_w (only when
+# there is no warning), log. A missing sta or file, a crash, or a report
+# that does not parse, fails.
+proc compare::kit_timing {kitlib libpath cell when dir run_id} {
+    foreach {what path} [list "kit Liberty" $kitlib Liberty $libpath] {
+        if {![file exists $path]} {
+            util::fail "kit timing: $what file not found: $path"
+        }
+    }
+    if {[auto_execok sta] eq ""} {
+        util::fail "kit timing: sta (OpenSTA) is not on PATH"
+    }
+    set ci ""
+    foreach cg [liberty::groups [liberty::load $libpath] cell] {
+        if {[lindex [dict get $cg args] 0] eq $cell} {
+            set ci [liberty::cell_info $cg]
+        }
+    }
+    if {$ci eq ""} {
+        util::fail "kit timing: $libpath has no cell $cell"
+    }
+    set inputs [lmap {p a} [dict get $ci pins] {expr {[dict get $a direction] eq "input" ? $p : [continue]}}]
+    set outputs [lmap {p a} [dict get $ci pins] {expr {[dict get $a direction] eq "input" ? [continue] : $p}}]
+    if {![llength $inputs] || ![llength $outputs]} {
+        util::fail "kit timing: $cell needs an input and an output pin"
+    }
+    set out_pin [lindex $outputs 0]
+    file mkdir $dir
+
+    # u0 under test, u1 its load
+    set ports {}
+    set decls {}
+    set insts {}
+    foreach u {u0 u1} {
+        set conns {}
+        dict for {pin attrs} [dict get $ci pins] {
+            set is_in [expr {[dict get $attrs direction] eq "input"}]
+            if {$u eq "u1" && $pin eq [lindex $inputs 0]} {
+                lappend conns ".$pin\(n0\)"
+                continue
+            }
+            if {$u eq "u0" && $pin eq $out_pin} {
+                set port n0
+                lappend decls "  output n0;"
+            } else {
+                set port "${u}_[deck::id $pin]"
+                lappend decls "  [expr {$is_in ? "input" : "output"}] $port;"
+            }
+            lappend ports $port
+            lappend conns ".$pin\($port\)"
+        }
+        lappend insts "  $cell $u ([join $conns {, }]);"
+    }
+    set top skleakmap_kit_timing
+    set vpath [file join $dir loaded.v]
+    util::write_file $vpath "[join [list "module $top ([join $ports {, }]);" {*}$decls {*}$insts endmodule] \n]\n"
+
+    set cases {}
+    dict for {pin lv} [states::parse_when $when] {
+        if {![dict exists $ci pins $pin]} {
+            util::fail "kit timing: $cell when '$when' names $pin, which is no pin of the cell"
+        }
+        if {[dict get $ci pins $pin direction] ne "input"} {
+            util::fail "kit timing: $cell when '$when' holds $pin, which is no input"
+        }
+        lappend cases "set_case_analysis $lv \[get_ports u0_[deck::id $pin]\]"
+    }
+    set both [deck::fill [util::read_file [file join $::deck::dir .. sta kit_timing.tcl]] [list \
+        @RUN@ $run_id @KIT_LIBERTY@ [file normalize $kitlib] @LIBERTY@ [file normalize $libpath] \
+        @VERILOG@ $vpath @TOP@ $top @PIN@ u0/$out_pin @CASES@ [join $cases \n]]]
+    set alone [join [list "read_liberty [file normalize $kitlib]" "read_verilog $vpath" "link_design $top" \
+        "puts \"skleakmap path\"" "report_checks -through \[get_pins u0/$out_pin\] -unconstrained -digits 6"] \n]
+    set log [file join $dir sta.log]
+    set out [compare::sta_run [util::write_file [file join $dir kit_timing.tcl] $both] $log]
+    set ref [compare::sta_run [util::write_file [file join $dir kit_alone.tcl] "$alone\n"] [file join $dir kit_alone.log]]
+
+    set warnings [lsearch -all -inline -regexp -nocase [concat [split $out \n] [split $ref \n]] {warning|error}]
+    set r [dict create warnings $warnings pin $out_pin log $log]
+    foreach {key text where} [list kit $ref [file join $dir kit_alone.log] both $out $log] {
+        lassign [compare::sta_path $text $cell u0/$out_pin $where] arrival line
+        dict set r arrival_$key $arrival
+        dict set r path $line
+    }
+    if {![llength $warnings]} {
+        dict set r leakage_w [lindex [compare::opensta_parse $out 1 $log] 0]
+    }
+    return $r
+}
+
+# OpenSTA on a script; its output, also written to log. A crash or a
+# non-zero exit fails.
+proc compare::sta_run {script log} {
+    if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} out]} {
+        util::fail "kit timing: sta failed on $script: [string range $out 0 600]"
+    }
+    util::write_file $log $out
+    return $out
+}
+
+# The arrival (ns) and the instance's line of the path OpenSTA printed
+# after "skleakmap path" through pin (u0/Y) of cell.
+proc compare::sta_path {text cell pin where} {
+    set on 0
+    set line ""
+    foreach l [split $text \n] {
+        if {[string trim $l] eq "skleakmap path"} {
+            set on 1
+            continue
+        }
+        if {!$on} continue
+        if {[regexp {^skleakmap } [string trim $l]]} break
+        if {[regexp {^\s*\S+\s+\S+\s+[v^]\s+(\S+) \((\S+)\)\s*$} $l -> p c] && $p eq $pin && $c eq $cell} {
+            set line [string trim $l]
+        }
+        if {[regexp {^\s*(\S+)\s+data arrival time\s*$} $l -> t]} {
+            if {$line eq ""} {
+                util::fail "$where: the path does not pass $pin ($cell)"
+            }
+            return [list [util::real $t "$where: arrival"] $line]
+        }
+    }
+    util::fail "$where: no path through $pin"
+}

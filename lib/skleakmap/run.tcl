@@ -1003,3 +1003,102 @@ proc run::macro_direct {vcfg opts} {
     }
     return [expr {[llength $failed] ? 1 : 0}]
 }
+
+# TOOLS READING THE LIBERTY
+
+# Yosys maps designs/mapcheck.v with a Liberty file alone: the written
+# library, or the file --lib names.
+proc run::compare_yosys {cfg opts} {
+    set lib [expr {[dict exists $opts lib] ? [dict get $opts lib] : [run::written_path $cfg]}]
+    set tag [file rootname [file tail $lib]]
+    set dir [file join [run::outdir compare [dict get $cfg corner]] yosys_$tag]
+    file delete -force $dir
+    set r [compare::yosys_map $lib designs/mapcheck.v mapcheck $dir]
+    if {![dict get $r ok]} {
+        foreach m [dict get $r reasons] {
+            puts "FAIL $m"
+        }
+        puts "YOSYS FAIL $lib: designs/mapcheck.v does not map: [join [dict get $r reasons] {; }] (log [dict get $r log])"
+        return 1
+    }
+    dict for {c n} [dict get $r cells] {
+        puts [format "pass %-28s %d" $c $n]
+    }
+    puts "YOSYS PASS $lib: designs/mapcheck.v maps to [dict get $r total] cells of [dict size [dict get $r cells]] kinds, no Yosys internal cell left ([dict get $r netlist])"
+    return 0
+}
+
+# The kit's timing and our leakage in one OpenSTA run, each on a scene of
+# its own: the library's first combinational cell, loaded by a second
+# instance, its path timed on the kit's scene as with the kit alone, and
+# its most distinct state held by set_case_analysis, whose report_power
+# leakage on our scene must meet a fresh direct ngspice run of that state
+# within direct_tol_pct. The log must hold no warning.
+proc run::compare_kit_timing {cfg opts} {
+    set run_id [util::run_id compare-kit-timing]
+    set kit [kit::load [dict get $cfg kit]]
+    set lib [expr {[dict exists $opts lib] ? [dict get $opts lib] : [run::written_path $cfg]}]
+    if {[dict exists $opts gmin]} {
+        set gmin [dict get $opts gmin]
+    } else {
+        set gmin [string trim [util::read_file [file join [run::outdir cells [dict get $cfg corner]] gmin]]]
+    }
+    set gmin [util::real $gmin "gmin"]
+    set tol [dict get $cfg direct_tol_pct]
+    set tag [file rootname [file tail $lib]]
+    set dir [file join [run::outdir compare [dict get $cfg corner]] kit_timing_$tag]
+    file delete -force $dir
+
+    set parsed [liberty::load $lib]
+    set corner [dict get [liberty::header_info $parsed] operating_conditions name]
+    set views [kit::cell_views $kit [dict get $cfg library] $corner]
+    set ci [compare::combinational_cell $parsed $lib]
+    set cell [dict get $ci name]
+    lassign [compare::distinct_state $ci] when
+
+    # the expected value: a direct run of that one state
+    set one [compare::state_liberty $lib $cell $when [file join $dir state.lib]]
+    set d [compare::liberty_direct $one $kit [dict get $cfg library] $gmin $tol [file join $dir direct] $run_id]
+    if {[llength [dict get $d rows]] != 1} {
+        puts "KIT-TIMING FAIL $lib: the direct run of $cell $when gave [llength [dict get $d rows]] states, not one"
+        return 1
+    }
+    set direct_w [dict get [lindex [dict get $d rows] 0] direct_w]
+
+    set r [compare::kit_timing [dict get $views liberty] $lib $cell $when [file join $dir sta] $run_id]
+    set fails {}
+    set warnings [dict get $r warnings]
+    if {[llength $warnings]} {
+        lappend fails "[llength $warnings] warning or error lines in [dict get $r log], the first: [string trim [lindex $warnings 0]]"
+    } else {
+        puts "pass [dict get $r log]: no warning or error"
+    }
+    set a_kit [dict get $r arrival_kit]
+    set a_both [dict get $r arrival_both]
+    if {!($a_kit > 0) || !($a_kit < Inf) || $a_both != $a_kit} {
+        lappend fails "path through u0/[dict get $r pin]: arrival $a_both ns on the kit's scene, $a_kit ns with the kit alone"
+    } else {
+        puts "pass path through u0/[dict get $r pin] ($cell): arrival $a_both ns on the kit's scene, as with the kit alone"
+    }
+    if {[dict exists $r leakage_w]} {
+        set w [dict get $r leakage_w]
+        set diff [expr {100.0 * ($w - $direct_w) / abs($direct_w)}]
+        set line [format "%s %s: OpenSTA %.5g W, direct run %.5g W (%+.4f%%, limit %s%%)" $cell $when $w $direct_w $diff $tol]
+        if {abs($diff) <= $tol} {
+            puts "pass $line"
+        } else {
+            lappend fails $line
+        }
+    } else {
+        lappend fails "$cell $when: no leakage judged, the log holds warnings"
+    }
+    foreach f $fails {
+        puts "FAIL $f"
+    }
+    if {[llength $fails]} {
+        puts "KIT-TIMING FAIL $lib"
+        return 1
+    }
+    puts "KIT-TIMING PASS $lib: kit arcs and our leakage of $cell $when in one OpenSTA run, no warning"
+    return 0
+}
