@@ -27,6 +27,17 @@ namespace eval cli {
             {publish flag "copy the report into reports/"}
             {jobs count "ngspice runs at once"}
         } "OpenSTA report_power of each state under set_case_analysis against direct runs" run::verb_compare_opensta
+        {compare yosys} {} {
+            {lib file "Liberty to map with (default: the written library)"}
+            {corner text "corner"}
+        } "Yosys maps designs/mapcheck.v with the Liberty alone (abc -script +strash;amap;)" run::verb_compare_yosys
+        {compare kit-timing} {} {
+            {lib file "Liberty to read beside the kit's (default: the written library)"}
+            {gmin real "one gmin for every cell (default: each cell's own)"}
+            {corner text "corner"}
+            {kit text "process kit"}
+            {jobs count "ngspice runs at once"}
+        } "the kit's timing and our leakage in one OpenSTA run, with no warning" run::verb_compare_kit_timing
         {compare a5} {} {
             {corner text "corner"}
             {kit text "process kit"}
