@@ -113,6 +113,21 @@ test output-1.6 {begin: a run id not of the form VERB-TIME-HOST is refused} -set
     ::t_out::back
 } -returnCodes error -errorCode SKLEAKMAP -match glob -result {output: run id 'nonsense' is not VERB-YYYYMMDDTHHMMSSZ-HOST}
 
+test output-1.7 {keep: a failed run's folder stays for its logs, the link does not move, the next run of the output removes it} -setup {
+    ::t_out::fresh
+} -body {
+    set stage [output::begin cells tt_025C_1v80 cells-20261223T000001Z-failed]
+    util::write_file [file join $stage run.log] "log\n"
+    output::keep
+    set kept [::t_out::listing]
+    set target [file readlink build/cells/tt_025C_1v80]
+    output::begin cells tt_025C_1v80 cells-20261223T000002Z-next
+    set next [::t_out::listing]
+    list $kept $target $next
+} -cleanup {
+    ::t_out::back
+} -result {{tt_025C_1v80 tt_025C_1v80.cells-20261223T000000Z-first tt_025C_1v80.cells-20261223T000001Z-failed} tt_025C_1v80.cells-20261223T000000Z-first {tt_025C_1v80 tt_025C_1v80.cells-20261223T000000Z-first tt_025C_1v80.cells-20261223T000002Z-next tt_025C_1v80.lock}}
+
 # LOCKS
 
 test output-2.1 {lock: a live holder refuses a second run, naming its run id and pid; nothing changes} -setup {

@@ -30,6 +30,7 @@ namespace eval cli {
         {compare yosys} {} {
             {lib file "Liberty to map with (default: the written library)"}
             {corner text "corner"}
+            {pending file "pending list that may hold the written library's failure (default signoff/pending)"}
         } "Yosys maps designs/mapcheck.v with the Liberty alone (abc -script +strash;amap;)" run::verb_compare_yosys
         {compare kit-timing} {} {
             {lib file "Liberty to read beside the kit's (default: the written library)"}

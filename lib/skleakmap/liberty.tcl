@@ -153,12 +153,17 @@ proc liberty::parse {text where {base_line 0}} {
     return [lindex $groups 0 2]
 }
 
+# A file's text, read once while its time and size stay the same.
 proc liberty::text_of {path} {
     variable cache
-    if {![dict exists $cache $path]} {
-        dict set cache $path [util::read_file $path]
+    set key [list $path]
+    if {[file exists $path]} {
+        lappend key [file mtime $path] [file size $path]
     }
-    return [dict get $cache $path]
+    if {![dict exists $cache $key]} {
+        dict set cache $key [util::read_file $path]
+    }
+    return [dict get $cache $key]
 }
 
 proc liberty::load {path} {

@@ -91,6 +91,12 @@ proc output::commit {} {
     return $link
 }
 
+# Leaves the run folder for its logs and releases the lock; the link and
+# what it names stay as they were. The next run of the output removes it.
+proc output::keep {} {
+    output::release
+}
+
 # Removes the run folder; the link and what it names stay as they were.
 proc output::abort {} {
     variable current

@@ -28,18 +28,19 @@ proc run::candidate_path {cfg {dir ""}} {
 
 # A staged run: body writes in the run folder (its path in the variable
 # named by dirVar); the output's link is switched to it only when body
-# returns 0. An error or a non-zero result removes the run folder.
+# returns 0. A failed run keeps its folder for its logs until the next run
+# of the same output, and the link stays where it was.
 proc run::staged {verb name run_id dirVar body} {
     upvar 1 $dirVar dir
     set dir [output::begin $verb $name $run_id]
     puts stderr "skleakmap: run $run_id in $dir"
-    if {[catch {uplevel 1 $body} result options]} {
-        output::abort
-        return -options $options $result
-    }
-    if {$result ne "" && $result != 0} {
-        output::abort
-        puts stderr "skleakmap: run $run_id failed; [file join build $verb $name] is unchanged"
+    set failed [catch {uplevel 1 $body} result options]
+    if {$failed || $result ne "" && $result != 0} {
+        output::keep
+        puts stderr "skleakmap: run $run_id failed; its folder $dir is kept, [file join build $verb $name] is unchanged"
+        if {$failed} {
+            return -options $options $result
+        }
         return $result
     }
     set link [output::commit]
@@ -1203,12 +1204,30 @@ proc run::verb_estimate {options words} {
 # Yosys maps designs/mapcheck.v with a Liberty file alone: the written
 # library, or the file --lib names.
 proc run::compare_yosys {cfg opts} {
-    set lib [expr {[dict exists $opts lib] ? [dict get $opts lib] : [run::written_path $cfg]}]
+    set written [expr {![dict exists $opts lib]}]
+    set lib [expr {$written ? [run::written_path $cfg] : [dict get $opts lib]}]
     set tag [file rootname [file tail $lib]]
     run::need_tools yosys
-    return [run::staged compare [dict get $cfg corner]/yosys_$tag [util::run_id compare-yosys] dir {
+    set status [run::staged compare [dict get $cfg corner]/yosys_$tag [util::run_id compare-yosys] dir {
         run::compare_yosys_in $lib $dir
     }]
+    if {!$written} {
+        return $status
+    }
+
+    # The written library's failure to map may stand in signoff/pending,
+    # and a row with nothing failing under it must go.
+    set pending_path [expr {[dict exists $opts pending] ? [dict get $opts pending] : "signoff/pending"}]
+    set listed [dict exists [run::pending_rows $pending_path] brief:yosys-map]
+    if {$status && $listed} {
+        puts "YOSYS OPEN $lib: the failure stands in $pending_path as brief:yosys-map"
+        return 0
+    }
+    if {!$status && $listed} {
+        puts "FAIL $pending_path lists brief:yosys-map, but the written library maps: remove the row"
+        return 1
+    }
+    return $status
 }
 
 proc run::compare_yosys_in {lib dir} {

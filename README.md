@@ -63,9 +63,10 @@ is started.
 A run writes only in its own folder, build/<verb>/<corner>.<run id>/.
 When every step has passed, the link build/<verb>/<corner> is switched to
 that folder in one rename and the folder it named before is removed. A
-failed or interrupted run removes its own folder and leaves the link and
-the previous output as they were; an interrupt also ends the run's ngspice
-processes by their pids. A lock file build/<verb>/<corner>.lock keeps a
+failed run leaves the link and the previous output as they were and keeps
+its own folder for its logs until the next run of that output. An
+interrupt ends the run's ngspice processes by their pids and removes the
+run's folder. A lock file build/<verb>/<corner>.lock keeps a
 second run off the same output: the refusal names the holder's run id and
 pid. A lock whose process is gone is taken over, and a garbled one is
 refused. `--publish` copies from the folder the link names. A cells run
@@ -154,6 +155,47 @@ reports every state of both within 0.1% of the direct runs
 out stand in signoff/pending); signoff/hd_cells_candidate.toml signs off
 the candidate with fault F5 planted (caught by signoff's arcs, by the
 read-back and by the OpenSTA case check).
+
+## The Liberty in Yosys and beside the kit's timing in OpenSTA
+
+    bin/skleakmap compare yosys [--lib FILE]        # Yosys maps designs/mapcheck.v with the library alone
+    bin/skleakmap compare kit-timing [--lib FILE]   # kit timing and our leakage in one OpenSTA run
+
+Yosys's default `abc -liberty` script stops on a leakage-only Liberty
+("ABC failed with status B"), so synth/map_check.ys maps area-only with
+`abc -liberty LIB -script +strash;amap;` after `dfflibmap`. ABC's amap
+needs an inverter and a two-input AND, NAND, OR or NOR gate. The
+candidate library maps the design; the written library (four cells, no
+inverter, no two-input gate, no flop) does not, and that stands in
+signoff/pending as brief:yosys-map. Yosys keeps its reading of a Liberty
+in a cache under TMPDIR that survives a rewrite of the file at the same
+path, so the script turns that cache off (`libcache -scl -disable`).
+
+Our Liberty holds leakage only. Read on the same scene as the kit's hd
+Liberty, our cells replace the kit's pin capacitance and internal power
+while the kit's arcs stay in use, which changes the timing (an a21oi_1
+driving a second one times at 0.118 ns instead of 0.163 ns). A run that
+needs the kit's timing and our leakage reads each library on a scene of
+its own:
+
+    define_corners timing leakage
+    read_liberty -corner timing $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+    suppress_msg 1111
+    read_liberty -corner leakage liberty/skleakmap_sky130_fd_sc_hd__tt_025C_1v80.lib
+    unsuppress_msg 1111
+
+and then `report_checks -scenes timing` and `report_power -scene leakage`.
+OpenSTA checks each of our cells against the kit cell of the same name
+arc by arc and reports every kit arc ours lacks as Warning 1111 ("timing
+group combinational not found"), whatever the read order, scene or
+min/max split; we found no reading that avoids it. The suppression covers
+that one read and that one message only, so a pin that differs still
+warns (Warning 1110, tests/tools.test 2.2). Note that OpenSTA 3.1.0
+returns zeros for every `report_power` after the first scene it reports,
+so the leakage scene is reported alone. sta/kit_timing.tcl is the
+pattern. `compare kit-timing` requires a log with no warning, the path on
+the kit's scene equal to a kit-only run, and the leakage of one state
+held by `set_case_analysis` within 0.1% of a fresh ngspice run.
 
 ## The estimator and the bitcell under variation
 
