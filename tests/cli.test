@@ -113,6 +113,7 @@ foreach {number case_env case_args exit_code pattern} [list \
     1.12 {PATH=@ONLY_NGSPICE@:/usr/bin:/bin} {cells} 1 {skleakmap: yosys is not on PATH (bin/setup installs or checks it)} \
     1.13 {PDK_ROOT=/nonexistent/pdk} {cells inv_1} 1 {skleakmap: PDK_ROOT '/nonexistent/pdk' is not a folder} \
     1.14 {} {compare liberty --lib no_such.lib} 2 {skleakmap: compare liberty: --lib: no file 'no_such.lib'} \
+    1.17 {} {cells --output ../elsewhere inv_1} 2 {skleakmap: cells: --output '../elsewhere' is not a plain folder name} \
 ] {
     test cli-$number "bad input: [join $case_env { }] skleakmap [join $case_args { }]" -body {
         set changes [string map [list @ONLY_NGSPICE@ [::t_cli::only_ngspice $::t_cli::dir]] $case_env]

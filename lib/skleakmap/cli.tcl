@@ -8,6 +8,7 @@ namespace eval cli {
         {cells} {[CELL ...]} {
             {corner text "corner as the kit names it (default tt_025C_1v80)"}
             {kit text "process kit under $PDK_ROOT (default sky130A)"}
+            {output text "output under build/cells (default: the corner, or CORNER-named for cells named here)"}
             {publish flag "copy the written Liberty and the reports into liberty/ and reports/"}
             {jobs count "ngspice runs at once (default: the cores this process may use)"}
         } "per-state leakage Liberty of kit cells: the configured list and the UC2 design's kinds, or the cells named" run::verb_cells

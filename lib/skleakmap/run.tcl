@@ -12,6 +12,9 @@ proc run::library_name {libname corner} {
 # named on the command line its own, so that a check of a few cells leaves
 # the whole list's library in place.
 proc run::cells_output {cfg} {
+    if {[dict exists $cfg output]} {
+        return [dict get $cfg output]
+    }
     set corner [dict get $cfg corner]
     return [expr {[dict exists $cfg named] && [dict get $cfg named] ? "$corner-named" : $corner}]
 }
@@ -1121,6 +1124,13 @@ proc run::variation_config {} {
 
 proc run::verb_cells {options words} {
     set cfg [run::cells_config $options]
+    if {[dict exists $options output]} {
+        set output [dict get $options output]
+        if {![regexp {^[A-Za-z0-9_+-][A-Za-z0-9_.+-]*$} $output] || [string match *.lock $output]} {
+            return -code error -errorcode {SKLEAKMAP USAGE} "cells: --output '$output' is not a plain folder name"
+        }
+        dict set cfg output $output
+    }
     if {[llength $words]} {
         # the cells named are the whole list: no UC2 histogram
         dict set cfg cells $words

@@ -72,7 +72,7 @@ pid. A lock whose process is gone is taken over, and a garbled one is
 refused. `--publish` copies from the folder the link names. A cells run
 with cells named on the command line has an output of its own,
 build/cells/<corner>-named, so that a check of a few cells leaves the
-library of the whole list in place.
+library of the whole list in place; `--output NAME` names another.
 
 ## The main job: `bin/skleakmap cells`
 
