@@ -378,3 +378,19 @@ holds rows), a macro mode, characterisation at -40 or 125 C, CharLib,
 OpenSTA report_power on the macro, or the UC2 block's placement and Monte
 Carlo. Each of these is a row of signoff/pending. The macro's direct runs
 came later (run macro-direct-20261223T060739Z-vm).
+
+The answers to findings 19 and 20 were checked with these runs:
+
+- ``tclsh tests/all.tcl`` gave 488 tests, none skipped, with two listed
+  misses (fastform_macro-2.1 and macro_run-4.1).
+- ``bin/skleakmap cells --publish`` (run cells-20261223T095057Z-vm) gave
+  each of the 37 cells its own gmin at 25 C, from 1e-15 to 1e-18, and
+  wrote four cells. The read-back and OpenSTA checks put the 64 and 484
+  states of the two libraries within 0.1% of their direct runs.
+- ``.ci/run`` on a clean clone with an empty HOME passed at commit
+  f196d9e in 1465 s. signoff/hd_cells.toml gave SIGNOFF OPEN and
+  signoff/hd_cells_candidate.toml SIGNOFF PASS with its six faults caught.
+
+That session did not re-run the macro's full set (``macro direct
+--full``); CI ran its gmin study and 15-run sample afresh, and
+reports/macro_direct_tt_025C_1v80.md still names the earlier run.
