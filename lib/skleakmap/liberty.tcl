@@ -498,3 +498,206 @@ proc liberty::format_cell {cell unit voltage_map} {
     lappend out "    \}"
     return $out
 }
+
+# MACRO LIBRARY
+# A macro's Liberty with one leakage_power group per mode. lib is a dict:
+#   name, comment (lines), kit_liberty (the kit's Liberty of the macro at
+#   the corner), cell, area (um2, from the LEF), modes (list of dicts: pins
+#   (mode pin -> 0|1), p_w, comment (lines)).
+# The header units and conditions, the bus types, the pins and the pg_pins
+# come from kit_liberty; none of its tables or figures is copied.
+proc liberty::write_macro {path lib} {
+    set text [liberty::macro_library $lib]
+    util::write_file $path $text
+    return $path
+}
+
+proc liberty::macro_library {lib} {
+    set kitlib [dict get $lib kit_liberty]
+    set name [dict get $lib cell]
+    set head [liberty::read_header $kitlib]
+    set info [liberty::header_info $head]
+    set unit [dict get $info units leakage_power_unit]
+    set cell [liberty::read_cell $kitlib $name]
+    set area [dict get $lib area]
+    if {[catch {util::real $area area}] || !($area > 0)} {
+        util::fail "macro $name: area '$area' is not a positive number of um2"
+    }
+
+    # modes
+    set mode_pins [liberty::macro_mode_pins $kitlib $name]
+    set modes [dict get $lib modes]
+    if {![llength $modes]} {
+        util::fail "macro $name: no modes to write"
+    }
+    set seen [dict create]
+    set whens {}
+    set values {}
+    foreach mode $modes {
+        set pins [dict get $mode pins]
+        if {[catch {dict size $pins}]} {
+            util::fail "macro $name: mode pins '$pins' are not pairs of pin and level"
+        }
+        foreach pin [dict keys $pins] {
+            if {$pin ni $mode_pins} {
+                util::fail "macro $name: mode [liberty::mode_text $pins] names $pin, which is not a mode pin ([join $mode_pins {, }])"
+            }
+            if {[dict get $pins $pin] ni {0 1}} {
+                util::fail "macro $name: mode [liberty::mode_text $pins] holds $pin at '[dict get $pins $pin]', not 0 or 1"
+            }
+        }
+        foreach pin $mode_pins {
+            if {![dict exists $pins $pin]} {
+                util::fail "macro $name: mode [liberty::mode_text $pins] gives no level for mode pin $pin"
+            }
+        }
+        set p_w [dict get $mode p_w]
+        if {[catch {util::real $p_w p_w}] || !($p_w > 0)} {
+            util::fail "macro $name: mode [liberty::mode_text $pins] has p_w '$p_w', not a positive number of watts"
+        }
+        set when [states::when $pins $mode_pins]
+        if {[dict exists $seen $when]} {
+            util::fail "macro $name: two modes with when \"$when\""
+        }
+        dict set seen $when 1
+        lappend whens $when
+        lappend values [liberty::to_unit $p_w $unit]
+    }
+
+    # header
+    set out {}
+    foreach line [dict get $lib comment] {
+        lappend out "/* [liberty::comment_text $line] */"
+    }
+    lappend out "library ([liberty::q [dict get $lib name]]) \{"
+    lappend out "    delay_model : \"table_lookup\";"
+    set bus_types [lmap bus [liberty::groups $cell bus] {liberty::attr $bus bus_type}]
+    set types_written {}
+    foreach item [dict get $head items] {
+        lassign $item kind key value
+        if {$kind eq "attr" && ([string match *_unit $key] || $key eq "default_operating_conditions")} {
+            lappend out "    $key : [liberty::q $value];"
+        } elseif {$kind eq "attr" && $key in {nom_process nom_temperature nom_voltage}} {
+            lappend out "    $key : [liberty::num [dict get $info nom $key]];"
+        } elseif {$kind eq "complex" && $key eq "capacitive_load_unit"} {
+            lassign $value cv cu
+            lappend out "    capacitive_load_unit ($cv, [liberty::q $cu]);"
+        } elseif {$kind eq "complex" && $key eq "voltage_map"} {
+            lassign $value volt_name volts
+            lappend out "    voltage_map ([liberty::q $volt_name], [liberty::num [dict get $info voltage_map $volt_name]]);"
+        } elseif {$kind eq "group" && $key eq "operating_conditions"} {
+            lappend out "    operating_conditions ([liberty::q [lindex [dict get $value args] 0]]) \{"
+            dict for {k v} [dict get $info operating_conditions attrs] {
+                lappend out "        $k : [expr {[string is double -strict $v] ? $v : [liberty::q $v]}];"
+            }
+            lappend out "    \}"
+        } elseif {$kind eq "group" && $key eq "type"} {
+            set type [lindex [dict get $value args] 0]
+            if {$type ni $bus_types} continue
+            lappend out "    type ([liberty::q $type]) \{"
+            foreach k {base_type data_type bit_width bit_from bit_to downto} {
+                set v [liberty::attr $value $k ""]
+                if {$v ne ""} {
+                    lappend out "        $k : $v;"
+                } elseif {$k ne "downto"} {
+                    util::fail "$kitlib: type $type has no $k"
+                }
+            }
+            lappend out "    \}"
+            lappend types_written $type
+        }
+    }
+    foreach type $bus_types {
+        if {$type ni $types_written} {
+            util::fail "$kitlib: bus type $type has no type group in the header"
+        }
+    }
+
+    # cell
+    lappend out "    cell ([liberty::q $name]) \{"
+    lappend out "        area : [format %.10g $area];"
+    foreach memory [liberty::groups $cell memory] {
+        lappend out "        memory () \{"
+        foreach k {type address_width word_width} {
+            lappend out "            $k : [liberty::attr $memory $k];"
+        }
+        lappend out "        \}"
+    }
+    set primary {}
+    foreach pg [liberty::groups $cell pg_pin] {
+        set pg_name [lindex [dict get $pg args] 0]
+        set pg_type [liberty::attr $pg pg_type]
+        set voltage [liberty::attr $pg voltage_name]
+        if {![dict exists $info voltage_map $voltage]} {
+            util::fail "$kitlib: pg_pin $pg_name has voltage_name $voltage, which the voltage_map lacks"
+        }
+        if {$pg_type eq "primary_power"} {
+            lappend primary $pg_name
+        }
+        lappend out "        pg_pin ([liberty::q $pg_name]) \{"
+        lappend out "            pg_type : $pg_type;"
+        lappend out "            voltage_name : [liberty::q $voltage];"
+        lappend out "        \}"
+    }
+    if {[llength $primary] != 1} {
+        util::fail "$kitlib: cell $name has [llength $primary] primary_power pg_pins, not one"
+    }
+    lappend out "        /* cell_leakage_power: the mean of the [llength $values] modes below */"
+    lappend out "        cell_leakage_power : [liberty::num [util::mean $values]];"
+    foreach mode $modes when $whens value $values {
+        lappend out "        leakage_power () \{"
+        foreach line [expr {[dict exists $mode comment] ? [dict get $mode comment] : {}}] {
+            lappend out "            /* [liberty::comment_text $line] */"
+        }
+        lappend out "            when : [liberty::q $when];"
+        lappend out "            value : [liberty::num $value];"
+        lappend out "            related_pg_pin : [liberty::q [lindex $primary 0]];"
+        lappend out "        \}"
+    }
+    foreach item [dict get $cell items] {
+        lassign $item kind key group
+        if {$kind ne "group" || $key ni {pin bus}} continue
+        lappend out "        $key ([liberty::q [lindex [dict get $group args] 0]]) \{"
+        if {$key eq "bus"} {
+            lappend out "            bus_type : [liberty::attr $group bus_type];"
+        }
+        lappend out "            direction : [liberty::attr $group direction];"
+        if {[liberty::attr $group clock false] eq "true"} {
+            lappend out "            clock : true;"
+        }
+        lappend out "        \}"
+    }
+    lappend out "    \}"
+    lappend out "\}"
+    return "[join $out \n]\n"
+}
+
+# The mode pins of a macro in the order its shipped `when` strings first
+# name them (csb0, web0, csb1 on the sky130 macros).
+proc liberty::macro_mode_pins {kitlib cell} {
+    set modes [kit::macro_modes $kitlib $cell]
+    set pins {}
+    foreach group [dict get $modes when_groups] {
+        foreach pin [dict keys [dict get $group vector]] {
+            if {$pin ni $pins} {
+                lappend pins $pin
+            }
+        }
+    }
+    if {![llength $pins]} {
+        util::fail "$kitlib: cell $cell has no when strings to name its mode pins"
+    }
+    return $pins
+}
+
+proc liberty::mode_text {pins} {
+    return "{[join [lmap {pin level} $pins {string cat $pin=$level}] { }]}"
+}
+
+# A comment line must not end the comment early.
+proc liberty::comment_text {line} {
+    if {[string first "*/" $line] >= 0} {
+        util::fail "comment line '$line' holds '*/'"
+    }
+    return $line
+}
