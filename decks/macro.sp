@@ -4,6 +4,8 @@
 .include "@NETLIST@"
 .option gmin=@GMIN@ @OPTIONS@
 .temp @TEMP_C@
+* only the points of the reading grid are stored
+.option interp
 @SOURCES@
 @MACRO@
 * storage nodes and floating nets held until the release
@@ -13,7 +15,7 @@ set num_threads=1
 set numdgt=15
 @SAVES@
 @TRAN@
-linearize
+@WRITE@
 @READINGS@
 rusage time space
 .endc

@@ -3,8 +3,8 @@ Design review
 
 We keep one table for every finding of the reviews of the plan. A row
 gives the failing case, its severity, the fix taken (or the reason there
-is none yet) and the test or run that answers it. The rows come from three
-readings, in this order:
+is none yet) and the test or run that answers it. The rows come from four
+sources, in this order:
 
 - The first review (2026-12-22), findings 1 to 12 and its lesser findings.
   Three reviewers each hunted one kind of failure (O ordinary operation,
@@ -16,6 +16,7 @@ readings, in this order:
 - The review of the changed plan (2026-12-23), findings 13 to 20. It read
   the macro's hold and release, its composition model, the gmin rule, the
   output folders and the A4 plan, and simulated nothing.
+- Findings 21 to 23, which the runs of the macro Liberty issue gave.
 
 The first and third reviews are given in full in ../shared/design-review.md.
 A row that is not built yet names the row of signoff/pending that keeps it
@@ -246,40 +247,52 @@ open.
        points and a gmin study per corner would take 45 to 55 minutes on
        8 cores.
      - serious
-     - CI runs a fixed sample by count, the macro's gmin study (6 runs of
+     - CI runs a fixed sample by count: the macro's gmin study (6 runs of
        standby) and 15 runs at the chosen gmin (the 8 combinations of the
        mode pins with the clocks low and the alternating pattern, and
-       standby at the 7 other clock and pattern combinations). The whole
-       set of 64 runs, the drift and the long-time level come from a named
-       run (``bin/skleakmap macro direct --full``). Runs are kept in a
-       folder named by the hash of the deck and its netlist, so a deck run
-       before is read and not run again. The macro Liberty's A1 runs and
-       the other corners are still open.
-     - The CI sample in .ci/run. tests/macro_run.test 3.11 reads a kept run
-       and runs a changed deck again. The time of every run is in
+       standby at the 7 other clock and pattern combinations), and A1 for
+       three modes (standby, a read and a write of port 0) at the three
+       held-out points, 9 runs made beside the sample. The whole set (64
+       runs and A1 on all 8 combinations, 24 runs) comes from a named run
+       (``bin/skleakmap macro model --full``). Runs are kept in a folder
+       named by the hash of the deck and its netlist, so a fault build
+       reads them and does not run them again. The other corners are still
+       open (brief:corners-n40-125).
+     - The CI sample in .ci/run (``macro model``, then ``compare
+       macro-a1``, ``macro-liberty`` and ``macro-opensta``).
+       tests/macro_run.test 3.11 reads a kept run and runs a changed deck
+       again. The time of every run is in
        reports/macro_direct_tt_025C_1v80.md.
    * - **14** A4 deferred while CI stays green. The requirement says a
        missed kit-median gate fails CI, while the plan lists A4 as not built
        and a probe measures -93%.
      - serious
-     - Not taken as proposed (build A4 now and turn CI red), because the
-       requirement's owner asked (issue 7, case 5) for the evidence before
-       the macro work settles the reference, and a red CI would stop every
-       landing. Taken instead, no macro Liberty is released while A4 is
-       unbuilt (the candidate stays in build/), and A4 is built as
-       specified once the reference is settled. Its bound does not move.
-     - None yet. No macro Liberty is built, and the row brief:a4 blocks the
-       release. The macro's quasi-static standby power (0.636 uW, run
-       macro-direct-20261223T060739Z-vm) is -93% against the shipped
-       Liberty's one constant (9.512 uW).
+     - Not built, and not built in the macro Liberty issue either, because
+       its reference is not a simulated figure. The shipped macro Liberty
+       carries one constant (0.009512 mW) at TT 1.7, 1.8 and 1.9 V, at 0,
+       25 and 100 C, and at FF and SS alike, so a median error against it
+       measures the constant, not the model. The requirement's owner asked
+       (issue 7, case 5) for this evidence before the reference is settled.
+       No macro Liberty is released meanwhile: the candidate stays in
+       build/macro/, and the row brief:a4 blocks a release. A4 is built as
+       specified once the reference is settled, and its bound does not
+       move.
+     - None for A4 itself. brief:a4 gives the shipped constant with the
+       model's figure beside it (reports/macro_model_tt_025C_1v80.md).
    * - **15** F1 escapes the composition model. A bitcell's ports do not
        carry its stored value, so all 8192 cells would share one in-situ
        state, and F1's doubled device is off for Q = 1 only.
      - serious
-     - Not built yet. In-situ states are to be keyed on the ports and the
-       internal stored nodes, and F1 is to be judged on both patterns.
-     - None yet. The in-situ grouping test and F1 on both patterns come
-       with the macro Liberty (brief:uc1-macro, brief:F1).
+     - In-situ states are keyed on the level of every port and internal
+       net of a leaf instance (lib/skleakmap/insitu.tcl), so a bitcell
+       storing 0 and one storing 1 are two states. The array item compares
+       each bitcell state of the standby runs of both data patterns with a
+       16 x 16 tile of the kit's cells in that state, at the held-out
+       points, and F1 (tests/faults/F1_bitcell_pulldown_length_doubled.patch,
+       planted in the characteriser's emitted bitcell) is judged there.
+     - tests/insitu.test 2.1 to 2.4 (one state for equal levels, two for a
+       different stored level, in both orders). signoff/macro_candidate.toml
+       fault F1_array_item (``compare macro-a1`` must say MACRO-A1 FAIL).
    * - **16** The gmin rule at -40 C blocks the macro. At -40 C the least
        states move by about 1e-16 A a gmin step, 3 of 37 cells stayed
        undecided, and the macro needs all 39 of its leaf kinds decided.
@@ -350,6 +363,49 @@ open.
        each with its message, build/ checksums unchanged) and 3.1, 3.2
        (SIGINT and SIGTERM after the first deck: exit 130, no ngspice
        process of the run left, build/ unchanged).
+
+   * - **21** (found in the macro Liberty issue's runs) The plan's bias
+       grid is too coarse for its interpolation. On T {-40, 0, 25, 60,
+       100, 125} C, ln(leakage) interpolated linearly in T misses A1 at
+       (1.75 V, 40 C) by -6.9%, because the subthreshold rise bends over
+       the 35 C interval. Interpolating the mode's total instead of each
+       state read +37.6% at (1.65 V, -20 C), and ln against 1/T misses at
+       -20 C instead.
+     - serious
+     - Each state is interpolated and the mode is the sum, and the grid
+       holds five more temperatures (-15, 15, 35, 50, 80 C), keeping -20 C
+       in its first interval and 112 C in its last. Between grid points the
+       model of standby still reads up to 10.4% high at -30 C, where a
+       temperature-flat part of the leakage meets the subthreshold rise;
+       A1 is judged at the held-out points only, so this stands as a
+       reported weakness.
+     - reports/macro_model_tt_025C_1v80.md, section "Between grid
+       points" (both grids at the held-out points, and a 5 C scan);
+       tests/model.test 1.1 to 1.11.
+   * - **22** (found in the macro Liberty issue's runs) The macro's gmin is
+       chosen at the corner only. gmin 1e-14 (0.35% at 25 C) adds 67% to
+       the standby total at 1.60 V, -40 C, where the leakage is a hundred
+       times smaller.
+     - serious
+     - The leaf decks take their own gmin, the largest whose tenfold
+       decrease moves the standby total by under 0.5% at every grid point
+       (1e-17), every mode is checked at a tenfold smaller gmin, and the A1
+       runs use the same gmin.
+     - reports/macro_model_tt_025C_1v80.md, section "gmin of the leaf
+       decks".
+   * - **23** (found in the macro Liberty issue's runs) A current read at
+       the last step of a transient is off at low leakage. At (1.65 V,
+       -20 C) the supply current at the stop time read 4% off the level
+       the run had held from 100 to 500 ns, and every A1 run at -20 C
+       failed the settle check.
+     - minor
+     - The macro's runs go on to 70 ns and are read at 40 and 60 ns. The
+       level itself still moves with the largest step at -20 C (5.65 nA at
+       1 ns, 5.75 nA at 10 ns, 5.88 nA at 0.1 ns, the leaf decks' DC
+       5.75 nA), which A1's bound covers; it is not explained yet.
+     - The A1 rows at -20 C in reports/macro_model_tt_025C_1v80.md (within
+       +3.4%); the step figures are scratch probes of this issue and are
+       not repeated by a test.
 
 What was run, and what was not
 ------------------------------

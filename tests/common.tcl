@@ -64,3 +64,24 @@ proc ::skl::kit_match {expected actual} {
     return [string match $expected [string map [list [file join $root] {$PDK_ROOT}] $actual]]
 }
 customMatch kit ::skl::kit_match
+
+# What a script prints on stdout, while it runs; stderr passes through.
+proc ::skl::capture {script} {
+    variable captured ""
+    rename ::puts ::skl::stdout_puts
+    proc ::puts {args} {
+        set newline [expr {[lindex $args 0] ne "-nonewline"}]
+        if {!$newline} { set args [lrange $args 1 end] }
+        if {[llength $args] == 2 && [lindex $args 0] ne "stdout"} {
+            return [::skl::stdout_puts {*}[expr {$newline ? {} : {-nonewline}}] {*}$args]
+        }
+        append ::skl::captured [lindex $args end] [expr {$newline ? "\n" : ""}]
+    }
+    set code [catch {uplevel 1 $script} result options]
+    rename ::puts {}
+    rename ::skl::stdout_puts ::puts
+    if {$code == 1} {
+        return -options $options $result
+    }
+    return $captured
+}

@@ -143,18 +143,25 @@ namespace eval ::t_deck {
     variable macro_run [dict create title t gmin 1e-14 temp_c 25 step_s 1e-10 stop_s 6e-8 times_s {4e-8 6e-8}]
 }
 
-test deck-7.1 {macro: sources, hold rails and their release, switches, saves and readings at each time} -body {
+test deck-7.1 {macro: sources, hold rails and their release, switches, saves, and readings at each time on the stored grid} -body {
     set d [deck::macro $::t_deck::macro_circuit $::t_deck::macro_run {xm.q}]
     set text [dict get $d text]
     list [::t_deck::lines $text {^([vx]|s\d|\.model|save|tran)}] [::t_deck::lines $text {^let .*(vdd|csb|vnode)}] \
         [dict get $d currents t60n] [dict get $d readback] [dict get $d switches]
-} -result {{{vsup_vdd vdd 0 dc 1.8} {vin_csb csb 0 dc 1.8} {vsup_gnd skl_gnd 0 dc 0} {vhold_hi skl_hold_hi 0 dc 1.8} {vhold_lo skl_hold_lo 0 dc 0} {vhold_ctl skl_hold_ctl 0 pwl(0 1.8 1e-09 1.8 1.01e-09 0)} {xm vdd csb gnd m} {.model skl_hold sw vt=0.9 vh=0 ron=10 roff=1e15} {s1 xm.q skl_hold_hi skl_hold_ctl 0 skl_hold} {s2 xm.qb skl_hold_lo skl_hold_ctl 0 skl_hold} {save vsup_vdd#branch vin_csb#branch vsup_gnd#branch vhold_hi#branch vhold_lo#branch v(xm.q)} {tran 1e-10 6e-08}} {{let t40n_isup_vdd_a = -i(vsup_vdd)[400]} {let t60n_isup_vdd_a = -i(vsup_vdd)[600]} {let t40n_iin_csb_a = -i(vin_csb)[400]} {let t60n_iin_csb_a = -i(vin_csb)[600]} {let t60n_vnode_0_v = v(xm.q)[600]}} {{t60n_isup_vdd_a sup vdd} {t60n_iin_csb_a in csb} {t60n_isup_gnd_a sup gnd} {t60n_ihold_hi_a hold hi} {t60n_ihold_lo_a hold lo}} t60n_vnode_0_v 2}
+} -result {{{vsup_vdd vdd 0 dc 1.8} {vin_csb csb 0 dc 1.8} {vsup_gnd skl_gnd 0 dc 0} {vhold_hi skl_hold_hi 0 dc 1.8} {vhold_lo skl_hold_lo 0 dc 0} {vhold_ctl skl_hold_ctl 0 pwl(0 1.8 1e-09 1.8 1.01e-09 0)} {xm vdd csb gnd m} {.model skl_hold sw vt=0.9 vh=0 ron=10 roff=1e15} {s1 xm.q skl_hold_hi skl_hold_ctl 0 skl_hold} {s2 xm.qb skl_hold_lo skl_hold_ctl 0 skl_hold} {save vsup_vdd#branch vin_csb#branch vsup_gnd#branch vhold_hi#branch vhold_lo#branch v(xm.q)} {tran 2e-08 6e-08 0 1e-10}} {{let t40n_isup_vdd_a = -i(vsup_vdd)[2]} {let t60n_isup_vdd_a = -i(vsup_vdd)[3]} {let t40n_iin_csb_a = -i(vin_csb)[2]} {let t60n_iin_csb_a = -i(vin_csb)[3]} {let t60n_vnode_0_v = v(xm.q)[3]}} {{t60n_isup_vdd_a sup vdd} {t60n_iin_csb_a in csb} {t60n_isup_gnd_a sup gnd} {t60n_ihold_hi_a hold hi} {t60n_ihold_lo_a hold lo}} t60n_vnode_0_v 2}
 
 test deck-7.2 {macro: a read time off the step is refused} -body {
     deck::macro $::t_deck::macro_circuit [dict replace $::t_deck::macro_run times_s {4.005e-8 6e-8}] {}
 } -returnCodes error -errorCode SKLEAKMAP -result {read time 4.005e-8 s is no multiple of the step 1e-10 s}
 
 # TEMPLATES
+
+test deck-7.3 {macro: a drift run stores a 1 us grid; an in-situ run saves every node and writes them} -body {
+    set run [dict replace $::t_deck::macro_run step_s 1e-7 stop_s 1e-4 times_s {1e-6 1e-4} insitu 1]
+    set d [deck::macro $::t_deck::macro_circuit $run {xm.q}]
+    set text [dict get $d text]
+    list [::t_deck::lines $text {^(save|tran|write|set filetype|\.option interp)}] [::t_deck::lines $text {^let t100u_isup_vdd}] [dict get $d insitu]
+} -result {{{.option interp} {save all} {tran 1e-06 0.0001 0 1e-07} {set filetype=ascii} {write insitu.raw}} {{let t100u_isup_vdd_a = -i(vsup_vdd)[100]}} 1}
 
 test deck-8.1 {a deck whose template holds a placeholder no proc fills is refused, naming it} -setup {
     set saved $::deck::dir

@@ -359,4 +359,16 @@ test liberty_macro-6.2 {F5 patched on a copy: every mode read back is 1000 times
     removeDirectory liberty_macro_62
 } -result {{0 0 0} {1000 1000 1000}}
 
+test liberty_macro-9.1 {macro_library: a shipped bus with no port in the netlist (wmask1) is left out and said so; the others stay} -body {
+    set ports {}
+    foreach bus {din0 dout0 dout1 addr0 addr1 wmask0} width {32 32 32 8 8 4} {
+        for {set i 0} {$i < $width} {incr i} { lappend ports "$bus\[$i\]" }
+    }
+    lappend ports csb0 csb1 web0 clk0 clk1 vdd gnd
+    set lib [dict merge [::t_macro::library [::t_macro::modes {1e-6 2e-6}]] [dict create ports $ports]]
+    set text [liberty::macro_library $lib]
+    list [string match {*wmask1 is left out: the netlist has no such port*} $text] \
+        [regexp {bus \("wmask1"\)} $text] [regexp {bus \("wmask0"\)} $text] [regexp {pin \("csb1"\)} $text]
+} -result {1 0 1 1}
+
 cleanupTests

@@ -79,6 +79,24 @@ namespace eval cli {
             {publish flag "copy the report into reports/ (with --full only)"}
             {jobs count "ngspice runs at once"}
         } "the smallest macro's direct runs by hold and release" run::verb_macro_direct
+        {macro model} {} {
+            {full flag "every mode, clock and pattern, and A1 on every combination of the mode pins"}
+            {corner text "corner"}
+            {publish flag "copy the reports and the candidate Liberty into reports/ and liberty/"}
+            {jobs count "ngspice runs at once"}
+        } "the smallest macro's leakage model per mode, A1, the array item and its candidate Liberty" run::verb_macro_model
+        {compare macro-a1} {} {
+            {corner text "corner"}
+            {pending file "pending list (default signoff/pending)"}
+        } "A1 of the macro model and its array item, from the last macro model run" run::verb_compare_macro_a1
+        {compare macro-liberty} {} {
+            {lib file "macro Liberty to read back (default: the last macro model run's candidate)"}
+            {corner text "corner"}
+        } "the macro Liberty read back against the direct runs of each when" run::verb_compare_macro_liberty
+        {compare macro-opensta} {} {
+            {lib file "macro Liberty to check (default: the last macro model run's candidate)"}
+            {corner text "corner"}
+        } "OpenSTA report_power of each macro mode under set_case_analysis against its direct run" run::verb_compare_macro_opensta
         {estimate} {CONFIG} {} "the random-gate estimator alone on a Tcl config file" run::verb_estimate
         {help} {[VERB]} {} "this text, or one verb's" cli::help
     }

@@ -478,19 +478,30 @@ proc deck::macro {circuit run readback} {
     }
 
     # readings: the currents at each time, the read-back nodes at the end.
-    # They are taken from the run linearized on its own step because meas
-    # prints to 7 digits only.
+    # The run stores only the points of a grid that holds every read time
+    # (option interp), with the step as the largest internal step; the
+    # readings index that grid, because meas prints to 7 digits only.
     set step [dict get $run step_s]
-    set tags {}
-    set steps {}
-    foreach t [dict get $run times_s] {
+    set ticks {}
+    foreach t [concat [dict get $run times_s] [list [dict get $run stop_s]]] {
         set i [expr {round($t / $step)}]
         if {abs($i * $step - $t) > 1e-9 * $t} {
             util::fail "read time $t s is no multiple of the step $step s"
         }
-        lappend tags [deck::time_tag $t]
-        lappend steps $i
+        lappend ticks $i
     }
+    set grid_ticks [lindex $ticks 0]
+    foreach i [lrange $ticks 1 end] {
+        set grid_ticks [util::gcd $grid_ticks $i]
+    }
+    set grid [expr {$grid_ticks * $step}]
+    set tags {}
+    set steps {}
+    foreach t [dict get $run times_s] i [lrange $ticks 0 end-1] {
+        lappend tags [deck::time_tag $t]
+        lappend steps [expr {$i / $grid_ticks}]
+    }
+    set insitu [deck::optional $run insitu 0]
     set saves {}
     set readings {}
     set currents [dict create]
@@ -518,8 +529,15 @@ proc deck::macro {circuit run readback} {
         incr index
     }
     set save_lines {}
-    for {set i 0} {$i < [llength $saves]} {incr i $per_line} {
-        lappend save_lines "save [join [lrange $saves $i [expr {$i + $per_line - 1}]] { }]"
+    if {$insitu} {
+        # every node's level at the stored points, written for the in-situ states
+        set save_lines [list "save all"]
+        set write_lines [list "set filetype=ascii" "write insitu.raw"]
+    } else {
+        for {set i 0} {$i < [llength $saves]} {incr i $per_line} {
+            lappend save_lines "save [join [lrange $saves $i [expr {$i + $per_line - 1}]] { }]"
+        }
+        set write_lines [list "* no in-situ levels written"]
     }
 
     set text [deck::fill [deck::template macro.sp] [list \
@@ -534,10 +552,107 @@ proc deck::macro {circuit run readback} {
         @MACRO@ [dict get $circuit instance] \
         @HOLDS@ [join $hold_lines \n] \
         @SAVES@ [join $save_lines \n] \
-        @TRAN@ "tran [deck::number $step] [deck::number [dict get $run stop_s]]" \
+        @TRAN@ "tran [deck::number $grid] [deck::number [dict get $run stop_s]] 0 [deck::number $step]" \
+        @WRITE@ [join $write_lines \n] \
         @READINGS@ [join [deck::measure $readings] \n]]]
     return [dict create text $text names [deck::names $readings] currents $currents \
-        readback $read_names tags $tags switches $count]
+        readback $read_names tags $tags switches $count insitu $insitu]
+}
+
+# HELD-PORT DECKS
+
+# Leaf instances whose every port is held by a source, over bias points
+# (decks/held.sp): the in-situ states of a macro's leaf kinds, or a tile of
+# cells wired as in the array. circuit: a dict of
+#   title scale cards subckts (SPICE text) gmin
+#   sources    list of {node fraction}: a source holds node at fraction x
+#              VDD of each point
+#   instances  list of {name nodes kind}
+#   nodesets   node -> volts
+#   groups     list of {object nodes}: the power read for object is the
+#              V x I summed over the sources of those nodes
+# points: list of {id vdd_v temp_c}. Returns {text names}.
+proc deck::held {circuit points} {
+    variable per_line
+    if {![llength $points]} {
+        util::fail "held deck [dict get $circuit title]: no points"
+    }
+    set fraction [dict create]
+    set source_lines {}
+    foreach source [dict get $circuit sources] {
+        lassign $source node f
+        if {$node eq "0"} {
+            util::fail "held deck [dict get $circuit title]: node 0 takes no source"
+        }
+        if {[dict exists $fraction $node]} {
+            util::fail "held deck [dict get $circuit title]: two sources on $node"
+        }
+        dict set fraction $node $f
+        lappend source_lines [deck::source_line in $node $node [deck::dc [expr {$f * [dict get [lindex $points 0] vdd_v]}]]]
+    }
+    set instance_lines [lmap inst [dict get $circuit instances] {
+        lassign $inst name nodes kind
+        string cat "$name " [join $nodes { }] " $kind"
+    }]
+    set cards {}
+    dict for {node volts} [dict get $circuit nodesets] {
+        lappend cards "v($node)=[deck::number $volts]"
+    }
+    set nodeset_lines {}
+    for {set i 0} {$i < [llength $cards]} {incr i $per_line} {
+        lappend nodeset_lines ".nodeset [join [lrange $cards $i [expr {$i + $per_line - 1}]] { }]"
+    }
+    if {![llength $nodeset_lines]} {
+        set nodeset_lines [list "* no internal nets"]
+    }
+    foreach group [dict get $circuit groups] {
+        foreach node [lindex $group 1] {
+            if {![dict exists $fraction $node]} {
+                util::fail "held deck [dict get $circuit title]: group [lindex $group 0] counts $node, which no source holds"
+            }
+        }
+    }
+
+    # the points
+    set body {}
+    set names {}
+    foreach point $points {
+        set id [dict get $point id]
+        deck::check_id $id "deck point id"
+        set vdd [dict get $point vdd_v]
+        lappend body "* point $id" "option temp=[deck::number [dict get $point temp_c]]"
+        dict for {node f} $fraction {
+            lappend body [deck::alter [deck::source in $node] [expr {$f * $vdd}]]
+        }
+        lappend body op
+        set readings {}
+        foreach group [dict get $circuit groups] {
+            lassign $group object nodes
+            set terms [lmap node $nodes {
+                string cat [deck::number [expr {[dict get $fraction $node] * $vdd}]] "*(-i([deck::source in $node]))"
+            }]
+            if {![llength $terms]} {
+                set terms 0
+            }
+            lappend readings [list [deck::reading $id power $object w] [join $terms { + }]]
+        }
+        lappend body {*}[deck::measure $readings]
+        lappend names {*}[deck::names $readings]
+    }
+
+    set first [lindex $points 0]
+    set text [deck::fill [deck::template held.sp] [list \
+        @TITLE@ [dict get $circuit title] \
+        @SCALE@ [format %.15g [dict get $circuit scale]] \
+        @CARDS@ [dict get $circuit cards] \
+        @SUBCKTS@ [dict get $circuit subckts] \
+        @GMIN@ [deck::number [dict get $circuit gmin]] \
+        @TEMP_C@ [deck::number [dict get $first temp_c]] \
+        @SOURCES@ [join $source_lines \n] \
+        @INSTANCES@ [join $instance_lines \n] \
+        @NODESETS@ [join $nodeset_lines \n] \
+        @POINTS@ [join $body \n]]]
+    return [list $text $names]
 }
 
 # A time as the point of a reading: 4e-08 -> t40n.

@@ -569,9 +569,31 @@ proc liberty::macro_library {lib} {
     foreach line [dict get $lib comment] {
         lappend out "/* [liberty::comment_text $line] */"
     }
+    # pins and buses the netlist has (ports: its ports, when given)
+    set dropped {}
+    set kept {}
+    foreach item [dict get $cell items] {
+        lassign $item kind key group
+        if {$kind ne "group" || $key ni {pin bus}} continue
+        set pin_name [lindex [dict get $group args] 0]
+        if {[dict exists $lib ports]} {
+            set ports [lmap p [dict get $lib ports] {string tolower $p}]
+            set bits [expr {$key eq "bus" ? [lsearch -all -inline -glob $ports "[string tolower $pin_name]\\\[*"] : [lsearch -all -inline -exact $ports [string tolower $pin_name]]}]
+            if {![llength $bits]} {
+                lappend dropped $pin_name
+                continue
+            }
+        }
+        lappend kept $pin_name
+    }
+    foreach pin_name $dropped {
+        lappend out "/* [liberty::comment_text "The shipped Liberty's $pin_name is left out: the netlist has no such port."] */"
+    }
     lappend out "library ([liberty::q [dict get $lib name]]) \{"
     lappend out "    delay_model : \"table_lookup\";"
-    set bus_types [lmap bus [liberty::groups $cell bus] {liberty::attr $bus bus_type}]
+    set bus_types [lsort -unique [lmap bus [liberty::groups $cell bus] {
+        expr {[lindex [dict get $bus args] 0] in $kept ? [liberty::attr $bus bus_type] : [continue]}
+    }]]
     set types_written {}
     foreach item [dict get $head items] {
         lassign $item kind key value
@@ -657,6 +679,7 @@ proc liberty::macro_library {lib} {
     foreach item [dict get $cell items] {
         lassign $item kind key group
         if {$kind ne "group" || $key ni {pin bus}} continue
+        if {[lindex [dict get $group args] 0] ni $kept} continue
         lappend out "        $key ([liberty::q [lindex [dict get $group args] 0]]) \{"
         if {$key eq "bus"} {
             lappend out "            bus_type : [liberty::attr $group bus_type];"

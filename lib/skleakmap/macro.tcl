@@ -11,7 +11,9 @@ namespace eval macro {
     variable release_s 1e-9
     variable release_edge_s 1e-11
     variable step_s 1e-10
-    variable stop_s 60e-9
+    # The readings stay clear of the run's end: the step that lands on the
+    # stop time reads a current a few percent off at -20 C.
+    variable stop_s 70e-9
     # The supply currents at these times must agree within settle_rel.
     variable settle_s {40e-9 60e-9}
     variable settle_rel 1e-3
@@ -451,6 +453,11 @@ proc macro::mode_text {mode} {
     return "$p, $c, [dict get $mode pattern]"
 }
 
+# The clocks and pattern of a mode: "clk0=0 clk1=0, alternating".
+proc macro::setting_text {mode} {
+    return "[join [lmap {k v} [dict get $mode clocks] {string cat $k = $v}] { }], [dict get $mode pattern]"
+}
+
 # The row and column of a bitcell instance, from its name (Xbit_r<row>_c<col>).
 proc macro::cell_place {path} {
     if {![regexp {_r(\d+)_c(\d+)$} [lindex $path end] -> r c]} {
@@ -758,6 +765,8 @@ proc macro::sample_cells {n count} {
 #                precharged level; 0 for the other start of the long run)
 #   wrong        net name -> level: holds that disagree with the plan (a
 #                test of the read-back)
+#   vdd_v temp_c the bias point, when not the corner's
+#   insitu       1: every node's level is written for the in-situ states
 # Returns deck::macro's dict with checks ({reading want what}) and
 # currents (tag -> {reading role}, role supply, ground, pin or hold).
 proc macro::deck {ctx plan run} {
@@ -768,7 +777,7 @@ proc macro::deck {ctx plan run} {
     variable release_edge_s
     variable step_s
     variable options
-    set vdd [dict get $ctx vdd_v]
+    set vdd [macro::run_vdd $ctx $run]
     set names [dict get $ctx flat names]
     set wrong [expr {[dict exists $run wrong] ? [dict get $run wrong] : {}}]
 
@@ -814,7 +823,7 @@ proc macro::deck {ctx plan run} {
         instance "$top_inst [join $ports { }] [dict get $ctx top]" sources $sources holds $holds \
         hold [dict create model $switch_model release_s $release_s edge_s $release_edge_s]]
     set settings [dict create title "[dict get $ctx name] [dict get $run label]" gmin [dict get $run gmin] \
-        temp_c [dict get $ctx temp_c] step_s [expr {[dict exists $run step_s] ? [dict get $run step_s] : $step_s}] \
+        temp_c [macro::run_temp $ctx $run] insitu [expr {[dict exists $run insitu] ? [dict get $run insitu] : 0}] step_s [expr {[dict exists $run step_s] ? [dict get $run step_s] : $step_s}] \
         stop_s [dict get $run stop_s] times_s [dict get $run times_s]]
     set deck [deck::macro $circuit $settings [lmap check [dict get $plan checks] {lindex $check 0}]]
 
@@ -831,7 +840,16 @@ proc macro::deck {ctx plan run} {
         lassign $check node want what
         list $name $want $what
     }]
-    return [dict merge $deck [dict create currents $currents checks $checks]]
+    return [dict merge $deck [dict create currents $currents checks $checks vdd_v $vdd]]
+}
+
+# The bias point of a run: its own where given, else the corner's.
+proc macro::run_vdd {ctx run} {
+    return [expr {[dict exists $run vdd_v] ? [dict get $run vdd_v] : [dict get $ctx vdd_v]}]
+}
+
+proc macro::run_temp {ctx run} {
+    return [expr {[dict exists $run temp_c] ? [dict get $run temp_c] : [dict get $ctx temp_c]}]
 }
 
 # THE RESULT
@@ -873,7 +891,7 @@ proc macro::settled {early late rel what} {
 proc macro::leakage {ctx deck vals {rel ""}} {
     variable settle_rel
     if {$rel eq ""} { set rel $settle_rel }
-    set vdd [dict get $ctx vdd_v]
+    set vdd [dict get [expr {[dict exists $deck vdd_v] ? $deck : $ctx}] vdd_v]
     set out [dict create]
     foreach tag [dict get $deck tags] {
         set sum [dict create supply 0.0 ground 0.0 pin 0.0 hold 0.0]
@@ -932,7 +950,11 @@ proc macro::run_decks {ctx decks label} {
     dict for {id d} $decks {
         set key [lindex [exec sha256sum << "[dict get $ctx netlist_sha]\n[dict get $d text]"] 0]
         set dir [file join $root $key]
-        if {[file exists [file join $dir exit]] && [file exists [file join $dir output]]} {
+        set complete [expr {[file exists [file join $dir exit]] && [file exists [file join $dir output]]}]
+        if {$complete && [dict exists $d insitu] && [dict get $d insitu] && ![file exists [file join $dir insitu.raw]]} {
+            set complete 0
+        }
+        if {$complete} {
             set made [file join $dir run]
             dict set out $id [dict create output [util::read_file [file join $dir output]] \
                 exit [string trim [util::read_file [file join $dir exit]]] dir $dir \
@@ -994,14 +1016,21 @@ proc macro::direct {ctx runs label} {
         set plan [dict get $info $id plan]
         set x [dict get $res $id]
         set where "[dict get $x dir]/deck.sp"
-        set one [dict merge $r [dict create held [dict get $plan held] floating [llength [dict get $plan floating]] \
+        set one [dict merge $r [dict create plan $plan held [dict get $plan held] floating [llength [dict get $plan floating]] \
             switches [dict get $d switches] deck $where wall_s [dict get $x wall_s] cached [dict get $x cached] made_by [dict get $x run] \
             usage [macro::usage [dict get $x output]]]]
         if {[catch {
             set vals [ngspice::parse [dict get $x output] [dict get $x exit] [dict get $d names] $where]
             set rel [expr {[dict exists $r settle_rel] ? [dict get $r settle_rel] : ""}]
             dict set one leakage [macro::leakage $ctx $d $vals $rel]
-            dict set one checked [macro::readback [dict get $d checks] $vals [dict get $ctx vdd_v] $where]
+            dict set one checked [macro::readback [dict get $d checks] $vals [dict get $d vdd_v] $where]
+            if {[dict get $d insitu]} {
+                set raw [file join [dict get $x dir] insitu.raw]
+                if {![file exists $raw]} {
+                    util::fail "$where: the run wrote no insitu.raw"
+                }
+                dict set one raw $raw
+            }
         } msg opts]} {
             if {[dict get $opts -errorcode] ne "SKLEAKMAP"} {
                 return -options $opts $msg
@@ -1084,9 +1113,12 @@ proc macro::by_mode_pins {results} {
 # combination of the mode pins with the clocks low and the alternating
 # pattern, and standby at every other clock and pattern) or with full the
 # whole set, the drift of standby to drift_stop_s and its long-time level
-# from two starts of the floating nets (VDD and ground). Returns a dict:
-# gmin_runs choice gmin runs by_pins drift long full.
-proc macro::study {ctx full} {
+# from two starts of the floating nets (VDD and ground). The runs of the
+# set write every node's level (insitu). extra: a command prefix that,
+# given the chosen gmin, returns more runs to make beside the set (the
+# held-out points of A1); long 0 leaves out the drift and long-time runs.
+# Returns a dict: gmin_runs choice gmin runs by_pins drift long full extra.
+proc macro::study {ctx full {extra {}} {long 1}} {
     variable gmin_steps
     variable gmin_settle_pct
     variable drift_stop_s
@@ -1097,6 +1129,9 @@ proc macro::study {ctx full} {
 
     # gmin study
     set runs [lmap g $gmin_steps {macro::quasi_static gmin[format %g $g] $standby $g}]
+    if {[llength $extra]} {
+        set runs [lmap r $runs {dict merge $r {insitu 1}}]
+    }
     set gruns [macro::direct $ctx $runs "macro gmin study"]
     set totals [dict create]
     foreach r $gruns {
@@ -1122,12 +1157,22 @@ proc macro::study {ctx full} {
         }
     }
     set k 0
-    set runs [lmap m $modes {macro::quasi_static mode[incr k] $m $gmin}]
-    set results [macro::direct $ctx $runs "macro direct runs"]
+    set runs [lmap m $modes {dict merge [macro::quasi_static mode[incr k] $m $gmin] {insitu 1}}]
+    set more {}
+    set extra_info {}
+    if {[llength $extra]} {
+        set standby_run [lindex $gruns [lsearch -exact -real [lmap r $gruns {dict get $r gmin}] $gmin]]
+        set got [{*}$extra $gmin $standby_run]
+        set more [dict get $got runs]
+        set extra_info [dict get $got info]
+    }
+    set all [macro::direct $ctx [concat $runs $more] "macro direct runs"]
+    set results [lrange $all 0 [llength $runs]-1]
+    set extra_results [lrange $all [llength $runs] end]
 
     set drift {}
-    set long {}
-    if {$full} {
+    set long_runs {}
+    if {$full && $long} {
         set d [macro::quasi_static drift $standby $gmin]
         dict set d stop_s $drift_stop_s
         dict set d step_s [expr {$drift_stop_s / 1000.0}]
@@ -1140,13 +1185,25 @@ proc macro::study {ctx full} {
         dict set l1 label "[dict get $l1 label], floating nets from VDD, to [format %g $long_stop_s] s"
         dict set l0 label "[dict get $l0 label], floating nets from ground, to [format %g $long_stop_s] s"
         lassign [macro::direct $ctx [list $d $l1 $l0] "macro drift and long-time runs"] drift l1r l0r
-        set long [list $l1r $l0r]
+        set long_runs [list $l1r $l0r]
     }
     return [dict create gmin_runs $gruns choice [list $gmin $shift] gmin $gmin runs $results \
-        by_pins [macro::by_mode_pins $results] drift $drift long $long full $full]
+        by_pins [macro::by_mode_pins $results] drift $drift long $long_runs full $full extra $extra_results extra_info $extra_info]
 }
 
 # REPORT
+
+# Every run of a study, in the order of the report.
+proc macro::listed_runs {study} {
+    set out [concat [dict get $study gmin_runs] [dict get $study runs]]
+    if {[dict exists $study extra]} {
+        lappend out {*}[dict get $study extra]
+    }
+    if {[llength [dict get $study long]]} {
+        lappend out [dict get $study drift] {*}[dict get $study long]
+    }
+    return $out
+}
 
 proc macro::si {x unit} {
     return "[format %.4g $x] $unit"
@@ -1189,11 +1246,12 @@ proc macro::report_md {ctx study} {
     set pins [dict get $ctx pins]
     set gmin [dict get $study gmin]
     set rel [util::relative_to_pdk [dict get $ctx spice]]
-    set out [list "<!-- Generated by bin/skleakmap macro direct[expr {[dict get $study full] ? " --full" : ""}] (lib/skleakmap/macro.tcl) in run [dict get $study run]. -->" \
+    set verb [expr {[dict exists $study verb] ? [dict get $study verb] : "macro direct"}]
+    set out [list "<!-- Generated by bin/skleakmap $verb[expr {[dict get $study full] ? " --full" : ""}] (lib/skleakmap/macro.tcl) in run [dict get $study run]. -->" \
         "# Direct runs of $name by hold and release" ""]
     lappend out "The macro is the kit's netlist ($rel), hierarchy unchanged, its device calls in the fast exact form ([dict get $ctx geometries] geometries) and its ground net [dict get $pins ground] renamed so that a source measures it. Each run is one transient deck at [dict get $ctx corner] ([format %g [dict get $ctx vdd_v]] V, [format %g [dict get $ctx temp_c]] C). Every storage node of the bitcells and flops is tied by a switch ($switch_model) to a hold source at its intended level, and every net that no device drives in the mode and that gates a device or is a bitline is tied to VDD (a net that only gates devices, with no channel of its own, to ground). The switches open at [format %g $release_s] s and the run goes on to [format %g $stop_s] s. The supply current is read at [join [lmap t $settle_s {format %g $t}] { and }] s and must agree within [format %g $settle_rel]; every flop, the control nets [join $macro::control_nets {, }] and a sample of bitcells are read back at the end. The leakage so defined is quasi-static standby after a precharge." ""
     set makers [dict create]
-    foreach r [concat [dict get $study gmin_runs] [dict get $study runs] [expr {[dict get $study full] ? [concat [list [dict get $study drift]] [dict get $study long]] : {}}]] {
+    foreach r [macro::listed_runs $study] {
         dict incr makers [dict get $r made_by]
     }
     lappend out "Its runs were made by [join [lmap {m n} $makers {string cat "run " $m " ($n)"}] {, }]; a run made before this one was read from its kept folder." ""
@@ -1241,7 +1299,7 @@ proc macro::report_md {ctx study} {
     lappend out "## Runs" "" "Currents out of each source at the last reading; pins and holds summed; KCL is the sum of every source's current." ""
     lappend out "| mode | supply (A) | ground (A) | pins (A) | holds (A) | KCL (A) | power (W) | floating held | settle | read back | wall (s) | peak (MB) |" \
         "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"
-    foreach r [concat [dict get $study gmin_runs] [dict get $study runs] [expr {[dict get $study full] ? [concat [list [dict get $study drift]] [dict get $study long]] : {}}]] {
+    foreach r [macro::listed_runs $study] {
         set wall [dict get $r wall_s][expr {[dict get $r cached] ? " (earlier)" : ""}]
         if {[dict exists $r error]} {
             lappend out "| [dict get $r label] | failed: [dict get $r error] |||||||||| $wall | [dict get $r usage max_mb] |"
@@ -1252,7 +1310,7 @@ proc macro::report_md {ctx study} {
     }
     lappend out ""
 
-    if {[dict get $study full]} {
+    if {[llength [dict get $study long]]} {
         set quasi [lindex [dict get $study gmin_runs] [lsearch -real [lmap r [dict get $study gmin_runs] {dict get $r gmin}] $gmin]]
         set q_a [dict get $quasi leakage i_supply_a]
         set d [dict get $study drift]

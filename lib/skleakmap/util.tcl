@@ -162,3 +162,14 @@ proc util::relative_to_pdk {path} {
     }
     return $path
 }
+
+# Greatest common divisor of two positive integers.
+proc util::gcd {a b} {
+    if {$a <= 0 || $b <= 0} {
+        util::fail "gcd of $a and $b: both must be positive"
+    }
+    while {$b} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    return $a
+}

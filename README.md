@@ -7,9 +7,11 @@ cell in each input state, and writes a Liberty file whose `leakage_power`
 groups (one per state, with `when`, `value` and `related_pg_pin`) OpenSTA
 and Yosys read. Its header (units, `operating_conditions`, `nom_*`,
 `voltage_map`, pg_pin names) is read from the kit's own Liberty of the
-corner. The plan goes on to an SRAM macro Liberty with a mean and a sigma
-of leakage under process variation (the random-gate estimator with
-within-die correlation) and early leakage estimates for logic blocks; what
+corner. For the smallest SRAM macro it writes a candidate Liberty whose
+leakage is characterised per mode from a model checked against
+whole-macro runs. The plan goes on to its sigma under process variation
+(the random-gate estimator with within-die correlation) and early leakage
+estimates for logic blocks; what
 is not built yet is listed, row by row, in signoff/pending.
 
 ## Two commands
@@ -244,7 +246,7 @@ decks in 155 s wall.
 ## The SRAM macro: direct runs by hold and release
 
     bin/skleakmap macro survey [--publish]       # the macros installed, the smallest-macro rule, census, mode pins, names read
-    bin/skleakmap macro direct [--full] [--publish]   # the macro's gmin study and direct runs
+    bin/skleakmap macro direct [--full] [--publish]   # the macro's gmin study and direct runs (macro model runs them too)
 
 The rule (fewest devices, then least LEF area) picks
 sram_1rw1r_32_256_8_sky130 (126,738 devices; reports/macro_survey.md). Its
@@ -268,8 +270,10 @@ enabled sense amplifier) is held at what it sensed. Which nets those are
 is found at switch level from the netlist and the mode
 (lib/skleakmap/levels.tcl), so the replica bitline of a port that is
 active with its clock low is left to the replica cell that drives it. The
-switches open at 1 ns and the run goes on to 60 ns; the supply current at
-40 and 60 ns must agree within 1e-3, and every flop, the control nets
+switches open at 1 ns and the run goes on to 70 ns; the supply current at
+40 and 60 ns must agree within 1e-3 (the step that lands on the stop time
+reads a current a few percent off at -20 C, so no reading is taken
+there), and every flop, the control nets
 (cs, cs_bar, we, we_bar) and 129 bitcells (258 nodes) are read back at the
 end. A mode is every combination of the mode pins, each clock at 0 and 1,
 and the data patterns zero and alternating (64 runs); address pins at 0,
@@ -283,7 +287,9 @@ at the 7 other clock and pattern combinations); `--full` runs all 64, the
 drift of standby to 100 us and its long-time level.
 
 Figures (runs of run macro-direct-20261223T060739Z-vm, `--full`, 88 min on
-8 cores; reports/macro_direct_tt_025C_1v80.md): the macro's gmin study
+8 cores, made when the runs stopped at 60 ns; its report is
+reports/macro_direct_tt_025C_1v80.md as of commit c15d32f, and the file now
+holds the CI sample of run macro-model-20261223T172954Z-vm): the macro's gmin study
 chooses 1e-14 (0.35% to 1e-15; 1e-12 reads 33% high). Every run reads
 back, and the 70 runs read at 40 and 60 ns settle within 1e-3 (the
 greatest ratio 9.7e-4). Leakage per combination of the
@@ -315,6 +321,101 @@ The long-time level is not unique (the two starts end 5.3% apart, over the
 Liberty's one constant (9.512 uW at every corner) the quasi-static standby
 power (0.636 uW) is -93%; A4 is not built (signoff/pending brief:a4).
 
+## The SRAM macro's leakage model and its Liberty
+
+    bin/skleakmap macro model [--full] [--publish]   # direct runs, in-situ states, leaf decks, A1, array item, candidate Liberty
+    bin/skleakmap compare macro-a1                   # A1 and the array item against signoff/pending
+    bin/skleakmap compare macro-liberty              # the Liberty read back against the direct runs of each when
+    bin/skleakmap compare macro-opensta              # OpenSTA report_power under set_case_analysis against the same runs
+
+The model of a mode is the sum over the macro's leaf kinds and their
+in-situ states of count x leakage. The in-situ states come from the mode's
+direct run: its deck saves every node and writes the levels at the end
+(insitu.raw), and each leaf instance's ports and internal nets are read
+there. Instances of one kind whose levels agree to 1e-3 of VDD are one
+state, so a bitcell storing 0 and one storing 1 are two states. Each
+state is a leaf deck (decks/held.sp): the kind's subckt with every port
+held at its in-situ share of VDD and its internal nets started from their
+in-situ levels, one `op` per point of the bias grid (VDD 1.60, 1.70, 1.80,
+1.90, 1.95 V; T -40, -15, 0, 15, 25, 35, 50, 60, 80, 100, 125 C). A
+state's leakage is the V x I of its supply and of every port on a net that
+a device drives; ports on the macro's own pins and on nets held floating
+until the release are held but not counted, because the macro's figure is
+its supply's alone. Between grid points ln(leakage) of each state is
+interpolated bilinearly against VDD and T, and a mode is the sum.
+
+Two settings differ from the macro's direct study:
+
+- The leaf decks run at their own gmin, the largest whose tenfold decrease
+  moves the standby total by under 0.5% at every grid point. The macro's
+  gmin at the corner (1e-14) adds tens of percent at -40 C, where the
+  leakage is a hundred times smaller. The A1 runs use the leaf gmin too.
+- The grid holds five temperatures more than the plan's six, because on
+  the six alone ln(leakage) interpolated linearly in T misses A1 at 40 C
+  (the report's scan gives both grids' errors at the held-out points).
+
+A1 compares the model with whole-macro direct runs at (1.65 V, -20 C),
+(1.75 V, 40 C) and (1.93 V, 112 C), off the grid in both axes and in its
+first and last intervals, within 5% or 10 pA x VDD. A combination of the
+mode pins that misses at any point is left out of the Liberty and must
+stand in signoff/pending as brief:macro-a1:PINS. The array item compares
+each bitcell state of the standby runs of both data patterns with a
+16 x 16 tile of the kit's cells in that state at the same points; F1 is
+judged there, because the array is under 1% of the macro. CI runs A1 for
+standby, a read and a write of port 0 on the fixed sample; `--full` runs
+the 64 modes and A1 on all 8 combinations.
+
+The candidate Liberty (build/macro/tt_025C_1v80/) takes its header, pins,
+buses and pg_pins from the kit's macro Liberty of the corner (a shipped
+bus with no port in the netlist, wmask1, is left out and said so), its
+area from the LEF, and carries cell_leakage_power and one leakage_power
+per combination of csb0, web0 and csb1 with `when` and related_pg_pin
+vdd. Each value is the mean of the model over the combination's runs at
+the corner, said in its comment with its A1 result. No timing or power
+table is copied. No macro Liberty is released while A4 stands in
+signoff/pending (its reference is one constant at every corner).
+signoff/macro/macro_candidate.toml is its signoff configuration, on the
+netlist the model was built from (build/tt_025C_1v80/sram_1rw1r_32_256_8_sky130.sp);
+signoff/hd_cells_candidate.toml plants F1 (caught by `compare macro-a1`),
+F4 (by `compare macro-liberty`) and F5 (by `compare macro-opensta`).
+
+Figures (run macro-model-20261223T172954Z-vm, the CI sample; reports/macro_model_tt_025C_1v80.md
+and the Liberty sample in liberty/): 194 in-situ states of the 39 leaf
+kinds over 15 runs. The leaf decks' gmin is 1e-17 (1e-14 moves the
+standby total by 67% at 1.60 V, -40 C). At the corner the model is 0.27%
+to 0.44% under the direct runs (most of it the two gmins), and A1 holds
+at every held-out point:
+
+| mode (clocks low, alternating) | 1.65 V, -20 C | 1.75 V, 40 C | 1.93 V, 112 C |
+|---|---:|---:|---:|
+| standby (csb0=1 csb1=1 web0=1) | -0.92% | -1.28% | -1.56% |
+| read of port 0 (csb0=0 web0=1) | +3.35% | -1.32% | -1.61% |
+| write of port 0 (csb0=0 web0=0) | +1.95% | -1.30% | -1.60% |
+
+The array item is within -1.62% to +1.08% on both patterns. Between grid
+points the model of standby is within 5% except between -40 and -15 C,
+where it reads up to 10.4% high at -30 C (a temperature-flat part of the
+leakage meets the subthreshold rise in that interval). Per block in
+standby the wordline drivers carry 317 nW of 633 nW, the decoders 159 nW,
+the flops 71 nW and the array 2.3 nW.
+
+| csb0 | web0 | csb1 | model | direct run |
+|---|---|---|---:|---:|
+| 0 | 0 | 0 | 0.695 uW | 0.698 uW |
+| 0 | 1 | 0 | 0.674 uW | 0.677 uW |
+| 0 | 0 | 1 | 0.675 uW | 0.677 uW |
+| 0 | 1 | 1 | 0.654 uW | 0.655 uW |
+| 1 | 0 | 0 | 0.655 uW | 0.657 uW |
+| 1 | 1 | 0 | 0.653 uW | 0.656 uW |
+| 1 | 0 | 1 | 0.634 uW | 0.636 uW |
+| 1 | 1 | 1 | 0.633 uW | 0.635 uW |
+
+signoff on the macro Liberty (signoff/macro/macro_candidate.toml, run by
+hand): liberty passes in 5 s, logic and arcs end in ERROR after 30
+minutes, because its logic transient of the whole macro does not finish.
+The read-back and OpenSTA checks stand in, and signoff/pending holds
+'tool:' rows for the two checks.
+
 ## Layout
 
     bin/skleakmap       command line, one verb per job
@@ -323,7 +424,7 @@ power (0.636 uW) is -93%; A4 is not built (signoff/pending brief:a4).
     decks/              SPICE deck templates, filled by deck.tcl
     config/             settings as Tcl dicts
     liberty/ reports/   committed samples and short reports, each naming its run
-    signoff/            signoff configurations and signoff/pending
+    signoff/            signoff configurations (signoff/macro/: run by hand, not by CI) and signoff/pending
     tests/              tcltest files, cases/ (inputs written for the tests), fixtures/
                         (files taken from elsewhere), faults/*.patch, misses.txt
     doc/design_review.rst  the review table: each finding, its severity, the fix and the test or run
