@@ -450,3 +450,26 @@ The answers to findings 19 and 20 were checked with these runs:
 That session did not re-run the macro's full set (``macro direct
 --full``); CI ran its gmin study and 15-run sample afresh, and
 reports/macro_direct_tt_025C_1v80.md still names the earlier run.
+
+The answers to findings 13 to 15 and 21 to 23 were checked with these runs:
+
+- ``tclsh tests/all.tcl`` gave 553 tests, none skipped, with the two listed
+  misses (fastform_macro-2.1 and macro_run-4.1).
+- ``bin/skleakmap macro model --publish`` (run
+  macro-model-20261223T172954Z-vm, the CI sample) wrote the model, A1 for
+  three modes at the three held-out points (-1.61% to +3.35%), the array
+  item (-1.62% to +1.08%) and the candidate Liberty of all 8 combinations
+  of the mode pins (reports/macro_model_tt_025C_1v80.md, liberty/).
+  ``compare macro-a1``, ``macro-liberty`` and ``macro-opensta`` passed on
+  it, the last two within -0.27% to -0.44% of the direct runs.
+- signoff/macro/macro_candidate.toml, run by hand on a Liberty of the
+  same form: liberty passed in 5 s, logic and arcs ended in ERROR after
+  1806 s (the rows macro_candidate:logic and macro_candidate:arcs).
+- ``.ci/run`` on a clean clone with an empty HOME passed at commit e01cdea
+  in 3208 s (macro model, its three checks, and signoff). signoff/hd_cells.toml
+  gave SIGNOFF OPEN and signoff/hd_cells_candidate.toml SIGNOFF PASS with
+  its nine faults caught, among them F1 on ``compare macro-a1``, F4 on
+  ``compare macro-liberty`` and F5 on ``compare macro-opensta``.
+
+That session did not run the macro's whole set (``macro model --full``,
+brief:macro-full-set), A4, or any corner but tt_025C_1v80.
