@@ -1,5 +1,4 @@
-# Settings of the variation and estimator parts (issue "The random-gate
-# estimator and the kit's variation statistics"), as a Tcl dict.
+# Settings of the variation and estimator parts, as a Tcl dict.
 #
 # Assumptions, each the project's own (the kit gives no split and no
 # correlation length; see the sensitivity table in reports/estimator.md):

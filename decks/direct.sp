@@ -1,7 +1,8 @@
 * skleakmap direct deck: @TITLE@ (run @RUN@)
-.lib "@MODEL_LIB@" @SECTION@
+@MODELS@
 .include "@NETLIST@"
 .option gmin=@GMIN@
+@LIMITS@
 .temp @TEMP_C@
 * supplies from the Liberty's voltage_map
 @SUPPLIES@
@@ -9,7 +10,7 @@
 @INPUTS@
 * disabled three-state outputs held at a rail
 @HOLDS@
-* the cell as the kit ships it
+* the cell, ports in the order of its subckt
 @DUT@
 * stored state from the flop's stored-state deck
 @NODESETS@
@@ -17,5 +18,6 @@
 set num_threads=1
 set numdgt=10
 @POINTS@
+rusage all
 .endc
 .end

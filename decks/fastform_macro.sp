@@ -5,6 +5,7 @@
 @CARDS@
 .include "@NETLIST@"
 .option gmin=@GMIN@ @OPTIONS@
+@LIMITS@
 .temp @TEMP_C@
 @SOURCES@
 @MACRO@

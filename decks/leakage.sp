@@ -1,7 +1,8 @@
 * skleakmap leakage deck: @TITLE@ (run @RUN@)
-.lib "@MODEL_LIB@" @SECTION@
+@MODELS@
 .include "@NETLIST@"
 .option gmin=@GMIN@
+@LIMITS@
 .temp @TEMP_C@
 * supplies, one per pg_pin
 @SUPPLIES@
@@ -17,5 +18,6 @@
 set num_threads=1
 set numdgt=10
 @POINTS@
+rusage all
 .endc
 .end

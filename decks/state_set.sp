@@ -1,6 +1,7 @@
 * skleakmap stored-state deck: @TITLE@ (run @RUN@)
-.lib "@MODEL_LIB@" @SECTION@
+@MODELS@
 .include "@NETLIST@"
+@LIMITS@
 .temp @TEMP_C@
 * supplies, one per pg_pin
 @SUPPLIES@
@@ -12,5 +13,6 @@
 set num_threads=1
 set numdgt=10
 @POINTS@
+rusage all
 .endc
 .end

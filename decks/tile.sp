@@ -2,6 +2,7 @@
 .lib "@MODEL_LIB@" @SECTION@
 .include "@NETLIST@"
 .option gmin=@GMIN@
+@LIMITS@
 .temp @TEMP_C@
 * shifted cell definitions of this sample
 @DEFS@
@@ -16,5 +17,6 @@ set num_threads=1
 set numdgt=10
 op
 @READINGS@
+rusage all
 .endc
 .end

@@ -3,6 +3,7 @@
 .lib "@MODEL_LIB@" @SECTION@
 @WRAPPERS@
 .option gmin=@GMIN@
+@LIMITS@
 .temp @TEMP_C@
 * devices and their sources
 @DEVICES@
@@ -11,5 +12,6 @@ set num_threads=1
 set numdgt=15
 op
 @PRINTS@
+rusage all
 .endc
 .end

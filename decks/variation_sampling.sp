@@ -2,6 +2,7 @@
 * Filled by lib/skleakmap/deck.tcl from decks/variation_sampling.sp (@RUN@).
 .lib "@MODEL_LIB@" @SECTION@
 .option gmin=@GMIN@
+@LIMITS@
 .temp @TEMP_C@
 * devices and their sources
 @DEVICES@
@@ -10,5 +11,6 @@ set num_threads=1
 set numdgt=15
 * reset draws every AGAUSS of the section again
 @SAMPLES@
+rusage all
 .endc
 .end

@@ -17,8 +17,14 @@ sources, in this order:
   the macro's hold and release, its composition model, the gmin rule, the
   output folders and the A4 plan, and simulated nothing.
 - Findings 21 to 23, which the runs of the macro Liberty issue gave.
+- The review of the run cache, the two-core budget and the grid rule
+  (2026-12-23), findings 24 to 30, and the review of the four repair
+  issues, findings 31 to 38. Neither ran a simulation.
+- The nine cases of bad input, interrupts and runs at once that a new
+  user's trial of the landing 8d50d58 found (R1 to R9).
 
-The first and third reviews are given in full in ../shared/design-review.md.
+The first, third and the last two reviews are given in full in
+../shared/design-review.md.
 A row that is not built yet names the row of signoff/pending that keeps it
 open.
 
@@ -70,10 +76,15 @@ open.
        finger's L moved the off state by -3.4% to -4.5%, which the 10 pA
        floor hides at cell and tile scale.
      - ungraded (O4, L3)
-     - Not built yet. F1 is to double both drawn fingers of one side's
-       pull-down and be judged on the array and macro figures, where 5%
-       governs. No bound moves.
-     - None yet (brief:F1).
+     - F1 doubles the length of the Q-side pull-down (X1 and X2) of the
+       bitcell the characteriser emits into its leaf decks, and is judged
+       on the array item, whose figures are scaled to the array's 8,192
+       cells so that 5% governs (finding 15). No bound moves.
+     - signoff/hd_cells_candidate.toml fault F1_array_item
+       (tests/faults/F1_bitcell_pulldown_length_doubled.patch): ``compare
+       macro-a1`` must end MACRO-A1 FAIL; tests/macro_model.test 1.7 and
+       1.8 (a 6% error hidden by the floor at the tile's scale misses at
+       the array's).
    * - **5** A4 gates writing against a placeholder. The shipped 9.517 uW
        is OpenRAM's model of 1 nW a bitcell, where ngspice gives about
        0.7 uW.
@@ -284,7 +295,7 @@ open.
        state, and F1's doubled device is off for Q = 1 only.
      - serious
      - In-situ states are keyed on the level of every port and internal
-       net of a leaf instance (lib/skleakmap/insitu.tcl), so a bitcell
+       net of a leaf instance (lib/skleakmap/macro/insitu.tcl), so a bitcell
        storing 0 and one storing 1 are two states. The array item compares
        each bitcell state of the standby runs of both data patterns with a
        16 x 16 tile of the kit's cells in that state, at the held-out
@@ -375,13 +386,15 @@ open.
      - Each state is interpolated and the mode is the sum, and the grid
        holds five more temperatures (-15, 15, 35, 50, 80 C), keeping -20 C
        in its first interval and 112 C in its last. Between grid points the
-       model of standby still reads up to 10.4% high at -30 C, where a
-       temperature-flat part of the leakage meets the subthreshold rise;
-       A1 is judged at the held-out points only, so this stands as a
-       reported weakness.
-     - reports/macro_model_tt_025C_1v80.md, section "Between grid
-       points" (both grids at the held-out points, and a 5 C scan);
-       tests/model.test 1.1 to 1.11.
+       model of standby read up to 10.4% high at -30 C, where a
+       temperature-flat part of the leakage meets the subthreshold rise.
+       That miss is now gated: the grid rule (lib/skleakmap/grid.tcl)
+       scans every 5 C between grid temperatures on every state of every
+       written combination, splits the interval that misses and fails by
+       name at the finest spacing, and each combination is run whole at
+       its worst scan point (findings 27, 32, 33).
+     - reports/macro_model_tt_025C_1v80.md, sections on the grid and the
+       scan; tests/model.test 1.1 to 1.11 and tests/grid.test.
    * - **22** (found in the macro Liberty issue's runs) The macro's gmin is
        chosen at the corner only. gmin 1e-14 (0.35% at 25 C) adds 67% to
        the standby total at 1.60 V, -40 C, where the leakage is a hundred
@@ -390,9 +403,11 @@ open.
      - The leaf decks take their own gmin, the largest whose tenfold
        decrease moves the standby total by under 0.5% at every grid point
        (1e-17), every mode is checked at a tenfold smaller gmin, and the A1
-       runs use the same gmin.
+       runs use the same gmin. The whole leaf study runs with ``--full``;
+       CI runs the configured leaf gmin (config/macro.tcl leaf_gmin) and
+       its tenfold step, and fails when they differ by 0.5% or more.
      - reports/macro_model_tt_025C_1v80.md, section "gmin of the leaf
-       decks".
+       decks"; tests/macro_model.test 3.1 to 3.4.
    * - **23** (found in the macro Liberty issue's runs) A current read at
        the last step of a transient is off at low leakage. At (1.65 V,
        -20 C) the supply current at the stop time read 4% off the level
@@ -400,12 +415,211 @@ open.
        failed the settle check.
      - minor
      - The macro's runs go on to 70 ns and are read at 40 and 60 ns. The
-       level itself still moves with the largest step at -20 C (5.65 nA at
-       1 ns, 5.75 nA at 10 ns, 5.88 nA at 0.1 ns, the leaf decks' DC
-       5.75 nA), which A1's bound covers; it is not explained yet.
-     - The A1 rows at -20 C in reports/macro_model_tt_025C_1v80.md (within
-       +3.4%); the step figures are scratch probes of this issue and are
-       not repeated by a test.
+       level that moved with the largest step was the vdd source's own
+       reading: at -40 C it moves by 9.7% to 15% with the step while the
+       ground current holds to 1e-4 (run macro-form-20261224T034926Z-vm).
+       The supply current is now taken by KCL, as the ground current less
+       what the pins and holds deliver, and the vdd reading is reported
+       beside it.
+     - reports/macro_form_tt_025C_1v80.md (the step scan, and each form's
+       supply, ground and vdd readings at 30 points); tests/macro_form.test
+       5.5 (the vdd reading's difference is reported, not judged).
+   * - **24** The CI budget does not fit two cores. Three corners of the
+       macro, A2 and the rest are 144 to 177 core-minutes against the 120
+       that 60 minutes on two cores give. Measured on the landing: CI took
+       148 minutes on two cores, 102 of them the macro model.
+     - serious
+     - Each deck runs once a CI (the run cache, findings 25, 26 and 30),
+       the whole-macro runs take the cut form (finding 35), the cells'
+       decks take the fast exact form (one resolved card a geometry, about
+       0.03 to 0.4 s a deck against 3.9 to 4.2 s through the kit's model
+       library; tests/characterise.test 8.3 holds every state of nand2_1
+       and dfxtp_1 within 1e-4 of the kit form), the macro's netlist is
+       parsed once a run for its leaf kinds (a macro model with every deck
+       cached took 320 s of Tcl, 178 s after; tests/macro.test 9.1), and
+       CI runs a
+       fixed sample by count: the configured macro gmin and the leaf gmin,
+       each with its tenfold step, and the 15 modes with A1 on the 8
+       combinations. CI is planned in core-minutes in config/ci_plan.tcl,
+       with the later parts (corners, macro sigma, block) priced from this
+       CI's measured deck costs; bin/ci-time runs .ci/run on two cores and
+       writes the plan and the measurement.
+     - reports/ci_time.md (bin/ci-time on a clean clone, ``taskset -c
+       0,1``, empty HOME).
+   * - **25** The run id in every deck defeats the cache.
+     - serious
+     - The key is the deck less its title and comment lines.
+     - tests/cache.test 1.1 (two run ids give one key, one changed byte of
+       the body a new one).
+   * - **26** Kit netlists are outside the key.
+     - serious
+     - The key holds every file the deck reaches, followed as ngspice
+       follows .include and .lib sections, each hashed once a process.
+     - tests/cache.test 1.2 and 1.4 (a changed byte of a copy of a kit cell
+       netlist or of a model section gives a new key).
+   * - **27** The grid rule may never end.
+     - serious
+     - The rule splits the axis that misses, never makes an interval
+       shorter than 0.0125 V or 5 C, and then fails ``compare macro-a1``
+       naming the state and its error.
+     - tests/grid.test 1.8 (the finest spacing, just past it refused), 5.1,
+       5.2 (the axis that misses) and 6.4 (a step no split can follow misses
+       by name at the finest spacing).
+   * - **28** Refinement can land on a held-out point.
+     - minor
+     - The rule never adds a held-out VDD or temperature (finding 33).
+     - tests/grid.test 1.4 and 1.5.
+   * - **29** A hung deck holds a worker for good.
+     - minor
+     - Every deck template carries ngspice's iteration limits (itl1 100,
+       itl2 50, itl4 10, one gmin step, one source step: ngspice 45's own
+       values), so a deck that does not converge ends by count and fails
+       naming the deck and its limits. It is not stored in the run cache.
+     - tests/deck.test 9.1 (every template carries the line),
+       tests/ngspice.test 4.2 (a deck built not to converge fails by name
+       and runs again on the next call) and 5.1 (a held deck reads the
+       same with and without the limits).
+   * - **30** The macro's own store keeps a killed run.
+     - minor
+     - macro::run_decks, ngspice::run_decks' own loop and compare.tcl's
+       loop are folded into one runner (ngspice::run), which stores only a
+       run whose readings all parsed.
+     - tests/cache.test 2.1 (a failed, a partly parsed and a killed run
+       store nothing and run again), 3.2 (the macro's second direct run
+       comes from the cache with its raw file).
+   * - **31** A several-samples tile run changes A2's method.
+     - serious
+     - A2 keeps one deck a sample. Its decks already carry resolved cards
+       and take about 1.8 core-seconds each (401 decks in 368 s on two
+       cores), so they were not changed.
+     - The tile step of reports/ci_time.md gives their cost.
+   * - **32** The scan can pass while the whole macro misses.
+     - serious
+     - Each written combination gets a whole-macro run at its worst scan
+       point (the point of greatest scan error), held to A1's bound and
+       gated in CI.
+     - tests/macro_model.test 1.3 (a combination that meets A1 at its
+       held-out point but misses at its worst scan point is left out) and
+       2.10 (a written combination without that run fails). The CI runs of
+       ``macro model`` and ``compare macro-a1``.
+   * - **33** Refinement lands on held-out supplies.
+     - serious
+     - New points are placed by the third-point rule: the midpoint, or the
+       third away from a held-out value that the midpoint would leave
+       nearer to the grid than a quarter of its new interval. The grid and
+       its form are chosen from scan points only. (1.75 V, 40 C) is
+       retired as a held-out point, because the grid was extended after
+       an A1 miss there, and (1.85 V, 42 C) replaces it.
+     - tests/grid.test 1.1 to 1.7 (around 1.65 V, 1.93 V, 112 C and
+       -20 C) and 6.6 (a start grid beside a held-out value fails).
+   * - **34** The budget is met today and broken by the next issue.
+     - serious
+     - config/ci_plan.tcl prices every planned part (the two other
+       corners, the macro sigma's whole-macro samples, the tile Monte
+       Carlo from the kit's mc section, the block) from the measured cost
+       of the decks it repeats, and reports/ci_time.md adds them to the
+       measured CI.
+     - reports/ci_time.md, re-measured in each issue's done-when.
+   * - **35** The cut form's equality test is larger than CI.
+     - serious
+     - The present form is a named run (``macro form --full``, run
+       macro-form-20261224T045254Z-vm re-reading the runs of
+       macro-form-20261224T015443Z-vm and 034926Z) whose data file names
+       the present-form deck's and the netlist's hashes. CI's ``macro
+       form`` runs the cut form at the first two points against it and
+       fails as stale when a hash differs.
+     - tests/macro_form.test 9.1 (a node moved by 2 mV fails), 9.2 (a
+       changed deck or netlist is stale), 10.1 and 10.2 (missing or
+       garbled data ends MACRO-FORM FAIL).
+   * - **36** The cache test named two verbs with different decks.
+     - minor
+     - The test uses ``compare liberty --lib`` and ``compare opensta
+       --lib`` on one library.
+     - tests/cache.test 3.1.
+   * - **37** The cache would drop the macro's raw file.
+     - minor
+     - A cache entry keeps the files a deck is asked to keep (insitu.raw)
+       beside its readings, and a run that did not write one is not
+       stored.
+     - tests/cache.test 2.2 and 3.2.
+   * - **38** Moving deck text can make named runs stale.
+     - minor
+     - The whole-macro and held-leaf card forms moved into decks/macro.sp
+       and decks/held.sp as named template parts, with the deck text
+       unchanged, so the keys of the named runs stand. The macro part is
+       split by stage under lib/skleakmap/macro/ (survey, direct runs,
+       form check, in-situ states, model, A1 and the array item, Liberty).
+     - tests/macro_layout.test 1.1 (standby's whole-macro deck in the
+       configured form at gmin 1e-14) and 1.2 (a held deck of two dff
+       states at gmin 1e-17), each against the key recorded before the
+       move; tests/deck.test 9.2 to 9.4 (the template parts).
+   * - **R1** A full disk during ``cells``: the pool reported a background
+       error and the run hung.
+     - serious
+     - A write error of a job log ends the run with one line naming the
+       cause and path and ends the other runs.
+     - tests/pool.test 4.1 and 4.2 (a file-size limit; the previous
+       output stays byte-identical) and 4.3.
+   * - **R2** Run ids from the clock's seconds and the host: runs started
+       in one second shared a folder, and four runs at once raced on a
+       stale lock.
+     - serious
+     - Run ids are VERB-TIME-HOST-PID, and locks are taken under flock, so
+       a stale lock is taken over by one run only.
+     - tests/util.test 7.1 and 7.2, tests/output.test 2.8, 4.1 and 4.2
+       (four runs at once, on a free and on a stale lock).
+   * - **R3** A garbled config file gave an internal error and a 17-line
+       Tcl stack.
+     - minor
+     - util::load_config names the file and line (``config/cells.tcl: line
+       17: missing close-brace``); an internal error prints one line and
+       puts its stack in a log.
+     - tests/cli.test 6.1 to 6.4 and 7.1, 7.2; tests/util.test 8.x.
+   * - **R4** build/ as a plain file was reported as read-only.
+     - minor
+     - It is refused as not a folder.
+     - tests/output.test 3.2, 3.3 and tests/cli.test 8.1.
+   * - **R5** An unknown corner named a missing Liberty path only.
+     - minor
+     - The refusal lists the corners there are and the nearest one, for
+       the cells and for the macro.
+     - tests/cli.test 8.2, 8.3 and tests/kit.test 6.x.
+   * - **R6** Ctrl-C during ``macro direct`` left about 19 MB behind.
+     - minor
+     - Files a run writes outside its folder (a cache entry being stored)
+       are registered as its own and removed at an interrupt; the macro's
+       own run store is gone (finding 30).
+     - tests/cli.test 3.3 and tests/output.test 5.1 to 5.3.
+   * - **R7** ``macro direct`` and ``macro model`` shared one output and
+       lock.
+     - minor
+     - ``macro direct`` writes build/macro-direct/<corner> under its own
+       lock.
+     - tests/cli.test 9.1 and 9.2.
+   * - **R8** ``compare yosys`` left /tmp/yosys-abc-* folders.
+     - minor
+     - Yosys's TMPDIR is the run folder, for the map and the block's
+       histogram.
+     - tests/cli.test 10.1.
+   * - **R9** Some of the README's claims did not hold, among them its
+       per-verb times.
+     - minor
+     - The README's figures name the runs that made them, and its times
+       come from reports/ci_time.md.
+     - The README as of the closing commit of the repairs.
+   * - **R10** Tests that asserted too little: cli-2.1 asserted nothing,
+       cli-1.11 assumed a PATH layout, tests wrote to a fixed /tmp path, a
+       ``chattr +i`` test neither said why nor failed where the file system
+       ignores it, six util tests took any error, and macro_model-2.5's
+       title did not say what it checks.
+     - minor
+     - Each mended: cli-2.1 compares the usage text with the verb table,
+       cli-1.11 builds its own PATH of links, tests write under tcltest's
+       temporary folder, the read-only case says why it uses ``chattr +i``
+       and fails when neither chmod nor chattr stops a write, the util
+       tests match their messages, and 2.5 names the key it expects.
+     - tests/cli.test 1.11, 1.15, 2.1, tests/util.test, tests/macro_model.test
+       2.5.
 
 What was run, and what was not
 ------------------------------
@@ -473,3 +687,44 @@ The answers to findings 13 to 15 and 21 to 23 were checked with these runs:
 
 That session did not run the macro's whole set (``macro model --full``,
 brief:macro-full-set), A4, or any corner but tt_025C_1v80.
+
+The answers to findings 24 to 38 and to the cases R1 to R10 were checked
+with these runs:
+
+- ``tclsh tests/all.tcl``: 723 tests on commit 68f0825, none skipped, with
+  the two listed misses (fastform_macro-2.1 and macro_run-4.1).
+- ``bin/skleakmap macro model --full --publish`` (run
+  macro-model-20261224T083827Z-vm-2307): the whole set of 64 modes, both
+  gmin studies, A1 on all 8 combinations at all three held-out points
+  (-1.63% to -0.71%) and at their worst scan points (-1.97% to -1.88%),
+  the scan at 294 points within its bound, the array item (-1.62% to
+  +0.58%), and ``compare macro-a1``, ``macro-liberty`` and
+  ``macro-opensta`` passing on it (-0.363% to -0.335%). Two earlier runs
+  of it did not finish their checks: macro-model-20261224T073648Z-vm-8579
+  (a dff leaf deck that settled in its other state, -100% at three scan
+  points) and macro-model-20261224T083326Z-vm-1945 (stopped by the first
+  read-back limit on a dummy cell's floating nets).
+- ``bin/skleakmap cells --publish`` (run cells-20261224T093456Z-vm-12922,
+  the fast exact form) and ``compare liberty`` and ``opensta --publish``
+  on both libraries.
+- ``bin/ci-time`` (run ci-time-20261224T100621Z-vm-20184): ``.ci/run`` of
+  commit 68f0825 on a clean clone with an empty HOME under ``taskset -c
+  0,1``, on a machine where tclx8.4 and tcllib had been removed and
+  tcltest-2.5.9.tm deleted; its set-up named the three packages and
+  installed them. CI PASS in 3171 s, 71.1 core-min of ngspice;
+  signoff/hd_cells.toml SIGNOFF OPEN and signoff/hd_cells_candidate.toml
+  SIGNOFF PASS with its nine faults caught. In its macro model, A1 held
+  at the 8 held-out runs (-1.60% to -0.71%) and the 8 worst scan points
+  (+2.78% to +3.50%).
+
+- ``bash .ci/run`` of commit a6e7070 (bin/setup's package check by a
+  script file, header comments removed) in a clone under ``mktemp -d``,
+  HOME an empty ``mktemp -d`` folder, ``taskset -c 0,1``: CI PASS in
+  3162 s, the same 723 tests and two listed misses, SIGNOFF OPEN and
+  SIGNOFF PASS as above. Its set-up found every package installed; the
+  missing-package path of that check is tests/setup.test 1.1 to 1.7.
+
+These runs did not include ``macro form --full`` (the present form's
+deck is unchanged, tests/macro_layout.test 1.1), signoff on the macro
+(signoff/macro/macro_candidate.toml), ``signoff run --release``, or any
+corner but tt_025C_1v80.

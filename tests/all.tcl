@@ -5,8 +5,8 @@ package require tcltest 2.5
 set ::skl_all 1
 set here [file normalize [file dirname [info script]]]
 
-# Temp files go to a folder of their own under /tmp, removed at the end.
-close [file tempfile tmp /tmp/skleakmap-tests-]
+# Temp files go to a folder of their own under TMPDIR, removed at the end.
+close [file tempfile tmp skleakmap-tests-]
 file delete $tmp
 file mkdir $tmp
 

@@ -95,7 +95,51 @@ test bitcell-5.2 {kit::mag_size: no FIXED_BBOX, another tech, or a missing file 
 } -body {
     list [catch {kit::mag_size $f1} m1] [string match *FIXED_BBOX* $m1] \
         [catch {kit::mag_size $f2} m2] [string match *unit* $m2] \
-        [catch {kit::mag_size /nonexistent.mag} m3] [string match {file not found*} $m3]
+        [catch {kit::mag_size [file join [temporaryDirectory] absent.mag]} m3] [string match {file not found*} $m3]
 } -cleanup { removeFile bc_b.mag; removeFile bc_c.mag } -result {1 1 1 1 1 1}
+
+# SAMPLES PACKED IN ONE DECK
+
+# Two samples of the kit's bitcell, L at -2 and +2 sigma with the Vt draws
+# of one seed, so that their leakage differs by tens of percent: packed
+# two to a deck in either order, and one to a deck.
+test bitcell-6.1 {sample_decks: two unequal samples packed in one deck, in both orders, against one run a sample within 0.1%} -body {
+    skl::need_ngspice
+    set vcfg [source [file join $::skl::tests .. config variation.tcl]]
+    set kit [kit::load [dict get $vcfg kit]]
+    set view [bitcell::view $kit [dict get $vcfg bitcell]]
+    set corner [kit::corner [dict get $vcfg corner]]
+    set lib [dict get $kit model_lib]
+    set sub [netlist::subckt [characterise::netlist_of [dict get $view path]] [dict get $view subckt]]
+    set families [shift::families $sub]
+    set wrappers [shift::wrappers $lib [dict get $corner process] $families]
+    set sigmas [statistics::device_sigmas $lib $sub $families]
+    set sigma_l [dict create]
+    foreach f $families {
+        foreach inst [dict get $sub instances] {
+            if {[dict get $inst model] ne $f} continue
+            lassign [netlist::instance_wl $inst] w l
+            dict set sigma_l $f [dict get [statistics::family $lib $f $w $l] dl_process_sigma_um]
+            break
+        }
+    }
+    set ref [lindex $families 0]
+    set draws [bitcell::draws $sigmas $sigma_l $ref 2 7 1]
+    set samples [lmap z {-2.0 2.0} draw $draws {
+        list [expr {$z * [dict get $sigma_l $ref]}] [dict map {f sd} $sigma_l {expr {$z * $sd}}] [lindex $draw 2]
+    }]
+
+    set decks {}
+    foreach {prefix list k} [list ab $samples 2 ba [lreverse $samples] 2 one $samples 1] {
+        lappend decks {*}[bitcell::sample_decks $view $sub $families $wrappers $list $k q0 $prefix]
+    }
+    set res [bitcell::run $kit $view $corner [dict get $vcfg gmin] $decks [makeDirectory bitcell_packed] test "bitcell packing"]
+    set a [dict get $res one_q0_d0 s0]
+    set b [dict get $res one_q0_d1 s1]
+    puts "    bitcell packing: sample a [format %.6g $a] W, sample b [format %.6g $b] W alone; packed ab [format %.6g [dict get $res ab_q0_d0 s0]] [format %.6g [dict get $res ab_q0_d0 s1]], ba [format %.6g [dict get $res ba_q0_d0 s0]] [format %.6g [dict get $res ba_q0_d0 s1]]"
+    list [llength $decks] [expr {abs($a - $b) > 0.1 * $b}] \
+        [skl::near [dict get $res ab_q0_d0 s0] $a 1e-3] [skl::near [dict get $res ab_q0_d0 s1] $b 1e-3] \
+        [skl::near [dict get $res ba_q0_d0 s0] $b 1e-3] [skl::near [dict get $res ba_q0_d0 s1] $a 1e-3]
+} -result {4 1 1 1 1 1}
 
 cleanupTests

@@ -52,10 +52,12 @@ test block-2.1 {histogram: Yosys maps designs/acc8.v to the kit's hd cells; a fl
     removeDirectory block_acc8
 } -result {1 10 0 1}
 
-test block-2.2 {histogram: a missing design file and a top name that is no Verilog name are refused} -body {
-    catch {block::histogram /nonexistent/x.v x [skl::case handres_1.lib] /tmp} m1
-    catch {block::histogram [file join $::skl::tests .. designs acc8.v] {a b} [skl::case handres_1.lib] /tmp} m2
-    list $m1 $m2
-} -result {{block: design file not found: /nonexistent/x.v} {block: top module 'a b' is not a plain Verilog name}}
+test block-2.2 {histogram: a missing design file and a top name that is no Verilog name are refused, and nothing is written} -body {
+    set out [file join [::tcltest::temporaryDirectory] block_refused]
+    set missing [file join [::tcltest::temporaryDirectory] no_such_folder x.v]
+    catch {block::histogram $missing x [skl::case handres_1.lib] $out} m1
+    catch {block::histogram [file join $::skl::tests .. designs acc8.v] {a b} [skl::case handres_1.lib] $out} m2
+    list [expr {$m1 eq "block: design file not found: $missing"}] $m2 [file exists $out]
+} -result {1 {block: top module 'a b' is not a plain Verilog name} 0}
 
 cleanupTests

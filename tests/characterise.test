@@ -280,11 +280,12 @@ test characterise-6.11 {dfxtp_1 in ngspice: both stored values read back and dif
     set k0 [states::key [dict get [lindex $pts 0] vec]]
     set k1 [states::key [dict get [lindex $pts 1] vec]]
     set ns1 [dict get $st [dict get $v name] $k1]
-    set setup [dict create model_lib [dict get $kit model_lib] section tt vdd_v 1.8 run run-test \
+    lassign [characterise::cell_form $kit $corner $v fast] deck_view models placed
+    set setup [dict create models $models vdd_v 1.8 run run-test \
         title wrong nodesets $ns1 readback [dict keys $ns1]]
-    lassign [deck::leakage $v [list [lindex $pts 0]] $setup] text names
+    lassign [deck::leakage $deck_view [list [lindex $pts 0]] $setup] text names
     set res [ngspice::run_decks [dict create wrong $text] [dict create wrong $names] \
-        [ngspice::spiceinit [kit::spinit_lines $kit]] [file join $d wrong] char.test]
+        [ngspice::spiceinit [kit::spinit_lines $kit]] [file join $d wrong] char.test [dict create wrong $placed]]
     set rails [dict create]
     set j 0
     dict for {n volts} [dict get $st [dict get $v name] $k0] {
@@ -355,5 +356,77 @@ test characterise-7.4 {ebufn_4 in ngspice: a disabled state is the mean of Z hel
 } -cleanup {
     removeDirectory char_ebufn
 } -result {{!A&!TE_B !A&TE_B A&!TE_B A&TE_B} 0 1 1}
+
+# --- the fast exact form of the cell decks ---------------------------------------
+
+test characterise-8.1 {cell_form: fast places the cell's subckt with its device calls as M elements, one card a geometry in place of the .lib line; kit keeps the .lib line and the kit's netlist} -body {
+    set kit [kit::load sky130A]
+    set corner [kit::corner tt_025C_1v80]
+    set views [kit::cell_views $kit sky130_fd_sc_hd [dict get $corner name]]
+    set v [characterise::cell_view $views sky130_fd_sc_hd__nand2_1]
+    lassign [characterise::cell_form $kit $corner $v fast] fast_view models placed
+    lassign [characterise::cell_form $kit $corner $v kit] kit_view kit_models kit_placed
+    set text [lindex [dict get $placed [dict get $fast_view netlist]] 1]
+    set lines [split $text \n]
+    list [dict get $fast_view netlist] [dict keys $placed] \
+        [llength [lsearch -all -regexp $lines {^mX[0-3] \S+ \S+ \S+ \S+ skl_fg_tt_g[12] }]] \
+        [llength [lsearch -all -regexp $lines {^[xX]}]] [llength [lsearch -all -regexp $lines {^\.subckt }]] \
+        [regexp -all -line {^\.model skl_fg_tt_g[12] [np]mos$} $models] \
+        [regexp -line {^\.option scale=1e-06$} $models] [regexp -line {^\.lib} $models] \
+        [string equal $kit_view $v] $kit_models $kit_placed
+} -match kit -result {sky130_fd_sc_hd__nand2_1_fast.sp sky130_fd_sc_hd__nand2_1_fast.sp 4 0 1 2 1 0 1 {.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt} {}}
+
+test characterise-8.2 {cell_form: a form other than fast or kit, a cell the kit's netlist lacks and a cell with a diode fail naming them; resistors and a controlled source stay as written} -setup {
+    set sp [makeFile "* characterise.test: handres_1 with a diode\n.subckt handres_1 A Y VGND VNB VPB VPWR\nrpwr VPWR VGND 2e9\nd1 A Y dmod\n.ends\n" char_diode.spice]
+} -body {
+    set kit [kit::load sky130A]
+    set corner [kit::corner tt_025C_1v80]
+    set views [kit::cell_views $kit sky130_fd_sc_hd [dict get $corner name]]
+    set v [characterise::cell_view $views sky130_fd_sc_hd__nand2_1]
+    catch {characterise::cell_form $kit $corner $v nokit} m1
+    catch {characterise::cell_form $kit $corner [dict replace $v name sky130_fd_sc_hd__nand2_99] fast} m2
+    catch {characterise::cell_form $kit $corner [dict create name handres_1 netlist $sp] fast} m3
+    lassign [characterise::cell_form $kit $corner [dict create name handres_1 netlist [skl::case handres_1.spice]] fast] hv models placed
+    set lines [split [lindex [dict get $placed handres_1_fast.sp] 1] \n]
+    list $m1 [string match {*no subckt sky130_fd_sc_hd__nand2_99*} $m2] [string match {*d1 is no subckt call or MOSFET*} $m3] \
+        [lsearch -all -inline -regexp $lines {^[rg]}] [regexp -line {^\.model} $models]
+} -cleanup {
+    removeFile char_diode.spice
+} -result {{cell deck form 'nokit' is not fast or kit} 1 1 {{rpwr VPWR VGND 2e9} {rwell VPB VNB 2e9} {rout A Y 1k} {gsw VPWR VGND A VGND 1e-9}} 0}
+
+test characterise-8.3 {nand2_1 and dfxtp_1 in ngspice at the corner: every state's power in the fast form within 1e-4 relative of the kit form} -setup {
+    set d [makeDirectory char_fast]
+} -body {
+    set kit [kit::load sky130A]
+    set corner [kit::corner tt_025C_1v80]
+    set views [kit::cell_views $kit sky130_fd_sc_hd [dict get $corner name]]
+    set cells [lmap c {nand2_1 dfxtp_1} {characterise::cell_view $views sky130_fd_sc_hd__$c}]
+    set pointsets [dict create]
+    foreach v $cells {
+        dict set pointsets [dict get $v name] [characterise::points $v [dict get $corner temp_c] 1e-16]
+    }
+    foreach form {kit fast} {
+        dict set by_form $form [characterise::run $kit $corner $cells $pointsets [file join $d $form] run-test char.test 96 $form]
+    }
+    set out {}
+    dict for {cell kit_points} [dict get $by_form kit] {
+        set worst 0.0
+        set worst_when ""
+        foreach kit_point $kit_points fast_point [dict get $by_form fast $cell] {
+            set kit_w [dict get $kit_point p_w]
+            set rel [expr {abs([dict get $fast_point p_w] - $kit_w) / abs($kit_w)}]
+            if {$rel >= $worst} {
+                set worst $rel
+                set worst_when [dict get $kit_point when]
+            }
+        }
+        puts [format "    %s: %d states, worst %.3g relative at %s" $cell [llength $kit_points] $worst $worst_when]
+        lappend out $cell [llength $kit_points] [expr {$worst <= 1e-4}]
+    }
+    set out
+} -cleanup {
+    removeDirectory char_fast
+    unset -nocomplain by_form
+} -result {sky130_fd_sc_hd__nand2_1 4 1 sky130_fd_sc_hd__dfxtp_1 8 1}
 
 cleanupTests

@@ -12,14 +12,26 @@ if {[file normalize [file join $::skl::tests .. lib]] ni $::auto_path} {
 package require skleakmap
 
 # A test file run alone puts its temp files in a folder of its own under
-# /tmp (all.tcl sets one for the whole run).
+# TMPDIR (all.tcl sets one for the whole run).
 if {![info exists ::skl_all] && ![info exists ::skl::own_tmp]} {
-    close [file tempfile ::skl::own_tmp /tmp/skleakmap-tests-]
+    close [file tempfile ::skl::own_tmp skleakmap-tests-]
     file delete $::skl::own_tmp
     file mkdir $::skl::own_tmp
     configure -tmpdir $::skl::own_tmp
     proc ::tcltest::cleanupTestsHook {} {
         file delete -force $::skl::own_tmp
+    }
+}
+
+# Each test file has a run cache of its own in the temp folder, never the
+# project's build/cache; the environment carries it to bin/skleakmap.
+close [file tempfile ::skl::cache [file join [temporaryDirectory] cache-]]
+file delete $::skl::cache
+cache::set_dir $::skl::cache
+set ::env(SKLEAKMAP_CACHE) $::skl::cache
+if {[info exists ::skl_all]} {
+    proc ::tcltest::cleanupTestsHook {} {
+        file delete -force $::skl::cache
     }
 }
 

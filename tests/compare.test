@@ -129,9 +129,9 @@ test compare-6.3 {opensta_leakage: OpenSTA reads a written file and gives each s
 
 test compare-6.4 {opensta_leakage: no sta on PATH fails, naming it} -body {
     set keep $::env(PATH)
-    set ::env(PATH) /nonexistent
+    set ::env(PATH) [file join [::tcltest::temporaryDirectory] no_such_folder]
     array unset ::auto_execs
-    set rc [catch {compare::opensta_leakage x.lib {} /tmp/none compare.test} m]
+    set rc [catch {compare::opensta_leakage x.lib {} [file join [::tcltest::temporaryDirectory] no_such_folder] compare.test} m]
     set ::env(PATH) $keep
     array unset ::auto_execs
     list $rc $m

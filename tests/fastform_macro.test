@@ -133,7 +133,7 @@ test fastform_macro-2.1 {every geometry at every m, three biases, corners tt ss 
             if {$rraw > $raw} { set raw $rraw; set raw_at $rrat }
         }
         puts "    fastform_macro $id: [llength $gs] geometries, [expr {[llength [dict get $expect $id]] / 4}] device pairs; largest relative difference [format %.3g $raw] ($raw_at), [format %.3g $worst] above [format %.2g $fastform::equal_abs_a] A ($at)"
-        # the verdict is the issue's bound, relative difference under 1e-6 on
+        # the verdict is the equality bound, relative difference under 1e-6 on
         # every current; the figure above equal_abs_a is printed beside it
         lappend out $id [expr {$raw <= $fastform::equal_rel_max ? "equal" : "differs"}]
     }

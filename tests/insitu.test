@@ -105,4 +105,60 @@ test insitu-4.2 {point_id: VDD and temperature in a reading's name} -body {
     list [insitu::point_id 1.65 -20] [insitu::point_id 1.8 25] [insitu::point_id 1.93 112]
 } -result {v1p65_tn20 v1p80_t25 v1p93_t112}
 
+# --- read-back of the leaf decks --------------------------------------------------
+
+test insitu-5.1 {rail: a net within 0.02 of VDD of a rail is read back at that rail; one just past is not} -body {
+    list [insitu::rail 0.000] [insitu::rail 0.020] [insitu::rail 0.021] [insitu::rail 0.500] [insitu::rail 0.979] [insitu::rail 0.980] [insitu::rail 1.000]
+} -result {0 0 {} {} {} 1 1}
+
+test insitu-5.2 {check_rails: a state whose rail nets moved just inside half of VDD passes; just past fails naming the deck, state, point and distance} -body {
+    set vdds {v1p70_tn20 1.7 v1p95_t25 1.95}
+    insitu::check_rails dff {{v1p70_tn20 s188} 0.8499 {v1p95_t25 s188} 0.9749} $vdds
+    list [catch {insitu::check_rails dff {{v1p95_t25 s188} 0.1 {v1p70_tn20 s188} 0.8501} $vdds} message] $message
+} -result {1 {leaf deck dff: state s188 at v1p70_tn20 left its in-situ state: its internal nets that sat at a rail are 0.85 V from it in sum, over 0.85 V (0.5 of VDD)}}
+
+test insitu-5.3 {held deck: nodesets at the lowest VDD of the points, whichever comes first; rail nets read back at each point's VDD} -body {
+    set circuit [dict create title t scale 1.0 cards "* no cards" subckts "* no subckts" gmin 1e-15 \
+        sources {{a 1.0}} instances {{x1 {a 0} r}} nodesets {x1.n 0.5 x1.m 1.0} groups {{s1 a}} rails {s1 {{x1.m 1}}}]
+    set high [dict create id p2 vdd_v 1.95 temp_c 25]
+    set low [dict create id p1 vdd_v 1.6 temp_c -40]
+    set out {}
+    foreach points [list [list $high $low] [list $low $high]] {
+        lassign [deck::held $circuit $points] text names
+        lappend out [regexp -all -inline {v\(x1\.[nm]\)=\S+} $text] [regexp -all -inline {let p[12]_rail_s1_v = \S+} $text] [lsort $names]
+    }
+    set out
+} -result {{v(x1.n)=0.8 v(x1.m)=1.6} {{let p2_rail_s1_v = abs(v(x1.m)-1.95)} {let p1_rail_s1_v = abs(v(x1.m)-1.6)}} {p1_power_s1_w p1_rail_s1_v p2_power_s1_w p2_rail_s1_v} {v(x1.n)=0.8 v(x1.m)=1.6} {{let p1_rail_s1_v = abs(v(x1.m)-1.6)} {let p2_rail_s1_v = abs(v(x1.m)-1.95)}} {p1_power_s1_w p1_rail_s1_v p2_power_s1_w p2_rail_s1_v}}
+
+test insitu-5.4 {held deck: a read-back net without a nodeset, or at no rail, is refused by name} -body {
+    set circuit [dict create title t scale 1.0 cards "* no cards" subckts "* no subckts" gmin 1e-15 \
+        sources {{a 1.0}} instances {{x1 {a 0} r}} nodesets {x1.n 0.5} groups {{s1 a}}]
+    set point [list [dict create id p1 vdd_v 1.8 temp_c 25]]
+    list [catch {deck::held [dict replace $circuit rails {s1 {{x1.m 1}}}] $point} a] $a \
+        [catch {deck::held [dict replace $circuit rails {s1 {{x1.n 0.5}}}] $point} b] $b
+} -result {1 {held deck t: s1 reads back x1.m, which has no nodeset} 1 {held deck t: s1 reads back x1.n at 0.5 of VDD, which is no rail}}
+
+# The dff of the smallest macro with its clock high, data and output low
+# (state s188 of run macro-model-20261224T073648Z-vm-8579). Started from
+# its 1.8 V levels, the op at 1.70 V and -20 C settled in the latch's
+# other state and drew 0.78 mW against the held output. Started at the
+# deck's lowest VDD it stays, and the rail read-back passes. At 1.95 V,
+# 25 C that run's leaf deck read 3.986 nW, in the state.
+test insitu-5.5 {leaf deck of the dff with its clock high: at 1.70 V, -20 C and 1.95 V, 25 C in one deck the latch keeps its state (rail read-back) and leaks pW} -body {
+    skl::need_ngspice
+    set vcfg [source [file join $::skl::tests .. config variation.tcl]]
+    set kit [kit::load [dict get $vcfg kit]]
+    set ctx [macro::context $kit tt_025C_1v80 sram_1rw1r_32_256_8_sky130 [makeDirectory insitu_dff_ctx]]
+    set internal {}
+    foreach {net volts} {a_11_624# 1.8 a_161_115# 0.0557241 a_161_725# 1.8 a_203_89# 3.84199e-07 a_353_115# 1.49944 a_353_725# 1.8
+            a_511_115# 1.49944 a_511_725# 1.8 a_703_115# 0.0557243 a_703_725# 1.8 a_n8_115# 3.84591e-07 on 1.8} {
+        lappend internal [list $net [insitu::share $volts 1.8] $volts]
+    }
+    set state [dict create kind dff internal $internal \
+        ports {{d pin 0.000} {q counted 0.000} {clk pin 1.000} {vdd supply 1.000} {gnd ground 0.000}}]
+    set points [insitu::points {1.70 1.95} {-20 25}]
+    set leakage [insitu::leaf_leakage $ctx [dict create s188 $state] $points 1e-17 [makeDirectory insitu_dff] "dff test"]
+    list [expr {[dict get $leakage s188 v1p70_tn20] < 1e-9}] [skl::near [dict get $leakage s188 v1p95_t25] 3.985661512807826e-09 1e-3]
+} -result {1 1}
+
 cleanupTests

@@ -35,8 +35,10 @@ test kit-1.2 {root: /opt/pdk when PDK_ROOT is empty, refused where /opt/pdk is n
 } -result [::t_kit::default_root]
 
 test kit-1.3 {root: a PDK_ROOT that is no folder is refused} -body {
-    ::t_kit::with_pdk_root /nonexistent/pdk { kit::root }
-} -returnCodes error -errorCode SKLEAKMAP -result {PDK_ROOT '/nonexistent/pdk' is not a folder}
+    set missing [file join [::tcltest::temporaryDirectory] no_such_folder pdk]
+    list [catch {::t_kit::with_pdk_root [list $missing] { kit::root }} message options] [dict get $options -errorcode] \
+        [expr {$message eq "PDK_ROOT '$missing' is not a folder"}]
+} -result {1 SKLEAKMAP 1}
 
 test kit-2.1 {load: sky130A, its model library and spinit} -body {
     set k [kit::load sky130A]
@@ -93,8 +95,10 @@ test kit-5.2 {spinit_lines: a spinit of comments only gives no lines} -body {
 } -result {}
 
 test kit-5.3 {spinit_lines: a missing spinit fails naming it} -body {
-    kit::spinit_lines [dict create spinit /nonexistent/spinit]
-} -returnCodes error -errorCode SKLEAKMAP -result {file not found: /nonexistent/spinit}
+    set missing [file join [::tcltest::temporaryDirectory] no_such_folder spinit]
+    list [catch {kit::spinit_lines [dict create spinit $missing]} message options] [dict get $options -errorcode] \
+        [expr {$message eq "file not found: $missing"}]
+} -result {1 SKLEAKMAP 1}
 
 test kit-6.1 {lef_size: the fixture LEF's SIZE} -body {
     set s [kit::lef_size [skl::case handres_1.lef] handres_1]
@@ -110,8 +114,10 @@ test kit-6.3 {lef_size: a name that only begins a MACRO's name is not that MACRO
 } -returnCodes error -errorCode SKLEAKMAP -match glob -result {*: no MACRO handres}
 
 test kit-6.4 {lef_size: a missing LEF fails naming it} -body {
-    kit::lef_size /nonexistent/cells.lef handres_1
-} -returnCodes error -errorCode SKLEAKMAP -result {file not found: /nonexistent/cells.lef}
+    set missing [file join [::tcltest::temporaryDirectory] no_such_folder cells.lef]
+    list [catch {kit::lef_size $missing handres_1} message options] [dict get $options -errorcode] \
+        [expr {$message eq "file not found: $missing"}]
+} -result {1 SKLEAKMAP 1}
 
 test kit-6.5 {lef_size: a MACRO with no SIZE, and one with no END, are refused} -setup {
     set f1 [makeFile "MACRO c_1\n  CLASS CORE ;\nEND c_1\n" kit_nosize.lef]
@@ -123,5 +129,50 @@ test kit-6.5 {lef_size: a MACRO with no SIZE, and one with no END, are refused} 
     removeFile kit_nosize.lef
     removeFile kit_noend.lef
 } -result {1 1 1 1}
+
+# CORNERS OF A LIBRARY
+
+namespace eval ::t_kit {
+    # A library folder with Liberty files of the given corners (and a
+    # ccsnoise file, which is no corner of its own).
+    proc library {name corners} {
+        set base [makeDirectory $name]
+        file mkdir [file join $base lib]
+        foreach corner $corners {
+            util::write_file [file join $base lib lib1__$corner.lib] "library (lib1__$corner) {}\n"
+        }
+        util::write_file [file join $base lib lib1__ff_n40C_1v95_ccsnoise.lib] "library (x) {}\n"
+        return $base
+    }
+}
+
+test kit-6.1 {cell_corners: the corners of the library's Liberty files in name order, a ccsnoise file left out} -body {
+    kit::cell_corners [::t_kit::library kit_corners {tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60}] lib1
+} -cleanup {
+    removeDirectory kit_corners
+} -result {ff_n40C_1v95 ss_100C_1v60 tt_025C_1v80}
+
+test kit-6.2 {corners_text: the nearest corner of a list in either order; every equal one is named; none past the limit} -body {
+    list [kit::corners_text tt_025C_1v8 {tt_100C_1v80 tt_025C_1v80}] [kit::corners_text tt_025C_1v8 {tt_025C_1v80 tt_100C_1v80}] \
+        [kit::corners_text tt_999C_1v80 {tt_100C_1v80 tt_025C_1v80}] [kit::corners_text xx {tt_025C_1v80}] [kit::corners_text tt_025C_1v8 {}]
+} -result {{; its corners: tt_100C_1v80, tt_025C_1v80 (nearest: tt_025C_1v80)} {; its corners: tt_025C_1v80, tt_100C_1v80 (nearest: tt_025C_1v80)} {; its corners: tt_100C_1v80, tt_025C_1v80 (nearest: tt_025C_1v80 or tt_100C_1v80)} {; its corners: tt_025C_1v80} {; it has none at any corner}}
+
+test kit-6.3 {corner_of_tag: SRAM Liberty tags as the cell libraries name corners; another form gives ""} -body {
+    lmap tag {TT_1p8V_25C FF_1p95V_n40C TT_1p7V_0C ss_1p8V_100C TT_1p8V tt_025C_1v80} {kit::corner_of_tag $tag}
+} -result {tt_025C_1v80 ff_n40C_1v95 tt_000C_1v70 ss_100C_1v80 {} {}}
+
+test kit-6.4 {check_sram_corner: a corner the macro ships passes; tt_025C_1v8 is refused with the macro's corners and the nearest} -body {
+    set macro [dict create name sram1 liberty x.lib libs {lib/sram1_TT_1p8V_25C.lib lib/sram1_FF_1p8V_25C.lib lib/sram1_TT_1p8V_100C.lib}]
+    list [kit::check_sram_corner $macro tt_025C_1v80] [catch {kit::check_sram_corner $macro tt_025C_1v8} message options] \
+        [dict get $options -errorcode] $message
+} -result {{} 1 SKLEAKMAP {sram1 has no Liberty at corner tt_025C_1v8; its corners: ff_025C_1v80, tt_025C_1v80, tt_100C_1v80 (nearest: tt_025C_1v80)}}
+
+test kit-6.5 {check_sram_corner: a macro with no Liberty at the corner is refused even where the name is in its list} -body {
+    kit::check_sram_corner [dict create name sram1 liberty "" libs {lib/sram1_TT_1p8V_25C.lib}] tt_025C_1v80
+} -returnCodes error -errorCode SKLEAKMAP -result {sram1 has no Liberty at corner tt_025C_1v80; its corners: tt_025C_1v80 (nearest: tt_025C_1v80)}
+
+test kit-6.6 {cell_views: a corner the library lacks names the Liberty path, the library's corners and the nearest} -body {
+    kit::cell_views [kit::load sky130A] sky130_fd_sc_hd tt_025C_1v8
+} -returnCodes error -errorCode SKLEAKMAP -match kit -result {kit sky130A has no liberty view of sky130_fd_sc_hd at corner tt_025C_1v8: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v8.lib; its corners: ff_100C_1v65, *, tt_025C_1v80, tt_100C_1v80 (nearest: tt_025C_1v80)}
 
 cleanupTests

@@ -280,9 +280,9 @@ test liberty_macro-5.1 {opensta_macro: OpenSTA reads the written file with no wa
 
 test liberty_macro-5.2 {opensta_macro: no sta on PATH fails, naming it} -body {
     set keep $::env(PATH)
-    set ::env(PATH) /nonexistent
+    set ::env(PATH) [file join [::tcltest::temporaryDirectory] no_such_folder]
     array unset ::auto_execs
-    set rc [catch {compare::opensta_macro x.lib $::t_macro::cell {{csb0 0 web0 0 csb1 0}} /tmp/none liberty_macro.test} message]
+    set rc [catch {compare::opensta_macro x.lib $::t_macro::cell {{csb0 0 web0 0 csb1 0}} [file join [::tcltest::temporaryDirectory] no_such_folder] liberty_macro.test} message]
     set ::env(PATH) $keep
     array unset ::auto_execs
     list $rc $message

@@ -123,8 +123,10 @@ test macro-3.3 {sram_macros: the fixture kit's smallest macro is the one with SP
 } -result top_macro
 
 test macro-3.4 {sram_macros: a kit with no SRAM folder fails naming it} -body {
-    kit::sram_macros [dict create name nokit path /nonexistent/nokit]
-} -returnCodes error -errorCode SKLEAKMAP -result {kit nokit has no SRAM macros: /nonexistent/nokit/libs.ref/sky130_sram_macros is no folder}
+    set kit [file join [temporaryDirectory] nokit]
+    list [catch {kit::sram_macros [dict create name nokit path $kit]} message] \
+        [expr {$message eq "kit nokit has no SRAM macros: $kit/libs.ref/sky130_sram_macros is no folder"}]
+} -result {1 1}
 
 # --- mode pins -----------------------------------------------------------------
 
@@ -199,5 +201,15 @@ test macro-6.1 {real kit: the smallest macro, its device count from the census, 
         [dict exists [dict get $s census] sky130_fd_bd_sram__openram_dp_cell] \
         [expr {[llength $pins] > 0}] [expr {[llength [lmap p $pins { if {$p in $inputs} continue; set p }]] == 0}]
 } -result {1 1 1 1 1 1 1}
+
+test macro-9.1 {block_text: the subckts reached from a top; a second netlist text under the same path, or another top, is not answered from the last one} -body {
+    set first ".subckt leaf a b\nr1 a b 1k\n.ends\n.subckt top a b\nx1 a b leaf\n.ends\n.subckt other a\nr9 a 0 1\n.ends\n"
+    set second [string map {1k 2k} $first]
+    list [macro::block_text $first cells.sp top] [macro::block_text $first cells.sp other] \
+        [macro::block_text $second cells.sp top] [macro::block_text $first cells.sp top]
+} -result [list "* cells.sp: subckts reached from top\n.subckt leaf a b\nr1 a b 1k\n.ends\n.subckt top a b\nx1 a b leaf\n.ends\n" \
+    "* cells.sp: subckts reached from other\n.subckt other a\nr9 a 0 1\n.ends\n" \
+    "* cells.sp: subckts reached from top\n.subckt leaf a b\nr1 a b 2k\n.ends\n.subckt top a b\nx1 a b leaf\n.ends\n" \
+    "* cells.sp: subckts reached from top\n.subckt leaf a b\nr1 a b 1k\n.ends\n.subckt top a b\nx1 a b leaf\n.ends\n"]
 
 cleanupTests

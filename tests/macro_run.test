@@ -6,7 +6,8 @@ namespace eval ::t_mrun {
     variable name sram_1rw1r_32_256_8_sky130
     variable base [file join [dict get $kit path] libs.ref sky130_sram_macros]
     variable liberty [kit::sram_liberty [file join $base lib] $name tt_025C_1v80]
-    variable ctx [macro::context $kit tt_025C_1v80 $name [makeDirectory macro_ctx]]
+    variable mcfg [source [file join $::skl::tests .. config macro.tcl]]
+    variable ctx [macro::configured [macro::context $kit tt_025C_1v80 $name [makeDirectory macro_ctx]] $mcfg]
 
     # The kit macro's control logic alone, its ports named as pins: csb
     # and web mode pins, clk the clock, rbl_bl (the replica bitline) an
@@ -167,7 +168,7 @@ test macro_run-3.8 {vector names of read times} -body {
     lmap t {4e-08 6e-08 1e-4 5.0 1.5e-9} {deck::time_tag $t}
 } -result {t40n t60n t100u t5 t1500p}
 
-test macro_run-3.9 {leakage: power is VDD times the current out of the supply; ground and KCL signs (a hand calculation)} -body {
+test macro_run-3.9 {leakage: the supply current by KCL from ground, pins and holds; power VDD times it; the vdd reading and KCL residual beside it (a hand calculation)} -body {
     set ctx [dict create vdd_v 1.8]
     set currents [dict create]
     foreach tag {t40n t60n} {
@@ -177,49 +178,80 @@ test macro_run-3.9 {leakage: power is VDD times the current out of the supply; g
     set vals [dict create t40n_isup_vdd_a 2.0001e-7 t60n_isup_vdd_a 2.0e-7 t40n_isup_gnd_a -2.0e-7 t60n_isup_gnd_a -1.99999e-7 \
         t40n_iin_csb0_a 0.0 t60n_iin_csb0_a 1e-12 t40n_ihold_hi_a 0.0 t60n_ihold_hi_a 0.0]
     set l [macro::leakage $ctx $deck $vals]
-    list [format %.4g [dict get $l i_supply_a]] [format %.4g [dict get $l p_w]] [format %.6g [dict get $l i_ground_a]] \
-        [format %.3g [dict get $l i_pins_a]] [format %.3g [dict get $l kcl_a]] [format %.3g [dict get $l settle]]
-} -result {2e-07 3.6e-07 1.99999e-07 1e-12 2e-12 5e-05}
+    list [format %.6g [dict get $l i_supply_a]] [format %.6g [dict get $l p_w]] [format %.6g [dict get $l i_ground_a]] \
+        [format %.3g [dict get $l i_pins_a]] [format %.6g [dict get $l i_vdd_read_a]] [format %.3g [dict get $l kcl_a]] \
+        [format %.3g [dict get $l settle]] [format %.6g [dict get $l at t40n supply]] [format %.6g [dict get $l at t40n vdd_read]]
+} -result {1.99998e-07 3.59996e-07 1.99999e-07 1e-12 2e-07 2e-12 1e-05 2e-07 2.0001e-07}
 
-test macro_run-3.10 {leakage: a supply that gives no current out is refused} -body {
-    set deck [dict create tags {t40n t60n} currents {t40n {t40n_isup_vdd_a supply} t60n {t60n_isup_vdd_a supply}}]
-    macro::leakage [dict create vdd_v 1.8] $deck {t40n_isup_vdd_a -1e-9 t60n_isup_vdd_a -1e-9}
-} -returnCodes error -match glob -result {leakage: the supply gives -1e-09 A, not above zero}
+test macro_run-3.10 {leakage: a supply that gives no current out by KCL is refused} -body {
+    set deck [dict create tags {t40n t60n} currents {t40n {t40n_isup_vdd_a supply t40n_isup_gnd_a ground} t60n {t60n_isup_vdd_a supply t60n_isup_gnd_a ground}}]
+    macro::leakage [dict create vdd_v 1.8] $deck {t40n_isup_vdd_a 1e-9 t60n_isup_vdd_a 1e-9 t40n_isup_gnd_a 1e-9 t60n_isup_gnd_a 1e-9}
+} -returnCodes error -result {leakage: the supply gives -1e-09 A, not above zero}
 
-test macro_run-3.11 {kept runs: the same deck is read from its folder, a changed deck runs again} -body {
+test macro_run-3.11 {the deck runner: the same deck with its netlist comes from the run cache; a changed deck or netlist runs again} -body {
     set dir [makeDirectory macro_keep]
-    file mkdir $dir
     set net [file join $dir part.sp]
     util::write_file $net "r1 a 0 1k\n"
-    set ctx [dict create netlist $net netlist_sha [macro::sha256_file $net]]
-    set text "* kept run [clock microseconds]\n.include \"part.sp\"\nv1 a 0 1\n.control\nop\nlet cur_a = i(v1)\nprint cur_a\n.endc\n.end\n"
-    set first [macro::run_decks $ctx [dict create a [dict create text $text]] keep]
-    set again [macro::run_decks $ctx [dict create a [dict create text $text]] keep]
-    set other [macro::run_decks $ctx [dict create a [dict create text "$text* changed\n"]] keep]
-    set i [ngspice::parse [dict get $again a output] [dict get $again a exit] {cur_a} kept]
-    list [dict get $first a cached] [dict get $again a cached] [dict get $other a cached] \
-        [expr {[dict get $first a dir] eq [dict get $again a dir]}] [format %.4g [dict get $i cur_a]]
-} -result {0 1 0 1 -0.001}
+    set body ".include \"part.sp\"\nv1 a 0 1\n.control\nop\nlet cur_a = i(v1)\nprint cur_a\n.endc\n.end\n"
+    set settings [dict create label keep rundir [file join $dir run] spinit ""]
+    set deck [dict create id a text "* kept run 1\n$body" names cur_a files [dict create part.sp [list copy $net]]]
+    set first [dict get [ngspice::run [list $deck] $settings] a]
+    dict set deck text "* kept run 2\n$body"
+    set again [dict get [ngspice::run [list $deck] $settings] a]
+    dict set deck text "* kept run 3\n[string map {{v1 a 0 1} {v1 a 0 2}} $body]"
+    set other [dict get [ngspice::run [list $deck] $settings] a]
+    util::write_file $net "r1 a 0 2k\n"
+    dict set deck text "* kept run 4\n$body"
+    set renet [dict get [ngspice::run [list $deck] $settings] a]
+    list [dict get $first cached] [dict get $again cached] [dict get $other cached] [dict get $renet cached] \
+        [expr {[dict get $first key] eq [dict get $again key]}] [format %.4g [dict get $again vals cur_a]] \
+        [format %.4g [dict get $other vals cur_a]] [format %.4g [dict get $renet vals cur_a]]
+} -cleanup {
+    removeDirectory macro_keep
+} -result {0 1 0 0 1 -0.001 -0.002 -0.0005}
+
+# A vdd reading off by 15% (the cut form's at -40 C) moves neither the
+# supply current nor the settle ratio; a ground current that moves by just
+# past 1e-3 fails the settle check, just inside passes, with the vdd
+# reading steady in both.
+test macro_run-3.12 {leakage: the settle check and the supply current follow the KCL figure, not the vdd reading} -body {
+    set deck [dict create tags {t40n t60n} currents {t40n {t40n_isup_vdd_a supply t40n_isup_gnd_a ground} t60n {t60n_isup_vdd_a supply t60n_isup_gnd_a ground}}]
+    set ctx [dict create vdd_v 1.8]
+    set off [macro::leakage $ctx $deck {t40n_isup_vdd_a 2.2e-9 t60n_isup_vdd_a 2.555e-9 t40n_isup_gnd_a -2.5e-9 t60n_isup_gnd_a -2.5e-9}]
+    set inside [macro::leakage $ctx $deck {t40n_isup_vdd_a 2.5e-9 t60n_isup_vdd_a 2.5e-9 t40n_isup_gnd_a -2.50249e-9 t60n_isup_gnd_a -2.5e-9}]
+    set past [catch {macro::leakage $ctx $deck {t40n_isup_vdd_a 2.5e-9 t60n_isup_vdd_a 2.5e-9 t40n_isup_gnd_a -2.50251e-9 t60n_isup_gnd_a -2.5e-9}} m]
+    set down [catch {macro::leakage $ctx $deck {t40n_isup_vdd_a 2.5e-9 t60n_isup_vdd_a 2.5e-9 t40n_isup_gnd_a -2.49749e-9 t60n_isup_gnd_a -2.5e-9}} m2]
+    list [format %.4g [dict get $off i_supply_a]] [dict get $off settle] [format %.3g [dict get $off read_rel]] [format %.3g [dict get $off kcl_a]] \
+        [expr {[dict get $inside settle] < 1e-3}] $past $down $m
+} -result {2.5e-09 0.0 0.022 5.5e-11 1 1 1 {supply current at t40n and t60n: 2.50251e-09 A and 2.5e-09 A differ by 0.001 of the later, over the limit 0.001}}
+
+test macro_run-3.13 {leakage: a tag without its supply or ground reading fails} -body {
+    set ctx [dict create vdd_v 1.8]
+    set no_ground [dict create tags {t40n t60n} currents {t40n {a supply} t60n {b supply}}]
+    set no_supply [dict create tags {t40n t60n} currents {t40n {a supply c ground} t60n {d ground}}]
+    set vals {a 1e-9 b 1e-9 c -1e-9 d -1e-9}
+    list [catch {macro::leakage $ctx $no_ground $vals} m1] $m1 [catch {macro::leakage $ctx $no_supply $vals} m2] $m2
+} -result {1 {leakage: no ground current is read at t40n} 1 {leakage: no supply current is read at t60n}}
 
 # A BLOCK IN NGSPICE
 
 test macro_run-4.1 {the control logic alone by hold and release: KCL, the ground current equal to the supply's within 1e-6, read-back passes} -body {
     set dir [makeDirectory macro_block]
-    set ctx [macro::context $::t_mrun::kit tt_025C_1v80 $::t_mrun::name $dir \
-        [dict create top control_logic_rw pins $::t_mrun::block_pins]]
+    set ctx [macro::configured [macro::context $::t_mrun::kit tt_025C_1v80 $::t_mrun::name $dir \
+        [dict create top control_logic_rw pins $::t_mrun::block_pins]] $::t_mrun::mcfg]
     set mode [dict create pins {csb 1 web 1} clocks {clk 0} levels {rbl_bl 1} pattern zero]
     set r [lindex [macro::direct $ctx [list [macro::quasi_static block $mode 1e-14]] "control logic"] 0]
     if {[dict exists $r error]} { error [dict get $r error] }
     set l [dict get $r leakage]
-    puts "    macro_run block: supply [format %.6g [dict get $l i_supply_a]] A, ground [format %.6g [dict get $l i_ground_a]] A, KCL [format %.3g [dict get $l kcl_a]] A, [dict get $r checked] nodes read back, [dict get $r wall_s] s"
+    puts "    macro_run block: supply [format %.6g [dict get $l i_supply_a]] A, vdd reading [format %.6g [dict get $l i_vdd_read_a]] A, ground [format %.6g [dict get $l i_ground_a]] A, KCL [format %.3g [dict get $l kcl_a]] A, [dict get $r checked] nodes read back, [dict get $r wall_s] s"
     list [expr {[dict get $l ground_rel] <= 1e-6}] [expr {abs([dict get $l kcl_a]) <= 1e-6 * [dict get $l i_supply_a]}] \
         [expr {[dict get $r checked] > 0}] [dict get $ctx kinds bitcell] [dict get $ctx kinds flop]
 } -result {1 1 1 {} dff}
 
 test macro_run-4.2 {the control logic alone: ground current equal to the supply's within 1e-4, power VDD times the supply current} -body {
     set dir [makeDirectory macro_block]
-    set ctx [macro::context $::t_mrun::kit tt_025C_1v80 $::t_mrun::name $dir \
-        [dict create top control_logic_rw pins $::t_mrun::block_pins]]
+    set ctx [macro::configured [macro::context $::t_mrun::kit tt_025C_1v80 $::t_mrun::name $dir \
+        [dict create top control_logic_rw pins $::t_mrun::block_pins]] $::t_mrun::mcfg]
     set mode [dict create pins {csb 1 web 1} clocks {clk 0} levels {rbl_bl 1} pattern zero]
     set r [lindex [macro::direct $ctx [list [macro::quasi_static block $mode 1e-14]] "control logic"] 0]
     set l [dict get $r leakage]

@@ -6,6 +6,9 @@ namespace eval ::t_model {
     variable temps {-40 25 125}
     proc truth {v t} { expr {exp(-20.0 + 3.0 * $v + 0.05 * $t + 0.01 * $v * $t)} }
     variable values [lmap v $vdds {lmap t $temps {truth $v $t}}]
+    # The same grid with ln(value) bilinear in v and 1/T, T in kelvin.
+    proc arrhenius {v t} { expr {exp(-2.0 + 3.0 * $v - 6000.0 / ($t + 273.15) - 300.0 * $v / ($t + 273.15))}}
+    variable arrhenius_values [lmap v $vdds {lmap t $temps {arrhenius $v $t}}]
 }
 
 # --- tables -------------------------------------------------------------------
@@ -55,6 +58,33 @@ test model-1.9 {table: a garbled value, a short row and unsorted axes fail} -bod
         [catch {model::table {2 1} {0 1} {{1 1} {1 1}}} c] $c
 } -result {1 {leakage table: the value at 1 V, 1 C is 'x', not a number} 1 {leakage table: the row at 1 V has 1 values for 2 temperatures} 1 {leakage table: VDD points 2, 1 are not ascending}}
 
+test model-1.12 {at, 1/T axis: off the grid in both axes, the first interval: exact on data bilinear in v and 1/T} -body {
+    set t [model::table $::t_model::vdds $::t_model::temps $::t_model::arrhenius_values inverse_kelvin]
+    skl::near [model::at $t 1.65 -20] [::t_model::arrhenius 1.65 -20] 1e-12
+} -result 1
+
+test model-1.13 {at, 1/T axis: off the grid in both axes, in the last interval of each} -body {
+    set t [model::table $::t_model::vdds $::t_model::temps $::t_model::arrhenius_values inverse_kelvin]
+    skl::near [model::at $t 1.93 112] [::t_model::arrhenius 1.93 112] 1e-12
+} -result 1
+
+test model-1.14 {at: each axis misses the other's data off the grid, so the axis is really used} -body {
+    set by_t [model::table $::t_model::vdds $::t_model::temps $::t_model::arrhenius_values celsius]
+    set by_inverse [model::table $::t_model::vdds $::t_model::temps $::t_model::values inverse_kelvin]
+    list [skl::near [model::at $by_t 1.93 112] [::t_model::arrhenius 1.93 112] 1e-3] \
+        [skl::near [model::at $by_inverse 1.65 -20] [::t_model::truth 1.65 -20] 1e-3]
+} -result {0 0}
+
+test model-1.15 {at, 1/T axis: a hand calculation at the temperature halfway in 1/T between 0 and 100 C gives the geometric mean of a cell's four corners} -body {
+    set t [model::table {1.0 2.0} {0 100} {{1e-9 4e-9} {9e-9 16e-9}} inverse_kelvin]
+    set half [expr {2.0 / (1.0 / 273.15 + 1.0 / 373.15) - 273.15}]
+    list [format %.4f $half] [format %.6e [model::at $t 1.5 $half]]
+} -result [list 42.2637 [format %.6e [expr {sqrt(sqrt(1e-9 * 4e-9 * 9e-9 * 16e-9))}]]]
+
+test model-1.16 {table: a temperature axis of neither kind fails by name} -body {
+    model::table {1 2} {0 1} {{1 1} {1 1}} kelvin
+} -returnCodes error -result {leakage model: temperature axis 'kelvin' is neither celsius nor inverse_kelvin}
+
 test model-1.10 {mode_at: count x each state's interpolated leakage, summed} -body {
     set tables [dict create a [model::table {1.0 2.0} {0 100} {{1e-9 1e-9} {1e-9 1e-9}}] \
                     b [model::table {1.0 2.0} {0 100} {{2e-9 2e-9} {2e-9 2e-9}}]]
@@ -84,6 +114,10 @@ test model-2.2 {a1: 5% of the direct run passes, just past it fails} -body {
 test model-2.3 {a1: below 200 pA the 10 pA x VDD limb governs; just past it fails} -body {
     list [dict get [model::a1 117.99e-12 100e-12 1.8 0.05 10e-12] ok] [dict get [model::a1 118.01e-12 100e-12 1.8 0.05 10e-12] ok]
 } -result {1 0}
+
+test model-2.7 {a1: the limb that governs, just either side of 200 pA at 1.8 V where 5% equals 10 pA x VDD} -body {
+    list [dict get [model::a1 361e-12 360.1e-12 1.8 0.05 10e-12] limb] [dict get [model::a1 359e-12 359.9e-12 1.8 0.05 10e-12] limb]
+} -result {rel abs}
 
 test model-2.4 {a1: a direct run not above zero fails} -body {
     model::a1 1e-9 0.0 1.8 0.05 10e-12

@@ -34,7 +34,7 @@ test pool-1.2 {run: a job id given twice is refused} -setup {
 } -returnCodes error -errorCode SKLEAKMAP -result {pool: job id a given twice}
 
 test pool-1.3 {run: no workers is refused} -body {
-    pool::run [list [dict create id a argv true]] 0 /nonexistent pool.test
+    pool::run [list [dict create id a argv true]] 0 [file join [temporaryDirectory] absent] pool.test
 } -returnCodes error -errorCode SKLEAKMAP -result {pool: 0 workers}
 
 test pool-2.1 {parallel_lines: one command a line, words quoted where the shell needs it} -body {
@@ -62,5 +62,110 @@ test pool-3.2 {stop: a running job is ended by its pid and counted} -body {
     catch {close $channel}
     list $ended $pid_gone [array names pool::state pids,*]
 } -result {1 1 {}}
+
+# A FULL DISK
+
+namespace eval ::t_pool {
+    variable repo [file normalize [file join $::skl::tests ..]]
+    variable tclsh [info nameofexecutable]
+
+    # Runs a command under a file-size limit of blocks (512 bytes each), with
+    # SIGXFSZ ignored so that a write past it fails with EFBIG as on a full
+    # disk. Returns {exit stderr}.
+    proc limited {blocks dir args} {
+        set command [list sh -c {trap "" XFSZ; ulimit -f "$0" || exit 97; exec "$@"} $blocks {*}$args]
+        set code [catch {exec {*}$command 2> [file join $dir stderr.txt]} out options]
+        set exit 0
+        if {$code} {
+            if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+                error "the limited command did not run: $out"
+            }
+            set exit [lindex [dict get $options -errorcode] 2]
+        }
+        if {$exit == 97} {
+            error "ulimit -f $blocks could not be set"
+        }
+        return [list $exit [string trim [util::read_file [file join $dir stderr.txt]]]]
+    }
+
+    # Processes whose command line holds text.
+    proc processes_with {text} {
+        set out {}
+        foreach path [glob -nocomplain /proc/\[0-9\]*/cmdline] {
+            if {[catch {util::read_file $path} line]} continue
+            if {[string first $text [string map [list \0 " "] $line]] >= 0} {
+                lappend out [lindex [file split $path] 2]
+            }
+        }
+        return $out
+    }
+
+    # Every file of a folder with its checksum, a link with its target.
+    proc checksums {dir} {
+        set out {}
+        foreach path [lsort [exec find $dir -mindepth 1]] {
+            if {[file type $path] eq "link"} {
+                lappend out $path [file readlink $path]
+            } elseif {[file isfile $path]} {
+                lappend out $path [lindex [exec sha256sum $path] 0]
+            }
+        }
+        return $out
+    }
+}
+
+test pool-4.1 {run: a job log that cannot be written (a file-size limit) ends the run with one line naming the cause and the path, and ends the other running job} -setup {
+    set dir [makeDirectory pool_full]
+    set script [file join $dir pool_full.tcl]
+    util::write_file $script [join [list \
+        [list lappend auto_path [file join $::t_pool::repo lib]] \
+        "package require skleakmap" \
+        [list set jobs [list [dict create id big argv {sh -c "head -c 200000 /dev/zero | tr '\\0' x"}] [dict create id slow argv {sleep 613.25}]]] \
+        "if {\[catch {pool::run \$jobs 2 [list [file join $dir run]] pool.test} message\]} { puts stderr \$message; exit 1 }" \
+        "exit 0"] \n]
+} -body {
+    lassign [::t_pool::limited 20 $dir $::t_pool::tclsh $script] code err
+    list $code [lindex [split $err \n] end] [::t_pool::processes_with 613.25]
+} -cleanup {
+    foreach pid [::t_pool::processes_with 613.25] { catch {exec kill $pid} }
+    removeDirectory pool_full
+} -result [list 1 "pool.test: cannot write [file join [temporaryDirectory] pool_full run w0 big.log]: file too large" {}]
+
+test pool-4.3 {run: a file to copy into the worker's folder that is missing fails the run, naming both paths} -setup {
+    set dir [makeDirectory pool_copy]
+} -body {
+    pool::run [list [dict create id a argv true copies [dict create part.sp [file join $dir no_such.sp]]]] 1 $dir pool.test
+} -cleanup {
+    removeDirectory pool_copy
+} -returnCodes error -errorCode SKLEAKMAP -result "pool.test: cannot copy [file join [temporaryDirectory] pool_copy no_such.sp] to [file join [temporaryDirectory] pool_copy w0 part.sp]: no such file or directory"
+
+test pool-4.2 {a verb whose deck cannot be written (a file-size limit) fails in one line naming the cause and the path; the previous output stays byte-identical} -setup {
+    skl::need_ngspice
+    set dir [makeDirectory pool_full_verb]
+    file delete -force $dir
+    file mkdir $dir
+    foreach part {bin lib config decks synth sta designs} {
+        file copy [file join $::t_pool::repo $part] [file join $dir $part]
+    }
+    set text [util::read_file [file join $::t_pool::repo liberty skleakmap_sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    regexp {\n    cell \("sky130_fd_sc_hd__a21oi_1"\) \{.*?\n    \}\n} $text cell
+    set lib [util::write_file [file join [temporaryDirectory] pool_one_cell.lib] \
+        "[string range $text 0 [string first "    cell (" $text]-1][string trimleft $cell \n]\}\n"]
+} -body {
+    set verb [list $::t_pool::tclsh [file join $dir bin skleakmap] compare liberty --lib $lib --gmin 1e-16 --jobs 1]
+    lassign [::t_pool::limited 1000000 $dir {*}$verb] code_before
+    set output [file join $dir build compare tt_025C_1v80]
+    set link [file join $output liberty_pool_one_cell]
+    set before [::t_pool::checksums [file join $output [file readlink $link]]]
+    lappend before $link [file readlink $link]
+    lassign [::t_pool::limited 4 $dir {*}$verb --fresh] code err
+    set after [::t_pool::checksums [file join $output [file readlink $link]]]
+    lappend after $link [file readlink $link]
+    list $code_before $code [regexp {^skleakmap: direct decks: cannot write \S+/run/w0/sky130_fd_sc_hd__a21oi_1\.sp: file too large$} [lindex [split $err \n] end]] \
+        [expr {$before eq $after}] [llength $before]
+} -cleanup {
+    removeDirectory pool_full_verb
+    file delete [file join [temporaryDirectory] pool_one_cell.lib]
+} -result {0 1 1 1 12}
 
 cleanupTests

@@ -30,12 +30,13 @@ namespace eval ::t_tools {
 }
 
 test tools-1.1 {a missing Liberty file fails the Yosys map and the kit-timing run} -body {
-    catch {compare::yosys_map /nonexistent/x.lib $::t_tools::design mapcheck [makeDirectory tools_missing]} m1
-    catch {compare::kit_timing [::t_tools::kit_liberty] /nonexistent/x.lib sky130_fd_sc_hd__a21oi_1 A1 [makeDirectory tools_missing] t} m2
-    list $m1 $m2
+    set absent [file join [temporaryDirectory] absent x.lib]
+    catch {compare::yosys_map $absent $::t_tools::design mapcheck [makeDirectory tools_missing]} m1
+    catch {compare::kit_timing [::t_tools::kit_liberty] $absent sky130_fd_sc_hd__a21oi_1 A1 [makeDirectory tools_missing] t} m2
+    list [expr {$m1 eq "yosys map: liberty file not found: $absent"}] [expr {$m2 eq "kit timing: Liberty file not found: $absent"}]
 } -cleanup {
     removeDirectory tools_missing
-} -result {{yosys map: liberty file not found: /nonexistent/x.lib} {kit timing: Liberty file not found: /nonexistent/x.lib}}
+} -result {1 1}
 
 test tools-1.2 {map_kinds: the written sample has no inverter, two-input gate or flop; the test case has each} -body {
     set a [compare::map_kinds [liberty::load $::t_tools::written]]

@@ -241,6 +241,13 @@ test variation-5.7 {variation::format_check: markdown with every section} -body 
         [string match "*kit section does not load*" $md]
 } -result {3 1 1}
 
+test variation-5.8 {variation::format_check: the latch pfet at L 0.08 reads no mismatch of vth0 or lint, said with the card's lines relative to $PDK_ROOT} -body {
+    set md [variation::format_check [::t_var::check]]
+    set line [lsearch -inline [split $md \n] {- special_pfet_latch W=0.14 L=0.08, card*}]
+    list [regexp {card sky130_fd_pr__special_pfet_latch__model\.1 read in section tt_mm: no AGAUSS term in vth0 \(\$PDK_ROOT/sky130A/libs\.ref/sky130_fd_pr/spice/sky130_fd_pr__special_pfet_latch\.pm3\.spice:\d+\) or lint \(\$PDK_ROOT/[^)]+:\d+\), so dvth0 and sigma_L are zero\.$} $line] \
+        [string first [kit::root] $line]
+} -result {1 -1}
+
 test variation-6.1 {ngspice: the bitcell through the wrappers with zero shifts draws the kit cell's power in both stored states} -setup {skl::need_ngspice} -body {
     set kit [kit::load sky130A]
     set cfg [source [file join $::skl::tests .. config variation.tcl]]

@@ -35,8 +35,14 @@ proc block::histogram {design top liberty dir} {
         @JSON@ $json @NETLIST@ $netlist]]
     set ys [file join $dir stat.ys]
     util::write_file $ys $script
-    # Yosys's abc stalls when TMPDIR is long or TERM unset: both set here.
-    if {[catch {exec env TMPDIR=/tmp TERM=xterm yosys -q -l [file join $dir yosys.log] -s $ys 2>@1} msg]} {
+    # ABC's temporary folders go in the run's own folder, never a fixed /tmp
+    set tmp [file normalize [file join $dir tmp]]
+    file mkdir $tmp
+    set failed [catch {exec env TMPDIR=$tmp TERM=xterm yosys -q -l [file join $dir yosys.log] -s $ys 2>@1} msg]
+    if {![llength [glob -nocomplain -directory $tmp *]]} {
+        file delete $tmp
+    }
+    if {$failed} {
         util::fail "block: yosys failed on $design (log [file join $dir yosys.log]): [string range $msg 0 400]"
     }
     set h [block::parse_stat [util::read_file $json] $top $json]

@@ -17,6 +17,30 @@ proc characterise::netlist_of {path} {
     return [dict get $netlists $path]
 }
 
+# The form a cell's decks run it in: fast, its subckt in the fast exact
+# form per geometry (fastform::cell_netlist) in a netlist placed beside
+# the deck, the resolved cards in place of the kit library's .lib line;
+# or kit, the .lib line and the kit's netlist as shipped, the reference
+# of the fast form's test. Returns {view models files}: the view with the
+# netlist the deck includes, the lines in place of the .lib line, and the
+# files the runner places beside the deck.
+proc characterise::cell_form {kit corner view form} {
+    set lib [dict get $kit model_lib]
+    set section [dict get $corner process]
+    switch -- $form {
+        kit {
+            return [list $view ".lib \"$lib\" $section" {}]
+        }
+        fast {
+            set cell [fastform::cell_netlist $lib $section [dict get $view netlist] [dict get $view name]]
+            set file [dict get $cell file]
+            return [list [dict replace $view netlist $file] [dict get $cell models] \
+                [dict create $file [list text [dict get $cell netlist]]]]
+        }
+    }
+    util::fail "cell deck form '$form' is not fast or kit"
+}
+
 # A cell as the deck and the writer need it, read from the kit's views:
 # ports (SPICE order), supplies (pg_pin -> volts from the Liberty's
 # voltage_map), inputs and outputs (Liberty order), functions, pg_pins and
@@ -218,9 +242,9 @@ proc characterise::disabled {view vec} {
 # Ids: p<n>. Each point keeps its state's when string and vector. A state
 # that disables a three-state output is measured with the output held at
 # 0 and at VDD by a source (points p<n>h0, p<n>h1, ... with holds, pin ->
-# 0|1, and state_id p<n>); run gives the state the mean of its holds
-# (issue 7, case 2; design review finding 7). A floating output is never
-# measured.
+# 0|1, and state_id p<n>); run gives the state the mean of its holds, the
+# holding source's power counted. A floating output is never measured,
+# because the leakage of such a state depends on how its output is biased.
 proc characterise::points {view temps gmins} {
     set out {}
     set n 0
@@ -281,17 +305,19 @@ proc characterise::setting_vector {view iq} {
 
 # Pass one for flops: one transient deck per cell that clocks each stored
 # state in (deck::state_set). The state pin must then show the stored
-# value. Returns state key -> node -> volts, the nodesets of that state's
-# op.
-proc characterise::stored_nodesets {kit corner views rundir run_id} {
+# value. form: fast or kit (characterise::cell_form). Returns state key
+# -> node -> volts, the nodesets of that state's op.
+proc characterise::stored_nodesets {kit corner views rundir run_id {form fast}} {
     set vdd [dict get $corner vdd_v]
     set texts [dict create]
     set expect [dict create]
+    set files [dict create]
     set plan [dict create]
-    set setup [dict create model_lib [dict get $kit model_lib] section [dict get $corner process] \
-                   temp_c [dict get $corner temp_c] vdd_v $vdd run $run_id]
+    set setup [dict create temp_c [dict get $corner temp_c] vdd_v $vdd run $run_id]
     foreach view $views {
         set cell [dict get $view name]
+        lassign [characterise::cell_form $kit $corner $view $form] deck_view models placed
+        dict set setup models $models
         set seq [dict get $view seq]
         set clock [dict get $seq clock]
         set nodes [characterise::internal_nodes $view]
@@ -313,13 +339,14 @@ proc characterise::stored_nodesets {kit corner views rundir run_id} {
         }
 
         dict set setup title "$cell: stored states set by its clock, [llength $states] states"
-        lassign [deck::state_set $view $flop $states $setup] text names
+        lassign [deck::state_set $deck_view $flop $states $setup] text names
         dict set texts ${cell}__set $text
         dict set expect ${cell}__set $names
+        dict set files ${cell}__set $placed
         dict set plan $cell nodes $nodes
     }
     set spinit [ngspice::spiceinit [kit::spinit_lines $kit]]
-    set results [ngspice::run_decks $texts $expect $spinit $rundir "stored-state decks"]
+    set results [ngspice::run_decks $texts $expect $spinit $rundir "stored-state decks" $files]
 
     # the state pin at its stored value, every node's level
     set out [dict create]
@@ -354,27 +381,29 @@ proc characterise::stored_nodesets {kit corner views rundir run_id} {
 # cell with many states spreads over the workers); a flop's points go into
 # one deck per stored state, whose nodesets come from its stored-state deck
 # (stored_nodesets) and whose internal nodes are read back after each op.
+# form: fast or kit (characterise::cell_form), for every deck of the call.
 # Returns cell -> list of point results (the point dict plus p_w, isup,
 # iin, vout).
-proc characterise::run {kit corner views pointsets rundir run_id label {per_deck 96}} {
+proc characterise::run {kit corner views pointsets rundir run_id label {per_deck 96} {form fast}} {
     if {$per_deck < 1} {
         util::fail "characterise: $per_deck points a deck"
     }
-    set setup [dict create model_lib [dict get $kit model_lib] \
-                   section [dict get $corner process] vdd_v [dict get $corner vdd_v] \
-                   run $run_id]
+    set setup [dict create vdd_v [dict get $corner vdd_v] run $run_id]
     set seqviews [lmap v $views {expr {[dict get $v seq] eq "" ? [continue] : $v}}]
     set stored [dict create]
     if {[llength $seqviews]} {
-        set stored [characterise::stored_nodesets $kit $corner $seqviews [file join $rundir stored] $run_id]
+        set stored [characterise::stored_nodesets $kit $corner $seqviews [file join $rundir stored] $run_id $form]
     }
     set spinit [ngspice::spiceinit [kit::spinit_lines $kit]]
     set texts [dict create]
     set expect [dict create]
+    set files [dict create]
     set decks [dict create]
     set expect_nodes [dict create]
     foreach view $views {
         set cell [dict get $view name]
+        lassign [characterise::cell_form $kit $corner $view $form] deck_view models placed
+        dict set setup models $models
 
         # points that share a deck: all of them, or those of one stored state
         set groups [dict create]
@@ -420,15 +449,16 @@ proc characterise::run {kit corner views pointsets rundir run_id label {per_deck
                 set id [expr {[dict size $groups] == 1 && $chunks == 1 ? $cell : "${cell}__part$part"}]
                 incr part
                 dict set deck_setup title "$cell, [llength $chunk] of [llength [dict get $pointsets $cell]] points"
-                lassign [deck::leakage $view $chunk $deck_setup] text names
+                lassign [deck::leakage $deck_view $chunk $deck_setup] text names
                 dict set texts $id $text
                 dict set expect $id $names
+                dict set files $id $placed
                 dict lappend decks $cell $id
             }
         }
     }
 
-    set results [ngspice::run_decks $texts $expect $spinit $rundir $label]
+    set results [ngspice::run_decks $texts $expect $spinit $rundir $label $files]
     set out [dict create]
     foreach view $views {
         set cell [dict get $view name]

@@ -80,15 +80,21 @@ namespace eval cli {
             {jobs count "ngspice runs at once"}
         } "the smallest macro's direct runs by hold and release" run::verb_macro_direct
         {macro model} {} {
-            {full flag "every mode, clock and pattern, and A1 on every combination of the mode pins"}
+            {full flag "every mode, clock and pattern, and A1 on every combination of the mode pins at every held-out point"}
             {corner text "corner"}
             {publish flag "copy the reports and the candidate Liberty into reports/ and liberty/"}
             {jobs count "ngspice runs at once"}
-        } "the smallest macro's leakage model per mode, A1, the array item and its candidate Liberty" run::verb_macro_model
+        } "the smallest macro's leakage model per mode, its grid by the grid rule, A1, the array item and its candidate Liberty" run::verb_macro_model
+        {macro form} {} {
+            {full flag "the named run: the present and the cut form at every point of the check, the report and its data"}
+            {corner text "corner"}
+            {publish flag "copy the report and its data into reports/ (with --full only)"}
+            {jobs count "ngspice runs at once"}
+        } "the cut form of a whole-macro run against the present form, at the CI points or with --full everywhere" run::verb_macro_form
         {compare macro-a1} {} {
             {corner text "corner"}
             {pending file "pending list (default signoff/pending)"}
-        } "A1 of the macro model and its array item, from the last macro model run" run::verb_compare_macro_a1
+        } "the macro model's scan between grid points, A1 of every written mode at held-out and worst scan points, and the array item, from the last macro model run" run::verb_compare_macro_a1
         {compare macro-liberty} {} {
             {lib file "macro Liberty to read back (default: the last macro model run's candidate)"}
             {corner text "corner"}
@@ -109,12 +115,80 @@ proc cli::usage_error {msg} {
     return -code error -level 1 -errorcode {SKLEAKMAP USAGE} $msg
 }
 
+# Runs argv as bin/skleakmap does and returns its exit code. Every failure
+# is one line on stderr: a usage error exits 2, the tool's own refusals and
+# the system's errors exit 1. Anything else is a fault of the tool, whose
+# Tcl stack goes to a log that the line names.
+proc cli::run {argv} {
+    set code [catch {cli::main $argv} result options]
+    if {$code == 0} {
+        return $result
+    }
+    set message [lindex [split [string trim $result] \n] 0]
+    switch -glob -- [dict get $options -errorcode] {
+        {SKLEAKMAP USAGE} {
+            puts stderr "skleakmap: $message"
+            return 2
+        }
+        SKLEAKMAP* - {POSIX *} {
+            puts stderr "skleakmap: $message"
+            return 1
+        }
+    }
+    set log [cli::crash_log $argv [dict get $options -errorinfo]]
+    puts stderr "skleakmap: internal error: $message (Tcl stack in $log)"
+    return 1
+}
+
+# Writes the Tcl stack of a fault to the run folder of the failed run, or
+# to build/logs when no run folder stands, else to a temp file. Returns
+# the log's path, relative to the project when it lies inside it.
+proc cli::crash_log {argv stack} {
+    variable root
+    set text "skleakmap [join $argv { }]\n\n$stack\n"
+    set folder [output::last_folder]
+    set tries {}
+    if {$folder ne ""} {
+        lappend tries [file join $folder internal_error.log]
+    }
+    set time [clock format [clock seconds] -gmt 1 -format %Y%m%dT%H%M%SZ]
+    lappend tries [file join $root build logs internal_error-$time-[pid].log]
+    foreach path $tries {
+        if {![catch {util::write_file $path $text}]} {
+            return [cli::shown_path $path]
+        }
+    }
+    if {![catch {file tempfile path skleakmap-internal_error-} channel]} {
+        puts -nonewline $channel $text
+        close $channel
+        return $path
+    }
+    return "no log: neither [join $tries { nor }] nor a temp file could be written"
+}
+
+proc cli::shown_path {path} {
+    variable root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root]+1 end]
+    }
+    return $path
+}
+
 # VERBS
+
+# Options every verb but help takes.
+proc cli::global_options {} {
+    return {{fresh flag "run every ngspice deck again, not taking it from the run cache (build/cache), and store the new results"}}
+}
 
 proc cli::entries {} {
     variable verbs
     set out {}
     foreach {words arguments options summary handler} $verbs {
+        if {$words ne "help"} {
+            lappend options {*}[cli::global_options]
+        }
         lappend out [dict create words $words arguments $arguments options $options \
                          summary $summary handler $handler]
     }
@@ -363,6 +437,9 @@ proc cli::main {argv} {
     cd $root
     if {[dict exists $options jobs]} {
         pool::set_jobs [dict get $options jobs]
+    }
+    if {[dict exists $options fresh]} {
+        cache::set_fresh 1
     }
     set code [[dict get $entry handler] $options $words]
     if {$code eq ""} {

@@ -133,7 +133,9 @@ proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
     set views [kit::cell_views $kit $libname [dict get $corner name]]
     set nl [netlist::load [dict get $views spice]]
     set spinit [ngspice::spiceinit [kit::spinit_lines $kit]]
-    set jobs {}
+    set texts [dict create]
+    set expect [dict create]
+    set files [dict create]
     set plan [dict create]
     set fails {}
     set cells [liberty::groups $lib cell]
@@ -194,8 +196,8 @@ proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
                 }
             }
             # A disabled three-state output: the mean over the output held
-            # at 0 and at VDD, the holding source's power counted (the
-            # characteriser's rule, issue 7 case 2).
+            # at 0 and at VDD, the holding source's power counted, as the
+            # characteriser measures it.
             set off [lmap {pin f} $tristate {expr {[states::eval_function $f $vec] ? $pin : [continue]}}]
             set points {}
             if {[llength $off]} {
@@ -231,27 +233,25 @@ proc compare::liberty_direct {libpath kit libname gmin tol_pct rundir run_id} {
             continue
         }
 
+        lassign [characterise::cell_form $kit $corner $view fast] deck_view models placed
         dict for {deck_id points} $deck_points {
             set setup [dict merge [dict get $deck_setups $deck_id] [dict create \
-                title "$cell: the states of [file tail $libpath]" run $run_id \
-                model_lib [dict get $kit model_lib] section [dict get $corner process] \
+                title "$cell: the states of [file tail $libpath]" run $run_id models $models \
                 vdd_v $vdd gmin [compare::cell_gmin $gmin $cell] temp_c $temp]]
-            lassign [deck::direct $view $points $setup] deck
-            lappend jobs [dict create id $deck_id argv [ngspice::argv $deck_id.sp] \
-                              files [dict create .spiceinit $spinit $deck_id.sp $deck]]
+            lassign [deck::direct $deck_view $points $setup] deck names
+            dict set texts $deck_id $deck
+            dict set expect $deck_id $names
+            dict set files $deck_id $placed
         }
         dict set plan $cell [dict create states $states \
                                  cell_leakage [liberty::attr $cg cell_leakage_power ""]]
     }
-    set results [pool::run $jobs [pool::workers] $rundir "direct decks"]
+    set results [ngspice::run_decks $texts $expect $spinit $rundir "direct decks" $files]
     set rows {}
     dict for {cell p} $plan {
         set vals [dict create]
-        set ids [lsort -unique [lmap s [dict get $p states] {lindex $s 3}]]
-        foreach id $ids {
-            set r [dict get $results $id]
-            set want [concat {*}[lmap s [dict get $p states] {expr {[lindex $s 3] eq $id ? [lindex $s 2] : [continue]}}]]
-            set vals [dict merge $vals [ngspice::parse [dict get $r output] [dict get $r exit] $want "[dict get $r dir]/$id.sp"]]
+        foreach id [lsort -unique [lmap s [dict get $p states] {lindex $s 3}]] {
+            set vals [dict merge $vals [dict get $results $id vals]]
         }
         set lib_values {}
         foreach s [dict get $p states] {
@@ -497,11 +497,17 @@ proc compare::yosys_map {libpath design top dir} {
         @JSON@ $json @NETLIST@ $netlist]]
     set ys [file join $dir map_check.ys]
     util::write_file $ys $script
-    # Yosys's abc stalls when TMPDIR is long or TERM unset: both set here.
+    # ABC leaves its yosys-abc-* folders under TMPDIR when it fails, so
+    # TMPDIR is a folder of the run's own; an empty one is removed after.
+    set tmp [file normalize [file join $dir tmp]]
+    file mkdir $tmp
     set status 0
-    if {[catch {exec env TMPDIR=/tmp TERM=xterm yosys -q -l $log -s $ys 2>@1} out opts]} {
+    if {[catch {exec env TMPDIR=$tmp TERM=xterm yosys -q -l $log -s $ys 2>@1} out opts]} {
         lassign [dict get $opts -errorcode] code pid detail
         set status [switch -- $code CHILDSTATUS {set detail} CHILDKILLED {string cat "killed by " $detail} default {set code}]
+    }
+    if {![llength [glob -nocomplain -directory $tmp *]]} {
+        file delete $tmp
     }
     set reasons {}
     if {$status ne "0"} {
@@ -727,218 +733,4 @@ proc compare::sta_path {text cell pin where} {
         }
     }
     util::fail "$where: no path through $pin"
-}
-
-# MACRO LIBRARY READ BACK
-# The leakage_power groups of a written macro Liberty against the direct
-# run of each mode. direct: list of {pins p_w}, pins a dict mode pin ->
-# 0|1; the pins the direct runs name are the mode pins. A group passes when
-# |lib - direct| <= max(rel * direct, abs_w). Groups with no `when` are not
-# modes and are left out. Returns one row per mode group in file order:
-# dicts of when, lib_w, direct_w, diff_w (lib - direct), rel_pct, ok.
-proc compare::macro_liberty_direct {libpath cell direct rel abs_w} {
-    foreach {what limit} [list rel $rel abs_w $abs_w] {
-        if {[catch {util::real $limit $what}] || $limit < 0} {
-            util::fail "macro read back: $what '$limit' is not a number of zero or more"
-        }
-    }
-
-    # direct runs
-    if {![llength $direct]} {
-        util::fail "macro read back: no direct runs to compare $libpath with"
-    }
-    set mode_pins {}
-    set runs [dict create]
-    foreach run $direct {
-        lassign $run pins p_w
-        if {[catch {dict size $pins}] || ![dict size $pins]} {
-            util::fail "macro read back: direct run pins '$pins' are not pairs of pin and level"
-        }
-        dict for {pin level} $pins {
-            if {$level ni {0 1}} {
-                util::fail "macro read back: a direct run holds $pin at '$level', not 0 or 1"
-            }
-        }
-        if {[catch {util::real $p_w "direct run"}] || !($p_w > 0)} {
-            util::fail "macro read back: direct run [states::when $pins [dict keys $pins]] has p_w '$p_w', not a positive number"
-        }
-        set key [states::key $pins]
-        if {[dict exists $runs $key]} {
-            util::fail "macro read back: two direct runs of [states::when $pins [dict keys $pins]]"
-        }
-        dict set runs $key $p_w
-        foreach pin [dict keys $pins] {
-            if {$pin ni $mode_pins} {
-                lappend mode_pins $pin
-            }
-        }
-    }
-
-    # the written file
-    set lib [liberty::load $libpath]
-    set unit [liberty::attr $lib leakage_power_unit]
-    set rows {}
-    set seen [dict create]
-    foreach group [liberty::groups [compare::macro_cell $lib $libpath $cell] leakage_power] {
-        set when [liberty::attr $group when ""]
-        if {$when eq ""} continue
-        set where "$libpath:[dict get $group line]"
-        set vec [states::parse_when $when]
-        foreach pin [dict keys $vec] {
-            if {$pin ni $mode_pins} {
-                util::fail "$where: when \"$when\" names $pin, which is not a mode pin ([join $mode_pins {, }])"
-            }
-        }
-        set key [states::key $vec]
-        if {[dict exists $seen $key]} {
-            util::fail "$where: a second leakage_power group with when \"$when\""
-        }
-        dict set seen $key 1
-        if {![dict exists $runs $key]} {
-            util::fail "$where: when \"$when\" has no direct run"
-        }
-        set lib_w [liberty::from_unit [util::real [liberty::attr $group value] "$where: value"] $unit]
-        set direct_w [dict get $runs $key]
-        set diff_w [expr {$lib_w - $direct_w}]
-        # The limit is widened by 1e-12 of itself, so that a difference
-        # exactly at it in decimal still passes after binary rounding.
-        set limit_w [expr {max($rel * $direct_w, $abs_w) * (1.0 + 1e-12)}]
-        set ok [expr {abs($diff_w) <= $limit_w}]
-        lappend rows [dict create when $when lib_w $lib_w direct_w $direct_w diff_w $diff_w \
-                          rel_pct [expr {100.0 * $diff_w / $direct_w}] ok $ok]
-    }
-    if {![llength $rows]} {
-        util::fail "$libpath: cell $cell has no leakage_power group with a when"
-    }
-    return $rows
-}
-
-# The one cell group of a parsed library named cell.
-proc compare::macro_cell {lib libpath cell} {
-    set found {}
-    foreach group [liberty::groups $lib cell] {
-        if {[lindex [dict get $group args] 0] eq $cell} {
-            lappend found $group
-        }
-    }
-    if {[llength $found] != 1} {
-        util::fail "$libpath: [llength $found] cells $cell, not one"
-    }
-    return [lindex $found 0]
-}
-
-# OPENSTA MACRO CASE CHECK
-# OpenSTA's leakage of a macro Liberty in each case: one instance of the
-# cell in a generated netlist (buses as vectors), every mode pin held at its
-# port by set_case_analysis (sta/macro_cases.tcl). cases: list of dicts mode
-# pin -> 0|1, where the mode pins are those the file's `when` strings name.
-# Returns watts per case, in order. A missing sta, a case not printed, a
-# line that does not parse, or an OpenSTA warning fails.
-proc compare::opensta_macro {libpath cell cases dir run_id} {
-    if {[auto_execok sta] eq ""} {
-        util::fail "opensta: sta (OpenSTA) is not on PATH"
-    }
-    if {![llength $cases]} {
-        util::fail "opensta: no cases for $cell"
-    }
-    set lib [liberty::load $libpath]
-    set cell_group [compare::macro_cell $lib $libpath $cell]
-    set types [dict create]
-    foreach type [liberty::groups $lib type] {
-        dict set types [lindex [dict get $type args] 0] $type
-    }
-
-    # ports of the netlist
-    set ports {}
-    set decls {}
-    set directions [dict create]
-    foreach item [dict get $cell_group items] {
-        lassign $item kind key group
-        if {$kind ne "group" || $key ni {pin bus}} continue
-        set pin [lindex [dict get $group args] 0]
-        set direction [liberty::attr $group direction]
-        if {$direction ni {input output inout}} {
-            util::fail "$libpath: $key $pin has direction '$direction'"
-        }
-        set range ""
-        if {$key eq "bus"} {
-            set type_name [liberty::attr $group bus_type]
-            if {![dict exists $types $type_name]} {
-                util::fail "$libpath: bus $pin has bus_type $type_name, which no type group defines"
-            }
-            set type [dict get $types $type_name]
-            set from [liberty::attr $type bit_from]
-            set to [liberty::attr $type bit_to]
-            set range "\[[expr {max($from, $to)}]:[expr {min($from, $to)}]\] "
-        }
-        lappend ports $pin
-        lappend decls "  $direction $range$pin;"
-        dict set directions $pin $direction
-    }
-
-    # mode pins and cases
-    set mode_pins {}
-    foreach group [liberty::groups $cell_group leakage_power] {
-        set when [liberty::attr $group when ""]
-        if {$when eq ""} continue
-        foreach pin [dict keys [states::parse_when $when]] {
-            # OpenSTA crashes on a when that names a pin the cell lacks.
-            if {![dict exists $directions $pin] || [dict get $directions $pin] ne "input"} {
-                util::fail "$libpath:[dict get $group line]: when \"$when\" names $pin, which is no input pin of $cell"
-            }
-            if {$pin ni $mode_pins} {
-                lappend mode_pins $pin
-            }
-        }
-    }
-    if {![llength $mode_pins]} {
-        util::fail "$libpath: cell $cell has no leakage_power group with a when"
-    }
-    set body {}
-    set i 0
-    foreach case $cases {
-        if {[catch {dict size $case}]} {
-            util::fail "opensta: case '$case' is not pairs of pin and level"
-        }
-        foreach pin [dict keys $case] {
-            if {$pin ni $mode_pins} {
-                util::fail "opensta: case [liberty::mode_text $case] names $pin, which is not a mode pin ([join $mode_pins {, }])"
-            }
-            if {[dict get $case $pin] ni {0 1}} {
-                util::fail "opensta: case [liberty::mode_text $case] holds $pin at '[dict get $case $pin]', not 0 or 1"
-            }
-        }
-        set levels {}
-        foreach pin $mode_pins {
-            if {![dict exists $case $pin]} {
-                util::fail "opensta: case [liberty::mode_text $case] gives no level for mode pin $pin"
-            }
-            lappend levels $pin [dict get $case $pin]
-        }
-        lappend body "$i {$levels}"
-        incr i
-    }
-
-    # netlist and script
-    file mkdir $dir
-    set top skleakmap_macro
-    set instance u0
-    set conns [lmap pin $ports {format ".%s(%s)" $pin $pin}]
-    set verilog [list "// skleakmap OpenSTA macro case netlist, run $run_id" \
-        "module $top ([join $ports {, }]);" {*}$decls \
-        "  $cell $instance ([join $conns {, }]);" "endmodule"]
-    set vpath [file join $dir macro_cases.v]
-    util::write_file $vpath "[join $verilog \n]\n"
-    set script [deck::fill [util::read_file [file join $::deck::dir .. sta macro_cases.tcl]] [list \
-        @TITLE@ "[llength $cases] cases of $cell in [file tail $libpath]" @RUN@ $run_id \
-        @LIBERTY@ [file normalize $libpath] @VERILOG@ [file normalize $vpath] @TOP@ $top \
-        @INSTANCE@ $instance @CASES@ "\n    [join $body "\n    "]\n"]]
-    set spath [file join $dir macro_cases.tcl]
-    util::write_file $spath $script
-    if {[catch {exec sta -no_init -no_splash -exit $spath 2>@1} out]} {
-        util::fail "opensta: sta failed on $spath: [string range $out 0 600]"
-    }
-    set log [file join $dir sta.log]
-    util::write_file $log $out
-    return [compare::opensta_parse $out [llength $cases] $log]
 }

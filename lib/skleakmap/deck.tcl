@@ -3,13 +3,104 @@ namespace eval deck {
     # Names on one print, save or .nodeset line. A longer control line
     # overruns ngspice's line buffer.
     variable per_line 20
+    # ngspice 45's own iteration limits, written into every deck so that a
+    # deck that cannot converge ends by count wherever it runs.
+    variable limits {itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1}
 }
 
 # TEMPLATES
 
+# A template file is a deck, then the parts the deck repeats: each part
+# begins with a line "*@ NAME" and runs to the next such line or the end
+# of the file. Returns {deck parts}, parts a dict of name -> text.
+proc deck::read_template {name} {
+    variable dir
+    set path [file join $dir $name]
+    set text [util::read_file $path]
+    set parts [dict create]
+    if {[regexp -indices -line {^\*@} $text at]} {
+        set start [lindex $at 0]
+        set rest [string range $text $start end]
+        set text [string range $text 0 $start-1]
+        set number [llength [split $text \n]]
+        set part ""
+        foreach line [split [string trimright $rest \n] \n] {
+            if {[string match {\*@*} $line]} {
+                if {![regexp {^\*@ ([a-z_]+)$} $line -> part]} {
+                    util::fail "deck template $path:$number: '$line' names no part"
+                }
+                if {[dict exists $parts $part]} {
+                    util::fail "deck template $path:$number: part $part given twice"
+                }
+                dict set parts $part {}
+            } else {
+                dict lappend parts $part $line
+            }
+            incr number
+        }
+        set parts [dict map {part lines} $parts {join $lines \n}]
+    }
+    return [list $text $parts]
+}
+
+# A template of decks/ with its iteration-limit line filled.
 proc deck::template {name} {
     variable dir
-    return [util::read_file [file join $dir $name]]
+    variable limits
+    set text [lindex [deck::read_template $name] 0]
+    if {[regexp -all -line {^@LIMITS@$} $text] != 1} {
+        util::fail "deck template [file join $dir $name]: no line @LIMITS@ of its own (every deck carries the iteration limits)"
+    }
+    return [string map [list @LIMITS@ ".option $limits"] $text]
+}
+
+proc deck::parts {name} {
+    return [lindex [deck::read_template $name] 1]
+}
+
+# One part of a template filled. A line that is one placeholder alone
+# takes lines; given none, it leaves no line.
+proc deck::part {parts name map} {
+    if {![dict exists $parts $name]} {
+        util::fail "deck template: no part $name"
+    }
+    set lines {}
+    foreach line [split [dict get $parts $name] \n] {
+        if {[string index $line 0] eq "@" && [regexp {^@[A-Z_]+@$} $line] && [dict exists $map $line] && [dict get $map $line] eq ""} {
+            continue
+        }
+        lappend lines $line
+    }
+    set text [string map $map [join $lines \n]]
+    if {[regexp {@[A-Z_]+@} $text left]} {
+        util::fail "deck template part $name: $left was not filled"
+    }
+    return $text
+}
+
+# Readings of a template's deck, each {name line} with line a filled
+# part, with the part print after every per_line of them.
+proc deck::printed {parts readings} {
+    variable per_line
+    set out {}
+    for {set i 0} {$i < [llength $readings]} {incr i $per_line} {
+        set chunk [lrange $readings $i [expr {$i + $per_line - 1}]]
+        foreach reading $chunk {
+            lappend out [lindex $reading 1]
+        }
+        lappend out [deck::part $parts print [list @NAMES@ [join [lmap reading $chunk {lindex $reading 0}] { }]]]
+    }
+    return $out
+}
+
+# Words in lines of a part, per_line words a line.
+proc deck::grouped {parts name placeholder words} {
+    variable per_line
+    set out {}
+    for {set i 0} {$i < [llength $words]} {incr i $per_line} {
+        lappend out [deck::part $parts $name [list $placeholder [join [lrange $words $i [expr {$i + $per_line - 1}]] { }]]]
+    }
+    return $out
 }
 
 proc deck::fill {template map} {
@@ -17,7 +108,36 @@ proc deck::fill {template map} {
     if {[regexp {@[A-Z_]+@} $text left]} {
         util::fail "deck template: $left was not filled"
     }
+    deck::check_control $text
     return $text
+}
+
+# Control lines that ngspice takes without a word and then runs at the
+# deck's own temperature: a temperature set by .option or .options inside
+# .control, and a reset after an alter (it puts back the deck's own
+# circuit). Either is refused, naming the line.
+proc deck::check_control {text} {
+    set inside 0
+    set altered 0
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set word [string tolower [lindex [regexp -inline {^\s*(\S+)} $line] 1]]
+        switch -- $word {
+            .control { set inside 1; continue }
+            .endc { set inside 0; continue }
+        }
+        if {!$inside} continue
+        if {$word in {.option .options} && [regexp -nocase {\mtemp\s*=} $line]} {
+            util::fail "deck line $n: '[string trim $line]' inside .control leaves the run at the deck's own temperature; use option temp=T"
+        }
+        if {$word eq "alter"} {
+            set altered $n
+        }
+        if {$word eq "reset" && $altered} {
+            util::fail "deck line $n: reset after the alter of line $altered puts back the deck's own sources and temperature"
+        }
+    }
 }
 
 # NAMES
@@ -132,8 +252,9 @@ proc deck::names {readings} {
 # alter. cell: name ports supplies (pin -> volts) inputs outputs netlist.
 # points: dicts of id and vec (input -> 0|1), optionally temp_c and gmin
 # (set by option before the op) and holds (held output -> 0|1). setup:
-# model_lib section vdd_v run title, optionally gmin and temp_c of the
-# header (the first point's otherwise), held (the outputs a source holds
+# models (the lines in place of the kit library's .lib line,
+# characterise::cell_form) vdd_v run title, optionally gmin and temp_c of
+# the header (the first point's otherwise), held (the outputs a source holds
 # at a rail), nodesets (internal node -> volts) and readback (internal
 # nodes read after each op). kind: currents (every source's current,
 # every output's and read-back node's voltage) or power (V x I over the
@@ -202,8 +323,7 @@ proc deck::cell_deck {template cell points setup kind} {
     set text [deck::fill [deck::template $template] [list \
         @TITLE@ [dict get $setup title] \
         @RUN@ [dict get $setup run] \
-        @MODEL_LIB@ [dict get $setup model_lib] \
-        @SECTION@ [dict get $setup section] \
+        @MODELS@ [dict get $setup models] \
         @NETLIST@ [dict get $cell netlist] \
         @GMIN@ $header(gmin) \
         @TEMP_C@ $header(temp_c) \
@@ -270,7 +390,7 @@ proc deck::direct {cell points setup} {
 # internal node at 10 ns. cell: name ports supplies inputs netlist. flop:
 # clock, active (the level its active edge goes to), state_pin, nodes.
 # states: dicts of id, when, levels (input -> 0|1) and setting (input other
-# than the clock -> 0|1). setup: model_lib section temp_c vdd_v run title.
+# than the clock -> 0|1). setup: models temp_c vdd_v run title.
 # Returns {text names}.
 proc deck::state_set {cell flop states setup} {
     set vdd [dict get $setup vdd_v]
@@ -334,8 +454,7 @@ proc deck::state_set {cell flop states setup} {
     set text [deck::fill [deck::template state_set.sp] [list \
         @TITLE@ [dict get $setup title] \
         @RUN@ [dict get $setup run] \
-        @MODEL_LIB@ [dict get $setup model_lib] \
-        @SECTION@ [dict get $setup section] \
+        @MODELS@ [dict get $setup models] \
         @NETLIST@ [dict get $cell netlist] \
         @TEMP_C@ [deck::number [dict get $setup temp_c]] \
         @SUPPLIES@ [join $supply_lines \n] \
@@ -443,44 +562,56 @@ proc deck::tile {supplies sites setup} {
 
 # A macro by hold and release (decks/macro.sp): its sources, a switch from
 # every held net to the hold rail of its level, the switches opened at the
-# release, and a transient linearized on its own step. circuit: scale
-# cards netlist options instance (the macro's call), sources ({kind pin
-# node volts}, in deck order), holds (net and 0|1, flat), vdd_v, and hold:
-# model release_s edge_s. run: title gmin temp_c step_s stop_s times_s. readback:
-# nodes read at the end. Each source's current is read at every time (the
-# time's tag is the point); the read-back nodes at the last. Returns a
-# dict: text names currents (tag -> {name kind pin}) readback (names in
-# the order of the nodes) tags switches.
+# release, and a transient whose largest internal step is step_s.
+#   circuit   scale cards netlist options, instance (the macro's call: its
+#             name, its nodes in port order and its subckt, one list),
+#             sources ({kind pin node volts}, in deck order), holds (net
+#             and 0|1, flat), vdd_v, hold (model release_s edge_s)
+#   run       title gmin temp_c step_s stop_s times_s, insitu (0|1),
+#             form (present or cut), method (trap or gear)
+#   readback  nodes read at the last time
+# Each source's current is read at every time (the time's tag is the
+# point), the read-back nodes at the last. The present form prints every
+# reading. The cut form of an in-situ run prints none and reads them from
+# insitu.raw instead (raw: {reading vector point time scale}). Returns a dict:
+# text names raw currents (tag -> {name kind pin}) readback (names in the
+# order of the nodes) tags switches insitu form.
 proc deck::macro {circuit run readback} {
-    variable per_line
     set vdd [dict get $circuit vdd_v]
     set hold [dict get $circuit hold]
+    set form [dict get $run form]
+    if {$form ni {present cut}} {
+        util::fail "macro deck form '$form' is neither present nor cut"
+    }
+    set method [deck::optional $run method trap]
+    if {$method ni {trap gear}} {
+        util::fail "macro deck method '$method' is neither trap nor gear"
+    }
+    set options [dict get $circuit options]
+    if {$method eq "gear"} {
+        append options " method=gear"
+    }
+    set parts [deck::parts macro.sp]
 
-    # sources, the hold rails and their release
+    # sources; the hold rails are measured with them
     set source_lines {}
     foreach source [dict get $circuit sources] {
         lassign $source kind pin node volts
-        lappend source_lines [deck::source_line $kind $pin $node [deck::dc $volts]]
+        lappend source_lines [deck::part $parts source [list @NAME@ [deck::source $kind $pin] @NODE@ $node @VOLTS@ [deck::number $volts]]]
     }
-    set measured [dict get $circuit sources]
-    lappend source_lines [deck::source_line hold hi skl_hold_hi [deck::dc $vdd]] \
-        [deck::source_line hold lo skl_hold_lo [deck::dc 0]]
-    lappend measured {hold hi} {hold lo}
+    set measured [concat [dict get $circuit sources] {{hold hi} {hold lo}}]
     set release [dict get $hold release_s]
-    lappend source_lines [format "vhold_ctl skl_hold_ctl 0 pwl(0 %s %.6g %s %.6g 0)" \
-        [deck::number $vdd] $release [deck::number $vdd] [expr {$release + [dict get $hold edge_s]}]]
 
     # hold switches
-    set hold_lines [list ".model skl_hold sw [dict get $hold model]"]
+    set hold_lines [list [deck::part $parts switch_model [list @MODEL@ [dict get $hold model]]]]
     set count 0
     foreach {net level} [dict get $circuit holds] {
-        lappend hold_lines "s[incr count] $net [expr {$level ? "skl_hold_hi" : "skl_hold_lo"}] skl_hold_ctl 0 skl_hold"
+        lappend hold_lines [deck::part $parts switch [list @INDEX@ [incr count] @NET@ $net @RAIL@ [expr {$level ? "hi" : "lo"}]]]
     }
 
-    # readings: the currents at each time, the read-back nodes at the end.
     # The run stores only the points of a grid that holds every read time
-    # (option interp), with the step as the largest internal step; the
-    # readings index that grid, because meas prints to 7 digits only.
+    # (option interp). Readings index that grid, because meas prints to 7
+    # digits only.
     set step [dict get $run step_s]
     set ticks {}
     foreach t [concat [dict get $run times_s] [list [dict get $run stop_s]]] {
@@ -502,16 +633,24 @@ proc deck::macro {circuit run readback} {
         lappend steps [expr {$i / $grid_ticks}]
     }
     set insitu [deck::optional $run insitu 0]
+    set from_raw [expr {$insitu && $form eq "cut"}]
+
+    # currents at each time, read-back nodes at the last
     set saves {}
     set readings {}
+    set raw {}
     set currents [dict create]
     foreach source $measured {
         lassign $source kind pin
         set name [deck::source $kind $pin]
-        lappend saves "$name#branch"
-        foreach tag $tags i $steps {
+        lappend saves [deck::part $parts save_current [list @SOURCE@ $name]]
+        foreach tag $tags i $steps t [dict get $run times_s] {
             set reading [deck::reading $tag i$kind $pin a]
-            lappend readings [list $reading "-i($name)\[$i\]"]
+            if {$from_raw} {
+                lappend raw [list $reading "i($name)" $i $t -1.0]
+            } else {
+                lappend readings [list $reading [deck::part $parts current_at [list @NAME@ $reading @SOURCE@ $name @INDEX@ $i]]]
+            }
             dict lappend currents $tag [list $reading $kind $pin]
         }
     }
@@ -523,40 +662,56 @@ proc deck::macro {circuit run readback} {
             util::fail "read-back node $node cannot be named in ngspice's v()"
         }
         set reading [deck::reading $last vnode $index v]
-        lappend saves "v($node)"
-        lappend readings [list $reading "v($node)\[[lindex $steps end]\]"]
+        lappend saves [deck::part $parts save_node [list @NODE@ $node]]
+        if {$from_raw} {
+            lappend raw [list $reading $node [lindex $steps end] [lindex [dict get $run times_s] end] 1.0]
+        } else {
+            lappend readings [list $reading [deck::part $parts node_at [list @NAME@ $reading @NODE@ $node @INDEX@ [lindex $steps end]]]]
+        }
         lappend read_names $reading
         incr index
     }
-    set save_lines {}
+
+    # what the run keeps
     if {$insitu} {
-        # every node's level at the stored points, written for the in-situ states
-        set save_lines [list "save all"]
-        set write_lines [list "set filetype=ascii" "write insitu.raw"]
+        set save_lines [list [deck::part $parts save_all {}]]
+        set write_lines [list [deck::part $parts write_raw {}]]
     } else {
-        for {set i 0} {$i < [llength $saves]} {incr i $per_line} {
-            lappend save_lines "save [join [lrange $saves $i [expr {$i + $per_line - 1}]] { }]"
-        }
-        set write_lines [list "* no in-situ levels written"]
+        set save_lines [deck::grouped $parts save @VECTORS@ $saves]
+        set write_lines [list [deck::part $parts no_raw {}]]
+    }
+    set reading_lines [deck::printed $parts $readings]
+    if {![llength $reading_lines]} {
+        set reading_lines [list [deck::part $parts raw_readings {}]]
     }
 
+    set instance [dict get $circuit instance]
     set text [deck::fill [deck::template macro.sp] [list \
         @TITLE@ [dict get $run title] \
         @SCALE@ [format %.15g [dict get $circuit scale]] \
         @CARDS@ [dict get $circuit cards] \
         @NETLIST@ [dict get $circuit netlist] \
         @GMIN@ [deck::number [dict get $run gmin]] \
-        @OPTIONS@ [dict get $circuit options] \
+        @OPTIONS@ $options \
         @TEMP_C@ [deck::number [dict get $run temp_c]] \
         @SOURCES@ [join $source_lines \n] \
-        @MACRO@ [dict get $circuit instance] \
+        @HOLD_HI@ [deck::source hold hi] \
+        @HOLD_LO@ [deck::source hold lo] \
+        @VDD@ [deck::number $vdd] \
+        @RELEASE@ [format %.6g $release] \
+        @OPEN@ [format %.6g [expr {$release + [dict get $hold edge_s]}]] \
+        @INSTANCE@ [lindex $instance 0] \
+        @PORTS@ [join [lrange $instance 1 end-1] { }] \
+        @SUBCKT@ [lindex $instance end] \
         @HOLDS@ [join $hold_lines \n] \
         @SAVES@ [join $save_lines \n] \
-        @TRAN@ "tran [deck::number $grid] [deck::number [dict get $run stop_s]] 0 [deck::number $step]" \
+        @GRID@ [deck::number $grid] \
+        @STOP@ [deck::number [dict get $run stop_s]] \
+        @STEP@ [deck::number $step] \
         @WRITE@ [join $write_lines \n] \
-        @READINGS@ [join [deck::measure $readings] \n]]]
-    return [dict create text $text names [deck::names $readings] currents $currents \
-        readback $read_names tags $tags switches $count insitu $insitu]
+        @READINGS@ [join $reading_lines \n]]]
+    return [dict create text $text names [deck::names $readings] raw $raw currents $currents \
+        readback $read_names tags $tags switches $count insitu $insitu form $form]
 }
 
 # HELD-PORT DECKS
@@ -568,15 +723,17 @@ proc deck::macro {circuit run readback} {
 #   sources    list of {node fraction}: a source holds node at fraction x
 #              VDD of each point
 #   instances  list of {name nodes kind}
-#   nodesets   node -> volts
+#   nodesets   node -> fraction of VDD, set at the points' lowest VDD
 #   groups     list of {object nodes}: the power read for object is the
 #              V x I summed over the sources of those nodes
+#   rails      (optional) object -> list of {node 0|1}: internal nets read
+#              back after each op as the summed distance from their rails
 # points: list of {id vdd_v temp_c}. Returns {text names}.
 proc deck::held {circuit points} {
-    variable per_line
     if {![llength $points]} {
         util::fail "held deck [dict get $circuit title]: no points"
     }
+    set parts [deck::parts held.sp]
     set fraction [dict create]
     set source_lines {}
     foreach source [dict get $circuit sources] {
@@ -588,27 +745,43 @@ proc deck::held {circuit points} {
             util::fail "held deck [dict get $circuit title]: two sources on $node"
         }
         dict set fraction $node $f
-        lappend source_lines [deck::source_line in $node $node [deck::dc [expr {$f * [dict get [lindex $points 0] vdd_v]}]]]
+        lappend source_lines [deck::part $parts source [list @NAME@ [deck::source in $node] @NODE@ $node \
+            @VOLTS@ [deck::number [expr {$f * [dict get [lindex $points 0] vdd_v]}]]]]
     }
     set instance_lines [lmap inst [dict get $circuit instances] {
         lassign $inst name nodes kind
-        string cat "$name " [join $nodes { }] " $kind"
+        deck::part $parts instance [list @NAME@ $name @NODES@ [join $nodes { }] @SUBCKT@ $kind]
     }]
+    # Every op starts from the nodesets, so they are set at the lowest VDD
+    # of the points: a latch started above its own rail can settle in its
+    # other state.
+    set low [tcl::mathfunc::min {*}[lmap point $points {dict get $point vdd_v}]]
     set cards {}
-    dict for {node volts} [dict get $circuit nodesets] {
-        lappend cards "v($node)=[deck::number $volts]"
+    dict for {node f} [dict get $circuit nodesets] {
+        lappend cards [deck::part $parts nodeset_card [list @NODE@ $node @VOLTS@ [deck::number [expr {$f * $low}]]]]
     }
-    set nodeset_lines {}
-    for {set i 0} {$i < [llength $cards]} {incr i $per_line} {
-        lappend nodeset_lines ".nodeset [join [lrange $cards $i [expr {$i + $per_line - 1}]] { }]"
-    }
+    set nodeset_lines [deck::grouped $parts nodeset @CARDS@ $cards]
     if {![llength $nodeset_lines]} {
-        set nodeset_lines [list "* no internal nets"]
+        set nodeset_lines [list [deck::part $parts no_nodesets {}]]
     }
     foreach group [dict get $circuit groups] {
         foreach node [lindex $group 1] {
             if {![dict exists $fraction $node]} {
                 util::fail "held deck [dict get $circuit title]: group [lindex $group 0] counts $node, which no source holds"
+            }
+        }
+    }
+
+    # internal nets read back at their rails
+    set rail_nodes [expr {[dict exists $circuit rails] ? [dict get $circuit rails] : {}}]
+    dict for {object rails} $rail_nodes {
+        foreach rail $rails {
+            lassign $rail node f
+            if {![dict exists $circuit nodesets $node]} {
+                util::fail "held deck [dict get $circuit title]: $object reads back $node, which has no nodeset"
+            }
+            if {$f != 0 && $f != 1} {
+                util::fail "held deck [dict get $circuit title]: $object reads back $node at $f of VDD, which is no rail"
             }
         }
     }
@@ -620,23 +793,32 @@ proc deck::held {circuit points} {
         set id [dict get $point id]
         deck::check_id $id "deck point id"
         set vdd [dict get $point vdd_v]
-        lappend body "* point $id" "option temp=[deck::number [dict get $point temp_c]]"
+        set alters {}
         dict for {node f} $fraction {
-            lappend body [deck::alter [deck::source in $node] [expr {$f * $vdd}]]
+            lappend alters [deck::part $parts alter [list @SOURCE@ [deck::source in $node] @VOLTS@ [deck::number [expr {$f * $vdd}]]]]
         }
-        lappend body op
         set readings {}
         foreach group [dict get $circuit groups] {
             lassign $group object nodes
             set terms [lmap node $nodes {
-                string cat [deck::number [expr {[dict get $fraction $node] * $vdd}]] "*(-i([deck::source in $node]))"
+                deck::part $parts term [list @VOLTS@ [deck::number [expr {[dict get $fraction $node] * $vdd}]] @SOURCE@ [deck::source in $node]]
             }]
             if {![llength $terms]} {
                 set terms 0
             }
-            lappend readings [list [deck::reading $id power $object w] [join $terms { + }]]
+            set name [deck::reading $id power $object w]
+            lappend readings [list $name [deck::part $parts power [list @NAME@ $name @TERMS@ [join $terms { + }]]]]
         }
-        lappend body {*}[deck::measure $readings]
+        dict for {object rails} $rail_nodes {
+            set terms [lmap rail $rails {
+                lassign $rail node f
+                deck::part $parts rail_term [list @NODE@ $node @VOLTS@ [deck::number [expr {$f * $vdd}]]]
+            }]
+            set name [deck::reading $id rail $object v]
+            lappend readings [list $name [deck::part $parts rail [list @NAME@ $name @TERMS@ [join $terms { + }]]]]
+        }
+        lappend body [deck::part $parts point [list @ID@ $id @TEMP_C@ [deck::number [dict get $point temp_c]] \
+            @ALTERS@ [join $alters \n] @READINGS@ [join [deck::printed $parts $readings] \n]]]
         lappend names {*}[deck::names $readings]
     }
 

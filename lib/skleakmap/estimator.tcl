@@ -252,7 +252,7 @@ proc estimator::rg_moments {kinds} {
 # independent (their Vt draws are), so C_mn = Cov(E[X_m | dL_i], E[X_n | dL_j]),
 # and the double sum, being bilinear, is the covariance of one function,
 #   Xbar(dL) = sum_m alpha_m E[X_m | dL],
-# at two points whose dL correlate by rho_L (design-review finding 12).
+# at two points whose dL correlate by rho_L.
 #
 # terms: a list of {alpha form data}; form "fitted" with data {a b c}
 # (E[X | dL] = a exp(b dL + c dL^2)), or form "cmean" with data a Tcl

@@ -13,6 +13,12 @@ namespace eval fastform {
     # sections read for fixed cards, by library, modification time, section
     variable fixed_sections
     array set fixed_sections {}
+    # cells in the fast form per geometry, by library, section, netlist,
+    # their modification times and cell
+    variable cell_netlists
+    array set cell_netlists {}
+    # elements of a cell that need no kit model, kept as written
+    variable cell_kept {r c l e f g h v i}
     # instance parameter a geometry may carry besides those the family
     # subckt declares
     variable call_multiplier m
@@ -477,8 +483,10 @@ proc fastform::netlist_top {nl} {
 # subckt no other calls), in order of first use. Each a dict: id (g1,
 # g2, ...), key, family, params (as first written), calls (placements of
 # the call in the flattened macro), devices (the same, times m), m (the m
-# values written). nl: a dict of netlist::parse.
-proc fastform::geometries {nl {top ""}} {
+# values written). nl: a dict of netlist::parse. kept: letters of the
+# elements left as written (a standard cell's resistors and sources);
+# any other element but a call fails.
+proc fastform::geometries {nl {top ""} {kept {}}} {
     if {$top eq ""} {
         set top [fastform::netlist_top $nl]
     }
@@ -486,7 +494,7 @@ proc fastform::geometries {nl {top ""}} {
     set memo [dict create]
     set order {}
     set first [dict create]
-    set counts [fastform::geometry_counts $nl $top memo order first 0]
+    set counts [fastform::geometry_counts $nl $top memo order first 0 $kept]
     set out {}
     set i 0
     foreach key $order {
@@ -499,7 +507,7 @@ proc fastform::geometries {nl {top ""}} {
     return $out
 }
 
-proc fastform::geometry_counts {nl name memoVar orderVar firstVar depth} {
+proc fastform::geometry_counts {nl name memoVar orderVar firstVar depth {kept {}}} {
     upvar 1 $memoVar memo $orderVar order $firstVar first
     set lname [string tolower $name]
     if {[dict exists $memo $lname]} {
@@ -511,6 +519,7 @@ proc fastform::geometry_counts {nl name memoVar orderVar firstVar depth} {
     set out [dict create]
     foreach inst [dict get [netlist::subckt $nl $name] instances] {
         set where "[dict get $nl file]:[dict get $inst line]"
+        if {[dict get $inst kind] in $kept} continue
         if {[dict get $inst kind] ni {x m}} {
             util::fail "$where: [dict get $inst name] is no subckt call or MOSFET; the fast form rewrites device calls only"
         }
@@ -527,7 +536,7 @@ proc fastform::geometry_counts {nl name memoVar orderVar firstVar depth} {
             set mv [expr {$m eq "" ? 1.0 : [netlist::number $m "$where: m"]}]
             set add [list 1 $mv [list $mv]]
         } else {
-            set sub [fastform::geometry_counts $nl [dict get $inst model] memo order first [expr {$depth + 1}]]
+            set sub [fastform::geometry_counts $nl [dict get $inst model] memo order first [expr {$depth + 1}] $kept]
             set mult 1.0
             if {[dict exists $inst params m]} {
                 set mult [netlist::number [dict get $inst params m] "$where: m"]
@@ -956,11 +965,12 @@ proc fastform::device_line {section geo form inst} {
 # form's M element, every subckt and every other line as written (comments
 # dropped, continuations joined). netlist: SPICE text or a path. Returns
 # {text geometries}: the netlist text and the geometries it calls; the
-# cards are fastform::geometry_cards of the same geometries.
-proc fastform::rewrite_netlist {lib section netlist {top ""}} {
+# cards are fastform::geometry_cards of the same geometries. kept: as
+# fastform::geometries takes it.
+proc fastform::rewrite_netlist {lib section netlist {top ""} {kept {}}} {
     lassign [netlist::text_of $netlist] text where
     set nl [netlist::parse $text $where]
-    set geos [fastform::geometries $nl $top]
+    set geos [fastform::geometries $nl $top $kept]
     set byk [dict create]
     foreach g $geos {
         dict set byk [dict get $g key] [list $g [fastform::geometry_form $lib $section $g]]
@@ -1008,6 +1018,37 @@ proc fastform::rewrite_netlist {lib section netlist {top ""}} {
         lappend out $line
     }
     return [list "[join $out \n]\n" $geos]
+}
+
+# A KIT CELL IN THE FAST FORM
+
+# A standard cell for the cell decks: its subckt alone from the kit's
+# netlist with the kit device calls as M elements (fastform::rewrite_netlist),
+# and what stands in the deck for the kit library's .lib line, the
+# library's scale and one resolved card a geometry. Built once a library,
+# section, netlist and cell. Returns a dict: file (the netlist's name
+# beside the deck), netlist (its text), models (the deck's lines).
+proc fastform::cell_netlist {lib section path cell} {
+    variable cell_netlists
+    variable cell_kept
+    set key [list [file normalize $lib] [file mtime $lib] $section [file normalize $path] [file mtime $path] $cell]
+    if {[info exists cell_netlists($key)]} {
+        return $cell_netlists($key)
+    }
+    set block [macro::block_text [util::read_file $path] $path $cell]
+    lassign [fastform::rewrite_netlist $lib $section $block $cell $cell_kept] text geos
+    # a cell of resistors and sources alone (a test fixture) needs no card
+    set models [list "* $cell calls no kit device: no cards"]
+    if {[llength $geos]} {
+        set scale [dict get [fastform::fixed_section $lib $section] scale]
+        set models [list "* the kit library's scale; the cards below are resolved" \
+            ".option scale=[format %.15g $scale]" \
+            [string trimright [fastform::geometry_cards $lib $section $geos] \n]]
+    }
+    set out [dict create file "[deck::id $cell]_fast.sp" \
+        netlist "* $cell of [util::relative_to_pdk $path]\n$text" models [join $models \n]]
+    set cell_netlists($key) $out
+    return $out
 }
 
 # KIT FORM OF A NETLIST

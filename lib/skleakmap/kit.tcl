@@ -65,11 +65,79 @@ proc kit::cell_views {kit libname corner} {
         lef     [file join $base lef $libname.lef] \
         verilog [file join $base verilog $libname.v]]
     dict for {view path} $views {
-        if {![file exists $path]} {
-            util::fail "kit [dict get $kit name] has no $view view of $libname at corner $corner: $path"
+        if {[file exists $path]} continue
+        set text "kit [dict get $kit name] has no $view view of $libname at corner $corner: $path"
+        if {$view eq "liberty"} {
+            append text [kit::corners_text $corner [kit::cell_corners $base $libname]]
         }
+        util::fail $text
     }
     return $views
+}
+
+# CORNERS OF A LIBRARY
+
+# The corners a standard-cell library has a Liberty of
+# (lib/<library>__<corner>.lib), in name order.
+proc kit::cell_corners {base libname} {
+    set corners {}
+    foreach path [glob -nocomplain -directory [file join $base lib] -type f ${libname}__*.lib] {
+        set name [string range [file rootname [file tail $path]] [string length ${libname}__] end]
+        if {![catch {kit::corner $name}]} {
+            lappend corners $name
+        }
+    }
+    return [lsort $corners]
+}
+
+# The corner of an SRAM macro Liberty's tag as the cell libraries name
+# it: TT_1p8V_25C -> tt_025C_1v80, FF_1p95V_n40C -> ff_n40C_1v95. "" for a
+# tag of another form.
+proc kit::corner_of_tag {tag} {
+    if {![regexp -nocase {^(tt|ss|ff|sf|fs)_(\d+)p(\d+)V_(n?)(\d+)C$} $tag -> process whole fraction negative temp]} {
+        return ""
+    }
+    set fraction [string range ${fraction}00 0 1]
+    set temp [format [expr {$negative ne "" ? "n%02d" : "%03d"}] [scan $temp %d]]
+    return "[string tolower $process]_${temp}C_${whole}v$fraction"
+}
+
+# The corners of an SRAM macro (a dict of kit::sram_macros), in name order.
+proc kit::sram_corners {macro} {
+    set prefix [string tolower [dict get $macro name]]_
+    set corners {}
+    foreach path [dict get $macro libs] {
+        set tail [file rootname [file tail $path]]
+        set corner [kit::corner_of_tag [string range $tail [string length $prefix] end]]
+        if {$corner ne ""} {
+            lappend corners $corner
+        }
+    }
+    return [lsort -unique $corners]
+}
+
+# An SRAM macro must ship a Liberty at the corner, named exactly as
+# kit::corner_of_tag names it, so that tt_025C_1v8 is not taken for
+# tt_025C_1v80.
+proc kit::check_sram_corner {macro corner} {
+    set corners [kit::sram_corners $macro]
+    if {$corner in $corners && [dict get $macro liberty] ne ""} {
+        return
+    }
+    util::fail "[dict get $macro name] has no Liberty at corner $corner[kit::corners_text $corner $corners]"
+}
+
+# The corners there are and the nearest to a corner that is not there.
+proc kit::corners_text {corner corners} {
+    if {![llength $corners]} {
+        return "; it has none at any corner"
+    }
+    set text "; its corners: [join $corners {, }]"
+    set nearest [util::close_matches $corner $corners]
+    if {[llength $nearest]} {
+        append text " (nearest: [join $nearest { or }])"
+    }
+    return $text
 }
 
 # The ngspice start-up lines of the kit (its spinit), comments dropped. They

@@ -5,8 +5,12 @@ namespace eval model {}
 # A table of leakage over the bias grid: vdds and temps ascending, values
 # a list per VDD of the values per temperature. Its form is ln when every
 # value is above zero (ln(leakage) is interpolated) and linear otherwise
-# (a state that leaks nothing measurable, whose sign is noise).
-proc model::table {vdds temps values} {
+# (a state that leaks nothing measurable, whose sign is noise). temp_axis
+# is the coordinate interpolated along temperature: celsius (T) or
+# inverse_kelvin (1/T with T in kelvin, the Arrhenius form of subthreshold
+# leakage).
+proc model::table {vdds temps values {temp_axis celsius}} {
+    model::temp_coordinate $temp_axis 0.0
     foreach axis [list $vdds $temps] what {VDD temperature} {
         if {[llength $axis] < 2} {
             util::fail "leakage table: [llength $axis] $what points; bilinear interpolation needs two or more"
@@ -34,7 +38,25 @@ proc model::table {vdds temps values} {
             }
         }
     }
-    return [dict create vdds $vdds temps $temps values $values form $form]
+    return [dict create vdds $vdds temps $temps values $values form $form temp_axis $temp_axis]
+}
+
+# The coordinate of a temperature along a table's temperature axis.
+proc model::temp_coordinate {temp_axis temp} {
+    switch -- $temp_axis {
+        celsius { return $temp }
+        inverse_kelvin { return [expr {1.0 / ($temp + 273.15)}] }
+        default { util::fail "leakage model: temperature axis '$temp_axis' is neither celsius nor inverse_kelvin" }
+    }
+}
+
+# The interpolation of a temperature axis in words, for reports.
+proc model::axis_text {temp_axis} {
+    switch -- $temp_axis {
+        celsius { return "ln(leakage) bilinear in VDD and T" }
+        inverse_kelvin { return "ln(leakage) bilinear in VDD and 1/T (T in kelvin)" }
+        default { util::fail "leakage model: temperature axis '$temp_axis' is neither celsius nor inverse_kelvin" }
+    }
 }
 
 # The interval of an ascending axis that holds x: index i with
@@ -52,14 +74,17 @@ proc model::interval {axis x what} {
 }
 
 # Leakage at (vdd, temp): ln(leakage) interpolated bilinearly against VDD
-# and temperature.
+# and the table's temperature coordinate.
 proc model::at {table vdd temp} {
     set vdds [dict get $table vdds]
     set temps [dict get $table temps]
     set i [model::interval $vdds $vdd VDD]
     set j [model::interval $temps $temp temperature]
     set u [expr {($vdd - [lindex $vdds $i]) / double([lindex $vdds $i+1] - [lindex $vdds $i])}]
-    set w [expr {($temp - [lindex $temps $j]) / double([lindex $temps $j+1] - [lindex $temps $j])}]
+    set axis [dict get $table temp_axis]
+    set x0 [model::temp_coordinate $axis [lindex $temps $j]]
+    set x1 [model::temp_coordinate $axis [lindex $temps $j+1]]
+    set w [expr {([model::temp_coordinate $axis $temp] - $x0) / double($x1 - $x0)}]
     set values [dict get $table values]
     set corners [list [lindex $values $i $j] [lindex $values $i $j+1] [lindex $values $i+1 $j] [lindex $values $i+1 $j+1]]
     set ln [expr {[dict get $table form] eq "ln"}]
@@ -85,7 +110,7 @@ proc model::mode_at {counts tables vdd temp} {
 }
 
 # One table per state from its leakage at the grid points.
-proc model::state_tables {vdds temps leakage point_id} {
+proc model::state_tables {vdds temps leakage point_id {temp_axis celsius}} {
     set out [dict create]
     dict for {state values} $leakage {
         set rows [lmap vdd $vdds {
@@ -97,7 +122,7 @@ proc model::state_tables {vdds temps leakage point_id} {
                 dict get $values $point
             }
         }]
-        dict set out $state [model::table $vdds $temps $rows]
+        dict set out $state [model::table $vdds $temps $rows $temp_axis]
     }
     return $out
 }
@@ -118,7 +143,7 @@ proc model::at_grid {table vdd temp} {
 # leakage at every grid point. counts: state id -> count; leakage: state
 # id -> point id -> W; point_id: a command prefix giving a point's id from
 # (vdd, temp).
-proc model::mode_table {vdds temps counts leakage point_id} {
+proc model::mode_table {vdds temps counts leakage point_id {temp_axis celsius}} {
     set values {}
     foreach vdd $vdds {
         set row {}
@@ -135,7 +160,7 @@ proc model::mode_table {vdds temps counts leakage point_id} {
         }
         lappend values $row
     }
-    return [model::table $vdds $temps $values]
+    return [model::table $vdds $temps $values $temp_axis]
 }
 
 # A mode's leakage per block at one point: blocks: state id -> block ->
@@ -154,7 +179,8 @@ proc model::breakdown {blocks leakage point} {
 # A1
 
 # A model value against a direct run at a held-out point: within rel of
-# the direct value or abs_a x VDD, whichever is larger.
+# the direct value or abs_a x VDD, whichever is larger. limb names the
+# larger: rel (the relative bound governs) or abs (the floor governs).
 proc model::a1 {model_w direct_w vdd rel abs_a} {
     if {!($direct_w > 0.0)} {
         util::fail "A1: the direct run gives [format %.4g $direct_w] W, not above zero"
@@ -162,7 +188,13 @@ proc model::a1 {model_w direct_w vdd rel abs_a} {
     set diff [expr {$model_w - $direct_w}]
     set bound [expr {max($rel * $direct_w, $abs_a * $vdd)}]
     return [dict create model_w $model_w direct_w $direct_w diff_w $diff \
-        error_pct [expr {100.0 * $diff / $direct_w}] bound_w $bound ok [expr {abs($diff) <= $bound}]]
+        error_pct [expr {100.0 * $diff / $direct_w}] bound_w $bound ok [expr {abs($diff) <= $bound}] \
+        limb [expr {$rel * $direct_w >= $abs_a * $vdd ? "rel" : "abs"}]]
+}
+
+# The limb of A1's bound in words.
+proc model::limb_text {limb rel} {
+    return [expr {$limb eq "rel" ? "[format %g [expr {100.0 * $rel}]]%" : "10 pA x VDD"}]
 }
 
 # The least and the greatest of named values: {least_name least

@@ -77,11 +77,25 @@ proc util::real {text what} {
     return [expr {double($text)}]
 }
 
-# Run id: the verb, the UTC time and the host; it names the run in every
-# report and committed sample.
+# Run id: the verb, the UTC time, the host and the pid, so that runs
+# started in one second never share a run folder. An id asked for again in
+# the same process and second takes a count after the pid. The id names
+# the run in every report and committed sample, and output::run_folders
+# parses it.
+namespace eval util {
+    variable run_ids {}
+}
+
 proc util::run_id {verb} {
-    set t [clock format [clock seconds] -gmt 1 -format %Y%m%dT%H%M%SZ]
-    return "$verb-$t-[info hostname]"
+    variable run_ids
+    set time [clock format [clock seconds] -gmt 1 -format %Y%m%dT%H%M%SZ]
+    set id "$verb-$time-[info hostname]-[pid]"
+    set base $id
+    for {set count 2} {$id in $run_ids} {incr count} {
+        set id $base-$count
+    }
+    lappend run_ids $id
+    return $id
 }
 
 # The cores this process may run on: its affinity list, as nproc counts.
@@ -172,4 +186,128 @@ proc util::gcd {a b} {
         lassign [list $b [expr {$a % $b}]] a b
     }
     return $a
+}
+
+# A fixed sample: the first count items of a list in its configured order,
+# never chosen by time, date or commit. A count past the list is refused.
+proc util::fixed_sample {items count what} {
+    if {![string is integer -strict $count] || $count < 1} {
+        util::fail "$what: sample size '$count' is not a count of 1 or more"
+    }
+    if {$count > [llength $items]} {
+        util::fail "$what: a sample of $count from [llength $items] items"
+    }
+    return [lrange $items 0 [expr {$count - 1}]]
+}
+
+# CONFIG FILES
+
+# A config file is a Tcl script whose result is a dict. A mistake in it is
+# refused as "PATH: line N: what" with no Tcl stack; keys are the entries
+# the caller reads, each of which must be there. A refusal the script
+# makes itself (util::fail) passes through as it is.
+proc util::load_config {path {keys {}}} {
+    if {![file isfile $path]} {
+        util::fail "$path: no such config file"
+    }
+    set text [util::read_file $path]
+    if {![info complete $text]} {
+        lassign [util::incomplete $text] line what
+        util::fail "$path: line $line: $what"
+    }
+    set code [catch {uplevel #0 [list source -encoding utf-8 $path]} result options]
+    if {$code == 1 && [lindex [dict get $options -errorcode] 0] eq "SKLEAKMAP"} {
+        return -options $options $result
+    }
+    if {$code == 1} {
+        set pattern "\\(file \"[util::re_quote $path]\" line (\\d+)\\)"
+        if {![regexp $pattern [dict get $options -errorinfo] -> line]} {
+            set line [dict get $options -errorline]
+        }
+        util::fail "$path: line $line: [lindex [split $result \n] 0]"
+    }
+    if {$code != 0} {
+        util::fail "$path: the script ends with [lindex {ok error return break continue} $code] instead of a dict"
+    }
+    if {[catch {dict size $result}]} {
+        util::fail "$path: its result is not a dict of names and values: '[string range $result 0 60]'"
+    }
+    foreach key $keys {
+        if {![dict exists $result $key]} {
+            util::fail "$path: the dict has no $key"
+        }
+    }
+    return $result
+}
+
+# Where an incomplete script goes wrong, as {line what}: the line of the
+# innermost brace, bracket or quote left open. Inside braces only braces
+# count, inside quotes brackets and the closing quote, and a comment runs
+# to the end of its line.
+proc util::incomplete {text} {
+    set open {}
+    set line 1
+    set start 1
+    set length [string length $text]
+    for {set i 0} {$i < $length} {incr i} {
+        set c [string index $text $i]
+        set inner [lindex $open end 0]
+        if {$c eq "\\"} {
+            if {[string index $text [expr {$i + 1}]] eq "\n"} { incr line }
+            incr i
+            continue
+        }
+        if {$c eq "\n"} {
+            incr line
+        }
+
+        # comment at the start of a command
+        if {$start && $c eq "#" && $inner in {"" "\["}} {
+            while {$i + 1 < $length && [string index $text [expr {$i + 1}]] ne "\n"} {
+                incr i
+                if {[string index $text $i] eq "\\"} {
+                    if {[string index $text [expr {$i + 1}]] eq "\n"} { incr line }
+                    incr i
+                }
+            }
+            continue
+        }
+        if {[string is space $c]} {
+            if {$c eq "\n" && $inner in {"" "\["}} { set start 1 }
+            continue
+        }
+        set start [expr {$c eq ";" && $inner in {"" "\["}}]
+
+        switch -- $inner {
+            "\{" {
+                if {$c eq "\{"} { lappend open [list $c $line] }
+                if {$c eq "\}"} { set open [lrange $open 0 end-1] }
+            }
+            "\"" {
+                if {$c eq "\["} { lappend open [list $c $line] }
+                if {$c eq "\""} { set open [lrange $open 0 end-1] }
+            }
+            default {
+                if {$c in {"\{" "\[" "\""}} {
+                    lappend open [list $c $line]
+                    set start [expr {$c eq "\["}]
+                }
+                if {$c eq "\]" && $inner eq "\["} { set open [lrange $open 0 end-1] }
+            }
+        }
+    }
+    if {![llength $open]} {
+        return [list $line "the script is not complete"]
+    }
+    lassign [lindex $open end] kind at
+    switch -- $kind {
+        "\{" { set what "missing close-brace" }
+        "\[" { set what "missing close-bracket" }
+        default { set what "missing close-quote" }
+    }
+    return [list $at "$what (opened on this line)"]
+}
+
+proc util::re_quote {text} {
+    return [regsub -all {[][\\.*+?(){}|^$]} $text {\\&}]
 }

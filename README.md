@@ -22,21 +22,71 @@ On a fresh Debian machine with the sky130A kit under `$PDK_ROOT` (default
     bin/setup && bin/skleakmap cells        # the main job: default cells, tt_025C_1v80
     bin/setup && tclsh tests/all.tcl        # the tests
 
-`bin/setup` installs the Debian packages it needs (tcl, tcllib, tclx8.4)
-with apt-get and checks tclsh 8.6, ngspice 45, Yosys, OpenSTA, the kit and
-`signoff`; it stops with a message naming what is missing.
+`bin/setup` checks that tclsh can load each Tcl package the project uses
+(tcltest, json of tcllib and Tclx) and installs the Debian packages of the
+missing ones (`libtcl8.6`, which holds tcltest, `tcllib`, `tclx8.4`) with
+`apt-get update` and `apt-get install`, through sudo when it is not run as
+root. A package whose Debian package is installed but does not load (a
+deleted file) is reinstalled. It then checks
+what apt cannot give: tclsh 8.6, ngspice 45, the sky130A kit under
+`$PDK_ROOT`, Yosys, OpenSTA, `signoff` and sha256sum. Every one that is
+missing is named on a line of its own with how to get it, and setup exits
+1. `bin/setup --dry-run` names what it would install and installs nothing.
+The list of Tcl packages is one line at the top of bin/setup, and words
+of the form PACKAGE=DEBIAN replace it (tests/setup.test checks a made-up
+package with apt-get replaced by a stub).
 
 CI is `.ci/run`: set-up, the tests, the main job, the project's own checks,
-`signoff run` on each signoff/*.toml, then it prints signoff/pending.
+`signoff run` on each signoff/*.toml, then it prints signoff/pending. It
+prints each step's wall time with the run cache's hits and runs, and the
+total.
+
+## CI on two cores
+
+CI must end within 60 minutes on two cores. Its ngspice work is planned in
+core-minutes (config/ci_plan.tcl), and each deck runs once a CI: every
+later verb and every signoff fault build takes unchanged decks from the
+run cache. `bin/ci-time` runs `.ci/run` on a clean clone of HEAD under
+`taskset -c 0,1` with an empty HOME and writes reports/ci_time.md: each
+step's wall time and cache counts, each deck kind's runs, core-seconds
+and ngspice's own load, parse and analysis times, and the plan priced
+with the parts the brief still adds (the other corners, the macro sigma,
+the block). `bin/ci-time --log FILE` writes the report again from a
+logged run. The report is a benchmark; no test is timed.
+
+Run ci-time-20261224T100621Z-vm-20184 (commit 68f0825, clean clone, empty
+HOME, `taskset -c 0,1`, on a machine where tclx8.4 and tcllib had been
+removed and tcltest deleted, which its set-up installed again) ended CI
+PASS in 3171 s (52.9 min); ngspice took 71.1 core-min:
+
+| step | wall (s) | decks run | from the cache |
+|---|---:|---:|---:|
+| the tests (tests/all.tcl) | 222 | 0 | 0 |
+| cells (37 cells) | 35 | 98 | 0 |
+| compare liberty and opensta on the candidate | 22 + 23 | 72 | 84 |
+| bitcell | 155 | 54 | 2 |
+| tile (A2) | 357 | 401 | 0 |
+| macro model | 1651 | 307 | 2 |
+| macro form | 129 | 2 | 0 |
+| signoff, both configurations (9 faults) | 534 | 7 | 1141 |
+| whole CI | 3171 | 953 | 1233 |
+
+The macro model is most of it: 32 whole-macro runs at 39 to 117 s each
+(the 8 at the worst scan points, at 1.95 V and -35 C in this run, are
+the slowest) and about 3 minutes of Tcl, which each of signoff's three macro
+fault builds spends again with every deck cached. Priced with the parts
+the brief still adds, CI's ngspice work comes to 140 core-min against the
+100 allowed (reports/ci_time.md, signoff/pending brief:ci-plan).
 
 ## Tools the project needs
 
-- tclsh 8.6 with tcltest, tcllib and Tclx (Debian packages `tcl`, `tcllib`,
-  `tclx8.4`; Tclx gives the command line its signal handling).
-- ngspice 45 (the batch simulator of every figure).
+- tclsh 8.6 with tcltest, tcllib and Tclx (Debian packages `tcl` and
+  `libtcl8.6`, `tcllib`, `tclx8.4`; Tclx gives the command line its signal
+  handling and the output locks their flock).
+- ngspice 45 (the batch simulator of every figure; Debian's ngspice is 44).
 - Yosys (maps the UC2 design to the kit's cells for its cell usage).
 - OpenSTA (`sta`; reads the written Liberty in the case check).
-- sha256sum (GNU coreutils; names the macro's kept runs).
+- sha256sum (GNU coreutils; the run cache's keys).
 - the sky130A process kit (`$PDK_ROOT/sky130A`).
 - `signoff`, the project's sign-off command (`signoff help`). Its last
   line is the verdict: only a last line of **SIGNOFF PASS** is signed off.
@@ -48,12 +98,8 @@ CI is `.ci/run`: set-up, the tests, the main job, the project's own checks,
 `bin/skleakmap help` lists the verbs and `bin/skleakmap help VERB` (or
 `VERB --help`) describes one; both come from the verb table in
 lib/skleakmap/cli.tcl. `--jobs N` sets how many ngspice runs go at once
-(default: the cores this process may run on). A mistake names the word
-that was wrong and, where there is one, the nearest word it could have
-been. A cell that is not in the library names the Liberty that was
-searched and its close matches; a cell of a library that is not installed
-says so. ngspice, Yosys, OpenSTA and the kit are checked before anything
-is started.
+(default: the cores this process may run on). ngspice, Yosys, OpenSTA and
+the kit are checked before anything is started.
 
 | exit | meaning |
 |---:|---|
@@ -62,19 +108,67 @@ is started.
 | 2 | usage error |
 | 130 | interrupted (SIGINT or SIGTERM) |
 
-A run writes only in its own folder, build/<verb>/<corner>.<run id>/.
-When every step has passed, the link build/<verb>/<corner> is switched to
-that folder in one rename and the folder it named before is removed. A
-failed run leaves the link and the previous output as they were and keeps
-its own folder for its logs until the next run of that output. An
-interrupt ends the run's ngspice processes by their pids and removes the
-run's folder. A lock file build/<verb>/<corner>.lock keeps a
-second run off the same output: the refusal names the holder's run id and
-pid. A lock whose process is gone is taken over, and a garbled one is
-refused. `--publish` copies from the folder the link names. A cells run
-with cells named on the command line has an output of its own,
+Every refusal is one line on stderr that names the cause:
+
+- A mistake on the command line names the word that was wrong and, where
+  there is one, the nearest word it could have been.
+- A cell that is not in the library names the Liberty that was searched
+  and its close matches, and a cell of a library that is not installed
+  says so.
+- A corner the library or the macro has no Liberty of (tt_025C_1v8) lists
+  the corners there are and the nearest one.
+- A config file that does not read (config/cells.tcl, variation.tcl,
+  macro.tcl, or the file given to `estimate`) is named with its line, as
+  in `config/cells.tcl: line 17: missing close-brace (opened on this
+  line)`, and so is a key the verbs read that it lacks.
+- A build/ that cannot hold the run is named with the reason (read-only,
+  or a file where a folder must be).
+- A fault of the tool itself prints `internal error:` with the message and
+  the log that holds its Tcl stack: internal_error.log in the failed run's
+  folder, or build/logs/ when no run folder stands.
+
+A run writes in its own folder, build/<verb>/<name>.<run id>/, where the
+run id is the verb, the UTC time, the host and the pid
+(cells-20261224T015010Z-vm-14782), so runs started in one second never
+share a folder. When every step has passed, the link build/<verb>/<name>
+is switched to that folder in one rename and the folder it named before is
+removed. A failed run leaves the link and the previous output as they were
+and keeps its own folder for its logs until the next run of that output.
+An interrupt ends the run's ngspice processes by their pids and removes
+the run's folder and the files the run registered as its own outside it
+(output::own), and nothing else.
+
+A lock file build/<verb>/<name>.lock keeps a second run off the same
+output, and the refusal names the holder's run id and pid. The holder
+keeps a flock on the file for the life of the run, so a lock whose run
+died is free, and it is taken over by renaming a new lock over it while
+holding its flock, which only one run can do. A lock whose line names a
+live process without the flock (a run of an older version), a process on
+another host, or a garbled line is refused. `macro direct` writes
+build/macro-direct/<corner>, `macro model` build/macro/<corner> and
+`macro form` build/macro-form/<corner> (its CI check
+build/macro-form-check/<corner>), each with its own lock, so they can run
+side by side. The macro's checks
+and signoff read the model's output. `compare yosys` points Yosys's TMPDIR at the
+run folder, where ABC leaves its yosys-abc-* folders when it fails.
+`--publish` copies from the folder the link names. A cells run with cells
+named on the command line has an output of its own,
 build/cells/<corner>-named, so that a check of a few cells leaves the
 library of the whole list in place; `--output NAME` names another.
+
+Every ngspice deck of every verb goes through one runner
+(lib/skleakmap/ngspice.tcl), which keeps each run whose readings all
+parsed in the run cache, build/cache/. Its key is a hash of the deck less
+its title and comment lines (which carry the run id), every file the deck
+includes (followed as ngspice follows them), the files placed beside it,
+the .spiceinit lines, the readings asked for and ngspice's version. A deck
+whose key is stored is read from the cache and not run again; a failed,
+killed or partly parsed run is never stored. `--fresh` on any verb runs
+every deck again and stores the new results. An entry that does not match
+its manifest fails the run, naming the entry and `--fresh`.
+build/cache/runs.log has a line a deck (time, pid, label, deck id, key,
+and hit, run, stored or failed), and each batch of decks ends with a line
+on stderr giving its hits and runs. SKLEAKMAP_CACHE names another folder.
 
 ## The main job: `bin/skleakmap cells`
 
@@ -87,7 +181,13 @@ accumulator with a small ALU) to the kit's hd cells with synth/stat.ys
 and `stat -json` counts them (reports/uc2_histogram_acc8.md). Cells named
 on the command line replace the whole list. Corner tt_025C_1v80 (model
 section tt of libs.tech/combined, 1.80 V, 25 C), the kit's own SPICE
-netlist of each cell:
+netlist of each cell in the fast exact form: the cell's subckt with every
+device call on one resolved model card a geometry
+(lib/skleakmap/fastform.tcl), placed beside the deck, so that a deck does
+not load the kit's model library (about 4 s a deck). Every state of
+nand2_1 and dfxtp_1 reads within 1e-4 of the kit form
+(tests/characterise.test 8.3; the largest difference, 8.5e-5, is on a
+dfxtp_1 state):
 
 1. gmin study: every state at gmin 1e-12 ... 1e-19 at the corner's own
    temperature. Each cell takes its own gmin, the largest at which a
@@ -129,7 +229,7 @@ The project's own checks:
     bin/skleakmap compare a5                     # A5 on what is written; left-out cells listed in pending
     bin/skleakmap compare gmin                   # signoff's gmin is the smallest a cell took
 
-## Results so far (run cells-20261223T095057Z-vm)
+## Results so far (run cells-20261224T093456Z-vm-12922)
 
 gmin per cell at 25 C (reports/gmin_study_tt_025C_1v80.md): 1e-15 for 8
 cells, 1e-16 for 22, 1e-17 for 3 and 1e-18 for 4; signoff runs at 1e-18.
@@ -145,7 +245,7 @@ against the kit's `when` groups (reports/a5_tt_025C_1v80.md):
 | o21a_1 | 23.8% | written |
 | 33 others, fa_1 28.3% to nor3b_1 262.1% | over 25% | candidate only, listed in signoff/pending |
 
-The overall median over the 64 written states is 17.7%. The kit's numbers
+The overall median over the 64 written states is 17.8%. The kit's numbers
 are not SPICE figures of these netlists by this simulator (PMOS-off states
 run far above them, NMOS-off states below), and nothing is tuned toward
 them. Both libraries read back against direct runs with every state within
@@ -240,13 +340,14 @@ field (lib/skleakmap/field.tcl) and one Vt shift a device from the kit's
 mismatch, in the fast exact device form (lib/skleakmap/fastform.tcl).
 A2: Monte Carlo mean within 5% and sigma within 15% of the O(n) estimate.
 Run tile-20261222T212920Z-vm (reports/tile_tt_025C_1v80.md): Dmax 20 um,
-mean -0.24%, sigma +10.5%; Dmax 500 um, mean -0.29%, sigma +5.2%; 401
-decks in 155 s wall.
+mean -0.24%, sigma +10.5%; Dmax 500 um, mean -0.29%, sigma +5.2%. The
+401 decks take about 1.4 s each (reports/ci_time.md).
 
 ## The SRAM macro: direct runs by hold and release
 
     bin/skleakmap macro survey [--publish]       # the macros installed, the smallest-macro rule, census, mode pins, names read
     bin/skleakmap macro direct [--full] [--publish]   # the macro's gmin study and direct runs (macro model runs them too)
+    bin/skleakmap macro form [--full] [--publish]     # the cut form of a run against the present form (CI check, or the named run)
 
 The rule (fewest devices, then least LEF area) picks
 sram_1rw1r_32_256_8_sky130 (126,738 devices; reports/macro_survey.md). Its
@@ -278,34 +379,64 @@ there), and every flop, the control nets
 end. A mode is every combination of the mode pins, each clock at 0 and 1,
 and the data patterns zero and alternating (64 runs); address pins at 0,
 din at the word's own data, every wmask bit at 1. The macro has its own
-gmin study (standby, 1e-12 to 1e-17). Runs are kept in build/macro/runs/
-by the hash of their deck and netlist and are read back, not run again.
+gmin study (standby, 1e-12 to 1e-17). A run whose deck and netlist are
+unchanged comes from the run cache, with its in-situ levels.
 
-CI runs the gmin study and a fixed sample of 15 runs (the 8 combinations
-of the mode pins with the clocks low and the alternating pattern, standby
-at the 7 other clock and pattern combinations); `--full` runs all 64, the
-drift of standby to 100 us and its long-time level.
+CI runs the configured gmin (config/macro.tcl names the run whose whole
+study chose it) and the next tenfold step in standby, and fails when they
+differ by 0.5% or more. It then runs a fixed sample of 15 modes (the 8
+combinations of the mode pins with the clocks low and the alternating
+pattern, then standby at the 7 other clock and pattern combinations: the
+first 15 of macro::mode_order). `--full` runs the whole gmin study, all 64
+modes, the drift of standby to 100 us and its long-time level.
 
-Figures (runs of run macro-direct-20261223T060739Z-vm, `--full`, 88 min on
-8 cores, made when the runs stopped at 60 ns; its report is
-reports/macro_direct_tt_025C_1v80.md as of commit c15d32f, and the file now
-holds the CI sample of run macro-model-20261223T172954Z-vm): the macro's gmin study
-chooses 1e-14 (0.35% to 1e-15; 1e-12 reads 33% high). Every run reads
-back, and the 70 runs read at 40 and 60 ns settle within 1e-3 (the
-greatest ratio 9.7e-4). Leakage per combination of the
-mode pins, over both clock levels of each clock and both patterns (8 runs
-each):
+Every whole-macro run takes the form config/macro.tcl names. The present
+form limits the transient's internal step to 0.1 ns and prints every
+reading. The cut form limits it to 10 ns; its in-situ runs save every node
+in insitu.raw and take every reading from that file, and its other runs
+save only the vectors they read. `macro form --full` is the named run that
+compares the two forms at the CI modes at -40 and 125 C
+(reports/macro_form_tt_025C_1v80.md), and `macro form` is its CI check: the
+cut form at the first two points against the data file beside that
+report, ending in MACRO-FORM PASS or MACRO-FORM FAIL. The check fails as
+stale when the present form's deck or the netlist no longer hashes as the
+data says.
 
-| csb0 | csb1 | web0 | mean | least | greatest |
-|---|---|---|---:|---:|---:|
-| 0 | 0 | 0 | 0.697 uW | 0.679 uW | 0.722 uW |
-| 0 | 0 | 1 | 0.693 uW | 0.665 uW | 0.720 uW |
-| 0 | 1 | 0 | 0.683 uW | 0.669 uW | 0.701 uW |
-| 0 | 1 | 1 | 0.680 uW | 0.656 uW | 0.700 uW |
-| 1 | 0 | 0 | 0.681 uW | 0.646 uW | 0.720 uW |
-| 1 | 0 | 1 | 0.680 uW | 0.645 uW | 0.719 uW |
-| 1 | 1 | 0 | 0.668 uW | 0.637 uW | 0.699 uW |
-| 1 | 1 | 1 | 0.667 uW | 0.636 uW | 0.698 uW |
+The supply current of a whole-macro run is taken by KCL, as the current
+ground returns less what the pins and hold rails deliver, and the power and
+the settle check use it. The vdd source's own reading is kept beside it in
+the reports. At -40 C that reading moves with the largest step while the
+ground current does not: in the step scan of run
+macro-form-20261224T034926Z-vm, standby reads 2.22 to 2.56 nA from the vdd
+source over steps of 0.1 to 10 ns and 2.5005 to 2.5009 nA from ground. The
+difference is the sum of the source currents (up to 3e-10 A in magnitude),
+which stands in every form.
+
+With this reading, run macro-form-20261224T045254Z-vm re-read the 153 kept
+runs of runs macro-form-20261224T015443Z-vm and
+macro-form-20261224T034926Z-vm and found the cut form within the limits at
+all 30 points:
+
+| T (C) | worst supply difference | worst ground difference | worst vdd reading difference (not judged) | worst read-back node |
+|---:|---:|---:|---:|---:|
+| -40 | 0.0136% | 0.0138% | 15.1% | 21 pV |
+| 125 | 0.0092% | 0.0080% | 0.0099% | 23 nV |
+
+Gear passes too (0.012% at -40 C). Every whole-macro run therefore takes
+the cut form.
+
+Figures (run macro-model-20261224T083827Z-vm-2307, `macro model --full`,
+which made its direct runs through the same code as `macro direct`;
+reports/macro_direct_tt_025C_1v80.md): the macro's gmin study chooses
+1e-14 (0.299% to 1e-15; 1e-12 reads 29% high). Every one of the 94 runs
+(the gmin study, 64 modes and 24 A1 runs) reads back, and the supply
+currents at 40 and 60 ns agree within 9.2e-5. The per-combination
+figures are in the model's section below.
+
+The standby definitions were compared once, in run
+macro-direct-20261223T060739Z-vm (`macro direct --full`, the present form,
+the supply read from the vdd source, runs stopped at 60 ns); its report is
+reports/macro_direct_tt_025C_1v80.md as of commit c15d32f.
 
 Standby in the two definitions (clocks low, alternating pattern):
 
@@ -318,13 +449,13 @@ Standby in the two definitions (clocks low, alternating pattern):
 
 The long-time level is not unique (the two starts end 5.3% apart, over the
 0.5% the study allows), so it is reported, not used. Against the shipped
-Liberty's one constant (9.512 uW at every corner) the quasi-static standby
-power (0.636 uW) is -93%; A4 is not built (signoff/pending brief:a4).
+Liberty's one constant (9.512 uW at every corner) the model's 0.665 to
+0.694 uW is -93%; A4 is not built (signoff/pending brief:a4).
 
 ## The SRAM macro's leakage model and its Liberty
 
     bin/skleakmap macro model [--full] [--publish]   # direct runs, in-situ states, leaf decks, A1, array item, candidate Liberty
-    bin/skleakmap compare macro-a1                   # A1 and the array item against signoff/pending
+    bin/skleakmap compare macro-a1                   # the scan, A1 and the array item against signoff/pending
     bin/skleakmap compare macro-liberty              # the Liberty read back against the direct runs of each when
     bin/skleakmap compare macro-opensta              # OpenSTA report_power under set_case_analysis against the same runs
 
@@ -336,34 +467,57 @@ there. Instances of one kind whose levels agree to 1e-3 of VDD are one
 state, so a bitcell storing 0 and one storing 1 are two states. Each
 state is a leaf deck (decks/held.sp): the kind's subckt with every port
 held at its in-situ share of VDD and its internal nets started from their
-in-situ levels, one `op` per point of the bias grid (VDD 1.60, 1.70, 1.80,
-1.90, 1.95 V; T -40, -15, 0, 15, 25, 35, 50, 60, 80, 100, 125 C). A
-state's leakage is the V x I of its supply and of every port on a net that
-a device drives; ports on the macro's own pins and on nets held floating
-until the release are held but not counted, because the macro's figure is
-its supply's alone. Between grid points ln(leakage) of each state is
-interpolated bilinearly against VDD and T, and a mode is the sum.
+in-situ levels, one `op` per bias point. A state's leakage is the V x I of
+its supply and of every port on a net that a device drives; ports on the
+macro's own pins and on nets held floating until the release are held but
+not counted, because the macro's figure is its supply's alone. Between
+grid points ln(leakage) of each state is interpolated bilinearly, against
+VDD and T or against VDD and 1/T (T in kelvin, the Arrhenius form of
+subthreshold leakage), and a mode is the sum.
 
-Two settings differ from the macro's direct study:
+The leaf decks run at their own gmin, the largest whose tenfold decrease
+moves the standby total by under 0.5% at every grid point. The macro's gmin
+at the corner (1e-14) adds tens of percent at -40 C, where the leakage is a
+hundred times smaller. The whole-macro runs of A1 use the leaf gmin too.
+`--full` runs the whole leaf study; CI runs the configured leaf gmin
+(config/macro.tcl leaf_gmin, with the run whose whole study chose it) and
+its tenfold step, and fails when they differ by 0.5% or more.
 
-- The leaf decks run at their own gmin, the largest whose tenfold decrease
-  moves the standby total by under 0.5% at every grid point. The macro's
-  gmin at the corner (1e-14) adds tens of percent at -40 C, where the
-  leakage is a hundred times smaller. The A1 runs use the leaf gmin too.
-- The grid holds five temperatures more than the plan's six, because on
-  the six alone ln(leakage) interpolated linearly in T misses A1 at 40 C
-  (the report's scan gives both grids' errors at the held-out points).
+The grid is chosen in every run by the grid rule (lib/skleakmap/grid.tcl,
+settings in config/macro.tcl), from the scan alone and never from A1:
 
-A1 compares the model with whole-macro direct runs at (1.65 V, -20 C),
-(1.75 V, 40 C) and (1.93 V, 112 C), off the grid in both axes and in its
-first and last intervals, within 5% or 10 pA x VDD. A combination of the
-mode pins that misses at any point is left out of the Liberty and must
-stand in signoff/pending as brief:macro-a1:PINS. The array item compares
-each bitcell state of the standby runs of both data patterns with a
-16 x 16 tile of the kit's cells in that state at the same points; F1 is
-judged there, because the array is under 1% of the macro. CI runs A1 for
-standby, a read and a write of port 0 on the fixed sample; `--full` runs
-the 64 modes and A1 on all 8 combinations.
+- It starts from the plan's grid, VDD 1.60, 1.70, 1.80, 1.90, 1.95 V and
+  T -40, 0, 25, 60, 100, 125 C.
+- The scan runs the leaf decks every 5 C between the grid temperatures at
+  1.65, 1.75 and 1.93 V and at the midpoint of every other VDD interval,
+  at the grid VDDs (only T off the grid) and at the grid temperatures
+  (only VDD off the grid). Each written combination's total and each of
+  its states must be within 5% of its leaf decks or 10 pA x VDD.
+- An interval that misses is split on the axis that misses, at its
+  midpoint, or at the third away from a held-out value that the midpoint
+  would leave nearer to the grid than a quarter of its new interval. No
+  held-out VDD or temperature is ever added, and no interval is made
+  shorter than 0.0125 V or 5 C. A state that still misses fails
+  `compare macro-a1` by name.
+- The rule runs for both temperature axes on the same leaf decks, and the
+  axis that meets the bound with fewer grid points is kept.
+
+A1 compares the model with whole-macro direct runs at the held-out points
+(1.65 V, -20 C), (1.85 V, 42 C) and (1.93 V, 112 C), off the grid in both
+axes, within 5% or 10 pA x VDD. (1.75 V, 40 C) is no longer held out,
+because an earlier grid was extended after an A1 miss there. In CI each of
+the 8 combinations of the mode pins runs at one held-out point
+(combination k at point k modulo 3, config/macro.tcl a1_ci_held_out);
+`--full` runs the 64 modes and every combination at all three points.
+Each combination also has a whole-macro run at its worst scan point, the
+scan point where the model of its total is farthest from the leaf decks,
+held to the same bound. A combination that misses anywhere is left out of
+the Liberty and must stand in signoff/pending as brief:macro-a1:PINS. The
+array item compares each bitcell state of the standby runs of both data
+patterns with a 16 x 16 tile of the kit's cells in that state at the
+held-out points, both scaled to the array's 8,192 cells so that the 5%
+bound governs; F1 is judged there, because the array is under 1% of the
+macro.
 
 The candidate Liberty (build/macro/tt_025C_1v80/) takes its header, pins,
 buses and pg_pins from the kit's macro Liberty of the corner (a shipped
@@ -379,36 +533,41 @@ netlist the model was built from (build/tt_025C_1v80/sram_1rw1r_32_256_8_sky130.
 signoff/hd_cells_candidate.toml plants F1 (caught by `compare macro-a1`),
 F4 (by `compare macro-liberty`) and F5 (by `compare macro-opensta`).
 
-Figures (run macro-model-20261223T172954Z-vm, the CI sample; reports/macro_model_tt_025C_1v80.md
-and the Liberty sample in liberty/): 194 in-situ states of the 39 leaf
-kinds over 15 runs. The leaf decks' gmin is 1e-17 (1e-14 moves the
-standby total by 67% at 1.60 V, -40 C). At the corner the model is 0.27%
-to 0.44% under the direct runs (most of it the two gmins), and A1 holds
-at every held-out point:
+Figures (run macro-model-20261224T083827Z-vm-2307, `--full`;
+reports/macro_model_tt_025C_1v80.md, reports/macro_scan_totals_tt_025C_1v80.csv
+and the Liberty sample in liberty/): 195 in-situ states of the 39 leaf
+kinds over the 64 modes. The whole leaf gmin study chooses 1e-17 (1e-14
+moves the standby total by 67% at 1.60 V, -40 C; 1e-17 by 0.071%). The
+grid rule keeps ln(leakage) bilinear in VDD and T on T -40, -33.34,
+-26.67, -13.34, 0, 12.5, 25, 36.67, 48.33, 60, 80, 100, 125 C, and the
+scan passes at all 294 points (every total within -1.85%, every state
+within its bound). Each combination's figure is the mean over its 8 runs
+(both levels of each clock, both patterns):
 
-| mode (clocks low, alternating) | 1.65 V, -20 C | 1.75 V, 40 C | 1.93 V, 112 C |
-|---|---:|---:|---:|
-| standby (csb0=1 csb1=1 web0=1) | -0.92% | -1.28% | -1.56% |
-| read of port 0 (csb0=0 web0=1) | +3.35% | -1.32% | -1.61% |
-| write of port 0 (csb0=0 web0=0) | +1.95% | -1.30% | -1.60% |
+| csb0 | csb1 | web0 | model | direct run | difference | A1 at the 3 held-out points | A1 at the worst scan point |
+|---|---|---|---:|---:|---:|---|---:|
+| 0 | 0 | 0 | 0.694 uW | 0.697 uW | -0.36% | -1.63% to -0.88% | -1.96% |
+| 0 | 0 | 1 | 0.691 uW | 0.693 uW | -0.36% | -1.63% to -0.89% | -1.97% |
+| 0 | 1 | 0 | 0.681 uW | 0.683 uW | -0.34% | -1.60% to -0.84% | -1.93% |
+| 0 | 1 | 1 | 0.678 uW | 0.680 uW | -0.34% | -1.61% to -0.71% | -1.94% |
+| 1 | 0 | 0 | 0.679 uW | 0.681 uW | -0.36% | -1.59% to -0.87% | -1.91% |
+| 1 | 0 | 1 | 0.678 uW | 0.680 uW | -0.36% | -1.59% to -0.87% | -1.91% |
+| 1 | 1 | 0 | 0.666 uW | 0.668 uW | -0.34% | -1.56% to -0.88% | -1.88% |
+| 1 | 1 | 1 | 0.665 uW | 0.667 uW | -0.34% | -1.56% to -0.88% | -1.88% |
 
-The array item is within -1.62% to +1.08% on both patterns. Between grid
-points the model of standby is within 5% except between -40 and -15 C,
-where it reads up to 10.4% high at -30 C (a temperature-flat part of the
-leakage meets the subthreshold rise in that interval). Per block in
-standby the wordline drivers carry 317 nW of 633 nW, the decoders 159 nW,
-the flops 71 nW and the array 2.3 nW.
-
-| csb0 | web0 | csb1 | model | direct run |
-|---|---|---|---:|---:|
-| 0 | 0 | 0 | 0.695 uW | 0.698 uW |
-| 0 | 1 | 0 | 0.674 uW | 0.677 uW |
-| 0 | 0 | 1 | 0.675 uW | 0.677 uW |
-| 0 | 1 | 1 | 0.654 uW | 0.655 uW |
-| 1 | 0 | 0 | 0.655 uW | 0.657 uW |
-| 1 | 1 | 0 | 0.653 uW | 0.656 uW |
-| 1 | 0 | 1 | 0.634 uW | 0.636 uW |
-| 1 | 1 | 1 | 0.633 uW | 0.635 uW |
+The worst scan point of every combination is 1.65 V, 70 C, where the
+model is -1.85% to -1.84% from its leaf decks. The array item
+is within -1.62% to +0.58% on both patterns. The candidate Liberty reads
+back, and reads in OpenSTA, within -0.363% to -0.335% of the direct runs.
+In standby the wordline drivers carry 317 nW of the 633 nW of the clocks
+low and alternating run, the decoders 159 nW, the flops 71 nW and the
+array 2.3 nW. A first `--full` run (macro-model-20261224T073648Z-vm-8579)
+missed the scan by -100% at three cold points: a dff with its clock high,
+started from its 1.8 V levels at 1.70 V, settled in its other latch state
+and drew 0.78 mW against its held output. Held decks now start every op
+from their nodesets at the lowest VDD of their points and read back every
+internal net that sat at a rail, failing a state that moved them by half
+of VDD in sum (tests/insitu.test 5.1 to 5.5).
 
 signoff on the macro Liberty (signoff/macro/macro_candidate.toml, run by
 hand): liberty passes in 5 s, logic and arcs end in ERROR after 30
@@ -421,7 +580,10 @@ The read-back and OpenSTA checks stand in, and signoff/pending holds
     bin/skleakmap       command line, one verb per job
     bin/setup           installs and checks what the project needs
     lib/skleakmap/      the Tcl package, one file per part
-    decks/              SPICE deck templates, filled by deck.tcl
+    lib/skleakmap/macro/  the macro by stage: survey, direct runs, form check, in-situ
+                        states, model, A1 and the array item, Liberty
+    decks/              SPICE deck templates, filled by deck.tcl; a template's
+                        card forms follow its deck as parts, each after a `*@ NAME` line
     config/             settings as Tcl dicts
     liberty/ reports/   committed samples and short reports, each naming its run
     signoff/            signoff configurations (signoff/macro/: run by hand, not by CI) and signoff/pending
