@@ -13,6 +13,15 @@
 # cell of the same name with 14 devices, two of them calls of the kit's
 # alias special_pfet_pass; the fast form follows the alias, the variation
 # reader does not yet (signoff/pending brief:variation).
+# vt_nodes: the Gauss-Hermite order over the kit's die-wide (process)
+# threshold; the Monte Carlo runs at each node with the same draws.
+# shape_samples, shape_z: the grid of the conditional mean E[X | dL] at
+# each node, the first shape_samples draws' Vt at each dL of shape_z (in
+# sigma_L).
+# kit_mc_*: the second simulation of the tile's process spread, the
+# kit's own sampling (its mc section, seeds from kit_mc_seed), one cell a
+# state for kit_mc_samples samples and whole tiles for the first
+# kit_mc_tiles of them.
 # tile_dmax_um: the Dmax values of the tile Monte Carlo (A2), one under
 # min(W, H) of the 16 x 16 tile (31.6 um) and one many times larger.
 dict create \
@@ -35,8 +44,16 @@ dict create \
     mc_samples 1000 \
     mc_copies_per_deck 100 \
     mc_seed 20261222 \
+    vt_nodes 5 \
+    shape_samples 200 \
+    shape_z {-3 -1.5 0 1.5 3} \
     tile_rows 16 \
     tile_cols 16 \
     tile_samples 200 \
     tile_seed 4 \
-    tile_dmax_um {20.0 500.0}
+    tile_dmax_um {20.0 500.0} \
+    kit_mc_section mc \
+    kit_mc_samples 1000 \
+    kit_mc_per_deck 250 \
+    kit_mc_seed 1 \
+    kit_mc_tiles 2

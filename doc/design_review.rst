@@ -21,7 +21,8 @@ sources, in this order:
   (2026-12-23), findings 24 to 30, and the review of the four repair
   issues, findings 31 to 38. Neither ran a simulation.
 - The nine cases of bad input, interrupts and runs at once that a new
-  user's trial of the landing 8d50d58 found (R1 to R9).
+  user's trial of the landing 8d50d58 found (R1 to R10).
+- Finding 39, which the runs of the macro sigma issue gave.
 
 The first, third and the last two reviews are given in full in
 ../shared/design-review.md.
@@ -205,11 +206,27 @@ open.
        A common 10 mV shift against n kT/q of about 36 mV moves
        subthreshold leakage by roughly 28%.
      - case
-     - Holds for the plan. Not built yet. The variation part is to carry a
-       common threshold shift per family in the D2D draw and in the
-       conditional means, and one tile's total sigma is to be set beside
-       the kit's own mc sampling.
-     - None yet (brief:d2d-vt).
+     - Holds for the plan, and fixed. Each family's vth0 in the kit's mc
+       section is a polynomial of degree two in one process variable
+       (bitcell::vt_d2d); the die-wide shift is taken at the 5 nodes of a
+       Gauss-Hermite rule in that variable, in the bitcell's Monte Carlo
+       (the same draws at every node), its conditional means, the
+       estimator (config key ``vt_nodes``, a mixture by the laws of total
+       expectation and variance) and the tile Monte Carlo (stratified on
+       the nodes, A2 judging the sigma given the die-wide shift too). The
+       conditional mean now comes from a grid of dL at each node's own Vt
+       draws; the nominal-Vt sweep it replaces was 12% flatter in dL
+       (b -9.74 against -11.06 per um at the middle node). The combined
+       library's mc section gives the pfet latch no process parameters
+       (finding 39), so it takes none.
+     - tests/bitcell.test 7.1 to 7.6 and 8.1 (the shift at two sigma
+       against the kit's own card, within 0.1%), tests/estimator.test
+       11.1 to 11.3, tests/montecarlo.test 4.4, 6.1 to 6.4 and 7.1. Run
+       tile-20261224T163528Z-vm-21148: A2 -0.51% and +1.23% in mean and
+       sigma at Dmax 20 um, -1.15% and -0.42% at 500 um; the slope of the
+       total on its L part 1.000 +- 0.027 and 1.001 +- 0.022; the kit's
+       own sampling of the tile (1000 seeds) against the estimate -0.75% in
+       mean and -2.63% in sigma.
    * - **Case 2** A disabled three-state output's pull-down leakage goes
        uncounted. With ebufn_4 disabled and Z at VDD, the off pull-down
        leaks from the source that holds Z, not from a supply pin. A short
@@ -228,8 +245,9 @@ open.
        correlation range the WID variance then comes out too small by about
        the ratio of the outline to the leaking area.
      - case
-     - Holds for the plan. Not built yet, because it needs the estimator
-       and the macro.
+     - Holds for the plan. Not built yet: the regions need the periphery
+       kinds' conditional means, and the periphery's families take no
+       shifts yet (statistics::family fails on sky130_fd_pr__nfet_01v8).
      - None yet (brief:macro-regions).
    * - **Case 4** Known differences between cells are counted as variation.
        The diagonal term uses the spread of mean leakage across kinds and
@@ -620,6 +638,20 @@ open.
        tests match their messages, and 2.5 names the key it expects.
      - tests/cli.test 1.11, 1.15, 2.1, tests/util.test, tests/macro_model.test
        2.5.
+   * - **39** The kit's own process sampling cannot run the bitcell as
+       shipped. The mc section of libs.tech/combined/sky130.lib.spice
+       lacks five parameters of the pfet latch (vth0_diff_0, u0_diff_0,
+       ajunction_mult, overlap_mult, pjunction_mult), and ngspice stops on
+       the first ("Undefined parameter"); the mc section of
+       libs.tech/ngspice/sky130.lib.spice defines them (vth0 in
+       lvp_threshold, -41.95 mV a sigma).
+     - finding
+     - The project keeps the combined library. The kit-sampling decks
+       set the five at the nominal section's values, said in the tile
+       report, so the pfet latch varies in neither simulation; the pfet
+       latch's die-wide shift stays open (brief:variation).
+     - tests/bitcell.test 8.2 (the five names from the kit). Run
+       tile-20261224T163528Z-vm-21148 (the second simulation with them).
 
 What was run, and what was not
 ------------------------------
@@ -689,7 +721,9 @@ That session did not run the macro's whole set (``macro model --full``,
 brief:macro-full-set), A4, or any corner but tt_025C_1v80.
 
 The answers to findings 24 to 38 and to the cases R1 to R10 were checked
-with these runs:
+with these runs. Commits 68f0825 and a6e7070 below were made on a machine
+that was shut down before they landed; their content landed unchanged as
+009afd5.
 
 - ``tclsh tests/all.tcl``: 723 tests on commit 68f0825, none skipped, with
   the two listed misses (fastform_macro-2.1 and macro_run-4.1).
@@ -728,3 +762,18 @@ These runs did not include ``macro form --full`` (the present form's
 deck is unchanged, tests/macro_layout.test 1.1), signoff on the macro
 (signoff/macro/macro_candidate.toml), ``signoff run --release``, or any
 corner but tt_025C_1v80.
+
+The answer to case 1 (the die-wide threshold, issue 13 in part) was
+checked with these runs:
+
+- ``tclsh tests/all.tcl``: 742 tests, none skipped, with the two listed
+  misses (fastform_macro-2.1 and macro_run-4.1).
+- ``bin/skleakmap bitcell --publish`` (run
+  bitcell-20261224T163505Z-vm-20649) and ``bin/skleakmap tile --publish``
+  (run tile-20261224T163528Z-vm-21148), with ``compare a2`` on them; F2
+  applied to a copy makes ``compare a2`` fail on the sigma given the
+  die-wide threshold.
+- CI_RUN_LINE
+
+They did not build the macro's regions or its side file (brief:macro-regions,
+brief:sigma-side-file), which wait on the periphery's families.

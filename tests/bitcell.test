@@ -142,4 +142,137 @@ test bitcell-6.1 {sample_decks: two unequal samples packed in one deck, in both 
         [skl::near [dict get $res ba_q0_d0 s0] $b 1e-3] [skl::near [dict get $res ba_q0_d0 s1] $a 1e-3]
 } -result {4 1 1 1 1 1}
 
+# --- the die-wide threshold ------------------------------------------------------
+namespace eval ::t_bc {
+    # family statistics as statistics::family gives them: one family with a
+    # process vth0 in one variable, one without
+    variable fstats [dict create \
+        nf [dict create dvt_process_sigma_v 0.0258 dvt_process_terms [list [dict create var lvn b 0.0257 a -6.0e-5 sigma 0.0258]]] \
+        pf [dict create]]
+    variable sigmas [list [dict create instance X0 family nf] [dict create instance X1 family pf] [dict create instance X2 family nf]]
+}
+
+test bitcell-7.1 {vt_d2d and vt_shift: b z + a z^2 for the family with a process vth0, 0 for the other (hand: z = 2 gives 51.16 mV)} -body {
+    set vtd [bitcell::vt_d2d $::t_bc::fstats]
+    set shift [bitcell::vt_shift $vtd 2.0]
+    list [dict get $vtd pf] [format %.6g [dict get $shift nf]] [dict get $shift pf] \
+        [format %.6g [dict get [bitcell::vt_shift $vtd -2.0] nf]]
+} -result {{} 0.05116 0.0 -0.05164}
+
+test bitcell-7.2 {vt_d2d: a family on two process variables, or two families on different ones, is refused} -body {
+    set two [dict create nf [dict create dvt_process_terms [list [dict create var lvn b 0.02 a 0] [dict create var tox b 0.01 a 0]]]]
+    set other [dict create nf [dict create dvt_process_terms [list [dict create var lvn b 0.02 a 0]]] \
+                   pf [dict create dvt_process_terms [list [dict create var lvp b 0.02 a 0]]]]
+    list [catch {bitcell::vt_d2d $two} m1] $m1 [catch {bitcell::vt_d2d $other} m2] $m2
+} -result {1 {die-wide threshold of nf: its vth0 depends on 2 process variables (lvn, tox); one is supported} 1 {die-wide threshold: the families' vth0 depend on different process variables (lvn, lvp); one is supported}}
+
+test bitcell-7.3 {with_vt: the die-wide shift is common to every device of a family in a sample, none for the other family} -body {
+    set samples [list [list 0.001 {nf 0.001 pf 0.0} {X0 0.010 X1 -0.020 X2 0.030}] \
+                      [list -0.002 {nf -0.002 pf 0.0} {X0 -0.005 X1 0.004 X2 0.0}]]
+    set out [bitcell::with_vt $samples $::t_bc::sigmas {nf 0.05 pf 0.0}]
+    set moved {}
+    foreach before $samples after $out {
+        foreach inst {X0 X1 X2} {
+            lappend moved [format %.6g [expr {[dict get [lindex $after 2] $inst] - [dict get [lindex $before 2] $inst]}]]
+        }
+    }
+    list $moved [lindex $out 1 0] [catch {bitcell::with_vt $samples $::t_bc::sigmas {nf 0.05}} m] $m
+} -result {{0.05 0 0.05 0.05 0 0.05} -0.002 1 {die-wide threshold: no family shift for device X1}}
+
+# node_cmean on an exact form m(dL) = 2e-12 exp(-30 dL + 400 dL^2), sigma_L
+# 0.009 um: the shape is recovered; the level makes the mean over dL equal
+# mu. Hand: E[exp(-30 dL + 400 dL^2)] for dL ~ N(0, s), gamma = 400 s^2 =
+# 0.0324, beta = -0.27: (1 - 0.0648)^-1/2 exp(0.0729 / (2 x 0.9352)) =
+# 1.034063 x 1.039745 = 1.075164; with mu = 3e-12, a = 3e-12 / 1.075164.
+test bitcell-7.4 {node_cmean: the shape from the grid, the level from the node's mean (hand value of a)} -body {
+    set dls [lmap z {-3 -1.5 0 1.5 3} {expr {$z * 0.009}}]
+    set means [lmap d $dls {expr {2e-12 * exp(-30.0 * $d + 400.0 * $d * $d)}}]
+    lassign [bitcell::node_cmean $dls $means 0.009 3e-12] cmean shape rms
+    lassign $cmean a b c
+    list [skl::near $a [expr {3e-12 / 1.075164}] 1e-6] [format %.6g $b] [format %.6g $c] [expr {$rms < 1e-12}]
+} -result {1 -30 400 1}
+
+test bitcell-7.5 {node_cmean: a zero grid mean and too few points are refused} -body {
+    list [catch {bitcell::node_cmean {-1 0 1 2} {1 0 1 1} 0.01 1} m1] $m1 [catch {bitcell::node_cmean {0 1 2} {1 1 1} 0.01 1} m2] $m2
+} -result {1 {conditional mean: a grid mean 0 is not above zero} 1 {conditional mean: 3 grid points and 3 means; at least 4 are needed}}
+
+# Two nodes: w 0.25 (mu 2, sigma 1) and 0.75 (mu 6, sigma 2): mu = 5,
+# E[X^2] = 0.25 x 5 + 0.75 x 40 = 31.25, sigma = sqrt(6.25) = 2.5.
+test bitcell-7.6 {mixture: two unequal nodes by hand, in both orders; weights not summing to 1 refused} -match glob -body {
+    list [bitcell::mixture {{0.25 2.0 1.0} {0.75 6.0 2.0}}] [bitcell::mixture {{0.75 6.0 2.0} {0.25 2.0 1.0}}] \
+        [catch {bitcell::mixture {{0.25 2.0 1.0} {0.7500001 6.0 2.0}}} m] $m
+} -result {{5.0 2.5} {5.0 2.5} 1 {mixture: the weights sum to 1.0000000*, not 1}}
+
+# --- the die-wide shift against the kit's own card (a second simulation) -------------
+# The fast form with bitcell::vt_shift at z = 2 against the cell as shipped
+# in the kit's mc section with every process draw off (mc_pr_switch 0) and
+# the family's vth0_diff_0 set to the kit's own polynomial at 2 sigma of its
+# process variable; with that parameter left alone the section gives the
+# nominal. A raised threshold lowers the leakage (about 2.4 times here), so a
+# swapped sense or a factor 2 in the shift shows.
+test bitcell-8.1 {die-wide shift at z = 2: the fast form against the kit's card at 2 sigma of its process variable, within 0.1%} -body {
+    skl::need_ngspice
+    set vcfg [source [file join $::skl::tests .. config variation.tcl]]
+    set kit [kit::load [dict get $vcfg kit]]
+    set view [bitcell::view $kit [dict get $vcfg bitcell]]
+    set corner [kit::corner [dict get $vcfg corner]]
+    set lib [dict get $kit model_lib]
+    set sub [netlist::subckt [characterise::netlist_of [dict get $view path]] [dict get $view subckt]]
+    set families [shift::families $sub]
+    set fstats [dict create]
+    foreach f $families {
+        foreach inst [dict get $sub instances] {
+            if {[dict get $inst model] ne $f} continue
+            lassign [netlist::instance_wl $inst] w l
+            dict set fstats $f [statistics::family $lib $f $w $l]
+            break
+        }
+    }
+    set vtd [bitcell::vt_d2d $fstats]
+    set sigmas [statistics::device_sigmas $lib $sub $families]
+    set zero [dict create {*}[concat {*}[lmap sg $sigmas {list [dict get $sg instance] 0.0}]]]
+    set sample [lindex [bitcell::with_vt [list [list 0.0 0.0 $zero]] $sigmas [bitcell::vt_shift $vtd 2.0]] 0]
+    set form [fastform::form $lib [dict get $corner process] $sub]
+    set gmin [dict get $vcfg gmin]
+    set fast [bitcell::run $kit $view $corner $gmin [bitcell::fast_decks $form [list $sample] 1 q0 z2] \
+                  [makeDirectory bitcell_vt_fast] test "die-wide shift, fast form"]
+    set p_fast [dict get $fast z2_q0_d0 s0]
+
+    # the kit's own card: its process variable at 2 sigma in the family's vth0 parameter
+    set f [lindex [dict keys [dict filter $vtd value ?*]] 0]
+    lassign [dict get $vtd $f] var
+    set mc [dict get [models::section $lib mc] params]
+    set vars [statistics::process_vars [models::section $lib mc]]
+    set param [lindex [lmap name [dict keys $mc [string tolower $f]__vth0_diff*] {
+        expr {$var in [models::uses $mc [dict get $mc $name expr]] ? $name : [continue]}
+    }] 0]
+    set at [dict create $var [expr {[dict get $vars $var nominal] + 2.0 * [dict get $vars $var sigma]}]]
+    set value [models::value $mc [dict get $mc $param expr] $at]
+    lassign [bitcell::kit_mc_fill $lib mc [dict get $corner process] $families] fill
+    set setup [dict create model_lib $lib section mc vdd_v [dict get $corner vdd_v] temp_c [dict get $corner temp_c] \
+                   gmin $gmin run test state q0 title "kit card at 2 sigma"]
+    lassign [bitcell::deck $view [list [dict create id k0 subckt [dict get $view subckt]]] q0 $setup ""] text names
+    set texts [dict create]
+    set expect [dict create]
+    foreach {id extra} [list at2 [list ".param mc_pr_switch=0" ".param $param=[format %.10g $value]"] \
+                            nominal [list ".param mc_pr_switch=0"]] {
+        set lines [split $text \n]
+        set i [lsearch -regexp $lines {^\.lib }]
+        dict set texts $id [join [linsert $lines [expr {$i + 1}] {*}$fill {*}$extra] \n]
+        dict set expect $id $names
+    }
+    set res [ngspice::run_decks $texts $expect [ngspice::spiceinit [kit::spinit_lines $kit]] [makeDirectory bitcell_vt_kit] "die-wide shift, kit card"]
+    set p_kit [dict get [bitcell::results $view [list [dict create id k0]] q0 [dict get $res at2 vals] [dict get $corner vdd_v] at2] k0]
+    set p_nom [dict get [bitcell::results $view [list [dict create id k0]] q0 [dict get $res nominal vals] [dict get $corner vdd_v] nominal] k0]
+    puts "    die-wide shift at z = 2: fast form [format %.6g $p_fast] W, kit card ($param = [format %.6g $value]) [format %.6g $p_kit] W, nominal [format %.6g $p_nom] W"
+    list [skl::near $p_fast $p_kit 1e-3] [expr {$p_nom > 2.0 * $p_kit}]
+} -result {1 1}
+
+test bitcell-8.2 {kit_mc_fill: the combined library's mc section lacks five pfet latch parameters, set at the tt values; the nfet latch none} -body {
+    set vcfg [source [file join $::skl::tests .. config variation.tcl]]
+    set kit [kit::load [dict get $vcfg kit]]
+    lassign [bitcell::kit_mc_fill [dict get $kit model_lib] mc tt {sky130_fd_pr__special_nfet_latch sky130_fd_pr__special_pfet_latch}] lines names
+    list [llength $lines] [lsearch -inline -all $names *nfet*] [lindex $lines end]
+} -result {5 {} {.param sky130_fd_pr__special_pfet_latch__vth0_diff_0=0.0081943}}
+
 cleanupTests

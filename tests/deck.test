@@ -333,4 +333,35 @@ test deck-10.1 {held: a deck stepped over VDD and temperature against one op a p
     lappend out [expr {$last > 10.0 * $first}]
 } -result {1 1 1 1 1 1 1}
 
+# --- the kit's own sampling ------------------------------------------------------
+namespace eval ::t_deck {
+    variable one_op [join {
+        {* title}
+        {.lib "m.lib" mc}
+        {.include "cell.spice"}
+        {x1 a 0 cell}
+        {.control}
+        {op}
+        {let k0_i_a = -i(va)}
+        {let k0_v_v = v(x1.q)}
+        {print k0_i_a k0_v_v}
+        {rusage all}
+        {.endc}
+        {.end}
+    } \n]
+}
+
+test deck-11.1 {resample: a setseed, reset and op a seed, the readings renamed r<k>_, the params after the .lib line} -body {
+    lassign [deck::resample $::t_deck::one_op {k0_i_a k0_v_v} {7 8} {{.param p1=1}}] text rename
+    list [split $text \n] $rename
+} -result {{{* title} {.lib "m.lib" mc} {.param p1=1} {.include "cell.spice"} {x1 a 0 cell} .control {setseed 7} reset op {let r0_k0_i_a = -i(va)} {let r0_k0_v_v = v(x1.q)} {print r0_k0_i_a r0_k0_v_v} {destroy all} {setseed 8} reset op {let r1_k0_i_a = -i(va)} {let r1_k0_v_v = v(x1.q)} {print r1_k0_i_a r1_k0_v_v} {destroy all} {rusage all} .endc .end} {{r0_k0_i_a k0_i_a r0_k0_v_v k0_v_v} {r1_k0_i_a k0_i_a r1_k0_v_v k0_v_v}}}
+
+test deck-11.2 {resample: a deck with two ops, without an op or .lib line, and a seed below 1 are refused} -body {
+    set two [string map [list "op\n" "op\nop\n"] $::t_deck::one_op]
+    set nolib [string map [list {.lib "m.lib" mc} {* no library}] $::t_deck::one_op]
+    list [catch {deck::resample $two {k0_i_a} {1} {}} m1] $m1 \
+        [catch {deck::resample $nolib {k0_i_a} {1} {}} m2] $m2 \
+        [catch {deck::resample $::t_deck::one_op {k0_i_a} {0} {}} m3] $m3
+} -result {1 {resample: the deck has no single op before `rusage all`} 1 {resample: the deck has no .lib line} 1 {resample: seed '0' is not a whole number of at least 1}}
+
 cleanupTests

@@ -322,6 +322,63 @@ test estimator-7.9 {estimate: D2D share 1 (rho_L = 1 everywhere): Var = n sigma_
 
 # --- config refusals ---------------------------------------------------------------------
 
+# --- the die-wide threshold shift by quadrature ------------------------------------
+# Two nodes of weights 0.25 and 0.75: the hand-worked 2x2 kinds (mean 60,
+# Var 209.625 at share 0.5) and the same kinds with every figure doubled
+# (mean 120, Var 838.5). By the law of total variance:
+#   mean 0.25 x 60 + 0.75 x 120 = 105
+#   E_V[Var | V] = 0.25 x 209.625 + 0.75 x 838.5 = 681.28125
+#   Var_V(mean | V) = 0.25 x 45^2 + 0.75 x 15^2 = 675
+#   Var = 1356.28125
+namespace eval ::t_est {
+    proc doubled_kinds {} {
+        dict create \
+            A {alpha 0.5 mu 20.0 sigma 6.0 cmean {apply {{d} {expr {20.0 + 4.0 * $d}}}}} \
+            B {alpha 0.5 mu 40.0 sigma 8.0 cmean {apply {{d} {expr {40.0 + 8.0 * $d}}}}}
+    }
+    proc vt_config {nodes} {
+        set cfg [dict remove [estimator::handworked_config 0.5] kinds]
+        dict set cfg vt_nodes $nodes
+        return $cfg
+    }
+}
+
+test estimator-11.1 {vt_nodes: two unequal nodes by hand (mean 105, Var 1356.28125, given Vt 681.28125), in both orders} -body {
+    set kinds [dict get [estimator::handworked_config 0.5] kinds]
+    set out {}
+    foreach nodes [list [list [list 0.25 $kinds] [list 0.75 [::t_est::doubled_kinds]]] \
+                       [list [list 0.75 [::t_est::doubled_kinds]] [list 0.25 $kinds]]] {
+        set e [estimator::estimate [::t_est::vt_config $nodes]]
+        lappend out [format "%.10g %.10g %.10g %.10g" [dict get $e forms on mean] [dict get $e forms on var] \
+                         [expr {[dict get $e forms on given_vt_sigma] ** 2}] [dict get $e vt_between_var]]
+    }
+    set out
+} -result {{105 1356.28125 681.28125 675} {105 1356.28125 681.28125 675}}
+
+test estimator-11.2 {vt_nodes: one node of weight 1 gives the plain estimate; the die-wide part goes to d2d} -body {
+    set kinds [dict get [estimator::handworked_config 0.5] kinds]
+    set e [estimator::estimate [::t_est::vt_config [list [list 1.0 $kinds]]]]
+    set p [estimator::estimate [estimator::handworked_config 0.5]]
+    set two [estimator::estimate [::t_est::vt_config [list [list 0.25 $kinds] [list 0.75 [::t_est::doubled_kinds]]]]]
+    # d2d: 0.25 x 72 + 0.75 x 288 + 675 = 909
+    list [format %.10g [dict get $e forms on var]] [format %.10g [dict get $p forms on var]] \
+        [format %.10g [dict get $two forms on d2d]]
+} -result {209.625 209.625 909}
+
+test estimator-11.3 {vt_nodes: weights summing to 1 +- 1e-9 accepted, just past refused; kinds beside vt_nodes refused; a bad entry named} -body {
+    set kinds [dict get [estimator::handworked_config 0.5] kinds]
+    set out {}
+    foreach w2 {0.7500000009 0.7500000011 0.7499999989} {
+        lappend out [catch {estimator::estimate [::t_est::vt_config [list [list 0.25 $kinds] [list $w2 $kinds]]]} msg]
+    }
+    set both [::t_est::vt_config [list [list 1.0 $kinds]]]
+    dict set both kinds $kinds
+    lappend out [catch {estimator::estimate $both} msg] $msg
+    lappend out [catch {estimator::estimate [::t_est::vt_config [list [list 1.0 $kinds] {0.5}]]} msg] $msg
+    lappend out [catch {estimator::estimate [::t_est::vt_config [list [list 1.0 {A {alpha 1.0 mu x sigma 1 cmean {apply {{d} {expr 1.0}}}}}]]]} msg] $msg
+    lappend out [catch {estimator::estimate [::t_est::vt_config {}]} msg] $msg
+} -result {0 1 1 1 {estimator config: give one of 'kinds' and 'vt_nodes'} 1 {estimator config: vt_nodes entry 2 is not a pair {weight kinds}} 1 {vt_nodes entry 1: estimator config: kind A: mu: 'x' is not a number} 1 {estimator config: vt_nodes '' is not a non-empty list of {weight kinds}}}
+
 test estimator-8.1 {model: each missing key is refused by name} -body {
     set cfg [::t_est::config 4 4 1 1 0.5 2.0]
     set out {}

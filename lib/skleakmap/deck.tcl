@@ -986,3 +986,51 @@ proc deck::fastform_macro {top ports pins setup} {
         @MACRO@ "xmacro [join $ports { }] $top" @PRINTS@ [join [deck::print_groups $lets] \n]]]
     return [list $text $names]
 }
+
+# THE KIT'S OWN SAMPLING
+# A filled deck with one op, its readings and `rusage all` in the control
+# block, redone once a seed: setseed, reset (which draws every AGAUSS of
+# the deck's section again), op, the readings with the names prefixed
+# r<k>_, and destroy all (each op leaves a plot; dropping them keeps a
+# sample's cost flat). params: .param lines placed after the .lib line.
+# Returns {text rename}: rename, one dict a seed, new name -> old name.
+proc deck::resample {text names seeds params} {
+    set lines [split $text \n]
+    set op [lsearch -exact $lines op]
+    set end [lsearch -exact $lines "rusage all"]
+    if {$op < 0 || $end < $op || [lsearch -exact [lrange $lines [expr {$op + 1}] end] op] >= 0} {
+        util::fail "resample: the deck has no single op before `rusage all`"
+    }
+    set lib [lsearch -regexp $lines {^\.lib }]
+    if {$lib < 0 || $lib > $op} {
+        util::fail "resample: the deck has no .lib line"
+    }
+    set body [lrange $lines [expr {$op + 1}] [expr {$end - 1}]]
+    set out [lrange $lines 0 $lib]
+    lappend out {*}$params
+    lappend out {*}[lrange $lines [expr {$lib + 1}] [expr {$op - 1}]]
+    # a reading's name stands after `let` and in `print` lines only
+    set known [dict create]
+    foreach name $names {
+        dict set known $name 1
+    }
+    set rename {}
+    foreach seed $seeds k [lsearch -all $seeds *] {
+        if {![string is integer -strict $seed] || $seed < 1} {
+            util::fail "resample: seed '$seed' is not a whole number of at least 1"
+        }
+        lappend out "setseed $seed" reset op
+        foreach line $body {
+            if {[regexp {^let (\S+) = (.*)$} $line -> name expression] && [dict exists $known $name]} {
+                set line "let r${k}_$name = $expression"
+            } elseif {[string match "print *" $line]} {
+                set line [join [lmap word $line {expr {[dict exists $known $word] ? "r${k}_$word" : $word}}] { }]
+            }
+            lappend out $line
+        }
+        lappend out "destroy all"
+        lappend rename [dict create {*}[concat {*}[lmap name $names {list r${k}_$name $name}]]]
+    }
+    lappend out {*}[lrange $lines $end end]
+    return [list [join $out \n] $rename]
+}

@@ -460,6 +460,10 @@ proc estimator::rho_l {r_um dmax_um d2d_share} {
 #   d2d_share  s_dd^2 / s_L^2, from 0 to 1
 #   Dmax_um    range of the spherical WID correlation, > 0
 #   mu_L       (optional, default 0) mean of dL in the fitted form's unit
+#   vt_nodes   (optional, in place of kinds) the die-wide threshold shift by
+#              quadrature: {{WEIGHT KINDS} ...}, one entry a node, the
+#              weights summing to 1, KINDS as above with each kind's figures
+#              given the die-wide shift of that node (estimator::estimate)
 
 proc estimator::need {dict key what} {
     if {![dict exists $dict $key]} {
@@ -772,6 +776,9 @@ proc estimator::checked_var {v form} {
 }
 
 proc estimator::estimate {config} {
+    if {![catch {dict size $config}] && [dict exists $config vt_nodes]} {
+        return [estimator::estimate_vt $config]
+    }
     set t0 [clock microseconds]
     set model [estimator::model $config]
     set table_us [expr {[clock microseconds] - $t0}]
@@ -805,6 +812,114 @@ proc estimator::estimate {config} {
         mu_xi [dict get $model mu_xi] sigma_xi [expr {sqrt($s2)}] c0 [dict get $model c0] \
         rho_c [expr {$s2 > 0 ? [dict get $model c0] / $s2 : 0.0}] mean $mean \
         table_us $table_us forms $forms]
+}
+
+# THE DIE-WIDE THRESHOLD SHIFT
+#
+# A shift V common to every device of a family on the die (the kit's
+# process threshold) makes the sites' leakages dependent beyond any Dmax.
+# Given V the model above holds with each kind's figures given V, so with
+# T the total, by the laws of total expectation and variance,
+#   E[T] = E_V[E[T | V]],  Var T = E_V[Var(T | V)] + Var_V(E[T | V]),
+# and E_V by the quadrature of the config's vt_nodes (Gauss-Hermite in the
+# standard normal of V: exact while E[T | V] is close to a polynomial of
+# degree 2K - 1 in V). Each form's var is combined so; its d2d part gains
+# Var_V(E[T | V]) (the die-wide part), wid and diagonal are the E_V of the
+# nodes'. Returns estimate's dict, with vt_nodes: one {weight mean sigma}
+# a node (the conditional figures) and given_vt: each form's
+# E_V[Var(T | V)], the variance left at a fixed V.
+proc estimator::estimate_vt {config} {
+    set nodes [dict get $config vt_nodes]
+    if {[dict exists $config kinds]} {
+        util::fail "estimator config: give one of 'kinds' and 'vt_nodes'"
+    }
+    if {[catch {llength $nodes} count] || $count == 0} {
+        util::fail "estimator config: vt_nodes '$nodes' is not a non-empty list of {weight kinds}"
+    }
+    set sum_w 0.0
+    set parts {}
+    set k 0
+    foreach node $nodes {
+        incr k
+        if {[catch {llength $node} m] || $m != 2} {
+            util::fail "estimator config: vt_nodes entry $k is not a pair {weight kinds}"
+        }
+        lassign $node w kinds
+        util::real $w "estimator config: vt_nodes entry $k weight"
+        if {$w < 0} {
+            util::fail "estimator config: vt_nodes entry $k weight $w is negative"
+        }
+        set sum_w [expr {$sum_w + $w}]
+        set cfg [dict remove $config vt_nodes]
+        dict set cfg kinds $kinds
+        if {[catch {estimator::estimate $cfg} e opts]} {
+            return -options $opts "vt_nodes entry $k: $e"
+        }
+        lappend parts [list $w $e]
+    }
+    if {abs($sum_w - 1.0) > 1e-9} {
+        util::fail "estimator config: the vt_nodes weights sum to $sum_w, not 1"
+    }
+    set first [lindex $parts 0 1]
+    set mean 0.0
+    set mu_xi 0.0
+    set m2_xi 0.0
+    set c0 0.0
+    set table_us 0
+    foreach p $parts {
+        lassign $p w e
+        set mean [expr {$mean + $w * [dict get $e mean]}]
+        set mu_xi [expr {$mu_xi + $w * [dict get $e mu_xi]}]
+        set m2_xi [expr {$m2_xi + $w * ([dict get $e sigma_xi] ** 2 + [dict get $e mu_xi] ** 2)}]
+        # c0: the covariance of two sites beyond Dmax, mu_xi^2 its mean part
+        set c0 [expr {$c0 + $w * ([dict get $e c0] + [dict get $e mu_xi] ** 2)}]
+        incr table_us [dict get $e table_us]
+    }
+    set s2_xi [expr {max(0.0, $m2_xi - $mu_xi * $mu_xi)}]
+    set c0 [expr {$c0 - $mu_xi * $mu_xi}]
+    # Var_V(E[T | V]): the same for every form, each node's mean n mu_xi
+    set between 0.0
+    foreach p $parts {
+        lassign $p w e
+        set between [expr {$between + $w * ([dict get $e mean] - $mean) ** 2}]
+    }
+    set forms [dict create]
+    set given [dict create]
+    foreach form [dict keys [dict get $first forms]] {
+        set refused ""
+        foreach p $parts {
+            if {[dict exists [lindex $p 1] forms $form refused]} {
+                set refused [dict get [lindex $p 1] forms $form refused]
+                break
+            }
+        }
+        if {$refused ne ""} {
+            dict set forms $form [dict create refused $refused]
+            continue
+        }
+        set f [dict create mean $mean]
+        foreach key {var wid d2d diagonal us} {
+            if {![dict exists $first forms $form $key]} continue
+            set v 0.0
+            foreach p $parts {
+                lassign $p w e
+                set x [dict get $e forms $form $key]
+                set v [expr {$key eq "us" ? $v + $x : $v + $w * $x}]
+            }
+            dict set f $key $v
+        }
+        dict set given $form [dict get $f var]
+        dict set f var [expr {[dict get $f var] + $between}]
+        dict set f d2d [expr {[dict get $f d2d] + $between}]
+        dict set f sigma [expr {sqrt([dict get $f var])}]
+        dict set f given_vt_sigma [expr {sqrt([dict get $given $form])}]
+        dict set forms $form $f
+    }
+    return [dict create n [dict get $first n] W_um [dict get $first W_um] H_um [dict get $first H_um] \
+        mu_xi $mu_xi sigma_xi [expr {sqrt($s2_xi)}] c0 $c0 \
+        rho_c [expr {$s2_xi > 0 ? $c0 / $s2_xi : 0.0}] mean $mean table_us $table_us forms $forms \
+        vt_between_var $between \
+        vt_nodes [lmap p $parts {list [lindex $p 0] [dict get [lindex $p 1] mean] [dict get [lindex $p 1] forms on sigma]}]]
 }
 
 # CHECKS

@@ -183,18 +183,29 @@ proc report::estimator_md {run_id a3 hw tm} {
 # bitcell's statistics (bin/skleakmap bitcell): each stored state a kind of
 # the random gate with its share, Monte Carlo mean and sigma, and the
 # conditional mean E[X | dL] in the fitted form.
+# The estimator's config of a rows x cols tile of the bitcell from its
+# statistics: the stored states half and half, and the die-wide threshold
+# by its nodes (each state's Monte Carlo mean, sigma and conditional mean
+# at the node).
 proc report::tile_config {result rows cols d2d_share dmax_um} {
-    set kinds [dict create]
     set states [dict get $result states]
     set alpha [expr {1.0 / [dict size $states]}]
-    dict for {st s} $states {
-        dict set kinds $st [dict create alpha $alpha mu [dict get $s mu_w] sigma [dict get $s sigma_w] \
-                                fitted [dict get $s cmean]]
+    set nodes {}
+    set count [llength [dict get [lindex [dict values $states] 0] nodes]]
+    for {set q 0} {$q < $count} {incr q} {
+        set kinds [dict create]
+        dict for {st s} $states {
+            set node [lindex [dict get $s nodes] $q]
+            dict set kinds $st [dict create alpha $alpha mu [dict get $node mu_w] sigma [dict get $node sigma_w] \
+                                    fitted [dict get $node cmean]]
+            set w [dict get $node weight]
+        }
+        lappend nodes [list $w $kinds]
     }
     set ref [dict get $result ref_family]
     return [dict create \
         sites [dict create rows $rows cols $cols pitch_um [list [dict get $result size width_um] [dict get $result size height_um]]] \
-        kinds $kinds sigma_L [dict get $result sigma_l_um $ref] mu_L 0.0 \
+        vt_nodes $nodes sigma_L [dict get $result sigma_l_um $ref] mu_L 0.0 \
         d2d_share $d2d_share Dmax_um $dmax_um]
 }
 
@@ -207,7 +218,7 @@ proc report::bitcell_md {r vcfg} {
     lappend o "Bias of the cell figure: wordlines at 0 V, bitlines held at VDD; the power of a copy is the sum of V x I over its VDD and bitline sources. Each stored state is its own deck; each copy's stored nodes are set by nodesets and checked against their rails after the op (a copy off its rail fails the run)."
     lappend o ""
     lappend o "## The kit's statistics used" ""
-    lappend o "Read by command from the model library (lib/skleakmap/statistics.tcl): mismatch from section tt_mm, process from section mc. L is shared by the cell's devices (one draw a sample, each family by its own sigma, fully correlated); Vt is drawn per device (paper, section 2.1.1). Not applied: the kit's tox mismatch (drawn per device by the kit; reports/variation_tt_025C_1v80.md shows it in the kit's own spread) and a die-wide Vt part (signoff/pending brief:variation, brief:d2d-vt); the kit gives no L mismatch, no process L or Vt for the pfet latch, and no mismatch for the pfet latch at L = 0.08."
+    lappend o "Read by command from the model library (lib/skleakmap/statistics.tcl): mismatch from section tt_mm, process from section mc. L is shared by the cell's devices (one draw a sample, each family by its own sigma, fully correlated); Vt mismatch is drawn per device (paper, section 2.1.1); the die-wide (process) Vt of each family is one shift common to all its devices, taken by Gauss-Hermite quadrature in the kit's process variable. Not applied: the kit's tox mismatch (drawn per device by the kit; reports/variation_tt_025C_1v80.md shows it in the kit's own spread) and its other process parameters (tox, mobility and the rest of the mc section, signoff/pending brief:variation); the kit gives no L mismatch, no process L or Vt for the pfet latch, and no mismatch for the pfet latch at L = 0.08."
     lappend o ""
     lappend o "| family | W x L (um) | Vt mismatch sigma (mV) | Leff process sigma (nm) | Vt process sigma (mV) |"
     lappend o "|---|---|---:|---:|---:|"
@@ -226,26 +237,47 @@ proc report::bitcell_md {r vcfg} {
         lassign $row t st a b s
         lappend o [format "| %s | %s | %.5g | %.5g | %.3f%% |" $t $st [expr {$a * 1e12}] [expr {$b * 1e12}] $s]
     }
+    lappend o "" "## The die-wide threshold" ""
+    set vtd [dict get $r vt_d2d]
+    dict for {f t} $vtd {
+        if {[llength $t]} {
+            lassign $t var b a
+            lappend o [format "%s: vth0 shift %.4g z %+.4g z^2 mV at z standard deviations of the kit's process variable %s (lib/skleakmap/bitcell.tcl, bitcell::vt_d2d)." $f [expr {1000 * $b}] [expr {1000 * $a}] $var]
+        } else {
+            lappend o "$f: none (the kit's mc section gives the family no process vth0)."
+        }
+    }
+    set vt_order [llength [dict get [lindex [dict values [dict get $r states]] 0] nodes]]
+    lappend o "" "At each node z of the ${vt_order}-point Gauss-Hermite rule the Monte Carlo runs with the same draws (L a cell, Vt mismatch a device), so the nodes differ by the die-wide shift alone; the conditional mean E\[X | dL\] at the node is the grid of the first [dict get $r shape_samples] draws' Vt mismatch at dL = [join [dict get $r shape_z] {, }] sigma_L (common random numbers), its mean power fitted by a exp(b dL + c dL^2) in ln, the level a set so that its mean over dL is the node's Monte Carlo mean. rms: the fit's residual in ln."
+    lappend o "" "| state | z | weight | shift (mV) | MC mean (pW) | MC sigma (pW) | a (pW) | b (1/um) | c (1/um^2) | rms | grid mean at dL = 0 (pW) | regression b (1/um) | its standard error |"
+    lappend o "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"
+    set ref [dict get $r ref_family]
+    dict for {st s} [dict get $r states] {
+        foreach nd [dict get $s nodes] {
+            lassign [dict get $nd cmean] a b c
+            set gm [dict get $nd grid_means_w]
+            set z0 [lsearch -real [dict get $r shape_z] 0]
+            lappend o [format "| %s | %+.4f | %.5f | %+.2f | %.5g | %.5g | %.5g | %.5g | %.5g | %.3g | %s | %.5g | %.3g |" $st \
+                [expr {abs([dict get $nd z]) < 1e-12 ? 0.0 : [dict get $nd z]}] [dict get $nd weight] [expr {abs([dict get $nd z]) < 1e-12 ? 0.0 : 1000 * [dict get $nd shift_v $ref]}] \
+                [expr {1e12 * [dict get $nd mu_w]}] [expr {1e12 * [dict get $nd sigma_w]}] [expr {1e12 * $a}] $b $c \
+                [dict get $nd shape_rms_ln] [expr {$z0 < 0 ? "-" : [format %.5g [expr {1e12 * [lindex $gm $z0]}]]}] \
+                [lindex [dict get $nd cmean_regression] 1] [dict get $nd b_se_regression]]
+        }
+    }
+    lappend o "" "The regression columns: E\[ln X | dL\] fitted by least squares on the node's Monte Carlo, for comparison; its slope's standard error (linear term alone) is why the grid is used."
     lappend o "" "## Per stored state" ""
-    lappend o "Monte Carlo: [dict get $r n] samples, seed [dict get $r seed], [dict get $r k] copies a deck. The L-only Monte Carlo uses the same L draws with every Vt shift zero. The fitted form X = a exp(b dL + c dL^2) is fitted by least squares to ln X at 9 points of dL from -3 to 3 sigma (Vt nominal), and its mean and sigma come from its moment-generating function (paper, section 2.1.2, eq. 1-4, in the stable form of lib/skleakmap/estimator.tcl); the paper compares them with the Monte Carlo of the same variation, here the L-only one. dL is the Leff shift of [dict get $r ref_family] (sigma [format %.4g [expr {1000 * [dict get $r sigma_l_um [dict get $r ref_family]]}]] nm)."
+    lappend o "Monte Carlo: [dict get $r n] samples a node, seed [dict get $r seed], [dict get $r k] copies a deck, in the fast exact form (lib/skleakmap/fastform.tcl). The L-only Monte Carlo uses the same L draws with every Vt shift zero. The fitted form X = a exp(b dL + c dL^2) is fitted by least squares to ln X at 9 points of dL from -3 to 3 sigma (Vt nominal), and its mean and sigma come from its moment-generating function (paper, section 2.1.2, eq. 1-4, in the stable form of lib/skleakmap/estimator.tcl); the paper compares them with the Monte Carlo of the same variation, here the L-only one. dL is the Leff shift of [dict get $r ref_family] (sigma [format %.4g [expr {1000 * [dict get $r sigma_l_um [dict get $r ref_family]]}]] nm). MC mean and sigma: over the die-wide nodes (sum of w mu and of w (sigma^2 + mu^2)); at z = 0 alone (Vt mismatch and L)."
     lappend o ""
-    lappend o "| state | nominal (pW) | MC mean (pW) | MC sigma (pW) | L-only MC mean | L-only MC sigma | fitted mean | fitted sigma | fitted mean vs L-only | fitted sigma vs L-only |"
-    lappend o "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|"
+    lappend o "| state | nominal (pW) | MC mean (pW) | MC sigma (pW) | at z = 0: mean | at z = 0: sigma | L-only MC mean | L-only MC sigma | fitted mean | fitted sigma | fitted mean vs L-only | fitted sigma vs L-only |"
+    lappend o "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"
     dict for {st s} [dict get $r states] {
         set em [expr {100.0 * ([dict get $s fitted_mean_w] / [dict get $s lonly_mu_w] - 1)}]
         set es [expr {100.0 * ([dict get $s fitted_sigma_w] / [dict get $s lonly_sigma_w] - 1)}]
-        lappend o [format "| %s | %.5g | %.5g | %.5g | %.5g | %.5g | %.5g | %.5g | %+.2f%% | %+.2f%% |" $st \
+        lappend o [format "| %s | %.5g | %.5g | %.5g | %.5g | %.5g | %.5g | %.5g | %.5g | %.5g | %+.2f%% | %+.2f%% |" $st \
             [expr {1e12 * [dict get $s nominal_w]}] [expr {1e12 * [dict get $s mu_w]}] [expr {1e12 * [dict get $s sigma_w]}] \
+            [expr {1e12 * [dict get $s mm_mu_w]}] [expr {1e12 * [dict get $s mm_sigma_w]}] \
             [expr {1e12 * [dict get $s lonly_mu_w]}] [expr {1e12 * [dict get $s lonly_sigma_w]}] \
             [expr {1e12 * [dict get $s fitted_mean_w]}] [expr {1e12 * [dict get $s fitted_sigma_w]}] $em $es]
-    }
-    lappend o "" "Conditional mean E\[X | dL\] = a exp(b dL + c dL^2) (dL in um), the estimator's input: the L sweep's fitted form scaled by the full Monte Carlo mean over the fitted form's mean (the Vt draws are independent of dL and act as a factor). Beside it, the regression on the full Monte Carlo (E\[ln X | dL\] by least squares times exp(s^2/2), s^2 the residual variance of ln X); its slope b carries the standard error shown (linear term alone), which is why the sweep is used:" ""
-    lappend o "| state | a (pW) | b (1/um) | c (1/um^2) | regression a (pW) | regression b (1/um) | its standard error | regression c | s^2 |" "|---|---:|---:|---:|---:|---:|---:|---:|---:|"
-    dict for {st s} [dict get $r states] {
-        lassign [dict get $s cmean] a b c
-        lassign [dict get $s cmean_regression] ra rb rc
-        lappend o [format "| %s | %.5g | %.5g | %.5g | %.5g | %.5g | %.3g | %.5g | %.4g |" $st [expr {1e12 * $a}] $b $c \
-            [expr {1e12 * $ra}] $rb [dict get $s b_se_regression] $rc [dict get $s ln_resid_var]]
     }
     lappend o "" "Decks: [dict get $r decks], wall time [format %.1f [dict get $r wall_s]] s on this machine's pool."
     # the 16x16 tile by the estimator, and its sensitivity to the assumptions
@@ -286,7 +318,7 @@ proc report::tile_md {r} {
     lappend o "# A [dict get $r rows] x [dict get $r cols] bitcell tile: Monte Carlo against the estimator (A2), and A1 on the tile, [dict get $r corner]" ""
     lappend o "Generated by `bin/skleakmap tile` (lib/skleakmap/report.tcl) in run `[dict get $r run]`, from the bitcell statistics of run `[dict get $r bitcell_run]`; decks from decks/tile.sp, gmin [dict get $r gmin]."
     lappend o ""
-    lappend o [format "The tile is an array of the kit's cell: as shipped for the nominal run, and for each sample in the fast exact form (lib/skleakmap/fastform.tcl: a resolved card a device with the shifts of lib/skleakmap/variation.tcl, equal to the wrapper form within 1e-6 in tests/fastform.test): one supply, bitlines held at VDD a column, wordlines at 0 V a row; a seeded pattern (seed %s) of %d ones in %d cells, each cell's stored nodes read back after every op. Sites %.4g x %.4g um. Each sample: one deck; one L shift a cell from the project's field (lib/skleakmap/field.tcl: a D2D draw plus a WID field by Cholesky of the spherical correlation, D2D share %s of the L variance, sigma_L %.4g nm), one Vt shift a device from the kit's mismatch; the Vt draws are shared by the Dmax values." \
+    lappend o [format "The tile is an array of the kit's cell: as shipped for the nominal run, and for each sample in the fast exact form (lib/skleakmap/fastform.tcl: a resolved card a device with the shifts of lib/skleakmap/variation.tcl, equal to the wrapper form within 1e-6 in tests/fastform.test): one supply, bitlines held at VDD a column, wordlines at 0 V a row; a seeded pattern (seed %s) of %d ones in %d cells, each cell's stored nodes read back after every op. Sites %.4g x %.4g um. Each sample: one deck; one L shift a cell from the project's field (lib/skleakmap/field.tcl: a D2D draw plus a WID field by Cholesky of the spherical correlation, D2D share %s of the L variance, sigma_L %.4g nm), one Vt shift a device from the kit's mismatch plus its family's die-wide shift; the Vt draws are shared by the Dmax values. The die-wide threshold is stratified: the samples run at the bitcell's Gauss-Hermite nodes of it (counts in proportion to the root of the weight, at least 3), and the Monte Carlo's mean and variance are taken over the nodes with their weights, as the estimator takes them (lib/skleakmap/montecarlo.tcl, montecarlo::stratified)." \
         [dict get $r seed] [dict get $r ones] $n [dict get $r w_um] [dict get $r h_um] [dict get $r d2d_share] [expr {1000 * [dict get $r sigma_l_um]}]]
     set a1 [dict get $r a1]
     lappend o "" "## A1 on the tile (within 5% or 10 pA)" ""
@@ -295,9 +327,9 @@ proc report::tile_md {r} {
         [expr {1e12 * abs([dict get $a1 built_w] - [dict get $a1 direct_w])}] \
         [expr {100.0 * abs([dict get $a1 built_w] - [dict get $a1 direct_w]) / [dict get $a1 direct_w]}] \
         [expr {[dict get $a1 ok] ? "pass" : "FAIL"}]]
-    lappend o "" "## A2 (Monte Carlo mean within 5% and sigma within 15% of the O(n) estimate)" ""
-    lappend o "| Dmax (um) | samples | MC mean (pW) | MC sigma (pW) | O(n) mean | O(n) sigma | mean error | sigma error | verdict | double sigma (vs O(n)) | polar sigma (vs O(n)) | shortcut sigma |"
-    lappend o "|---:|---:|---:|---:|---:|---:|---:|---:|---|---:|---:|---:|"
+    lappend o "" "## A2 (Monte Carlo mean within 5%, sigma and sigma given the die-wide threshold within 15% of the O(n) estimate)" ""
+    lappend o "| Dmax (um) | samples | MC mean (pW) | MC sigma (pW) | MC sigma given Vt | O(n) mean | O(n) sigma | O(n) sigma given Vt | mean error | sigma error | given-Vt error | verdict | double sigma (vs O(n)) | polar sigma (vs O(n)) | shortcut sigma |"
+    lappend o "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|---:|---:|---:|"
     foreach a [dict get $r a2] {
         set f [dict get $a estimate forms]
         set on [dict get $f on sigma]
@@ -310,12 +342,49 @@ proc report::tile_md {r} {
             }
         }
         set j [dict get $a judge]
-        lappend o [format "| %s | %d | %.5g | %.5g | %.5g | %.5g | %+.2f%% | %+.2f%% | %s | %s | %s | %.5g |" \
+        lappend o [format "| %s | %d | %.5g | %.5g | %.5g | %.5g | %.5g | %.5g | %+.2f%% | %+.2f%% | %+.2f%% | %s | %s | %s | %.5g |" \
             [dict get $a dmax_um] [dict get $r samples] [expr {1e12 * [dict get $a mc_mean_w]}] [expr {1e12 * [dict get $a mc_sigma_w]}] \
-            [expr {1e12 * [dict get $f on mean]}] [expr {1e12 * $on}] [dict get $j mean_err_pct] [dict get $j sigma_err_pct] \
+            [expr {1e12 * [dict get $a mc_given_w]}] \
+            [expr {1e12 * [dict get $f on mean]}] [expr {1e12 * $on}] [expr {1e12 * [dict get $f on given_vt_sigma]}] \
+            [dict get $j mean_err_pct] [dict get $j sigma_err_pct] [dict get $j given_err_pct] \
             [expr {[dict get $j ok] ? "pass" : "FAIL"}] {*}$cols [expr {1e12 * [dict get $f shortcut sigma]}]]
     }
+    lappend o "" "Per die-wide node (Monte Carlo against the estimator's conditional figures):" ""
+    lappend o "| Dmax (um) | node | weight | samples | MC mean (pW) | MC sigma (pW) | O(n) mean | O(n) sigma |" "|---:|---:|---:|---:|---:|---:|---:|---:|"
+    foreach a [dict get $r a2] {
+        foreach row [dict get $a per_node] est [dict get $a estimate vt_nodes] q [lsearch -all [dict get $a per_node] *] {
+            lassign $row count m sd
+            lassign $est w em es
+            lappend o [format "| %s | %d | %.5f | %d | %.5g | %.5g | %.5g | %.5g |" [dict get $a dmax_um] $q $w $count \
+                [expr {1e12 * $m}] [expr {1e12 * $sd}] [expr {1e12 * $em}] [expr {1e12 * $es}]]
+        }
+    }
+    lappend o "" "## The conditional mean in the Monte Carlo" ""
+    lappend o "Each sample's L part is the sum over its cells of the conditional mean E\[X | dL\] of the cell's state at its dL and the sample's node (the estimator's input). The slope of the total on it within the nodes (montecarlo::slope) is 1 when the conditional means are right." ""
+    lappend o "| Dmax (um) | slope | standard error | slope - 1 in standard errors |" "|---:|---:|---:|---:|"
+    foreach a [dict get $r a2] {
+        lappend o [format "| %s | %.4f | %.4f | %+.2f |" [dict get $a dmax_um] [dict get $a slope] [dict get $a slope_se] \
+            [expr {([dict get $a slope] - 1.0) / [dict get $a slope_se]}]]
+    }
     lappend o "" "The integral forms drop the diagonal and are meant for large n; at n = $n their difference from the O(n) form is expected to be large. The sampling error of a sigma from [dict get $r samples] samples is about [format %.1f [expr {100.0 / sqrt(2.0 * ([dict get $r samples] - 1))}]]%."
+    set k [dict get $r kit_mc]
+    set kj [dict get $k judge]
+    lappend o "" "## The second simulation: the kit's own process sampling" ""
+    lappend o "The kit's [dict get $k section] section draws its process parameters (threshold, L, tox, mobility and the rest) once a run, common to every device and with no mismatch, so a tile sample is one process point: its total is [expr {$n - [dict get $r ones]}] x X(q0) + [dict get $r ones] x X(q1) of one cell sampled in each state at the same seed (setseed, reset, op a sample; lib/skleakmap/deck.tcl, deck::resample). The section lacks parameters of the cell's families that the nominal section defines; they are set at the nominal values ([join [dict get $k filled] {, }]: the pfet latch without process variation, as in the project's model). The estimator's figure of the same variation: the die-wide threshold by its nodes, L wholly die-wide (D2D share 1) and no mismatch, each node's kinds the bitcell's L sweep at the node. Bounds: A2's."
+    lappend o "" "| samples | kit sampling mean (pW) | kit sampling sigma (pW) | estimate mean | estimate sigma | mean error | sigma error | verdict |" "|---:|---:|---:|---:|---:|---:|---:|---|"
+    lappend o [format "| %d | %.5g | %.5g | %.5g | %.5g | %+.2f%% | %+.2f%% | %s |" [dict get $k samples] \
+        [expr {1e12 * [dict get $k mc_mean_w]}] [expr {1e12 * [dict get $k mc_sigma_w]}] \
+        [expr {1e12 * [dict get $k estimate forms on mean]}] [expr {1e12 * [dict get $k estimate forms on sigma]}] \
+        [dict get $kj mean_err_pct] [dict get $kj sigma_err_pct] [expr {[dict get $kj ok] ? "pass" : "FAIL"}]]
+    lappend o "" "Whole tiles in the same section at the first seeds, against the cells' sum at the same seeds (A1's bound, 5% or 10 pA):" ""
+    lappend o "| seed | whole tile (pW) | from the cells (pW) | difference | verdict |" "|---:|---:|---:|---:|---|"
+    foreach t [dict get $k tiles] {
+        lappend o [format "| %d | %.6g | %.6g | %+.4f%% | %s |" [dict get $t seed] [expr {1e12 * [dict get $t direct_w]}] \
+            [expr {1e12 * [dict get $t built_w]}] [expr {100.0 * ([dict get $t built_w] / [dict get $t direct_w] - 1)}] \
+            [expr {[dict get $t ok] ? "pass" : "FAIL"}]]
+    }
+    lappend o "" [format "The sampling error of the mean from %d samples is about %.1f%% of the sigma over the mean; of a sigma, about %.1f%% for a normal spread (more for this skewed one). Wall time of the sampling: %.1f s." \
+        [dict get $k samples] [expr {100.0 / sqrt([dict get $k samples])}] [expr {100.0 / sqrt(2.0 * ([dict get $k samples] - 1))}] [dict get $k wall_s]]
     lappend o "" [format "Timing: %d decks in %.1f s wall with the pool's workers on this machine; Cholesky factors %d ms." [dict get $r decks] [dict get $r wall_s] [dict get $r factor_ms]]
     return "[join $o \n]\n"
 }

@@ -635,6 +635,9 @@ proc run::estimate {path} {
                   [dict get $f mean] [dict get $f sigma] [dict get $f wid] [dict get $f d2d] \
                   [expr {[dict exists $f diagonal] ? [format ", diagonal %.4g" [dict get $f diagonal]] : ""}] \
                   [dict get $f us]]
+        if {[dict exists $f given_vt_sigma]} {
+            puts [format "%-9s sigma given the die-wide threshold %.6g" "" [dict get $f given_vt_sigma]]
+        }
     }
     return $r
 }
@@ -720,7 +723,9 @@ proc run::bitcell_in {vcfg run_id kit corner view out} {
         }
     }
 
-    # 2. nominal, the L sweep, the L-only and the full Monte Carlo.
+    # 2. nominal, the L sweep, the L-only Monte Carlo, and at each node of
+    # the die-wide threshold the full Monte Carlo and the grid of the
+    # conditional mean, the same draws at every node (common random numbers)
     set zs {-3 -2.25 -1.5 -0.75 0 0.75 1.5 2.25 3}
     set sweep [lmap z $zs {
         list [expr {$z * [dict get $sigma_l $ref]}] [dict map {f sd} $sigma_l {expr {$z * $sd}}] \
@@ -728,27 +733,58 @@ proc run::bitcell_in {vcfg run_id kit corner view out} {
     }]
     set full [bitcell::draws $sigmas $sigma_l $ref $n $seed 1]
     set lonly [bitcell::draws $sigmas $sigma_l $ref $n $seed 0]
+    set vtd [bitcell::vt_d2d $fstats]
+    lassign [estimator::normal_rule [dict get $vcfg vt_nodes]] vz vw
+    set shape_n [dict get $vcfg shape_samples]
+    set shape_z [dict get $vcfg shape_z]
+    if {$shape_n > $n} {
+        util::fail "bitcell: shape_samples $shape_n exceeds mc_samples $n"
+    }
+    set form [fastform::form $lib [dict get $corner process] $sub]
     set decks {}
     set map [dict create]
+    set sets [dict create lonly $lonly]
+    foreach z $vz q [lsearch -all $vz *] {
+        set shift [bitcell::vt_shift $vtd $z]
+        dict set sets v$q [bitcell::with_vt $full $sigmas $shift]
+        # the grid: the first shape_n draws' Vt at each dL of shape_z
+        set grid {}
+        foreach zl $shape_z {
+            foreach sample [lrange $full 0 [expr {$shape_n - 1}]] {
+                lassign $sample dl_ref dl dv
+                lappend grid [list [expr {$zl * [dict get $sigma_l $ref]}] \
+                    [dict map {f sd} $sigma_l {expr {$zl * $sd}}] $dv]
+            }
+        }
+        dict set sets g$q [bitcell::with_vt $grid $sigmas $shift]
+        # the L sweep at the node without mismatch: the kit's process
+        # sampling is compared with it (bin/skleakmap tile)
+        dict set sets n$q [bitcell::with_vt $sweep $sigmas $shift]
+    }
     foreach st $states {
-        set nom [list "nom_$st" $st [list [dict create id k0 subckt [dict get $view subckt]]] ""]
-        lappend decks $nom
-        foreach {prefix samples kk} [list sweep $sweep [llength $zs] full $full $k lonly $lonly $k] {
-            foreach d [bitcell::sample_decks $view $sub $families $wrappers $samples $kk $st $prefix] {
+        lappend decks [list "nom_$st" $st [list [dict create id k0 subckt [dict get $view subckt]]] ""]
+        foreach d [bitcell::sample_decks $view $sub $families $wrappers $sweep [llength $zs] $st sweep] {
+            lappend decks $d
+            dict set map [lindex $d 0] sweep
+        }
+        dict for {prefix samples} $sets {
+            foreach d [bitcell::fast_decks $form $samples [expr {min($k, [llength $samples])}] $st $prefix] {
                 lappend decks $d
                 dict set map [lindex $d 0] $prefix
             }
         }
     }
+    dict set sets sweep $sweep
     set t0 [clock milliseconds]
     set res [bitcell::run $kit $view $corner $gmin $decks [file join $out run mc] $run_id "bitcell decks"]
     set wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 
     # 3. statistics per state
     set stats [dict create]
+    set sl [dict get $sigma_l $ref]
     foreach st $states {
         set nom [dict get $res nom_$st k0]
-        set byp [dict create sweep {} full {} lonly {}]
+        set byp [dict create]
         foreach d $decks {
             lassign $d id dst copies
             if {$dst ne $st || ![dict exists $map $id]} continue
@@ -759,7 +795,7 @@ proc run::bitcell_in {vcfg run_id kit corner view out} {
         }
         set pw [dict create]
         dict for {prefix pairs} $byp {
-            set samples [dict get [dict create sweep $sweep full $full lonly $lonly] $prefix]
+            set samples [dict get $sets $prefix]
             set dls {}
             set ps {}
             foreach pr [lsort -integer -index 0 $pairs] {
@@ -772,30 +808,50 @@ proc run::bitcell_in {vcfg run_id kit corner view out} {
         lassign [dict get $pw sweep] sdl sps
         lassign [fit::quadratic $sdl [lmap p $sps {expr {log($p)}}]] c0 c1 c2 rv
         set fitted [list [expr {exp($c0)}] $c1 $c2]
-        set sl [dict get $sigma_l $ref]
         set fm [estimator::fitted_moments {*}$fitted 0.0 $sl]
-        lassign [dict get $pw full] fdl fps
         lassign [dict get $pw lonly] ldl lps
-        set full_st [bitcell::mc_stats $fdl $fps]
         lassign [fit::mean_sd $lps] lmu lsig
+        # each die-wide node: its Monte Carlo and its conditional mean
+        set nodes {}
+        foreach z $vz w $vw q [lsearch -all $vz *] {
+            lassign [dict get $pw v$q] fdl fps
+            set full_st [bitcell::mc_stats $fdl $fps]
+            lassign [dict get $pw g$q] gdl gps
+            set gdls {}
+            set gmeans {}
+            foreach zl $shape_z j [lsearch -all $shape_z *] {
+                lappend gdls [lindex $gdl [expr {$j * $shape_n}]]
+                lappend gmeans [lindex [fit::mean_sd [lrange $gps [expr {$j * $shape_n}] [expr {($j + 1) * $shape_n - 1}]]] 0]
+            }
+            lassign [bitcell::node_cmean $gdls $gmeans $sl [dict get $full_st mu]] cmean shape rms
+            lassign [dict get $pw n$q] ndl nps
+            lassign [fit::quadratic $ndl [lmap p $nps {expr {log($p)}}]] n0 n1 n2
+            lappend nodes [dict create z $z weight $w shift_v [bitcell::vt_shift $vtd $z] \
+                sweep_fit [list [expr {exp($n0)}] $n1 $n2] \
+                mu_w [dict get $full_st mu] sigma_w [dict get $full_st sigma] cmean $cmean shape $shape \
+                shape_rms_ln $rms grid_means_w $gmeans \
+                cmean_regression [dict get $full_st cmean] b_se_regression [dict get $full_st b_se] \
+                ln_resid_var [dict get $full_st ln_resid_var]]
+        }
+        lassign [bitcell::mixture [lmap nd $nodes {list [dict get $nd weight] [dict get $nd mu_w] [dict get $nd sigma_w]}]] mu sigma
+        set mid [lindex $nodes [expr {[llength $nodes] / 2}]]
         dict set stats $st [dict create nominal_w $nom fitted $fitted fitted_mean_w [dict get $fm mean] \
             fitted_sigma_w [dict get $fm sigma] lonly_mu_w $lmu lonly_sigma_w $lsig \
-            mu_w [dict get $full_st mu] sigma_w [dict get $full_st sigma] \
-            cmean [bitcell::cmean_from_sweep $fitted [dict get $fm mean] [dict get $full_st mu]] \
-            cmean_regression [dict get $full_st cmean] b_se_regression [dict get $full_st b_se] \
-            ln_resid_var [dict get $full_st ln_resid_var] n [dict get $full_st n]]
+            mu_w $mu sigma_w $sigma mm_mu_w [dict get $mid mu_w] mm_sigma_w [dict get $mid sigma_w] \
+            nodes $nodes n $n]
     }
     set mag [file join [dict get $kit path] libs.ref [dict get $vcfg bitcell library] mag [dict get $vcfg bitcell subckt].mag]
     set size [kit::mag_size $mag]
     set result [dict create run $run_id corner [dict get $corner name] gmin $gmin sigma_l_um $sigma_l \
         ref_family $ref states $stats size $size mag $mag n $n k $k seed $seed wall_s $wall_s \
-        decks [llength $decks] gmin_rows $gmin_rows fstats $fstats sigmas $sigmas]
+        decks [llength $decks] gmin_rows $gmin_rows fstats $fstats sigmas $sigmas \
+        vt_d2d $vtd shape_samples $shape_n shape_z $shape_z]
     util::write_file [file join $out stats.tcl] \
         "# Generated by bin/skleakmap bitcell (lib/skleakmap/run.tcl), run $run_id; do not edit.\n[list dict create {*}$result]\n"
     util::write_file [file join $out bitcell.md] [report::bitcell_md $result $vcfg]
     foreach st $states {
         set s [dict get $stats $st]
-        puts [format "%s nominal %.5g W; MC mu %.5g sigma %.5g W (n %d); L-only MC mu %.5g sigma %.5g; fitted form mu %.5g sigma %.5g" \
+        puts [format "%s nominal %.5g W; MC over the die-wide Vt mu %.5g sigma %.5g W (n %d a node); L-only MC mu %.5g sigma %.5g; fitted form mu %.5g sigma %.5g" \
                   $st [dict get $s nominal_w] [dict get $s mu_w] [dict get $s sigma_w] [dict get $s n] \
                   [dict get $s lonly_mu_w] [dict get $s lonly_sigma_w] [dict get $s fitted_mean_w] [dict get $s fitted_sigma_w]]
     }
@@ -927,15 +983,29 @@ proc run::tile_in {vcfg run_id kit corner view rows cols samples seed stats out}
     set dmaxes [dict get $vcfg tile_dmax_um]
     set share [dict get $vcfg d2d_share]
     lassign [field::split $sref $share] s_dd s_wd
+    # the die-wide threshold: samples stratified on the bitcell's nodes
+    set vt_nodes [dict get [lindex [dict values [dict get $stats states]] 0] nodes]
+    set counts [montecarlo::allocate [lmap nd $vt_nodes {dict get $nd weight}] $samples 3]
+    set node_of {}
+    foreach c $counts q [lsearch -all $counts *] {
+        lappend node_of {*}[lrepeat $c $q]
+    }
+    set fam [dict create]
+    foreach sg $sigmas {
+        dict set fam [dict get $sg instance] [dict get $sg family]
+    }
     set vgen [rng::make [expr {$seed + 1}]]
-    # Vt draws: one set a sample, shared by every Dmax (paired samples)
+    # Vt draws: one set a sample, shared by every Dmax (paired samples);
+    # each device's mismatch plus its family's die-wide shift at the node
     set dvts {}
     for {set s 0} {$s < $samples} {incr s} {
+        set shift [dict get [lindex $vt_nodes [lindex $node_of $s]] shift_v]
         set cells {}
         for {set i 0} {$i < $n} {incr i} {
             set dv [dict create]
             foreach sg $sigmas {
-                dict set dv [dict get $sg instance] [expr {[dict get $sg dvt_mm_sigma_v] * [rng::normal vgen]}]
+                set inst [dict get $sg instance]
+                dict set dv $inst [expr {[dict get $sg dvt_mm_sigma_v] * [rng::normal vgen] + [dict get $shift [dict get $fam $inst]]}]
             }
             lappend cells $dv
         }
@@ -949,21 +1019,33 @@ proc run::tile_in {vcfg run_id kit corner view rows cols samples seed stats out}
     set form [fastform::form $lib [dict get $corner process] $sub]
     set ffdefs [fastform::cell_def $form]
     set t_factor 0
+    # the L part of each sample: sum over the cells of the conditional mean
+    # of the cell's state at its dL and the sample's node
+    set lparts [dict create]
     foreach dmax $dmaxes di [lsearch -all $dmaxes *] {
         set t0 [clock milliseconds]
         set factor [field::factor $sites $dmax]
         incr t_factor [expr {[clock milliseconds] - $t0}]
         set fs [field::samples [expr {$seed + 2}] $samples $factor $s_dd $s_wd]
+        set lp {}
         for {set s 0} {$s < $samples} {incr s} {
             set dls [lindex $fs $s 2]
+            set q [lindex $node_of $s]
             set cells {}
+            set part 0.0
             for {set i 0} {$i < $n} {incr i} {
-                set z [expr {[lindex $dls $i] / $sref}]
+                set d [lindex $dls $i]
+                set z [expr {$d / $sref}]
                 set dl [dict map {f sd} $sigma_l {expr {$z * $sd}}]
                 lappend cells [fastform::call $form [lindex $dvts $s $i] $dl]
+                set st [expr {[lindex $pattern $i] ? "q1" : "q0"}]
+                lassign [dict get [lindex [dict get $stats states $st nodes] $q] cmean] a b c
+                set part [expr {$part + $a * exp($b * $d + $c * $d * $d)}]
             }
+            lappend lp $part
             lappend decks [list "d${di}_s$s" $cells $ffdefs [list fastform::kit_free $form]]
         }
+        dict set lparts $di $lp
     }
     set t0 [clock milliseconds]
     set res [montecarlo::run $kit $view $corner $gmin $rows $cols $pattern $decks [file join $out run] $run_id "tile decks"]
@@ -980,12 +1062,58 @@ proc run::tile_in {vcfg run_id kit corner view rows cols samples seed stats out}
     set a2 {}
     foreach dmax $dmaxes di [lsearch -all $dmaxes *] {
         set totals [lmap s [lsearch -all [lrepeat $samples x] x] {dict get $res "d${di}_s$s"}]
-        lappend a2 [montecarlo::a2_of $stats $rows $cols $ones $share $dmax $totals]
+        set r [montecarlo::a2_of $stats $rows $cols $ones $share $dmax $totals $node_of]
+        lassign [montecarlo::slope $totals [dict get $lparts $di] $node_of] beta se
+        dict set r slope $beta
+        dict set r slope_se $se
+        dict set r lparts_w [dict get $lparts $di]
+        lappend a2 $r
     }
+    # the second simulation: the kit's own process sampling of the cell in
+    # each state, and of whole tiles at the first seeds
+    set section [dict get $vcfg kit_mc_section]
+    lassign [bitcell::kit_mc_fill $lib $section [dict get $corner process] $families] fill filled
+    set kseeds {}
+    for {set i 0} {$i < [dict get $vcfg kit_mc_samples]} {incr i} {
+        lappend kseeds [expr {[dict get $vcfg kit_mc_seed] + $i}]
+    }
+    set per [dict get $vcfg kit_mc_per_deck]
+    set lists {}
+    for {set i 0} {$i < [llength $kseeds]} {incr i $per} {
+        lappend lists [lrange $kseeds $i [expr {$i + $per - 1}]]
+    }
+    set t0 [clock milliseconds]
+    set kcell [bitcell::kit_mc $kit $view $corner $gmin $section $fill $lists [file join $out run_kit_mc] $run_id {q0 q1}]
+    set ktotals [lmap x0 [dict get $kcell q0] x1 [dict get $kcell q1] {expr {($n - $ones) * $x0 + $ones * $x1}}]
+    set kit_mc [montecarlo::kit_mc_of $stats $rows $cols $ones $ktotals]
+    # whole tiles at the first seeds against the cells' sum at the same seeds
+    set tseeds [lrange $kseeds 0 [expr {[dict get $vcfg kit_mc_tiles] - 1}]]
+    set tsetup [dict create model_lib [dict get $kit model_lib] section $section vdd_v [dict get $corner vdd_v] \
+                    temp_c [dict get $corner temp_c] gmin $gmin run $run_id \
+                    title "$rows x $cols tile of [dict get $view subckt], the kit's $section section"]
+    lassign [montecarlo::tile_deck $view $rows $cols [lrepeat $n [dict get $view subckt]] $pattern $tsetup ""] ttext tnames
+    lassign [deck::resample $ttext $tnames $tseeds $fill] ttext trename
+    set tres [ngspice::run_decks [dict create kitmc_tiles $ttext] \
+                  [dict create kitmc_tiles [concat {*}[lmap r $trename {dict keys $r}]]] \
+                  [ngspice::spiceinit [kit::spinit_lines $kit]] [file join $out run_kit_mc_tiles] "kit process sampling, tiles"]
+    set ktiles {}
+    foreach r $trename i [lsearch -all $trename *] {
+        set vals [dict create {*}[concat {*}[lmap {new old} $r {list $old [dict get $tres kitmc_tiles vals $new]}]]]
+        set tile_w [montecarlo::tile_result $view $rows $cols $pattern $vals [dict get $corner vdd_v] [dict get $tres kitmc_tiles where]]
+        set built_w [lindex $ktotals $i]
+        lappend ktiles [dict create seed [lindex $tseeds $i] direct_w $tile_w built_w $built_w \
+            ok [expr {abs($built_w - $tile_w) <= max(0.05 * $tile_w, 10e-12)}]]
+    }
+    dict set kit_mc tiles $ktiles
+    dict set kit_mc filled $filled
+    dict set kit_mc section $section
+    dict set kit_mc wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
+
     set result [dict create run $run_id corner [dict get $corner name] rows $rows cols $cols samples $samples \
         seed $seed ones $ones d2d_share $share sigma_l_um $sref w_um $w h_um $h gmin $gmin \
         a1 [dict create built_w $built direct_w $direct ok $a1_ok] a2 $a2 wall_s $wall_s \
-        decks [llength $decks] factor_ms $t_factor bitcell_run [dict get $stats run]]
+        decks [llength $decks] factor_ms $t_factor bitcell_run [dict get $stats run] \
+        node_counts $counts nodes $node_of kit_mc $kit_mc]
     util::write_file [file join $out mc.tcl] \
         "# Generated by bin/skleakmap tile (lib/skleakmap/run.tcl), run $run_id; do not edit.\n[list dict create {*}$result]\n"
     set md [report::tile_md $result]
@@ -994,11 +1122,23 @@ proc run::tile_in {vcfg run_id kit corner view rows cols samples seed stats out}
     set fails [expr {!$a1_ok}]
     foreach r $a2 {
         set j [dict get $r judge]
-        puts [format "A2 Dmax %s um: MC mean %.5g W sigma %.5g W; estimate mean %.5g sigma %.5g; errors %+.2f%% %+.2f%%: %s" \
-                  [dict get $r dmax_um] [dict get $r mc_mean_w] [dict get $r mc_sigma_w] \
-                  [dict get $r estimate forms on mean] [dict get $r estimate forms on sigma] \
-                  [dict get $j mean_err_pct] [dict get $j sigma_err_pct] [expr {[dict get $j ok] ? "pass" : "FAIL"}]]
+        puts [format "A2 Dmax %s um: MC mean %.5g W sigma %.5g W (given the die-wide Vt %.5g); estimate mean %.5g sigma %.5g (%.5g); errors %+.2f%% %+.2f%% (%+.2f%%): %s; slope of the total on its L part %.3f +- %.3f" \
+                  [dict get $r dmax_um] [dict get $r mc_mean_w] [dict get $r mc_sigma_w] [dict get $r mc_given_w] \
+                  [dict get $r estimate forms on mean] [dict get $r estimate forms on sigma] [dict get $r estimate forms on given_vt_sigma] \
+                  [dict get $j mean_err_pct] [dict get $j sigma_err_pct] [dict get $j given_err_pct] [expr {[dict get $j ok] ? "pass" : "FAIL"}] \
+                  [dict get $r slope] [dict get $r slope_se]]
         if {![dict get $j ok]} { incr fails }
+    }
+    set kj [dict get $kit_mc judge]
+    puts [format "the kit's own process sampling (%d samples): tile mean %.5g W sigma %.5g W; estimate (die-wide Vt and L, no mismatch) mean %.5g sigma %.5g; errors %+.2f%% %+.2f%%: %s" \
+              [dict get $kit_mc samples] [dict get $kit_mc mc_mean_w] [dict get $kit_mc mc_sigma_w] \
+              [dict get $kit_mc estimate forms on mean] [dict get $kit_mc estimate forms on sigma] \
+              [dict get $kj mean_err_pct] [dict get $kj sigma_err_pct] [expr {[dict get $kj ok] ? "pass" : "FAIL"}]]
+    if {![dict get $kj ok]} { incr fails }
+    foreach t $ktiles {
+        puts [format "the kit's process sampling, whole tile at seed %d: %.6g W, from the cells %.6g W: %s" [dict get $t seed] \
+                  [dict get $t direct_w] [dict get $t built_w] [expr {[dict get $t ok] ? "pass" : "FAIL"}]]
+        if {![dict get $t ok]} { incr fails }
     }
     puts "run $run_id: [llength $decks] decks in $wall_s s"
     if {$fails} {
@@ -1032,14 +1172,20 @@ proc run::compare_a2 {vcfg opts} {
     set ones [dict get $mc ones]
     set fails 0
     foreach a [dict get $mc a2] {
-        set r [montecarlo::a2_of $stats $rows $cols $ones [dict get $mc d2d_share] [dict get $a dmax_um] [dict get $a totals_w]]
+        set r [montecarlo::a2_of $stats $rows $cols $ones [dict get $mc d2d_share] [dict get $a dmax_um] [dict get $a totals_w] [dict get $a nodes]]
         set j [dict get $r judge]
-        puts [format "%s Dmax %s um: MC mean %.5g sigma %.5g; O(n) mean %.5g sigma %.5g; errors %+.2f%% %+.2f%%" \
+        puts [format "%s Dmax %s um: MC mean %.5g sigma %.5g (given the die-wide Vt %.5g); O(n) mean %.5g sigma %.5g (%.5g); errors %+.2f%% %+.2f%% (%+.2f%%)" \
                   [expr {[dict get $j ok] ? "pass" : "FAIL"}] [dict get $a dmax_um] [dict get $r mc_mean_w] \
-                  [dict get $r mc_sigma_w] [dict get $r estimate forms on mean] [dict get $r estimate forms on sigma] \
-                  [dict get $j mean_err_pct] [dict get $j sigma_err_pct]]
+                  [dict get $r mc_sigma_w] [dict get $r mc_given_w] [dict get $r estimate forms on mean] [dict get $r estimate forms on sigma] \
+                  [dict get $r estimate forms on given_vt_sigma] [dict get $j mean_err_pct] [dict get $j sigma_err_pct] [dict get $j given_err_pct]]
         if {![dict get $j ok]} { incr fails }
     }
+    set k [montecarlo::kit_mc_of $stats $rows $cols $ones [dict get $mc kit_mc totals_w]]
+    set j [dict get $k judge]
+    puts [format "%s the kit's own process sampling: mean %.5g sigma %.5g; estimate mean %.5g sigma %.5g; errors %+.2f%% %+.2f%%" \
+              [expr {[dict get $j ok] ? "pass" : "FAIL"}] [dict get $k mc_mean_w] [dict get $k mc_sigma_w] \
+              [dict get $k estimate forms on mean] [dict get $k estimate forms on sigma] [dict get $j mean_err_pct] [dict get $j sigma_err_pct]]
+    if {![dict get $j ok]} { incr fails }
     if {$fails} {
         puts "A2 FAIL"
         return 1

@@ -316,32 +316,63 @@ gate's mixed conditional mean, tabulated once a run. Its config is a Tcl
 script whose result is a dict (see config/estimate_tile.tcl). The variation
 part (lib/skleakmap/statistics.tcl, shift.tcl) reads the kit's mismatch and process
 statistics from the model files and applies them as per-instance Vt and L
-shifts through wrapper subckts; config/variation.tcl holds the D2D share
-of the L variance and the correlation range Dmax, both assumptions.
+shifts through wrapper subckts or as parameters of the fast exact form;
+config/variation.tcl holds the D2D share of the L variance and the
+correlation range Dmax, both assumptions.
 
-Figures (run bitcell-20261222T211036Z-vm, reports/bitcell_tt_025C_1v80.md): the
-bitcell draws 1.19 pW in each stored state (bitlines held at VDD); under
-the kit's Vt mismatch and process L its Monte Carlo mean (1000 samples) is
-1.87 pW and its sigma 1.05 pW; the fitted form of the paper's section 2.1
-is within 0.2% of the L-only Monte Carlo in mean and 1.6% in sigma. A
-16 x 16 tile by the O(n) form: mean 478 pW, sigma 43.1 pW (D2D share 0.5,
-Dmax 100 um).
+The die-wide (process) threshold: the kit's mc section writes each family's
+vth0 as a polynomial of degree two in a process variable (the nfet latch's
+in lvn_threshold, 25.76 mV at one sigma); one draw of it moves every device
+of the family on the die alike, so it does not average out over a tile. It
+is taken by Gauss-Hermite quadrature (5 nodes): at each node the bitcell's
+Monte Carlo runs with the same draws (common random numbers), and its
+conditional mean E[X | dL] comes from a grid of dL at the node's own Vt
+draws, not from a nominal-Vt sweep. The estimator takes the nodes as a
+mixture (config key `vt_nodes`: E[T] and Var T by the laws of total
+expectation and variance), and so does the tile Monte Carlo, whose samples
+are stratified on the same nodes. The combined library's mc section gives
+the pfet latch no process parameters, so it takes none.
 
-## The tile Monte Carlo (A2)
+Figures (run bitcell-20261224T163505Z-vm-20649, reports/bitcell_tt_025C_1v80.md):
+
+| state | nominal (pW) | MC mean, die-wide Vt (pW) | MC sigma (pW) | MC mean at z = 0 | L-only MC mean | fitted form mean (vs L-only) |
+|---|---:|---:|---:|---:|---:|---:|
+| q0 | 1.187 | 2.326 | 2.403 | 1.869 | 1.200 | 1.199 (-0.12%) |
+| q1 | 1.187 | 2.321 | 2.398 | 1.865 | 1.200 | 1.199 (-0.12%) |
+
+A 16 x 16 tile by the O(n) form: mean 595 pW, sigma 432 pW (D2D share 0.5,
+Dmax 100 um), of which the die-wide threshold makes nearly all.
+
+## The tile Monte Carlo (A2) and the kit's own sampling
 
     bin/skleakmap tile [--rows 16 --cols 16 --samples 200 --seed 4] [--publish]
-    bin/skleakmap compare a2                      # A2 again from the last tile run, with the estimator as it is
+    bin/skleakmap compare a2                      # A2 and the kit-sampling check again from the last tile run, with the estimator as it is
 
 A 16 x 16 array of the bitcell (sites from its layout box) with a seeded
 half-ones pattern: the nominal tile against the bitcell's per-state sum
 (A1 on the tile), then for each Dmax of config/variation.tcl (20 and 500
 um) 200 samples, one deck each, with one L shift a cell from the project's
-field (lib/skleakmap/field.tcl) and one Vt shift a device from the kit's
-mismatch, in the fast exact device form (lib/skleakmap/fastform.tcl).
-A2: Monte Carlo mean within 5% and sigma within 15% of the O(n) estimate.
-Run tile-20261222T212920Z-vm (reports/tile_tt_025C_1v80.md): Dmax 20 um,
-mean -0.24%, sigma +10.5%; Dmax 500 um, mean -0.29%, sigma +5.2%. The
-401 decks take about 1.4 s each (reports/ci_time.md).
+field (lib/skleakmap/field.tcl), one Vt shift a device from the kit's
+mismatch and the die-wide shift of the sample's node (14, 49, 75, 49 and
+13 samples at the 5 nodes), in the fast exact device form
+(lib/skleakmap/fastform.tcl). A2: Monte Carlo mean within 5%, sigma and
+sigma given the die-wide threshold within 15% of the O(n) estimate. The
+slope of each sample's total on its L part (the sum of its cells'
+conditional means) is reported; 1 is expected.
+
+The second simulation: the kit's own process sampling (its mc section,
+1000 seeds, one cell in each state, since a sample is one process point
+for every device; two whole tiles at the first seeds equal the cells' sum)
+against the estimator's figure of the same variation (die-wide threshold
+and L, no mismatch), by A2's bounds.
+
+Run tile-20261224T163528Z-vm-21148 (reports/tile_tt_025C_1v80.md):
+
+| check | Monte Carlo mean (pW) | sigma (pW) | estimate mean | estimate sigma | mean error | sigma error | given the die-wide Vt | slope on the L part |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| A2, Dmax 20 um | 591.8 | 435.0 | 594.9 | 429.7 | -0.51% | +1.23% | -1.88% | 1.000 +- 0.027 |
+| A2, Dmax 500 um | 588.0 | 431.1 | 594.9 | 432.9 | -1.15% | -0.42% | -7.71% | 1.001 +- 0.022 |
+| the kit's mc section | 372.2 | 245.0 | 375.0 | 251.6 | -0.75% | -2.63% | | |
 
 ## The SRAM macro: direct runs by hold and release
 
