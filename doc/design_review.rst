@@ -245,10 +245,16 @@ open.
        correlation range the WID variance then comes out too small by about
        the ratio of the outline to the leaking area.
      - case
-     - Holds for the plan. Not built yet: the regions need the periphery
-       kinds' conditional means, and the periphery's families take no
-       shifts yet (statistics::family fails on sky130_fd_pr__nfet_01v8).
-     - None yet (brief:macro-regions).
+     - Holds for the plan, and shown by the layout. The regions are built
+       from the kit's GDS (bin/skleakmap macro regions): the array covers
+       30.3% of the outline and carries 0.4% of the standby leakage, the
+       wordline drivers 6.0% and 47.8%, the decoders 9.9% and 24.0%. Not
+       built yet: the estimate by region with the cross-covariance and its
+       field-only Monte Carlo, which need the periphery kinds' conditional
+       means; the periphery's families take no shifts yet
+       (statistics::family fails on sky130_fd_pr__nfet_01v8).
+     - tests/macro_regions.test. Run macro-regions-20261224T165548Z-vm-28058
+       (brief:macro-regions stays open).
    * - **Case 4** Known differences between cells are counted as variation.
        The diagonal term uses the spread of mean leakage across kinds and
        states, which is not random once the netlist and its states are

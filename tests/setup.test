@@ -80,7 +80,7 @@ test setup-1.4 {check: the project's own list on this machine, in a dry run} -bo
 test setup-1.5 {tools: each tool setup cannot install is named with how to get it, and setup exits 1} -body {
     set bin [::t_setup::tools setup_bare tclsh id grep cut mktemp rm]
     set pdk [file join [::tcltest::temporaryDirectory] no_such_folder]
-    lassign [::t_setup::run $bin [list PATH=$bin PDK_ROOT=$pdk] tcltest=tcl] code out err calls
+    lassign [::t_setup::run $bin [list PATH=$bin PDK_ROOT=$pdk PYTHON_EXE=] tcltest=tcl] code out err calls
     set lines [split $err \n]
     list $code [llength $lines] \
         [string match "setup: ngspice is not on PATH: build ngspice 45 *" [lindex $lines 0]] \
@@ -88,8 +88,20 @@ test setup-1.5 {tools: each tool setup cannot install is named with how to get i
         [string match "setup: yosys is not on PATH: install Yosys *" [lindex $lines 2]] \
         [string match "setup: sta (OpenSTA) is not on PATH: build OpenSTA *" [lindex $lines 3]] \
         [string match "setup: signoff is not on PATH: *" [lindex $lines 4]] \
-        [string match "setup: sha256sum is not on PATH: install Debian's coreutils" [lindex $lines 5]]
-} -result {1 6 1 1 1 1 1 1}
+        [string match "setup: sha256sum is not on PATH: install Debian's coreutils" [lindex $lines 5]] \
+        [string match "setup: python3 (PYTHON_EXE, else python3) is not on PATH: install python3 and the KLayout Python module*" [lindex $lines 6]]
+} -result {1 7 1 1 1 1 1 1 1}
+
+test setup-1.8 {tools: a Python that cannot import klayout.db is named, and setup exits 1; one that can passes the check} -body {
+    set bin [::t_setup::stubs setup_python]
+    set stub [file join $bin python_without_klayout]
+    util::write_file $stub "#!/bin/sh\necho \"ModuleNotFoundError: No module named 'klayout'\" >&2\nexit 1\n"
+    file attributes $stub -permissions 0755
+    lassign [::t_setup::run $bin [list PATH=$bin:$::env(PATH) PYTHON_EXE=$stub] tcltest=tcl] code out err calls
+    set good [::t_setup::run $bin [list PATH=$bin:$::env(PATH) PYTHON_EXE=python3] tcltest=tcl]
+    list $code [string match "setup: $stub cannot import klayout.db: install the KLayout Python module*" $err] \
+        [lindex $good 0] [string match "*python3 with klayout" [lindex $good 1]]
+} -result {1 1 0 1}
 
 test setup-1.6 {usage: an unknown word and a malformed package pair exit 2, naming them} -body {
     set bin [::t_setup::stubs setup_usage]

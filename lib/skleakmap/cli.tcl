@@ -85,6 +85,10 @@ namespace eval cli {
             {publish flag "copy the reports and the candidate Liberty into reports/ and liberty/"}
             {jobs count "ngspice runs at once"}
         } "the smallest macro's leakage model per mode, its grid by the grid rule, A1, the array item and its candidate Liberty" run::verb_macro_model
+        {macro regions} {} {
+            {corner text "corner"}
+            {publish flag "copy the report into reports/"}
+        } "the smallest macro's regions from the kit's layout, against its census and beside the last macro model run's leakage per block" run::verb_macro_regions
         {macro form} {} {
             {full flag "the named run: the present and the cut form at every point of the check, the report and its data"}
             {corner text "corner"}

@@ -1498,6 +1498,32 @@ proc run::verb_macro_form {options words} {
     return [run::macro_form [run::variation_config] $options]
 }
 
+# The verb `macro regions`: the chosen macro's regions from the kit's
+# layout, against the netlist's census and beside the last macro model
+# run's standby leakage per block.
+proc run::macro_regions {vcfg opts} {
+    set run_id [util::run_id macro-regions]
+    set mcfg [run::macro_config]
+    set kit [kit::load [dict get $vcfg kit]]
+    set corner [expr {[dict exists $opts corner] ? [dict get $opts corner] : [dict get $vcfg corner]}]
+    kit::corner $corner
+    set chosen [kit::smallest_macro [kit::sram_macros $kit $corner]]
+    set name [dict get $chosen name]
+    set status [run::staged macro-regions $corner $run_id out {
+        macro::regions_stage $run_id $kit $corner $name $mcfg $out
+    }]
+    if {!$status && [dict exists $opts publish]} {
+        file mkdir reports
+        file copy -force [file join [run::outdir macro-regions $corner] macro_regions.md] reports/macro_regions_$corner.md
+        puts "published reports/macro_regions_$corner.md"
+    }
+    return $status
+}
+
+proc run::verb_macro_regions {options words} {
+    return [run::macro_regions [run::variation_config] $options]
+}
+
 proc run::verb_macro_model {options words} {
     return [run::macro_model [run::variation_config] $options]
 }

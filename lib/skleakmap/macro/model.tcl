@@ -247,7 +247,8 @@ proc macro::model_stage {run_id kit corner name full mcfg out} {
         a1_rel [dict get $mcfg a1_rel] a1_abs_a [dict get $mcfg a1_abs_a] \
         direct [lmap c $combos {list [dict get $c pins] [dict get $c direct_w]}] \
         combinations [lmap c $combos {dict remove $c comment}] a1 [dict get $model a1] worst [dict get $model worst] \
-        array [dict get $model array] scan $scan]\n"
+        array [dict get $model array] scan $scan \
+        breakdown [lmap r [dict get $model runs] {list [dict get $r label] [dict get $r breakdown]}]]\n"
     util::write_file [file join $out scan_totals.csv] [report::scan_totals_csv $model $run_id]
     set md [report::macro_model_md $ctx $study $model $combos $mcfg $run_id $full]
     util::write_file [file join $out macro_model.md] $md

@@ -29,7 +29,8 @@ missing ones (`libtcl8.6`, which holds tcltest, `tcllib`, `tclx8.4`) with
 root. A package whose Debian package is installed but does not load (a
 deleted file) is reinstalled. It then checks
 what apt cannot give: tclsh 8.6, ngspice 45, the sky130A kit under
-`$PDK_ROOT`, Yosys, OpenSTA, `signoff` and sha256sum. Every one that is
+`$PDK_ROOT`, Yosys, OpenSTA, `signoff`, sha256sum, and a Python that
+imports the KLayout module (`$PYTHON_EXE`, else python3). Every one that is
 missing is named on a line of its own with how to get it, and setup exits
 1. `bin/setup --dry-run` names what it would install and installs nothing.
 The list of Tcl packages is one line at the top of bin/setup, and words
@@ -87,6 +88,8 @@ the brief still adds, CI's ngspice work comes to 140 core-min against the
 - Yosys (maps the UC2 design to the kit's cells for its cell usage).
 - OpenSTA (`sta`; reads the written Liberty in the case check).
 - sha256sum (GNU coreutils; the run cache's keys).
+- Python with the KLayout module (`$PYTHON_EXE`, else python3 on PATH;
+  reads the macro's layout for its regions).
 - the sky130A process kit (`$PDK_ROOT/sky130A`).
 - `signoff`, the project's sign-off command (`signoff help`). Its last
   line is the verdict: only a last line of **SIGNOFF PASS** is signed off.
@@ -606,13 +609,46 @@ minutes, because its logic transient of the whole macro does not finish.
 The read-back and OpenSTA checks stand in, and signoff/pending holds
 'tool:' rows for the two checks.
 
+## The SRAM macro's regions from its layout
+
+    bin/skleakmap macro regions [--publish]      # regions from the kit's GDS, against the census, beside the model's leakage per block
+
+The kit's GDS of the chosen macro is read with the KLayout Python module
+(lib/skleakmap/macro/leaves.py): every placed instance of each leaf kind,
+with its box. Each leaf goes to a block of the macro model's breakdown
+(config/macro.tcl blocks), and a region is a block under one instance of
+the cell its rule matches, its box the union of its leaves' boxes; a block
+cell drawn flat (the read port's control logic) is a region of its own
+box. The layout's leaves are counted against the netlist's census, and
+each block's area is set beside its standby leakage in the last macro
+model run. These regions are what the macro's sigma by region will use;
+their estimate and its field-only Monte Carlo are not built yet
+(signoff/pending brief:macro-regions).
+
+Run macro-regions-20261224T165548Z-vm-28058 (reports/macro_regions_tt_025C_1v80.md,
+leakage from run macro-model-20261224T165007Z-vm-25302, the CI sample):
+
+| block | share of the outline | share of the standby leakage |
+|---|---:|---:|
+| array | 30.3% | 0.4% |
+| wordline drivers | 6.0% | 47.8% |
+| decoders | 9.9% | 24.0% |
+| flops | 1.4% | 13.3% |
+| sense amps | 2.6% | 6.4% |
+| control | 2.7% | 6.0% |
+
+Blocks that cover 23% of the outline, beside the array, carry 95% of the
+standby leakage, which is why one rectangle with one random gate a site
+(issue 7, case 3) understates the WID variance.
+
 ## Layout
 
     bin/skleakmap       command line, one verb per job
     bin/setup           installs and checks what the project needs
     lib/skleakmap/      the Tcl package, one file per part
     lib/skleakmap/macro/  the macro by stage: survey, direct runs, form check, in-situ
-                        states, model, A1 and the array item, Liberty
+                        states, model, A1 and the array item, Liberty, regions
+                        (leaves.py reads the layout with KLayout)
     decks/              SPICE deck templates, filled by deck.tcl; a template's
                         card forms follow its deck as parts, each after a `*@ NAME` line
     config/             settings as Tcl dicts
