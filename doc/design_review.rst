@@ -220,9 +220,11 @@ open.
        library's mc section gives the pfet latch no process parameters
        (finding 39), so it takes none.
      - tests/bitcell.test 7.1 to 7.6 and 8.1 (the shift at two sigma
-       against the kit's own card, within 0.1%), tests/estimator.test
+       against the kit's own card, within 0.1%), tests/field.test 6.1 and
+       6.2 (the random draw: common within a sample, independent between
+       samples), tests/estimator.test
        11.1 to 11.3, tests/montecarlo.test 4.4, 6.1 to 6.4 and 7.1. Run
-       tile-20261224T163528Z-vm-21148: A2 -0.51% and +1.23% in mean and
+       tile-20261224T171952Z-vm-6115: A2 -0.51% and +1.23% in mean and
        sigma at Dmax 20 um, -1.15% and -0.42% at 500 um; the slope of the
        total on its L part 1.000 +- 0.027 and 1.001 +- 0.022; the kit's
        own sampling of the tile (1000 seeds) against the estimate -0.75% in
@@ -657,7 +659,7 @@ open.
        report, so the pfet latch varies in neither simulation; the pfet
        latch's die-wide shift stays open (brief:variation).
      - tests/bitcell.test 8.2 (the five names from the kit). Run
-       tile-20261224T163528Z-vm-21148 (the second simulation with them).
+       tile-20261224T171952Z-vm-6115 (the second simulation with them).
 
 What was run, and what was not
 ------------------------------
@@ -775,11 +777,18 @@ checked with these runs:
 - ``tclsh tests/all.tcl``: 742 tests, none skipped, with the two listed
   misses (fastform_macro-2.1 and macro_run-4.1).
 - ``bin/skleakmap bitcell --publish`` (run
-  bitcell-20261224T163505Z-vm-20649) and ``bin/skleakmap tile --publish``
-  (run tile-20261224T163528Z-vm-21148), with ``compare a2`` on them; F2
+  bitcell-20261224T171925Z-vm-5568) and ``bin/skleakmap tile --publish``
+  (run tile-20261224T171952Z-vm-6115), with ``compare a2`` on them; F2
   applied to a copy makes ``compare a2`` fail on the sigma given the
   die-wide threshold.
 - CI_RUN_LINE
 
-They did not build the macro's regions or its side file (brief:macro-regions,
-brief:sigma-side-file), which wait on the periphery's families.
+- ``bin/skleakmap macro model`` (run macro-model-20261224T165007Z-vm-25302,
+  its decks from the run cache of the CI run of 009afd5) and ``bin/skleakmap
+  macro regions --publish`` (run macro-regions-20261224T165548Z-vm-28058):
+  the regions from the kit's GDS, 17 of 39 leaf kinds placed as often as
+  the netlist has them and the read port's control logic drawn flat.
+
+They did not build the estimate by region, its field-only check or the
+side file (brief:macro-regions, brief:sigma-side-file), which wait on the
+periphery's families.

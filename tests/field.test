@@ -243,4 +243,62 @@ test field-5.3 {D2D share 0.5, sigma_L 1.5: the sd of dL at a site near 1.5 (wit
     expr {abs($sd / 1.5 - 1.0) < 0.1}
 } -result 1
 
+# --- the die-wide threshold, drawn -------------------------------------------------
+namespace eval ::t_field {
+    # Lag-1 correlation of a list and the bound 3 / sqrt(n) of the test
+    # below: {r bound ok}.
+    proc lag1 {xs} {
+        set n [llength $xs]
+        set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+        set num 0.0
+        set den 0.0
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            set num [expr {$num + ($a - $m) * ($b - $m)}]
+        }
+        foreach a $xs {
+            set den [expr {$den + ($a - $m) ** 2}]
+        }
+        set r [expr {$num / $den}]
+        set bound [expr {3.0 / sqrt($n)}]
+        return [list $r $bound [expr {abs($r) <= $bound}]]
+    }
+}
+
+test field-6.1 {vt_draw: one draw a variable, common to the families on it (b z + a z^2), 0 for a family without one} -body {
+    set vtd [dict create n1 {lvn 0.02 0.0} n2 {lvn -0.01 0.0} n3 {lvn 0.03 0.001} p {}]
+    set gen [rng::make 7]
+    set d [field::vt_draw gen $vtd]
+    set check [rng::make 7]
+    set z [rng::normal check]
+    list [format %.12g [expr {[dict get $d n2] / [dict get $d n1]}]] \
+        [skl::near [dict get $d n3] [expr {0.03 * $z + 0.001 * $z * $z}] 1e-12] [dict get $d p]
+} -result {-0.5 1 0.0}
+
+# Independent between samples: over 4000 samples the lag-1 correlation of
+# the drawn shifts lies within 3 / sqrt(4000) = 0.0474; a sequence whose
+# lag-1 correlation is just past that bound fails the same test, and the
+# draws' mean and sd lie within 3 standard errors of 0 and 1.
+test field-6.2 {vt_draw: independent between samples (lag-1 correlation within 3/sqrt(n)); a sequence just past the bound fails} -body {
+    set vtd [dict create n1 {lvn 1.0 0.0}]
+    set gen [rng::make 11]
+    set zs {}
+    for {set i 0} {$i < 4000} {incr i} {
+        lappend zs [dict get [field::vt_draw gen $vtd] n1]
+    }
+    lassign [::t_field::lag1 $zs] r bound ok
+    lassign [fit::mean_sd $zs] m sd
+    # an AR(1) sequence with its coefficient just past the bound
+    set g2 [rng::make 12]
+    set phi [expr {$bound + 0.02}]
+    set x 0.0
+    set ar {}
+    for {set i 0} {$i < 4000} {incr i} {
+        set x [expr {$phi * $x + sqrt(1.0 - $phi * $phi) * [rng::normal g2]}]
+        lappend ar $x
+    }
+    lassign [::t_field::lag1 $ar] r2 bound2 ok2
+    puts "    vt_draw: lag-1 correlation [format %.4f $r] (bound [format %.4f $bound]); the AR(1) sequence [format %.4f $r2]"
+    list $ok [expr {abs($m) <= 3.0 / sqrt(4000)}] [expr {abs($sd - 1.0) <= 3.0 / sqrt(2.0 * 3999)}] $ok2
+} -result {1 1 1 0}
+
 cleanupTests

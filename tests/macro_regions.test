@@ -72,6 +72,16 @@ test macro_regions-2.3 {build: a leaf that matches no block rule fails, naming i
     regions::build [regions::parse $odd here] $::t_reg::roles $::t_reg::rules
 } -returnCodes error -result {leaf nand under flops > nand matches no block rule}
 
+test macro_regions-2.5 {build: a region's box is the union of its leaves' boxes whichever leaf comes first} -body {
+    set text [::t_reg::layout]
+    set a {leaf cell bank@10,10/arr@0,0 10 10 12 12}
+    set b {leaf cell bank@10,10/arr@0,0 48 38 50 40}
+    set swapped [string map [list $a @A@ $b @B@] $text]
+    set swapped [string map [list @A@ $b @B@ $a] $swapped]
+    list [dict get [regions::build [regions::parse $text here] $::t_reg::roles $::t_reg::rules] {array|bank@10,10/arr@0,0} box] \
+        [dict get [regions::build [regions::parse $swapped here] $::t_reg::roles $::t_reg::rules] {array|bank@10,10/arr@0,0} box]
+} -result {{10 10 50 40} {10 10 50 40}}
+
 test macro_regions-2.4 {depth: the outermost cell the block's patterns match names the region; a block by role takes two levels} -body {
     set rules {{drivers {*driver*}} {array bitcell} {control {control_logic*}}}
     list [regions::depth drivers {bank port_address wordline_driver_array driver_x} $rules] \

@@ -277,3 +277,28 @@ proc field::samples {seed n factor s_dd s_wd} {
     }
     return $out
 }
+
+# THE DIE-WIDE THRESHOLD, DRAWN
+# One draw of the die-wide threshold from the generator in genVar: one
+# standard normal a process variable, in the order the families of vtd
+# (bitcell::vt_d2d: family -> {var b a} or {}) first name it, and each
+# family's shift b z + a z^2 of its variable's z (V); a family without one
+# takes 0. Every device of a family takes its family's shift.
+proc field::vt_draw {genVar vtd} {
+    upvar 1 $genVar gen
+    set z [dict create]
+    dict for {f t} $vtd {
+        if {[llength $t] && ![dict exists $z [lindex $t 0]]} {
+            dict set z [lindex $t 0] [rng::normal gen]
+        }
+    }
+    return [dict map {f t} $vtd {
+        if {![llength $t]} {
+            expr {0.0}
+        } else {
+            lassign $t var b a
+            set x [dict get $z $var]
+            expr {$b * $x + $a * $x * $x}
+        }
+    }]
+}

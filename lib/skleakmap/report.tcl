@@ -265,6 +265,15 @@ proc report::bitcell_md {r vcfg} {
         }
     }
     lappend o "" "The regression columns: E\[ln X | dL\] fitted by least squares on the node's Monte Carlo, for comparison; its slope's standard error (linear term alone) is why the grid is used."
+    lappend o "" "The quadrature against random draws: the same samples with the die-wide threshold drawn at random a sample (seed [expr {[dict get $r seed] + 1}], lib/skleakmap/field.tcl, field::vt_draw). A score, not a gate: its mean carries the sampling error of [dict get $r n] samples, and its sigma more (the spread is skewed, one heavy tail)." ""
+    lappend o "| state | quadrature mean (pW) | random-draw mean (pW) | difference in standard errors | quadrature sigma (pW) | random-draw sigma (pW) | sigma difference |" "|---|---:|---:|---:|---:|---:|---:|"
+    dict for {st s} [dict get $r states] {
+        set se [expr {[dict get $s random_sigma_w] / sqrt([dict get $r n])}]
+        lappend o [format "| %s | %.5g | %.5g | %+.2f | %.5g | %.5g | %+.1f%% |" $st [expr {1e12 * [dict get $s mu_w]}] \
+            [expr {1e12 * [dict get $s random_mu_w]}] [expr {([dict get $s random_mu_w] - [dict get $s mu_w]) / $se}] \
+            [expr {1e12 * [dict get $s sigma_w]}] [expr {1e12 * [dict get $s random_sigma_w]}] \
+            [expr {100.0 * ([dict get $s random_sigma_w] / [dict get $s sigma_w] - 1)}]]
+    }
     lappend o "" "## Per stored state" ""
     lappend o "Monte Carlo: [dict get $r n] samples a node, seed [dict get $r seed], [dict get $r k] copies a deck, in the fast exact form (lib/skleakmap/fastform.tcl). The L-only Monte Carlo uses the same L draws with every Vt shift zero. The fitted form X = a exp(b dL + c dL^2) is fitted by least squares to ln X at 9 points of dL from -3 to 3 sigma (Vt nominal), and its mean and sigma come from its moment-generating function (paper, section 2.1.2, eq. 1-4, in the stable form of lib/skleakmap/estimator.tcl); the paper compares them with the Monte Carlo of the same variation, here the L-only one. dL is the Leff shift of [dict get $r ref_family] (sigma [format %.4g [expr {1000 * [dict get $r sigma_l_um [dict get $r ref_family]]}]] nm). MC mean and sigma: over the die-wide nodes (sum of w mu and of w (sigma^2 + mu^2)); at z = 0 alone (Vt mismatch and L)."
     lappend o ""

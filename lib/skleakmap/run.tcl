@@ -761,6 +761,12 @@ proc run::bitcell_in {vcfg run_id kit corner view out} {
         # sampling is compared with it (bin/skleakmap tile)
         dict set sets n$q [bitcell::with_vt $sweep $sigmas $shift]
     }
+    # the same draws with the die-wide threshold drawn at random a sample
+    # (seed mc_seed + 1): the quadrature's score, not a gate
+    set vgen [rng::make [expr {$seed + 1}]]
+    dict set sets rv [lmap sample $full {
+        lindex [bitcell::with_vt [list $sample] $sigmas [field::vt_draw vgen $vtd]] 0
+    }]
     foreach st $states {
         lappend decks [list "nom_$st" $st [list [dict create id k0 subckt [dict get $view subckt]]] ""]
         foreach d [bitcell::sample_decks $view $sub $families $wrappers $sweep [llength $zs] $st sweep] {
@@ -835,10 +841,11 @@ proc run::bitcell_in {vcfg run_id kit corner view out} {
         }
         lassign [bitcell::mixture [lmap nd $nodes {list [dict get $nd weight] [dict get $nd mu_w] [dict get $nd sigma_w]}]] mu sigma
         set mid [lindex $nodes [expr {[llength $nodes] / 2}]]
+        lassign [fit::mean_sd [lindex [dict get $pw rv] 1]] rv_mu rv_sigma
         dict set stats $st [dict create nominal_w $nom fitted $fitted fitted_mean_w [dict get $fm mean] \
             fitted_sigma_w [dict get $fm sigma] lonly_mu_w $lmu lonly_sigma_w $lsig \
             mu_w $mu sigma_w $sigma mm_mu_w [dict get $mid mu_w] mm_sigma_w [dict get $mid sigma_w] \
-            nodes $nodes n $n]
+            random_mu_w $rv_mu random_sigma_w $rv_sigma nodes $nodes n $n]
     }
     set mag [file join [dict get $kit path] libs.ref [dict get $vcfg bitcell library] mag [dict get $vcfg bitcell subckt].mag]
     set size [kit::mag_size $mag]

@@ -150,9 +150,10 @@ live process without the flock (a run of an older version), a process on
 another host, or a garbled line is refused. `macro direct` writes
 build/macro-direct/<corner>, `macro model` build/macro/<corner> and
 `macro form` build/macro-form/<corner> (its CI check
-build/macro-form-check/<corner>), each with its own lock, so they can run
-side by side. The macro's checks
-and signoff read the model's output. `compare yosys` points Yosys's TMPDIR at the
+build/macro-form-check/<corner>) and `macro regions`
+build/macro-regions/<corner>, each with its own lock, so they can run
+side by side. The macro's checks, `macro regions` and signoff read the
+model's output. `compare yosys` points Yosys's TMPDIR at the
 run folder, where ABC leaves its yosys-abc-* folders when it fails.
 `--publish` copies from the folder the link names. A cells run with cells
 named on the command line has an output of its own,
@@ -336,7 +337,7 @@ expectation and variance), and so does the tile Monte Carlo, whose samples
 are stratified on the same nodes. The combined library's mc section gives
 the pfet latch no process parameters, so it takes none.
 
-Figures (run bitcell-20261224T163505Z-vm-20649, reports/bitcell_tt_025C_1v80.md):
+Figures (run bitcell-20261224T171925Z-vm-5568, reports/bitcell_tt_025C_1v80.md):
 
 | state | nominal (pW) | MC mean, die-wide Vt (pW) | MC sigma (pW) | MC mean at z = 0 | L-only MC mean | fitted form mean (vs L-only) |
 |---|---:|---:|---:|---:|---:|---:|
@@ -344,7 +345,12 @@ Figures (run bitcell-20261224T163505Z-vm-20649, reports/bitcell_tt_025C_1v80.md)
 | q1 | 1.187 | 2.321 | 2.398 | 1.865 | 1.200 | 1.199 (-0.12%) |
 
 A 16 x 16 tile by the O(n) form: mean 595 pW, sigma 432 pW (D2D share 0.5,
-Dmax 100 um), of which the die-wide threshold makes nearly all.
+Dmax 100 um), of which the die-wide threshold makes nearly all. The same
+1000 samples with the die-wide threshold drawn at random a sample
+(field::vt_draw) score the quadrature: their mean lies 0.96 standard
+errors under it in each state, their sigma 12% and 13% under it (a score,
+not a gate; the spread is skewed, so a sigma of 1000 samples varies
+widely).
 
 ## The tile Monte Carlo (A2) and the kit's own sampling
 
@@ -369,7 +375,7 @@ for every device; two whole tiles at the first seeds equal the cells' sum)
 against the estimator's figure of the same variation (die-wide threshold
 and L, no mismatch), by A2's bounds.
 
-Run tile-20261224T163528Z-vm-21148 (reports/tile_tt_025C_1v80.md):
+Run tile-20261224T171952Z-vm-6115 (reports/tile_tt_025C_1v80.md):
 
 | check | Monte Carlo mean (pW) | sigma (pW) | estimate mean | estimate sigma | mean error | sigma error | given the die-wide Vt | slope on the L part |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
