@@ -1178,8 +1178,17 @@ proc run::compare_a2 {vcfg opts} {
     set n [expr {$rows * $cols}]
     set ones [dict get $mc ones]
     set fails 0
+    # An estimate the estimator refuses (a negative variance, say) fails
+    # its check and is named; the verdict line still follows.
     foreach a [dict get $mc a2] {
-        set r [montecarlo::a2_of $stats $rows $cols $ones [dict get $mc d2d_share] [dict get $a dmax_um] [dict get $a totals_w] [dict get $a nodes]]
+        if {[catch {montecarlo::a2_of $stats $rows $cols $ones [dict get $mc d2d_share] [dict get $a dmax_um] [dict get $a totals_w] [dict get $a nodes]} r opts]} {
+            if {[dict get $opts -errorcode] ne "SKLEAKMAP"} {
+                return -options $opts $r
+            }
+            puts "FAIL Dmax [dict get $a dmax_um] um: the estimate was refused: $r"
+            incr fails
+            continue
+        }
         set j [dict get $r judge]
         puts [format "%s Dmax %s um: MC mean %.5g sigma %.5g (given the die-wide Vt %.5g); O(n) mean %.5g sigma %.5g (%.5g); errors %+.2f%% %+.2f%% (%+.2f%%)" \
                   [expr {[dict get $j ok] ? "pass" : "FAIL"}] [dict get $a dmax_um] [dict get $r mc_mean_w] \
@@ -1187,12 +1196,19 @@ proc run::compare_a2 {vcfg opts} {
                   [dict get $r estimate forms on given_vt_sigma] [dict get $j mean_err_pct] [dict get $j sigma_err_pct] [dict get $j given_err_pct]]
         if {![dict get $j ok]} { incr fails }
     }
-    set k [montecarlo::kit_mc_of $stats $rows $cols $ones [dict get $mc kit_mc totals_w]]
-    set j [dict get $k judge]
-    puts [format "%s the kit's own process sampling: mean %.5g sigma %.5g; estimate mean %.5g sigma %.5g; errors %+.2f%% %+.2f%%" \
-              [expr {[dict get $j ok] ? "pass" : "FAIL"}] [dict get $k mc_mean_w] [dict get $k mc_sigma_w] \
-              [dict get $k estimate forms on mean] [dict get $k estimate forms on sigma] [dict get $j mean_err_pct] [dict get $j sigma_err_pct]]
-    if {![dict get $j ok]} { incr fails }
+    if {[catch {montecarlo::kit_mc_of $stats $rows $cols $ones [dict get $mc kit_mc totals_w]} k opts]} {
+        if {[dict get $opts -errorcode] ne "SKLEAKMAP"} {
+            return -options $opts $k
+        }
+        puts "FAIL the kit's own process sampling: the estimate was refused: $k"
+        incr fails
+    } else {
+        set j [dict get $k judge]
+        puts [format "%s the kit's own process sampling: mean %.5g sigma %.5g; estimate mean %.5g sigma %.5g; errors %+.2f%% %+.2f%%" \
+                  [expr {[dict get $j ok] ? "pass" : "FAIL"}] [dict get $k mc_mean_w] [dict get $k mc_sigma_w] \
+                  [dict get $k estimate forms on mean] [dict get $k estimate forms on sigma] [dict get $j mean_err_pct] [dict get $j sigma_err_pct]]
+        if {![dict get $j ok]} { incr fails }
+    }
     if {$fails} {
         puts "A2 FAIL"
         return 1
