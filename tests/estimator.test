@@ -379,6 +379,18 @@ test estimator-11.3 {vt_nodes: weights summing to 1 +- 1e-9 accepted, just past 
     lappend out [catch {estimator::estimate [::t_est::vt_config {}]} msg] $msg
 } -result {0 1 1 1 {estimator config: give one of 'kinds' and 'vt_nodes'} 1 {estimator config: vt_nodes entry 2 is not a pair {weight kinds}} 1 {vt_nodes entry 1: estimator config: kind A: mu: 'x' is not a number} 1 {estimator config: vt_nodes '' is not a non-empty list of {weight kinds}}}
 
+test estimator-11.4 {vt_nodes: run::estimate prints each of the 4 forms with its sigma given the die-wide threshold, the on form's by hand (sqrt 681.28125), the time a whole number} -body {
+    set kinds [dict get [estimator::handworked_config 0.5] kinds]
+    set path [makeFile [list dict create {*}[::t_est::vt_config [list [list 0.25 $kinds] [list 0.75 [::t_est::doubled_kinds]]]]] vt_estimate.tcl]
+    set out [::skl::capture {run::estimate $path}]
+    set on [lsearch -inline -regexp [split $out \n] {^on }]
+    list [regexp {^on +mean 105 +sigma 36.8277 +\(WID [^)]*\) +\d+ us$} $on] \
+        [llength [lsearch -all -regexp [split $out \n] {sigma given the die-wide threshold 26.1014$}]] \
+        [llength [lsearch -all -regexp [split $out \n] {sigma given the die-wide threshold}]]
+} -cleanup {
+    removeFile vt_estimate.tcl
+} -result {1 1 4}
+
 test estimator-8.1 {model: each missing key is refused by name} -body {
     set cfg [::t_est::config 4 4 1 1 0.5 2.0]
     set out {}

@@ -900,7 +900,8 @@ proc estimator::estimate_vt {config} {
         set f [dict create mean $mean]
         foreach key {var wid d2d diagonal us} {
             if {![dict exists $first forms $form $key]} continue
-            set v 0.0
+            # us: whole microseconds, summed over the nodes
+            set v [expr {$key eq "us" ? 0 : 0.0}]
             foreach p $parts {
                 lassign $p w e
                 set x [dict get $e forms $form $key]
