@@ -775,13 +775,22 @@ The answer to case 1 (the die-wide threshold, issue 13 in part) was
 checked with these runs:
 
 - ``tclsh tests/all.tcl``: 742 tests, none skipped, with the two listed
-  misses (fastform_macro-2.1 and macro_run-4.1).
+  misses (fastform_macro-2.1 and macro_run-4.1), before the regions and
+  the random draw were added (756 in the CI run below).
 - ``bin/skleakmap bitcell --publish`` (run
   bitcell-20261224T171925Z-vm-5568) and ``bin/skleakmap tile --publish``
   (run tile-20261224T171952Z-vm-6115), with ``compare a2`` on them; F2
   applied to a copy makes ``compare a2`` fail on the sigma given the
   die-wide threshold.
-- CI_RUN_LINE
+- ``bin/ci-time`` (run ci-time-20261224T190322Z-vm-22956): ``.ci/run`` of
+  commit fb3719c on a clean clone with an empty HOME under ``taskset -c
+  0,1``: CI PASS in 3175 s, 756 tests with the two listed misses,
+  signoff/hd_cells.toml SIGNOFF OPEN and signoff/hd_cells_candidate.toml
+  SIGNOFF PASS with its nine faults caught. Two earlier runs of it failed:
+  on 7bdb6b8 (the fault F2_a2_sigma, whose patched estimate the
+  kit-sampling check refused before A2 FAIL was printed, and the estimate
+  verb's time printed as a whole number from a double) and on edcf5a2 (the
+  estimate verb alone). The repairs are commits edcf5a2 and fb3719c.
 
 - ``bin/skleakmap macro model`` (run macro-model-20261224T165007Z-vm-25302,
   its decks from the run cache of the CI run of 009afd5) and ``bin/skleakmap

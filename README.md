@@ -55,29 +55,29 @@ with the parts the brief still adds (the other corners, the macro sigma,
 the block). `bin/ci-time --log FILE` writes the report again from a
 logged run. The report is a benchmark; no test is timed.
 
-Run ci-time-20261224T100621Z-vm-20184 (commit 68f0825, clean clone, empty
-HOME, `taskset -c 0,1`, on a machine where tclx8.4 and tcllib had been
-removed and tcltest deleted, which its set-up installed again) ended CI
-PASS in 3171 s (52.9 min); ngspice took 71.1 core-min:
+Run ci-time-20261224T190322Z-vm-22956 (commit fb3719c, clean clone, empty
+HOME, `taskset -c 0,1`) ended CI PASS in 3175 s (52.9 min); ngspice took
+69.0 core-min (reports/ci_time.md):
 
 | step | wall (s) | decks run | from the cache |
 |---|---:|---:|---:|
-| the tests (tests/all.tcl) | 222 | 0 | 0 |
+| the tests (tests/all.tcl) | 252 | 0 | 0 |
 | cells (37 cells) | 35 | 98 | 0 |
-| compare liberty and opensta on the candidate | 22 + 23 | 72 | 84 |
-| bitcell | 155 | 54 | 2 |
-| tile (A2) | 357 | 401 | 0 |
-| macro model | 1651 | 307 | 2 |
-| macro form | 129 | 2 | 0 |
-| signoff, both configurations (9 faults) | 534 | 7 | 1141 |
-| whole CI | 3171 | 953 | 1233 |
+| compare liberty and opensta on the candidate | 25 + 22 | 72 | 84 |
+| bitcell | 192 | 264 | 2 |
+| tile (A2 and the kit's own sampling) | 440 | 410 | 0 |
+| macro model | 1550 | 307 | 2 |
+| macro regions | 12 | 0 | 0 |
+| macro form | 117 | 2 | 0 |
+| signoff, both configurations (9 faults) | 482 | 7 | 1141 |
+| whole CI | 3175 | 1172 | 1233 |
 
 The macro model is most of it: 32 whole-macro runs at 39 to 117 s each
-(the 8 at the worst scan points, at 1.95 V and -35 C in this run, are
-the slowest) and about 3 minutes of Tcl, which each of signoff's three macro
-fault builds spends again with every deck cached. Priced with the parts
-the brief still adds, CI's ngspice work comes to 140 core-min against the
-100 allowed (reports/ci_time.md, signoff/pending brief:ci-plan).
+and about 3 minutes of Tcl, which each of signoff's three macro fault
+builds spends again with every deck cached; its wall time varied from
+1456 s to 1644 s over four CI runs on 2026-12-24. Priced with the parts
+the brief still adds, CI's ngspice work comes to 131.8 core-min against
+the 100 allowed (reports/ci_time.md, signoff/pending brief:ci-plan).
 
 ## Tools the project needs
 
