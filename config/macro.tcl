@@ -26,6 +26,10 @@
 # instance (its kind's role, or a subckt of its hierarchy) naming it.
 # gmin: the whole-macro runs' gmin, chosen by the whole gmin study of
 # gmin_run; CI runs it and the next tenfold step in standby.
+# sigma_draws, sigma_l_nodes, sigma_seed: macro sigma's Monte Carlo of
+# each in-situ state, the mismatch draws (the same at every node) and the
+# Gauss-Hermite nodes of L; sigma_ref_family: the family whose Leff shift
+# is the field's dL (each family moves by its own sigma, fully correlated).
 # form: the form of every whole-macro run (macro::forms). The cut form is
 # within the form check's limits at every point of run
 # macro-form-20261224T045254Z-vm. form_gmin is the gmin of the form check,
@@ -54,6 +58,10 @@ dict create \
     leaf_gmin_steps {1e-12 1e-13 1e-14 1e-15 1e-16 1e-17 1e-18 1e-19} \
     gmin_settle_pct 0.5 \
     array_tile {16 16} \
+    sigma_draws 40 \
+    sigma_l_nodes 5 \
+    sigma_seed 20261224 \
+    sigma_ref_family sky130_fd_pr__nfet_01v8 \
     blocks {
         {array bitcell}
         {{replica and dummy} variant}

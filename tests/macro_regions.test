@@ -1,7 +1,3 @@
-# macro_regions.test - lib/skleakmap/macro/regions.tcl and leaves.py: the
-# macro's regions from its layout, the parsing of the layout reader's
-# lines, the outline, the census and the areas per block.
-
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::t_reg {

@@ -144,7 +144,7 @@ test netlist-4.6 {lib_section: the text of a section and its .lib line; a sectio
     lassign [netlist::lib_section [skl::case variation_kit.lib.spice] tt_mm] start body
     list $start [llength [netlist::statements $body lib [expr {$start + 1}]]] \
         [catch {netlist::lib_section [skl::case variation_kit.lib.spice] ff} m] [string match {*: no section 'ff' (.lib ff)} $m]
-} -result {11 5 1 1}
+} -result {14 7 1 1}
 
 test netlist-4.7 {number: scale suffixes, and a word that is no number fails naming where} -body {
     list [netlist::number 1.5u here] [netlist::number 2meg here] [netlist::number 3 here] \

@@ -63,6 +63,47 @@ test variation-1.4 {statistics::family: the mismatch sigma follows the kit's slo
     skl::near [expr {$b / $a}] [expr {sqrt(0.15 / 0.08)}] 1e-12
 } -result 1
 
+test variation-1.5 {statistics::family: a family of the continuous layout, its mismatch in a subckt parameter that delvto scales, as worked by hand} -body {
+    # swx_vth sigma 0.004 / sqrt(0.25 x 0.5 x 2) = 0.008; delvto = swx_vth
+    # (0.008 x 8 / 0.25 + 0.992) = 1.248 swx_vth; lint = 1e-8 - fx_polycd,
+    # fx_polycd of sigma 1.5e-9 m, so Leff moves 2 x 1.5e-9 m = 0.003 um
+    set s [statistics::family $::t_var::lib fixt_cfet 0.5 0.25 "" "" 2]
+    list [skl::near [dict get $s dvt_mm_sigma_v] [expr {0.008 * 1.248}] 1e-12] \
+        [skl::near [dict get $s dl_process_sigma_um] 0.003 1e-12] \
+        [dict get $s dvt_process_sigma_v] [dict get $s tox_mm_rel_sigma] [dict get $s dl_mm_sigma_um] \
+        [string match *variation_cfet.spice:11\ (delvto* [dict get $s dvt_mm_source]] \
+        [string match *variation_cfet.spice:9\ (swx_vth,\ 1\ AGAUSS* [dict get $s dvt_mm_source]]
+} -result {1 1 0.0 0.0 0.0 1 1}
+
+test variation-1.6 {statistics::family: the mismatch and a process variable written in delvto itself, as worked by hand} -body {
+    # mismatch 0.006 / sqrt(1.0 x 0.2); process fx_pvth0_mc of sigma 0.006
+    # scaled by 0.02 x 8 / 0.2 + 0.98 = 1.78
+    set s [statistics::family $::t_var::lib fixt_cpfet 1.0 0.2]
+    list [skl::near [dict get $s dvt_mm_sigma_v] [expr {0.006 / sqrt(0.2)}] 1e-12] \
+        [skl::near [dict get $s dvt_process_sigma_v] [expr {0.006 * 1.78}] 1e-12] \
+        [lmap t [dict get $s dvt_process_terms] {dict get $t var}] \
+        [string match *variation_kit_mc.spice:* [dict get $s dvt_process_source]]
+} -result {1 1 fx_pvth0_mc 1}
+
+test variation-1.7 {statistics::family: the kit's nfet_01v8, its mismatch from models_global.spice and its process L from sw_polycd, as worked by hand} -body {
+    # sw_mm_vth0 3.356e-3 / sqrt(1 x 0.15) times the kit's geometry factor
+    # (0.008 x 8 / 0.15 + 0.992) (0.035 x 7 / 1 + 0.965) (0.001 x 56 / 0.15 + 0.999)
+    set lib [::t_var::kit_lib]
+    set s [statistics::family $lib sky130_fd_pr__nfet_01v8 1.0 0.15]
+    set hand [expr {3.356e-3 / sqrt(0.15) * (0.008 * 8 / 0.15 + 0.992) * (0.035 * 7 + 0.965) * (0.001 * 56 / 0.15 + 0.999)}]
+    list [skl::near [dict get $s dvt_mm_sigma_v] $hand 1e-9] \
+        [skl::near [dict get $s dl_process_sigma_um] 0.003 1e-9] \
+        [dict get $s dvt_process_sigma_v] \
+        [string match *models_global.spice:*sw_vth0_sky130_fd_pr__nfet_01v8_mc\ =\ 0* [dict get $s dvt_process_source]]
+} -result {1 1 0.0 1}
+
+test variation-1.8 {models::locals: a parameter that uses w takes the instance's w, not the default} -body {
+    set sec [models::section $::t_var::lib tt]
+    set fam [models::family $sec fixt_cfet]
+    set locals [models::locals $sec $fam 0.5 0.25]
+    list [dict get $locals nrd] [dict get $locals mult]
+} -result {0.28 1.0}
+
 test variation-2.1 {a garbled model file fails, naming its file and line} -body {
     statistics::family $::t_var::lib fixt_nfet 0.5 0.25 garbled
 } -returnCodes error -errorCode SKLEAKMAP -match glob -result {*variation_garbled.pm3.spice:12: unbalanced quotes, braces or parentheses in 'vth0 = *}

@@ -89,6 +89,11 @@ namespace eval cli {
             {corner text "corner"}
             {publish flag "copy the report into reports/"}
         } "the smallest macro's regions from the kit's layout, against its census and beside the last macro model run's leakage per block" run::verb_macro_regions
+        {macro sigma} {} {
+            {corner text "corner"}
+            {publish flag "copy the report into reports/ and the side file into liberty/"}
+            {jobs count "ngspice runs at once"}
+        } "the smallest macro's leakage mean and sigma per mode: its in-situ states under variation and the estimator by region, with the side file" run::verb_macro_sigma
         {macro form} {} {
             {full flag "the named run: the present and the cut form at every point of the check, the report and its data"}
             {corner text "corner"}

@@ -9,12 +9,21 @@ namespace eval estimator {
     variable gh_order 40
     # The C(rho) table: this many equal intervals from s_dd^2/s_L^2 to 1.
     variable table_intervals 32
+    # the estimate by regions' pair moments and closed-form cross moments,
+    # by their arguments (estimator::pair_moments, fitted_pair_table)
+    variable pair_cache
+    array set pair_cache {}
+    variable fitted_cache
+    array set fitted_cache {}
     # Composite Gauss-Legendre: panels and nodes a panel of the integral forms.
     variable polar_panels 64
     variable double_panels 12
     variable gl_nodes 8
     # A3's limit, the specification's: polar within 0.1% of the double integral.
     variable a3_limit 0.001
+    # The regions' limit, the specification's: their variance within 2% of
+    # the leaves' at their own positions.
+    variable regions_limit 0.02
     # Rules by kind and order, built once; C(rho) tables by their inputs.
     variable rules [dict create]
     variable tables [dict create]
@@ -472,6 +481,70 @@ proc estimator::need {dict key what} {
     return [dict get $dict $key]
 }
 
+# The kinds of a config (estimator::model's kinds) read and checked:
+# {terms rg sum_alpha_sigma}, terms for estimator::xbar, rg the {alpha mu
+# sigma} of estimator::rg_moments.
+proc estimator::parse_kinds {kinds mu_L sigma_L where} {
+    if {[catch {dict size $kinds}] || [dict size $kinds] == 0} {
+        util::fail "$where: kinds '$kinds' is not a non-empty dict"
+    }
+    set terms {}
+    set rg {}
+    set sum_alpha 0.0
+    set sum_as 0.0
+    dict for {name k} $kinds {
+        set what "$where: kind $name"
+        if {[catch {dict size $k}]} {
+            util::fail "$what: '$k' is not a dict"
+        }
+        set alpha [util::real [estimator::need $k alpha $what] "$what: alpha"]
+        if {$alpha < 0 || $alpha > 1} {
+            util::fail "$what: alpha = $alpha lies outside \[0, 1\]"
+        }
+        if {[dict exists $k fitted] == [dict exists $k cmean]} {
+            util::fail "$what: give one of 'fitted {a b c}' and 'cmean COMMAND'"
+        }
+        if {[dict exists $k fitted]} {
+            set f [dict get $k fitted]
+            if {[llength $f] != 3} {
+                util::fail "$what: fitted '$f' needs three numbers a b c"
+            }
+            lassign $f a b c
+            foreach n {a b c} { util::real [set $n] "$what: fitted $n" }
+            # Also refuses a form whose second moment is infinite.
+            set fm [estimator::fitted_moments $a $b $c $mu_L $sigma_L]
+            lappend terms [list $alpha fitted [list $a $b $c]]
+            set mu [expr {[dict exists $k mu] ? [dict get $k mu] : [dict get $fm mean]}]
+            set sigma [expr {[dict exists $k sigma] ? [dict get $k sigma] : [dict get $fm sigma]}]
+        } else {
+            set cmd [dict get $k cmean]
+            if {![llength $cmd] || [namespace eval :: [list info commands [lindex $cmd 0]]] eq ""} {
+                util::fail "$what: cmean '$cmd' names no command"
+            }
+            lappend terms [list $alpha cmean $cmd]
+            set mu [estimator::need $k mu $what]
+            set sigma [estimator::need $k sigma $what]
+        }
+        util::real $mu "$what: mu"
+        util::real $sigma "$what: sigma"
+        if {$sigma < 0} {
+            util::fail "$what: sigma = $sigma is negative"
+        }
+        foreach key [dict keys $k] {
+            if {$key ni {alpha mu sigma fitted cmean}} {
+                util::fail "$what: unknown key '$key'"
+            }
+        }
+        lappend rg [list $alpha $mu $sigma]
+        set sum_alpha [expr {$sum_alpha + $alpha}]
+        set sum_as [expr {$sum_as + $alpha * $sigma}]
+    }
+    if {abs($sum_alpha - 1.0) > 1e-9} {
+        util::fail "$where: the alphas sum to $sum_alpha, not 1 (paper eq. 6)"
+    }
+    return [list $terms $rg $sum_as]
+}
+
 proc estimator::model {config} {
     if {[catch {dict size $config}]} {
         util::fail "estimator config: not a dict"
@@ -519,64 +592,7 @@ proc estimator::model {config} {
         }
     }
 
-    set kinds [estimator::need $config kinds "estimator config"]
-    if {[catch {dict size $kinds}] || [dict size $kinds] == 0} {
-        util::fail "estimator config: kinds '$kinds' is not a non-empty dict"
-    }
-    set terms {}
-    set rg {}
-    set sum_alpha 0.0
-    set sum_as 0.0
-    dict for {name k} $kinds {
-        set what "estimator config: kind $name"
-        if {[catch {dict size $k}]} {
-            util::fail "$what: '$k' is not a dict"
-        }
-        set alpha [util::real [estimator::need $k alpha $what] "$what: alpha"]
-        if {$alpha < 0 || $alpha > 1} {
-            util::fail "$what: alpha = $alpha lies outside \[0, 1\]"
-        }
-        if {[dict exists $k fitted] == [dict exists $k cmean]} {
-            util::fail "$what: give one of 'fitted {a b c}' and 'cmean COMMAND'"
-        }
-        if {[dict exists $k fitted]} {
-            set f [dict get $k fitted]
-            if {[llength $f] != 3} {
-                util::fail "$what: fitted '$f' needs three numbers a b c"
-            }
-            lassign $f a b c
-            foreach n {a b c} { util::real [set $n] "$what: fitted $n" }
-            # Also refuses a form whose second moment is infinite.
-            set fm [estimator::fitted_moments $a $b $c $mu_L $sigma_L]
-            lappend terms [list $alpha fitted [list $a $b $c]]
-            set mu [expr {[dict exists $k mu] ? [dict get $k mu] : [dict get $fm mean]}]
-            set sigma [expr {[dict exists $k sigma] ? [dict get $k sigma] : [dict get $fm sigma]}]
-        } else {
-            set cmd [dict get $k cmean]
-            if {![llength $cmd] || [namespace eval :: [list info commands [lindex $cmd 0]]] eq ""} {
-                util::fail "$what: cmean '$cmd' names no command"
-            }
-            lappend terms [list $alpha cmean $cmd]
-            set mu [estimator::need $k mu $what]
-            set sigma [estimator::need $k sigma $what]
-        }
-        util::real $mu "$what: mu"
-        util::real $sigma "$what: sigma"
-        if {$sigma < 0} {
-            util::fail "$what: sigma = $sigma is negative"
-        }
-        foreach key [dict keys $k] {
-            if {$key ni {alpha mu sigma fitted cmean}} {
-                util::fail "$what: unknown key '$key'"
-            }
-        }
-        lappend rg [list $alpha $mu $sigma]
-        set sum_alpha [expr {$sum_alpha + $alpha}]
-        set sum_as [expr {$sum_as + $alpha * $sigma}]
-    }
-    if {abs($sum_alpha - 1.0) > 1e-9} {
-        util::fail "estimator config: the alphas sum to $sum_alpha, not 1 (paper eq. 6)"
-    }
+    lassign [estimator::parse_kinds [estimator::need $config kinds "estimator config"] $mu_L $sigma_L "estimator config"] terms rg sum_as
     set m [estimator::rg_moments $rg]
     set n [expr {$rows * $cols}]
     set table [estimator::c_table $terms $mu_L $sigma_L $share]
@@ -921,6 +937,429 @@ proc estimator::estimate_vt {config} {
         rho_c [expr {$s2_xi > 0 ? $c0 / $s2_xi : 0.0}] mean $mean table_us $table_us forms $forms \
         vt_between_var $between \
         vt_nodes [lmap p $parts {list [lindex $p 0] [dict get [lindex $p 1] mean] [dict get [lindex $p 1] forms on sigma]}]]
+}
+
+# REGIONS
+#
+# A macro is not one uniform random gate: its leakage sits in blocks
+# (array, drivers, decoders) of their own kinds and density. Each region r
+# is a random gate of n_r sites spread evenly over its box (W_r x H_r, a
+# site's area A_r / n_r) with its own kinds, Xbar_r(dL) = sum alpha
+# E[X | dL]. With T_r its total,
+#   Cov(T_r, T_s) = (n_r n_s / (A_r A_s)) int int Tx(dx) Ty(dy) C_rs(rho_L(d)) ddx ddy
+# where Tx(dx) is the length of the x-interval of r whose points lie dx
+# before one of s (Ty alike), d = sqrt(dx^2 + dy^2), and C_rs(rho) =
+# Cov(Xbar_r(Z1), Xbar_s(Z2)) for dL normal with correlation rho. The
+# constant C_rs(s_dd^2 / s_L^2) integrates to n_r n_s C_rs(share), the D2D
+# part; the excess is zero beyond Dmax. A site paired with itself takes
+# sigma_XI,r^2 where the integral gives C_rr(1): the diagonal n_r
+# (sigma_XI,r^2 - C_rr(1)) is added. Var(T) = sum over all ordered pairs of
+# regions, the diagonal included.
+
+# C_rs(rho) of two term lists by 2-D Gauss-Hermite (as estimator::c_direct).
+proc estimator::c_pair {terms_r terms_s mu sigma_L rho {order ""}} {
+    variable gh_order
+    if {$order eq ""} { set order $gh_order }
+    if {$rho < -1.0 || $rho > 1.0} {
+        util::fail "C(rho): rho = $rho lies outside \[-1, 1\]"
+    }
+    lassign [estimator::normal_rule $order] z w
+    set f_r [lmap x $z {estimator::xbar $terms_r [expr {$mu + $sigma_L * $x}]}]
+    set m_r 0.0
+    set m_s 0.0
+    foreach f $f_r x $z wt $w {
+        set m_r [expr {$m_r + $wt * $f}]
+        set m_s [expr {$m_s + $wt * [estimator::xbar $terms_s [expr {$mu + $sigma_L * $x}]]}]
+    }
+    set sq [expr {sqrt(max(0.0, 1.0 - $rho * $rho))}]
+    set c 0.0
+    foreach x1 $z wt1 $w f $f_r {
+        set inner 0.0
+        foreach x2 $z wt2 $w {
+            set d [expr {$mu + $sigma_L * ($rho * $x1 + $sq * $x2)}]
+            set inner [expr {$inner + $wt2 * ([estimator::xbar $terms_s $d] - $m_s)}]
+        }
+        set c [expr {$c + $wt1 * ($f - $m_r) * $inner}]
+    }
+    return $c
+}
+
+# The C_rs table on [rho_min, 1] (estimator::table_make).
+proc estimator::c_pair_table {terms_r terms_s mu sigma_L rho_min {intervals ""}} {
+    variable table_intervals
+    if {$intervals eq ""} { set intervals $table_intervals }
+    if {1.0 - $rho_min < 1e-12} {
+        return [estimator::table_make 1.0 0.0 [list [estimator::c_pair $terms_r $terms_s $mu $sigma_L 1.0]]]
+    }
+    set h [expr {(1.0 - $rho_min) / $intervals}]
+    set values {}
+    for {set i 0} {$i <= $intervals} {incr i} {
+        set rho [expr {$i == $intervals ? 1.0 : $rho_min + $i * $h}]
+        lappend values [estimator::c_pair $terms_r $terms_s $mu $sigma_L $rho]
+    }
+    return [estimator::table_make $rho_min $h $values]
+}
+
+# Tx(t): the length of {u in [a0, a1] : u + t in [b0, b1]}.
+proc estimator::overlap {a0 a1 b0 b1 t} {
+    return [expr {max(0.0, min($a1, $b1 - $t) - max($a0, $b0 - $t))}]
+}
+
+# The kinks of Tx over t: {b0 - a1, b0 - a0, b1 - a1, b1 - a0}, ascending.
+proc estimator::overlap_breaks {a0 a1 b0 b1} {
+    return [lsort -real [list [expr {$b0 - $a1}] [expr {$b0 - $a0}] [expr {$b1 - $a1}] [expr {$b1 - $a0}]]]
+}
+
+# Breaks within [lo, hi]: lo, the given points strictly inside, hi.
+proc estimator::clip_breaks {points lo hi} {
+    set out [list $lo]
+    foreach p [lsort -real -unique $points] {
+        if {$p > $lo && $p < $hi} { lappend out $p }
+    }
+    lappend out $hi
+    return $out
+}
+
+# int int Tx(dx) Ty(dy) (C_rs(rho_L(d)) - C_rs(share)) over d < Dmax, by
+# composite Gauss-Legendre with panel edges at every kink of Tx, Ty, at
+# 0 (the cone of rho_WD) and where the circle meets the y-support.
+proc estimator::pair_excess {box_r box_s table dmax d2d_share} {
+    variable double_panels
+    variable gl_nodes
+    lassign $box_r rx0 ry0 rx1 ry1
+    lassign $box_s sx0 sy0 sx1 sy1
+    set xb [estimator::overlap_breaks $rx0 $rx1 $sx0 $sx1]
+    set yb [estimator::overlap_breaks $ry0 $ry1 $sy0 $sy1]
+    set xlo [expr {max(-$dmax, [lindex $xb 0])}]
+    set xhi [expr {min($dmax, [lindex $xb end])}]
+    set ylo_s [lindex $yb 0]
+    set yhi_s [lindex $yb end]
+    if {$xlo >= $xhi || max(-$dmax, $ylo_s) >= min($dmax, $yhi_s)} {
+        return 0.0
+    }
+    set c_far [estimator::table_value $table $d2d_share]
+    set outer_points [concat $xb 0.0]
+    foreach y [list $ylo_s $yhi_s] {
+        if {abs($y) < $dmax} {
+            set xc [expr {sqrt($dmax * $dmax - $y * $y)}]
+            lappend outer_points $xc [expr {-$xc}]
+        }
+    }
+    set outer [estimator::composite_nodes [estimator::clip_breaks $outer_points $xlo $xhi] $double_panels $gl_nodes]
+    set sum 0.0
+    foreach {x wx} $outer {
+        set tx [estimator::overlap $rx0 $rx1 $sx0 $sx1 $x]
+        if {$tx <= 0} continue
+        set half [expr {sqrt(max(0.0, $dmax * $dmax - $x * $x))}]
+        set ylo [expr {max(-$half, $ylo_s)}]
+        set yhi [expr {min($half, $yhi_s)}]
+        if {$ylo >= $yhi} continue
+        set inner 0.0
+        foreach {y wy} [estimator::composite_nodes [estimator::clip_breaks [concat $yb 0.0] $ylo $yhi] $double_panels $gl_nodes] {
+            set ty [estimator::overlap $ry0 $ry1 $sy0 $sy1 $y]
+            if {$ty <= 0} continue
+            set rho [estimator::rho_l [expr {sqrt($x * $x + $y * $y)}] $dmax $d2d_share]
+            set inner [expr {$inner + $wy * $ty * ([estimator::table_value $table $rho] - $c_far)}]
+        }
+        set sum [expr {$sum + $wx * $tx * $inner}]
+    }
+    return $sum
+}
+
+# A box {x0 y0 x1 y1} (um) read and checked.
+proc estimator::box {box what} {
+    if {[catch {llength $box} count] || $count != 4} {
+        util::fail "$what: box '$box' needs four numbers x0 y0 x1 y1"
+    }
+    set out [lmap v $box {util::real $v "$what: box"}]
+    lassign $out x0 y0 x1 y1
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        util::fail "$what: box {$box} has no area (x1 <= x0 or y1 <= y0)"
+    }
+    return $out
+}
+
+# The estimate of a macro by regions. config:
+#   outline    {x0 y0 x1 y1}   the macro's box (um); every region lies in it
+#   regions    {NAME {box {x0 y0 x1 y1} n N kinds KINDS} ...}, KINDS as in
+#              estimator::model (alphas summing to 1 a region)
+#   sigma_L d2d_share Dmax_um mu_L   as in estimator::model
+# Returns a dict: mean var sigma d2d wid diagonal, regions (NAME ->
+# {n mean var sigma}) and pairs ({R S cov}, each unordered pair once,
+# its covariance counted twice in var).
+proc estimator::regions_estimate {config} {
+    variable table_intervals
+    variable pair_cache
+    variable fitted_cache
+    if {[catch {dict size $config}]} {
+        util::fail "regions config: not a dict"
+    }
+    foreach key [dict keys $config] {
+        if {$key ni {outline regions sigma_L d2d_share Dmax_um mu_L}} {
+            util::fail "regions config: unknown key '$key'"
+        }
+    }
+    set outline [estimator::box [estimator::need $config outline "regions config"] "regions config: outline"]
+    set sigma_L [util::real [estimator::need $config sigma_L "regions config"] "regions config: sigma_L"]
+    if {$sigma_L <= 0} {
+        util::fail "regions config: sigma_L = $sigma_L must be positive"
+    }
+    set share [util::real [estimator::need $config d2d_share "regions config"] "regions config: d2d_share"]
+    if {$share < 0 || $share > 1} {
+        util::fail "regions config: d2d_share = $share lies outside \[0, 1\]"
+    }
+    set dmax [util::real [estimator::need $config Dmax_um "regions config"] "regions config: Dmax_um"]
+    if {$dmax <= 0} {
+        util::fail "regions config: Dmax_um = $dmax must be positive"
+    }
+    set mu_L [expr {[dict exists $config mu_L] ? [util::real [dict get $config mu_L] "regions config: mu_L"] : 0.0}]
+    set regions [estimator::need $config regions "regions config"]
+    if {[catch {dict size $regions}] || [dict size $regions] == 0} {
+        util::fail "regions config: regions '$regions' is not a non-empty dict"
+    }
+
+    # each region alone
+    lassign $outline ox0 oy0 ox1 oy1
+    set eps 1e-9
+    set parsed [dict create]
+    dict for {name r} $regions {
+        set what "regions config: region $name"
+        if {[catch {dict size $r}]} {
+            util::fail "$what: '$r' is not a dict"
+        }
+        foreach key [dict keys $r] {
+            if {$key ni {box n kinds}} {
+                util::fail "$what: unknown key '$key'"
+            }
+        }
+        set box [estimator::box [estimator::need $r box $what] $what]
+        lassign $box x0 y0 x1 y1
+        if {$x0 < $ox0 - $eps || $y0 < $oy0 - $eps || $x1 > $ox1 + $eps || $y1 > $oy1 + $eps} {
+            util::fail "$what: box {$box} lies outside the outline {$outline}"
+        }
+        set n [estimator::need $r n $what]
+        if {![string is wideinteger -strict $n] || $n < 1} {
+            util::fail "$what: n '$n' is not a whole number of at least 1"
+        }
+        lassign [estimator::parse_kinds [estimator::need $r kinds $what] $mu_L $sigma_L $what] terms rg
+        set m [estimator::rg_moments $rg]
+        dict set parsed $name [dict create box $box n $n terms $terms \
+            area [expr {($x1 - $x0) * ($y1 - $y0)}] mu_xi [dict get $m mu] sigma2_xi [dict get $m sigma2]]
+    }
+
+    # every unordered pair, itself included
+    set names [dict keys $parsed]
+    set var_d2d 0.0
+    set var_wid 0.0
+    set var_diag 0.0
+    set mean 0.0
+    set pairs {}
+    set own [dict create]
+    for {set i 0} {$i < [llength $names]} {incr i} {
+        set a [dict get $parsed [lindex $names $i]]
+        set mean [expr {$mean + [dict get $a n] * [dict get $a mu_xi]}]
+        for {set j $i} {$j < [llength $names]} {incr j} {
+            set b [dict get $parsed [lindex $names $j]]
+            set table [estimator::fitted_pair_table [dict get $a terms] [dict get $b terms] $mu_L $sigma_L $share $table_intervals fitted_cache]
+            if {$table eq ""} {
+                set table [estimator::c_pair_table [dict get $a terms] [dict get $b terms] $mu_L $sigma_L $share]
+            }
+            set nn [expr {double([dict get $a n]) * [dict get $b n]}]
+            set d2d [expr {$nn * [estimator::table_value $table $share]}]
+            set k [expr {[llength [dict get $table values]] - 1}]
+            if {$k == 0} {
+                set excess [estimator::pair_excess [dict get $a box] [dict get $b box] $table $dmax $share]
+            } else {
+                set key [list [dict get $a box] [dict get $b box] $dmax $share [dict get $table x0] [dict get $table h] $k]
+                if {![info exists pair_cache($key)]} {
+                    set pair_cache($key) [estimator::pair_moments [dict get $a box] [dict get $b box] $dmax $share [dict get $table x0] [dict get $table h] $k]
+                }
+                set excess [estimator::moments_excess $pair_cache($key) $table $share]
+            }
+            set wid [expr {$nn / ([dict get $a area] * [dict get $b area]) * $excess}]
+            set weight [expr {$i == $j ? 1.0 : 2.0}]
+            set var_d2d [expr {$var_d2d + $weight * $d2d}]
+            set var_wid [expr {$var_wid + $weight * $wid}]
+            if {$i == $j} {
+                set diag [expr {[dict get $a n] * ([dict get $a sigma2_xi] - [estimator::table_value $table 1.0])}]
+                set var_diag [expr {$var_diag + $diag}]
+                set v [expr {$d2d + $wid + $diag}]
+                dict set own [lindex $names $i] [dict create n [dict get $a n] \
+                    mean [expr {[dict get $a n] * [dict get $a mu_xi]}] var $v sigma [expr {sqrt(max(0.0, $v))}]]
+            } else {
+                lappend pairs [list [lindex $names $i] [lindex $names $j] [expr {$d2d + $wid}]]
+            }
+        }
+    }
+    set var [expr {$var_d2d + $var_wid + $var_diag}]
+    if {$var < 0} {
+        util::fail "regions estimate: the variance is negative ($var)"
+    }
+    return [dict create mean $mean var $var sigma [expr {sqrt($var)}] \
+        d2d $var_d2d wid $var_wid diagonal $var_diag regions $own pairs $pairs]
+}
+
+# FAST FORMS OF THE PAIR TERMS
+# pair_excess is linear in the table's values, because each interval's
+# cubic is (table_make). So its quadrature, summed once per box pair into
+# moments of each interval (sum of w f^p, p = 0..3, f the point's place in
+# its interval) and the weight in all, gives the excess of any table on
+# the same grid: sum_i sum_p c_p(i) M_i^p - c_far W. The points and
+# weights are pair_excess's own. Returns {moments weight} or {} where the
+# boxes lie farther apart than Dmax.
+proc estimator::pair_moments {box_r box_s dmax d2d_share x0 h k} {
+    variable double_panels
+    variable gl_nodes
+    lassign $box_r rx0 ry0 rx1 ry1
+    lassign $box_s sx0 sy0 sx1 sy1
+    set xb [estimator::overlap_breaks $rx0 $rx1 $sx0 $sx1]
+    set yb [estimator::overlap_breaks $ry0 $ry1 $sy0 $sy1]
+    set xlo [expr {max(-$dmax, [lindex $xb 0])}]
+    set xhi [expr {min($dmax, [lindex $xb end])}]
+    set ylo_s [lindex $yb 0]
+    set yhi_s [lindex $yb end]
+    if {$xlo >= $xhi || max(-$dmax, $ylo_s) >= min($dmax, $yhi_s)} {
+        return {}
+    }
+    set outer_points [concat $xb 0.0]
+    foreach y [list $ylo_s $yhi_s] {
+        if {abs($y) < $dmax} {
+            set xc [expr {sqrt($dmax * $dmax - $y * $y)}]
+            lappend outer_points $xc [expr {-$xc}]
+        }
+    }
+    set m [lrepeat [expr {4 * $k}] 0.0]
+    set weight 0.0
+    set wd_share [expr {1.0 - $d2d_share}]
+    foreach {x wx} [estimator::composite_nodes [estimator::clip_breaks $outer_points $xlo $xhi] $double_panels $gl_nodes] {
+        set tx [expr {max(0.0, min($rx1, $sx1 - $x) - max($rx0, $sx0 - $x))}]
+        if {$tx <= 0} continue
+        set half [expr {sqrt(max(0.0, $dmax * $dmax - $x * $x))}]
+        set ylo [expr {max(-$half, $ylo_s)}]
+        set yhi [expr {min($half, $yhi_s)}]
+        if {$ylo >= $yhi} continue
+        foreach {y wy} [estimator::composite_nodes [estimator::clip_breaks [concat $yb 0.0] $ylo $yhi] $double_panels $gl_nodes] {
+            set ty [expr {max(0.0, min($ry1, $sy1 - $y) - max($ry0, $sy0 - $y))}]
+            if {$ty <= 0} continue
+            set r [expr {sqrt($x * $x + $y * $y)}]
+            set u [expr {$r / $dmax}]
+            set rho [expr {$r >= $dmax ? $d2d_share : $d2d_share + $wd_share * (1.0 - 1.5 * $u + 0.5 * $u * $u * $u)}]
+            set t [expr {max(0.0, ($rho - $x0) / $h)}]
+            set i [expr {min(int($t), $k - 1)}]
+            set f [expr {$t - $i}]
+            set w [expr {$wx * $tx * $wy * $ty}]
+            set j [expr {4 * $i}]
+            lset m $j [expr {[lindex $m $j] + $w}]
+            incr j
+            lset m $j [expr {[lindex $m $j] + $w * $f}]
+            incr j
+            lset m $j [expr {[lindex $m $j] + $w * $f * $f}]
+            incr j
+            lset m $j [expr {[lindex $m $j] + $w * $f * $f * $f}]
+            set weight [expr {$weight + $w}]
+        }
+    }
+    return [list $m $weight]
+}
+
+# pair_excess from the pair's moments and a table on their grid.
+proc estimator::moments_excess {pm table d2d_share} {
+    if {![llength $pm]} {
+        return 0.0
+    }
+    lassign $pm m weight
+    set sum 0.0
+    foreach cubic [dict get $table cubics] {m0 m1 m2 m3} $m {
+        lassign $cubic c0 c1 c2 c3
+        set sum [expr {$sum + $c0 * $m0 + $c1 * $m1 + $c2 * $m2 + $c3 * $m3}]
+    }
+    return [expr {$sum - [estimator::table_value $table $d2d_share] * $weight}]
+}
+
+# The C(rho) table of two mixtures of fitted forms in closed form: C_rs =
+# sum_k sum_l alpha_k alpha_l (E[X_k X_l] - mu_k mu_l), each cross moment
+# by fitted_cross_moment (exact where c_pair's quadrature approximates).
+# cache: the name of an array kept by the caller, by the two forms.
+# Returns "" when a term is not fitted.
+proc estimator::fitted_pair_table {terms_r terms_s mu sigma_L rho_min intervals cacheVar} {
+    upvar 1 $cacheVar cache
+    foreach t [concat $terms_r $terms_s] {
+        if {[lindex $t 1] ne "fitted"} {
+            return ""
+        }
+    }
+    # the grid of c_pair_table: one value where rho_min is 1
+    if {1.0 - $rho_min < 1e-12} {
+        set h 0.0
+        set rho_min 1.0
+        set rhos {1.0}
+    } else {
+        set h [expr {(1.0 - $rho_min) / $intervals}]
+        set rhos {}
+        for {set i 0} {$i <= $intervals} {incr i} {
+            lappend rhos [expr {$i == $intervals ? 1.0 : $rho_min + $i * $h}]
+        }
+    }
+    set values [lrepeat [llength $rhos] 0.0]
+    foreach tr $terms_r {
+        lassign $tr ar - fr
+        foreach ts $terms_s {
+            lassign $ts as - fs
+            set key [list $fr $fs $mu $sigma_L $rhos]
+            if {![info exists cache($key)]} {
+                set mr [dict get [estimator::fitted_moments {*}$fr $mu $sigma_L] mean]
+                set ms [dict get [estimator::fitted_moments {*}$fs $mu $sigma_L] mean]
+                set cache($key) [lmap rho $rhos {
+                    expr {[estimator::fitted_cross_moment $fr $fs $mu $sigma_L $rho] - $mr * $ms}
+                }]
+            }
+            set values [lmap v $values c $cache($key) {expr {$v + $ar * $as * $c}}]
+        }
+    }
+    return [estimator::table_make $rho_min $h $values]
+}
+
+# The same figures from leaves at their own positions, exactly: every
+# pair of leaves i != j takes C_k(i)k(j)(rho_L(d_ij)) and every leaf its
+# sigma_XI^2. leaves: a list of {x_um y_um KIND}; kinds: KIND -> {terms
+# sigma2}, the kind's xbar terms and its variance. For checks on small
+# sets (it is O(n^2)).
+proc estimator::leaves_variance {leaves kinds mu_L sigma_L d2d_share dmax} {
+    set tables [dict create]
+    set var 0.0
+    set count [llength $leaves]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $leaves $i] xi yi ki
+        set var [expr {$var + [dict get $kinds $ki sigma2]}]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $leaves $j] xj yj kj
+            set key [lsort [list $ki $kj]]
+            if {![dict exists $tables $key]} {
+                dict set tables $key [estimator::c_pair_table [dict get $kinds [lindex $key 0] terms] \
+                    [dict get $kinds [lindex $key 1] terms] $mu_L $sigma_L $d2d_share]
+            }
+            set rho [estimator::rho_l [expr {hypot($xi - $xj, $yi - $yj)}] $dmax $d2d_share]
+            set var [expr {$var + 2.0 * [estimator::table_value [dict get $tables $key] $rho]}]
+        }
+    }
+    return $var
+}
+
+# The regions estimate's variance against the leaves' (leaf by leaf or a
+# field Monte Carlo): {ok error}, error = var_regions / var_leaves - 1 and
+# ok when |error| is within the limit. A variance that is not a positive
+# number fails.
+proc estimator::regions_judge {regions_var leaves_var {limit ""}} {
+    variable regions_limit
+    if {$limit eq ""} { set limit $regions_limit }
+    foreach {what v} [list "regions variance" $regions_var "leaves variance" $leaves_var] {
+        util::real $v "regions judge: $what"
+        if {$v <= 0} {
+            util::fail "regions judge: $what '$v' is not positive"
+        }
+    }
+    set error [expr {$regions_var / $leaves_var - 1.0}]
+    return [list [expr {abs($error) <= $limit}] $error]
 }
 
 # CHECKS

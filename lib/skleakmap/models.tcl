@@ -2,6 +2,9 @@ namespace eval models {
     # sections read, by library path, modification time and section
     variable sections
     array set sections {}
+    # families read, by library path, modification time, section and name
+    variable families
+    array set families {}
 }
 
 # SECTIONS
@@ -111,7 +114,7 @@ proc models::walk_text {readVar text path first depth} {
             }
             default {
                 if {$subckt ne "" && [string index $head 0] ne "."} {
-                    dict lappend subckt elements [list $number [netlist::joined $pieces]]
+                    dict lappend subckt elements [list $number [netlist::joined $pieces] $pieces]
                 }
             }
         }
@@ -126,6 +129,16 @@ proc models::walk_text {readVar text path first depth} {
 # A family of a section: its subckt's .param defaults and its model cards
 # (bins), each parameter {expr file line}.
 proc models::family {sec family} {
+    variable families
+    set lib [dict get $sec lib]
+    set memo [list $lib [expr {[file exists $lib] ? [file mtime $lib] : 0}] [dict get $sec section] [string tolower $family]]
+    if {![info exists families($memo)]} {
+        set families($memo) [models::family_read $sec $family]
+    }
+    return $families($memo)
+}
+
+proc models::family_read {sec family} {
     set key [string tolower $family]
     if {![dict exists $sec subckts $key]} {
         util::fail "family '$family' is not defined in section [dict get $sec section] of [dict get $sec lib] ([dict size [dict get $sec subckts]] subckts read from [llength [dict get $sec files]] files)"
@@ -135,11 +148,39 @@ proc models::family {sec family} {
     set out [dict create name [dict get $raw name] file $path line [dict get $raw line] \
                  head [dict get $raw head] elements [dict get $raw elements] \
                  params [dict create] cards {}]
+    # the parameters of the .subckt line (mult=1) ahead of its .param lines
+    foreach piece [lindex [dict get $raw head] 1] {
+        lassign $piece line text
+        foreach assignment [netlist::assignments [models::after_words $text] "$path:$line"] {
+            lassign $assignment name value
+            dict set out params $name [dict create expr $value file $path line $line]
+        }
+    }
     foreach statement [dict get $raw param_statements] {
         foreach assignment [netlist::statement_assignments [lindex $statement 1] $path {^\s*\.param}] {
             lassign $assignment name value line
             dict set out params $name [dict create expr $value file $path line $line]
         }
+    }
+    # each element's own parameters (the kit's continuous families set
+    # delvto there)
+    dict set out element_params {}
+    foreach element [dict get $raw elements] {
+        lassign $element line text pieces
+        set params [dict create]
+        set first 1
+        foreach piece $pieces {
+            lassign $piece number piece_text
+            if {$first} {
+                set piece_text [models::after_words $piece_text]
+                set first 0
+            }
+            foreach assignment [netlist::assignments $piece_text "$path:$number"] {
+                lassign $assignment name value
+                dict set params $name [dict create expr $value file $path line $number]
+            }
+        }
+        dict lappend out element_params [dict create line $line name [lindex $text 0] params $params]
     }
     foreach model [dict get $raw model_statements] {
         lassign $model name type statement
@@ -154,6 +195,15 @@ proc models::family {sec family} {
         util::fail "$path:[dict get $out line]: subckt $family holds no model card"
     }
     return $out
+}
+
+# The text of a statement from its first name=value on: the words before
+# it (a name, nodes, a model) dropped.
+proc models::after_words {text} {
+    if {![regexp -indices {(?:^|\s)[A-Za-z_][A-Za-z0-9_.]*\s*=(?!=)} $text match]} {
+        return ""
+    }
+    return [string trimleft [string range $text [lindex $match 0] end]]
 }
 
 # The port names of a subckt as read (a family or a raw subckt of a section).
@@ -205,16 +255,19 @@ proc models::card {sec family w_um l_um} {
     util::fail "no bin of [dict get $family name] ([dict get $family file]) holds W=$w_um L=$l_um"
 }
 
-# Locals of a card's expressions for an instance: the subckt's .param
-# defaults with the instance's w and l.
-proc models::locals {sec family w_um l_um} {
-    set locals [dict create]
+# Locals of a card's expressions for an instance: the subckt's parameters
+# in the order written, each evaluated with those before it, and the
+# instance's w, l and given values (name -> number: an instance's mult, a
+# kit variable moved) ahead of the defaults. draws: parameter -> the
+# draws of the AGAUSS calls in its own expression (as models::value).
+proc models::locals {sec family w_um l_um {given {}} {draws {}}} {
+    set locals [dict merge $given [dict create w $w_um l $l_um]]
     dict for {k d} [dict get $family params] {
-        dict set locals $k [models::value [dict get $sec params] [dict get $d expr] {} {} \
+        if {[dict exists $locals $k]} continue
+        set own [expr {[dict exists $draws $k] ? [dict get $draws $k] : {}}]
+        dict set locals $k [models::value [dict get $sec params] [dict get $d expr] $locals $own \
             "[dict get $d file]:[dict get $d line]: $k"]
     }
-    dict set locals w $w_um
-    dict set locals l $l_um
     return $locals
 }
 

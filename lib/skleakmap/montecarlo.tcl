@@ -309,3 +309,60 @@ proc montecarlo::kit_mc_of {stats rows cols ones totals} {
     set j [montecarlo::a2_judge $mm $ms [dict get $e forms on mean] [dict get $e forms on sigma]]
     return [dict create mc_mean_w $mm mc_sigma_w $ms samples [llength $totals] totals_w $totals estimate $e judge $j]
 }
+
+# THE FIELD AT THE LEAVES' OWN POSITIONS
+# A Monte Carlo over the field alone, no SPICE: each sample draws dL at
+# every leaf (field::sample, D2D and WID) and sums the leaves' conditional
+# means, T = sum_i Xbar_k(i)(dL_i). Its variance is the regions estimate's
+# d2d + wid (the per-leaf part given dL, the diagonal, is not in it).
+# leaves: {x_um y_um KIND} each; kinds: KIND -> {terms ...} (estimator::xbar
+# terms). Returns {mean var se_var samples}, se_var the standard error of
+# var from the samples' fourth moment.
+proc montecarlo::leaves_field {leaves kinds sigma_L d2d_share dmax seed samples} {
+    if {![string is integer -strict $samples] || $samples < 2} {
+        util::fail "leaves field Monte Carlo: samples '$samples' is not a whole number of at least 2"
+    }
+    if {![llength $leaves]} {
+        util::fail "leaves field Monte Carlo: no leaves"
+    }
+    set sites {}
+    set terms {}
+    set k 0
+    foreach leaf $leaves {
+        incr k
+        if {[catch {llength $leaf} m] || $m != 3} {
+            util::fail "leaves field Monte Carlo: leaf $k '$leaf' is not {x_um y_um KIND}"
+        }
+        lassign $leaf x y kind
+        if {![dict exists $kinds $kind terms]} {
+            util::fail "leaves field Monte Carlo: leaf $k names kind '$kind', which has no terms"
+        }
+        lappend sites [list $x $y]
+        lappend terms [dict get $kinds $kind terms]
+    }
+    lassign [field::split $sigma_L $d2d_share] s_dd s_wd
+    set factor [field::factor $sites $dmax]
+    set gen [rng::make $seed]
+    set totals {}
+    for {set s 0} {$s < $samples} {incr s} {
+        lassign [field::sample gen $factor $s_dd $s_wd] - - dl
+        set total 0.0
+        foreach t $terms d $dl {
+            set total [expr {$total + [estimator::xbar $t $d]}]
+        }
+        lappend totals $total
+    }
+    set mean [expr {[tcl::mathop::+ {*}$totals] / $samples}]
+    set m2 0.0
+    set m4 0.0
+    foreach t $totals {
+        set d2 [expr {($t - $mean) ** 2}]
+        set m2 [expr {$m2 + $d2}]
+        set m4 [expr {$m4 + $d2 * $d2}]
+    }
+    set var [expr {$m2 / ($samples - 1)}]
+    set m2n [expr {$m2 / $samples}]
+    set m4n [expr {$m4 / $samples}]
+    set se [expr {sqrt(max(0.0, $m4n - $m2n * $m2n) / $samples)}]
+    return [dict create mean $mean var $var se_var $se samples $samples]
+}

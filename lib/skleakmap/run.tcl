@@ -1547,6 +1547,35 @@ proc run::verb_macro_regions {options words} {
     return [run::macro_regions [run::variation_config] $options]
 }
 
+# The verb `macro sigma`: the macro's leakage mean and sigma per mode from
+# the last macro model run's in-situ states and the layout's regions.
+proc run::macro_sigma {vcfg opts} {
+    set run_id [util::run_id macro-sigma]
+    set mcfg [run::macro_config]
+    set kit [kit::load [dict get $vcfg kit]]
+    set corner [expr {[dict exists $opts corner] ? [dict get $opts corner] : [dict get $vcfg corner]}]
+    kit::corner $corner
+    run::need_tools ngspice
+    set chosen [kit::smallest_macro [kit::sram_macros $kit $corner]]
+    set name [dict get $chosen name]
+    set status [run::staged macro-sigma $corner $run_id out {
+        macro::sigma_stage $run_id $kit $corner $name $mcfg $vcfg $out
+    }]
+    if {!$status && [dict exists $opts publish]} {
+        file mkdir reports liberty
+        set dir [run::outdir macro-sigma $corner]
+        file copy -force [file join $dir macro_sigma.md] reports/macro_sigma_$corner.md
+        set side [macro::lib_name $name $corner].sigma.json
+        file copy -force [file join $dir $side] liberty/$side
+        puts "published reports/macro_sigma_$corner.md and liberty/$side"
+    }
+    return $status
+}
+
+proc run::verb_macro_sigma {options words} {
+    return [run::macro_sigma [run::variation_config] $options]
+}
+
 proc run::verb_macro_model {options words} {
     return [run::macro_model [run::variation_config] $options]
 }

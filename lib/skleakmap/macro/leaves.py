@@ -1,21 +1,3 @@
-# The placed cells of a macro's layout, for bin/skleakmap macro regions
-# (lib/skleakmap/macro/regions.tcl), with the KLayout Python module:
-#
-#   python3 leaves.py GDS TOP KIND ...
-#
-# prints, boxes in um:
-#   top X0 Y0 X1 Y1                  TOP's bounding box
-#   cell NAME CHAIN X0 Y0 X1 Y1      each instance one and two levels under TOP
-#                                    of a cell of 1 um2 or more (the contact
-#                                    and via cells are smaller)
-#   leaf KIND CHAIN X0 Y0 X1 Y1      each placed instance of each KIND under TOP
-#   kinds FOUND MISSING              MISSING: the kinds with no cell in the layout
-#   end CELLS LEAVES                 the counts of the cell and leaf lines
-# CHAIN: the instances from TOP's child down to the leaf's parent (for a
-# cell line, down to the cell itself), each NAME@X,Y (its cell and its
-# displacement in its parent, um) joined by '/', or '-' for a leaf placed
-# in TOP itself. Arrays are taken member by member; a box is the cell's
-# bounding box moved by the instance's whole transformation.
 import sys
 
 import klayout.db as db
@@ -37,6 +19,21 @@ def box_text(box, layout):
     return "%.4f %.4f %.4f %.4f" % (b.left, b.bottom, b.right, b.top)
 
 
+# python3 leaves.py GDS TOP KIND ...
+#
+# The placed cells of a macro's layout; prints, boxes in um:
+#   top X0 Y0 X1 Y1                  TOP's bounding box
+#   cell NAME CHAIN X0 Y0 X1 Y1      each instance one and two levels under TOP
+#                                    of a cell of 1 um2 or more (the contact
+#                                    and via cells are smaller)
+#   leaf KIND CHAIN X0 Y0 X1 Y1      each placed instance of each KIND under TOP
+#   kinds FOUND MISSING              MISSING: the kinds with no cell in the layout
+#   end CELLS LEAVES                 the counts of the cell and leaf lines
+# CHAIN: the instances from TOP's child down to the leaf's parent (for a
+# cell line, down to the cell itself), each NAME@X,Y (its cell and its
+# displacement in its parent, um) joined by '/', or '-' for a leaf placed
+# in TOP itself. Arrays are taken member by member; a box is the cell's
+# bounding box moved by the instance's whole transformation.
 def main(argv):
     if len(argv) < 4:
         sys.stderr.write("usage: leaves.py GDS TOP KIND ...\n")

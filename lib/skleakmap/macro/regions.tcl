@@ -136,11 +136,8 @@ proc regions::build {layout roles rules} {
     set placed [dict create]
     foreach leaf [dict get $layout leaves] {
         lassign $leaf kind chain box
-        set names [regions::names $chain]
-        set block [insitu::block $roles $kind [concat $names [list $kind]] $rules]
+        lassign [regions::leaf_region $leaf $roles $rules] block under
         set parts [expr {$chain eq "-" ? {} : [split $chain /]}]
-        set depth [regions::depth $block $names $rules]
-        set under [join [lrange $parts 0 [expr {$depth - 1}]] /]
         regions::add out "$block|$under" $block $under $box $kind 0
         for {set i 1} {$i <= [llength $parts]} {incr i} {
             dict set placed [join [lrange $parts 0 [expr {$i - 1}]] /] 1
@@ -171,6 +168,17 @@ proc regions::build {layout roles rules} {
         }
     }
     return $out
+}
+
+# The region of a layout leaf {kind chain box}: {block under}, its key
+# "block|under".
+proc regions::leaf_region {leaf roles rules} {
+    lassign $leaf kind chain box
+    set names [regions::names $chain]
+    set block [insitu::block $roles $kind [concat $names [list $kind]] $rules]
+    set parts [expr {$chain eq "-" ? {} : [split $chain /]}]
+    set depth [regions::depth $block $names $rules]
+    return [list $block [join [lrange $parts 0 [expr {$depth - 1}]] /]]
 }
 
 # How many instances of a leaf's chain name its region: through the
@@ -254,6 +262,35 @@ proc regions::blocks {regions top} {
     return $out
 }
 
+# THE KIT'S STATISTICS OF THE MACRO'S DEVICES
+# Every family x geometry of the macro (fastform::geometries) with the
+# kit's sigmas (statistics::family; an alias read as the family it calls):
+# a list of dicts id family read_as w_um l_um mult devices, and stats
+# (statistics::family's dict) or error (why the kit's sections give none).
+proc regions::device_statistics {lib nl top} {
+    set mm [models::section $lib $statistics::mm_section]
+    set out {}
+    foreach geo [fastform::geometries $nl $top] {
+        set family [dict get $geo family]
+        set params [dict get $geo params]
+        set read_as [fastform::alias_target $mm $family]
+        if {$read_as eq ""} { set read_as $family }
+        set mult [expr {[dict exists $params mult] ? [dict get $params mult] : 1}]
+        set row [dict create id [dict get $geo id] family $family read_as $read_as \
+            w_um [dict get $params w] l_um [dict get $params l] mult $mult devices [dict get $geo devices]]
+        if {[catch {statistics::family $lib $read_as [dict get $params w] [dict get $params l] "" "" $mult} stats opts]} {
+            if {[dict get $opts -errorcode] ne "SKLEAKMAP"} {
+                return -options $opts $stats
+            }
+            dict set row error $stats
+        } else {
+            dict set row stats $stats
+        }
+        lappend out $row
+    }
+    return $out
+}
+
 # THE VERB'S STAGE
 # The regions of the chosen macro from its layout (the kit's GDS), the
 # layout's leaves against the netlist's census, and per block its area
@@ -294,7 +331,8 @@ proc macro::regions_stage {run_id kit corner name mcfg out} {
     dict for {b ws} $leak {
         set total [expr {$total + [tcl::mathop::+ {*}$ws] / [llength $ws]}]
     }
-    set result [dict create run $run_id corner $corner name $name gds $gds top [dict get $layout top] \
+    set devices [regions::device_statistics [dict get $kit model_lib] [dict get $ctx nl] [dict get $ctx top]]
+    set result [dict create run $run_id corner $corner name $name gds $gds top [dict get $layout top] devices $devices \
         regions $regions census $census blocks $blocks leak $leak total_w $total model_run [dict get $model run] \
         missing [dict get $layout missing] rules [dict get $mcfg blocks] read_ms $read_ms]
     util::write_file [file join $out regions.tcl] \

@@ -654,7 +654,8 @@ standby leakage, which is why one rectangle with one random gate a site
     lib/skleakmap/      the Tcl package, one file per part
     lib/skleakmap/macro/  the macro by stage: survey, direct runs, form check, in-situ
                         states, model, A1 and the array item, Liberty, regions
-                        (leaves.py reads the layout with KLayout)
+                        (leaves.py reads the layout with KLayout), sigma (pairs.py
+                        sums the leaf pairs with NumPy)
     decks/              SPICE deck templates, filled by deck.tcl; a template's
                         card forms follow its deck as parts, each after a `*@ NAME` line
     config/             settings as Tcl dicts
