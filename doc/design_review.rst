@@ -247,16 +247,22 @@ open.
        correlation range the WID variance then comes out too small by about
        the ratio of the outline to the leaking area.
      - case
-     - Holds for the plan, and shown by the layout. The regions are built
-       from the kit's GDS (bin/skleakmap macro regions): the array covers
-       30.3% of the outline and carries 0.4% of the standby leakage, the
-       wordline drivers 6.0% and 47.8%, the decoders 9.9% and 24.0%. Not
-       built yet: the estimate by region with the cross-covariance and its
-       field-only Monte Carlo, which need the periphery kinds' conditional
-       means; the periphery's families take no shifts yet
-       (statistics::family fails on sky130_fd_pr__nfet_01v8).
-     - tests/macro_regions.test. Run macro-regions-20261224T165548Z-vm-28058
-       (brief:macro-regions stays open).
+     - Holds for the plan, and fixed. The regions are built from the
+       kit's GDS (bin/skleakmap macro regions): the array covers 30.3% of
+       the outline and carries 0.4% of the standby leakage, the wordline
+       drivers 6.0% and 47.8%, the decoders 9.9% and 24.0%. The estimate
+       by region (estimator::regions_estimate) gives each region its own
+       random gate and every pair of regions its cross-covariance, from
+       each in-situ state's Monte Carlo in its leaf deck (bin/skleakmap
+       macro sigma, every geometry's mismatch and process sigma read from
+       the kit). It is checked against the same variance with every leaf
+       at its own place, each pair of leaves by its own distance: -0.53%
+       to -0.57% over the 8 modes, limit 2%. A numeric field Monte Carlo
+       at the macro's leaf places is not run (brief:macro-regions), nor
+       is the sigma in CI (brief:ci-plan).
+     - tests/macro_regions.test, tests/regions.test 1.1 to 1.6, 4.1 and
+       4.2, tests/macro_sigma.test. Runs
+       macro-regions-20261224T165548Z-vm-28058 and macro-sigma-20261225T002128Z-vm-18418.
    * - **Case 4** Known differences between cells are counted as variation.
        The diagonal term uses the spread of mean leakage across kinds and
        states, which is not random once the netlist and its states are
@@ -798,6 +804,20 @@ checked with these runs:
   the regions from the kit's GDS, 17 of 39 leaf kinds placed as often as
   the netlist has them and the read port's control logic drawn flat.
 
-They did not build the estimate by region, its field-only check or the
-side file (brief:macro-regions, brief:sigma-side-file), which wait on the
-periphery's families.
+The answer to case 3 (the macro's sigma by region, issue 13 in part)
+was checked with these runs:
+
+- ``bin/skleakmap macro model`` (run macro-model-20261224T231736Z-vm-6414,
+  fresh, on a machine whose run cache was empty), which writes the
+  in-situ states the sigma reads (build/macro/CORNER/states.tcl).
+- ``bin/skleakmap macro sigma`` (run
+  macro-sigma-20261224T235248Z-vm-10611, every one of its 1,043 decks run)
+  and ``macro sigma --publish`` (run macro-sigma-20261225T002128Z-vm-18418, the same decks
+  from the run cache, reports/macro_sigma_tt_025C_1v80.md and the side
+  file): every mode's unshifted copies within 1e-3 of the model's leaf
+  decks, and the estimate by region within 2% of the leaves at their
+  places in all 8 modes.
+- ``tclsh tests/all.tcl`` on the commit that adds them.
+
+They did not run the side file's playback (not built,
+brief:sigma-side-file) or a field Monte Carlo at the macro's leaf places.

@@ -103,6 +103,36 @@ test macro_sigma-3.2 {state statistics: a power not above zero, a missing node, 
         [catch {sigma::state_stats [lreplace $ok 1 1 {1e-12 x}] $zs $ws 0.003}]
 } -result {1 1 1 1 1}
 
+test macro_sigma-3.3 {unshifted copies against the model: a mode's total just under the limit passes, just past it fails in either direction; a state's difference is relative; a missing power fails} -body {
+    set lim $sigma::zero_rel_max
+    # two states, 3 and 1 leaves: the model's total 3e-12 + 4e-12 = 7e-12 W
+    set blocks {s1 {a 2 b 1} s2 {a 1}}
+    set stats {s1 {nominal_w 1e-12 zero_w 1e-12} s2 {nominal_w 4e-12}}
+    set under [dict set stats s2 zero_w [expr {4e-12 + 0.99 * $lim * 7e-12}]]
+    set over [dict set stats s2 zero_w [expr {4e-12 + 1.01 * $lim * 7e-12}]]
+    set below [dict set stats s2 zero_w [expr {4e-12 - 1.01 * $lim * 7e-12}]]
+    list [skl::near [sigma::mode_zero_check m $blocks $under] [expr {0.99 * $lim}] 1e-9] \
+        [catch {sigma::mode_zero_check m $blocks $over} m1] [string match {*mode m: the unshifted copies total*limit*} $m1] \
+        [catch {sigma::mode_zero_check m $blocks $below}] \
+        [catch {sigma::mode_zero_check m {s3 {a 1}} $under} m3] [string match {*state s3 has no statistics} $m3] \
+        [skl::near [sigma::zero_check s1 k 1.5e-12 1e-12] 0.5 1e-12] \
+        [catch {sigma::zero_check s1 k {} 1e-12} m2] [string match {*unshifted copy's power '' is negative or no number*} $m2]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test macro_sigma-3.4 {a state that leaks nothing: both zero gives 0, one zero fails in either order; a shifted copy above zero fails; its statistics are zero and it enters a region as a kind with no form} -body {
+    lassign [estimator::normal_rule 3] zs ws
+    set st [sigma::leakless s9 dummy {{0.0 -0.0} {0.0 0.0}} [list $zs $ws]]
+    set regions [dict create r [dict create block array box {0 0 10 10} n 4 states {s1 2.0 s9 2.0}]]
+    set stats [dict create s1 {mu 1e-12 sigma 1e-13 cmean {1e-12 -50 100}} s9 [lindex [dict get $st nodes] 1]]
+    set config [sigma::regions_config $regions $stats {0 0 10 10} 0.003 0.5 100.0]
+    list [sigma::zero_check s9 dummy -0.0 0.0] \
+        [catch {sigma::zero_check s9 dummy 0.0 1e-15} m1] [string match {*one of them is zero} $m1] \
+        [catch {sigma::zero_check s9 dummy 1e-15 0.0}] \
+        [catch {sigma::leakless s9 dummy {{0.0 1e-18}} [list $zs $ws]} m2] [string match {*reads zero unshifted but '1e-18' W*} $m2] \
+        [dict get $st mu_w] [llength [dict get $st nodes]] [dict get $config regions r kinds s9] \
+        [skl::near [dict get [estimator::regions_estimate $config] mean] [expr {4 * 0.5 * 1e-12}] 1e-9]
+} -result {0.0 1 1 1 1 1 0.0 3 {alpha 0.5 mu 0 sigma 0} 1}
+
 # THE REGIONS OF A MODE
 
 test macro_sigma-4.1 {mode regions: placed leaves take their block's states in the run's proportions, the unplaced go to the flat region} -body {
@@ -112,13 +142,16 @@ test macro_sigma-4.1 {mode regions: placed leaves take their block's states in t
         [dict get $m b|z n] [dict get $m b|z states]
 } -result {3 {s1 2.25 s2 0.75} 1 {s1 0.75 s2 0.25} 2 {s3 2.0}}
 
-test macro_sigma-4.2 {mode regions: a block with more leaves in the run than placed and no flat region fails; more placed than run fails} -body {
+test macro_sigma-4.2 {mode regions: a block's unplaced leaves with no flat region of its own go to the macro's one flat region; with two such regions they fail; more placed than run fails} -body {
     set more {s1 {a 5} s3 {b 2}}
     set fewer {s1 {a 2} s3 {b 2}}
-    list [catch {sigma::mode_regions $::t_sig::regions $more $::t_sig::kinds_of} m1] [string match {*1 of pinv_t in a are not placed*0 flat regions*} $m1] \
+    set m [sigma::mode_regions $::t_sig::regions $more $::t_sig::kinds_of]
+    set two [dict merge $::t_sig::regions [dict create c|w [dict create block c box {0 6 6 7} leaves 0 kinds {} flat 1]]]
+    list [dict get $m b|z n] [dict get $m b|z states] \
+        [catch {sigma::mode_regions $two $more $::t_sig::kinds_of} m1] [string match {*1 of pinv_t in a are not placed*0 flat regions and the macro 2, not one} $m1] \
         [catch {sigma::mode_regions $::t_sig::regions $fewer $::t_sig::kinds_of} m2] [string match {*places 4 of pinv_t in a, the run 2*} $m2] \
         [catch {sigma::mode_regions $::t_sig::regions {s9 {a 1}} $::t_sig::kinds_of} m3] [string match {*s9 has no kind*} $m3]
-} -result {1 1 1 1 1 1}
+} -result {3 {s1 1.0 s3 2.0} 1 1 1 1 1 1}
 
 test macro_sigma-4.3 {regions config: alphas are the states' shares of the region; a state without statistics fails} -body {
     set m [sigma::mode_regions $::t_sig::regions {s1 {a 3} s2 {a 1} s3 {b 2}} $::t_sig::kinds_of]
@@ -162,6 +195,31 @@ test macro_sigma-6.1 {side file: JSON that reads back, per mode mean, sigma and 
     list [dict get $d cell] [dict get $d W_um] [dict get $d Dmax_um] [dict get $m mode] [dict get $m mean_w] [dict get $m sigma_w] \
         [dict get $m d2d_sigma_w] [lindex [dict get $m pins] 0] [dict get [lindex [dict get $m regions] 0] n]
 } -result {sram_t 100.000 100 standby 7e-07 5e-08 4e-08 {pin csb0 level 1} 8192}
+
+test macro_sigma-6.2 {side file reader: the written file reads back; a missing field, a garbled number, text that is no JSON, a sigma unlike its parts and a missing file fail, naming them} -body {
+    set dir [makeDirectory side_file]
+    set r [dict create run macro-sigma-test model_run macro-model-test name sram_t corner tt_025C_1v80 \
+        width_um 100.0 height_um 50.0 dmax_um 100.0 d2d_share 0.5 sigma_l_um 0.003 sigma_ref_family nfet_t \
+        modes [list [dict create label standby pins {csb0 1 csb1 1} nominal_w 6.6e-7 mean_w 7.0e-7 sigma_w 5e-8 \
+            d2d_var 1.6e-15 wid_var 9e-16 diagonal_var 0.0 n 9000 \
+            regions [dict create array|bank [dict create block array box {1 2 3 4} n 8192 mean_w 2.4e-9 sigma_w 1e-10]]]]]
+    set good [sigma::side_file $r]
+    set out {}
+    util::write_file $dir/good.json $good
+    lappend out [dict get [lindex [dict get [sigma::read_side $dir/good.json] modes] 0] sigma_w]
+    foreach {name text pattern} [list \
+        missing [regsub {"mean_w" *: *[^,]*,} $good {}] {*mode standby: no field mean_w} \
+        garbled [regsub {"sigma_w" *: *[^,]*,} $good {"sigma_w": "x",}] {*sigma_w 'x' is not a number*} \
+        nojson [string range $good 0 40] {*not a JSON object} \
+        parts [regsub {"d2d_sigma_w" *: *[^,]*,} $good {"d2d_sigma_w": 2e-08,}] {*not the root sum of squares*} \
+        top [regsub {"Dmax_um" *: *[^,]*,} $good {}] {*no field Dmax_um}] {
+        util::write_file $dir/$name.json $text
+        lappend out [catch {sigma::read_side $dir/$name.json} m] [string match $pattern $m]
+    }
+    lappend out [catch {sigma::read_side $dir/none.json} m] [string match {*none.json not found} $m]
+    file delete -force $dir
+    set out
+} -result {5e-08 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # THE LEAVES AT THEIR OWN POSITIONS
 

@@ -81,6 +81,31 @@ test regions-1.3 {all of the variance die to die: the closed-form moment of the 
         [skl::near [dict get $r mean] $m1 1e-9]
 } -result {1 1}
 
+test regions-1.5 {a kind that leaks nothing: half the leaves of it give half the mean, a quarter of the covariance and the mixture's own diagonal (hand)} -body {
+    set f {2.0e-11 -0.25 0.010}
+    set full [estimator::regions_estimate [::t_reg::config [dict create a [dict create box {0 0 12 10} n 120 kinds [dict create inv [dict create alpha 1.0 fitted $f]]]]]]
+    set half [estimator::regions_estimate [::t_reg::config [dict create a [dict create box {0 0 12 10} n 120 \
+        kinds [dict create inv [dict create alpha 0.5 fitted $f] off {alpha 0.5 mu 0 sigma 0}]]]]]
+    set mu_f [expr {[dict get $full mean] / 120.0}]
+    set s2_f [expr {[dict get [estimator::fitted_moments {*}$f 0.0 1.5] sigma] ** 2}]
+    set c1 [expr {$s2_f - [dict get $full diagonal] / 120.0}]
+    set diag [expr {120 * (0.5 * ($s2_f + $mu_f * $mu_f) - 0.25 * $mu_f * $mu_f - 0.25 * $c1)}]
+    list [skl::near [dict get $half mean] [expr {0.5 * [dict get $full mean]}] 1e-12] \
+        [skl::near [dict get $half d2d] [expr {0.25 * [dict get $full d2d]}] 1e-12] \
+        [skl::near [dict get $half wid] [expr {0.25 * [dict get $full wid]}] 1e-12] \
+        [skl::near [dict get $half diagonal] $diag 1e-9]
+} -result {1 1 1 1}
+
+test regions-1.6 {a kind with neither form is refused unless it leaks nothing: mu 1e-12 or a garbled sigma fails, naming the kind} -body {
+    set bad {}
+    foreach k [list {alpha 0.5 mu 1e-12 sigma 0} {alpha 0.5 mu 0 sigma x} {alpha 0.5 mu 0}] {
+        set kinds [dict create inv {alpha 0.5 fitted {2.0e-11 -0.25 0.010}} off $k]
+        lappend bad [catch {estimator::regions_estimate [::t_reg::config [dict create a [dict create box {0 0 12 10} n 120 kinds $kinds]]]} m] \
+            [string match {*kind off: give one of*or mu 0 and sigma 0 for a kind that leaks nothing} $m]
+    }
+    set bad
+} -result {1 1 1 1 1 1}
+
 test regions-1.4 {a field Monte Carlo at the leaves' own positions agrees with the leaf-by-leaf sum within three standard errors} -body {
     set kinds [::t_reg::kinds]
     set mc [montecarlo::leaves_field [::t_reg::leaves] $kinds 1.5 0.5 10.0 7 400]
@@ -135,8 +160,6 @@ test regions-3.3 {the field Monte Carlo refuses a leaf of an unknown kind} -body
     montecarlo::leaves_field {{0 0 A} {1 0 C}} [::t_reg::kinds] 1.5 0.5 10.0 7 10
 } -returnCodes error -errorCode SKLEAKMAP -result {leaves field Monte Carlo: leaf 2 names kind 'C', which has no terms}
 
-cleanupTests
-
 # THE FAST FORMS OF THE PAIR TERMS
 
 test regions-4.1 {pair moments: the excess of a table from the pair's interval moments equals pair_excess, unequal boxes in both orders; boxes beyond Dmax give 0} -body {
@@ -157,14 +180,17 @@ test regions-4.1 {pair moments: the excess of a table from the pair's interval m
 test regions-4.2 {closed-form C(rho) table of fitted mixtures against c_pair_table's quadrature, every grid value; a cmean term gives none} -body {
     lassign [estimator::parse_kinds $::t_reg::ka 0.0 1.5 test] ta
     lassign [estimator::parse_kinds $::t_reg::kb 0.0 1.5 test] tb
-    array set cache {}
-    set closed [estimator::fitted_pair_table $ta $tb 0.0 1.5 0.5 32 cache]
+    array unset ::t_reg::fitted
+    array set ::t_reg::fitted {}
+    set closed [estimator::fitted_pair_table $ta $tb 0.0 1.5 0.5 32 ::t_reg::fitted]
     set quad [estimator::c_pair_table $ta $tb 0.0 1.5 0.5]
     set worst 0.0
     foreach a [dict get $closed values] b [dict get $quad values] {
         set worst [expr {max($worst, abs($a - $b) / abs($b))}]
     }
-    set one [estimator::fitted_pair_table $ta $tb 0.0 1.5 1.0 32 cache]
+    set one [estimator::fitted_pair_table $ta $tb 0.0 1.5 1.0 32 ::t_reg::fitted]
     list [expr {$worst < 1e-6}] [dict get $closed x0] [llength [dict get $closed values]] [llength [dict get $one values]] \
-        [estimator::fitted_pair_table [list {1.0 cmean {list}}] $tb 0.0 1.5 0.5 32 cache]
+        [estimator::fitted_pair_table [list {1.0 cmean {list}}] $tb 0.0 1.5 0.5 32 ::t_reg::fitted]
 } -result {1 0.5 33 1 {}}
+
+cleanupTests

@@ -501,10 +501,24 @@ proc estimator::parse_kinds {kinds mu_L sigma_L where} {
         if {$alpha < 0 || $alpha > 1} {
             util::fail "$what: alpha = $alpha lies outside \[0, 1\]"
         }
-        if {[dict exists $k fitted] == [dict exists $k cmean]} {
+        if {[dict exists $k fitted] && [dict exists $k cmean]} {
             util::fail "$what: give one of 'fitted {a b c}' and 'cmean COMMAND'"
         }
-        if {[dict exists $k fitted]} {
+        if {![dict exists $k fitted] && ![dict exists $k cmean]} {
+            # a kind that leaks nothing (a leaf with no path from its
+            # supply): in the mixture's moments, in no covariance
+            set zero 1
+            foreach key {mu sigma} {
+                if {![dict exists $k $key] || ![string is double -strict [dict get $k $key]] || [dict get $k $key] != 0} {
+                    set zero 0
+                }
+            }
+            if {!$zero} {
+                util::fail "$what: give one of 'fitted {a b c}' and 'cmean COMMAND', or mu 0 and sigma 0 for a kind that leaks nothing"
+            }
+            set mu 0.0
+            set sigma 0.0
+        } elseif {[dict exists $k fitted]} {
             set f [dict get $k fitted]
             if {[llength $f] != 3} {
                 util::fail "$what: fitted '$f' needs three numbers a b c"

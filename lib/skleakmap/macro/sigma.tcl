@@ -1,9 +1,12 @@
 namespace eval sigma {
     # copies of a leaf kind a deck
     variable copies_per_deck 100
-    # the zero-shift copy of a state against the model's leaf deck of the
-    # same state, relative (the same deck text but for the copies)
-    variable zero_rel_max 1e-6
+    # each mode's total of the unshifted copies against the model's total
+    # of its leaf decks, relative: ngspice's reltol (default 1e-3), within
+    # which the operating point's iterations stop (the copies change the
+    # matrix). Judged on the total, as the model's gmin is: the smallest
+    # states move by about 1e-16 A from one deck to another.
+    variable zero_rel_max 1e-3
 }
 
 # THE VARIANT OF A LEAF KIND
@@ -127,6 +130,26 @@ proc sigma::device_table {devices geo_stats geometry_of} {
     return $out
 }
 
+# What a geometry takes from the kit, for the report: a row of
+# regions::device_statistics as {id family read_as w_um l_um devices
+# mm_v dl_um vt_vars missing}.
+proc sigma::geometry_row {row} {
+    set out [dict create id [dict get $row id] family [dict get $row family] read_as [dict get $row read_as] \
+        w_um [dict get $row w_um] l_um [dict get $row l_um] devices [dict get $row devices]]
+    if {[dict exists $row error]} {
+        return [dict merge $out [dict create mm_v "" dl_um "" vt_vars "" missing [list [dict get $row error]]]]
+    }
+    set st [dict get $row stats]
+    set vars [lsort -unique [lmap t [expr {[dict exists $st dvt_process_terms] ? [dict get $st dvt_process_terms] : {}}] {dict get $t var}]]
+    set missing [expr {[dict exists $st process_missing] ? [dict get $st process_missing] : {}}]
+    if {[dict get $st dvt_mm_sigma_v] == 0} {
+        lappend missing "vth0 mismatch: [dict get $st card_source] gives none"
+    }
+    return [dict merge $out [dict create mm_v [dict get $st dvt_mm_sigma_v] \
+        dl_um [expr {[dict exists $st dl_process_sigma_um] ? [dict get $st dl_process_sigma_um] : 0.0}] \
+        vt_vars $vars missing $missing]]
+}
+
 # The die-wide vth0 shift of a device at z of the kit's process variable
 # (b z + a z^2 summed over its terms, V); every term must be of var.
 proc sigma::vt_shift {terms var z} {
@@ -159,7 +182,7 @@ proc sigma::vt_variable {table} {
 # THE STATISTICS OF A STATE
 # From the powers of one state at one die-wide node: powers a list over
 # the dL nodes (z_L, weights w_L) of lists over the same mismatch draws.
-# mean = sum w m_q; var = sum w (s_q^2 + m_q^2) - mean^2 (m_q, s_q the
+# mean = sum w m_q; var = sum w (s_q^2 + (m_q - mean)^2) (m_q, s_q the
 # draws' mean and sd at node q), and E[X | dL] by bitcell::node_cmean on
 # the node means, dL = z_L sigma_ref. Returns mu sigma cmean rms means.
 proc sigma::state_stats {powers zs ws sigma_ref} {
@@ -167,7 +190,7 @@ proc sigma::state_stats {powers zs ws sigma_ref} {
         util::fail "state statistics: [llength $powers] node lists for [llength $zs] nodes and [llength $ws] weights"
     }
     set mu 0.0
-    set m2 0.0
+    set within 0.0
     set means {}
     foreach ps $powers w $ws {
         foreach p $ps {
@@ -178,15 +201,77 @@ proc sigma::state_stats {powers zs ws sigma_ref} {
         lassign [fit::mean_sd $ps] m s
         lappend means $m
         set mu [expr {$mu + $w * $m}]
-        set m2 [expr {$m2 + $w * ($s * $s + $m * $m)}]
+        set within [expr {$within + $w * $s * $s}]
     }
-    set var [expr {$m2 - $mu * $mu}]
-    if {$var < 0} {
-        util::fail "state statistics: the variance is negative ($var)"
+    # the spread of the node means about mu, summed as squares
+    set var $within
+    foreach m $means w $ws {
+        set var [expr {$var + $w * ($m - $mu) * ($m - $mu)}]
     }
     set dls [lmap z $zs {expr {$z * $sigma_ref}}]
     lassign [bitcell::node_cmean $dls $means $sigma_ref $mu] cmean shape rms
     return [dict create mu $mu sigma [expr {sqrt($var)}] cmean $cmean rms $rms means $means]
+}
+
+# The unshifted copy of a state against the model's leaf deck: their
+# relative difference (0 when both are exactly zero, a state that leaks
+# nothing). A power that is no number or negative, or one of the two zero,
+# fails.
+proc sigma::zero_check {state kind zero_w model_w} {
+    foreach {what v} [list "unshifted copy" $zero_w "model's leaf deck" $model_w] {
+        if {![string is double -strict $v] || $v < 0} {
+            util::fail "macro sigma: state $state ($kind): the $what's power '$v' is negative or no number"
+        }
+    }
+    if {$zero_w == 0 && $model_w == 0} {
+        return 0.0
+    }
+    if {$zero_w == 0 || $model_w == 0} {
+        util::fail "macro sigma: state $state ($kind) unshifted reads [format %.6g $zero_w] W against the model's [format %.6g $model_w] W: one of them is zero"
+    }
+    return [expr {abs($zero_w - $model_w) / $model_w}]
+}
+
+# A mode's total of unshifted copies against the model's: run_blocks
+# state -> block -> count; stats state -> {zero_w nominal_w}. Returns the
+# relative difference; over zero_rel_max fails.
+proc sigma::mode_zero_check {label run_blocks stats} {
+    variable zero_rel_max
+    set zero 0.0
+    set model 0.0
+    dict for {state blocks} $run_blocks {
+        if {![dict exists $stats $state]} {
+            util::fail "macro sigma: mode $label: state $state has no statistics"
+        }
+        set count [tcl::mathop::+ 0 {*}[dict values $blocks]]
+        set zero [expr {$zero + $count * [dict get $stats $state zero_w]}]
+        set model [expr {$model + $count * [dict get $stats $state nominal_w]}]
+    }
+    if {!($model > 0)} {
+        util::fail "macro sigma: mode $label: the model's total is [format %.6g $model] W"
+    }
+    set rel [expr {($zero - $model) / $model}]
+    if {abs($rel) > $zero_rel_max} {
+        util::fail "macro sigma: mode $label: the unshifted copies total [format %.6g $zero] W against the model's leaf decks' [format %.6g $model] W, [format %+.2g $rel] apart (limit $zero_rel_max)"
+    }
+    return $rel
+}
+
+# A state that leaks nothing: every copy, shifted or not, reads exactly
+# zero, else it fails. The statistics of sigma_stage with mu 0, sigma 0
+# and no conditional mean at every die-wide node.
+proc sigma::leakless {state kind lists vt_nodes} {
+    foreach ps $lists {
+        foreach p $ps {
+            if {![string is double -strict $p] || $p != 0} {
+                util::fail "macro sigma: state $state ($kind) reads zero unshifted but '$p' W in a shifted copy"
+            }
+        }
+    }
+    set nodes [lmap zv [lindex $vt_nodes 0] wv [lindex $vt_nodes 1] {
+        dict create mu 0.0 sigma 0.0 cmean "" rms 0.0 means {} z $zv weight $wv
+    }]
+    return [dict create kind $kind nominal_w 0.0 zero_w 0.0 zero_rel 0.0 mu_w 0.0 sigma_w 0.0 nodes $nodes]
 }
 
 # THE REGIONS OF A MODE
@@ -194,8 +279,9 @@ proc sigma::state_stats {powers zs ws sigma_ref} {
 # layout (regions::build) with its leaf count n and, per kind placed in
 # it, that kind's states in the proportions the run gives them in the
 # region's block. A block's leaves of a kind that the layout does not
-# place (a block drawn flat) go to the block's one flat region; more
-# than one flat region, or leaves unaccounted for, fail. run_blocks:
+# place lie in a cell drawn flat: the block's one flat region, or where
+# the block has none, the macro's one flat region; more than one, or
+# leaves unaccounted for, fail. run_blocks:
 # state -> block -> count; kinds_of: state -> kind. Returns region key ->
 # {block box n states} (states: state -> count).
 proc sigma::mode_regions {regions run_blocks kinds_of} {
@@ -250,11 +336,16 @@ proc sigma::mode_regions {regions run_blocks kinds_of} {
             }
             set left [expr {$total - $have}]
             if {$left == 0} continue
-            if {![dict exists $flat $block] || [llength [dict get $flat $block]] != 1} {
-                set count [expr {[dict exists $flat $block] ? [llength [dict get $flat $block]] : 0}]
-                util::fail "mode regions: $left of $kind in $block are not placed by the layout, and the block has $count flat regions, not one"
+            if {[dict exists $flat $block]} {
+                set keys [dict get $flat $block]
+            } else {
+                set keys [concat {*}[dict values $flat]]
             }
-            set key [lindex [dict get $flat $block] 0]
+            if {[llength $keys] != 1} {
+                set count [expr {[dict exists $flat $block] ? [llength [dict get $flat $block]] : 0}]
+                util::fail "mode regions: $left of $kind in $block are not placed by the layout, and the block has $count flat regions and the macro [llength [concat {*}[dict values $flat]]], not one"
+            }
+            set key [lindex $keys 0]
             dict for {state share} $shares {
                 dict set out $key states $state [expr {[sigma::state_count $out $key $state] + $left * $share}]
             }
@@ -286,7 +377,13 @@ proc sigma::regions_config {mode_regions stats outline sigma_L d2d_share dmax_um
                 util::fail "regions config: state $state has no statistics"
             }
             set st [dict get $stats $state]
-            dict set kinds $state [dict create alpha [expr {$count / double($n)}] \
+            set alpha [expr {$count / double($n)}]
+            if {[dict get $st cmean] eq ""} {
+                # a state that leaks nothing
+                dict set kinds $state [dict create alpha $alpha mu 0 sigma 0]
+                continue
+            }
+            dict set kinds $state [dict create alpha $alpha \
                 mu [dict get $st mu] sigma [dict get $st sigma] fitted [dict get $st cmean]]
         }
         dict set regions $key [dict create box [dict get $r box] n $n kinds $kinds]
@@ -479,6 +576,7 @@ proc macro::sigma_stage {run_id kit corner name mcfg vcfg out} {
             set ref_sigma $sl
         }
     }
+    set geometries [lmap {id row} $geo_stats {sigma::geometry_row $row}]
     if {$ref_sigma eq "" || !($ref_sigma > 0)} {
         util::fail "macro sigma: the reference family [dict get $mcfg sigma_ref_family] has no Leff sigma in the macro"
     }
@@ -551,11 +649,19 @@ proc macro::sigma_stage {run_id kit corner name mcfg vcfg out} {
     set res [ngspice::run_decks $texts $expect "set ngbehavior=hsa\nset ng_nomodcheck\n" [file join $out run] "leaf kinds under variation"]
     set wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
     set core_s 0.0
+    set cached 0
+    set cached_runs {}
     set powers [dict create]
     dict for {deck_id r} $res {
         set kind [dict get $deck_kind $deck_id]
         if {[dict exists $r wall_s]} {
             set core_s [expr {$core_s + [dict get $r wall_s]}]
+        }
+        if {[dict exists $r cached] && [dict get $r cached]} {
+            incr cached
+            if {[dict exists $r run] && [dict get $r run] ni $cached_runs} {
+                lappend cached_runs [dict get $r run]
+            }
         }
         dict for {reading value} [dict get $r vals] {
             if {[regexp {_rail_(c[0-9]+)_v$} $reading -> id]} {
@@ -592,9 +698,10 @@ proc macro::sigma_stage {run_id kit corner name mcfg vcfg out} {
                 dict lappend by [list [dict get $c node_v] [dict get $c node_l]] $p
             }
             set model_w [dict get $model state_w $state]
-            set zero_rel [expr {abs($zero - $model_w) / $model_w}]
-            if {$zero_rel > $sigma::zero_rel_max} {
-                util::fail "macro sigma: state $state ($kind) unshifted reads [format %.6g $zero] W against the model's [format %.6g $model_w] W, [format %.2g $zero_rel] apart (limit $sigma::zero_rel_max)"
+            set zero_rel [sigma::zero_check $state $kind $zero $model_w]
+            if {$model_w == 0} {
+                dict set stats $state [sigma::leakless $state $kind [dict values $by] $vt_nodes]
+                continue
             }
             set nodes {}
             foreach zv [lindex $vt_nodes 0] wv [lindex $vt_nodes 1] v [lsearch -all [lindex $vt_nodes 0] *] {
@@ -650,6 +757,7 @@ proc macro::sigma_stage {run_id kit corner name mcfg vcfg out} {
                 util::fail "macro sigma: run [dict get $r label] has [dict get $m n] leaves in region $key, the first run [expr {[dict exists $first $key] ? [dict get $first $key n] : 0}]"
             }
         }
+        set zero_total_rel [sigma::mode_zero_check [dict get $r label] [dict get $r blocks] $stats]
         set ests {}
         set worst_check 0.0
         set count [expr {$vt_var eq "" ? 1 : $vt_count}]
@@ -676,7 +784,7 @@ proc macro::sigma_stage {run_id kit corner name mcfg vcfg out} {
         set n [tcl::mathop::+ 0 {*}[lmap {k m} $mregions {dict get $m n}]]
         # the region figures at the middle die-wide node
         set mid [lindex $ests [expr {[llength $ests] / 2}] 1]
-        lappend modes [dict create label [dict get $r label] pins [dict get $r pins] nominal_w [dict get $r corner_w] \
+        lappend modes [dict create label [dict get $r label] pins [dict get $r pins] nominal_w [dict get $r corner_w] zero_total_rel $zero_total_rel \
             mean_w [dict get $est mean] sigma_w [dict get $est sigma] d2d_var [dict get $est d2d] \
             wid_var [dict get $est wid] diagonal_var [dict get $est diagonal] vt_between_var [dict get $est vt_between] n $n \
             check_error $worst_check check_ok [expr {abs($worst_check) <= $estimator::regions_limit}] \
@@ -688,14 +796,14 @@ proc macro::sigma_stage {run_id kit corner name mcfg vcfg out} {
     }
     set estimate_s [expr {([clock milliseconds] - $t1) / 1000.0}]
 
-    set result [dict create run $run_id corner $corner name $name model_run [dict get $model run] \
+    set result [dict create run $run_id corner $corner name $name model_run [dict get $model run] vdd_v [dict get $model vdd_v] \
         gds $gds outline $outline width_um [expr {$ox1 - $ox0}] height_um [expr {$oy1 - $oy0}] \
         d2d_share [dict get $vcfg d2d_share] dmax_um [dict get $vcfg dmax_um] \
         sigma_ref_family [dict get $mcfg sigma_ref_family] sigma_l_um $ref_sigma \
         draws $draws_n l_nodes $l_nodes vt_nodes [expr {$vt_var eq "" ? 1 : $vt_count}] vt_var $vt_var seed [dict get $mcfg sigma_seed] \
         gmin [dict get $model gmin] decks [dict size $texts] copies [tcl::mathop::+ 0 {*}[lmap {k c} $copy_of {dict size $c}]] \
-        wall_s $wall_s core_s $core_s estimate_s $estimate_s pairs_s $pairs_s check_limit $estimator::regions_limit \
-        kinds $tables stats $stats modes $modes]
+        wall_s $wall_s core_s $core_s cached $cached cached_runs $cached_runs estimate_s $estimate_s pairs_s $pairs_s check_limit $estimator::regions_limit \
+        kinds $tables stats $stats modes $modes geometries $geometries]
     util::write_file [file join $out sigma.tcl] \
         "# Generated by bin/skleakmap macro sigma (lib/skleakmap/macro/sigma.tcl), run $run_id; do not edit.\n[list dict create {*}$result]\n"
     util::write_file [file join $out [macro::lib_name $name $corner].sigma.json] [sigma::side_file $result]
@@ -745,6 +853,62 @@ proc sigma::side_file {r} {
         Dmax_um [format %.6g [dict get $r dmax_um]] d2d_share [format %.6g [dict get $r d2d_share]] \
         sigma_L_um [format %.6g [dict get $r sigma_l_um]] sigma_L_family [json::write string [dict get $r sigma_ref_family]] \
         modes [json::write array {*}$modes]]\n"
+}
+
+# The side file read back: the dict of its JSON, every field checked.
+# A missing file, text that is no JSON, a missing or garbled field, or a
+# sigma that is not its parts' root sum of squares fails, naming it.
+proc sigma::read_side {path} {
+    package require json
+    if {![file isfile $path]} {
+        util::fail "side file $path not found"
+    }
+    set text [util::read_file $path]
+    if {[catch {json::json2dict $text} d] || [catch {dict size $d}]} {
+        util::fail "side file $path: not a JSON object"
+    }
+    foreach key {generator run model_run cell corner quantity} {
+        if {![dict exists $d $key] || [dict get $d $key] eq ""} {
+            util::fail "side file $path: no field $key"
+        }
+    }
+    foreach key {W_um H_um Dmax_um d2d_share sigma_L_um} {
+        if {![dict exists $d $key]} {
+            util::fail "side file $path: no field $key"
+        }
+        set v [dict get $d $key]
+        if {![string is double -strict $v] || $v < 0} {
+            util::fail "side file $path: $key '$v' is not a number of at least 0"
+        }
+    }
+    if {![dict exists $d modes] || ![llength [dict get $d modes]]} {
+        util::fail "side file $path: no modes"
+    }
+    foreach m [dict get $d modes] {
+        if {[catch {dict size $m}] || ![dict exists $m mode]} {
+            util::fail "side file $path: a mode without its name"
+        }
+        set what "side file $path: mode [dict get $m mode]"
+        foreach key {nominal_w mean_w sigma_w d2d_sigma_w wid_sigma_w n} {
+            if {![dict exists $m $key]} {
+                util::fail "$what: no field $key"
+            }
+            set v [dict get $m $key]
+            if {![string is double -strict $v] || $v < 0} {
+                util::fail "$what: $key '$v' is not a number of at least 0"
+            }
+        }
+        foreach key {pins regions} {
+            if {![dict exists $m $key] || ![llength [dict get $m $key]]} {
+                util::fail "$what: no field $key"
+            }
+        }
+        set parts [expr {hypot([dict get $m d2d_sigma_w], [dict get $m wid_sigma_w])}]
+        if {abs($parts - [dict get $m sigma_w]) > 1e-4 * [dict get $m sigma_w]} {
+            util::fail "$what: sigma_w [dict get $m sigma_w] is not the root sum of squares of its parts ([format %.6g $parts])"
+        }
+    }
+    return $d
 }
 
 # THE LEAVES AT THEIR OWN POSITIONS

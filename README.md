@@ -9,10 +9,11 @@ and Yosys read. Its header (units, `operating_conditions`, `nom_*`,
 `voltage_map`, pg_pin names) is read from the kit's own Liberty of the
 corner. For the smallest SRAM macro it writes a candidate Liberty whose
 leakage is characterised per mode from a model checked against
-whole-macro runs. The plan goes on to its sigma under process variation
-(the random-gate estimator with within-die correlation) and early leakage
-estimates for logic blocks; what
-is not built yet is listed, row by row, in signoff/pending.
+whole-macro runs, and beside it a side file (JSON) with each mode's
+mean and sigma under process variation (the random-gate estimator with
+within-die correlation, by region of the macro's layout). The plan goes
+on to early leakage estimates for logic blocks; what is not built yet is
+listed, row by row, in signoff/pending.
 
 ## Two commands
 
@@ -150,9 +151,9 @@ live process without the flock (a run of an older version), a process on
 another host, or a garbled line is refused. `macro direct` writes
 build/macro-direct/<corner>, `macro model` build/macro/<corner> and
 `macro form` build/macro-form/<corner> (its CI check
-build/macro-form-check/<corner>) and `macro regions`
-build/macro-regions/<corner>, each with its own lock, so they can run
-side by side. The macro's checks, `macro regions` and signoff read the
+build/macro-form-check/<corner>), `macro regions`
+build/macro-regions/<corner> and `macro sigma` build/macro-sigma/<corner>,
+each with its own lock, so they can run side by side. The macro's checks, `macro regions` and signoff read the
 model's output. `compare yosys` points Yosys's TMPDIR at the
 run folder, where ABC leaves its yosys-abc-* folders when it fails.
 `--publish` copies from the folder the link names. A cells run with cells
@@ -627,9 +628,8 @@ the cell its rule matches, its box the union of its leaves' boxes; a block
 cell drawn flat (the read port's control logic) is a region of its own
 box. The layout's leaves are counted against the netlist's census, and
 each block's area is set beside its standby leakage in the last macro
-model run. These regions are what the macro's sigma by region will use;
-their estimate and its field-only Monte Carlo are not built yet
-(signoff/pending brief:macro-regions).
+model run. `macro sigma` (next section) takes its regions from the same
+reading.
 
 Run macro-regions-20261224T165548Z-vm-28058 (reports/macro_regions_tt_025C_1v80.md,
 leakage from run macro-model-20261224T165007Z-vm-25302, the CI sample):
@@ -646,6 +646,52 @@ leakage from run macro-model-20261224T165007Z-vm-25302, the CI sample):
 Blocks that cover 23% of the outline, beside the array, carry 95% of the
 standby leakage, which is why one rectangle with one random gate a site
 (issue 7, case 3) understates the WID variance.
+
+## The SRAM macro's leakage sigma
+
+    bin/skleakmap macro sigma [--publish]        # mean and sigma per mode from the model's in-situ states, by region
+
+Each in-situ state of the last `macro model` run (build/macro/CORNER/
+states.tcl) is run again in its leaf deck under variation, every copy in
+a subckt of its own: each device moved in vth0 by its own mismatch draw
+(BSIM4 `delvto`, the kit's tt_mm sigma of its geometry), and each family
+moved in Leff to the nodes of a Gauss-Hermite rule of the die's dL, with
+the kit's die-wide vth0 at its own nodes where the kit's mc section gives
+one. A state's mean, sigma and conditional mean E[X | dL] come from
+those copies. The regions of the kit's layout (`macro regions`) take
+their blocks' states, and the estimator by region gives each region its
+own random gate and every pair of regions its cross-covariance
+(estimator::regions_estimate). The estimate is checked against the same
+variance with every leaf at its own place, each pair of leaves by its own
+distance (lib/skleakmap/macro/pairs.py), limit 2%. The side file beside
+the Liberty, liberty/<lib>.sigma.json, holds per mode the mean, sigma, its
+D2D and WID parts, n, W, H, Dmax, the D2D share and the regions; neither
+OpenSTA nor Yosys reads it, and sigma::read_side reads it back. The run is
+not part of CI (brief:ci-plan).
+
+Run macro-sigma-20261225T002128Z-vm-18418 (reports/macro_sigma_tt_025C_1v80.md, the
+states of run macro-model-20261224T231736Z-vm-6414, 40 mismatch draws a
+state at each of 5 L nodes and 5 die-wide vth0 nodes, 100,586 copies in
+1,043 decks, run by macro-sigma-20261224T235248Z-vm-10611 in 530 core-s of
+ngspice and read from the run cache; that run took 11.7 min with 6
+workers, and its process held about 7.9 GB, its resident size by ps):
+
+| mode (clocks low, alternating pattern) | nominal (nW) | mean (nW) | sigma (nW) | D2D sigma (nW) | WID sigma (nW) | by region against the leaves |
+|---|---:|---:|---:|---:|---:|---:|
+| csb0=0 csb1=0 web0=0 | 695.4 | 871.4 | 418.8 | 400.1 | 123.8 | -0.53% |
+| csb0=0 csb1=1 web0=1 | 653.6 | 819.3 | 413.4 | 394.6 | 123.1 | -0.55% |
+| csb0=1 csb1=1 web0=1 | 633.2 | 795.6 | 406.5 | 387.6 | 122.8 | -0.57% |
+
+The other five modes lie between these (the report). The die-to-die
+part dominates: the periphery's nfet_01v8 and pfet_01v8 move with the
+field of L (the kit's process sigma of Leff, 3 nm, half its variance die
+to die) and their subthreshold leakage is exponential in it, so the mean
+stands 25% above the nominal. What the kit
+does not give is listed by geometry in the report and in
+signoff/pending brief:variation: the special_nfet_01v8 is not in the mc
+section, the pfet latch lacks its process vth0, and the latch's l 0.08 bin
+has no vth0 mismatch term. The side file's playback by whole-macro Monte
+Carlo is not built (brief:sigma-side-file).
 
 ## Layout
 
