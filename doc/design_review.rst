@@ -262,7 +262,7 @@ open.
        is the sigma in CI (brief:ci-plan).
      - tests/macro_regions.test, tests/regions.test 1.1 to 1.6, 4.1 and
        4.2, tests/macro_sigma.test. Runs
-       macro-regions-20261224T165548Z-vm-28058 and macro-sigma-20261225T002128Z-vm-18418.
+       macro-regions-20261224T165548Z-vm-28058 and macro-sigma-20261225T004024Z-vm-28742.
    * - **Case 4** Known differences between cells are counted as variation.
        The diagonal term uses the spread of mean leakage across kinds and
        states, which is not random once the netlist and its states are
@@ -812,7 +812,7 @@ was checked with these runs:
   in-situ states the sigma reads (build/macro/CORNER/states.tcl).
 - ``bin/skleakmap macro sigma`` (run
   macro-sigma-20261224T235248Z-vm-10611, every one of its 1,043 decks run)
-  and ``macro sigma --publish`` (run macro-sigma-20261225T002128Z-vm-18418, the same decks
+  and ``macro sigma --publish`` (run macro-sigma-20261225T004024Z-vm-28742, the same decks
   from the run cache, reports/macro_sigma_tt_025C_1v80.md and the side
   file): every mode's unshifted copies within 1e-3 of the model's leaf
   decks, and the estimate by region within 2% of the leaves at their

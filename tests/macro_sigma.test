@@ -119,6 +119,16 @@ test macro_sigma-3.3 {unshifted copies against the model: a mode's total just un
         [catch {sigma::zero_check s1 k {} 1e-12} m2] [string match {*unshifted copy's power '' is negative or no number*} $m2]
 } -result {1 1 1 1 1 1 1 1 1}
 
+test macro_sigma-3.5 {the mean's standard error (hand: two L nodes at weights 1/4 and 3/4, three draws: y = 1.75, 2.75, 3.75 pW, sd 1 pW, se 1/sqrt(3) pW); a mode's from its states in quadrature (hand: 2 x 3 and 1 x 4 give 7.2111); a missing node or unequal draws fail} -body {
+    set by [dict create {0 0} {1e-12 2e-12 3e-12} {0 1} {2e-12 3e-12 4e-12}]
+    set se [sigma::mean_se $by {1.0} {0.25 0.75}]
+    set mode [sigma::mode_mean_se m {s1 {a 1 b 1} s2 {a 1}} {s1 {mu_se_w 3.0} s2 {mu_se_w 4.0}}]
+    list [skl::near $se [expr {1e-12 / sqrt(3.0)}] 1e-12] [skl::near $mode [expr {sqrt(52.0)}] 1e-12] \
+        [catch {sigma::mean_se $by {0.5 0.5} {0.25 0.75}} m1] [string match {*no powers at die-wide node 1, L node 0} $m1] \
+        [catch {sigma::mean_se [dict create {0 0} {1e-12 2e-12} {0 1} {1e-12}] {1.0} {0.5 0.5}} m2] [string match {*1 draws at die-wide node 0, L node 1, 2 at the first} $m2] \
+        [catch {sigma::mode_mean_se m {s9 {a 1}} {s1 {mu_se_w 3.0}}} m3] [string match {*state s9 has no standard error*} $m3]
+} -result {1 1 1 1 1 1 1 1}
+
 test macro_sigma-3.4 {a state that leaks nothing: both zero gives 0, one zero fails in either order; a shifted copy above zero fails; its statistics are zero and it enters a region as a kind with no form} -body {
     lassign [estimator::normal_rule 3] zs ws
     set st [sigma::leakless s9 dummy {{0.0 -0.0} {0.0 0.0}} [list $zs $ws]]
@@ -187,7 +197,7 @@ test macro_sigma-6.1 {side file: JSON that reads back, per mode mean, sigma and 
     package require json
     set r [dict create run macro-sigma-test model_run macro-model-test name sram_t corner tt_025C_1v80 \
         width_um 100.0 height_um 50.0 dmax_um 100.0 d2d_share 0.5 sigma_l_um 0.003 sigma_ref_family nfet_t \
-        modes [list [dict create label standby pins {csb0 1 csb1 1} nominal_w 6.6e-7 mean_w 7.0e-7 sigma_w 5e-8 \
+        modes [list [dict create label standby pins {csb0 1 csb1 1} nominal_w 6.6e-7 mean_w 7.0e-7 mean_se_w 1e-9 sigma_w 5e-8 \
             d2d_var 1.6e-15 wid_var 4e-16 diagonal_var 5e-18 n 9000 \
             regions [dict create array|bank [dict create block array box {1 2 3 4} n 8192 mean_w 2.4e-9 sigma_w 1e-10]]]]]
     set d [json::json2dict [sigma::side_file $r]]
@@ -200,7 +210,7 @@ test macro_sigma-6.2 {side file reader: the written file reads back; a missing f
     set dir [makeDirectory side_file]
     set r [dict create run macro-sigma-test model_run macro-model-test name sram_t corner tt_025C_1v80 \
         width_um 100.0 height_um 50.0 dmax_um 100.0 d2d_share 0.5 sigma_l_um 0.003 sigma_ref_family nfet_t \
-        modes [list [dict create label standby pins {csb0 1 csb1 1} nominal_w 6.6e-7 mean_w 7.0e-7 sigma_w 5e-8 \
+        modes [list [dict create label standby pins {csb0 1 csb1 1} nominal_w 6.6e-7 mean_w 7.0e-7 mean_se_w 1e-9 sigma_w 5e-8 \
             d2d_var 1.6e-15 wid_var 9e-16 diagonal_var 0.0 n 9000 \
             regions [dict create array|bank [dict create block array box {1 2 3 4} n 8192 mean_w 2.4e-9 sigma_w 1e-10]]]]]
     set good [sigma::side_file $r]
@@ -209,6 +219,7 @@ test macro_sigma-6.2 {side file reader: the written file reads back; a missing f
     lappend out [dict get [lindex [dict get [sigma::read_side $dir/good.json] modes] 0] sigma_w]
     foreach {name text pattern} [list \
         missing [regsub {"mean_w" *: *[^,]*,} $good {}] {*mode standby: no field mean_w} \
+        nose [regsub {"mean_se_w" *: *[^,]*,} $good {}] {*mode standby: no field mean_se_w} \
         garbled [regsub {"sigma_w" *: *[^,]*,} $good {"sigma_w": "x",}] {*sigma_w 'x' is not a number*} \
         nojson [string range $good 0 40] {*not a JSON object} \
         parts [regsub {"d2d_sigma_w" *: *[^,]*,} $good {"d2d_sigma_w": 2e-08,}] {*not the root sum of squares*} \
@@ -219,7 +230,7 @@ test macro_sigma-6.2 {side file reader: the written file reads back; a missing f
     lappend out [catch {sigma::read_side $dir/none.json} m] [string match {*none.json not found} $m]
     file delete -force $dir
     set out
-} -result {5e-08 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {5e-08 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # THE LEAVES AT THEIR OWN POSITIONS
 

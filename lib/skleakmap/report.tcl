@@ -779,12 +779,12 @@ proc report::macro_sigma_md {r} {
     set from_cache [expr {[dict get $r cached] ? " ([dict get $r cached] read from the run cache, run by [join [dict get $r cached_runs] {, }])" : ""}]
     lappend o "" "[dict get $r decks] decks$from_cache, [dict get $r copies] copies, ngspice [format %.0f [dict get $r core_s]] core-s as run, this run's decks [format %.0f [dict get $r wall_s]] s of wall time, the estimates [format %.1f [dict get $r estimate_s]] s." ""
     lappend o "## Per mode" ""
-    lappend o "Power from every supply at [dict get $r corner]. nominal: the macro model's value (no variation); mean and sigma: under variation; D2D and WID: the square roots of the variance's parts (WID with the leaves' own variance)."
+    lappend o "Power from every supply at [dict get $r corner]. nominal: the macro model's value (no variation); mean and sigma: under variation; the mean's standard error: from each state's [dict get $r draws] mismatch draws (the same draws at every node, so sd(y) / sqrt(n) of y, the draw's node-weighted power), the states' draws independent; D2D and WID: the square roots of the variance's parts (WID with the leaves' own variance)."
     lappend o "The check: the variance by region against the same with every leaf at its own place (the centre of its box; the leaves of a region drawn flat on an even grid of its box), every pair of leaves by its own distance (lib/skleakmap/macro/pairs.py, [format %.1f [dict get $r pairs_s]] s), at each die-wide node, the largest difference; limit [format %g [expr {100.0 * [dict get $r check_limit]}]]%. A mode that misses is left out of the side file."
-    lappend o "" "| mode | nominal (nW) | mean (nW) | sigma (nW) | sigma / mean | D2D sigma (nW) | WID sigma (nW) | leaves | by region against the leaves | side file |" "|---|---:|---:|---:|---:|---:|---:|---:|---:|---|"
+    lappend o "" "| mode | nominal (nW) | mean (nW) | the mean's standard error (nW) | sigma (nW) | sigma / mean | D2D sigma (nW) | WID sigma (nW) | leaves | by region against the leaves | side file |" "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"
     foreach m [dict get $r modes] {
-        lappend o [format "| %s | %.3f | %.3f | %.3f | %.1f%% | %.3f | %.3f | %.0f | %+.3f%% | %s |" [dict get $m label] \
-            [expr {1e9 * [dict get $m nominal_w]}] [expr {1e9 * [dict get $m mean_w]}] [expr {1e9 * [dict get $m sigma_w]}] \
+        lappend o [format "| %s | %.3f | %.3f | %.3f | %.3f | %.1f%% | %.3f | %.3f | %.0f | %+.3f%% | %s |" [dict get $m label] \
+            [expr {1e9 * [dict get $m nominal_w]}] [expr {1e9 * [dict get $m mean_w]}] [expr {1e9 * [dict get $m mean_se_w]}] [expr {1e9 * [dict get $m sigma_w]}] \
             [expr {100.0 * [dict get $m sigma_w] / [dict get $m mean_w]}] [expr {1e9 * sqrt([dict get $m d2d_var])}] \
             [expr {1e9 * sqrt(max(0.0, [dict get $m wid_var] + [dict get $m diagonal_var]))}] [dict get $m n] \
             [expr {100.0 * [dict get $m check_error]}] [expr {[dict get $m check_ok] ? "written" : "left out"}]]

@@ -257,6 +257,47 @@ proc sigma::mode_zero_check {label run_blocks stats} {
     return $rel
 }
 
+# The standard error of a state's mean from its draws. The same draws
+# stand at every node, so the mean is the draws' mean of y_j = sum over
+# die-wide nodes v and L nodes q of w_v w_q p_vqj, and its standard error
+# is sd(y) / sqrt(n). by: {v q} -> powers in draw order.
+proc sigma::mean_se {by vt_ws l_ws} {
+    set n ""
+    set ys {}
+    foreach wv $vt_ws v [lsearch -all $vt_ws *] {
+        foreach wq $l_ws q [lsearch -all $l_ws *] {
+            if {![dict exists $by [list $v $q]]} {
+                util::fail "mean's standard error: no powers at die-wide node $v, L node $q"
+            }
+            set ps [dict get $by [list $v $q]]
+            if {$n eq ""} {
+                set n [llength $ps]
+                set ys [lrepeat $n 0.0]
+            } elseif {[llength $ps] != $n} {
+                util::fail "mean's standard error: [llength $ps] draws at die-wide node $v, L node $q, $n at the first"
+            }
+            set ys [lmap y $ys p $ps {expr {$y + $wv * $wq * $p}}]
+        }
+    }
+    lassign [fit::mean_sd $ys] - sd
+    return [expr {$sd / sqrt($n)}]
+}
+
+# A mode's mean's standard error: the states' draws are their own, so
+# sqrt(sum over states of (count x se)^2). run_blocks: state -> block ->
+# count; stats: state -> {mu_se_w}.
+proc sigma::mode_mean_se {label run_blocks stats} {
+    set var 0.0
+    dict for {state blocks} $run_blocks {
+        if {![dict exists $stats $state mu_se_w]} {
+            util::fail "macro sigma: mode $label: state $state has no standard error of its mean"
+        }
+        set count [tcl::mathop::+ 0 {*}[dict values $blocks]]
+        set var [expr {$var + ($count * [dict get $stats $state mu_se_w]) ** 2}]
+    }
+    return [expr {sqrt($var)}]
+}
+
 # A state that leaks nothing: every copy, shifted or not, reads exactly
 # zero, else it fails. The statistics of sigma_stage with mu 0, sigma 0
 # and no conditional mean at every die-wide node.
@@ -271,7 +312,7 @@ proc sigma::leakless {state kind lists vt_nodes} {
     set nodes [lmap zv [lindex $vt_nodes 0] wv [lindex $vt_nodes 1] {
         dict create mu 0.0 sigma 0.0 cmean "" rms 0.0 means {} z $zv weight $wv
     }]
-    return [dict create kind $kind nominal_w 0.0 zero_w 0.0 zero_rel 0.0 mu_w 0.0 sigma_w 0.0 nodes $nodes]
+    return [dict create kind $kind nominal_w 0.0 zero_w 0.0 zero_rel 0.0 mu_w 0.0 mu_se_w 0.0 sigma_w 0.0 nodes $nodes]
 }
 
 # THE REGIONS OF A MODE
@@ -634,8 +675,9 @@ proc macro::sigma_stage {run_id kit corner name mcfg vcfg out} {
             dict set draws $state $list
         }
         set copies [sigma::kind_copies $states $table $draws $vt_nodes $l_nodes $var]
+        # a copy's shifts are in its deck's text; the statistics need the rest
         foreach c $copies {
-            dict set copy_of $kind [dict get $c id] $c
+            dict set copy_of $kind [dict get $c id] [dict remove $c shifts]
         }
         foreach d [sigma::kind_decks $ctx $kind [dict get $model states] $copies $cards $point [dict get $model gmin]] {
             lassign $d deck_id text names
@@ -647,6 +689,8 @@ proc macro::sigma_stage {run_id kit corner name mcfg vcfg out} {
     }
     set t0 [clock milliseconds]
     set res [ngspice::run_decks $texts $expect "set ngbehavior=hsa\nset ng_nomodcheck\n" [file join $out run] "leaf kinds under variation"]
+    set decks_n [dict size $texts]
+    unset texts expect
     set wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
     set core_s 0.0
     set cached 0
@@ -710,8 +754,9 @@ proc macro::sigma_stage {run_id kit corner name mcfg vcfg out} {
                 lappend nodes [dict merge $st [dict create z $zv weight $wv]]
             }
             lassign [bitcell::mixture [lmap nd $nodes {list [dict get $nd weight] [dict get $nd mu] [dict get $nd sigma]}]] mu sg
+            set se [sigma::mean_se $by [lindex $vt_nodes 1] [lindex $l_nodes 1]]
             dict set stats $state [dict create kind $kind nominal_w $model_w zero_w $zero zero_rel $zero_rel \
-                mu_w $mu sigma_w $sg nodes $nodes]
+                mu_w $mu mu_se_w $se sigma_w $sg nodes $nodes]
         }
     }
 
@@ -758,6 +803,7 @@ proc macro::sigma_stage {run_id kit corner name mcfg vcfg out} {
             }
         }
         set zero_total_rel [sigma::mode_zero_check [dict get $r label] [dict get $r blocks] $stats]
+        set mean_se [sigma::mode_mean_se [dict get $r label] [dict get $r blocks] $stats]
         set ests {}
         set worst_check 0.0
         set count [expr {$vt_var eq "" ? 1 : $vt_count}]
@@ -784,7 +830,7 @@ proc macro::sigma_stage {run_id kit corner name mcfg vcfg out} {
         set n [tcl::mathop::+ 0 {*}[lmap {k m} $mregions {dict get $m n}]]
         # the region figures at the middle die-wide node
         set mid [lindex $ests [expr {[llength $ests] / 2}] 1]
-        lappend modes [dict create label [dict get $r label] pins [dict get $r pins] nominal_w [dict get $r corner_w] zero_total_rel $zero_total_rel \
+        lappend modes [dict create label [dict get $r label] pins [dict get $r pins] nominal_w [dict get $r corner_w] zero_total_rel $zero_total_rel mean_se_w $mean_se \
             mean_w [dict get $est mean] sigma_w [dict get $est sigma] d2d_var [dict get $est d2d] \
             wid_var [dict get $est wid] diagonal_var [dict get $est diagonal] vt_between_var [dict get $est vt_between] n $n \
             check_error $worst_check check_ok [expr {abs($worst_check) <= $estimator::regions_limit}] \
@@ -801,7 +847,7 @@ proc macro::sigma_stage {run_id kit corner name mcfg vcfg out} {
         d2d_share [dict get $vcfg d2d_share] dmax_um [dict get $vcfg dmax_um] \
         sigma_ref_family [dict get $mcfg sigma_ref_family] sigma_l_um $ref_sigma \
         draws $draws_n l_nodes $l_nodes vt_nodes [expr {$vt_var eq "" ? 1 : $vt_count}] vt_var $vt_var seed [dict get $mcfg sigma_seed] \
-        gmin [dict get $model gmin] decks [dict size $texts] copies [tcl::mathop::+ 0 {*}[lmap {k c} $copy_of {dict size $c}]] \
+        gmin [dict get $model gmin] decks $decks_n copies [tcl::mathop::+ 0 {*}[lmap {k c} $copy_of {dict size $c}]] \
         wall_s $wall_s core_s $core_s cached $cached cached_runs $cached_runs estimate_s $estimate_s pairs_s $pairs_s check_limit $estimator::regions_limit \
         kinds $tables stats $stats modes $modes geometries $geometries]
     util::write_file [file join $out sigma.tcl] \
@@ -839,7 +885,8 @@ proc sigma::side_file {r} {
         }]
         set pins [lmap {pin level} [dict get $m pins] {json::write object pin [json::write string $pin] level $level}]
         json::write object mode [json::write string [dict get $m label]] pins [json::write array {*}$pins] \
-            nominal_w [{*}$num [dict get $m nominal_w]] mean_w [{*}$num [dict get $m mean_w]] sigma_w [{*}$num [dict get $m sigma_w]] \
+            nominal_w [{*}$num [dict get $m nominal_w]] mean_w [{*}$num [dict get $m mean_w]] mean_se_w [{*}$num [dict get $m mean_se_w]] \
+            sigma_w [{*}$num [dict get $m sigma_w]] \
             d2d_sigma_w [{*}$num [expr {sqrt([dict get $m d2d_var])}]] \
             wid_sigma_w [{*}$num [expr {sqrt(max(0.0, [dict get $m wid_var] + [dict get $m diagonal_var]))}]] \
             n [format %.6g [dict get $m n]] regions [json::write array {*}$regions]
@@ -889,7 +936,7 @@ proc sigma::read_side {path} {
             util::fail "side file $path: a mode without its name"
         }
         set what "side file $path: mode [dict get $m mode]"
-        foreach key {nominal_w mean_w sigma_w d2d_sigma_w wid_sigma_w n} {
+        foreach key {nominal_w mean_w mean_se_w sigma_w d2d_sigma_w wid_sigma_w n} {
             if {![dict exists $m $key]} {
                 util::fail "$what: no field $key"
             }

@@ -664,29 +664,32 @@ own random gate and every pair of regions its cross-covariance
 (estimator::regions_estimate). The estimate is checked against the same
 variance with every leaf at its own place, each pair of leaves by its own
 distance (lib/skleakmap/macro/pairs.py), limit 2%. The side file beside
-the Liberty, liberty/<lib>.sigma.json, holds per mode the mean, sigma, its
-D2D and WID parts, n, W, H, Dmax, the D2D share and the regions; neither
+the Liberty, liberty/<lib>.sigma.json, holds per mode the mean and its
+standard error, sigma, its D2D and WID parts, n, W, H, Dmax, the D2D share and the regions; neither
 OpenSTA nor Yosys reads it, and sigma::read_side reads it back. The run is
 not part of CI (brief:ci-plan).
 
-Run macro-sigma-20261225T002128Z-vm-18418 (reports/macro_sigma_tt_025C_1v80.md, the
+Run macro-sigma-20261225T004024Z-vm-28742 (reports/macro_sigma_tt_025C_1v80.md, the
 states of run macro-model-20261224T231736Z-vm-6414, 40 mismatch draws a
 state at each of 5 L nodes and 5 die-wide vth0 nodes, 100,586 copies in
 1,043 decks, run by macro-sigma-20261224T235248Z-vm-10611 in 530 core-s of
 ngspice and read from the run cache; that run took 11.7 min with 6
-workers, and its process held about 7.9 GB, its resident size by ps):
+workers; the publishing run's process peaked at 4.2 GB resident, by
+/usr/bin/time -v):
 
-| mode (clocks low, alternating pattern) | nominal (nW) | mean (nW) | sigma (nW) | D2D sigma (nW) | WID sigma (nW) | by region against the leaves |
-|---|---:|---:|---:|---:|---:|---:|
-| csb0=0 csb1=0 web0=0 | 695.4 | 871.4 | 418.8 | 400.1 | 123.8 | -0.53% |
-| csb0=0 csb1=1 web0=1 | 653.6 | 819.3 | 413.4 | 394.6 | 123.1 | -0.55% |
-| csb0=1 csb1=1 web0=1 | 633.2 | 795.6 | 406.5 | 387.6 | 122.8 | -0.57% |
+| mode (clocks low, alternating pattern) | nominal (nW) | mean (nW) | the mean's standard error (nW) | sigma (nW) | D2D sigma (nW) | WID sigma (nW) | by region against the leaves |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| csb0=0 csb1=0 web0=0 | 695.4 | 871.4 | 10.8 | 418.8 | 400.1 | 123.8 | -0.53% |
+| csb0=0 csb1=1 web0=1 | 653.6 | 819.3 | 9.4 | 413.4 | 394.6 | 123.1 | -0.55% |
+| csb0=1 csb1=1 web0=1 | 633.2 | 795.6 | 9.5 | 406.5 | 387.6 | 122.8 | -0.57% |
 
-The other five modes lie between these (the report). The die-to-die
+The report has all eight modes: means 795.6 to 871.4 nW, sigmas 406.5 to
+419.9 nW, the check -0.53% to -0.57%. The die-to-die
 part dominates: the periphery's nfet_01v8 and pfet_01v8 move with the
 field of L (the kit's process sigma of Leff, 3 nm, half its variance die
 to die) and their subthreshold leakage is exponential in it, so the mean
-stands 25% above the nominal. What the kit
+stands 25% above the nominal, 16 to 18 times the mean's standard error
+from the draws. What the kit
 does not give is listed by geometry in the report and in
 signoff/pending brief:variation: the special_nfet_01v8 is not in the mc
 section, the pfet latch lacks its process vth0, and the latch's l 0.08 bin
