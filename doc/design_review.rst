@@ -817,7 +817,11 @@ was checked with these runs:
   file): every mode's unshifted copies within 1e-3 of the model's leaf
   decks, and the estimate by region within 2% of the leaves at their
   places in all 8 modes.
-- ``tclsh tests/all.tcl`` on the commit that adds them.
+- ``tclsh tests/all.tcl`` before the last of these commits: 795 tests,
+  the two listed misses and one other failure, regions.test 4.2 (its
+  array ``cache`` met a variable of that name left by estimator.test in
+  the full run), fixed in c32c977; the changed files were run again
+  alone after each later change, and CI runs the whole suite.
 
 They did not run the side file's playback (not built,
 brief:sigma-side-file) or a field Monte Carlo at the macro's leaf places.
