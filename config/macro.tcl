@@ -30,6 +30,9 @@
 # each in-situ state, the mismatch draws (the same at every node) and the
 # Gauss-Hermite nodes of L; sigma_ref_family: the family whose Leff shift
 # is the field's dL (each family moves by its own sigma, fully correlated).
+# sigma_field_samples, sigma_field_nodes: the field Monte Carlo at the
+# leaves' places (its WID draws, and the Gauss-Hermite nodes of the D2D
+# part), on the first mode at the middle die-wide node.
 # form: the form of every whole-macro run (macro::forms). The cut form is
 # within the form check's limits at every point of run
 # macro-form-20261224T045254Z-vm. form_gmin is the gmin of the form check,
@@ -62,6 +65,8 @@ dict create \
     sigma_l_nodes 5 \
     sigma_seed 20261224 \
     sigma_ref_family sky130_fd_pr__nfet_01v8 \
+    sigma_field_samples 20000 \
+    sigma_field_nodes 12 \
     blocks {
         {array bitcell}
         {{replica and dummy} variant}

@@ -257,12 +257,13 @@ open.
        macro sigma, every geometry's mismatch and process sigma read from
        the kit). It is checked against the same variance with every leaf
        at its own place, each pair of leaves by its own distance: -0.53%
-       to -0.57% over the 8 modes, limit 2%. A numeric field Monte Carlo
-       at the macro's leaf places is not run (brief:macro-regions), nor
-       is the sigma in CI (brief:ci-plan).
+       to -0.57% over the 8 modes, limit 2%, and against a Monte Carlo of
+       the field alone at the leaves' places (field_mc.py, 20,000 draws):
+       -0.35% on the first mode at the middle die-wide node. The sigma
+       is not in CI (brief:ci-plan).
      - tests/macro_regions.test, tests/regions.test 1.1 to 1.6, 4.1 and
        4.2, tests/macro_sigma.test. Runs
-       macro-regions-20261224T165548Z-vm-28058 and macro-sigma-20261225T004024Z-vm-28742.
+       macro-regions-20261224T165548Z-vm-28058 and macro-sigma-20261225T011848Z-vm-9823.
    * - **Case 4** Known differences between cells are counted as variation.
        The diagonal term uses the spread of mean leakage across kinds and
        states, which is not random once the netlist and its states are
@@ -812,11 +813,11 @@ was checked with these runs:
   in-situ states the sigma reads (build/macro/CORNER/states.tcl).
 - ``bin/skleakmap macro sigma`` (run
   macro-sigma-20261224T235248Z-vm-10611, every one of its 1,043 decks run)
-  and ``macro sigma --publish`` (run macro-sigma-20261225T004024Z-vm-28742, the same decks
+  and ``macro sigma --publish`` (run macro-sigma-20261225T011848Z-vm-9823, the same decks
   from the run cache, reports/macro_sigma_tt_025C_1v80.md and the side
   file): every mode's unshifted copies within 1e-3 of the model's leaf
-  decks, and the estimate by region within 2% of the leaves at their
-  places in all 8 modes.
+  decks, the estimate by region within 2% of the leaves at their places
+  in all 8 modes, and within -0.35% of the field Monte Carlo.
 - ``tclsh tests/all.tcl`` before the last of these commits: 795 tests,
   the two listed misses and one other failure, regions.test 4.2 (its
   array ``cache`` met a variable of that name left by estimator.test in
@@ -824,4 +825,4 @@ was checked with these runs:
   alone after each later change, and CI runs the whole suite.
 
 They did not run the side file's playback (not built,
-brief:sigma-side-file) or a field Monte Carlo at the macro's leaf places.
+brief:sigma-side-file).

@@ -283,3 +283,37 @@ test macro_sigma-7.4 {pairs.py refuses input with no grid line and a garbled lin
     list [catch {exec [regions::python] [file join $regions::here pairs.py] << "leaf r0 1 1\n" 2>@1} m1] [string match {*no grid line*} $m1] \
         [catch {exec [regions::python] [file join $regions::here pairs.py] << "grid 10 0.5 0.5 0.1 5\nleaf r0 1\n" 2>@1} m2] [string match {*line 2: 'leaf r0 1' is no grid or leaf line*} $m2]
 } -result {1 1 1 1}
+
+# THE FIELD MONTE CARLO
+
+test macro_sigma-8.1 {field Monte Carlo against a hand calculation: two leaves 50 um apart, one lognormal form (hand: Var = a^2 e^(b^2 s^2) [2 (e^(b^2 s^2) - 1) + 2 (e^(b^2 s^2 rho) - 1)], rho = 0.5 + 0.5 rho_wd(50 of 100) = 0.65625); a region that leaks nothing adds nothing} -body {
+    set kinds [dict create s1 {alpha 1.0 mu 0 sigma 0 fitted {2.0 0.5 0.0}}]
+    set config [dict create sigma_L 1.0 d2d_share 0.5 Dmax_um 100.0 regions [dict create \
+        a [dict create kinds $kinds] z [dict create kinds {s9 {alpha 1.0 mu 0 sigma 0}}]]]
+    set mc [sigma::field_mc $config {a {{0 0} {50 0}} z {{10 10}}} 20261224 40000 24]
+    set e [expr {exp(0.25)}]
+    set hand [expr {4.0 * $e * (2.0 * ($e - 1.0) + 2.0 * (exp(0.25 * 0.65625) - 1.0))}]
+    list [skl::near [dict get $mc var] $hand 0.01] [skl::near [dict get $mc mean] [expr {2 * 2.0 * exp(0.125)}] 0.005] \
+        [dict get $mc samples] [dict get $mc nugget]
+} -result {1 1 40000 0}
+
+test macro_sigma-8.3 {field Monte Carlo: two leaves at one place make a singular matrix, which factors with a nugget, and the variance is the hand one at rho 1 (hand: 4 a^2 e^(b^2 s^2) (e^(b^2 s^2) - 1))} -body {
+    set config [dict create sigma_L 1.0 d2d_share 0.5 Dmax_um 100.0 regions [dict create \
+        a [dict create kinds {s1 {alpha 1.0 mu 0 sigma 0 fitted {2.0 0.5 0.0}}}]]]
+    set mc [sigma::field_mc $config {a {{5 5} {5 5}}} 7 40000 12]
+    set e [expr {exp(0.25)}]
+    list [skl::near [dict get $mc var] [expr {4.0 * 4.0 * $e * ($e - 1.0)}] 0.01] [expr {[dict get $mc nugget] > 0 && [dict get $mc nugget] <= 1e-6}]
+} -result {1 1}
+
+test macro_sigma-8.2 {field Monte Carlo: garbled input and garbled output fail, naming the line} -body {
+    set script [file join $regions::here field_mc.py]
+    list [catch {exec [regions::python] $script << "field 1 0.5 100 1 10 3\nleaf a x 0\n"} m1] [string match {*line 2: 'x' is no number*} $m1] \
+        [catch {exec [regions::python] $script << "leaf a 0 0\n"} m2] [string match {*no field line*} $m2] \
+        [catch {exec [regions::python] $script << "field 1 0.5 100 1 10 3\nterm a 1 -2 0 0\nleaf a 0 0\n"} m3] [string match {*line 2: term a 1 -2 0 0 is out of range*} $m3] \
+        [catch {sigma::parse_field_mc "mc 10 1 2 3\nend"} m4] [string match {*unparsed line*} $m4] \
+        [catch {sigma::parse_field_mc "mc 10 1 2 3 x\nend"} m5] [string match {*a number of*} $m5] \
+        [catch {sigma::parse_field_mc "mc 10 1 2 3 0"} m6] [string match {*1 lines, not an mc line and an end line*} $m6] \
+        [catch {sigma::field_mc [dict create sigma_L 1.0 d2d_share 0.5 Dmax_um 100.0 regions {a {kinds {}}}] {} 1 10 3} m7] [string match {*region a has no leaf places} $m7]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+cleanupTests

@@ -789,6 +789,13 @@ proc report::macro_sigma_md {r} {
             [expr {1e9 * sqrt(max(0.0, [dict get $m wid_var] + [dict get $m diagonal_var]))}] [dict get $m n] \
             [expr {100.0 * [dict get $m check_error]}] [expr {[dict get $m check_ok] ? "written" : "left out"}]]
     }
+    set fc [dict get $r field_check]
+    lappend o "" "## The field Monte Carlo" ""
+    lappend o "A second computation of the estimate by region, by sampling instead of integrals: a Monte Carlo over the field of L alone at the leaves' places (lib/skleakmap/macro/field_mc.py, NumPy; no SPICE), each leaf adding its region's mixture of conditional means, for the mode [dict get $fc label] at the die-wide node z = [format %g [expr {abs([dict get $fc z]) < 1e-12 ? 0.0 : [dict get $fc z]}]]. The WID field is drawn by the Cholesky factor of the spherical correlation matrix of the [format %.0f [dict get [lindex [dict get $r modes] 0] n]] leaves ([dict get $fc samples] draws, seed [dict get $r seed]; [expr {[dict get $fc nugget] == 0 ? "it factors as it is" : "it factors with [format %g [dict get $fc nugget]] added to its diagonal"}]), the D2D part at [dict get $fc nodes] Gauss-Hermite nodes with the same draws at each. It estimates the D2D and WID parts of the variance, the leaves' own variance (the diagonal) left out."
+    lappend o "" "| | mean (nW) | D2D and WID variance (nW^2) | WID part (nW^2) |" "|---|---:|---:|---:|"
+    lappend o [format "| estimate by region | %.3f | %.1f | %.1f |" [expr {1e9 * [dict get $fc estimate_mean]}] [expr {1e18 * [dict get $fc estimate_var]}] [expr {1e18 * [dict get $fc estimate_wid]}]]
+    lappend o [format "| field Monte Carlo | %.3f | %.1f | %.1f |" [expr {1e9 * [dict get $fc mean]}] [expr {1e18 * [dict get $fc var]}] [expr {1e18 * [dict get $fc wid_var]}]]
+    lappend o "" [format "The estimate by region against it: %+.3f%% in variance (limit %g%%): %s. It took %.0f s." [expr {100.0 * [dict get $fc error]}] [expr {100.0 * [dict get $r check_limit]}] [expr {[dict get $fc ok] ? "pass" : "MISS"}] [dict get $fc seconds]]
     lappend o "" "## What each device takes from the kit" ""
     lappend o "Per geometry of the macro's netlist (fastform::geometries): the family (and the family an alias of the kit is read as), its vth0 mismatch sigma (tt_mm), its Leff process sigma and the process variable of its die-wide vth0 (mc section); what the kit does not give is named, and that device takes no shift of it."
     lappend o "" "| geometry | family | read as | W x L (um) | devices | vth0 mismatch sigma (mV) | Leff process sigma (nm) | die-wide vth0 | not given by the kit |" "|---|---|---|---|---:|---:|---:|---|---|"

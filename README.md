@@ -663,13 +663,17 @@ their blocks' states, and the estimator by region gives each region its
 own random gate and every pair of regions its cross-covariance
 (estimator::regions_estimate). The estimate is checked against the same
 variance with every leaf at its own place, each pair of leaves by its own
-distance (lib/skleakmap/macro/pairs.py), limit 2%. The side file beside
+distance (lib/skleakmap/macro/pairs.py), and against a Monte Carlo of the
+field of L alone at the leaves' places (lib/skleakmap/macro/field_mc.py:
+the Cholesky factor of the spherical correlation of all 10,254 leaves,
+each leaf adding its region's conditional mean), limit 2% each. The side
+file beside
 the Liberty, liberty/<lib>.sigma.json, holds per mode the mean and its
 standard error, sigma, its D2D and WID parts, n, W, H, Dmax, the D2D share and the regions; neither
 OpenSTA nor Yosys reads it, and sigma::read_side reads it back. The run is
 not part of CI (brief:ci-plan).
 
-Run macro-sigma-20261225T004024Z-vm-28742 (reports/macro_sigma_tt_025C_1v80.md, the
+Run macro-sigma-20261225T011848Z-vm-9823 (reports/macro_sigma_tt_025C_1v80.md, the
 states of run macro-model-20261224T231736Z-vm-6414, 40 mismatch draws a
 state at each of 5 L nodes and 5 die-wide vth0 nodes, 100,586 copies in
 1,043 decks, run by macro-sigma-20261224T235248Z-vm-10611 in 530 core-s of
@@ -684,7 +688,11 @@ workers; the publishing run's process peaked at 4.2 GB resident, by
 | csb0=1 csb1=1 web0=1 | 633.2 | 795.6 | 9.5 | 406.5 | 387.6 | 122.8 | -0.57% |
 
 The report has all eight modes: means 795.6 to 871.4 nW, sigmas 406.5 to
-419.9 nW, the check -0.53% to -0.57%. The die-to-die
+419.9 nW, the check by leaf pairs -0.53% to -0.57%. The field Monte
+Carlo (20,000 draws, first mode, middle die-wide node, 296 s) gives
+-0.35% against the estimate's D2D and WID variance; the WID part alone is
+14,439 nW^2 by region against 15,286 nW^2 at the leaves' places (-5.5%),
+the D2D part carrying 92% of the variance. The die-to-die
 part dominates: the periphery's nfet_01v8 and pfet_01v8 move with the
 field of L (the kit's process sigma of Leff, 3 nm, half its variance die
 to die) and their subthreshold leakage is exponential in it, so the mean
@@ -704,7 +712,8 @@ Carlo is not built (brief:sigma-side-file).
     lib/skleakmap/macro/  the macro by stage: survey, direct runs, form check, in-situ
                         states, model, A1 and the array item, Liberty, regions
                         (leaves.py reads the layout with KLayout), sigma (pairs.py
-                        sums the leaf pairs with NumPy)
+                        sums the leaf pairs, field_mc.py samples the field, both
+                        with NumPy)
     decks/              SPICE deck templates, filled by deck.tcl; a template's
                         card forms follow its deck as parts, each after a `*@ NAME` line
     config/             settings as Tcl dicts
