@@ -22,7 +22,8 @@ sources, in this order:
   issues, findings 31 to 38. Neither ran a simulation.
 - The nine cases of bad input, interrupts and runs at once that a new
   user's trial of the landing 8d50d58 found (R1 to R10).
-- Finding 39, which the runs of the macro sigma issue gave.
+- Finding 39, which the runs of the macro sigma issue gave, and finding
+  40, from a 10 s run of the macro outside the project's runs.
 
 The first, third and the last two reviews are given in full in
 ../shared/design-review.md.
@@ -667,6 +668,12 @@ open.
        latch's die-wide shift stays open (brief:variation).
      - tests/bitcell.test 8.2 (the five names from the kit). Run
        tile-20261224T171952Z-vm-6115 (the second simulation with them).
+   * - **40** Deselected, the macro leaves the Liberty's quasi-static level
+       within milliseconds: replica bit lines float and turn on their delay
+       chains; standby settles several times higher.
+     - serious
+     - Documents only: A1 fails there (brief:macro-long-time).
+     - None of the project's runs.
 
 What was run, and what was not
 ------------------------------

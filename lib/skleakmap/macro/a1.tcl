@@ -272,7 +272,7 @@ proc run::macro_combinations {model {only {}}} {
             lappend comment "A1 was not run on this combination in this run."
         } else {
             set held [run::macro_worst_row $rows]
-            lappend comment [format "A1 %s: worst error %+.2f%% at %d held-out point(s) (%g V, %g C), %+.2f%% at the worst scan point (%g V, %g C)." $a1 \
+            lappend comment [format "A1 %s at the quasi-static level: worst error %+.2f%% at %d held-out point(s) (%g V, %g C), %+.2f%% at the worst scan point (%g V, %g C)." $a1 \
                 [dict get $held error_pct] [llength $rows] [dict get $held vdd_v] [dict get $held temp_c] \
                 [dict get [lindex $worst 0] error_pct] [dict get [lindex $worst 0] vdd_v] [dict get [lindex $worst 0] temp_c]]
         }

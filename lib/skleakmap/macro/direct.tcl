@@ -26,7 +26,7 @@ namespace eval macro {
     variable gmin_steps {1e-12 1e-13 1e-14 1e-15 1e-16 1e-17}
     variable gmin_settle_pct 0.5
     # Drift of the quasi-static standby level, and the long-time level that
-    # floating nets reach by their own leakage.
+    # floating nets reach by their own leakage, at the study's gmin.
     variable drift_stop_s 100e-6
     variable long_stop_s 10.0
     variable long_times_s {5.0 10.0}
@@ -904,7 +904,7 @@ proc macro::report_md {ctx study} {
         } else {
             lappend out "The long-time level was not measured from both starts, so its uniqueness is not decided."
         }
-        lappend out "" "The macro Liberty carries the quasi-static figure. A macro in use is precharged at every access, so its floating nets start from VDD, and they drift slowly (the drift run above); the quasi-static figure is also the one whose level is unique. The long-time level is where a macro left idle for seconds ends, given beside it for the user who holds the macro idle that long." ""
+        lappend out "" "The macro Liberty carries the quasi-static level, which a deselected macro leaves within milliseconds: a deselected port's precharge does not run, so its replica bit line floats and settles by leakage, and the drift run above ends before it moves. The long-time runs take the gmin of the quasi-static study, which no gmin study chose for them, so their level is not known to be settled in gmin; they are reported, not used." ""
     }
     return "[join $out \n]\n"
 }

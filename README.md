@@ -476,22 +476,35 @@ figures are in the model's section below.
 
 The standby definitions were compared once, in run
 macro-direct-20261223T060739Z-vm (`macro direct --full`, the present form,
-the supply read from the vdd source, runs stopped at 60 ns); its report is
-reports/macro_direct_tt_025C_1v80.md as of commit c15d32f.
+gmin 1e-14, the supply read from the vdd source, runs stopped at 60 ns);
+its report is reports/macro_direct_tt_025C_1v80.md as of commit c15d32f.
 
-Standby in the two definitions (clocks low, alternating pattern):
+Standby in the two definitions (clocks low, alternating pattern, gmin 1e-14):
 
 | definition | supply current |
 |---|---:|
-| quasi-static after a precharge (the figure a macro Liberty will carry) | 0.353 uA |
+| quasi-static after a precharge (the level the macro Liberty carries) | 0.353 uA |
 | the same run on to 100 us | 0.355 uA (+0.6%) |
-| long-time level, floating nets from VDD, 10 s | 16.3 uA |
-| long-time level, floating nets from ground, 10 s | 17.2 uA |
+| long-time level at gmin 1e-14, floating nets from VDD, 10 s | 16.3 uA |
+| long-time level at gmin 1e-14, floating nets from ground, 10 s | 17.2 uA |
 
-The long-time level is not unique (the two starts end 5.3% apart, over the
-0.5% the study allows), so it is reported, not used. Against the shipped
-Liberty's one constant (9.512 uW at every corner) the model's 0.665 to
-0.694 uW is -93%; A4 is not built (signoff/pending brief:a4).
+The macro Liberty carries the quasi-static level, which a deselected
+macro leaves within milliseconds. While a port is deselected its
+precharge does not run, so its replica bit line (rbl_bl0, rbl_bl1)
+floats; it settles by leakage within about 10 ms, and the first inverter
+of the port's delay chain, whose input it is, then conducts. The run to
+100 us ends before the replica bit lines move. In standby the settled
+supply is several times the Liberty's value, so the written Liberty fails
+A1 there (signoff/pending brief:macro-long-time). That level comes from a
+10 s run at gmin 1e-18 from a ramped supply, outside the project's runs,
+in which both ports selected with the clocks low stayed at the Liberty's
+value; no run of the project has measured a settled level, and the other
+modes with a port deselected were not run to theirs. The long-time
+figures above ran at gmin 1e-14, which the quasi-static study chose, and
+at that gmin the level is not settled in gmin; they are reported, not
+used. Against the shipped Liberty's one constant (9.512 uW at every
+corner) the model's 0.665 to 0.694 uW is -93%; A4 is not built
+(signoff/pending brief:a4).
 
 ## The SRAM macro's leakage model and its Liberty
 
@@ -543,11 +556,12 @@ settings in config/macro.tcl), from the scan alone and never from A1:
 - The rule runs for both temperature axes on the same leaf decks, and the
   axis that meets the bound with fewer grid points is kept.
 
-A1 compares the model with whole-macro direct runs at the held-out points
-(1.65 V, -20 C), (1.85 V, 42 C) and (1.93 V, 112 C), off the grid in both
-axes, within 5% or 10 pA x VDD. (1.75 V, 40 C) is no longer held out,
-because an earlier grid was extended after an A1 miss there. In CI each of
-the 8 combinations of the mode pins runs at one held-out point
+A1 compares the model with whole-macro direct runs, at their
+quasi-static level, at the held-out points (1.65 V, -20 C), (1.85 V,
+42 C) and (1.93 V, 112 C), off the grid in both axes, within 5% or
+10 pA x VDD. (1.75 V, 40 C) is no longer held out, because an earlier
+grid was extended after an A1 miss there. In CI each of the 8
+combinations of the mode pins runs at one held-out point
 (combination k at point k modulo 3, config/macro.tcl a1_ci_held_out);
 `--full` runs the 64 modes and every combination at all three points.
 Each combination also has a whole-macro run at its worst scan point, the
@@ -566,10 +580,11 @@ bus with no port in the netlist, wmask1, is left out and said so), its
 area from the LEF, and carries cell_leakage_power and one leakage_power
 per combination of csb0, web0 and csb1 with `when` and related_pg_pin
 vdd. Each value is the mean of the model over the combination's runs at
-the corner, said in its comment with its A1 result. No timing or power
-table is copied. No macro Liberty is released while A4 stands in
-signoff/pending (its reference is one constant at every corner).
-signoff/macro/macro_candidate.toml is its signoff configuration, on the
+the corner, said in its comment with its A1 result at the quasi-static
+level. No timing or power table is copied. No macro Liberty is released
+while A4 stands in signoff/pending (its reference is one constant at
+every corner). signoff/macro/macro_candidate.toml is its signoff
+configuration, on the
 netlist the model was built from (build/tt_025C_1v80/sram_1rw1r_32_256_8_sky130.sp);
 signoff/hd_cells_candidate.toml plants F1 (caught by `compare macro-a1`),
 F4 (by `compare macro-liberty`) and F5 (by `compare macro-opensta`).
