@@ -833,3 +833,17 @@ was checked with these runs:
 
 They did not run the side file's playback (not built,
 brief:sigma-side-file).
+
+Finding 40 was answered in documents and generated comments alone; no
+simulation was run for it, so the committed Liberty sample keeps the
+values of run macro-model-20261224T083827Z-vm-2307 with its comments
+rewritten to the generator's new text, and no project run has measured
+the settled standby level (brief:macro-long-time). The change was checked
+with these runs:
+
+- ``tclsh tests/all.tcl``: 799 tests, none skipped, with the two listed
+  misses and no other failure.
+- ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c
+  0,1`` passed at commit 5b0c696 in 3440 s (SIGNOFF PASS on
+  hd_cells_candidate, SIGNOFF OPEN on hd_cells); its macro Liberty
+  carries "A1 pass at the quasi-static level" on all 8 modes.
